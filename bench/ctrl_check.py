@@ -14,8 +14,10 @@ PERIOD = 4e-9
 EDGE = 20e-12
 RELEASE = 10e-9
 FIRST_EDGE = 20e-9
+REF_START = 2e-9
 ON_CYCLES = 24
-OFF_CYCLES = 12
+OFF_CYCLES = 20
+OFF_DELAY = 10
 MAX_STEP = 20e-12
 SETTLE_LIMIT = 1e-9
 PHASES = 20
@@ -123,6 +125,8 @@ def deck(where, run_folder, stop, saves):
         "Vss vss 0 0",
 
         # inverted sources through kit inverters
+        f"Vref ref_source 0 PULSE({{vdd}} 0 {REF_START:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+        f"Xref vss vdd ref_source clk_ref {DRIVER}",
         f"Vclk clk_source 0 PULSE({{vdd}} 0 {FIRST_EDGE:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
         f"Xclk vss vdd clk_source clk_fb {DRIVER}",
         f"Vrst rst_source 0 PWL(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + EDGE:g} 0)",
@@ -130,7 +134,7 @@ def deck(where, run_folder, stop, saves):
         f"Vspread spread_source 0 PWL(0 0 {spread_off:g} 0 {spread_off + EDGE:g} {{vdd}})",
         f"Xspread vss vdd spread_source spread_en {DRIVER}",
 
-        f"Xctrl clk_fb rst_n {outputs} spread_en vdd vss ctrl {presets}",
+        f"Xctrl clk_ref clk_fb rst_n {outputs} spread_en vdd vss ctrl {presets}",
     ]
 
     # next-stage loads. Without them the static outputs' buffers collapsed the time step as they
@@ -148,7 +152,7 @@ def run():
     link_image(run_folder)
     stop = FIRST_EDGE + (ON_CYCLES + OFF_CYCLES + 8) * PERIOD
     outputs = [bit for name in WIDTHS for bit in bits(name)]
-    saves = ["clk_fb", "rst_n", "spread_en"] + outputs
+    saves = ["clk_ref", "clk_fb", "rst_n", "spread_en"] + outputs
     common.ngspice(deck(where, run_folder, stop, saves), run_folder, "ctrl_check")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", saves)
     figures, failures = evaluate(time, columns, where.vdd)
@@ -184,7 +188,7 @@ def evaluate(time, columns, vdd):
     if spread_off.size != 1:
         raise CheckError(f"spread_en falls {spread_off.size} times, not once")
     on = [move for move, edge in zip(moves, edges) if edge < spread_off[0]]
-    off = [move for move, edge in zip(moves, edges) if edge > spread_off[0] + 3 * PERIOD]
+    off = [move for move, edge in zip(moves, edges) if edge > spread_off[0] + OFF_DELAY * PERIOD]
     start = next((k for k, move in enumerate(on) if move), None)
     if start is None:
         raise CheckError("ptr never moved with spread on")

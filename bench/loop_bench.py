@@ -102,6 +102,51 @@ def corrects(first_error, charge):
     return (first_error > 0) == (charge > 0)
 
 
+def jump_sizes(pointers, phases=20):
+    """Steps y of each move of the pointer, old minus new modulo the phase count, as -1 to +3."""
+    pointers = np.asarray(pointers)
+    if pointers.ndim != 1 or pointers.size < 2 or np.any((pointers < 0) | (pointers >= phases)):
+        raise measure.MeasureError(f"pointers must be two codes or more within 0 to {phases - 1}")
+    moves = np.mod(pointers[:-1] - pointers[1:], phases)
+    steps = np.where(moves > phases // 2, moves - phases, moves)
+    if np.any((steps < -1) | (steps > 3)):
+        raise measure.MeasureError(f"pointer moved by {steps[(steps < -1) | (steps > 3)][0]} phases")
+    return steps.astype(int)
+
+
+def pointer_codes(time, bits, samples, vdd):
+    """The pointer read from its bit waveforms (most significant first) at each sample time."""
+    time = np.asarray(time, float)
+    codes = np.zeros(len(samples), int)
+    for wave in bits:
+        wave = np.asarray(wave, float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise measure.MeasureError("pointer bits must be finite waveforms on the time axis")
+        level = np.interp(samples, time, wave)
+        if np.any(np.abs(level - vdd / 2) < vdd / 4):
+            raise measure.MeasureError("a pointer bit is between levels when it is read")
+        codes = 2 * codes + (level > vdd / 2)
+    return codes
+
+
+def agreement(transistor, model, open_loop):
+    """Largest model error over the cycles as a share of the starting error, and the model's error in the loop's
+    own correction by the last cycle as a share of the transistors' correction (both in %)."""
+    transistor, model, open_loop = (np.asarray(x, float) for x in (transistor, model, open_loop))
+    if transistor.ndim != 1 or transistor.size < 2 or model.shape != transistor.shape or open_loop.shape != transistor.shape:
+        raise measure.MeasureError("agreement needs equal error sequences of two cycles or more")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model)) and np.all(np.isfinite(open_loop))):
+        raise measure.MeasureError("agreement needs finite errors")
+    if transistor[0] == 0:
+        raise measure.MeasureError("the transistor run starts with no phase error")
+    correction = transistor[-1] - open_loop[-1]
+    if correction == 0:
+        raise measure.MeasureError("the transistor loop made no correction")
+    response = 100 * np.max(np.abs(model - transistor)) / abs(transistor[0])
+    gain = 100 * abs((model[-1] - open_loop[-1]) - correction) / abs(correction)
+    return float(response), float(gain)
+
+
 def filter_capacitors(netlist_path, cscale):
     """C1 (series with R1) and C2 (shunt on vctrl) of the lf subcircuit, in farads at this corner."""
     text = Path(netlist_path).read_text(errors="replace")

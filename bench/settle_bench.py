@@ -180,7 +180,7 @@ def fit_oscillator(where, run_folder):
     return {"band": band, "center": middle, "low": low, "high": high, "coefficients": coefficients, "vlock": vlock}
 
 
-def loop_deck(where, run_folder, fit):
+def loop_deck(where, run_folder, fit, icp_code=ICP_CODE):
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias", "ring_stage"])
     f0, f1, f2, f3 = fit["coefficients"]
@@ -189,7 +189,7 @@ def loop_deck(where, run_folder, fit):
     # first fb rise lands START_LAG after the first ref rise
     first_fb = REF_DELAY + START_LAG
     phase0 = 1 - first_fb * REF_HZ
-    icp = ["vdd" if ICP_CODE >> bit & 1 else "vss" for bit in range(5, -1, -1)]
+    icp = ["vdd" if icp_code >> bit & 1 else "vss" for bit in range(5, -1, -1)]
 
     return f"""* settling run with the behavioural ring and divider
 .include {header}
@@ -243,13 +243,9 @@ def plot_lock(path, time, vctrl, ref, errors):
     plt.close(figure)
 
 
-def run():
-    where = common.point()
-    run_folder = common.folder("settle", where)
-    plot = option("--plot")
-
-    fit = fit_oscillator(where, run_folder)
-    common.ngspice(loop_deck(where, run_folder, fit), run_folder, "settle")
+def settle(where, run_folder, fit, icp_code=ICP_CODE, plot=None):
+    """The settling run from the fit's lock voltage with a phase error, and its lock figures."""
+    common.ngspice(loop_deck(where, run_folder, fit, icp_code), run_folder, "settle")
 
     try:
         time, waves = measure.read_wrdata(run_folder / "settle.txt", ["ref", "fb", "vctrl"])
@@ -276,4 +272,11 @@ def run():
         print("phase error never stayed within the limit", file=sys.stderr)
     else:
         figures["settle_us"] = settled * 1e6
-    common.report("settle", figures)
+    return figures
+
+
+def run():
+    where = common.point()
+    run_folder = common.folder("settle", where)
+    fit = fit_oscillator(where, run_folder)
+    common.report("settle", settle(where, run_folder, fit, plot=option("--plot")))

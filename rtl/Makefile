@@ -6,10 +6,13 @@ VERILATOR ?= verilator
 BUILD ?= ../build/rtl
 export TMPDIR ?= /tmp
 
-CORE := reset_sync.sv bit_sync.sv mash11.sv phase_ctl.sv spreadclock_ctrl.sv
-BENCHES := mash11_tb phase_ctl_tb ctrl_tb
+CORE := reset_sync.sv bit_sync.sv bus_sync.sv gray_count.sv gray_sync.sv window_count.sv icp_calc.sv \
+  band_search.sv gain_cal.sv lock_detect.sv profile.sv spread_table.sv regs.sv sequencer.sv mash11.sv phase_ctl.sv \
+  spreadclock_ctrl.sv
+BENCHES := mash11_tb phase_ctl_tb ctrl_tb reset_tb gain_cal_tb gain_cal_table_tb band_search_tb lock_detect_tb profile_tb \
+  sequencer_tb spread_dump_tb
 
-.PHONY: all test synth lint icarus clean
+.PHONY: all test reset synth lint icarus clean
 
 all: $(BUILD)/ctrl_cosim.vvp
 
@@ -34,6 +37,11 @@ test: $(BENCHES:%=$(BUILD)/%.vvp) | icarus
 	  grep -qx "PASS $$bench" $(BUILD)/$$bench.log || { echo "rtl: $$bench did not pass" >&2; failed=1; }; \
 	done; \
 	exit $$failed
+
+reset: $(BUILD)/reset_tb.vvp | icarus
+	@set -o pipefail; $(VVP) -n $< | tee $(BUILD)/reset.log
+	@grep -q "^unknown_outputs = " $(BUILD)/reset.log || { echo "rtl: reset_tb printed no count" >&2; exit 1; }
+	@grep -qx "PASS reset_tb" $(BUILD)/reset.log || { echo "rtl: reset_tb did not pass" >&2; exit 1; }
 
 synth:
 	@command -v $(YOSYS) >/dev/null || { echo "rtl: $(YOSYS) not found" >&2; exit 1; }

@@ -1,6 +1,8 @@
 * presets are parameters: n, band, icp and mcode, the modulator input m in 1/32 steps (0 to 63)
 * the logic runs in Icarus through d_cosim, so the deck's folder must hold ctrl_cosim.vvp from build/rtl
-.subckt ctrl clk_fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd vss
+* the presets are in place within 100 ps of time zero without clk_ref; rst_n high holds the controller
+* in its closed-loop test mode and releases the clk_fb domain, which takes clk_ref edges
+.subckt ctrl clk_ref clk_fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd vss
 + n=20 band=8 icp=32 mcode=0
 
 * preset bits are tie-offs read from the vdd rail. A bridge threshold at mid-rail reads a one,
@@ -57,12 +59,12 @@ atie_mcode0 [%vd(vdd vss)] [tie_mcode0] tie_mcode0_model
 
 * analog inputs
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ainputs [%vd(clk_fb vss) %vd(rst_n vss) %vd(spread_en vss)] [clk_digital rst_n_digital spread_digital] input_bridge
+ainputs [%vd(clk_ref vss) %vd(clk_fb vss) %vd(rst_n vss) %vd(spread_en vss)] [ref_digital clk_digital rst_n_digital spread_digital] input_bridge
 
 * logic. d_cosim truncates the time step to place an output that comes later than its delay after
 * the input, so the delay of 100 ps is kept above the deck's largest step.
 .model logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"] delay=100p
-alogic [clk_digital rst_n_digital spread_digital
+alogic [ref_digital clk_digital rst_n_digital spread_digital
 + tie_n4 tie_n3 tie_n2 tie_n1 tie_n0 tie_band3 tie_band2 tie_band1 tie_band0 tie_icp5 tie_icp4
 + tie_icp3 tie_icp2 tie_icp1 tie_icp0 tie_mcode6 tie_mcode5 tie_mcode4 tie_mcode3 tie_mcode2 tie_mcode1 tie_mcode0]
 + [ptr4_digital ptr3_digital ptr2_digital ptr1_digital ptr0_digital n4_digital n3_digital n2_digital n1_digital n0_digital

@@ -14,7 +14,7 @@ xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 ptr4 
 xdiv clk_div n4 n3 n2 n1 n0 rst fb load vdd vss div
 
 * clk_fb domain logic, on its own supply so that the analog power is read alone
-xctrl fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd_logic vss ctrl n={n} band={band} icp={icp} mcode={mcode}
+xctrl ref fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd_logic vss ctrl n={n} band={band} icp={icp} mcode={mcode}
 
 * wire loads
 cw_up up vss {0.15f*wire}

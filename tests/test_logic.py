@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 import ctrl_check  # noqa: E402
 import measure  # noqa: E402
 
-BENCHES = ("mash11_tb", "phase_ctl_tb", "ctrl_tb")
+BENCHES = ("mash11_tb", "phase_ctl_tb", "ctrl_tb", "reset_tb", "gain_cal_tb", "gain_cal_table_tb", "band_search_tb",
+           "lock_detect_tb", "profile_tb", "sequencer_tb", "spread_dump_tb")
 
 
 def make(target, source=RTL, build=None):
@@ -31,6 +32,87 @@ def test_icarus_benches_pass(tmp_path):
     assert done.returncode == 0, done.stdout
     assert "FAIL" not in done.stdout
     assert passed(done.stdout) >= set(BENCHES), done.stdout
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    done = make("reset", build=tmp_path)
+    assert done.returncode == 0, done.stdout
+    log = (tmp_path / "reset.log").read_text()
+    counts = [line for line in log.splitlines() if line.startswith("unknown_outputs = ")]
+    assert counts == ["unknown_outputs = 0"], log
+    assert "PASS reset_tb" in log.splitlines()
+
+
+def run_bench(tmp_path, bench, *plusargs):
+    image = tmp_path / f"{bench}.vvp"
+    built = make(str(image), build=tmp_path)
+    assert built.returncode == 0, built.stdout
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    assert done.returncode == 0, done.stdout
+    assert f"PASS {bench}" in done.stdout.splitlines(), done.stdout[-2000:]
+    return done.stdout
+
+
+def numbers(output, fields):
+    rows = []
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == fields and all(word.lstrip("-").isdigit() for word in words):
+            rows.append(tuple(int(word) for word in words))
+    return rows
+
+
+def calibration(diff, cal_gain=2530):
+    """icp and cal_fail of the shared calibration rule."""
+    if diff <= 0:
+        return 0, 1
+    icp = (cal_gain + diff // 2) // diff
+    return icp, int(icp < 14 or icp > 56)
+
+
+def test_calibration_rule_by_hand():
+    assert calibration(103) == (25, 0)
+    assert calibration(46) == (55, 0)
+    assert calibration(45) == (56, 0)
+    assert calibration(44) == (58, 1)
+    assert calibration(0) == (0, 1)
+    assert calibration(2530 // 13) == (13, 1)
+
+
+def test_calibration_table_matches_rule(tmp_path):
+    rows = numbers(run_bench(tmp_path, "gain_cal_table_tb"), 3)
+    assert [row[0] for row in rows] == list(range(1024))
+    misses = [(diff, icp, fail) for diff, icp, fail in rows if (icp, fail) != calibration(diff)]
+    assert not misses, misses[:10]
+
+
+def mash_of_profile(codes):
+    """Steps of a MASH 1-1 with 5-bit accumulators from a cleared state for a changing code."""
+    first = second = last_carry = 0
+    steps = []
+    for code in codes:
+        whole, frac = divmod(code, 32)
+        first += frac
+        carry1, first = divmod(first, 32)
+        second += first
+        carry2, second = divmod(second, 32)
+        steps.append(whole + carry1 + carry2 - last_carry)
+        last_carry = carry2
+    return steps
+
+
+@pytest.mark.parametrize("ratio, depth, hold", [(10, 31, 128), (15, 47, 84), (20, 62, 64)])
+def test_spread_dump_follows_profile_and_modulator(tmp_path, ratio, depth, hold):
+    rows = numbers(run_bench(tmp_path, "spread_dump_tb", f"+n={ratio}"), 3)
+    assert len(rows) == 4 * depth * hold
+    steps, pointers, codes = zip(*rows)
+    assert max(codes) == depth and codes[0] == 0
+    assert steps == tuple(mash_of_profile(codes))
+    assert all((before - step) % 20 == after for before, step, after in zip(pointers, steps[1:], pointers[1:]))
+    # a period is 2 D H cycles, from one rise out of 0 to the next
+    rises = [k for k in range(1, len(codes)) if codes[k - 1] == 0 and codes[k] == 1]
+    assert len(rises) == 2 and rises[1] - rises[0] == 2 * depth * hold
+    assert 30e3 <= 250e6 / (2 * depth * hold) <= 33e3
 
 
 def test_yosys_reads_and_synthesises(tmp_path):
@@ -58,6 +140,10 @@ BUGS = {
     "no clear with spread off": ("mash11.sv", "end else if (clear) begin", "end else if (1'b0) begin"),
     "second stage not subtracted": ("mash11.sv", "- 3'(carry2_last)", "+ 3'(carry2_last)"),
     "release after one flop": ("reset_sync.sv", "sync_rst_n <= meta;", "sync_rst_n <= 1'b1;"),
+    "calibration truncates": ("icp_calc.sv", "{1'b0, cal_gain} + 17'(diff >>> 1)", "{1'b0, cal_gain}"),
+    "band search walks the wrong way": ("band_search.sv", "if (count < 12'(Coarse)) kept", "if (count > 12'(Coarse)) kept"),
+    "clk_fb domain out of the reset order": ("spreadclock_ctrl.sv", "assign release_n = rst_n & fb_release;",
+                                             "assign release_n = rst_n;"),
 }
 
 

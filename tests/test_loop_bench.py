@@ -173,3 +173,53 @@ def test_run_fails_when_the_probe_takes_the_wrong_fb_edge(monkeypatch, tmp_path)
     # a short period after 2.3 ns, so the whole periods start only after the probe window
     with pytest.raises(loop_bench.common.BenchError, match="wrong fb edge"):
         synthetic_run(monkeypatch, tmp_path, 5e9, +1, early=(1.12e-9, 2.3e-9), first=24)
+
+
+def test_jump_sizes_every_step_and_the_wrap():
+    # from 0: down-spread steps move the pointer earlier, so +1 goes 0 -> 19
+    assert list(loop_bench.jump_sizes([0, 19, 16, 16, 17, 15])) == [1, 3, 0, -1, 2]
+    assert list(loop_bench.jump_sizes([18, 19, 0, 1])) == [-1, -1, -1]
+    assert list(loop_bench.jump_sizes([1, 0, 17])) == [1, 3]
+
+
+@pytest.mark.parametrize("pointers", [[0, 5], [0, 12], [3], [0, 20], [-1, 0]])
+def test_jump_sizes_reject_impossible_moves(pointers):
+    with pytest.raises(measure.MeasureError):
+        loop_bench.jump_sizes(pointers)
+
+
+def test_pointer_codes_read_msb_first():
+    time = np.linspace(0, 10e-9, 101)
+    high, low = np.full_like(time, 0.7), np.zeros_like(time)
+    step = np.where(time < 5e-9, 0.0, 0.7)
+    codes = loop_bench.pointer_codes(time, [high, low, low, step, high], [2e-9, 8e-9], 0.7)
+    assert list(codes) == [17, 19]
+
+
+def test_pointer_codes_reject_a_bit_mid_rail():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.pointer_codes(time, [np.full_like(time, 0.35)], [2e-9], 0.7)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.pointer_codes(time, [np.full(5, 0.7)], [2e-9], 0.7)
+
+
+def test_agreement_known_case():
+    transistor = np.array([20.0, 15.0, 11.0, 8.0])
+    open_loop = np.array([20.0, 20.0, 20.0, 20.0])
+    model = np.array([20.0, 16.0, 12.0, 10.0])
+    response, gain = loop_bench.agreement(transistor, model, open_loop)
+    assert response == pytest.approx(10.0)
+    assert gain == pytest.approx(100 * 2 / 12)
+    # the same error in the other direction, and the sequences swapped
+    response, gain = loop_bench.agreement(transistor, transistor - (model - transistor), open_loop)
+    assert (response, gain) == (pytest.approx(10.0), pytest.approx(100 * 2 / 12))
+
+
+def test_agreement_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        loop_bench.agreement([20.0, 10.0], [20.0], [20.0, 20.0])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.agreement([20.0, np.nan], [20.0, 10.0], [20.0, 20.0])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.agreement([20.0, 20.0], [20.0, 10.0], [20.0, 20.0])

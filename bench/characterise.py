@@ -1,0 +1,251 @@
+"""Block measurements that the model bench fits the loop model to: bias taps, pump current, detector reset pulse,
+forced settling, filter values and the loaded ring's tuning over bands and control voltage."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+import common
+import measure
+
+WINDOW_LOW = 0.18
+WINDOW_HEADROOM = 0.19
+PUMP_CODE = 32
+PUMP_SETTLE = 12e-9
+PUMP_HOLD = 5e-9
+EDGE = 20e-12
+FORCE_STOP = 400e-9
+FORCE_BAND = 2e-3
+RESET_PERIOD = 4e-9
+RESET_CYCLES = 3
+SURVEY_BANDS = (0, 5, 10, 15)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def window(vdd):
+    return WINDOW_LOW, vdd - WINDOW_HEADROOM
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix: 5k, 1.5p, 2meg, 90e-12."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*", text.lower())
+    if not match:
+        raise measure.MeasureError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def subckt(netlist_path, name):
+    """Ports and body lines of one subcircuit in a netlist."""
+    text = Path(netlist_path).read_text(errors="replace")
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not match:
+        raise measure.MeasureError(f"no subcircuit {name} in {netlist_path}")
+    ports = [port for port in match.group(1).split() if "=" not in port]
+    return [port.lower() for port in ports], match.group(2).splitlines()
+
+
+def instance(name, cell, ports, nets):
+    """An instance line that connects each port by name; every port must have a net."""
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise common.BenchError(f"{cell}: no bench net for port {', '.join(missing)}")
+    return f"X{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def filter_values(netlist_path, rscale, cscale):
+    """R1, C1 and C2 of lf at the corner: R1 from vctrl to the zero node, C1 from there to vss, C2 across vctrl."""
+    ports, body = subckt(netlist_path, "lf")
+    scaled = re.compile(r"(?i)^([RC]\w*)\s+(\S+)\s+(\S+)\s+\{\s*([^*}]+?)\s*\*\s*(rscale|cscale)\s*\}")
+    parts = []
+    for line in body:
+        if match := scaled.match(line.strip()):
+            name, plus, minus, value, scale = match.groups()
+            parts.append((name[0].upper(), {plus.lower(), minus.lower()}, spice_number(value)))
+    r1 = [value for kind, nodes, value in parts if kind == "R" and "vctrl" in nodes and "vss" not in nodes]
+    if len(r1) != 1:
+        raise measure.MeasureError(f"lf has {len(r1)} resistors from vctrl, not one")
+    zero = next(nodes - {"vctrl"} for kind, nodes, value in parts if kind == "R" and "vctrl" in nodes).pop()
+    c1 = [value for kind, nodes, value in parts if kind == "C" and nodes == {zero, "vss"}]
+    c2 = [value for kind, nodes, value in parts if kind == "C" and nodes == {"vctrl", "vss"}]
+    if len(c1) != 1 or len(c2) != 1:
+        raise measure.MeasureError("lf has no single C1 from the zero node and C2 across vctrl")
+    return r1[0] * rscale, c1[0] * cscale, c2[0] * cscale
+
+
+def held_currents(time, current, starts, hold):
+    """Mean current over the second half of each held level."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("held currents need equal finite arrays")
+    means = []
+    for start in starts:
+        inside = (time >= start + hold / 2) & (time <= start + hold)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError(f"no samples in the level held from {start:g} s")
+        means.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return np.array(means)
+
+
+def pulse_widths(time, value, level):
+    """Widths of the high pulses of value that start and end inside the waveform."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if not widths:
+        raise measure.MeasureError("no whole pulse")
+    return np.array(widths)
+
+
+def settle_time(time, value, target, band, start=0.0):
+    """First time after which value stays within band of target, or None."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("settling needs equal finite arrays")
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(value - target) > band))[0]
+    if outside.size == 0:
+        return float(time[after][0] - start)
+    if outside[-1] == time.size - 1:
+        return None
+    return float(time[outside[-1] + 1] - start)
+
+
+def _pump_nets(netlist_path, code, force="vss"):
+    ports, _ = subckt(netlist_path, "cp")
+    nets = {port: port for port in ports}
+    nets.update({f"icp{bit}": "vdd" if code >> bit & 1 else "vss" for bit in range(6)})
+    nets.update({"en": "vdd", "force_lo": "vss", "force_mid": "vss", "force_hi": "vss"})
+    nets.update({"vzero": "vzero_node"})
+    return ports, nets
+
+
+def pump(where, run_folder, code=PUMP_CODE):
+    """Unit current, up/down mismatch and the bias taps, with iref from the bias cell and vctrl held at the window's
+    ends and middle."""
+    cells = common.netlist(run_folder, ["bias", "cp"])
+    low, high = window(where.vdd)
+    levels = np.array([low, (low + high) / 2, high])
+    starts = PUMP_SETTLE + PUMP_HOLD * np.arange(levels.size)
+    stop = starts[-1] + PUMP_HOLD
+    points = " ".join(f"{start:.6g} {v:.4f} {start + PUMP_HOLD - EDGE:.6g} {v:.4f}" for start, v in zip(starts, levels))
+    ports, nets = _pump_nets(cells, code)
+    nets["vzero"] = "vctrl"
+    currents, taps = {}, {}
+    for side in ("up", "down"):
+        up, down = (1, 0) if side == "up" else (0, 1)
+        deck = "\n".join([
+            f"pump unit {side}",
+            f".include {common.header(where, run_folder)}",
+            f".include {cells}",
+            "Vdd vdd 0 pwl(0 0 200p {vdd})", "Vss vss 0 0",
+            f"Vup up_source 0 {{{up}*vdd}}", "Rup up_source up 1k",
+            f"Vupb upb_source 0 {{{1 - up}*vdd}}", "Rupb upb_source upb 1k",
+            f"Vdn dn_source 0 {{{down}*vdd}}", "Rdn dn_source dn 1k",
+            f"Vdnb dnb_source 0 {{{1 - down}*vdd}}", "Rdnb dnb_source dnb 1k",
+            f"Vhold vctrl 0 PWL(0 {levels[0]:.4f} {points})",
+            "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+            instance("cp", "cp", ports, nets),
+            ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
+            f".tran 20p {stop:.6g} uic",
+            ".control", "run", "wrdata pump.txt i(vhold) v(vref_lo) v(vref_mid) v(vref_hi)", ".endc", ".end", ""])
+        common.ngspice(deck, run_folder, f"pump_{side}")
+        time, columns = measure.read_wrdata(run_folder / "pump.txt", ["i", "lo", "mid", "hi"])
+        currents[side] = held_currents(time, columns["i"], starts, PUMP_HOLD - EDGE)
+        taps = {name: float(columns[name][-1]) for name in ("lo", "mid", "hi")}
+    up, down = currents["up"], -currents["down"]
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise common.BenchError(f"pump currents have the wrong sign: up {currents['up']}, down {currents['down']}")
+    return {"i_unit": float(np.mean((up + down) / 2) / code), "mismatch": float(np.max(np.abs(up / down - 1)) *
+            np.sign((up / down - 1)[np.argmax(np.abs(up / down - 1))])), "vref_lo": taps["lo"],
+            "vref_mid": taps["mid"], "vref_hi": taps["hi"], "levels": levels, "up": up, "down": down}
+
+
+def reset_pulse(where, run_folder):
+    """The detector's reset pulse: width of the up and down pulses with ref and fb rising together."""
+    cells = common.netlist(run_folder, ["pfd"])
+    kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L"])
+    first = 1e-9
+    stop = first + RESET_CYCLES * RESET_PERIOD
+    pulse = f"pulse({{vdd}} 0 {first:g} {EDGE:g} {EDGE:g} {RESET_PERIOD / 2 - EDGE:g} {RESET_PERIOD:g})"
+    deck = "\n".join([
+        "detector reset pulse",
+        f".include {common.header(where, run_folder)}",
+        f".include {cells}", kit,
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        f"Vref ref_source 0 {pulse}", "Xref vss vdd ref_source ref INVx2_ASAP7_75t_L",
+        f"Vfb fb_source 0 {pulse}", "Xfb vss vdd fb_source fb INVx2_ASAP7_75t_L",
+        "Xpfd ref fb up upb dn dnb vdd vss pfd",
+        f"Cup up vss {{0.15f*wire}}", f"Cdn dn vss {{0.15f*wire}}",
+        ".options method=trap",
+        f".tran 1p {stop:.6g} 0 2p",
+        ".control", "run", "wrdata reset.txt v(up) v(dn)", ".endc", ".end", ""])
+    common.ngspice(deck, run_folder, "reset")
+    time, columns = measure.read_wrdata(run_folder / "reset.txt", ["up", "dn"])
+    widths = np.concatenate([pulse_widths(time, columns[name], where.vdd / 2) for name in ("up", "dn")])
+    return float(np.median(widths))
+
+
+def force_settling(where, run_folder):
+    """Time for vctrl and the filter's zero node to come within FORCE_BAND of vref_mid under force_mid, from the
+    window's bottom, and the time constant that gives."""
+    cells = common.netlist(run_folder, ["bias", "cp", "lf"])
+    ports, nets = _pump_nets(cells, PUMP_CODE)
+    nets["force_mid"] = "vdd"
+    lf_ports, lf_body = subckt(cells, "lf")
+    zero = "vzero_node" if "vzero" in lf_ports else "xlf.zero"
+    lf_nets = {"vctrl": "vctrl", "vss": "vss", "vzero": "vzero_node"}
+    low, _ = window(where.vdd)
+    deck = "\n".join([
+        "forced level settling",
+        f".include {common.header(where, run_folder)}",
+        f".include {cells}",
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+        "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+        instance("cp", "cp", ports, nets),
+        instance("lf", "lf", lf_ports, lf_nets),
+        f".ic v(vctrl)={low:.4f} v({zero})={low:.4f}",
+        ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
+        f".tran 50p {FORCE_STOP:g} 0 200p",
+        ".control", "run", f"wrdata force.txt v(vctrl) v({zero}) v(vref_mid)", ".endc", ".end", ""])
+    common.ngspice(deck, run_folder, "force")
+    time, columns = measure.read_wrdata(run_folder / "force.txt", ["vctrl", "zero", "mid"])
+    target = float(columns["mid"][-1])
+    times = [settle_time(time, columns[name], target, FORCE_BAND) for name in ("vctrl", "zero")]
+    if any(t is None for t in times):
+        raise common.BenchError(f"forced level not within {FORCE_BAND * 1e3:g} mV of vref_mid in {FORCE_STOP * 1e9:g} ns")
+    settle = max(times)
+    start = abs(low - target)
+    return settle, settle / np.log(start / FORCE_BAND)
+
+
+def survey_settings(taps, vdd, bands=SURVEY_BANDS):
+    """Bands in the order run, each at the window's ends and the calibration taps, alternating direction."""
+    low, high = window(vdd)
+    voltages = [low, taps[0], taps[1], taps[2], high]
+    settings = []
+    for k, band in enumerate(bands):
+        settings += [(band, v) for v in (voltages if k % 2 == 0 else voltages[::-1])]
+    return settings, np.array(voltages)
+
+
+def tuning_grid(settings, frequencies, bands, voltages):
+    """frequencies[i, j] of bands[i] at voltages[j] from the survey's run order."""
+    if len(settings) != len(frequencies):
+        raise measure.MeasureError("one frequency for each survey setting")
+    table = {(band, round(v, 6)): f for (band, v), f in zip(settings, frequencies)}
+    try:
+        return np.array([[table[(band, round(v, 6))] for v in voltages] for band in bands], float)
+    except KeyError as missing:
+        raise measure.MeasureError(f"survey has no frequency for {missing}") from None
+
+
+def ring_survey(where, run_folder, taps, bands=SURVEY_BANDS):
+    """Loaded ring frequencies over bands and control voltages, in one transient of the ring bench's deck."""
+    import ring_bench
+
+    settings, voltages = survey_settings(taps, where.vdd, bands)
+    frequencies, _ = ring_bench.simulate(where, run_folder, settings, "survey")
+    return np.array(bands), voltages, tuning_grid(settings, frequencies, bands, voltages)
