@@ -13,13 +13,14 @@ WINDOW_LOW = 0.18
 WINDOW_HEADROOM = 0.19
 PUMP_CODE = 32
 PUMP_SETTLE = 12e-9
-PUMP_HOLD = 5e-9
+PUMP_HOLD = 30e-9
 EDGE = 20e-12
 FORCE_STOP = 400e-9
 FORCE_BAND = 2e-3
 RESET_PERIOD = 4e-9
 RESET_CYCLES = 3
-SURVEY_BANDS = (0, 5, 10, 15)
+SURVEY_BANDS = (0, 4, 8, 12, 15)
+REGS = common.ROOT / "rtl" / "regs.sv"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -112,6 +113,32 @@ def settle_time(time, value, target, band, start=0.0):
     return float(time[outside[-1] + 1] - start)
 
 
+def converged(run_folder, name, variants):
+    """Run the first deck of variants that converges. The pump's force amplifiers and the detector's set loop
+    leave some corners without an operating point for one solver or start, so each deck comes as an operating
+    point with KLU, then with the default solver, then from a supply ramp without one."""
+    failures = []
+    for deck in variants:
+        try:
+            return common.ngspice(deck, run_folder, name)
+        except common.BenchError as error:
+            failures.append(str(error))
+    raise common.BenchError(f"{name}: no variant converged: " + "; ".join(failures))
+
+
+def starts(text):
+    """The three starts of one deck, whose supply, solver and start lines read @SUPPLY@, @SOLVER@ and @START@."""
+    ramp = [("@SUPPLY@", "Vdd vdd 0 pwl(0 0 1n {vdd})"), ("@SOLVER@", "method=trap"), ("@START@", "uic")]
+    steady = [("@SUPPLY@", "Vdd vdd 0 {vdd}"), ("@START@", "")]
+    variants = []
+    for marks in (steady + [("@SOLVER@", "method=trap klu")], steady + [("@SOLVER@", "method=trap")], ramp):
+        deck = text
+        for mark, value in marks:
+            deck = deck.replace(mark, value)
+        variants.append(deck)
+    return variants
+
+
 def _pump_nets(netlist_path, code, force="vss"):
     ports, _ = subckt(netlist_path, "cp")
     nets = {port: port for port in ports}
@@ -126,20 +153,21 @@ def pump(where, run_folder, code=PUMP_CODE):
     ends and middle."""
     cells = common.netlist(run_folder, ["bias", "cp"])
     low, high = window(where.vdd)
-    levels = np.array([low, (low + high) / 2, high])
-    starts = PUMP_SETTLE + PUMP_HOLD * np.arange(levels.size)
-    stop = starts[-1] + PUMP_HOLD
-    points = " ".join(f"{start:.6g} {v:.4f} {start + PUMP_HOLD - EDGE:.6g} {v:.4f}" for start, v in zip(starts, levels))
+    # the pump starts at mid-window, as the controller forces it, then visits the ends
+    levels = np.array([(low + high) / 2, low, high])
+    holds = PUMP_SETTLE + PUMP_HOLD * np.arange(levels.size)
+    stop = holds[-1] + PUMP_HOLD
+    points = " ".join(f"{start:.6g} {v:.4f} {start + PUMP_HOLD - EDGE:.6g} {v:.4f}" for start, v in zip(holds, levels))
     ports, nets = _pump_nets(cells, code)
     nets["vzero"] = "vctrl"
     currents, taps = {}, {}
     for side in ("up", "down"):
         up, down = (1, 0) if side == "up" else (0, 1)
-        deck = "\n".join([
+        lines = [
             f"pump unit {side}",
             f".include {common.header(where, run_folder)}",
             f".include {cells}",
-            "Vdd vdd 0 pwl(0 0 200p {vdd})", "Vss vss 0 0",
+            "@SUPPLY@", "Vss vss 0 0",
             f"Vup up_source 0 {{{up}*vdd}}", "Rup up_source up 1k",
             f"Vupb upb_source 0 {{{1 - up}*vdd}}", "Rupb upb_source upb 1k",
             f"Vdn dn_source 0 {{{down}*vdd}}", "Rdn dn_source dn 1k",
@@ -147,12 +175,11 @@ def pump(where, run_folder, code=PUMP_CODE):
             f"Vhold vctrl 0 PWL(0 {levels[0]:.4f} {points})",
             "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
             instance("cp", "cp", ports, nets),
-            ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
-            f".tran 20p {stop:.6g} uic",
-            ".control", "run", "wrdata pump.txt i(vhold) v(vref_lo) v(vref_mid) v(vref_hi)", ".endc", ".end", ""])
-        common.ngspice(deck, run_folder, f"pump_{side}")
+            ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000", f".tran 20p {stop:.6g} @START@",
+            ".control", "run", "wrdata pump.txt i(vhold) v(vref_lo) v(vref_mid) v(vref_hi)", ".endc", ".end", ""]
+        converged(run_folder, f"pump_{side}", starts("\n".join(lines)))
         time, columns = measure.read_wrdata(run_folder / "pump.txt", ["i", "lo", "mid", "hi"])
-        currents[side] = held_currents(time, columns["i"], starts, PUMP_HOLD - EDGE)
+        currents[side] = held_currents(time, columns["i"], holds, PUMP_HOLD - EDGE)
         taps = {name: float(columns[name][-1]) for name in ("lo", "mid", "hi")}
     up, down = currents["up"], -currents["down"]
     if np.any(up <= 0) or np.any(down <= 0):
@@ -173,15 +200,17 @@ def reset_pulse(where, run_folder):
         "detector reset pulse",
         f".include {common.header(where, run_folder)}",
         f".include {cells}", kit,
-        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        "@SUPPLY@", "Vss vss 0 0",
         f"Vref ref_source 0 {pulse}", "Xref vss vdd ref_source ref INVx2_ASAP7_75t_L",
         f"Vfb fb_source 0 {pulse}", "Xfb vss vdd fb_source fb INVx2_ASAP7_75t_L",
         "Xpfd ref fb up upb dn dnb vdd vss pfd",
         f"Cup up vss {{0.15f*wire}}", f"Cdn dn vss {{0.15f*wire}}",
-        ".options method=trap",
-        f".tran 1p {stop:.6g} 0 2p",
+        # the detector's flops and their set gate form a loop that the operating point can't always resolve
+        ".nodeset v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+        ".options @SOLVER@",
+        f".tran 1p {stop:.6g} 0 2p @START@",
         ".control", "run", "wrdata reset.txt v(up) v(dn)", ".endc", ".end", ""])
-    common.ngspice(deck, run_folder, "reset")
+    converged(run_folder, "reset", starts(deck))
     time, columns = measure.read_wrdata(run_folder / "reset.txt", ["up", "dn"])
     widths = np.concatenate([pulse_widths(time, columns[name], where.vdd / 2) for name in ("up", "dn")])
     return float(np.median(widths))
@@ -193,24 +222,24 @@ def force_settling(where, run_folder):
     cells = common.netlist(run_folder, ["bias", "cp", "lf"])
     ports, nets = _pump_nets(cells, PUMP_CODE)
     nets["force_mid"] = "vdd"
-    lf_ports, lf_body = subckt(cells, "lf")
-    zero = "vzero_node" if "vzero" in lf_ports else "xlf.zero"
-    lf_nets = {"vctrl": "vctrl", "vss": "vss", "vzero": "vzero_node"}
+    lf_ports, _ = subckt(cells, "lf")
+    zero = "vzero_node"
+    lf_nets = {"vctrl": "vctrl", "vss": "vss", "vzero": zero}
     low, _ = window(where.vdd)
     deck = "\n".join([
         "forced level settling",
         f".include {common.header(where, run_folder)}",
         f".include {cells}",
-        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        "@SUPPLY@", "Vss vss 0 0",
         "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
         "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
         instance("cp", "cp", ports, nets),
         instance("lf", "lf", lf_ports, lf_nets),
         f".ic v(vctrl)={low:.4f} v({zero})={low:.4f}",
-        ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
-        f".tran 50p {FORCE_STOP:g} 0 200p",
+        ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
+        f".tran 50p {FORCE_STOP:g} 0 200p @START@",
         ".control", "run", f"wrdata force.txt v(vctrl) v({zero}) v(vref_mid)", ".endc", ".end", ""])
-    common.ngspice(deck, run_folder, "force")
+    converged(run_folder, "force", starts(deck))
     time, columns = measure.read_wrdata(run_folder / "force.txt", ["vctrl", "zero", "mid"])
     target = float(columns["mid"][-1])
     times = [settle_time(time, columns[name], target, FORCE_BAND) for name in ("vctrl", "zero")]
@@ -222,12 +251,13 @@ def force_settling(where, run_folder):
 
 
 def survey_settings(taps, vdd, bands=SURVEY_BANDS):
-    """Bands in the order run, each at the window's ends and the calibration taps, alternating direction."""
+    """Settings in run order: every band at each control voltage, the bands walked back and forth, so that the
+    control steps only three times; the voltages are the window's ends and the calibration taps."""
     low, high = window(vdd)
-    voltages = [low, taps[0], taps[1], taps[2], high]
+    voltages = [low, taps[0], taps[2], high]
     settings = []
-    for k, band in enumerate(bands):
-        settings += [(band, v) for v in (voltages if k % 2 == 0 else voltages[::-1])]
+    for k, v in enumerate(voltages):
+        settings += [(band, v) for band in (bands if k % 2 == 0 else bands[::-1])]
     return settings, np.array(voltages)
 
 
@@ -249,3 +279,15 @@ def ring_survey(where, run_folder, taps, bands=SURVEY_BANDS):
     settings, voltages = survey_settings(taps, where.vdd, bands)
     frequencies, _ = ring_bench.simulate(where, run_folder, settings, "survey")
     return np.array(bands), voltages, tuning_grid(settings, frequencies, bands, voltages)
+
+
+def cal_gain(path=REGS):
+    """Reset value of the calibration gain register, from the RTL."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise common.BenchError(f"can't read {path}: {error}") from None
+    match = re.search(r"\bCalGainReset\s*=\s*16'd(\d+)\s*;", text)
+    if not match:
+        raise common.BenchError(f"no CalGainReset in {path}")
+    return int(match.group(1))

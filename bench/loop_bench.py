@@ -4,16 +4,18 @@ from pathlib import Path
 
 import numpy as np
 
+import characterise
 import common
 import measure
 import settle_bench
 
+common.sys.path.insert(0, str(common.ROOT))
+from loopmodel import calibration, params, timedomain  # noqa: E402
+
 REF_HZ = 250e6
 RATIO = 20
-# gain calibration is not built yet. With the ring gain measured at tt (about 13 GHz/V) code 32 gave a
-# per-cycle loop gain near 2, and code 2 left a static phase offset of 14 ps at wire = 2 from the pump's
-# mismatch at two units; code 4 puts the crossover near 8 MHz
-ICP_CODE = 4
+# the modulator held at the peak of N = 20 (62/32), so the transistors make the 0 to +3 jumps it asks for
+MCODE = 62
 START_ERROR = 20e-12
 RELEASE = 1e-9
 PROBE_WINDOW = 1.5e-9
@@ -26,7 +28,10 @@ CYCLES = 10
 DRIVER_DELAY = 4e-12
 SPICE = ["ring.sp", "phases.sp", "ctrl.sp", "pll.sp"]
 TAPS = " ".join(f"ph{i}" for i in range(10))
-WAVES = ["ref", "fb", "clk_div", "vctrl", "xpll.xlf.zero", "i(vsupply)"]
+POINTER = [f"xpll.ptr{bit}" for bit in range(4, -1, -1)]
+WAVES = ["ref", "fb", "clk_div", "vctrl", "xpll.vzero", "i(vsupply)"] + POINTER
+# the pointer is read this long after each fb rise, once the logic and its buffers have moved it
+POINTER_DELAY = 2e-9
 
 
 def count_errors(fb, clk_div, ratio):
@@ -57,11 +62,11 @@ def ring_frequency(clk_div, start, stop):
     return measure.frequency_of_edges(clk_div[(clk_div > start) & (clk_div < stop)])
 
 
-def probe(where, run_folder, name, band, vlock):
+def probe(where, run_folder, name, band, vlock, icp):
     """Pump off and no reference for PROBE_WINDOW after release: the clk_div frequency there, the last fb rise
     (the divider's short periods after reset end with it) and the first clk_div rise after release."""
     stop = RELEASE + PROBE_WINDOW
-    _, _, edges = simulate(where, run_folder, name, band, vlock, FAR, FAR, stop)
+    _, _, edges = simulate(where, run_folder, name, band, vlock, FAR, FAR, stop, icp)
     try:
         speed = ring_frequency(edges["clk_div"], RELEASE, stop)
     except measure.MeasureError as error:
@@ -150,15 +155,15 @@ def agreement(transistor, model, open_loop):
 def filter_capacitors(netlist_path, cscale):
     """C1 (series with R1) and C2 (shunt on vctrl) of the lf subcircuit, in farads at this corner."""
     text = Path(netlist_path).read_text(errors="replace")
-    body = re.search(r"(?ims)^\.subckt\s+lf\s+vctrl\s+vss\s*$(.*?)^\.ends", text)
+    body = re.search(r"(?ims)^\.subckt\s+lf\s+vctrl\s+vzero\s+vss\s*$(.*?)^\.ends", text)
     if not body:
-        raise common.BenchError(f"no .subckt lf vctrl vss in {netlist_path}")
+        raise common.BenchError(f"no .subckt lf vctrl vzero vss in {netlist_path}")
     values = {}
     for name, plus, minus, value in re.findall(r"(?im)^(C\w+)\s+(\S+)\s+(\S+)\s+\{([0-9.]+[pf])\*cscale\}", body.group(1)):
         nodes = {plus.lower(), minus.lower()}
         if nodes == {"vctrl", "vss"}:
             values["c2"] = value
-        elif "vss" in nodes and "vctrl" not in nodes:
+        elif nodes == {"vzero", "vss"}:
             values.setdefault("c1", value)
     if set(values) != {"c1", "c2"}:
         raise common.BenchError(f"lf in {netlist_path} has no recognisable C1 and C2")
@@ -168,12 +173,12 @@ def filter_capacitors(netlist_path, cscale):
 
 def filter_charge(time, waves, c1, c2, start, stop):
     """Charge that entered the filter between start and stop, from its two capacitor voltages."""
-    zero = np.interp([start, stop], time, waves["xpll.xlf.zero"])
+    zero = np.interp([start, stop], time, waves["xpll.vzero"])
     vctrl = np.interp([start, stop], time, waves["vctrl"])
     return c1 * (zero[1] - zero[0]) + c2 * (vctrl[1] - vctrl[0])
 
 
-def deck(where, run_folder, band, vlock, ref_start, pump_on, stop):
+def deck(where, run_folder, band, vlock, ref_start, pump_on, stop, icp, spread):
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, common.leaf_cells())
     kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"])
@@ -205,10 +210,10 @@ vpump pump_source 0 pwl(0 {{vdd}} {pump_on:.6g} {{vdd}} {pump_on + 20e-12:.6g} 0
 rpump pump_source pump_gate 1k
 xpump_driver pump_gate pump_en vdd_bench vss bench_inverter
 
-xpll ref fb rst_n rst vdd_bench pump_en vss vss vss vss vctrl {TAPS} clk_div vdd vdd_logic vss pll
-+ n={RATIO} band={band} icp={ICP_CODE} mcode=0
+xpll ref fb rst_n rst vdd_bench pump_en vss vss vss {"vdd_bench" if spread else "vss"} vctrl {TAPS} clk_div vdd vdd_logic vss pll
++ n={RATIO} band={band} icp={icp} mcode={MCODE}
 
-.ic v(vctrl)={vlock:.6g} v(xpll.xlf.zero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
+.ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
 {common.OPTIONS}
 .tran 1p {stop:.6g} 0 {MAX_STEP:g} uic
 
@@ -220,12 +225,41 @@ wrdata waves.txt {" ".join(w if w.startswith("i(") else f"v({w})" for w in WAVES
 """
 
 
-def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop):
-    common.ngspice(deck(where, run_folder, band, vlock, ref_start, pump_on, stop), run_folder, name)
+def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop, icp, spread=False):
+    common.ngspice(deck(where, run_folder, band, vlock, ref_start, pump_on, stop, icp, spread), run_folder, name)
     time, waves = measure.read_wrdata(run_folder / "waves.txt", WAVES)
     half = where.vdd / 2
     edges = {name: measure.crossings(time, waves[name], half) for name in ("ref", "fb", "clk_div")}
     return time, waves, edges
+
+
+def calibrated_code(fit, taps, gain):
+    """The pump code that the controller's calibration gives on the fitted band: 512-cycle counts at vref_lo and
+    vref_hi and icp = cal_gain / (C_hi - C_lo), rounded half up."""
+    low, high = (np.polynomial.polynomial.polyval(v - fit["center"], fit["coefficients"]) for v in (taps[0], taps[2]))
+    diff = (calibration.count(high, RATIO, calibration.CAL_CYCLES, REF_HZ)
+            - calibration.count(low, RATIO, calibration.CAL_CYCLES, REF_HZ))
+    if diff <= 0:
+        raise common.BenchError(f"band {fit['band']}: count difference {diff} between the calibration taps")
+    return calibration.icp_code(gain, diff)
+
+
+def model_errors(corner, band, icp, vctrl, phase_error, jumps, cycles, pump=True):
+    """fb less ref at each reference edge in the model, from the same start and with the same jumps."""
+    loop = timedomain.Loop(corner, RATIO, band, icp, vctrl, phase_error=phase_error)
+    loop.set_controls(pump_en=pump)
+    refs, fbs = [], []
+    for _ in range(4 * cycles + 8):
+        kind, time = loop.next_event()
+        if kind == "fb":
+            if len(fbs) < len(jumps):
+                loop.set_controls(jump=int(jumps[len(fbs)]))
+            fbs.append(time)
+        else:
+            refs.append(time)
+        if len(refs) >= cycles and len(fbs) >= cycles:
+            return np.array(fbs[:cycles]) - np.array(refs[:cycles])
+    raise common.BenchError(f"the model gave no {cycles} paired ref and fb edges")
 
 
 def run():
@@ -234,15 +268,21 @@ def run():
     shutil.copy(common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp", run_folder / "ctrl_cosim.vvp")
     fit = settle_bench.fit_oscillator(where, run_folder)
 
+    # block figures for the model: pump current and mismatch, taps, detector reset pulse, filter
+    pump = characterise.pump(where, run_folder)
+    taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
+    reset = characterise.reset_pulse(where, run_folder)
+    icp = calibrated_code(fit, taps, characterise.cal_gain())
+
     # two short open-loop probes: the first reads the ring at the fit's lock voltage, the second at the corrected
     # voltage, and also gives the fb edge that starts the divider's first whole period
     target = RATIO * REF_HZ
     fit_slope = np.polynomial.polynomial.polyval(fit["vlock"] - fit["center"], np.polynomial.polynomial.polyder(fit["coefficients"]))
     if not fit_slope > 0:
         raise common.BenchError("fitted tuning curve does not rise at the lock voltage")
-    speed, _, _ = probe(where, run_folder, "speed", fit["band"], fit["vlock"])
+    speed, _, _ = probe(where, run_folder, "speed", fit["band"], fit["vlock"], icp)
     probe_vlock = fit["vlock"] + (target - speed) / fit_slope
-    probe_speed, start, first_clock = probe(where, run_folder, "probe", fit["band"], probe_vlock)
+    probe_speed, start, first_clock = probe(where, run_folder, "probe", fit["band"], probe_vlock, icp)
 
     # the last step along the slope between the two probes; the whole period's start moves with the period
     # counted since the divider's first clock, and the period is RATIO clocks
@@ -250,10 +290,12 @@ def run():
     vlock = probe_vlock + (target - probe_speed) / slope
     steady = first_clock + (start - first_clock) * probe_speed / target + RATIO / target
 
-    # the same start with ref leading that edge by the starting error; the measured cycles follow it
+    # the same start with ref leading that edge by the starting error and the modulator at the peak of N = 20;
+    # the measured cycles follow it
     ref_start = steady - START_ERROR - DRIVER_DELAY
     stop = ref_start + (CYCLES + 1.08) / REF_HZ
-    time, waves, edges = simulate(where, run_folder, "loop", fit["band"], vlock, ref_start, steady + PUMP_DELAY, stop)
+    time, waves, edges = simulate(where, run_folder, "loop", fit["band"], vlock, ref_start, steady + PUMP_DELAY, stop,
+                                  icp, spread=True)
     try:
         seen = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
     except measure.MeasureError as error:
@@ -263,12 +305,20 @@ def run():
                                 f"prediction: the probes took the wrong fb edge")
     steady = seen
     ref = edges["ref"][edges["ref"] >= ref_start + 0.5 / REF_HZ]
+    before = edges["fb"][edges["fb"] < steady + 0.5 / REF_HZ]
     fb = edges["fb"][edges["fb"] >= steady + 0.5 / REF_HZ]
-    if ref.size < CYCLES or fb.size < CYCLES + 1:
+    if ref.size < CYCLES or fb.size < CYCLES + 1 or before.size == 0:
         raise common.BenchError(f"{ref.size} ref and {fb.size} fb edges in a run of {CYCLES} reference cycles")
 
-    errors = start_errors(ref[:CYCLES], fb)
-    counts = count_errors(fb[:CYCLES + 1], edges["clk_div"], RATIO)
+    try:
+        errors = start_errors(ref[:CYCLES], fb)
+        counts = count_errors(fb[:CYCLES + 1], edges["clk_div"], RATIO)
+        reads = np.concatenate(([before[-1]], fb[:CYCLES - 1])) + POINTER_DELAY
+        pointers = pointer_codes(time, [waves[bit] for bit in POINTER], reads, where.vdd)
+        jumps = jump_sizes(pointers)
+    except measure.MeasureError as error:
+        raise common.BenchError(f"loop: {error}") from None
+
     # charge of the first correction on the filter's capacitors, less the leakage of an equal window before it
     c1, c2 = filter_capacitors(run_folder / "cells.spice", where.params.get("cscale", 1.0))
     charge = filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0], ref[0] + PULSE_WINDOW[1])
@@ -278,13 +328,37 @@ def run():
     current = -waves["i(vsupply)"]
     power = measure.mean_power(time, current, where.vdd, *window)
 
+    # the model from the transistors' start with their jumps, its ring the line through the two probes
+    r1, c1_model, c2_model = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
+                                                        where.params.get("cscale", 1.0))
+    tuning = params.LineTuning(fit["band"], probe_vlock, probe_speed, slope)
+    low, high = characterise.window(where.vdd)
+    # no level is forced in this run, so the forced settling constant is never used; R1 C1 stands in
+    corner = params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1_model, c2_model, reset, pump["mismatch"], *taps,
+                           low, high, r1 * c1_model, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
+    start_vctrl = float(np.interp(ref[0], time, waves["vctrl"]))
+    try:
+        model = model_errors(corner, fit["band"], icp, start_vctrl, errors[0], jumps, CYCLES)
+        drift = model_errors(corner, fit["band"], icp, start_vctrl, errors[0], jumps, CYCLES, pump=False)
+        response_pct, gain_pct = agreement(errors, model, drift)
+    except (ValueError, measure.MeasureError) as error:
+        raise common.BenchError(f"model comparison: {error}") from None
+
     common.report("loop", {
         "count_err": int(np.max(counts)),
         "sign_ok": int(corrects(errors[0], charge)),
         "power_mw": power * 1e3,
+        "model_err_pct": response_pct,
+        "model_gain_err_pct": gain_pct,
         "start_err_ps": errors[0] * 1e12,
         "end_err_ps": errors[-1] * 1e12,
+        "model_end_err_ps": model[-1] * 1e12,
+        "open_end_err_ps": drift[-1] * 1e12,
         "first_charge_fc": charge * 1e15,
+        "jumps": int(np.count_nonzero(jumps)),
+        "first_jump_cycle": int(np.flatnonzero(jumps)[0]) if np.any(jumps) else -1,
+        "largest_jump": int(np.max(jumps)),
+        "icp": icp,
         "band": fit["band"],
         "vlock_v": vlock,
         "speed_freq_err_ppm": (speed / target - 1) * 1e6,

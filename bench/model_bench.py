@@ -18,19 +18,6 @@ REF_HZ = 250e6
 SPREAD_RATIOS = (10, 20)
 COLD_START_RATIOS = (10, 20)
 FIT_POINTS = 7
-REGS = common.ROOT / "rtl" / "regs.sv"
-
-
-def cal_gain(path=REGS):
-    """Reset value of the calibration gain register, from the RTL."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise common.BenchError(f"can't read {path}: {error}") from None
-    match = re.search(r"(?i)\bCAL_GAIN_RESET\s*=\s*(?:\d+\s*'\s*d\s*)?(\d+)", text)
-    if not match:
-        raise common.BenchError(f"no CAL_GAIN_RESET in {path}")
-    return int(match.group(1))
 
 
 def oscillator_fit(corner, band):
@@ -52,7 +39,12 @@ def measure_corner(where, run_folder):
     """Block measurements at the point, and the loop model's corner built from them."""
     pump = characterise.pump(where, run_folder)
     reset = characterise.reset_pulse(where, run_folder)
-    force_settle, tau_force = characterise.force_settling(where, run_folder)
+    # without a forced settling there is no cold start, so its rows fail and the rest of the model still runs
+    try:
+        force_settle, tau_force = characterise.force_settling(where, run_folder)
+    except common.BenchError as error:
+        print(f"model: forced settling not measured, so no cold start: {error}", file=sys.stderr)
+        force_settle, tau_force = None, None
     r1, c1, c2 = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
                                             where.params.get("cscale", 1.0))
     taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
@@ -60,11 +52,13 @@ def measure_corner(where, run_folder):
     low, high = characterise.window(where.vdd)
     tuning = params.Tuning(bands, vctrls, freqs)
     corner = params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps, low, high,
-                           tau_force, cal_gain=cal_gain(), f_ref=REF_HZ)
+                           tau_force, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
     blocks = {"i_unit_ua": pump["i_unit"] * 1e6, "pump_mismatch_pct": pump["mismatch"] * 100,
-              "reset_ps": reset * 1e12, "force_settle_ns": force_settle * 1e9, "r1_kohm": r1 / 1e3,
+              "reset_ps": reset * 1e12, "r1_kohm": r1 / 1e3,
               "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "vref_lo_v": taps[0], "vref_hi_v": taps[2],
               "tuning_residual_pct": tuning.residual() * 100}
+    if force_settle is not None:
+        blocks["force_settle_ns"] = force_settle * 1e9
     record = {"note": f"block measurements of the model bench at {where.tag}", "corner": where.corner,
               "vdd": where.vdd, "tuning": {"bands": bands.tolist(), "vctrls": vctrls.tolist(), "freqs": freqs.tolist()},
               "i_unit": pump["i_unit"], "r1": r1, "c1": c1, "c2": c2, "t_reset": reset, "mismatch": pump["mismatch"],
@@ -121,7 +115,9 @@ def spread_figures(corner, run_folder, ratio):
     return result
 
 
-def cold_start(run_folder):
+def cold_start(corner, run_folder):
+    if corner.tau_force is None:
+        raise ValueError("no forced settling was measured at this point")
     result = {}
     for ratio in COLD_START_RATIOS:
         start = coldstart.cold_start(run_folder / "corner.json", ratio, run_folder / f"coldstart_n{ratio}")
@@ -144,7 +140,7 @@ def run():
         section(f"spread at N = {ratio}", result, lambda ratio=ratio: spread_figures(corner, run_folder, ratio))
     if all(f"triangle_n{ratio}_err_pct" in result for ratio in SPREAD_RATIOS):
         result["triangle_err_pct"] = max(result[f"triangle_n{ratio}_err_pct"] for ratio in SPREAD_RATIOS)
-    section("cold start", result, lambda: cold_start(run_folder))
+    section("cold start", result, lambda: cold_start(corner, run_folder))
 
     # settling run on the codes that the controller's search and calibration give at N = 20
     band = calibration.band_search(corner, settle_bench.RATIO)

@@ -13,14 +13,15 @@ BANDS = 16
 PHASES = 10
 WINDOW_LOW = 0.18
 WINDOW_TOP_MARGIN = 0.19
-REF_LOW = 0.35
-REF_HIGH = 0.64
+REF_LOW = 0.335
+REF_HIGH = 0.65
 GAIN_BANDS = (0, 15)
 GAIN_POINTS = 3
+CAL_CYCLES = 512
 EDGE = 50e-12
-WARMUP = 2.5e-9
-SETTLE = 0.1e-9
-BIG_STEP_SETTLE = 1e-9
+WARMUP = 3.5e-9
+SETTLE = 0.6e-9
+BIG_STEP_SETTLE = 2e-9
 BANK_SETTLE = 0.4e-9
 CYCLES = 1.2
 MAX_STEP = 3e-12
@@ -34,13 +35,14 @@ def window(vdd):
 def expected_frequency(band, vctrl):
     """A low guess of the loaded ring over the corners (0.6 of tt), used only to size each segment."""
     share = (vctrl - WINDOW_LOW) / 0.33
-    low, high = 3.06e9 / (1 + 0.18 * band), 5.03e9 / (1 + 0.132 * band)
+    low, high = 3.3e9 / (1 + 0.14 * band), 4.3e9 / (1 + 0.14 * band)
     return low + (high - low) * share
 
 
 def segment_length(band, vctrl, previous=None):
-    """Settling, then the periods measured. The taps settle slower than the frequency after a large control step
-    or a switch of the larger bank bits, so those segments wait longer."""
+    """Settling, then the periods measured. Each stage's decoupled supply takes about 0.5 ns to settle to 0.3 %
+    after a bank switch and longer after a large control step, and the taps settle slower after a switch of the
+    larger bank bits, so those segments wait longer."""
     settle = SETTLE
     if previous is not None:
         old_band, old_vctrl = previous
@@ -108,10 +110,11 @@ def deck(where, run_folder, settings, name):
     loaded = real_loads()
     kit = kit_cells(run_folder, netlist, ["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]))
 
+    # segment edges on whole picoseconds, because at ff and -40 C the time step collapsed at a band edge off that grid
     starts, stop, previous = [], WARMUP, None
     for band, vctrl in settings:
         starts.append(stop)
-        stop += segment_length(band, vctrl, previous)
+        stop = round(stop + segment_length(band, vctrl, previous), 12)
         previous = (band, vctrl)
 
     vdd = where.vdd
@@ -249,15 +252,22 @@ def gain_points(vdd):
     return list(np.linspace(REF_LOW * vdd, REF_HIGH * vdd, GAIN_POINTS))
 
 
+def taps(vdd):
+    return REF_LOW * vdd, REF_HIGH * vdd
+
+
 def plan(vdd):
-    """Settings in run order: every band at the window's bottom, then at its top, in Gray order so that one bank
-    bit switches at a time, then the gain bands across the lock window. There is one full-window control step."""
+    """Settings in run order: every band at the window's bottom, at vref_lo, at vref_hi and at the window's top,
+    each sweep in Gray order (one bank bit switches at a time) and the next one back, then the gain bands at the
+    middle of the taps. The control steps only between sweeps."""
     low, top = window(vdd)
+    ref_low, ref_high = taps(vdd)
     gray = [band ^ (band >> 1) for band in range(BANDS)]
-    settings = [(band, low) for band in gray] + [(band, top) for band in reversed(gray)]
-    for band in GAIN_BANDS:
-        points = gain_points(vdd)
-        settings += [(band, v) for v in (points if band == GAIN_BANDS[0] else points[::-1])]
+    settings = []
+    for index, vctrl in enumerate((low, ref_low, ref_high, top)):
+        settings += [(band, vctrl) for band in (gray if index % 2 == 0 else gray[::-1])]
+    middle = gain_points(vdd)[1:-1]
+    settings += [(band, v) for band in GAIN_BANDS for v in middle]
     return settings
 
 
@@ -272,18 +282,59 @@ def top_frequency(where, run_folder):
     return float(tuning(where, run_folder, 0, [window(where.vdd)[1]])[0])
 
 
+def band_gains(f_low, f_high, v_low, v_high):
+    """In-band gain of each band in 1/V: (f(v_high) - f(v_low)) / (v_high - v_low) / f_mid, where f_mid is the
+    mean of the two frequencies."""
+    f_low, f_high = np.asarray(f_low, float), np.asarray(f_high, float)
+    if f_low.shape != f_high.shape or f_low.ndim != 1 or f_low.size < 1:
+        raise measure.MeasureError("band gains need equal lists of one band or more")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high)) and np.all(f_low > 0) and np.all(f_high > 0)):
+        raise measure.MeasureError("band gains need finite, positive frequencies")
+    if not (np.isfinite(v_low) and np.isfinite(v_high) and v_high > v_low):
+        raise measure.MeasureError("the upper control voltage must lie above the lower one")
+    return (f_high - f_low) / (v_high - v_low) / ((f_high + f_low) / 2)
+
+
+def count_difference(f_low, f_high, cycles=CAL_CYCLES):
+    """Least fb count difference between the taps over the bands, for a band locked near its f_mid: a count over
+    cycles reference periods is cycles f / f_mid, so the difference is cycles (f_high - f_low) / f_mid."""
+    return float(cycles * np.min(band_gains(f_low, f_high, 0.0, 1.0)))
+
+
+def step_span_ratio(lows, highs):
+    """Largest bank step over the narrowest band span, both as frequency ratios less one. A step is
+    f(band) / f(band + 1) - 1 at the same control voltage, taken at both ends of the window; a span is
+    f(top) / f(bottom) - 1 of one band."""
+    band_overlap(lows, highs)
+    lows, highs = np.asarray(lows, float), np.asarray(highs, float)
+    if not np.all(lows > 0):
+        raise measure.MeasureError("band limits must be positive")
+    steps = np.concatenate([lows[:-1] / lows[1:], highs[:-1] / highs[1:]]) - 1
+    spans = highs / lows - 1
+    return float(np.max(steps) / np.min(spans))
+
+
 def figures(where, settings, frequencies, spacing):
     vdd = where.vdd
     low, top = window(vdd)
+    ref_low, ref_high = taps(vdd)
     table = {}
     for (band, v), f in zip(settings, frequencies):
         table[(band, round(v, 6))] = f
-    lows = [table[(b, round(low, 6))] for b in range(BANDS)]
-    highs = [table[(b, round(top, 6))] for b in range(BANDS)]
+
+    def sweep(vctrl):
+        missing = [band for band in range(BANDS) if (band, round(vctrl, 6)) not in table]
+        if missing:
+            raise measure.MeasureError(f"no frequency of band {missing[0]} at {vctrl:.4f} V")
+        return [table[(band, round(vctrl, 6))] for band in range(BANDS)]
+
+    lows, highs = sweep(low), sweep(top)
+    cal_lows, cal_highs = sweep(ref_low), sweep(ref_high)
     gains = []
     for band in GAIN_BANDS:
         points = [low] + gain_points(vdd) + [top]
         gains.append(gain_error(points, [table[(band, round(v, 6))] for v in points], points[1], points[-2]))
+    in_band = band_gains(cal_lows, cal_highs, ref_low, ref_high)
     result = {
         "f_low_ghz": lows[-1] / 1e9,
         "f_high_ghz": highs[0] / 1e9,
@@ -291,12 +342,17 @@ def figures(where, settings, frequencies, spacing):
         "phase_order_ok": int(spacing <= 0.1),
         "phase_spacing_err_pct": 100 * spacing,
         "gain_err_max_pct": max(gains),
-        "cal_low_ghz": table[(BANDS - 1, round(REF_LOW * vdd, 6))] / 1e9,
-        "cal_high_ghz": table[(0, round(REF_HIGH * vdd, 6))] / 1e9,
+        "cal_low_ghz": cal_lows[-1] / 1e9,
+        "cal_high_ghz": cal_highs[0] / 1e9,
+        "gain_min": float(np.min(in_band)),
+        "gain_max": float(np.max(in_band)),
+        "count_diff_min": count_difference(cal_lows, cal_highs),
+        "step_span_ratio": step_span_ratio(lows, highs),
     }
     for band in range(BANDS):
         result[f"f_b{band}_lo_ghz"] = lows[band] / 1e9
         result[f"f_b{band}_hi_ghz"] = highs[band] / 1e9
+        result[f"gain_b{band}"] = float(in_band[band])
     return result
 
 

@@ -16,7 +16,7 @@ ICP_CODE = 4
 BANDS = 16
 DEGREE = 3
 FIT_POINTS = 5
-START_LAG = 100e-12
+START_LAG = 40e-12
 REF_DELAY = 1e-9
 STOP = 0.25e-6
 WINDOW_CYCLES = 25
@@ -24,9 +24,9 @@ PHASE_LIMIT = 10e-12
 VCTRL_LIMIT = 2e-3
 WINDOW_LOW = 0.18
 WINDOW_HEADROOM = 0.19
-LOW_TAP = 0.35
+LOW_TAP = 0.335
 MID_TAP = 0.50
-HIGH_TAP = 0.64
+HIGH_TAP = 0.65
 BAND_TRIES = 3
 
 
@@ -205,8 +205,8 @@ rclock clock clock_gate 1k
 xdriver clock_gate ref vdd vss bench_inverter
 
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl iref {' '.join(icp)} vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
-xlf vctrl vss lf
+xcp up upb dn dnb vctrl vzero iref {' '.join(icp)} vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
+xlf vctrl vzero vss lf
 xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
 noscillator vctrl fb vdd vss ring_divider
 

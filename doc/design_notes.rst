@@ -129,6 +129,52 @@ Unknown vectors in an automatic task
    Icarus 13's ``$isunknown`` reported known vectors as unknown inside an automatic task. The benches reduce the vector
    with XOR and compare against x.
 
+Controller
+----------
+
+Band output showed a stale band for one cycle
+   When band search handed over to calibration, the band output took gain_cal's band from before its start (8 after
+   reset) for one reference cycle, so the ring jumped from band 1 to 8 and back. gain_cal loads its start band on the
+   clock that sees cal_start, so the sequencer now drives the start band itself in that cycle. The logic bench saw it in
+   every case that calibrates.
+
+No relock after ten lost fb edges
+   With two bad 64-cycle windows needed for a loss, ten fb edges removed at ss and N = 20 gave one bad window, the loop
+   model recovered within the next, and lost_lock was never set (logic bench, relock case). A window more than 4
+   counts off now drops lock at once, since only lost or extra edges make it, while a count 2 to 4 off still needs two
+   windows.
+
+Calibration window narrower than a band step
+   gain_cal first required the target an eighth of the count difference inside both tap counts. At the fast end a
+   bank step of up to 1/1.3 of the window's span is wider than the span between the taps, so a target could fall
+   outside the central three quarters of both neighbouring bands and fail every attempt. The target may now lie up to
+   an eighth of the difference beyond either tap, which still keeps the lock point 14 mV inside the pump's window.
+
+Calibration divide in one cycle
+   A 16-by-12-bit divide in one 4 ns cycle made a long carry chain. icp_calc divides one bit a cycle, and its fail
+   flag is formed from the quotient, because a flag registered a cycle later was read as a pass.
+
+Gray decode loop in Icarus
+   Icarus could not elaborate the Gray-to-binary decode written as a loop over a variable. It is a generate loop.
+
+Loop model and logic bench
+--------------------------
+
+EMI figure depended on the record length
+   A Hann taper weighted parts of the modulation period unequally, so the peak reduction read 9.4, 12.3 and 13.6 dB for
+   records of one, two and three periods. The spectrum is taken over whole periods without a taper.
+
+First fb edge early in the time-domain model
+   The up current speeds the ring before the first fb edge, which the first partial period did not integrate, so that
+   edge came 0.5 fs early. The first partial period is integrated under the pump's current.
+
+Depth code rounded to even
+   Python's round gave D = 46 at N = 15 where the controller's table holds 47. The bench rounds half up.
+
+A pointer jump released a forced level
+   A control call that gave only a jump also released the forced tap in the model. A control left out of a call now
+   keeps its state.
+
 Settling run
 ------------
 

@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second reading of the plan added cases S1 to S3. Each finding is kept below with the test or run that covers it.
+A second reading of the plan added cases S1 to S3. The first loop that landed was then read as at a design review
+(F1 to F9), and the plan as revised for those findings once more (P1 to P5). Each finding is kept below with the test
+or run that covers it.
 The status column says whether that test or run is built and run in the sign-off configuration
 (``signoff/spreadclock.toml``) or still listed in ``signoff/pending``.
 
@@ -29,17 +31,17 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - A +3 jump gives the divider a 0.85 T period with a 70 ps low time. Lost edges under UP push the ring past the divider's rate and the loop runs to the rail.
      - Divider qualified to 0.85 T and 55 ps low time at ss with wire = 2, and to the ring's top frequency over 0.85. lost_lock with relock_en re-runs the sequence.
-     - Row divider_margin (div bench) and the divider inside the mux bench. Built. The model relock case and the logic relock case are not built yet.
+     - Row divider_margin (div bench) and the divider inside the mux bench. Built. Logic bench case relock: ten fb edges removed at ss and N = 20, lost_lock set at once by the gross-error rule and lock again 11.2 us later. Built and run. The model case with ref stopped for 100 ns and the gain at +30 % is not built.
    * - R4
      - high
      - At power-up the ring is stopped, so nothing clocked by fb can reset itself, and an unreset mux can hold clk_div stuck.
      - Asynchronous reset of the clk_fb domain, mux preset to phase 0, divider reset, released in order, with a reset synchroniser on clk_fb.
-     - Row startup (startup bench, no initial condition on any flop) and the first circuit fault (mux preset left open). Built. The Icarus reset test of the whole controller is not built yet.
+     - Row startup (startup bench, no initial condition on any flop) and the first circuit fault (mux preset left open). Built. Row logic_reset: the Icarus reset test of the whole controller with clk_fb held at 0 and at 1 (``make -C rtl reset``). Built, 0 unknown outputs.
    * - R5
      - high
      - The first-cut filter peaked 1.61 dB at ff and 2.0 dB with a -28 % gain error.
      - C1 = 90 pF and C2 = 1.5 pF with R1 = 5 kOhm.
-     - Model bench over every band and N with the gain forced to both ends of its budget. Not built yet.
+     - Model bench figures ``bw_budget_min_mhz``, ``bw_budget_max_mhz`` and ``peaking_budget_db`` (every band and N, Icp Kvco / N forced to -25 % and +30 % of the design value) and a test of the model's bandwidth and peaking against a third-order case worked by hand. Built.
    * - R6
      - high
      - The gain budget left out count quantisation, and a starve gate straight on vctrl gives a local gain from 0.1 to 2.5 times the secant.
@@ -59,7 +61,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - A 64-cycle band choice can be 7 % off, so the spread peak can land outside the pump's window.
      - Final compare over 256 cycles; calibration checks the target lies between its counts and steps the band once if not.
-     - Row lock_window (model bench) and a logic case. Not built yet.
+     - Row lock_window (model bench: every N, the searched band and the neighbour a one-count error picks, at the target and at the spread's peak) and logic bench cases midway, midway_plus and midway_minus. Built. Calibration allows the target up to an eighth of the count difference beyond either tap.
    * - R10
      - high
      - Each step is the difference of two interpolator paths and the row takes the worst of 400 draws, so the first budget failed one run in five.
@@ -69,7 +71,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - At N = 15 the first accumulator keeps a residue after a triangle, so the mux keeps jumping with spread off.
      - Both accumulators clear and y = 0 while spread is off and the profile is at 0.
-     - Icarus bench of mash11 (clearing checked directly). Built. The logic bench over every N with the profile is not built yet.
+     - Icarus bench of mash11 (clearing checked directly) and logic bench case spread: every N from 10 to 20, full triangle then off, off part-way through a hold, rate change mid-triangle. Built.
    * - R12
      - medium
      - The loop bench alone would take 45 CPU minutes a point.
@@ -79,12 +81,12 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - A toggle synchroniser can't count fb above f_ref during band search.
      - Gray-coded fb counter read from clk_ref.
-     - Logic bench with fb at 1.5 times f_ref. Not built yet.
+     - Gray-coded counter read from clk_ref, Icarus bench band_search_tb (96 counts in 64 cycles at 1.5 f_ref) and logic bench case fast_fb. Built.
    * - S1
      - medium
      - A model agreement measured as a share of the whole step passes with a 35 % loop gain error, because both responses are still far from settled at 40 ns.
      - Also divide the difference in correction at the tenth cycle by the transistors' own correction and hold that to 20 %.
-     - Loop bench comparison with the model. Not built yet, listed with row model_agreement.
+     - Row model_agreement_gain (loop bench, the model from the transistors' start with their jumps). Built.
    * - S2
      - medium
      - Decoding after the pointer register can pass through code 0 on a 7 to 8 jump (00111 to 01000) and enable phase 0, at N = 12 where phase 0 falls inside the hazard.
@@ -94,4 +96,74 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - Range rows at the window's ends can pass while gain calibration, which counts at vref_lo and vref_hi, can't bracket 2.5 GHz at ff or 5.0 GHz at ss.
      - Band 15 at vref_lo and band 0 at vref_hi must bracket 2.5 and 5.0 GHz with calibration's margin.
-     - Project rows cal_reach_low (band 15 at vref_lo at most 2.475 GHz) and cal_reach_high (band 0 at vref_hi at least 5.05 GHz) on the ring bench. Built. Cold start at N = 10 and 20 is not built yet.
+     - Project rows cal_reach_low (band 15 at vref_lo at most 2.475 GHz) and cal_reach_high (band 0 at vref_hi at least 5.05 GHz) on the ring bench, and cold start at N = 10 and 20 in the model bench (row lock_time). Built.
+   * - F1
+     - high
+     - The ring's gain within a band was about 13 GHz/V and the pump's unit 10 uA, so every pump code put the loop's bandwidth above 6 MHz and calibration could not hold the bandwidth rows.
+     - The V-to-I moves the starve current around a fixed share of five pump units (complementary pmos and nmos halves over the window), each stage's local supply is decoupled, and the pump's unit is 3/40 of iref (about 0.75 uA).
+     - Project rows ring_gain_low and ring_gain_high (ring bench) and rows bandwidth_min, bandwidth_max, peaking, cal_code_min and cal_code_max (model bench, after the RTL's calibration over every band and N). Built. By hand the gain is 0.548 to 0.806 of f per volt over the points run (ring bench), so both gain rows are listed; the model bench gave 3.69 to 4.66 MHz, 0.76 dB and codes 26 to 34 at tt wire 1.
+   * - F2
+     - high
+     - The loop bench's ten transistor cycles never moved the multiplexer, so the pump's answer to a 10 ps edge move was never seen in a closed transistor loop.
+     - The ten cycles run with the fixed modulator input at 62/32 through the register block's test overrides, so the transistors make the 0 to +3 jumps that the modulator asks for.
+     - Rows lock_count, lock_sign, model_agreement and model_agreement_gain (loop bench, which decodes the pointer and gives the model the same jumps). Built. The jumps begin a few cycles into the ten, after the clk_fb domain's reset and spread synchronisers.
+   * - F3
+     - high
+     - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
+     - The locked file lists the longest benches' rows first and every bench prints its CPU time.
+     - The whole ``.ci/run``. Not met: the ring bench takes 17 to 27 CPU minutes a point (budget 4) and the model bench 14 to 18 (budget 10), so the run is over its 80-minute aim.
+   * - F4
+     - medium
+     - The force gates tied vctrl to a tap while C1 charged through R1, so each forced level waited about 1.4 us.
+     - Two force amplifiers drive both vctrl and the filter's zero node (a new port of lf and cp) to the selected tap.
+     - Model bench figure ``force_settle_ns`` (17 ns at tt and 22 ns at ss from the window's bottom to within 2 mV of vref_mid) and the pump check. Built. At ff and -40 C the forced-settling deck finds no operating point, so row lock_time has no figure there and is listed.
+   * - F5
+     - medium
+     - The ring's frequency moved 4.2 % between a 2 ps and a 3 ps maximum step.
+     - A convergence run of the ring, recorded, and a step within 0.5 % of the finest.
+     - Not built yet.
+   * - F6
+     - medium
+     - Row mux_jumps counted 201 of 203 jumps as bad and the mux bench failed its operating point at ff.
+     - Every jump size from each phase whose path differs, at 2.5 and 5.0 GHz, with a netlist check of the rotation.
+     - Not built yet; row mux_jumps is listed.
+   * - F7
+     - medium
+     - The detector's reset pulse was 87 to 92 ps at tt and above 100 ps at ss, so up/down mismatch acted for long each cycle.
+     - The reset path is one NAND of both flops' QN onto their set inputs.
+     - Pump check: reset 66 to 73 ps at ss 125 C against a switch turn-on of 54 ps, no dead zone at any point run; 35 to 39 ps at ff -40 C, under the 60 ps floor of the plan (listed in the pump check's own failures). Model bench figure ``reset_ps``.
+   * - F8
+     - high
+     - The starve devices mirrored a 4-fin diode at about 60 to 1, so the bias chain's noise set the ring's.
+     - The vbn and vbp diodes are 24 fins against five 24-fin starve devices, 5 to 1.
+     - Noise bench and row jitter. Not built yet.
+   * - F9
+     - medium
+     - Unselected pump legs still switched with up and dn, so their leakage reached vctrl, and the idle dummy sat up to 53 mV from vctrl.
+     - Each bit's switch drive is gated by its select, so an unselected leg stays on the dummy side, and a unity-gain buffer of two five-transistor amplifiers (16 uA tails) holds the dummy.
+     - Pump check at -40 and 125 C at every corner: leakage into vctrl 0.2 to 1.0 nA. Row ref_spur at both temperature ends is not built yet.
+   * - P1
+     - high
+     - At a gain of 0.3 to 0.6 of f per volt a binary bank leaves gaps between the top bands at ss.
+     - Gain 0.55 to 0.8 of f per volt, bank unit 1.3 fF, largest step at most 1/1.3 of the narrowest span at tt.
+     - Row band_overlap (0.30 or more at the points run by hand) and ring bench figure ``step_span_ratio`` (0.47 to 0.75). Built.
+   * - P2
+     - high
+     - A 1 uA unit needs codes outside 14 to 56, and the count difference of 33 at ss makes the count term 6.1 %.
+     - Unit about 0.75 uA, taps at 0.335 and 0.65 of VDD.
+     - Project rows cal_code_min and cal_code_max (model bench) and ring bench figure ``count_diff_min``: 65.0 at ff 125 C against 67 (ring bench by hand), listed with ring_gain_low.
+   * - P3
+     - high
+     - Settling run, model and cold start each needed the 16-band ring fit, and the sign-off would take about 110 minutes.
+     - One model bench measures the blocks once and runs the settling run, the model and cold start.
+     - Rows lock_tt, lock and lock_time read the model bench. Built. The whole ``.ci/run`` is still over its 80-minute aim (F3).
+   * - P4
+     - high
+     - The loop bench could not start in lock with the product's logic.
+     - Test overrides in the register block: a fixed modulator input and a sequencer held in closed loop.
+     - Register 0x7 (fixed_code, fixed_en, loop_hold), written by the co-simulation wrapper before any reference edge; rows lock_count, lock_sign, model_agreement and model_agreement_gain. Built.
+   * - P5
+     - high
+     - The mux grouped four consecutive phases, so the jumps from one phase could not stand for the others.
+     - Phase j in group j mod 5, with a netlist check of the rotation.
+     - Not built yet; row mux_jumps is listed.

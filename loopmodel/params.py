@@ -53,9 +53,11 @@ class Curve:
 class Tuning:
     """Measured ring frequency freqs[i, j] (Hz) at band code bands[i] and control voltage vctrls[j] (V).
 
-    The capacitor bank adds load in proportion to the code, so at each measured vctrl the period is fitted
-    as a straight line in the band code by least squares over the measured bands. Between measured vctrls the
-    frequency of a band follows a not-a-knot cubic through the fitted points, and straight lines beyond them.
+    The capacitor bank adds load in proportion to the code, so at each measured vctrl the period is fitted as a
+    polynomial in the band code by least squares over the measured bands: a straight line from two or three
+    bands, and with four or more a quadratic, because the bank's switches and the cell's own delay bend it by a
+    few percent. Between measured vctrls the frequency of a band follows a not-a-knot cubic through the fitted
+    points, and straight lines beyond them.
     """
 
     def __init__(self, bands, vctrls, freqs):
@@ -84,12 +86,14 @@ class Tuning:
         self.freqs = freqs
 
         # period against band code at each vctrl
-        design = np.column_stack([np.ones_like(bands), bands])
-        solution, *_ = np.linalg.lstsq(design, 1.0 / freqs, rcond=None)
-        self.period_offset, self.period_slope = solution
-        if np.any(self.period_slope <= 0):
+        degree = 2 if bands.size >= 4 else 1
+        design = np.column_stack([bands ** k for k in range(degree + 1)])
+        self.period_terms, *_ = np.linalg.lstsq(design, 1.0 / freqs, rcond=None)
+        codes = np.arange(BAND_CODES, dtype=float)
+        periods = np.column_stack([codes ** k for k in range(degree + 1)]) @ self.period_terms
+        if np.any(np.diff(periods, axis=0) <= 0):
             raise ValueError("the fitted period must grow with the band code (band 0 is the fastest)")
-        if np.any(self.period_offset <= 0):
+        if np.any(periods[0] <= 0):
             raise ValueError("the fitted period at band 0 is not positive")
         self._curves = {}
 
@@ -102,7 +106,7 @@ class Tuning:
     def fitted(self, band):
         """Fitted frequencies (Hz) of a band at the measured vctrls."""
         band = self._band(band)
-        return 1.0 / (self.period_offset + self.period_slope * band)
+        return 1.0 / sum(term * band ** k for k, term in enumerate(self.period_terms))
 
     def curve(self, band):
         band = self._band(band)
@@ -151,6 +155,35 @@ class Tuning:
         return None
 
 
+class LineTuning(Tuning):
+    """One band's tuning as a straight line through (v0, f0) with slope df/dv, for a loop that never leaves
+    its band and whose ring was measured at the lock point itself."""
+
+    def __init__(self, band, v0, f0, slope, width=0.1):
+        values = (band, v0, f0, slope, width)
+        if not all(math.isfinite(x) for x in values) or f0 <= 0 or slope <= 0 or width <= 0:
+            raise ValueError("a line tuning needs a finite band, voltage and frequency, and a rising slope")
+        self.band = self._band(band)
+        self.vctrls = np.array([v0 - width / 2, v0 + width / 2])
+        self.bands = np.array([self.band])
+        self.freqs = np.array([[f0 - slope * width / 2, f0 + slope * width / 2]])
+        if np.any(self.freqs <= 0):
+            raise ValueError("the line falls below zero within its width")
+        self._line = Curve(self.vctrls, self.freqs[0])
+
+    def fitted(self, band):
+        self.curve(band)
+        return self.freqs[0].copy()
+
+    def curve(self, band):
+        if self._band(band) != self.band:
+            raise ValueError(f"a line tuning holds band {self.band:g} only, not {band}")
+        return self._line
+
+    def residual(self):
+        return 0.0
+
+
 @dataclass(frozen=True)
 class Corner:
     """Block figures at one corner.
@@ -158,7 +191,8 @@ class Corner:
     i_unit is the pump current of one code (A), r1 and c1 the series branch of the filter and c2 its shunt
     capacitor (ohm, F), t_reset the PFD reset pulse (s) and mismatch the pump's up current over its down current
     less one. vref_lo, vref_mid and vref_hi are the calibration taps and window_lo, window_hi the ends of the
-    pump's window (V). tau_force is the time constant with which a forced level settles (s).
+    pump's window (V). tau_force is the time constant with which a forced level settles (s), or None where
+    no forced settling was measured, and then no level can be forced.
     """
 
     vdd: float
@@ -174,7 +208,7 @@ class Corner:
     vref_hi: float
     window_lo: float
     window_hi: float
-    tau_force: float
+    tau_force: float | None
     cal_gain: int = 2530
     f_ref: float = 250e6
 
@@ -184,13 +218,15 @@ class Corner:
         numbers = ("vdd", "i_unit", "r1", "c1", "c2", "t_reset", "mismatch", "vref_lo", "vref_mid", "vref_hi",
                    "window_lo", "window_hi", "tau_force", "f_ref")
         for name in numbers:
+            if name == "tau_force" and self.tau_force is None:
+                continue
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
                 raise TypeError(f"{name} must be a number")
             if not math.isfinite(value):
                 raise ValueError(f"{name} is not finite")
         for name in ("vdd", "i_unit", "r1", "c1", "c2", "tau_force", "f_ref"):
-            if getattr(self, name) <= 0:
+            if getattr(self, name) is not None and getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if self.t_reset < 0:
             raise ValueError("t_reset must not be negative")

@@ -139,6 +139,8 @@ class Loop:
         if force != KEEP:
             if force not in FORCES:
                 raise ValueError(f"force must be one of {FORCES}")
+            if force is not None and self.corner.tau_force is None:
+                raise ValueError("no forced settling was measured at this corner, so no level can be forced")
             self.force = force
         if band is not None:
             self._check_band(band)

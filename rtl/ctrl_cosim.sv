@@ -25,7 +25,6 @@ module ctrl_cosim (
   logic        setup_clk = 1'b0;
   logic        setup_done = 1'b0;
   logic        clk;
-  logic  [1:0] rst_n_meta;
   logic  [1:0] spread_meta;
   logic  [1:0] turn;
   logic  [5:0] code;
@@ -43,8 +42,10 @@ module ctrl_cosim (
   logic        cal_fail;
 
   // d_cosim sets every input to 0 before the first process waits, so the core gets its own reset
-  // pulse, and its own clock burst to take the presets before any bench clock runs. The bench's
-  // rst_n then holds or releases the sequencer's closed-loop test mode.
+  // pulse, and its own clock burst to take the presets before any bench clock runs. The presets hold
+  // the loop closed from the burst on, so the fixed modulator input acts from the divider's first
+  // edges. The clk_fb domain stays in reset until then because the bench holds the divider in reset,
+  // so the rst_n pin is not used.
   initial begin
     #1 power_on_n = 1'b0;
     #1 power_on_n = 1'b1;
@@ -59,14 +60,12 @@ module ctrl_cosim (
   // presets written in turn on every clock, n only when it differs because a write restarts the sequence
   always_ff @(negedge clk or negedge power_on_n) begin
     if (!power_on_n) begin
-      rst_n_meta  <= '0;
       spread_meta <= '0;
       turn        <= '0;
       reg_we      <= 1'b0;
       reg_addr    <= Control;
       reg_wdata   <= '0;
     end else begin
-      rst_n_meta  <= {rst_n_meta[0], rst_n};
       spread_meta <= {spread_meta[0], spread_en};
       turn        <= turn + 1'b1;
       reg_we      <= 1'b1;
@@ -77,7 +76,7 @@ module ctrl_cosim (
         case (turn)
           2'd0: {reg_addr, reg_wdata} <= {Band, 1'b1, 11'd0, cfg_band};
           2'd1: {reg_addr, reg_wdata} <= {Pump, 1'b1, 9'd0, cfg_icp};
-          2'd2: {reg_addr, reg_wdata} <= {Test, 8'd0, rst_n_meta[1], 1'b1, code};
+          2'd2: {reg_addr, reg_wdata} <= {Test, 8'd0, 1'b1, 1'b1, code};
           default: {reg_addr, reg_wdata} <= {Control, 14'd0, 1'b0, spread_meta[1]};
         endcase
       end

@@ -36,6 +36,9 @@ module regs (
     input logic [11:0] count_hi
 );
 
+  // icp = cal_gain / (C_hi - C_lo) holds Icp Kvco / N at the loop's design value
+  localparam logic [15:0] CalGainReset = 16'd2530;
+
   localparam logic [3:0] Control = 4'h0;
   localparam logic [3:0] Ratio = 4'h1;
   localparam logic [3:0] Profile = 4'h2;
@@ -66,7 +69,7 @@ module regs (
       icp_override_en  <= 1'b0;
       band_override    <= 4'd8;
       band_override_en <= 1'b0;
-      cal_gain         <= 16'd2530;
+      cal_gain         <= CalGainReset;
       lock_windows     <= 4'd8;
       loss_windows     <= 4'd2;
       lock_tolerance   <= 2'd1;

@@ -4,8 +4,8 @@
 * bias, detector, pump and filter; the pump has its own enable so that the start can hold it off
 xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl iref icp5 icp4 icp3 icp2 icp1 icp0 pump_en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss cp
-xlf vctrl vss lf
+xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 pump_en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss cp
+xlf vctrl vzero vss lf
 
 * oscillator and feedback path
 xring vbn vbp band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd vss ring

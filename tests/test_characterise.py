@@ -111,12 +111,14 @@ def test_settle_time_none_when_never_settled():
 
 def test_survey_grid_follows_run_order():
     settings, voltages = characterise.survey_settings((0.24, 0.35, 0.46), 0.7, bands=(0, 15))
-    assert settings[0] == (0, 0.18) and settings[5] == (15, pytest.approx(0.51))
+    assert settings[:3] == [(0, 0.18), (15, 0.18), (15, 0.24)]
+    assert settings[-1] == (0, pytest.approx(0.51))
+    assert list(voltages) == pytest.approx([0.18, 0.24, 0.46, 0.51])
     frequencies = [1e9 * (2 + band / 15) * (1 + v) for band, v in settings]
     grid = characterise.tuning_grid(settings, frequencies, (0, 15), voltages)
-    assert grid.shape == (2, 5)
+    assert grid.shape == (2, 4)
     assert grid[1, 0] == pytest.approx(3e9 * 1.18)
-    assert grid[0, 4] == pytest.approx(2e9 * 1.51)
+    assert grid[0, 3] == pytest.approx(2e9 * 1.51)
 
 
 def test_survey_grid_rejects_missing_points():

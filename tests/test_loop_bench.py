@@ -60,16 +60,23 @@ def test_correction_sign():
 
 def test_filter_capacitors(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt lf vctrl vss\nR1 vctrl zero {5k*rscale} m=1\nC1 zero vss {90p*cscale} m=1\n"
-                    "C2 vctrl vss {1.5p*cscale} m=1\nCW1 zero vss {0.15f*wire} m=1\n.ends\n")
+    path.write_text(".subckt lf vctrl vzero vss\nR1 vctrl vzero {5k*rscale} m=1\nC1 vzero vss {90p*cscale} m=1\n"
+                    "C2 vctrl vss {1.5p*cscale} m=1\nCW1 vzero vss {0.15f*wire} m=1\n.ends\n")
     c1, c2 = loop_bench.filter_capacitors(path, 1.15)
     assert c1 == pytest.approx(103.5e-12)
     assert c2 == pytest.approx(1.725e-12)
+    path.write_text(".subckt lf vctrl vzero vss\nC2 vss vctrl {1.5p*cscale} m=1\nC1 vss vzero {90p*cscale} m=1\n"
+                    "R1 vzero vctrl {5k*rscale} m=1\n.ends\n")
+    assert loop_bench.filter_capacitors(path, 0.85) == pytest.approx((76.5e-12, 1.275e-12))
 
 
 def test_filter_capacitors_missing(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt lf vctrl vss\nR1 vctrl zero {5k*rscale} m=1\n.ends\n")
+    path.write_text(".subckt lf vctrl vzero vss\nR1 vctrl vzero {5k*rscale} m=1\n.ends\n")
+    with pytest.raises(Exception):
+        loop_bench.filter_capacitors(path, 1.0)
+    path.write_text(".subckt lf vctrl vss\nR1 vctrl zero {5k*rscale} m=1\nC1 zero vss {90p*cscale} m=1\n"
+                    "C2 vctrl vss {1.5p*cscale} m=1\n.ends\n")
     with pytest.raises(Exception):
         loop_bench.filter_capacitors(path, 1.0)
     path.write_text("* no filter\n")
@@ -79,7 +86,7 @@ def test_filter_capacitors_missing(tmp_path):
 
 def test_filter_charge_from_both_capacitors():
     time = np.array([0.0, 1e-9, 2e-9])
-    waves = {"xpll.xlf.zero": np.array([0.30, 0.30, 0.31]), "vctrl": np.array([0.30, 0.32, 0.30])}
+    waves = {"xpll.vzero": np.array([0.30, 0.30, 0.31]), "vctrl": np.array([0.30, 0.32, 0.30])}
     assert loop_bench.filter_charge(time, waves, 90e-12, 1.5e-12, 0.0, 2e-9) == pytest.approx(0.9e-12)
     assert loop_bench.filter_charge(time, waves, 90e-12, 1.5e-12, 0.0, 1e-9) == pytest.approx(30e-15)
     assert loop_bench.filter_charge(time, waves, 90e-12, 1.5e-12, 1e-9, 2e-9) == pytest.approx(0.9e-12 - 30e-15)
@@ -114,15 +121,21 @@ def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), 
     monkeypatch.setattr(loop_bench, "filter_capacitors", lambda path, cscale: (90e-12, 1.5e-12))
     fit = {"band": 3, "center": 0.35, "vlock": 0.31, "coefficients": np.array([5e9, 13e9, 0.0, 0.0])}
     monkeypatch.setattr(loop_bench.settle_bench, "fit_oscillator", lambda where, folder: fit)
+    pump = {"i_unit": 0.75e-6, "mismatch": 0.01, "vref_lo": 0.235, "vref_mid": 0.35, "vref_hi": 0.455}
+    monkeypatch.setattr(loop_bench.characterise, "pump", lambda where, folder: pump)
+    monkeypatch.setattr(loop_bench.characterise, "reset_pulse", lambda where, folder: 60e-12)
+    monkeypatch.setattr(loop_bench.characterise, "cal_gain", lambda: 2530)
+    monkeypatch.setattr(loop_bench.characterise, "filter_values", lambda path, rscale, cscale: (5e3, 90e-12, 1.5e-12))
 
-    def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop):
+    def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop, icp, spread=False):
         time = np.linspace(0, stop, 20001)
         clk = np.arange(1.05e-9, stop, 1 / vco_hz)
         fb = np.concatenate((early, clk[first::20]))
         fb = fb[fb < stop]
         ref = np.arange(ref_start, stop, 4e-9) if ref_start < stop else np.array([])
         zero = 0.31 + charge_sign * 1e-6 * (time > ref_start + 4e-9)
-        waves = {"xpll.xlf.zero": zero, "vctrl": np.full_like(time, 0.31), "i(vsupply)": np.full_like(time, -1e-3)}
+        waves = {"xpll.vzero": zero, "vctrl": np.full_like(time, 0.31), "i(vsupply)": np.full_like(time, -1e-3)}
+        waves.update({name: np.zeros_like(time) for name in loop_bench.POINTER})
         return time, waves, {"ref": ref, "fb": fb, "clk_div": clk}
 
     monkeypatch.setattr(loop_bench, "simulate", simulate)
@@ -138,6 +151,11 @@ def test_run_reports_count_sign_and_power(monkeypatch, tmp_path, capsys):
     assert float(values["probe_freq_err_ppm"]) == pytest.approx(0, abs=1)
     assert values["sign_ok"] == "1"
     assert float(values["start_err_ps"]) == pytest.approx(24, abs=1)
+    # no jumps in these waves; the code is the calibration's on the fit: 3.505 GHz at 0.235 V counts 358 and
+    # 6.365 GHz at 0.455 V counts 651, so icp = (2530 + 146) // 293 = 9
+    assert values["jumps"] == "0"
+    assert values["icp"] == "9"
+    assert float(values["model_err_pct"]) >= 0
 
 
 def test_run_flags_a_correction_of_the_wrong_sign(monkeypatch, tmp_path, capsys):

@@ -292,3 +292,13 @@ def test_outside_allows_an_eighth_beyond_either_count():
     # floor of the eighth, as the controller's arithmetic shift
     assert calibration.outside(510, 525) == 0
     assert calibration.outside(514, 529) == -1
+
+
+def test_tuning_bends_quadratic_in_band_with_four_bands_or_more():
+    # a period of 150 ps + 20 ps a code + 0.5 ps a code squared is recovered exactly from five bands
+    bent = lambda b, v: 1 / (150e-12 + 20e-12 * b + 0.5e-12 * b * b) * (1 + 0.7 * (v - 0.35))
+    tuning = made_up_tuning(bands=(0, 4, 8, 12, 15), function=bent)
+    assert tuning.residual() < 1e-9
+    assert tuning.frequency(6, 0.35) == pytest.approx(1 / (150e-12 + 120e-12 + 18e-12), rel=1e-9)
+    # three bands take a straight line, which misses the bend
+    assert made_up_tuning(bands=(0, 8, 15), function=bent).residual() > 0.01

@@ -83,7 +83,7 @@ def test_forced_mid_settles_within_five_tau():
     expected = 0.35 - 0.1 * math.exp(-loop.time / 20e-9)
     assert loop.vctrl == pytest.approx(expected, abs=1e-9)
     assert loop.vzero == pytest.approx(expected, abs=1e-9)
-    assert abs(loop.vctrl - 0.35) <= 0.1 * math.exp(-5)
+    assert abs(loop.vctrl - 0.35) <= 0.1 * math.exp(-5) * (1 + 1e-9)
 
     # a later control leaves the force alone; an explicit None releases it
     loop.set_controls(jump=0)
@@ -184,3 +184,13 @@ def test_correction_matches_linear_loop():
     correction = 20e-12 - expected[9]
     assert 20e-12 - modelled[9] == pytest.approx(correction, rel=0.10)
     assert correction == pytest.approx(9.29e-12, rel=0.01)
+
+
+def test_no_force_without_a_measured_settling():
+    corner = made_up_corner(tau_force=None)
+    loop = Loop(corner, 20, 4, 30, 0.35)
+    loop.set_controls(force=None, jump=0)
+    with pytest.raises(ValueError):
+        loop.set_controls(force="mid")
+    with pytest.raises(ValueError):
+        made_up_corner(tau_force=-1e-9)

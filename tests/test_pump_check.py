@@ -169,3 +169,111 @@ def test_window_ends():
     levels = pump_check.window(0.7)
     assert levels[0] == pytest.approx(0.18)
     assert levels[-1] == pytest.approx(0.51)
+
+
+def test_unit_current_known_answer():
+    up = [23.4e-6, 24.3e-6, 25.0e-6, 25.5e-6, 25.9e-6]
+    down = [23.5e-6, 24.3e-6, 24.6e-6, 25.4e-6, 25.7e-6]
+    assert pump_check.unit_current(up, down, 32) == pytest.approx(24.8e-6 / 32)
+    assert pump_check.unit_current(down, up, 32) == pytest.approx(24.8e-6 / 32)
+    assert pump_check.unit_current(up, [-value for value in down], 32) == pytest.approx(24.8e-6 / 32)
+
+
+def test_unit_current_scales_with_code():
+    up = down = [42e-6, 42e-6, 42e-6]
+    assert pump_check.unit_current(up, down, 56) == pytest.approx(0.75e-6)
+    assert pump_check.unit_current(up, down, 14) == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("up, down, code", [([1e-6, 2e-6], [1e-6, 2e-6], 32), ([1e-6], [1e-6, 2e-6, 3e-6], 32),
+                                            ([1e-6], [np.nan], 32), ([0.0], [0.0], 32), ([1e-6], [1e-6], 0)])
+def test_unit_current_rejects_bad_input(up, down, code):
+    with pytest.raises(CheckError):
+        pump_check.unit_current(up, down, code)
+
+
+def test_far_end_of_window():
+    assert pump_check.far_end(0.245, 0.7) == pytest.approx(0.51)
+    assert pump_check.far_end(0.448, 0.7) == pytest.approx(0.18)
+    assert pump_check.far_end(0.3325, 0.665) == pytest.approx(0.18)
+    assert pump_check.far_end(0.4, 0.665) == pytest.approx(0.18)
+
+
+def test_far_end_rejects_tap_outside_window():
+    with pytest.raises(CheckError):
+        pump_check.far_end(0.1, 0.7)
+    with pytest.raises(CheckError):
+        pump_check.far_end(0.6, 0.7)
+
+
+def exponential(time, start, target, initial, tau):
+    return np.where(time < start, initial, target + (initial - target) * np.exp(-(time - start) / tau))
+
+
+def test_settle_time_known_answer():
+    time = np.arange(0, 400e-9, 10e-12)
+    fast = exponential(time, 2e-9, 0.33, 0.18, 10e-9)
+    slow = exponential(time, 2e-9, 0.33, 0.18, 20e-9)
+    expected = 20e-9 * np.log(0.15 / 2e-3)
+    assert pump_check.settle_time(time, [fast, slow], 0.33, 2e-3, 2e-9) == pytest.approx(expected, abs=20e-12)
+    assert pump_check.settle_time(time, [slow, fast], 0.33, 2e-3, 2e-9) == pytest.approx(expected, abs=20e-12)
+    falling = exponential(time, 2e-9, 0.245, 0.51, 20e-9)
+    assert pump_check.settle_time(time, [falling], 0.245, 2e-3, 2e-9) == pytest.approx(20e-9 * np.log(0.265 / 2e-3),
+                                                                                        abs=20e-12)
+
+
+def test_settle_time_counts_the_last_excursion():
+    time = np.arange(0, 200e-9, 10e-12)
+    wave = exponential(time, 2e-9, 0.33, 0.18, 5e-9)
+    wave = wave + np.where((time > 100e-9) & (time < 110e-9), 5e-3, 0.0)
+    assert pump_check.settle_time(time, [wave], 0.33, 2e-3, 2e-9) == pytest.approx(108e-9, abs=0.05e-9)
+
+
+def test_settle_time_none_when_it_stays_off():
+    time = np.arange(0, 200e-9, 10e-12)
+    wave = exponential(time, 2e-9, 0.336, 0.18, 5e-9)
+    assert pump_check.settle_time(time, [wave], 0.33, 2e-3, 2e-9) is None
+    assert pump_check.settle_time(time, [wave, wave - 6e-3], 0.33, 2e-3, 2e-9) is None
+
+
+def test_settle_time_rejects_garbled_input():
+    time = np.arange(0, 200e-9, 10e-12)
+    wave = exponential(time, 2e-9, 0.33, 0.18, 5e-9)
+    with pytest.raises(CheckError):
+        pump_check.settle_time(time, [wave[:-1]], 0.33, 2e-3, 2e-9)
+    broken = wave.copy()
+    broken[50] = np.nan
+    with pytest.raises(CheckError):
+        pump_check.settle_time(time, [broken], 0.33, 2e-3, 2e-9)
+    with pytest.raises(CheckError):
+        pump_check.settle_time(time, [wave], 0.33, 2e-3, 300e-9)
+    with pytest.raises(CheckError):
+        pump_check.settle_time(time[::-1], [wave], 0.33, 2e-3, 2e-9)
+
+
+def test_switch_on_time_known_answer():
+    time = np.arange(0, 30e-9, 1e-12)
+    rising = exponential(time, 1e-9, 25e-6, 0.0, 20e-12)
+    falling = exponential(time, 1e-9, -25e-6, 0.0, 40e-12)
+    assert pump_check.switch_on_time(time, rising, 1e-9, 25e-6) == pytest.approx(20e-12 * np.log(10), abs=1.5e-12)
+    assert pump_check.switch_on_time(time, falling, 1e-9, -25e-6) == pytest.approx(40e-12 * np.log(10), abs=1.5e-12)
+
+
+def test_switch_on_time_waits_out_the_feedthrough_spike():
+    time = np.arange(0, 30e-9, 1e-12)
+    current = exponential(time, 1e-9, 25e-6, 0.0, 20e-12)
+    current = current + np.where((time > 1.09e-9) & (time < 1.1e-9), -40e-6, 0.0)
+    assert pump_check.switch_on_time(time, current, 1e-9, 25e-6) == pytest.approx(100e-12, abs=1.5e-12)
+
+
+def test_switch_on_time_rejects_a_current_that_never_arrives():
+    time = np.arange(0, 30e-9, 1e-12)
+    current = exponential(time, 1e-9, 25e-6, 0.0, 20e-12)
+    with pytest.raises(CheckError):
+        pump_check.switch_on_time(time, current, 1e-9, 40e-6)
+    with pytest.raises(CheckError):
+        pump_check.switch_on_time(time, current, 1e-9, 0.0)
+    with pytest.raises(CheckError):
+        pump_check.switch_on_time(time, current, 29e-9, 25e-6)
+    with pytest.raises(CheckError):
+        pump_check.switch_on_time(time, current[:-1], 1e-9, 25e-6)

@@ -153,3 +153,123 @@ def test_tap_frequency_needs_a_period_of_ten_taps():
     bunched = [np.array([0.0, 1e-12 * (i + 1)]) for i in range(10)]
     with pytest.raises(ring_bench.measure.MeasureError):
         ring_bench.tap_frequency(bunched)
+
+
+# in-band gain, count difference and bank step
+
+def test_band_gain_known_answer():
+    gains = ring_bench.band_gains([4.0e9, 2.0e9], [5.0e9, 2.4e9], 0.25, 0.45)
+    assert gains == pytest.approx([1.0e9 / 0.2 / 4.5e9, 0.4e9 / 0.2 / 2.2e9])
+
+
+def test_band_gain_catches_a_factor_of_two_and_a_swapped_tap():
+    single = ring_bench.band_gains([4.0e9], [5.0e9], 0.25, 0.45)[0]
+    double = ring_bench.band_gains([4.0e9], [5.0e9], 0.25, 0.35)[0]
+    swapped = ring_bench.band_gains([5.0e9], [4.0e9], 0.25, 0.45)[0]
+    assert double == pytest.approx(2 * single)
+    assert swapped == pytest.approx(-single)
+
+
+def test_gain_extremes_in_either_place():
+    first = ring_bench.band_gains([4.0e9, 3.0e9, 2.0e9], [5.0e9, 3.3e9, 2.4e9], 0.2, 0.4)
+    last = ring_bench.band_gains([2.0e9, 3.0e9, 4.0e9], [2.4e9, 3.3e9, 5.0e9], 0.2, 0.4)
+    assert np.argmax(first) == 0 and np.argmin(first) == 1
+    assert np.argmax(last) == 2 and np.argmin(last) == 1
+    assert max(first) == max(last) == pytest.approx(1.0 / 0.2 / 4.5)
+    assert min(first) == min(last) == pytest.approx(0.3 / 0.2 / 3.15)
+
+
+@pytest.mark.parametrize("lows, highs, v_low, v_high", [
+    ([4.0e9, 2.0e9], [5.0e9], 0.25, 0.45),
+    ([], [], 0.25, 0.45),
+    ([4.0e9, np.nan], [5.0e9, 2.4e9], 0.25, 0.45),
+    ([4.0e9, 0.0], [5.0e9, 2.4e9], 0.25, 0.45),
+    ([4.0e9, 2.0e9], [5.0e9, 2.4e9], 0.45, 0.25),
+    ([4.0e9, 2.0e9], [5.0e9, 2.4e9], 0.25, 0.25),
+])
+def test_band_gain_rejects_garbled_input(lows, highs, v_low, v_high):
+    with pytest.raises(MeasureError):
+        ring_bench.band_gains(lows, highs, v_low, v_high)
+
+
+def test_count_difference_known_answer():
+    # a 20 % rise about f_mid over 512 cycles is 102.4 counts; the smaller band sets the figure
+    assert ring_bench.count_difference([4.5e9, 2.2e9], [5.5e9, 2.5e9]) == pytest.approx(512 * 0.3 / 2.35)
+    assert ring_bench.count_difference([2.2e9, 4.5e9], [2.5e9, 5.5e9]) == pytest.approx(512 * 0.3 / 2.35)
+    assert ring_bench.count_difference([4.5e9], [5.5e9], cycles=256) == pytest.approx(256 * 0.2)
+
+
+def test_count_difference_rejects_missing_band():
+    with pytest.raises(MeasureError):
+        ring_bench.count_difference([4.5e9, 2.2e9], [5.5e9])
+
+
+def test_step_span_ratio_known_answer():
+    # steps 1.25 - 1 and 1.2 - 1 at the bottom, 1.2 - 1 and 1.25 - 1 at the top; spans 0.5, 0.5 and 0.5625
+    lows, highs = [5.0, 4.0, 3.2], [7.5, 6.0, 4.8]
+    assert ring_bench.step_span_ratio(lows, highs) == pytest.approx(0.25 / 0.5)
+
+
+def test_step_span_ratio_worst_in_either_place():
+    fast = ring_bench.step_span_ratio([6.0, 4.0, 3.5], [8.0, 6.0, 5.0])
+    slow = ring_bench.step_span_ratio([6.0, 5.0, 10.0 / 3], [8.0, 7.0, 5.0])
+    assert fast == pytest.approx(0.5 / (8.0 / 6.0 - 1))
+    assert slow == pytest.approx(0.5 / (8.0 / 6.0 - 1))
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([5.0, 4.0], [7.5]),
+    ([4.0, 5.0], [6.0, 7.5]),
+    ([5.0, 4.0], [7.5, np.inf]),
+    ([5.0, -4.0], [7.5, 6.0]),
+])
+def test_step_span_ratio_rejects_garbled_bands(lows, highs):
+    with pytest.raises(MeasureError):
+        ring_bench.step_span_ratio(lows, highs)
+
+
+# run plan and figures
+
+def test_plan_holds_every_band_at_both_taps_and_window_ends():
+    vdd = 0.7
+    settings = ring_bench.plan(vdd)
+    low, top = ring_bench.window(vdd)
+    for vctrl in (low, ring_bench.REF_LOW * vdd, ring_bench.REF_HIGH * vdd, top):
+        assert sorted(b for b, v in settings if np.isclose(v, vctrl)) == list(range(ring_bench.BANDS))
+    steps = [abs(b - a) for (_, a), (_, b) in zip(settings, settings[1:])]
+    assert sum(step > 0.05 for step in steps) == 4
+
+
+def test_taps_lie_40_mv_inside_the_window_at_every_supply():
+    for vdd in (0.665, 0.70, 0.735):
+        low, top = ring_bench.window(vdd)
+        ref_low, ref_high = ring_bench.taps(vdd)
+        assert ref_low >= low + 0.040 and ref_high <= top - 0.040
+
+
+def synthetic_run(gain=0.7, vdd=0.7):
+    """Frequencies of a ring whose bands are 12 % apart and whose frequency rises as exp(gain v)."""
+    settings = ring_bench.plan(vdd)
+    frequencies = [6.5e9 / 1.12 ** band * np.exp(gain * (v - 0.35)) for band, v in settings]
+    return settings, frequencies
+
+
+def test_figures_of_a_known_ring():
+    where = ring_bench.common.Point("tt", "tt", 0.7, 25.0, {"wire": 1})
+    settings, frequencies = synthetic_run()
+    result = ring_bench.figures(where, settings, frequencies, 0.02)
+    ref_low, ref_high = ring_bench.taps(0.7)
+    expected = 2 * np.tanh(0.7 * (ref_high - ref_low) / 2) / (ref_high - ref_low)
+    assert result["gain_min"] == pytest.approx(expected) and result["gain_max"] == pytest.approx(expected)
+    assert result["count_diff_min"] == pytest.approx(512 * expected * (ref_high - ref_low))
+    low, top = ring_bench.window(0.7)
+    assert result["step_span_ratio"] == pytest.approx(0.12 / (np.exp(0.7 * (top - low)) - 1))
+    assert result["cal_high_ghz"] == pytest.approx(6.5 * np.exp(0.7 * (ref_high - 0.35)))
+    assert result["cal_low_ghz"] == pytest.approx(6.5 / 1.12 ** 15 * np.exp(0.7 * (ref_low - 0.35)))
+
+
+def test_figures_fail_on_a_missing_segment():
+    where = ring_bench.common.Point("tt", "tt", 0.7, 25.0, {"wire": 1})
+    settings, frequencies = synthetic_run()
+    with pytest.raises(MeasureError):
+        ring_bench.figures(where, settings[1:], frequencies[1:], 0.02)

@@ -4,23 +4,23 @@ K {}
 V {}
 S {}
 E {}
-C {res.sym} 0 0 0 0 {name=Rtop value="\{1.8k*rscale\}" m=1}
+C {res.sym} 0 0 0 0 {name=Rtop value="\{1.75k*rscale\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vref_hi}
-T {taps at 0.35, 0.50 and 0.64 vdd; 5k in all so the pump can force vctrl quickly} -20 45 0 0 0.2 0.2 {}
-C {res.sym} 260 0 0 0 {name=Rhi value="\{0.7k*rscale\}" m=1}
+T {taps at 0.335, 0.50 and 0.65 vdd, 40 mV inside the pump window at 0.665 V; 5k in all so the pump can force vctrl quickly} -20 45 0 0 0.2 0.2 {}
+C {res.sym} 260 0 0 0 {name=Rhi value="\{0.75k*rscale\}" m=1}
 C {lab_pin.sym} 260 -30 0 0 {name=l3 lab=vref_hi}
 C {lab_pin.sym} 260 30 0 0 {name=l4 lab=vref_mid}
-C {res.sym} 520 0 0 0 {name=Rmid value="\{0.75k*rscale\}" m=1}
+C {res.sym} 520 0 0 0 {name=Rmid value="\{0.825k*rscale\}" m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=vref_mid}
 C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vref_lo}
-C {res.sym} 780 0 0 0 {name=Rlo value="\{1.75k*rscale\}" m=1}
+C {res.sym} 780 0 0 0 {name=Rlo value="\{1.675k*rscale\}" m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vref_lo}
 C {lab_pin.sym} 780 30 0 0 {name=l8 lab=vss}
-C {res.sym} 1040 0 0 0 {name=Rbias value="\{24k*rscale\}" m=1}
+C {res.sym} 1040 0 0 0 {name=Rbias value="\{23.33k*rscale\}" m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=sense}
-T {Iunit = 0.36 vdd / Rbias, about 10 uA; same kind as the loop filter resistor} 1020 45 0 0 0.2 0.2 {}
+T {Iunit = 0.35 vdd / Rbias, about 10 uA as before the taps moved; same kind as the loop filter resistor} 1020 45 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1300 0 0 0 {name=Nsense l=40n nfin=2}
 C {lab_pin.sym} 1320 -30 0 1 {name=l11 lab=sense}
 C {lab_pin.sym} 1280 0 0 0 {name=l12 lab=gate}
@@ -114,68 +114,113 @@ C {lab_pin.sym} 1580 370 0 1 {name=l77 lab=vbp}
 C {lab_pin.sym} 1540 400 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 1580 430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1580 400 0 1 {name=l80 lab=vdd}
-C {nfet_lvt.sym} 1820 400 0 0 {name=Nvtoi l=40n nfin=12}
-C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=vbp}
-C {lab_pin.sym} 1800 400 0 0 {name=l82 lab=vctrl}
-C {lab_pin.sym} 1840 430 0 1 {name=l83 lab=degen}
+C {nfet_lvt.sym} 1820 400 0 0 {name=Nen_vbn l=20n nfin=2}
+C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=vbn}
+C {lab_pin.sym} 1800 400 0 0 {name=l82 lab=en_b}
+C {lab_pin.sym} 1840 430 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1840 400 0 1 {name=l84 lab=vss}
-T {nfin=12 l=40n over Rdegen: keeps the ring's gain near its secant over the lock window} 1800 445 0 0 0.2 0.2 {}
-C {res.sym} 0 600 0 0 {name=Rdegen value="\{6.5k*rscale\}" m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l85 lab=degen}
-C {lab_pin.sym} 0 630 0 0 {name=l86 lab=vss}
-C {nfet_lvt.sym} 260 600 0 0 {name=Noffset l=40n nfin=3}
-C {lab_pin.sym} 280 570 0 1 {name=l87 lab=vbp}
-C {lab_pin.sym} 240 600 0 0 {name=l88 lab=gate}
-C {lab_pin.sym} 280 630 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 280 600 0 1 {name=l90 lab=vss}
-T {offset current keeps the ring running at the bottom of the window} 240 645 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 520 600 0 0 {name=Nvbp_diode l=40n nfin=4}
-C {lab_pin.sym} 540 570 0 1 {name=l91 lab=vbp}
-C {lab_pin.sym} 500 600 0 0 {name=l92 lab=vbp}
-C {lab_pin.sym} 540 630 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 540 600 0 1 {name=l94 lab=vdd}
-T {diodes set the ring's starve gates} 500 645 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 780 600 0 0 {name=Nvbn_source l=40n nfin=4}
-C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vbn}
-C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vbp}
-C {lab_pin.sym} 800 630 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 800 600 0 1 {name=l98 lab=vdd}
-C {nfet_lvt.sym} 1040 600 0 0 {name=Nvbn_diode l=40n nfin=4}
+T {holds vbn low while disabled, against the n side of the V-to-I} 1800 445 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 600 0 0 {name=Nfixed l=40n nfin=10}
+C {lab_pin.sym} 20 570 0 1 {name=l85 lab=vbn}
+C {lab_pin.sym} -20 600 0 0 {name=l86 lab=pbias}
+C {lab_pin.sym} 20 630 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l88 lab=vdd}
+T {nfin=10: 5 Iunit, the fixed share of the starve current} -20 645 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=48}
+C {lab_pin.sym} 280 570 0 1 {name=l89 lab=vsub}
+C {lab_pin.sym} 240 600 0 0 {name=l90 lab=vctrl}
+C {lab_pin.sym} 280 630 0 1 {name=l91 lab=degen_p}
+C {lab_pin.sym} 280 600 0 1 {name=l92 lab=vdd}
+T {takes current away as vctrl falls; works in the lower half of the window} 240 645 0 0 0.2 0.2 {}
+C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{31k*rscale\}" m=1}
+C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
+T {degeneration sets the gain at lock, near 0.7 of f per volt with the n side} 500 645 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=40n nfin=4}
+C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vsub}
+C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vsub}
+C {lab_pin.sym} 800 630 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 800 600 0 1 {name=l98 lab=vss}
+C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=40n nfin=4}
 C {lab_pin.sym} 1060 570 0 1 {name=l99 lab=vbn}
-C {lab_pin.sym} 1020 600 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 1020 600 0 0 {name=l100 lab=vsub}
 C {lab_pin.sym} 1060 630 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l102 lab=vss}
-C {capa.sym} 1300 600 0 0 {name=Cwire_sense value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 1300 570 0 0 {name=l103 lab=sense}
-C {lab_pin.sym} 1300 630 0 0 {name=l104 lab=vss}
-C {capa.sym} 1560 600 0 0 {name=Cwire_amp_diode value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 1560 570 0 0 {name=l105 lab=amp_diode}
-C {lab_pin.sym} 1560 630 0 0 {name=l106 lab=vss}
-C {capa.sym} 1820 600 0 0 {name=Cwire_tail value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 1820 570 0 0 {name=l107 lab=tail}
-C {lab_pin.sym} 1820 630 0 0 {name=l108 lab=vss}
-C {capa.sym} 0 800 0 0 {name=Cwire_gate value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 0 770 0 0 {name=l109 lab=gate}
-C {lab_pin.sym} 0 830 0 0 {name=l110 lab=vss}
-C {capa.sym} 260 800 0 0 {name=Cwire_pbias value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 260 770 0 0 {name=l111 lab=pbias}
-C {lab_pin.sym} 260 830 0 0 {name=l112 lab=vss}
-C {capa.sym} 520 800 0 0 {name=Cwire_start value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 520 770 0 0 {name=l113 lab=start}
-C {lab_pin.sym} 520 830 0 0 {name=l114 lab=vss}
-C {capa.sym} 780 800 0 0 {name=Cwire_en_b value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 780 770 0 0 {name=l115 lab=en_b}
-C {lab_pin.sym} 780 830 0 0 {name=l116 lab=vss}
-C {capa.sym} 1040 800 0 0 {name=Cwire_degen value="\{0.15f*wire\}" m=1}
-C {lab_pin.sym} 1040 770 0 0 {name=l117 lab=degen}
-C {lab_pin.sym} 1040 830 0 0 {name=l118 lab=vss}
-C {iopin.sym} 0 1100 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 80 1100 0 0 {name=p2 lab=vss}
-C {ipin.sym} 160 1100 0 0 {name=p3 lab=en}
-C {ipin.sym} 240 1100 0 0 {name=p4 lab=vctrl}
-C {opin.sym} 320 1100 0 0 {name=p5 lab=iref}
-C {opin.sym} 400 1100 0 0 {name=p6 lab=vbn}
-C {opin.sym} 480 1100 0 0 {name=p7 lab=vbp}
-C {opin.sym} 560 1100 0 0 {name=p8 lab=vref_lo}
-C {opin.sym} 640 1100 0 0 {name=p9 lab=vref_mid}
-C {opin.sym} 720 1100 0 0 {name=p10 lab=vref_hi}
+C {nfet_lvt.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=20}
+C {lab_pin.sym} 1320 570 0 1 {name=l103 lab=vadd}
+C {lab_pin.sym} 1280 600 0 0 {name=l104 lab=vctrl}
+C {lab_pin.sym} 1320 630 0 1 {name=l105 lab=degen_n}
+C {lab_pin.sym} 1320 600 0 1 {name=l106 lab=vss}
+T {adds current as vctrl rises; works in the upper half of the window} 1280 645 0 0 0.2 0.2 {}
+C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{35k*rscale\}" m=1}
+C {lab_pin.sym} 1560 570 0 0 {name=l107 lab=degen_n}
+C {lab_pin.sym} 1560 630 0 0 {name=l108 lab=vss}
+C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=40n nfin=4}
+C {lab_pin.sym} 1840 570 0 1 {name=l109 lab=vadd}
+C {lab_pin.sym} 1800 600 0 0 {name=l110 lab=vadd}
+C {lab_pin.sym} 1840 630 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 1840 600 0 1 {name=l112 lab=vdd}
+C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=40n nfin=4}
+C {lab_pin.sym} 20 770 0 1 {name=l113 lab=vbn}
+C {lab_pin.sym} -20 800 0 0 {name=l114 lab=vadd}
+C {lab_pin.sym} 20 830 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l116 lab=vdd}
+C {nfet_lvt.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=24}
+C {lab_pin.sym} 280 770 0 1 {name=l117 lab=vbn}
+C {lab_pin.sym} 240 800 0 0 {name=l118 lab=vbn}
+C {lab_pin.sym} 280 830 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 280 800 0 1 {name=l120 lab=vss}
+T {nfin=24: one stage's starve device, so the ring mirrors this branch 5 to 1} 240 845 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 800 0 0 {name=Nvbp_sink l=40n nfin=24}
+C {lab_pin.sym} 540 770 0 1 {name=l121 lab=vbp}
+C {lab_pin.sym} 500 800 0 0 {name=l122 lab=vbn}
+C {lab_pin.sym} 540 830 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 540 800 0 1 {name=l124 lab=vss}
+C {pfet_lvt.sym} 780 800 0 0 {name=Nvbp_diode l=40n nfin=24}
+C {lab_pin.sym} 800 770 0 1 {name=l125 lab=vbp}
+C {lab_pin.sym} 760 800 0 0 {name=l126 lab=vbp}
+C {lab_pin.sym} 800 830 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 800 800 0 1 {name=l128 lab=vdd}
+C {capa.sym} 1040 800 0 0 {name=Cwire_sense value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1040 770 0 0 {name=l129 lab=sense}
+C {lab_pin.sym} 1040 830 0 0 {name=l130 lab=vss}
+C {capa.sym} 1300 800 0 0 {name=Cwire_amp_diode value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1300 770 0 0 {name=l131 lab=amp_diode}
+C {lab_pin.sym} 1300 830 0 0 {name=l132 lab=vss}
+C {capa.sym} 1560 800 0 0 {name=Cwire_tail value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1560 770 0 0 {name=l133 lab=tail}
+C {lab_pin.sym} 1560 830 0 0 {name=l134 lab=vss}
+C {capa.sym} 1820 800 0 0 {name=Cwire_gate value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1820 770 0 0 {name=l135 lab=gate}
+C {lab_pin.sym} 1820 830 0 0 {name=l136 lab=vss}
+C {capa.sym} 0 1000 0 0 {name=Cwire_pbias value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l137 lab=pbias}
+C {lab_pin.sym} 0 1030 0 0 {name=l138 lab=vss}
+C {capa.sym} 260 1000 0 0 {name=Cwire_start value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 260 970 0 0 {name=l139 lab=start}
+C {lab_pin.sym} 260 1030 0 0 {name=l140 lab=vss}
+C {capa.sym} 520 1000 0 0 {name=Cwire_en_b value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 520 970 0 0 {name=l141 lab=en_b}
+C {lab_pin.sym} 520 1030 0 0 {name=l142 lab=vss}
+C {capa.sym} 780 1000 0 0 {name=Cwire_degen_p value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 780 970 0 0 {name=l143 lab=degen_p}
+C {lab_pin.sym} 780 1030 0 0 {name=l144 lab=vss}
+C {capa.sym} 1040 1000 0 0 {name=Cwire_degen_n value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1040 970 0 0 {name=l145 lab=degen_n}
+C {lab_pin.sym} 1040 1030 0 0 {name=l146 lab=vss}
+C {capa.sym} 1300 1000 0 0 {name=Cwire_vsub value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1300 970 0 0 {name=l147 lab=vsub}
+C {lab_pin.sym} 1300 1030 0 0 {name=l148 lab=vss}
+C {capa.sym} 1560 1000 0 0 {name=Cwire_vadd value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1560 970 0 0 {name=l149 lab=vadd}
+C {lab_pin.sym} 1560 1030 0 0 {name=l150 lab=vss}
+C {iopin.sym} 0 1300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 80 1300 0 0 {name=p2 lab=vss}
+C {ipin.sym} 160 1300 0 0 {name=p3 lab=en}
+C {ipin.sym} 240 1300 0 0 {name=p4 lab=vctrl}
+C {opin.sym} 320 1300 0 0 {name=p5 lab=iref}
+C {opin.sym} 400 1300 0 0 {name=p6 lab=vbn}
+C {opin.sym} 480 1300 0 0 {name=p7 lab=vbp}
+C {opin.sym} 560 1300 0 0 {name=p8 lab=vref_lo}
+C {opin.sym} 640 1300 0 0 {name=p9 lab=vref_mid}
+C {opin.sym} 720 1300 0 0 {name=p10 lab=vref_hi}

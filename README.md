@@ -9,19 +9,21 @@ lock f_out = (N - m/20) f_ref, where m is the mean number of steps a reference c
 ```
             +-----+   up/dn   +----+  vctrl  +------+ vbn/vbp +------+ ph[9:0] +--------+ p[19:0] +-----+ clk_div +-----+
   ref ----->| pfd |---------->| cp |----+--->| bias |-------->| ring |-------->| phases |-------->| mux |-------->| div |--+-- fb
-            +-----+           +----+    |    +------+         +------+   taps  +--------+         +-----+         +-----+  |
-               ^                 ^     [lf]     | iref, vref taps                                   ^ ptr[4:0]   ^ load |
-               |                 +--------------+                                                   |            |      |
-               |                                                              +----------------------------+    |      |
-               +--------------------------------------------------------------| spreadclock_ctrl (clk_fb)  |<---+------+
-                                                                              | reset sync, mash11,        |
-                                                                              | phase_ctl                  |
-                                                                              +----------------------------+
+     |      +-----+           +----+    |    +------+         +------+   taps  +--------+         +-----+         +-----+  |
+     |         ^               ^  ^    [lf]     | iref, vref taps                                   ^ ptr[4:0]   ^ load |
+     |         |               |  +-------------+                                                   |            |      |
+     |         |               | icp, force, pump_en     band[3:0]                                  |            |      |
+     |         |     +---------+----------------------------+---------------------------------------+---+        |      |
+     +---------+---->| spreadclock_ctrl: regs, sequencer, band_search, gain_cal, lock_detect  (clk_ref)    |<-------+------+
+               |     |                   profile, mash11, phase_ctl                          (clk_fb)     |
+               |     +------------------------------------------------------------------------------------+
+               +-- fb
 ```
 
 The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. The levels above
 them (`spice/ring.sp`, `spice/phases.sp`, `spice/ctrl.sp`, `spice/pll.sp`) are hand-written SPICE. The logic is
-synthesisable SystemVerilog in `rtl/`, which runs inside ngspice through d_cosim and Icarus. The behavioural oscillator
+synthesisable SystemVerilog in `rtl/`, which runs inside ngspice through d_cosim and Icarus, and in Icarus under
+cocotb around the loop model, a Python package in `loopmodel/` built on python-control. The behavioural oscillator
 for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 
 ## Getting started
@@ -44,7 +46,8 @@ is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` inst
 `requirements.txt`, builds, runs `make test`, then the whole sign-off.
 
 Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
-Python 3 with NumPy, SciPy, Matplotlib and pytest.
+Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-control and cocotb come from
+`requirements.txt`.
 
 ## Results
 
@@ -81,8 +84,8 @@ built yet and stand in `signoff/pending`. Stretch rows emi_reduction and c2c_jit
 | Block | Kind | Ports |
 |---|---|---|
 | pfd | xschem | ref fb up upb dn dnb vdd vss |
-| cp | xschem | up upb dn dnb vctrl iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
-| lf | xschem | vctrl vss |
+| cp | xschem, written by `xschem/generate_cp.py` | up upb dn dnb vctrl vzero iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
+| lf | xschem | vctrl vzero vss |
 | bias | xschem | vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi |
 | ring_stage | xschem | inp inn outp outn vbn vbp band3..band0 vdd vss |
 | ring | SPICE | vbn vbp band3..band0 ph0..ph9 vdd vss |
@@ -90,7 +93,7 @@ built yet and stand in `signoff/pending`. Stretch rows emi_reduction and c2c_jit
 | phases | SPICE | ph0..ph9 p0..p19 vdd vss |
 | mux | xschem | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
-| ctrl | SPICE around d_cosim | clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
+| ctrl | SPICE around d_cosim | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
 | pll | SPICE | ref fb rst_n rst en pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
 
 Buses are written as flat SPICE names, most significant bit first. Resistors and capacitors are ideal, written
@@ -98,19 +101,22 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 
 ## Benches
 
-Benches are modes of `bench/blocks.py` (ring, mux, div, startup) and `bench/loop.py` (settle, loop). Each includes the
-corner header and the leaf netlist that signoff writes, prints its figures as `name = value` with its own CPU time
-(`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at one point with
-`python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
+Benches are modes of `bench/blocks.py` (ring, mux, div, startup) and `bench/loop.py` (model, loop), and
+`bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
+`name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
+one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`. The block
+measurements that the model and loop benches share (pump current and taps, detector reset pulse, forced settling,
+filter values, the ring's tuning over bands) are in `bench/characterise.py`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| ring | bias, ring and its real tap loads (interpolators and mux inputs), 16 bands at the control window's ends and at the calibration taps | f_low_ghz f_high_ghz overlap_min phase_order_ok gain_err_max_pct cal_low_ghz cal_high_ghz |
+| ring | bias, ring and its real tap loads (interpolators and mux inputs), 16 bands at the control window's ends and at the calibration taps | f_low_ghz f_high_ghz overlap_min cal_low_ghz cal_high_ghz gain_min gain_max count_diff_min step_span_ratio |
 | mux | mux and divider driven by twenty phases through kit inverters, every jump -1 to +3 from every phase in one run, pointer arrival swept, 2.5 and 5.0 GHz, and the decoder case at N = 12 | bad_jumps |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
-| settle | behavioural ring and divider fitted from the ring bench in the same run, transistor pfd, cp, lf and bias, from preset codes with a phase error until settled | locked |
-| loop | the whole transistor loop with the logic through d_cosim, ten reference cycles started in lock with a 20 ps phase error | count_err sign_ok power_mw |
+| model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run (behavioural ring and divider, transistor pfd, cp, lf and bias) on the calibrated codes | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
+| loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error and the modulator at the peak of N = 20, and the model from the same start with the same jumps | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
+| logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
 
 The design's history of failures and their fixes is in `doc/design_notes.rst`, and the review findings with the test
 that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet.rst`.
