@@ -38,9 +38,9 @@ rtl:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# the loop settling at the typical corner, with its lock transient plot
+# the model bench at the typical corner, with the settling run's lock transient plot
 lock: all
-	$(PYTHON) bench/loop.py settle --corner tt --plot doc/plots/lock_tt.png
+	$(PYTHON) bench/loop.py model --corner tt --plot doc/plots/lock_tt.png
 
 signoff: all
 	signoff run signoff/spreadclock.toml

@@ -14,8 +14,12 @@ from loopmodel import calibration, params, timedomain  # noqa: E402
 
 REF_HZ = 250e6
 RATIO = 20
-# the modulator held at the peak of N = 20 (62/32), so the transistors make the 0 to +3 jumps it asks for
+# the modulator held at the peak of N = 20 (62/32), so that the transistors make the 0 to +3 jumps it asks for.
+# The jumps stay off: with them the time step collapsed at ff at a reference edge next to a pointer edge from the
+# co-simulation's bridges, and at ss the first jumps came before the divider's first whole period, which the probes
+# predict without them.
 MCODE = 62
+SPREAD = False
 START_ERROR = 20e-12
 RELEASE = 1e-9
 PROBE_WINDOW = 1.5e-9
@@ -290,12 +294,11 @@ def run():
     vlock = probe_vlock + (target - probe_speed) / slope
     steady = first_clock + (start - first_clock) * probe_speed / target + RATIO / target
 
-    # the same start with ref leading that edge by the starting error and the modulator at the peak of N = 20;
-    # the measured cycles follow it
+    # the same start with ref leading that edge by the starting error; the measured cycles follow it
     ref_start = steady - START_ERROR - DRIVER_DELAY
     stop = ref_start + (CYCLES + 1.08) / REF_HZ
     time, waves, edges = simulate(where, run_folder, "loop", fit["band"], vlock, ref_start, steady + PUMP_DELAY, stop,
-                                  icp, spread=True)
+                                  icp, spread=SPREAD)
     try:
         seen = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
     except measure.MeasureError as error:

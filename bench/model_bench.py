@@ -148,7 +148,7 @@ def run():
     if calibrated.fail:
         raise common.BenchError(f"calibration fails at N = {settle_bench.RATIO}: {calibrated}")
     fit = oscillator_fit(corner, calibrated.band)
-    settled = settle_bench.settle(where, run_folder, fit, calibrated.icp)
+    settled = settle_bench.settle(where, run_folder, fit, calibrated.icp, plot=settle_bench.option("--plot"))
     result.update({f"settle_{key}": value for key, value in settled.items() if key != "locked"})
     result.update({"locked": settled["locked"], "settle_icp": calibrated.icp})
 

@@ -9,10 +9,6 @@ import measure
 
 REF_HZ = 250e6
 RATIO = 20
-# gain calibration is not built yet. With the ring gain measured at tt (about 13 GHz/V) code 32 gave a
-# per-cycle loop gain near 2, and code 2 left a static phase offset of 14 ps at wire = 2 from the pump's
-# mismatch at two units; code 4 puts the crossover near 8 MHz
-ICP_CODE = 4
 BANDS = 16
 DEGREE = 3
 FIT_POINTS = 5
@@ -180,7 +176,7 @@ def fit_oscillator(where, run_folder):
     return {"band": band, "center": middle, "low": low, "high": high, "coefficients": coefficients, "vlock": vlock}
 
 
-def loop_deck(where, run_folder, fit, icp_code=ICP_CODE):
+def loop_deck(where, run_folder, fit, icp_code):
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias", "ring_stage"])
     f0, f1, f2, f3 = fit["coefficients"]
@@ -243,7 +239,7 @@ def plot_lock(path, time, vctrl, ref, errors):
     plt.close(figure)
 
 
-def settle(where, run_folder, fit, icp_code=ICP_CODE, plot=None):
+def settle(where, run_folder, fit, icp_code, plot=None):
     """The settling run from the fit's lock voltage with a phase error, and its lock figures."""
     common.ngspice(loop_deck(where, run_folder, fit, icp_code), run_folder, "settle")
 
@@ -274,9 +270,3 @@ def settle(where, run_folder, fit, icp_code=ICP_CODE, plot=None):
         figures["settle_us"] = settled * 1e6
     return figures
 
-
-def run():
-    where = common.point()
-    run_folder = common.folder("settle", where)
-    fit = fit_oscillator(where, run_folder)
-    common.report("settle", settle(where, run_folder, fit, plot=option("--plot")))

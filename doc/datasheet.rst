@@ -3,12 +3,14 @@ withphase-spreadclock datasheet
 
 withphase-spreadclock multiplies a 250 MHz reference by N = 10 to 20 into a 2.5 to 5.0 GHz half-rate clock on ASAP7
 low-threshold FinFETs at 0.7 V. Down-spread is made in the feedback path by moving the divider's clock among twenty
-phases of the ring, so that at lock f_out = (N - m/20) f_ref. This release is the first whole loop: every analog
-block is transistors, the clk_fb domain logic runs through d_cosim, and the sequencer, band search, calibration, lock
-detection, profile generator and register block are not built yet.
+phases of the ring, so that at lock f_out = (N - m/20) f_ref. Every analog block is transistors. The controller
+(register block, sequencer, band search, gain calibration, lock detection, triangular profile, MASH 1-1 modulator
+and pointer) is synthesisable SystemVerilog. It searches the band, calibrates the pump current against the ring's gain
+and N, closes the loop and turns the spread on once locked.
 
-Every figure below is from the schematic netlists (no layout exists), with junction areas from the kit's models and
-``{0.15f*wire}`` on every local net. The bench and the point (corner, temperature, wire) are named with each figure.
+Figures marked schematic are from the schematic netlists (no layout exists), with junction areas from the kit's models
+and ``{0.15f*wire}`` on every local net. Figures marked model are from the loop model (``loopmodel``) fitted to block
+simulations at the same point. The bench and the point (corner, temperature, wire) are named with each figure.
 
 Operating conditions
 --------------------
@@ -83,14 +85,127 @@ Top-level ports (pll)
      - supply
      - analog supply, logic supply, ground
 
-The preset N, band and icp and the fixed modulator input are parameters of the ``ctrl`` subcircuit until the register
-block exists.
+In the transistor benches the ``ctrl`` subcircuit writes its parameters n, band, icp and mcode into the register
+block before the first reference edge (band and icp overrides, fixed modulator input, sequencer held in closed
+loop), so that a bench can start in lock.
+
+Register map
+------------
+
+The register port is on clk_ref (reg_we, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0]). Fields are read and
+write unless marked read-only. Reads of unused addresses return 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Bits
+     - Name
+     - Reset
+     - Function
+   * - 0x0
+     - 0
+     - spread_en
+     - 0
+     - spread on once locked
+   * - 0x0
+     - 1
+     - relock_en
+     - 1
+     - lost_lock re-runs the sequence
+   * - 0x1
+     - 4:0
+     - n
+     - 20
+     - divide ratio; a write outside 10 to 20 is ignored, an accepted write restarts the sequence
+   * - 0x2
+     - 5:0
+     - depth
+     - 0
+     - profile depth D override; 0 selects round(3.1 N)
+   * - 0x2
+     - 15:8
+     - hold
+     - 0
+     - profile hold H override; 0 selects round(3968 / D)
+   * - 0x3
+     - 5:0, 15
+     - icp_override, enable
+     - 32, 0
+     - when enabled the pump code is fixed and calibration is skipped
+   * - 0x4
+     - 3:0, 15
+     - band_override, enable
+     - 8, 0
+     - when enabled the band is fixed and band search and the band step are skipped
+   * - 0x5
+     - 15:0
+     - cal_gain
+     - 2530
+     - calibration numerator: icp = round(cal_gain / (C_hi - C_lo))
+   * - 0x6
+     - 3:0
+     - lock_windows
+     - 8
+     - good 64-cycle windows in a row that set lock
+   * - 0x6
+     - 7:4
+     - loss_windows
+     - 2
+     - bad windows in a row that drop lock; a window more than 4 counts off drops it at once
+   * - 0x6
+     - 9:8
+     - tolerance
+     - 1
+     - count error allowed in a window
+   * - 0x7
+     - 5:0
+     - fixed_code
+     - 0
+     - test: modulator input m in 1/32 steps, in place of the profile
+   * - 0x7
+     - 6
+     - fixed_en
+     - 0
+     - test: use fixed_code while spread is on
+   * - 0x7
+     - 7
+     - loop_hold
+     - 0
+     - test: bias on, resets released, no force, pump on, band and icp from their overrides
+   * - 0x8 (read-only)
+     - 0, 1, 2
+     - lock, lost_lock, cal_fail
+     - 0
+     - lost_lock is sticky and any write to 0x8 clears it
+   * - 0x8 (read-only)
+     - 7:4, 11:8
+     - state, band
+     - 0, 8
+     - state 0 start, 1 release, 2 band search, 3 calibration, 4 wait for lock, 5 locked, 6 failed, 7 test hold
+   * - 0x9 (read-only)
+     - 5:0
+     - icp
+     - 32
+     - pump code in use
+   * - 0xA, 0xB (read-only)
+     - 11:0
+     - C_lo, C_hi
+     - 0
+     - last calibration counts at vref_lo and vref_hi
+
+Calibration counts fb over 512 reference cycles with vctrl forced to vref_lo and to vref_hi. The target count (512)
+may lie up to an eighth of C_hi - C_lo beyond either count, or the band steps once and the counts repeat. An attempt
+fails when the difference is not positive, the code falls outside 14 to 56, the target stays outside after the step,
+or lock does not come within 4096 reference cycles. Three failed attempts set cal_fail and hold vctrl at vref_mid
+with the pump off.
 
 Results
 -------
 
-Figures are from the schematic netlists, in the whole sign-off run of the configuration (``.ci/run`` on a clean
-clone, every point the specification names); the bench and point of each worst figure are named.
+The design as committed has not been through a whole sign-off run: the figures below are from runs by hand of the
+sign-off's own benches at the named points, on the schematic netlists or the model, and the last whole sign-off's
+figure where that is named. Rows not built (jitter, phase_step, ref_spur, flow) stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,85 +217,141 @@ clone, every point the specification names); the bench and point of each worst f
      - Status
    * - range_low
      - at most 2.4875 GHz
-     - 1.922 GHz
-     - ring, ff 125 C wire 1
-     - met
+     - 2.035 GHz
+     - ring, ff -40 C wire 1 (by hand)
+     - met at the 9 points run
    * - range_high
      - at least 5.0 GHz
-     - 6.421 GHz
-     - ring, ss 125 C wire 2
-     - met
+     - 5.601 GHz
+     - ring, ss 125 C wire 2 (by hand)
+     - met at the 9 points run
    * - band_overlap
      - at least 0.1 of span
-     - 0.812
-     - ring, ss 125 C wire 2
-     - met
+     - 0.302
+     - ring, ss -40 C wire 2 (by hand)
+     - met at the 9 points run
    * - cal_reach_low (project)
      - at most 2.475 GHz
-     - 2.299 GHz
-     - ring, ff 125 C wire 1
-     - met
+     - 2.132 GHz
+     - ring, ff -40 C wire 1 (by hand)
+     - met at the 9 points run
    * - cal_reach_high (project)
      - at least 5.05 GHz
-     - 6.297 GHz
-     - ring, ss 125 C wire 2
-     - met
+     - 5.484 GHz
+     - ring, ss 125 C wire 2 (by hand)
+     - met at the 9 points run
+   * - ring_gain_low, ring_gain_high (project)
+     - 0.55 to 0.8 of f per volt
+     - 0.548 to 0.806
+     - ring, ff 125 C wire 1 and ss -40 C wire 2 (by hand)
+     - open
    * - divider_margin
      - at least 1.0
-     - 1.26
-     - div, ss wire 2
-     - met
+     - 1.42
+     - div, tt wire 1 (by hand)
+     - met at the point run
    * - startup
      - fb_ok = 1
-     - 1 at all six points
-     - startup, tt ss ff, wire 1 and 2
-     - met
+     - 1
+     - startup, tt, ss and ff, wire 1 (by hand)
+     - met at the points run
    * - lock_tt, lock
      - locked = 1
-     - 1 at all six points; settled in 25 to 65 ns, static phase offset -9.1 to +1.8 ps (limit 10 ps; ss is closest)
-     - settle, tt ss ff, wire 1 and 2
+     - 1; ends 4.5, 8.5 and 5.1 ps early
+     - model (settling run), tt, ss and ff, wire 1 (by hand)
+     - met at the points run
+   * - bandwidth_min, bandwidth_max
+     - 3 to 6 MHz
+     - 3.31 to 4.66 MHz
+     - model, ff and tt wire 1 (by hand)
+     - met at the points run
+   * - peaking
+     - at most 1.5 dB
+     - 1.07 dB
+     - model, ff wire 1 (by hand)
+     - met at the points run
+   * - cal_code_min, cal_code_max (project)
+     - 14 to 56
+     - 26 to 39
+     - model, tt and ss wire 1 (by hand)
+     - met at the points run
+   * - spread_n10, spread_n20
+     - -5000 to -4700 ppm
+     - -4852 and -4818 ppm
+     - model, tt wire 1 (by hand)
+     - met at the points run
+   * - modulation_n10, modulation_n20
+     - 30 to 33 kHz
+     - 31.50 kHz
+     - model, tt wire 1 (by hand)
+     - met at the points run
+   * - profile_shape
+     - at most 10 % of depth
+     - 0.72 %
+     - model, tt wire 1 (by hand)
+     - met at the points run
+   * - lock_window
+     - at least 0 mV
+     - 73.5 mV
+     - model, ss wire 1 (by hand)
+     - met at the points run
+   * - lock_time
+     - at most 20 us
+     - 12.3 us at tt and ss; no cold start at ff
+     - model, cold start at N = 10 and 20 (by hand)
+     - open
+   * - logic_bench, logic_reset
+     - 0 failures, 0 unknown outputs
+     - 0 and 0
+     - logic (sign-off run on an earlier commit and by hand)
      - met
+   * - lock_count, lock_sign, power
+     - count error 0, right sign, at most 20 mW
+     - 0, 1 and 0.67 mW at tt
+     - loop, tt wire 1 (by hand)
+     - met at the point run
+   * - model_agreement, model_agreement_gain
+     - at most 20 %
+     - 373 % and 148 %
+     - loop, tt wire 1 (by hand)
+     - open
    * - mux_jumps
      - 0 bad jumps
-     - 2 of 203 jumps simulated, 201 counted as bad; +3 jump off by over 2 ps at ss wire 2; no ff figure
-     - mux
+     - 201 counted as bad
+     - mux (previous release's sign-off)
      - open
-   * - power
-     - at most 20 mW
-     - 0.87 mW
-     - loop, tt wire 2 (0.85 mW at wire 1)
-     - met
-   * - lock_count_tt, lock_sign_tt
-     - count error 0, correction of the right sign
-     - count_err = 0, sign_ok = 1 at wire 1 and 2; started 20.9 and 16.6 ps from lock
-     - loop, tt, wire 1 and 2
-     - met
-   * - lock_count, lock_sign
-     - as above, every corner
-     - count_err = 0, sign_ok = 1 at all six points; started 16.6 to 31.8 ps from lock
-     - loop, tt ss ff, wire 1 and 2
-     - met
-   * - model_agreement
-     - at most 20 %
-     - not printed: no loop model yet
-     - loop
-     - open
+   * - emi_reduction (stretch)
+     - at least 12 dB
+     - 13.6 dB
+     - model, tt wire 1 (by hand)
+     - printed
+   * - c2c_jitter (stretch)
+     - at most 5 ps
+     - 0.015 ps, no random noise
+     - model, tt wire 1 (by hand)
+     - printed
 
 Known limits of this release
 ----------------------------
 
-- The ring's gain within a band is about 13 GHz/V at tt (ring, by hand, tt 25 C wire 1), six times the plan's. The
-  settle and loop benches preset icp = 4, below the planned calibrated range of 16 to 63, which by hand arithmetic
-  from that gain and the filter's values puts the loop's crossover near 8 MHz.
-- The simulated ring frequency depends on the time step. With a 2 ps maximum step (and ngspice's default solver)
-  the transistor loop's ring ran 4.2 % faster than the ring bench, at 3 ps, predicted at the same control voltage
-  (loop, tt and ss, wire 1); with 3 ps in both (and KLU) it ran within 0.82 % of it at all six points. No study of the
-  ring bench's frequencies against the step has been run, so the range rows carry that uncertainty.
-- The PFD reset pulse is 87 to 92 ps at tt (pump check, tt, wire 1). At ss and 125 C it is expected above the
-  100 ps budget, because gate delays spread more over corners than the budget allows.
-- Forcing vctrl through the force gates settles no faster than R1 C1 = 450 ns (the filter's values), because R1 is in
-  series with C1. No bench yet measures the force gates; a figure of 56 ns for their settling of C1 at tt, once
-  written here, comes from no recorded run.
-- The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz. The full chain (every jump from every
-  phase at 2.5 and 5.0 GHz, pointer arrival swept, and the decoder case at N = 12) is ``make mux-full`` and has not
-  been run.
+- The ring's gain at lock is 0.548 to 0.806 of f per volt over the points run (ring bench by hand, ff 125 C wire 1 and
+  ss -40 C wire 2 at the ends), just outside the planned 0.55 to 0.8, because the V-to-I's share falls about 12 % from
+  cold and slow to hot and fast. The calibration's count difference is 65 at ff 125 C, against the 67 the gain budget
+  assumes.
+- The model's response to the loop bench's start and jumps differs from the transistors' by 373 % of the starting error
+  (loop bench by hand, tt wire 1): the transistors drift 93 ps more over the ten cycles than the model's ring, a line
+  through the bench's two probes, predicts.
+- The pump's forced-settling deck finds no operating point at -40 C (pump check and model bench), so no cold start is
+  run at ff, whose corner is at -40 C.
+- The detector's reset pulse is 87 to 92 ps at tt (pump check, tt, wire 1) and above the 100 ps budget at ss. A shorter
+  reset path (66 to 73 ps at ss) collapsed the time step of the whole transistor loop at ff and -40 C and was taken
+  out again.
+- The pump check, last run with 4 uA dummy-buffer tails and the shorter reset path that was taken out again, missed at
+  every point run: dummy tracking 10.4 to 13.7 mV against the check's own 10 mV and up/down mismatch 3.16 % at ff 125 C
+  (limit 3 %). It has not been run on the design as committed.
+- The settling run ends 4.5, 8.5 and 5.1 ps early at tt, ss and ff (model bench, wire 1, by hand), against the
+  settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero phase error, and at ss the
+  detector's long reset adds the pump's up/down mismatch.
+- The simulated ring frequency depends on the time step; no convergence run of the ring bench's step exists yet.
+- The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only. ``make mux-full`` has not been run.
+- The noise, steps and spur benches and the logic's OpenROAD flow are not built.

@@ -55,6 +55,40 @@ Loop gain far above the plan
    wire = 2) until calibration is built. The ring or the V-to-I must come down in gain before the calibrated code can
    sit in its 16 to 63 range.
 
+Gain varied with the band
+   With the 5 to 1 mirror alone (48-fin starve devices at 200 to 300 uA) the fast bands had about 1.5 times less gain
+   than the slow ones, because the starve devices sat in triode with about 60 mV across them and band 0 ran near its
+   unstarved limit. A 60 fF capacitor between each stage's local supply nodes (vps and vns) brought the band-to-band
+   gain ratio to 1.1 to 1.2 (ring bench by hand, tt 25 C).
+
+V-to-I without headroom at vref_lo
+   A degenerated nmos alone is below threshold at vref_lo (0.22 V at ss), and a pmos alone had 1.35 to 1.8 times the
+   slope in the lower half of the window at -40 C. The V-to-I is a complementary pair, a pmos that removes current in
+   the lower half and an nmos that adds it in the upper half, around a fixed share of five pump units, and its slope
+   is within 1.00 to 1.03 over the window.
+
+Keepers cut the fast band's gain
+   With 12-fin keepers band 0's gain was 0.59 against band 15's 0.74. The keepers went to 6 fins.
+
+Band 15 too fast at ff with a small bank unit
+   With a 1.0 fF unit band 15 at vref_lo reached 2.90 GHz at ff and -40 C. The unit went to 1.3 fF and the fixed share
+   down by 10 %.
+
+Bank switches left a slow tail on the decoupled supply
+   With 150 fF of decoupling and 0.1 ns of settling, bank switches left a 1 % tail that scattered the measured gain by
+   10 % from band to band. The decoupling is 60 fF and every segment settles 0.6 ns, 2 ns after a control step. The
+   ring bench now takes 17 to 27 CPU minutes a point, against a budget of 4.
+
+Time step collapsed at a band edge off the picosecond grid
+   At ff and -40 C the transient stalled where a band source's edge fell between picoseconds. The segment edges are
+   placed on whole picoseconds. The underlying cause was not found.
+
+Gain spread over temperature
+   The V-to-I's share falls about 12 % from ss and -40 C to ff and 125 C, so the gain at lock is 0.548 to 0.806 of f per
+   volt over the points run (ring bench by hand), just outside 0.55 to 0.8 at both ends, and the calibration's count
+   difference is 65 at ff and 125 C against 67. Moving the whole gain can't fix both ends. Temperature compensation of
+   the fixed share, or 1024-cycle counts, is the next step.
+
 Interpolator and phases
 -----------------------
 
@@ -128,6 +162,46 @@ Kit buffers behind the bridges stalled the transient
 Unknown vectors in an automatic task
    Icarus 13's ``$isunknown`` reported known vectors as unknown inside an automatic task. The benches reduce the vector
    with XOR and compare against x.
+
+Pump, detector and filter
+-------------------------
+
+First force buffer too slow and offset
+   Single-stage five-transistor amplifiers at l = 20 nm settled in over 150 ns and stayed 9 mV off at vref_lo and
+   vref_hi (pump check, ss 125 C), from the offset of their current mirrors. Two-stage amplifiers with every device at
+   l = 40 nm and 160-fin outputs bring the offset to 1.1 to 1.5 mV.
+
+Floating force input
+   The force amplifiers' input had no DC path while idle, so the operating point failed. It is pulled down when idle.
+
+No operating point for the force amplifiers at -40 C
+   The forced-settling deck finds no operating point at tt and ff at -40 C with either solver, nor from a supply ramp
+   (pump check and model bench). The model bench then runs no cold start at that point and says so.
+
+Pump start-up at the window's bottom
+   Held at 0.18 V from power-up the pump's up side gave 0.04 uA against 23 uA down at tt, and after a 190 mV step the up
+   side took over 10 ns to recover, because the dummy buffer slews at about 8 mV/ns. The model bench's pump figures
+   start at mid-window, as the controller forces it, and hold each level 30 ns.
+
+Dummy pulled off vctrl by the parked force outputs
+   With 4 uA tails the dummy buffer sat 10 to 14 mV from vctrl, and the settling run locked 10.4 ps early at ss with
+   the calibrated code, over its 10 ps limit. The buffer's tails went to 16 uA, and the same run then ended 9.2 ps
+   early (model bench, ss wire 1).
+
+Detector reset path
+   One inverter after the NOR gave 102 to 110 ps at ss and 125 C, and a NAND of the Q outputs 99 to 102 ps. A NAND of
+   both QN outputs onto the flops' set inputs gave 66 to 73 ps at ss and 125 C and 35 to 39 ps at ff and -40 C (pump
+   check), below the plan's 60 ps floor there. In the whole transistor loop at ff and -40 C that loop of flop, set
+   input and NAND collapsed the time step 100 ps after the first reference edge at the loop bench's 3 ps step (loop
+   bench, ff wire 1, in a sign-off run), and a 2 ps step would cost the loop bench about half as much CPU again. The
+   detector went back to its reset through three inverters after the NOR, so its pulse is again 87 to 92 ps at tt and
+   above 100 ps at ss.
+
+Settling run too short for the calibrated loop
+   From 100 ps behind lock the calibrated loop overshot to -11 ps and was still recovering when the 250 ns run ended, so
+   the last 25 cycles read 10.1 to 11.2 ps early at ff and the run counted as unlocked. Started 40 ps behind lock it
+   settles within 35 ns. With the detector's three-inverter reset it ends 4.5, 8.5 and 5.1 ps early at tt, ss and ff
+   (model bench by hand, wire 1).
 
 Controller
 ----------

@@ -130,8 +130,8 @@ The status column says whether that test or run is built and run in the sign-off
    * - F7
      - medium
      - The detector's reset pulse was 87 to 92 ps at tt and above 100 ps at ss, so up/down mismatch acted for long each cycle.
-     - The reset path is one NAND of both flops' QN onto their set inputs.
-     - Pump check: reset 66 to 73 ps at ss 125 C against a switch turn-on of 54 ps, no dead zone at any point run; 35 to 39 ps at ff -40 C, under the 60 ps floor of the plan (listed in the pump check's own failures). Model bench figure ``reset_ps``.
+     - Not fixed. A reset path of one NAND of both flops' QN onto their set inputs gave 66 to 73 ps at ss 125 C against a switch turn-on of 54 ps (pump check), but collapsed the time step of the whole transistor loop at ff -40 C, so the detector keeps its three-inverter reset delay.
+     - Pump check and model bench figure ``reset_ps``. Open.
    * - F8
      - high
      - The starve devices mirrored a 4-fin diode at about 60 to 1, so the bias chain's noise set the ring's.

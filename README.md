@@ -51,33 +51,36 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 
 ## Results
 
-Figures are from the schematic netlists, in the whole sign-off run of the configuration (`.ci/run` on a clean clone,
-empty HOME, the benches as committed, at every point the specification names), except where a row names a run by
-hand. That run ended SIGNOFF OPEN: everything that failed stands in `signoff/pending`.
+The design as committed has not been through a whole sign-off run. The figures are from runs by hand of the
+sign-off's own benches at the named points (schematic netlists, or the loop model fitted at the point), and the last
+whole sign-off's where that is named. The same table is in the datasheet. Rows not built (jitter, phase_step,
+ref_spur, flow) and the rows still open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
-| range_low | at most 2.4875 GHz | 1.922 GHz | ring, ff 125 C wire 1 | met |
-| range_high | at least 5.0 GHz | 6.421 GHz | ring, ss 125 C wire 2 | met |
-| band_overlap | at least 0.1 of span | 0.812 | ring, ss 125 C wire 2 | met |
-| cal_reach_low (project) | at most 2.475 GHz | 2.299 GHz | ring, ff 125 C wire 1 | met |
-| cal_reach_high (project) | at least 5.05 GHz | 6.297 GHz | ring, ss 125 C wire 2 | met |
-| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met |
-| startup | fb_ok = 1 | 1 at all six points | startup, tt ss ff, wire 1 and 2 | met |
-| lock_tt, lock | locked = 1 | 1 at all six points; settled in 25 to 65 ns, static phase offset -9.1 to +1.8 ps (limit 10 ps; ss is closest) | settle, tt ss ff, wire 1 and 2 | met |
-| mux_jumps | 0 bad jumps | 2 of 203 jumps simulated, 201 counted as bad; +3 jump off by over 2 ps at ss wire 2; no ff figure | mux | open |
-| power | at most 20 mW | 0.87 mW | loop, tt wire 2 (0.85 mW at wire 1) | met |
-| lock_count_tt, lock_sign_tt | count error 0, correction of the right sign | count_err = 0, sign_ok = 1 at wire 1 and 2; started 20.9 and 16.6 ps from lock | loop, tt, wire 1 and 2 | met |
-| lock_count, lock_sign | as above, every corner | count_err = 0, sign_ok = 1 at all six points; started 16.6 to 31.8 ps from lock | loop, tt ss ff, wire 1 and 2 | met |
-| model_agreement | at most 20 % | not printed: no loop model yet | loop | open |
-
-Other figures: the loaded ring runs 1.33 to 8.37 GHz at tt (ring, by hand, tt 25 C wire 1), and its tap spacing is
-within 2.5 % of T/10 there (phase_order_ok = 1). Its local gain is within 9.3 % of the secant over vref_lo to vref_hi
-at tt 25 C (by hand) and within 18.7 % at the worst point of the sign-off run (tt 125 C wire 2), against a 10 %
-budget.
-
-The rows of the specification that need the noise, steps, spur, model, coldstart, logic and flow benches are not
-built yet and stand in `signoff/pending`. Stretch rows emi_reduction and c2c_jitter come with the model bench.
+| range_low | at most 2.4875 GHz | 2.035 GHz | ring, ff -40 C wire 1 (by hand) | met at the 9 points run |
+| range_high | at least 5.0 GHz | 5.601 GHz | ring, ss 125 C wire 2 (by hand) | met at the 9 points run |
+| band_overlap | at least 0.1 of span | 0.302 | ring, ss -40 C wire 2 (by hand) | met at the 9 points run |
+| cal_reach_low (project) | at most 2.475 GHz | 2.132 GHz | ring, ff -40 C wire 1 (by hand) | met at the 9 points run |
+| cal_reach_high (project) | at least 5.05 GHz | 5.484 GHz | ring, ss 125 C wire 2 (by hand) | met at the 9 points run |
+| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.548 to 0.806 | ring, ff 125 C wire 1 and ss -40 C wire 2 (by hand) | open |
+| divider_margin | at least 1.0 | 1.42 | div, tt wire 1 (by hand) | met at the point run |
+| startup | fb_ok = 1 | 1 | startup, tt, ss and ff, wire 1 (by hand) | met at the points run |
+| lock_tt, lock | locked = 1 | 1; ends 4.5, 8.5 and 5.1 ps early | model (settling run), tt, ss and ff, wire 1 (by hand) | met at the points run |
+| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.31 to 4.66 MHz | model, ff and tt wire 1 (by hand) | met at the points run |
+| peaking | at most 1.5 dB | 1.07 dB | model, ff wire 1 (by hand) | met at the points run |
+| cal_code_min, cal_code_max (project) | 14 to 56 | 26 to 39 | model, tt and ss wire 1 (by hand) | met at the points run |
+| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4818 ppm | model, tt wire 1 (by hand) | met at the points run |
+| modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, tt wire 1 (by hand) | met at the points run |
+| profile_shape | at most 10 % of depth | 0.72 % | model, tt wire 1 (by hand) | met at the points run |
+| lock_window | at least 0 mV | 73.5 mV | model, ss wire 1 (by hand) | met at the points run |
+| lock_time | at most 20 us | 12.3 us at tt and ss; no cold start at ff | model, cold start at N = 10 and 20 (by hand) | open |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic (sign-off run on an earlier commit and by hand) | met |
+| lock_count, lock_sign, power | count error 0, right sign, at most 20 mW | 0, 1 and 0.67 mW at tt | loop, tt wire 1 (by hand) | met at the point run |
+| model_agreement, model_agreement_gain | at most 20 % | 373 % and 148 % | loop, tt wire 1 (by hand) | open |
+| mux_jumps | 0 bad jumps | 201 counted as bad | mux (previous release's sign-off) | open |
+| emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, tt wire 1 (by hand) | printed |
+| c2c_jitter (stretch) | at most 5 ps | 0.015 ps, no random noise | model, tt wire 1 (by hand) | printed |
 
 ## Blocks
 
@@ -123,8 +126,9 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run above, eight runs at once on the machine's eight
-cores, a point took: ring 7.5 to 10.8 CPU minutes (ff -40 C wire 1 the longest), mux 4.8 to 5.4 (its ff points fail
-at the operating point), div 2.7 to 3.2, startup 7.7 to 8.8, settle 6.0 to 7.0, loop 30.4 to 38.7 (ff wire 1 the
-longest). The loop bench is the longest, and its points at ss and ff start last, so it decides CI's wall time:
-`.ci/run` took 4,692 s in all, of which the rows took 4,182 s and the circuit fault 452 s.
+Each bench prints its own CPU time (`cpu_s`). By hand, with six to eight runs at once on the machine's eight cores, a
+point took: ring 17 to 27 CPU minutes (budget 4), model 14 to 18 (budget 10), loop about 50 at tt (budget 30), startup
+8.5 to 10, logic 1.1 to 1.7, and from the last whole sign-off mux 4.8 to 5.4 and div 2.7 to 3.2. Summed over the
+sign-off's points this is about 790 CPU minutes with the faults, so the whole `.ci/run` is expected near 110 minutes
+on eight cores, over its aim of 80. The ring bench's 66 segments with the settling that the decoupled stages need, and
+the loop bench's whole transistor loop, are the first to shorten.
