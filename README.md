@@ -118,7 +118,7 @@ filter values, the ring's tuning over bands) are in `bench/characterise.py`.
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run (behavioural ring and divider, transistor pfd, cp, lf and bias) on the calibrated codes | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
-| loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error and the modulator at the peak of N = 20, and the model from the same start with the same jumps | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
+| loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error, and the model from the same start (the modulator's jumps at the peak of N = 20 are built but off) | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
 
 The design's history of failures and their fixes is in `doc/design_notes.rst`, and the review findings with the test
