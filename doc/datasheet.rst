@@ -262,13 +262,13 @@ figure where that is named. Rows not built (jitter, phase_step, ref_spur, flow) 
      - met at the points run
    * - bandwidth_min, bandwidth_max
      - 3 to 6 MHz
-     - 3.31 to 4.66 MHz
-     - model, ff and tt wire 1 (by hand)
+     - 3.19 to 4.69 MHz
+     - model, ff wire 2 (by hand)
      - met at the points run
    * - peaking
      - at most 1.5 dB
-     - 1.07 dB
-     - model, ff wire 1 (by hand)
+     - 1.11 dB
+     - model, ff wire 2 (by hand)
      - met at the points run
    * - cal_code_min, cal_code_max (project)
      - 14 to 56

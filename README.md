@@ -67,8 +67,8 @@ ref_spur, flow) and the rows still open stand in `signoff/pending`.
 | divider_margin | at least 1.0 | 1.42 | div, tt wire 1 (by hand) | met at the point run |
 | startup | fb_ok = 1 | 1 | startup, tt, ss and ff, wire 1 (by hand) | met at the points run |
 | lock_tt, lock | locked = 1 | 1; ends 4.5, 8.5 and 5.1 ps early | model (settling run), tt, ss and ff, wire 1 (by hand) | met at the points run |
-| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.31 to 4.66 MHz | model, ff and tt wire 1 (by hand) | met at the points run |
-| peaking | at most 1.5 dB | 1.07 dB | model, ff wire 1 (by hand) | met at the points run |
+| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.19 to 4.69 MHz | model, ff wire 2 (by hand) | met at the points run |
+| peaking | at most 1.5 dB | 1.11 dB | model, ff wire 2 (by hand) | met at the points run |
 | cal_code_min, cal_code_max (project) | 14 to 56 | 26 to 39 | model, tt and ss wire 1 (by hand) | met at the points run |
 | spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4818 ppm | model, tt wire 1 (by hand) | met at the points run |
 | modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, tt wire 1 (by hand) | met at the points run |
