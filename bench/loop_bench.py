@@ -21,7 +21,9 @@ RATIO = 20
 MCODE = 62
 SPREAD = False
 START_ERROR = 20e-12
-RELEASE = 1e-9
+# the decoupled ring stages settle for a few ns after the start (the ring bench warms up for 3.5 ns). Released at
+# 1 ns, the probes' prediction of the divider's first whole period missed by 137 ps at ss.
+RELEASE = 3e-9
 PROBE_WINDOW = 1.5e-9
 STEADY_TOLERANCE = 100e-12
 FAR = 1.0

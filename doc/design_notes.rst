@@ -210,6 +210,12 @@ Jumps in the whole transistor loop
    that period ended 137 ps before the probes' prediction and the bench stopped. The loop bench runs without the jumps
    until the pointer's edges are kept away from the reference edges and the jumps start after the first whole period.
 
+Probes read a ring still settling
+   With the stages' local supplies decoupled, the loop bench released at 1 ns read its probes while the ring was still
+   settling, and at ss the divider's first whole period ended 137 ps before the probes' prediction with and without
+   the modulator's jumps (loop bench, ss wire 1, by hand), so the bench stopped. The release is at 3 ns. The bench has
+   not been run with it.
+
 Controller
 ----------
 

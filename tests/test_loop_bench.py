@@ -113,6 +113,9 @@ def test_steady_edge_fails_without_a_whole_period():
 
 
 def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), first=4):
+    # times are written for a release at 1 ns and moved to the bench's own
+    shift = loop_bench.RELEASE - 1e-9
+    early = tuple(t + shift for t in early)
     """run() on made-up waves: a clk_div at vco_hz, early fb edges, then fb every 20 of its edges, ref at 250 MHz."""
     where = loop_bench.common.point(["--corner", "tt"])
     monkeypatch.setattr(loop_bench.common, "point", lambda: where)
@@ -129,7 +132,7 @@ def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), 
 
     def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop, icp, spread=False):
         time = np.linspace(0, stop, 20001)
-        clk = np.arange(1.05e-9, stop, 1 / vco_hz)
+        clk = np.arange(1.05e-9 + shift, stop, 1 / vco_hz)
         fb = np.concatenate((early, clk[first::20]))
         fb = fb[fb < stop]
         ref = np.arange(ref_start, stop, 4e-9) if ref_start < stop else np.array([])
