@@ -16,8 +16,7 @@ REF_HZ = 250e6
 RATIO = 20
 # the modulator held at the peak of N = 20 (62/32), so that the transistors make the 0 to +3 jumps it asks for.
 # The jumps stay off: with them the time step collapsed at ff at a reference edge next to a pointer edge from the
-# co-simulation's bridges, and at ss the first jumps came before the divider's first whole period, which the probes
-# predict without them.
+# co-simulation's bridges.
 MCODE = 62
 SPREAD = False
 START_ERROR = 20e-12

@@ -341,8 +341,7 @@ Known limits of this release
 - The model's response to the loop bench's start and jumps differs from the transistors' by 373 % of the starting error
   (loop bench by hand, tt wire 1): the transistors drift 93 ps more over the ten cycles than the model's ring, a line
   through the bench's two probes, predicts.
-- The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff and
-  came before the divider's first whole period at ss.
+- The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
 - The pump's forced-settling deck finds no operating point at -40 C (pump check and model bench), so no cold start is
   run at ff, whose corner is at -40 C.
 - The detector's reset pulse is 87 to 92 ps at tt (pump check, tt, wire 1) and above the 100 ps budget at ss. A shorter

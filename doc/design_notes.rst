@@ -206,9 +206,8 @@ Settling run too short for the calibrated loop
 Jumps in the whole transistor loop
    With the fixed modulator input at 62/32 the loop bench at tt wire 1 kept its count and sign, but at ff and -40 C the
    time step collapsed at a reference edge 36 ns into the run, at the reference driver's input, next to pointer edges
-   that the co-simulation's bridges drive, and at ss the first jumps came before the divider's first whole period, so
-   that period ended 137 ps before the probes' prediction and the bench stopped. The loop bench runs without the jumps
-   until the pointer's edges are kept away from the reference edges and the jumps start after the first whole period.
+   that the co-simulation's bridges drive. The loop bench runs without the jumps until the pointer's edges are kept
+   away from the reference edges.
 
 Probes read a ring still settling
    With the stages' local supplies decoupled, the loop bench released at 1 ns read its probes while the ring was still

@@ -106,7 +106,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The loop bench's ten transistor cycles never moved the multiplexer, so the pump's answer to a 10 ps edge move was never seen in a closed transistor loop.
      - The fixed modulator input at 62/32 through the register block's test overrides, written before the first reference edge, and the loop bench decodes the pointer each fb period and gives the model the same jumps.
-     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges, and at ss the first jumps came before the divider's first whole period. Open.
+     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges. Open.
    * - F3
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
