@@ -31,7 +31,7 @@ for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 On a fresh machine of this project's kind two commands do all the set-up and runs:
 
 ```
-make lock      # builds everything, then the loop settling to lock at tt, wire 1, and writes doc/plots/lock_tt.png
+make lock      # builds everything, then the model bench at tt, wire 1, whose settling run writes doc/plots/lock_tt.png
 make test      # builds everything and passes the tests
 ```
 
