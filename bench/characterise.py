@@ -20,6 +20,7 @@ FORCE_BAND = 2e-3
 RESET_PERIOD = 4e-9
 RESET_CYCLES = 3
 SURVEY_BANDS = (0, 4, 8, 12, 15)
+BANDS = 16
 REGS = common.ROOT / "rtl" / "regs.sv"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -279,6 +280,25 @@ def ring_survey(where, run_folder, taps, bands=SURVEY_BANDS):
     settings, voltages = survey_settings(taps, where.vdd, bands)
     frequencies, _ = ring_bench.simulate(where, run_folder, settings, "survey")
     return np.array(bands), voltages, tuning_grid(settings, frequencies, bands, voltages)
+
+
+def band_ends(where, run_folder, vctrl):
+    """Loaded ring frequencies (Hz) of the fastest and the slowest band at one control voltage, in one transient."""
+    import ring_bench
+
+    frequencies, _ = ring_bench.simulate(where, run_folder, [(0, vctrl), (BANDS - 1, vctrl)], "band_ends")
+    return float(frequencies[0]), float(frequencies[-1])
+
+
+def predict_band(first, last, target, bands=BANDS):
+    """Band nearest target, from the frequencies of the first and last band at one control voltage.
+
+    The band adds capacitance in equal steps, so the period is taken as a straight line in the band code.
+    """
+    if not (np.isfinite(first) and np.isfinite(last)) or first <= 0 or last <= 0 or first == last:
+        raise measure.MeasureError(f"band ends at {first:g} and {last:g} Hz give no band slope")
+    code = (1 / target - 1 / first) / (1 / last - 1 / first) * (bands - 1)
+    return int(np.clip(np.rint(code), 0, bands - 1))
 
 
 def cal_gain(path=REGS):

@@ -7,7 +7,6 @@ import numpy as np
 import characterise
 import common
 import measure
-import settle_bench
 
 common.sys.path.insert(0, str(common.ROOT))
 from loopmodel import calibration, params, timedomain  # noqa: E402
@@ -20,23 +19,36 @@ RATIO = 20
 MCODE = 62
 SPREAD = False
 START_ERROR = 20e-12
-# the decoupled ring stages settle for a few ns after the start (the ring bench warms up for 3.5 ns). Released at
-# 1 ns, the probes' prediction of the divider's first whole period missed by 137 ps at ss.
-RELEASE = 3e-9
+# the decoupled ring stages settle for about a nanosecond after the start, so the probes read their speed later,
+# and the main run repeats the long probe's start so that the divider's first edges after reset fall the same way
+RELEASE = 1e-9
 PROBE_WINDOW = 1.5e-9
-STEADY_TOLERANCE = 100e-12
+SETTLED = 2e-9
+# after release the divider gives two fb edges 0.8 ns apart and then its first whole period, which ends near 5.3 ns
+# after release at 5.0 GHz
+LONG_PROBE = 6e-9
+STEADY_TOLERANCE = 15e-12
 FAR = 1.0
-PUMP_DELAY = 0.3e-9
+# a reference edge this long after the divider's last early fb edge clears what the early edges left in the
+# detector, and vctrl is let go this long after it
+CLEAR_LAG = 0.1e-9
+HOLD_DELAY = 0.4e-9
 MAX_STEP = 3e-12
 PULSE_WINDOW = (50e-12, 400e-12)
 CYCLES = 10
-DRIVER_DELAY = 4e-12
+# the speed probe's one reference edge, which gives the reference driver's delay
+DELAY_EDGE = 0.5e-9
 SPICE = ["ring.sp", "phases.sp", "ctrl.sp", "pll.sp"]
 TAPS = " ".join(f"ph{i}" for i in range(10))
 POINTER = [f"xpll.ptr{bit}" for bit in range(4, -1, -1)]
 WAVES = ["ref", "fb", "clk_div", "vctrl", "xpll.vzero", "i(vsupply)"] + POINTER
 # the pointer is read this long after each fb rise, once the logic and its buffers have moved it
 POINTER_DELAY = 2e-9
+# the ring's design gain at lock, f per volt, for the first step toward 5.0 GHz
+NOMINAL_GAIN = 0.65
+BAND_TRIES = 2
+# the probes hold vctrl throughout, so their pump code only fills the port
+PROBE_CODE = 32
 
 
 def count_errors(fb, clk_div, ratio):
@@ -68,19 +80,33 @@ def ring_frequency(clk_div, start, stop):
 
 
 def probe(where, run_folder, name, band, vlock, icp):
-    """Pump off and no reference for PROBE_WINDOW after release: the clk_div frequency there, the last fb rise
-    (the divider's short periods after reset end with it) and the first clk_div rise after release."""
-    stop = RELEASE + PROBE_WINDOW
-    _, _, edges = simulate(where, run_folder, name, band, vlock, FAR, FAR, stop, icp)
+    """vctrl held and one reference edge: the clk_div frequency over PROBE_WINDOW once the ring has settled, and
+    the delay from the reference source's start to the ref rise at the detector."""
+    ref_start = RELEASE + DELAY_EDGE
+    stop = RELEASE + SETTLED + PROBE_WINDOW
+    _, _, edges = simulate(where, run_folder, name, band, vlock, [ref_start], FAR, stop, icp)
     try:
-        speed = ring_frequency(edges["clk_div"], RELEASE, stop)
+        speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, stop)
     except measure.MeasureError as error:
         raise common.BenchError(f"{name}: {error}") from None
-    fb = edges["fb"][edges["fb"] > RELEASE]
-    if fb.size == 0:
-        raise common.BenchError(f"{name}: no fb edge after release")
-    first_clock = edges["clk_div"][edges["clk_div"] > RELEASE][0]
-    return speed, float(fb[-1]), float(first_clock)
+    ref = edges["ref"][edges["ref"] > ref_start]
+    if ref.size == 0:
+        raise common.BenchError(f"{name}: no ref rise after the reference source started")
+    return speed, float(ref[0] - ref_start)
+
+
+def long_probe(where, run_folder, name, band, vlock, icp):
+    """vctrl held and no reference until the divider's first whole period has ended: the clk_div frequency once
+    the ring has settled, the last fb rise before the whole period and the fb rise that ends it."""
+    stop = RELEASE + LONG_PROBE
+    _, _, edges = simulate(where, run_folder, name, band, vlock, [], FAR, stop, icp)
+    try:
+        speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, stop)
+        steady = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
+    except measure.MeasureError as error:
+        raise common.BenchError(f"{name}: {error}") from None
+    early = edges["fb"][edges["fb"] < steady]
+    return speed, float(early[-1]), steady
 
 
 def secant_slope(v0, f0, v1, f1, fallback):
@@ -157,25 +183,6 @@ def agreement(transistor, model, open_loop):
     return float(response), float(gain)
 
 
-def filter_capacitors(netlist_path, cscale):
-    """C1 (series with R1) and C2 (shunt on vctrl) of the lf subcircuit, in farads at this corner."""
-    text = Path(netlist_path).read_text(errors="replace")
-    body = re.search(r"(?ims)^\.subckt\s+lf\s+vctrl\s+vzero\s+vss\s*$(.*?)^\.ends", text)
-    if not body:
-        raise common.BenchError(f"no .subckt lf vctrl vzero vss in {netlist_path}")
-    values = {}
-    for name, plus, minus, value in re.findall(r"(?im)^(C\w+)\s+(\S+)\s+(\S+)\s+\{([0-9.]+[pf])\*cscale\}", body.group(1)):
-        nodes = {plus.lower(), minus.lower()}
-        if nodes == {"vctrl", "vss"}:
-            values["c2"] = value
-        elif nodes == {"vzero", "vss"}:
-            values.setdefault("c1", value)
-    if set(values) != {"c1", "c2"}:
-        raise common.BenchError(f"lf in {netlist_path} has no recognisable C1 and C2")
-    scale = {"p": 1e-12, "f": 1e-15}
-    return tuple(float(values[key][:-1]) * scale[values[key][-1]] * cscale for key in ("c1", "c2"))
-
-
 def filter_charge(time, waves, c1, c2, start, stop):
     """Charge that entered the filter between start and stop, from its two capacitor voltages."""
     zero = np.interp([start, stop], time, waves["xpll.vzero"])
@@ -183,11 +190,28 @@ def filter_charge(time, waves, c1, c2, start, stop):
     return c1 * (zero[1] - zero[0]) + c2 * (vctrl[1] - vctrl[0])
 
 
-def deck(where, run_folder, band, vlock, ref_start, pump_on, stop, icp, spread):
+def reference_source(rises, period, edge=20e-12):
+    """The inverted reference as a PWL source: the driver's output rises at each time in rises (source falls) and
+    falls half a period later, or earlier when the next rise is closer."""
+    rises = sorted(float(t) for t in rises)
+    if not rises:
+        return "dc {vdd}"
+    points = ["0 {vdd}"]
+    for rise, following in zip(rises, rises[1:] + [rises[-1] + period]):
+        fall = min(rise + period / 2, (rise + following) / 2)
+        if not rise > float(points[-1].split()[0]) or fall - rise < 2 * edge:
+            raise common.BenchError(f"reference edges at {rises} are too close together")
+        points += [f"{rise:.6g} {{vdd}}", f"{rise + edge:.6g} 0", f"{fall:.6g} 0", f"{fall + edge:.6g} {{vdd}}"]
+    return f"pwl({' '.join(points)})"
+
+
+def deck(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread):
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, common.leaf_cells())
     kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"])
     spice = "\n".join(f".include {common.ROOT / 'spice' / name}" for name in SPICE)
+    legs = [f"xpll.xcp.{side}{k}" for side in ("sink", "source") for k in range(6)]
+    pump_nodes = " ".join(f"v({node})={vlock:.6g}" for node in ["xpll.xcp.dummy"] + legs)
     period = 1 / REF_HZ
     return f"""* whole transistor loop started in lock
 .include {header}
@@ -200,7 +224,7 @@ vbench vdd_bench 0 {{vdd}}
 vground vss 0 0
 
 * reference through a source resistance and an inverter
-{common.BENCH_INVERTER}vref ref_source 0 pulse({{vdd}} 0 {ref_start:.6g} 20p 20p {period / 2 - 20e-12:.6g} {period:.6g})
+{common.BENCH_INVERTER}vref ref_source 0 {reference_source(ref_rises, period)}
 rref ref_source ref_gate 1k
 xref_driver ref_gate ref vdd_bench vss bench_inverter
 
@@ -210,43 +234,61 @@ rreset reset_source reset_gate 1k
 xrst_driver reset_gate rst vdd_bench vss bench_inverter
 xrst_n_driver rst rst_n vdd_bench vss bench_inverter
 
-* pump held off until the first reference edge has cleared what the divider's first edges left in the detector
-vpump pump_source 0 pwl(0 {{vdd}} {pump_on:.6g} {{vdd}} {pump_on + 20e-12:.6g} 0)
-rpump pump_source pump_gate 1k
-xpump_driver pump_gate pump_en vdd_bench vss bench_inverter
+* vctrl held at the lock voltage through power-up and the divider's first edges, until a reference edge has
+* cleared what those edges left in the detector; the zero node keeps its initial charge meanwhile
+vhold hold_level 0 {vlock:.6g}
+shold vctrl hold_level hold_gate 0 hold_switch
+vhold_gate hold_gate 0 pwl(0 1 {hold_off:.6g} 1 {hold_off + 20e-12:.6g} 0)
+.model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e13
 
-xpll ref fb rst_n rst vdd_bench pump_en vss vss vss {"vdd_bench" if spread else "vss"} vctrl {TAPS} clk_div vdd vdd_logic vss pll
+xpll ref fb rst_n rst vdd_bench vdd_bench vss vss vss {"vdd_bench" if spread else "vss"} vctrl {TAPS} clk_div vdd vdd_logic vss pll
 + n={RATIO} band={band} icp={icp} mcode={MCODE}
 
+* the pump's dummy and its parked legs start where the dummy buffer holds them, as after any earlier cycle; from
+* 0 V the buffer took over 6 ns to slew the dummy up, and the first switching shared its charge with vctrl
 .ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
+.ic {pump_nodes}
 {common.OPTIONS}
 .tran 1p {stop:.6g} 0 {MAX_STEP:g} uic
 
 .control
 run
-wrdata waves.txt {" ".join(w if w.startswith("i(") else f"v({w})" for w in WAVES)}
+wrdata {name}.txt {" ".join(w if w.startswith("i(") else f"v({w})" for w in WAVES)}
 .endc
 .end
 """
 
 
-def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop, icp, spread=False):
-    common.ngspice(deck(where, run_folder, band, vlock, ref_start, pump_on, stop, icp, spread), run_folder, name)
-    time, waves = measure.read_wrdata(run_folder / "waves.txt", WAVES)
+def simulate(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread=False):
+    common.ngspice(deck(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread), run_folder, name)
+    time, waves = measure.read_wrdata(run_folder / f"{name}.txt", WAVES)
     half = where.vdd / 2
     edges = {name: measure.crossings(time, waves[name], half) for name in ("ref", "fb", "clk_div")}
     return time, waves, edges
 
 
-def calibrated_code(fit, taps, gain):
-    """The pump code that the controller's calibration gives on the fitted band: 512-cycle counts at vref_lo and
-    vref_hi and icp = cal_gain / (C_hi - C_lo), rounded half up."""
-    low, high = (np.polynomial.polynomial.polyval(v - fit["center"], fit["coefficients"]) for v in (taps[0], taps[2]))
+def calibrated_code(tuning, band, taps, gain):
+    """The pump code that the controller's calibration gives on the band: 512-cycle counts at vref_lo and vref_hi
+    and icp = cal_gain / (C_hi - C_lo), rounded half up."""
+    low, high = (float(tuning.frequency(band, v)) for v in (taps[0], taps[2]))
     diff = (calibration.count(high, RATIO, calibration.CAL_CYCLES, REF_HZ)
             - calibration.count(low, RATIO, calibration.CAL_CYCLES, REF_HZ))
     if diff <= 0:
-        raise common.BenchError(f"band {fit['band']}: count difference {diff} between the calibration taps")
+        raise common.BenchError(f"band {band}: count difference {diff} between the calibration taps")
     return calibration.icp_code(gain, diff)
+
+
+def band_step(speed, middle, taps, target, gain=NOMINAL_GAIN):
+    """Band code step toward target when target lies outside the band's span between the calibration taps, the
+    span estimated from the speed at the middle tap and the design gain; band 0 is the fastest."""
+    low, high = (speed * (1 + gain * (v - middle)) for v in (taps[0], taps[2]))
+    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
+        raise measure.MeasureError("the band's span between the taps is not a rising range")
+    if target < low:
+        return 1
+    if target > high:
+        return -1
+    return 0
 
 
 def model_errors(corner, band, icp, vctrl, phase_error, jumps, cycles, pump=True):
@@ -271,34 +313,47 @@ def run():
     where = common.point()
     run_folder = common.folder("loop", where)
     shutil.copy(common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp", run_folder / "ctrl_cosim.vvp")
-    fit = settle_bench.fit_oscillator(where, run_folder)
 
     # block figures for the model: pump current and mismatch, taps, detector reset pulse, filter
     pump = characterise.pump(where, run_folder)
     taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
     reset = characterise.reset_pulse(where, run_folder)
-    icp = calibrated_code(fit, taps, characterise.cal_gain())
-
-    # two short open-loop probes: the first reads the ring at the fit's lock voltage, the second at the corrected
-    # voltage, and also gives the fb edge that starts the divider's first whole period
+    low, high = characterise.window(where.vdd)
     target = RATIO * REF_HZ
-    fit_slope = np.polynomial.polynomial.polyval(fit["vlock"] - fit["center"], np.polynomial.polynomial.polyder(fit["coefficients"]))
-    if not fit_slope > 0:
-        raise common.BenchError("fitted tuning curve does not rise at the lock voltage")
-    speed, _, _ = probe(where, run_folder, "speed", fit["band"], fit["vlock"], icp)
-    probe_vlock = fit["vlock"] + (target - speed) / fit_slope
-    probe_speed, start, first_clock = probe(where, run_folder, "probe", fit["band"], probe_vlock, icp)
 
-    # the last step along the slope between the two probes; the whole period's start moves with the period
-    # counted since the divider's first clock, and the period is RATIO clocks
-    slope = secant_slope(fit["vlock"], speed, probe_vlock, probe_speed, fit_slope)
+    # the band from the ring alone, checked and stepped once by a probe of the whole loop at the middle tap
+    try:
+        band = characterise.predict_band(*characterise.band_ends(where, run_folder, taps[1]), target)
+        for attempt in range(BAND_TRIES):
+            speed, delay = probe(where, run_folder, f"speed_b{band}", band, taps[1], PROBE_CODE)
+            step = band_step(speed, taps[1], taps, target)
+            if step == 0 or attempt == BAND_TRIES - 1 or not 0 <= band + step < characterise.BANDS:
+                break
+            band += step
+    except measure.MeasureError as error:
+        raise common.BenchError(f"band choice: {error}") from None
+
+    # a long probe at the voltage that the design gain predicts, then the last step along the slope between the
+    # two probes; the ring runs from time zero, so its edges move in proportion to its period
+    guess = NOMINAL_GAIN * speed
+    probe_vlock = taps[1] + (target - speed) / guess
+    if not low < probe_vlock < high:
+        raise common.BenchError(f"band {band}: 5.0 GHz needs {probe_vlock:.3f} V, outside the window")
+    probe_speed, probe_early, probe_steady = long_probe(where, run_folder, "probe", band, probe_vlock, PROBE_CODE)
+    slope = secant_slope(taps[1], speed, probe_vlock, probe_speed, guess)
     vlock = probe_vlock + (target - probe_speed) / slope
-    steady = first_clock + (start - first_clock) * probe_speed / target + RATIO / target
+    steady, early = (t * probe_speed / target for t in (probe_steady, probe_early))
 
-    # the same start with ref leading that edge by the starting error; the measured cycles follow it
-    ref_start = steady - START_ERROR - DRIVER_DELAY
-    stop = ref_start + (CYCLES + 1.08) / REF_HZ
-    time, waves, edges = simulate(where, run_folder, "loop", fit["band"], vlock, ref_start, steady + PUMP_DELAY, stop,
+    # the calibration's code on the line through the probes
+    tuning = params.LineTuning(band, probe_vlock, probe_speed, slope)
+    icp = calibrated_code(tuning, band, taps, characterise.cal_gain())
+
+    # the same start: one reference edge clears the detector after the early fb edges, vctrl is let go, and ref
+    # leads the whole period's end by the starting error; the measured cycles start there
+    ref_start = steady - START_ERROR - delay
+    rises = [early + CLEAR_LAG - delay] + [ref_start + k / REF_HZ for k in range(CYCLES + 1)]
+    stop = ref_start + (CYCLES + 0.08) / REF_HZ
+    time, waves, edges = simulate(where, run_folder, "loop", band, vlock, rises, early + CLEAR_LAG + HOLD_DELAY, stop,
                                   icp, spread=SPREAD)
     try:
         seen = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
@@ -308,9 +363,9 @@ def run():
         raise common.BenchError(f"the divider's first whole period ended {(seen - steady) * 1e12:.0f} ps from the probes' "
                                 f"prediction: the probes took the wrong fb edge")
     steady = seen
-    ref = edges["ref"][edges["ref"] >= ref_start + 0.5 / REF_HZ]
-    before = edges["fb"][edges["fb"] < steady + 0.5 / REF_HZ]
-    fb = edges["fb"][edges["fb"] >= steady + 0.5 / REF_HZ]
+    ref = edges["ref"][edges["ref"] >= ref_start]
+    before = edges["fb"][edges["fb"] < steady - 0.5 / REF_HZ]
+    fb = edges["fb"][edges["fb"] >= steady - 0.5 / REF_HZ]
     if ref.size < CYCLES or fb.size < CYCLES + 1 or before.size == 0:
         raise common.BenchError(f"{ref.size} ref and {fb.size} fb edges in a run of {CYCLES} reference cycles")
 
@@ -324,7 +379,8 @@ def run():
         raise common.BenchError(f"loop: {error}") from None
 
     # charge of the first correction on the filter's capacitors, less the leakage of an equal window before it
-    c1, c2 = filter_capacitors(run_folder / "cells.spice", where.params.get("cscale", 1.0))
+    r1, c1, c2 = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
+                                            where.params.get("cscale", 1.0))
     charge = filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0], ref[0] + PULSE_WINDOW[1])
     width = sum(PULSE_WINDOW)
     charge -= filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0] - width, ref[0] - PULSE_WINDOW[0])
@@ -333,17 +389,13 @@ def run():
     power = measure.mean_power(time, current, where.vdd, *window)
 
     # the model from the transistors' start with their jumps, its ring the line through the two probes
-    r1, c1_model, c2_model = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
-                                                        where.params.get("cscale", 1.0))
-    tuning = params.LineTuning(fit["band"], probe_vlock, probe_speed, slope)
-    low, high = characterise.window(where.vdd)
     # no level is forced in this run, so the forced settling constant is never used; R1 C1 stands in
-    corner = params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1_model, c2_model, reset, pump["mismatch"], *taps,
-                           low, high, r1 * c1_model, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
+    corner = params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
+                           low, high, r1 * c1, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
     start_vctrl = float(np.interp(ref[0], time, waves["vctrl"]))
     try:
-        model = model_errors(corner, fit["band"], icp, start_vctrl, errors[0], jumps, CYCLES)
-        drift = model_errors(corner, fit["band"], icp, start_vctrl, errors[0], jumps, CYCLES, pump=False)
+        model = model_errors(corner, band, icp, start_vctrl, errors[0], jumps, CYCLES)
+        drift = model_errors(corner, band, icp, start_vctrl, errors[0], jumps, CYCLES, pump=False)
         response_pct, gain_pct = agreement(errors, model, drift)
     except (ValueError, measure.MeasureError) as error:
         raise common.BenchError(f"model comparison: {error}") from None
@@ -363,9 +415,10 @@ def run():
         "first_jump_cycle": int(np.flatnonzero(jumps)[0]) if np.any(jumps) else -1,
         "largest_jump": int(np.max(jumps)),
         "icp": icp,
-        "band": fit["band"],
+        "band": band,
         "vlock_v": vlock,
         "speed_freq_err_ppm": (speed / target - 1) * 1e6,
         "probe_freq_err_ppm": (probe_speed / target - 1) * 1e6,
         "cycles": int(min(CYCLES, fb.size - 1)),
+        "ref_delay_ps": delay * 1e12,
     })

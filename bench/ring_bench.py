@@ -20,7 +20,7 @@ GAIN_POINTS = 3
 CAL_CYCLES = 512
 EDGE = 50e-12
 WARMUP = 3.5e-9
-SETTLE = 0.6e-9
+SETTLE = 0.3e-9
 BIG_STEP_SETTLE = 2e-9
 BANK_SETTLE = 0.4e-9
 CYCLES = 1.2
@@ -32,23 +32,27 @@ def window(vdd):
     return WINDOW_LOW, vdd - WINDOW_TOP_MARGIN
 
 
-def expected_frequency(band, vctrl):
-    """A low guess of the loaded ring over the corners (0.6 of tt), used only to size each segment."""
+# the slow corner's ring is the guess itself at band 15 and the window's bottom (ss, 125 C, wire 2), and the others
+# run at least this much faster at every band and temperature, with 10 % to spare
+SPEED = {"ss": 1.0, "tt": 1.35, "ff": 1.5}
+
+
+def expected_frequency(band, vctrl, speed=1.0):
+    """A low guess of the loaded ring (0.6 of tt at speed 1), used only to size each segment."""
     share = (vctrl - WINDOW_LOW) / 0.33
     low, high = 3.3e9 / (1 + 0.14 * band), 4.3e9 / (1 + 0.14 * band)
-    return low + (high - low) * share
+    return speed * (low + (high - low) * share)
 
 
-def segment_length(band, vctrl, previous=None):
-    """Settling, then the periods measured. Each stage's decoupled supply takes about 0.5 ns to settle to 0.3 %
-    after a bank switch and longer after a large control step, and the taps settle slower after a switch of the
-    larger bank bits, so those segments wait longer."""
+def segment_length(band, vctrl, previous=None, speed=1.0):
+    """Settling, then the periods measured. After a switch of bank bit 0 or 1 the ring reads within 0.3 % of its
+    settled frequency in 0.3 ns; a switch of bit 2 or 3 needs 0.7 ns and a large control step 2 ns more."""
     settle = SETTLE
     if previous is not None:
         old_band, old_vctrl = previous
         settle += BIG_STEP_SETTLE if abs(vctrl - old_vctrl) > 0.05 else 0.0
         settle += BANK_SETTLE if (band ^ old_band) >= 4 or bin(band ^ old_band).count("1") > 1 else 0.0
-    return settle + CYCLES / expected_frequency(band, vctrl)
+    return settle + CYCLES / expected_frequency(band, vctrl, speed)
 
 
 # the gates that each mux input drives (input inverter 1/1 fins, enable latch clock 1/1, gating stage 2/2),
@@ -114,7 +118,7 @@ def deck(where, run_folder, settings, name):
     starts, stop, previous = [], WARMUP, None
     for band, vctrl in settings:
         starts.append(stop)
-        stop = round(stop + segment_length(band, vctrl, previous), 12)
+        stop = round(stop + segment_length(band, vctrl, previous, SPEED.get(where.process, 1.0)), 12)
         previous = (band, vctrl)
 
     vdd = where.vdd
@@ -158,7 +162,7 @@ def simulate(where, run_folder, settings, name):
         time, waves = measure.read_wrdata(run_folder / f"{name}.data", [f"ph{i}" for i in range(PHASES)])
         frequencies, spacing = [], []
         for (band, vctrl), stop in zip(settings, bounds[1:]):
-            start = stop - CYCLES / expected_frequency(band, vctrl)
+            start = stop - CYCLES / expected_frequency(band, vctrl, SPEED.get(where.process, 1.0))
             edges = [segment_edges(time, waves[f"ph{i}"], where.vdd / 2, start, stop) for i in range(PHASES)]
             frequencies.append(tap_frequency(edges))
             spacing.append(phase_spacing_error(edges, 1 / frequencies[-1]))

@@ -6,6 +6,7 @@ import numpy as np
 
 import common
 import measure
+from characterise import predict_band  # noqa: F401
 
 REF_HZ = 250e6
 RATIO = 20
@@ -51,17 +52,6 @@ def lock_voltage(coefficients, center, target, low, high):
     if not freqs[0] <= target <= freqs[-1]:
         raise measure.MeasureError(f"{target / 1e9:.4g} GHz lies outside {freqs[0] / 1e9:.4g} to {freqs[-1] / 1e9:.4g} GHz")
     return float(np.interp(target, freqs, grid))
-
-
-def predict_band(first, last, target, bands=BANDS):
-    """Band nearest target, from the frequencies of the first and last band at one control voltage.
-
-    The band adds capacitance in equal steps, so the period is taken as a straight line in the band code.
-    """
-    if not (np.isfinite(first) and np.isfinite(last)) or first <= 0 or last <= 0 or first == last:
-        raise measure.MeasureError(f"band ends at {first:g} and {last:g} Hz give no band slope")
-    code = (1 / target - 1 / first) / (1 / last - 1 / first) * (bands - 1)
-    return int(np.clip(np.rint(code), 0, bands - 1))
 
 
 def band_step(coefficients, center, target, span, slower):

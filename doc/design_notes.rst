@@ -212,8 +212,28 @@ Jumps in the whole transistor loop
 Probes read a ring still settling
    With the stages' local supplies decoupled, the loop bench released at 1 ns read its probes while the ring was still
    settling, and at ss the divider's first whole period ended 137 ps before the probes' prediction with and without
-   the modulator's jumps (loop bench, ss wire 1, by hand), so the bench stopped. The release is at 3 ns. The bench has
-   not been run with it.
+   the modulator's jumps (loop bench, ss wire 1, by hand), so the bench stopped. The probes now read the ring from
+   2 ns after release, when it runs within 0.1 % of its later speed (loop bench probes, tt wire 2 and ss wire 1).
+
+Probe window shorter than the divider's early edges
+   Released at 3 ns, the loop bench at ss wire 1 in the sign-off run failed with the first whole period 3,201 ps (16
+   clocks) after the prediction. The 1.5 ns probe had ended before the divider's second early fb edge, so the
+   prediction started the whole period at the first one. The second probe now runs until the first whole period has
+   ended (6 ns after release) and the prediction is that period's end, scaled to 5.0 GHz.
+
+Reference driver's delay assumed
+   The start assumed 4 ps from the reference source to ref at the detector. The delay is 15 ps at ss (loop bench, ss
+   wire 1, by hand), so the runs at tt, ss and ff started 9 ps from lock instead of 20 ps. The speed probe now carries
+   one reference edge and the start uses the delay that it measures.
+
+Pump enabled just before the measured cycles
+   The pump was enabled 0.3 ns after the first reference edge, 3.7 ns before the first measured pair. Its source
+   gates then took about 8 ns to settle onto vbp, so the first two corrections carried -2.7 and -0.6 fC against about
+   +0.2 fC from the pump's current over the error, and row lock_sign failed (loop bench, tt wire 2, by hand and in
+   the sign-off run). A power-up kick of +0.5 mV on vctrl
+   also relaxed into the zero node over R1 C2 during the cycles, which the model did not see. vctrl is now held at the
+   lock voltage by a switch from power-up, the pump runs from the start, and one reference edge after the divider's
+   early fb edges clears the detector before vctrl is let go. The measured cycles start at the first whole period.
 
 Controller
 ----------
@@ -306,6 +326,16 @@ Sign-off past CI's two hours
    at 3 ps with KLU, every bench uses KLU, the settling run stops at 250 ns (in the sign-off run it settled within
    65 ns and held lock over its last 25 cycles at all six points), and the loop's two probes are 2.5 ns each in place
    of 7.9 ns. The start-up bench aborted at 5 ps ("Timestep too small" at vctrl, 2.77 ns, tt) and keeps 2 ps.
+
+Sign-off past CI's two hours again
+   The next sign-off run's rows took 6,377 s and the run was stopped at 7,200 s before its faults. Summed over the
+   points, the ring bench (12 points, 17 to 27 CPU minutes each), the loop bench (about 50 a point, of which 9 to 11
+   for its own fit of the ring) and the model bench (14 to 18) made most of it. The ring bench's segments now wait
+   0.3 ns after a switch of bank bit 0 or 1 instead of 0.6 ns: at tt wire 1 (by hand) every frequency moved by 0.29 %
+   or less and the bench took 22 % less CPU. Its segments are sized by a low guess of each corner's speed instead of
+   the slow corner's. The loop bench takes its band from the ring's end bands and a probe of the whole loop in place
+   of the ring fit, its probes are 4.5 and 7 ns, and its measured cycles start one cycle earlier. The start-up bench
+   checks two fb periods instead of three.
 
 Start 80 ps from lock instead of 20 ps
    The loop bench's probe ran the ring at the fit's lock voltage, 4.2 % fast at tt and ss, and the start was

@@ -58,32 +58,6 @@ def test_correction_sign():
     assert not loop_bench.corrects(20e-12, 0.0)
 
 
-def test_filter_capacitors(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt lf vctrl vzero vss\nR1 vctrl vzero {5k*rscale} m=1\nC1 vzero vss {90p*cscale} m=1\n"
-                    "C2 vctrl vss {1.5p*cscale} m=1\nCW1 vzero vss {0.15f*wire} m=1\n.ends\n")
-    c1, c2 = loop_bench.filter_capacitors(path, 1.15)
-    assert c1 == pytest.approx(103.5e-12)
-    assert c2 == pytest.approx(1.725e-12)
-    path.write_text(".subckt lf vctrl vzero vss\nC2 vss vctrl {1.5p*cscale} m=1\nC1 vss vzero {90p*cscale} m=1\n"
-                    "R1 vzero vctrl {5k*rscale} m=1\n.ends\n")
-    assert loop_bench.filter_capacitors(path, 0.85) == pytest.approx((76.5e-12, 1.275e-12))
-
-
-def test_filter_capacitors_missing(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt lf vctrl vzero vss\nR1 vctrl vzero {5k*rscale} m=1\n.ends\n")
-    with pytest.raises(Exception):
-        loop_bench.filter_capacitors(path, 1.0)
-    path.write_text(".subckt lf vctrl vss\nR1 vctrl zero {5k*rscale} m=1\nC1 zero vss {90p*cscale} m=1\n"
-                    "C2 vctrl vss {1.5p*cscale} m=1\n.ends\n")
-    with pytest.raises(Exception):
-        loop_bench.filter_capacitors(path, 1.0)
-    path.write_text("* no filter\n")
-    with pytest.raises(Exception):
-        loop_bench.filter_capacitors(path, 1.0)
-
-
 def test_filter_charge_from_both_capacitors():
     time = np.array([0.0, 1e-9, 2e-9])
     waves = {"xpll.vzero": np.array([0.30, 0.30, 0.31]), "vctrl": np.array([0.30, 0.32, 0.30])}
@@ -112,7 +86,7 @@ def test_steady_edge_fails_without_a_whole_period():
         loop_bench.steady_edge([1.12e-9, 9e-9], [0.5e-9], 20, 1e-9)
 
 
-def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), first=4):
+def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), first=4, loop_first=None):
     # times are written for a release at 1 ns and moved to the bench's own
     shift = loop_bench.RELEASE - 1e-9
     early = tuple(t + shift for t in early)
@@ -121,22 +95,24 @@ def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), 
     monkeypatch.setattr(loop_bench.common, "point", lambda: where)
     monkeypatch.setattr(loop_bench.common, "folder", lambda bench, where: tmp_path)
     monkeypatch.setattr(loop_bench.shutil, "copy", lambda *args: None)
-    monkeypatch.setattr(loop_bench, "filter_capacitors", lambda path, cscale: (90e-12, 1.5e-12))
-    fit = {"band": 3, "center": 0.35, "vlock": 0.31, "coefficients": np.array([5e9, 13e9, 0.0, 0.0])}
-    monkeypatch.setattr(loop_bench.settle_bench, "fit_oscillator", lambda where, folder: fit)
+    monkeypatch.setattr(loop_bench.characterise, "band_ends", lambda where, folder, vctrl: (6.2e9, 2.1e9))
     pump = {"i_unit": 0.75e-6, "mismatch": 0.01, "vref_lo": 0.235, "vref_mid": 0.35, "vref_hi": 0.455}
     monkeypatch.setattr(loop_bench.characterise, "pump", lambda where, folder: pump)
     monkeypatch.setattr(loop_bench.characterise, "reset_pulse", lambda where, folder: 60e-12)
     monkeypatch.setattr(loop_bench.characterise, "cal_gain", lambda: 2530)
     monkeypatch.setattr(loop_bench.characterise, "filter_values", lambda path, rscale, cscale: (5e3, 90e-12, 1.5e-12))
 
-    def simulate(where, run_folder, name, band, vlock, ref_start, pump_on, stop, icp, spread=False):
+    def simulate(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread=False):
         time = np.linspace(0, stop, 20001)
         clk = np.arange(1.05e-9 + shift, stop, 1 / vco_hz)
-        fb = np.concatenate((early, clk[first::20]))
+        start = loop_first if name == "loop" and loop_first is not None else first
+        fb = np.concatenate((early, clk[start::20]))
         fb = fb[fb < stop]
-        ref = np.arange(ref_start, stop, 4e-9) if ref_start < stop else np.array([])
-        zero = 0.31 + charge_sign * 1e-6 * (time > ref_start + 4e-9)
+        # the reference driver's delay is 15 ps
+        ref = np.array([t + 15e-12 for t in ref_rises if t + 15e-12 < stop])
+        # the first correction follows the first reference edge after the one that clears the detector
+        correction = sorted(ref_rises)[1] + 0.1e-9 if len(ref_rises) > 1 else stop
+        zero = 0.31 + charge_sign * 1e-6 * (time > correction)
         waves = {"xpll.vzero": zero, "vctrl": np.full_like(time, 0.31), "i(vsupply)": np.full_like(time, -1e-3)}
         waves.update({name: np.zeros_like(time) for name in loop_bench.POINTER})
         return time, waves, {"ref": ref, "fb": fb, "clk_div": clk}
@@ -153,11 +129,13 @@ def test_run_reports_count_sign_and_power(monkeypatch, tmp_path, capsys):
     assert float(values["power_mw"]) == pytest.approx(0.7, rel=1e-3)
     assert float(values["probe_freq_err_ppm"]) == pytest.approx(0, abs=1)
     assert values["sign_ok"] == "1"
-    assert float(values["start_err_ps"]) == pytest.approx(24, abs=1)
-    # no jumps in these waves; the code is the calibration's on the fit: 3.505 GHz at 0.235 V counts 358 and
-    # 6.365 GHz at 0.455 V counts 651, so icp = (2530 + 146) // 293 = 9
+    assert float(values["ref_delay_ps"]) == pytest.approx(15, abs=0.1)
+    assert float(values["start_err_ps"]) == pytest.approx(20, abs=1)
+    # no jumps in these waves; both probes read 5.0 GHz at the middle tap, so the line takes the design gain
+    # (3.25 GHz/V): 4.626 GHz at 0.235 V counts 473 and 5.341 GHz at 0.455 V counts 546, so
+    # icp = (2530 + 36) // 73 = 35
     assert values["jumps"] == "0"
-    assert values["icp"] == "9"
+    assert values["icp"] == "35"
     assert float(values["model_err_pct"]) >= 0
 
 
@@ -190,10 +168,23 @@ def test_secant_slope_falls_back():
     assert loop_bench.secant_slope(0.30, 5.0e9, 0.32, 4.9e9, 7.0) == 7.0
 
 
-def test_run_fails_when_the_probe_takes_the_wrong_fb_edge(monkeypatch, tmp_path):
-    # a short period after 2.3 ns, so the whole periods start only after the probe window
-    with pytest.raises(loop_bench.common.BenchError, match="wrong fb edge"):
+def test_run_starts_after_two_early_edges(monkeypatch, tmp_path, capsys):
+    # early edges at 1.12 and 1.9 ns, then whole periods from 1.9 ns, as the divider gives them
+    synthetic_run(monkeypatch, tmp_path, 5e9, +1, early=(1.12e-9,), first=4)
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(values["start_err_ps"]) == pytest.approx(20, abs=1)
+
+
+def test_run_fails_when_the_first_whole_period_ends_after_the_long_probe(monkeypatch, tmp_path):
+    # a short period after 2.3 ns, so the first whole period ends near 9.9 ns, after the long probe
+    with pytest.raises(loop_bench.common.BenchError, match="no whole divider period"):
         synthetic_run(monkeypatch, tmp_path, 5e9, +1, early=(1.12e-9, 2.3e-9), first=24)
+
+
+def test_run_fails_when_the_loop_run_divides_otherwise_than_the_probe(monkeypatch, tmp_path):
+    # the loop run's whole periods start one clock later than the probe's
+    with pytest.raises(loop_bench.common.BenchError, match="wrong fb edge"):
+        synthetic_run(monkeypatch, tmp_path, 5e9, +1, first=4, loop_first=5)
 
 
 def test_jump_sizes_every_step_and_the_wrap():
@@ -244,3 +235,34 @@ def test_agreement_rejects_garbled_input():
         loop_bench.agreement([20.0, np.nan], [20.0, 10.0], [20.0, 20.0])
     with pytest.raises(measure.MeasureError):
         loop_bench.agreement([20.0, 20.0], [20.0, 10.0], [20.0, 20.0])
+
+
+def test_band_step_toward_the_target_either_way():
+    taps = (0.235, 0.35, 0.455)
+    # 4.0 GHz at the middle tap spans 3.70 to 4.27 GHz with the design gain
+    assert loop_bench.band_step(4.0e9, 0.35, taps, 5.0e9) == -1
+    assert loop_bench.band_step(6.5e9, 0.35, taps, 5.0e9) == 1
+    assert loop_bench.band_step(5.1e9, 0.35, taps, 5.0e9) == 0
+
+
+def test_band_step_fails_on_a_garbled_speed():
+    with pytest.raises(measure.MeasureError):
+        loop_bench.band_step(float("nan"), 0.35, (0.235, 0.35, 0.455), 5.0e9)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.band_step(-5e9, 0.35, (0.235, 0.35, 0.455), 5.0e9)
+
+
+def test_reference_source_edges():
+    text = loop_bench.reference_source([1e-9, 5e-9], 4e-9)
+    values = [float(v) if v[0].isdigit() else v for v in text[4:-1].split()]
+    times = values[0::2]
+    assert times == sorted(times)
+    # source falls at each rise and comes back half a period later
+    assert text.startswith("pwl(0 {vdd} 1e-09 {vdd} 1.02e-09 0 3e-09 0 3.02e-09 {vdd} 5e-09 {vdd}")
+    # a clearing edge 3.9 ns before the next one falls midway
+    assert "2.95e-09 0" in loop_bench.reference_source([1e-9, 4.9e-9], 4e-9)
+
+
+def test_reference_source_refuses_edges_too_close():
+    with pytest.raises(loop_bench.common.BenchError):
+        loop_bench.reference_source([1e-9, 1.03e-9], 4e-9)

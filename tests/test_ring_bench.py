@@ -273,3 +273,10 @@ def test_figures_fail_on_a_missing_segment():
     settings, frequencies = synthetic_run()
     with pytest.raises(MeasureError):
         ring_bench.figures(where, settings[1:], frequencies[1:], 0.02)
+
+
+def test_segments_shrink_with_the_corners_speed():
+    slow = ring_bench.segment_length(15, 0.18, speed=1.0) - ring_bench.SETTLE
+    fast = ring_bench.segment_length(15, 0.18, speed=1.5) - ring_bench.SETTLE
+    assert slow == pytest.approx(1.5 * fast)
+    assert ring_bench.expected_frequency(0, 0.51, 1.35) == pytest.approx(1.35 * 4.3e9)

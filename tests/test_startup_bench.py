@@ -44,12 +44,12 @@ def test_one_bad_period_among_good_ones_fails_in_either_place():
 
 def test_fb_stuck_or_toggling_only_before_release_fails():
     assert startup_bench.fb_ok([], ring_edges(), 10, RELEASE) == 0
-    early = 0.2e-9 + 10 * RING * np.arange(5) - 1.5e-9
+    early = RELEASE - 0.1e-9 - 2 * RING * np.arange(5)[::-1]
     assert startup_bench.fb_ok(early[early > 0], ring_edges(), 10, RELEASE) == 0
 
 
 def test_too_few_fb_cycles_fails():
-    fb = RELEASE + 0.3e-9 + 10 * RING * np.arange(3)
+    fb = RELEASE + 0.3e-9 + 10 * RING * np.arange(startup_bench.FB_CYCLES)
     assert startup_bench.fb_ok(fb, ring_edges(), 10, RELEASE) == 0
 
 
