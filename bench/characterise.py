@@ -17,6 +17,7 @@ PUMP_HOLD = 30e-9
 EDGE = 20e-12
 FORCE_STOP = 400e-9
 FORCE_BAND = 2e-3
+FINE_STEP = 20e-12
 RESET_PERIOD = 4e-9
 RESET_CYCLES = 3
 SURVEY_BANDS = (0, 4, 8, 12, 15)
@@ -127,12 +128,17 @@ def converged(run_folder, name, variants):
     raise common.BenchError(f"{name}: no variant converged: " + "; ".join(failures))
 
 
-def starts(text):
-    """The three starts of one deck, whose supply, solver and start lines read @SUPPLY@, @SOLVER@ and @START@."""
+def starts(text, fine_step=None):
+    """The starts of one deck, whose supply, solver and start lines read @SUPPLY@, @SOLVER@ and @START@, and whose
+    maximum step reads @STEP@: an operating point with KLU, then with the default solver, then a supply ramp without
+    one, and last that ramp at fine_step when it is given."""
     ramp = [("@SUPPLY@", "Vdd vdd 0 pwl(0 0 1n {vdd})"), ("@SOLVER@", "method=trap"), ("@START@", "uic")]
     steady = [("@SUPPLY@", "Vdd vdd 0 {vdd}"), ("@START@", "")]
+    plans = [steady + [("@SOLVER@", "method=trap klu")], steady + [("@SOLVER@", "method=trap")], ramp]
+    if fine_step is not None:
+        plans.append(ramp + [("@STEP@", f"{fine_step:g}")])
     variants = []
-    for marks in (steady + [("@SOLVER@", "method=trap klu")], steady + [("@SOLVER@", "method=trap")], ramp):
+    for marks in plans:
         deck = text
         for mark, value in marks:
             deck = deck.replace(mark, value)
@@ -238,9 +244,10 @@ def force_settling(where, run_folder):
         instance("lf", "lf", lf_ports, lf_nets),
         f".ic v(vctrl)={low:.4f} v({zero})={low:.4f}",
         ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
-        f".tran 50p {FORCE_STOP:g} 0 200p @START@",
+        f".tran 50p {FORCE_STOP:g} 0 @STEP@ @START@",
         ".control", "run", f"wrdata force.txt v(vctrl) v({zero}) v(vref_mid)", ".endc", ".end", ""])
-    converged(run_folder, "force", starts(deck))
+    # at ff and -40 C only the ramp at a 20 ps step gets past the force amplifiers' start
+    converged(run_folder, "force", [text.replace("@STEP@", "200p") for text in starts(deck, FINE_STEP)])
     time, columns = measure.read_wrdata(run_folder / "force.txt", ["vctrl", "zero", "mid"])
     target = float(columns["mid"][-1])
     times = [settle_time(time, columns[name], target, FORCE_BAND) for name in ("vctrl", "zero")]

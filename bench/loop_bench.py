@@ -30,9 +30,10 @@ LONG_PROBE = 6e-9
 STEADY_TOLERANCE = 15e-12
 FAR = 1.0
 # a reference edge this long after the divider's last early fb edge clears what the early edges left in the
-# detector, and vctrl is let go this long after it
+# detector; vctrl is let go this long after the first whole period's fb edge, so that the pump's first switching
+# after power-up, which shares the charge of its parked legs, goes into the hold
 CLEAR_LAG = 0.1e-9
-HOLD_DELAY = 0.4e-9
+HOLD_DELAY = 0.3e-9
 MAX_STEP = 3e-12
 PULSE_WINDOW = (50e-12, 400e-12)
 CYCLES = 10
@@ -348,13 +349,13 @@ def run():
     tuning = params.LineTuning(band, probe_vlock, probe_speed, slope)
     icp = calibrated_code(tuning, band, taps, characterise.cal_gain())
 
-    # the same start: one reference edge clears the detector after the early fb edges, vctrl is let go, and ref
-    # leads the whole period's end by the starting error; the measured cycles start there
+    # the same start: one reference edge clears the detector after the early fb edges, ref leads the whole period's
+    # end by the starting error, vctrl is let go after that pair, and the measured cycles start one period later
     ref_start = steady - START_ERROR - delay
-    rises = [early + CLEAR_LAG - delay] + [ref_start + k / REF_HZ for k in range(CYCLES + 1)]
-    stop = ref_start + (CYCLES + 0.08) / REF_HZ
-    time, waves, edges = simulate(where, run_folder, "loop", band, vlock, rises, early + CLEAR_LAG + HOLD_DELAY, stop,
-                                  icp, spread=SPREAD)
+    rises = [early + CLEAR_LAG - delay] + [ref_start + k / REF_HZ for k in range(CYCLES + 2)]
+    stop = ref_start + (CYCLES + 1.08) / REF_HZ
+    time, waves, edges = simulate(where, run_folder, "loop", band, vlock, rises, steady + HOLD_DELAY, stop, icp,
+                                  spread=SPREAD)
     try:
         seen = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
     except measure.MeasureError as error:
@@ -363,9 +364,9 @@ def run():
         raise common.BenchError(f"the divider's first whole period ended {(seen - steady) * 1e12:.0f} ps from the probes' "
                                 f"prediction: the probes took the wrong fb edge")
     steady = seen
-    ref = edges["ref"][edges["ref"] >= ref_start]
-    before = edges["fb"][edges["fb"] < steady - 0.5 / REF_HZ]
-    fb = edges["fb"][edges["fb"] >= steady - 0.5 / REF_HZ]
+    ref = edges["ref"][edges["ref"] >= ref_start + 0.5 / REF_HZ]
+    before = edges["fb"][edges["fb"] < steady + 0.5 / REF_HZ]
+    fb = edges["fb"][edges["fb"] >= steady + 0.5 / REF_HZ]
     if ref.size < CYCLES or fb.size < CYCLES + 1 or before.size == 0:
         raise common.BenchError(f"{ref.size} ref and {fb.size} fb edges in a run of {CYCLES} reference cycles")
 

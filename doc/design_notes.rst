@@ -219,7 +219,10 @@ Probe window shorter than the divider's early edges
    Released at 3 ns, the loop bench at ss wire 1 in the sign-off run failed with the first whole period 3,201 ps (16
    clocks) after the prediction. The 1.5 ns probe had ended before the divider's second early fb edge, so the
    prediction started the whole period at the first one. The second probe now runs until the first whole period has
-   ended (6 ns after release) and the prediction is that period's end, scaled to 5.0 GHz.
+   ended (6 ns after release) and the prediction is that period's end, scaled to 5.0 GHz. Scaled from the probe's
+   first clock after release, it missed by 7.9 ps at ff, where the last step sped the ring up by 0.7 %. The ring runs
+   from time zero, so the prediction is scaled from there, and it then missed by 0.43 ps or less at tt wire 1 and 2,
+   ss wire 1 and ff wire 1 (loop bench by hand).
 
 Reference driver's delay assumed
    The start assumed 4 ps from the reference source to ref at the detector. The delay is 15 ps at ss (loop bench, ss
@@ -233,7 +236,17 @@ Pump enabled just before the measured cycles
    the sign-off run). A power-up kick of +0.5 mV on vctrl
    also relaxed into the zero node over R1 C2 during the cycles, which the model did not see. vctrl is now held at the
    lock voltage by a switch from power-up, the pump runs from the start, and one reference edge after the divider's
-   early fb edges clears the detector before vctrl is let go. The measured cycles start at the first whole period.
+   early fb edges clears the detector before vctrl is let go.
+
+Pump dummy still slewing at the first correction
+   With vctrl held, the first correction still carried -0.45 fC at tt wire 1 and -1.1 to -1.8 fC at ss and ff against
+   about +0.45 fC from the pump's current over a 20 ps error, while the later ones followed the error (loop bench by
+   hand). From 0 V at time zero the dummy buffer took over 6 ns to bring the dummy near vctrl (0.31 V against 0.359 V
+   at 6 ns, tt wire 1), so the first switching shared the parked legs' charge with vctrl. The loop bench starts the
+   dummy and the legs' switch nodes at the lock voltage, as after any earlier cycle, and the first correction then
+   moved vctrl up (tt wire 1, first 6.6 ns by hand). Over the six points the first correction then had the right sign
+   except at ss wire 1 (-0.11 fC, loop bench by hand), so vctrl is now held through the first whole period's pair,
+   whose switching goes into the hold, and the measured cycles start one period later.
 
 Controller
 ----------

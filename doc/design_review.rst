@@ -51,7 +51,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - Range measured on bare taps overstates the loaded ring by nearly a factor of two.
      - The ring is measured with its phases and mux inputs attached, and every fit uses that ring.
-     - Ring bench with the twenty interpolators on the taps and each phase loaded by the gates it drives in the mux, whose tuning also feeds the settle and loop benches' fits. Built. The loop bench itself runs the whole mux.
+     - Ring bench with the twenty interpolators on the taps and each phase loaded by the gates it drives in the mux, whose deck also gives the model bench's survey and the loop bench's end bands. Built. The loop bench itself runs the whole mux and reads its ring from probes of the whole loop.
    * - R8
      - high
      - Bank capacitors scale with cscale while device and wire capacitance do not, so the band overlap shrinks at ss.

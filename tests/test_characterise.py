@@ -127,3 +127,13 @@ def test_survey_grid_rejects_missing_points():
         characterise.tuning_grid(settings[:-1], [1e9] * (len(settings) - 1), (0, 15), voltages)
     with pytest.raises(measure.MeasureError):
         characterise.tuning_grid(settings, [1e9] * len(settings), (0, 7), voltages)
+
+
+def test_starts_add_a_fine_ramp_last():
+    deck = "@SUPPLY@\n.options @SOLVER@\n.tran 50p 1u 0 @STEP@ @START@"
+    plain = characterise.starts(deck)
+    assert len(plain) == 3
+    fine = characterise.starts(deck, 20e-12)
+    assert fine[:3] == plain
+    assert fine[3].endswith(".tran 50p 1u 0 2e-11 uic")
+    assert "pwl(0 0 1n {vdd})" in fine[3] and "klu" not in fine[3]

@@ -110,8 +110,8 @@ def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), 
         fb = fb[fb < stop]
         # the reference driver's delay is 15 ps
         ref = np.array([t + 15e-12 for t in ref_rises if t + 15e-12 < stop])
-        # the first correction follows the first reference edge after the one that clears the detector
-        correction = sorted(ref_rises)[1] + 0.1e-9 if len(ref_rises) > 1 else stop
+        # the first measured correction follows the second reference edge after the one that clears the detector
+        correction = sorted(ref_rises)[2] + 0.1e-9 if len(ref_rises) > 2 else stop
         zero = 0.31 + charge_sign * 1e-6 * (time > correction)
         waves = {"xpll.vzero": zero, "vctrl": np.full_like(time, 0.31), "i(vsupply)": np.full_like(time, -1e-3)}
         waves.update({name: np.zeros_like(time) for name in loop_bench.POINTER})
