@@ -203,9 +203,9 @@ with the pump off.
 Results
 -------
 
-The design as committed has not been through a whole sign-off run: the figures below are from runs by hand of the
-sign-off's own benches at the named points, on the schematic netlists or the model, and the last whole sign-off's
-figure where that is named. Rows not built (jitter, phase_step, ref_spur, flow) stand in ``signoff/pending``.
+The figures below are from the sign-off run of this design on a clean clone (signoff's own benches at every point
+of each row, schematic netlists and the model). Rows not built (jitter, phase_step, ref_spur, flow) stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,133 +217,134 @@ figure where that is named. Rows not built (jitter, phase_step, ref_spur, flow) 
      - Status
    * - range_low
      - at most 2.4875 GHz
-     - 2.035 GHz
-     - ring, ff -40 C wire 1 (by hand)
-     - met at the 9 points run
+     - 2.034 GHz
+     - ring, ff -40 C wire 1
+     - met at 12 points
    * - range_high
      - at least 5.0 GHz
-     - 5.601 GHz
-     - ring, ss 125 C wire 2 (by hand)
-     - met at the 9 points run
+     - 5.579 GHz
+     - ring, ss 125 C wire 2
+     - met at 12 points
    * - band_overlap
      - at least 0.1 of span
-     - 0.302
-     - ring, ss -40 C wire 2 (by hand)
-     - met at the 9 points run
+     - 0.298
+     - ring, ss -40 C wire 2
+     - met at 12 points
    * - cal_reach_low (project)
      - at most 2.475 GHz
-     - 2.132 GHz
-     - ring, ff -40 C wire 1 (by hand)
-     - met at the 9 points run
+     - 2.131 GHz
+     - ring, ff -40 C wire 1
+     - met at 12 points
    * - cal_reach_high (project)
      - at least 5.05 GHz
      - 5.484 GHz
-     - ring, ss 125 C wire 2 (by hand)
-     - met at the 9 points run
+     - ring, ss 125 C wire 2
+     - met at 12 points
    * - ring_gain_low, ring_gain_high (project)
      - 0.55 to 0.8 of f per volt
-     - 0.548 to 0.806
-     - ring, ff 125 C wire 1 and ss -40 C wire 2 (by hand)
+     - 0.549 to 0.810
+     - ring, ff 125 C wire 1 and ss -40 C wire 1
      - open
    * - divider_margin
      - at least 1.0
      - 1.42
-     - div, tt wire 1 (by hand)
-     - met at the point run
+     - div, every point
+     - met
    * - startup
      - fb_ok = 1
      - 1
-     - startup, tt, ss and ff, wire 1 (by hand)
-     - met at the points run
+     - startup, six points
+     - met
    * - lock_tt, lock
      - locked = 1
-     - 1; ends 4.5, 8.5 and 5.1 ps early
-     - model (settling run), tt, ss and ff, wire 1 (by hand)
-     - met at the points run
+     - 1
+     - model (settling run), six points
+     - met
    * - bandwidth_min, bandwidth_max
      - 3 to 6 MHz
-     - 3.19 to 4.69 MHz
-     - model, ff wire 2 (by hand)
-     - met at the points run
+     - 3.15 to 4.71 MHz
+     - model, ff wire 2 and ff wire 1
+     - met
    * - peaking
      - at most 1.5 dB
-     - 1.11 dB
-     - model, ff wire 2 (by hand)
-     - met at the points run
+     - 1.12 dB
+     - model, ff wire 2
+     - met
    * - cal_code_min, cal_code_max (project)
      - 14 to 56
-     - 26 to 39
-     - model, tt and ss wire 1 (by hand)
-     - met at the points run
+     - 26 to 38
+     - model, ff wire 1 and ss wire 1
+     - met
    * - spread_n10, spread_n20
      - -5000 to -4700 ppm
-     - -4852 and -4818 ppm
-     - model, tt wire 1 (by hand)
-     - met at the points run
+     - -4852 and -4819 ppm
+     - model, ss
+     - met
    * - modulation_n10, modulation_n20
      - 30 to 33 kHz
      - 31.50 kHz
-     - model, tt wire 1 (by hand)
-     - met at the points run
+     - model, six points
+     - met
    * - profile_shape
      - at most 10 % of depth
-     - 0.72 %
-     - model, tt wire 1 (by hand)
-     - met at the points run
+     - 0.73 %
+     - model, ff wire 2
+     - met
    * - lock_window
      - at least 0 mV
-     - 73.5 mV
-     - model, ss wire 1 (by hand)
-     - met at the points run
+     - 55.3 mV
+     - model, ss wire 2
+     - met
    * - lock_time
      - at most 20 us
-     - 12.3 us at tt and ss; no cold start at ff
-     - model, cold start at N = 10 and 20 (by hand)
-     - open
+     - 12.28 us
+     - model, cold start at N = 10 and 20, six points
+     - met
    * - logic_bench, logic_reset
      - 0 failures, 0 unknown outputs
      - 0 and 0
-     - logic (sign-off run on an earlier commit and by hand)
+     - logic
      - met
    * - lock_count, lock_sign, power
      - count error 0, right sign, at most 20 mW
-     - 0, 1 and 0.67 mW at tt
-     - loop, tt wire 1 (by hand)
-     - met at the point run
+     - 0, 1 and 0.94 mW
+     - loop, six points (power at ff wire 2)
+     - met
    * - model_agreement, model_agreement_gain
      - at most 20 %
-     - 373 % and 148 %
-     - loop, tt wire 1 (by hand)
+     - 46.9 % and 45.1 %
+     - loop, ss wire 1 and tt wire 2 (1.2 to 15.4 % at tt wire 1 and ff)
      - open
    * - mux_jumps
      - 0 bad jumps
-     - 201 counted as bad
-     - mux (previous release's sign-off)
+     - 202 counted as bad
+     - mux, ss wire 2
      - open
    * - emi_reduction (stretch)
      - at least 12 dB
      - 13.6 dB
-     - model, tt wire 1 (by hand)
+     - model
      - printed
    * - c2c_jitter (stretch)
      - at most 5 ps
-     - 0.015 ps, no random noise
-     - model, tt wire 1 (by hand)
+     - 0.021 ps, no random noise
+     - model, ff wire 2
      - printed
 
 Known limits of this release
 ----------------------------
 
-- The ring's gain at lock is 0.548 to 0.806 of f per volt over the points run (ring bench by hand, ff 125 C wire 1 and
-  ss -40 C wire 2 at the ends), just outside the planned 0.55 to 0.8, because the V-to-I's share falls about 12 % from
-  cold and slow to hot and fast. The calibration's count difference is 65 at ff 125 C, against the 67 the gain budget
+- The ring's gain at lock is 0.549 to 0.810 of f per volt (ring bench in the sign-off run, ff 125 C wire 1 and ss
+  -40 C wire 1 at the ends), just outside the planned 0.55 to 0.8, because the V-to-I's share falls about 12 % from
+  cold and slow to hot and fast. The calibration's count difference is 65.1 at ff 125 C, against the 67 the gain budget
   assumes.
-- The model's response to the loop bench's start and jumps differs from the transistors' by 373 % of the starting error
-  (loop bench by hand, tt wire 1): the transistors drift 93 ps more over the ten cycles than the model's ring, a line
-  through the bench's two probes, predicts.
+- The model's response to the loop bench's start differs from the transistors' by up to 46.9 % of the starting error
+  at ss and tt wire 2 (sign-off run), where the model's ring, a line through the bench's two probes, ran about
+  150 ppm slower than the transistors' at the lock voltage (tt wire 2, by hand); at tt wire 1 and ff it agrees within
+  10.1 %.
 - The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
-- The pump's forced-settling deck finds no operating point at -40 C (pump check and model bench), so no cold start is
-  run at ff, whose corner is at -40 C.
+  It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
+  before the measured cycles.
 - The detector's reset pulse is 87 to 92 ps at tt (pump check, tt, wire 1) and above the 100 ps budget at ss. A shorter
   reset path (66 to 73 ps at ss) collapsed the time step of the whole transistor loop at ff and -40 C and was taken
   out again.

@@ -245,8 +245,8 @@ Pump dummy still slewing at the first correction
    at 6 ns, tt wire 1), so the first switching shared the parked legs' charge with vctrl. The loop bench starts the
    dummy and the legs' switch nodes at the lock voltage, as after any earlier cycle, and the first correction then
    moved vctrl up (tt wire 1, first 6.6 ns by hand). Over the six points the first correction then had the right sign
-   except at ss wire 1 (-0.11 fC, loop bench by hand), so vctrl is now held through the first whole period's pair,
-   whose switching goes into the hold, and the measured cycles start one period later.
+   except at ss wire 1 and ff wire 1 (-0.11 and -1.12 fC, loop bench by hand), so vctrl is now held through the first
+   whole period's pair, whose switching goes into the hold, and the measured cycles start one period later.
 
 Controller
 ----------
@@ -323,8 +323,9 @@ Kit inverter as the reference driver
 Divider's first edges after reset
    After its reset is released the divider gives two fb edges 0.8 ns apart before its first whole period. Seen by
    the detector with no reference edge, they left dn on and pulled vctrl down 40 mV before the first reference
-   edge. The loop bench holds the pump off until a reference edge 20 ps ahead of the first whole period's fb edge
-   has cleared the detector, and measures the ten cycles after it.
+   edge. The loop bench held the pump off until a reference edge 20 ps ahead of the first whole period's fb edge
+   had cleared the detector, and measured the ten cycles after it. It now holds vctrl instead (see the notes on the
+   pump's enable and its dummy above).
 
 Sign-off past CI's two hours
    The whole sign-off did not finish within CI's 7,200 s: the loop bench took 4,490 to 4,762 CPU seconds a point at tt,

@@ -151,12 +151,12 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - A 1 uA unit needs codes outside 14 to 56, and the count difference of 33 at ss makes the count term 6.1 %.
      - Unit about 0.75 uA, taps at 0.335 and 0.65 of VDD.
-     - Project rows cal_code_min and cal_code_max (model bench) and ring bench figure ``count_diff_min``: 65.0 at ff 125 C against 67 (ring bench by hand), listed with ring_gain_low.
+     - Project rows cal_code_min and cal_code_max (model bench, 26 to 38 in the sign-off run) and ring bench figure ``count_diff_min``: 65.1 at ff 125 C against 67 (sign-off run), listed with ring_gain_low.
    * - P3
      - high
      - Settling run, model and cold start each needed the 16-band ring fit, and the sign-off would take about 110 minutes.
      - One model bench measures the blocks once and runs the settling run, the model and cold start.
-     - Rows lock_tt, lock and lock_time read the model bench. Built. The whole ``.ci/run`` is still over its 80-minute aim (F3).
+     - Rows lock_tt, lock and lock_time read the model bench. Built. The whole ``.ci/run`` is still over its 80-minute aim (F3): its sign-off ran about 80 minutes of rows before the faults on a clean clone.
    * - P4
      - high
      - The loop bench could not start in lock with the product's logic.

@@ -126,9 +126,8 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). By hand, with six to eight runs at once on the machine's eight cores, a
-point took: ring 17 to 27 CPU minutes (budget 4), model 14 to 18 (budget 10), loop about 50 at tt (budget 30), startup
-8.5 to 10, logic 1.1 to 1.7, and from the last whole sign-off mux 4.8 to 5.4 and div 2.7 to 3.2. Summed over the
-sign-off's points this is about 790 CPU minutes with the faults, so the whole `.ci/run` is expected near 110 minutes
-on eight cores, over its aim of 80. The ring bench's 66 segments with the settling that the decoupled stages need, and
-the loop bench's whole transistor loop, are the first to shorten.
+Each bench prints its own CPU time (`cpu_s`). By hand, with seven or eight runs at once on the machine's eight cores,
+a point took: ring 14 CPU minutes at ss and ff (budget 4), model 9 at ss and 16 to 18 at ff, where the
+forced-settling deck needs its fine-step start (budget 10), loop 40 to 50 (budget 30), startup 5 at ss (budget 3), and from earlier runs logic 1.1 to 1.7, mux 4.8 to 5.4 and div 2.7 to 3.2. The ring and loop
+benches are over their budgets: the ring bench's 66 segments each need the decoupled stages' settling, and the loop
+bench's whole transistor loop costs about 0.6 CPU minutes a simulated nanosecond.
