@@ -156,7 +156,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - Settling run, model and cold start each needed the 16-band ring fit, and the sign-off would take about 110 minutes.
      - One model bench measures the blocks once and runs the settling run, the model and cold start.
-     - Rows lock_tt, lock and lock_time read the model bench. Built. The whole ``.ci/run`` is still over its 80-minute aim (F3): its sign-off ran about 80 minutes of rows before the faults on a clean clone.
+     - Rows lock_tt, lock and lock_time read the model bench. Built. The whole ``.ci/run`` is still over its 80-minute aim (F3): its rows took 5,584 s of the sign-off on a clean clone, before the faults.
    * - P4
      - high
      - The loop bench could not start in lock with the product's logic.
