@@ -110,6 +110,12 @@ def long_probe(where, run_folder, name, band, vlock, icp):
     return speed, float(early[-1]), steady
 
 
+def held_tuning(band, vlock, clk_div, start, stop, slope):
+    """The model's ring: a line of the given slope through the clk_div frequency read between start and stop, while
+    vctrl is held at vlock."""
+    return params.LineTuning(band, vlock, ring_frequency(clk_div, start, stop), slope)
+
+
 def secant_slope(v0, f0, v1, f1, fallback):
     """Tuning slope through two probe points; fallback when they are too close or give no rising slope."""
     if abs(v1 - v0) < 1e-4:
@@ -364,6 +370,13 @@ def run():
         raise common.BenchError(f"the divider's first whole period ended {(seen - steady) * 1e12:.0f} ps from the probes' "
                                 f"prediction: the probes took the wrong fb edge")
     steady = seen
+    # the transistors' own ring at vlock, read while the hold still stands; the probes' line put it about 150 ppm
+    # off at some points, 0.6 ps a cycle, which the model would add up as drift over the ten cycles
+    try:
+        anchored = held_tuning(band, vlock, edges["clk_div"], RELEASE + SETTLED, steady, slope)
+    except (ValueError, measure.MeasureError) as error:
+        raise common.BenchError(f"loop: ring under the hold: {error}") from None
+    held_speed = float(anchored.frequency(band, vlock))
     ref = edges["ref"][edges["ref"] >= ref_start + 0.5 / REF_HZ]
     before = edges["fb"][edges["fb"] < steady + 0.5 / REF_HZ]
     fb = edges["fb"][edges["fb"] >= steady + 0.5 / REF_HZ]
@@ -389,9 +402,10 @@ def run():
     current = -waves["i(vsupply)"]
     power = measure.mean_power(time, current, where.vdd, *window)
 
-    # the model from the transistors' start with their jumps, its ring the line through the two probes
-    # no level is forced in this run, so the forced settling constant is never used; R1 C1 stands in
-    corner = params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
+    # the model from the transistors' start with their jumps, its ring the line with the probes' slope through the
+    # transistors' speed at vlock in this run; no level is forced in this run, so the forced settling constant is
+    # never used, and R1 C1 stands in
+    corner = params.Corner(where.vdd, anchored, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
                            low, high, r1 * c1, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
     start_vctrl = float(np.interp(ref[0], time, waves["vctrl"]))
     try:
@@ -420,6 +434,7 @@ def run():
         "vlock_v": vlock,
         "speed_freq_err_ppm": (speed / target - 1) * 1e6,
         "probe_freq_err_ppm": (probe_speed / target - 1) * 1e6,
+        "held_freq_err_ppm": (held_speed / target - 1) * 1e6,
         "cycles": int(min(CYCLES, fb.size - 1)),
         "ref_delay_ps": delay * 1e12,
     })

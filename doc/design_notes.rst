@@ -351,6 +351,16 @@ Sign-off past CI's two hours again
    of the ring fit, its probes are 4.5 and 7 ns, and its measured cycles start one cycle earlier. The start-up bench
    checks two fb periods instead of three.
 
+Interpolator fingers simulated one by one
+   Each interpolator drew its four input fingers a side and its three output fingers as separate devices, so 440 of
+   the ring deck's 719 devices were interpolator fingers, each evaluated at every Newton iteration. The fingers that
+   share all four nodes are now one device each with m = 4 or m = 3: the same fingers and the same circuit, and the
+   ring bench's 5.5 ns band-ends deck at tt (by hand) gave the same waveforms to 0.2 uV in 44 s against 78 s. The whole
+   transistor loop, where the mux's 940 devices dominate, gained 7 % (a 2 ns piece of the probe deck at tt, 74 s
+   against 79 s). A mismatch run must give such a device a quarter of one finger's threshold variance, as its four
+   fingers draw their offsets apart. The same deck took 20 s and 44 s at two times of one session on this machine, so
+   CPU times from different runs differ by up to a factor of two.
+
 Start 80 ps from lock instead of 20 ps
    The loop bench's probe ran the ring at the fit's lock voltage, 4.2 % fast at tt and ss, and the start was
    predicted by scaling its divider edges to 5.0 GHz along the fit's slope. In the sign-off run of that version (tt

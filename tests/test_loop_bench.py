@@ -128,6 +128,7 @@ def test_run_reports_count_sign_and_power(monkeypatch, tmp_path, capsys):
     assert values["count_err"] == "0"
     assert float(values["power_mw"]) == pytest.approx(0.7, rel=1e-3)
     assert float(values["probe_freq_err_ppm"]) == pytest.approx(0, abs=1)
+    assert float(values["held_freq_err_ppm"]) == pytest.approx(0, abs=1)
     assert values["sign_ok"] == "1"
     assert float(values["ref_delay_ps"]) == pytest.approx(15, abs=0.1)
     assert float(values["start_err_ps"]) == pytest.approx(20, abs=1)
@@ -156,6 +157,22 @@ def test_ring_frequency_reads_the_window_only():
 def test_ring_frequency_fails_with_too_few_edges():
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.ring_frequency([1.1e-9, 1.3e-9, 3e-9], 1e-9, 2.5e-9)
+
+
+def test_held_tuning_goes_through_the_held_speed_with_the_given_slope():
+    slow = np.arange(0, 1e-9, 0.4e-9)
+    held = np.arange(1e-9, 5e-9, 0.2e-9)
+    tuning = loop_bench.held_tuning(2, 0.36, np.concatenate((slow, held)), 1.05e-9, 4.5e-9, 3.2e9)
+    assert tuning.frequency(2, 0.36) == pytest.approx(5e9)
+    assert tuning.frequency(2, 0.37) == pytest.approx(5e9 + 3.2e7)
+    assert tuning.frequency(2, 0.35) == pytest.approx(5e9 - 3.2e7)
+
+
+def test_held_tuning_fails_without_edges_or_with_a_falling_slope():
+    with pytest.raises(loop_bench.measure.MeasureError):
+        loop_bench.held_tuning(2, 0.36, [1.1e-9, 3e-9], 1e-9, 2.5e-9, 3.2e9)
+    with pytest.raises(ValueError):
+        loop_bench.held_tuning(2, 0.36, np.arange(1e-9, 5e-9, 0.2e-9), 1.05e-9, 4.5e-9, -3.2e9)
 
 
 def test_secant_slope_either_order():
