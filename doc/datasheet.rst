@@ -312,8 +312,8 @@ of each row, schematic netlists and the model). Rows not built (jitter, phase_st
      - met
    * - model_agreement, model_agreement_gain
      - at most 20 %
-     - 46.9 % and 45.1 %
-     - loop, ss wire 1 and tt wire 2 (1.2 to 15.4 % at tt wire 1 and ff)
+     - 30.6 % and 35.3 %
+     - loop, ss wire 2 (1.8 to 15.4 % at tt wire 1 and ff)
      - open
    * - mux_jumps
      - 0 bad jumps
@@ -338,10 +338,10 @@ Known limits of this release
   -40 C wire 1 at the ends), just outside the planned 0.55 to 0.8, because the V-to-I's share falls about 12 % from
   cold and slow to hot and fast. The calibration's count difference is 65.1 at ff 125 C, against the 67 the gain budget
   assumes.
-- The model's response to the loop bench's start differs from the transistors' by up to 46.9 % of the starting error
-  at ss and tt wire 2 (sign-off run), where the model's ring, a line through the bench's two probes, ran about
-  150 ppm slower than the transistors' at the lock voltage (tt wire 2, by hand); at tt wire 1 and ff it agrees within
-  10.1 %.
+- The model's response to the loop bench's start differs from the transistors' by up to 30.6 % of the starting error
+  at ss and tt wire 2 (sign-off run), and its correction by the tenth cycle by up to 35.3 %; at tt wire 1 and ff it
+  agrees within 7.7 % and 15.4 %. The model's ring is anchored on the transistors' speed read under the hold, and that
+  reading is off by tens to hundreds of ppm at ss and tt wire 2 (see the design notes).
 - The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
   It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
   before the measured cycles.

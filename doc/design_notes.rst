@@ -248,6 +248,22 @@ Pump dummy still slewing at the first correction
    except at ss wire 1 and ff wire 1 (-0.11 and -1.12 fC, loop bench by hand), so vctrl is now held through the first
    whole period's pair, whose switching goes into the hold, and the measured cycles start one period later.
 
+Model's ring off the transistors' at the lock voltage
+   The model's ring was the line through the loop bench's two probes, which put 5.0 GHz at vlock. Under the hold in
+   the loop run itself the transistors' ring read 117 ppm fast at ss wire 1 and 165 ppm fast at tt wire 2 (loop bench
+   by hand), 0.5 to 0.7 ps a reference cycle, which the model added up as drift over the ten cycles. The model's ring
+   is now a line of the probes' slope through the speed that the loop run reads from clk_div under the hold, from 3 ns
+   to the end of the first whole fb period. In the sign-off run model_err_pct went from 44 to 47 % to 22.1 to 30.6 %
+   at ss and tt wire 2, and stayed 1.8 to 7.7 % at ff and tt wire 1 (row limit 20 %). That reading is still off:
+   clk_div's periods alternate by about 0.6 ps, the ring at ss is still settling in the first whole period (that
+   period read 27 ppm fast, the next one 344 ppm fast at the same vctrl, ss wire 1), and windows of 20 clk_div periods
+   from different starts differ by up to 55 ppm. The sign-off run's waves analysed again with the whole fb period
+   before the first measured pair as the anchor (after the hold, with vctrl within 6 uV of vlock on average) give
+   model_err_pct 2.4 to 9.7 % at all six points and model_gain_err_pct 1.2 to 19.5 % except 29.0 % at ss wire 1, where
+   the start is 358 ppm off 5.0 GHz, the model's open loop drifts 13 ps and only 6 ps of correction is left to
+   compare. That anchor, and probe windows of whole fb periods so that the start lies closer to 5.0 GHz, are not built
+   yet.
+
 Controller
 ----------
 
@@ -311,6 +327,13 @@ Floating bank nodes
 Band predicted from the end bands
    Predicting the band from bands 0 and 15 missed by a few codes. The bench steps the band while 5.0 GHz lies outside
    the span from vref_lo to vref_hi.
+
+First model fault stopped the settling run
+   The first circuit fault for the model bench wrote the loop filter's R1 as 5 ohm for 5 kohm. With C2 that left a
+   7.5 ps time constant on vctrl, and at tt wire 2 the settling run stopped at 20 ps with "Timestep too small" (the
+   sign-off run's faults of commit 050ce48), which signoff counts as no catch; at tt wire 1 it ran and missed lock.
+   The fault is now the two capacitor values swapped, which runs at tt wire 1 and 2 and misses lock at both (model
+   bench by hand on a patched copy: worst phase error 10.9 and 11.0 ps against 10 ps, peaking 62 dB).
 
 Loop bench
 ----------

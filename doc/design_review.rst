@@ -86,7 +86,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - A model agreement measured as a share of the whole step passes with a 35 % loop gain error, because both responses are still far from settled at 40 ns.
      - Also divide the difference in correction at the tenth cycle by the transistors' own correction and hold that to 20 %.
-     - Row model_agreement_gain (loop bench, the model from the transistors' start with their jumps). Built.
+     - Row model_agreement_gain (loop bench, the model from the transistors' start with their jumps). Built; in the sign-off run 2.1 to 15.4 % at ff and tt wire 1 but 31 to 35 % at ss and tt wire 2, listed with four attempts (see the design notes).
    * - S2
      - medium
      - Decoding after the pointer register can pass through code 0 on a 7 to 8 jump (00111 to 01000) and enable phase 0, at N = 12 where phase 0 falls inside the hazard.
@@ -111,7 +111,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
      - The locked file lists the longest benches' rows first and every bench prints its CPU time.
-     - The whole ``.ci/run``. Not met: the ring bench takes 17 to 27 CPU minutes a point (budget 4) and the model bench 14 to 18 (budget 10), so the run is over its 80-minute aim.
+     - The whole ``.ci/run``. Not met: in the sign-off run of commit 050ce48 on a clean clone the rows took 4,416 s (5,584 s before), with the interpolators' parallel fingers now one device each and the tests beside the sign-off, and the whole run 5,383 s (90 minutes), of which the faults took 960 s, one after another. A point took (CPU minutes, eight runs at once): loop 37 to 47 (budget 30), model 10 to 13 (budget 10), ring 6.8 to 9.2 (budget 4), startup 4.7 to 5.4 (budget 3), div 2.3 to 2.7 (budget 2), mux 4.2 to 5.2 (budget 6), logic 1.5 (budget 2).
    * - F4
      - medium
      - The force gates tied vctrl to a tap while C1 charged through R1, so each forced level waited about 1.4 us.
@@ -156,7 +156,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - Settling run, model and cold start each needed the 16-band ring fit, and the sign-off would take about 110 minutes.
      - One model bench measures the blocks once and runs the settling run, the model and cold start.
-     - Rows lock_tt, lock and lock_time read the model bench. Built. The whole ``.ci/run`` is still over its 80-minute aim (F3): its rows took 5,584 s of the sign-off on a clean clone, before the faults.
+     - Rows lock_tt, lock and lock_time read the model bench. Built. The circuit fault on the model bench (the loop filter's two capacitor values swapped) is aimed at row lock_tt, the model row with the fewest points: by hand (model bench, tt wire 1 and 2, on a patched copy) the settling run then misses lock with a worst phase error of 10.9 and 11.0 ps against 10 ps and the peaking reads 62 dB. The whole ``.ci/run`` is still over its 80-minute aim (F3).
    * - P4
      - high
      - The loop bench could not start in lock with the product's logic.

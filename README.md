@@ -45,42 +45,45 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` installs the Python packages of
 `requirements.txt`, builds, runs `make test`, then the whole sign-off.
 
+The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a
+row to fail: the mux's preset left off rst (row startup), the sequencer's calibration taps swapped (row logic_bench)
+and the loop filter's two capacitor values swapped (row lock_tt, model bench).
+
 Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
 Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-control and cocotb come from
 `requirements.txt`.
 
 ## Results
 
-The design as committed has not been through a whole sign-off run. The figures are from runs by hand of the
-sign-off's own benches at the named points (schematic netlists, or the loop model fitted at the point), and the last
-whole sign-off's where that is named. The same table is in the datasheet. Rows not built (jitter, phase_step,
-ref_spur, flow) and the rows still open stand in `signoff/pending`.
+The figures are from the sign-off run of commit 050ce48 on a clean clone (signoff's own benches at every point of
+each row, schematic netlists and the loop model fitted at the point). The same table is in the datasheet. Rows not
+built (jitter, phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
-| range_low | at most 2.4875 GHz | 2.035 GHz | ring, ff -40 C wire 1 (by hand) | met at the 9 points run |
-| range_high | at least 5.0 GHz | 5.601 GHz | ring, ss 125 C wire 2 (by hand) | met at the 9 points run |
-| band_overlap | at least 0.1 of span | 0.302 | ring, ss -40 C wire 2 (by hand) | met at the 9 points run |
-| cal_reach_low (project) | at most 2.475 GHz | 2.132 GHz | ring, ff -40 C wire 1 (by hand) | met at the 9 points run |
-| cal_reach_high (project) | at least 5.05 GHz | 5.484 GHz | ring, ss 125 C wire 2 (by hand) | met at the 9 points run |
-| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.548 to 0.806 | ring, ff 125 C wire 1 and ss -40 C wire 2 (by hand) | open |
-| divider_margin | at least 1.0 | 1.42 | div, tt wire 1 (by hand) | met at the point run |
-| startup | fb_ok = 1 | 1 | startup, tt, ss and ff, wire 1 (by hand) | met at the points run |
-| lock_tt, lock | locked = 1 | 1; ends 4.5, 8.5 and 5.1 ps early | model (settling run), tt, ss and ff, wire 1 (by hand) | met at the points run |
-| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.19 to 4.69 MHz | model, ff wire 2 (by hand) | met at the points run |
-| peaking | at most 1.5 dB | 1.11 dB | model, ff wire 2 (by hand) | met at the points run |
-| cal_code_min, cal_code_max (project) | 14 to 56 | 26 to 39 | model, tt and ss wire 1 (by hand) | met at the points run |
-| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4818 ppm | model, tt wire 1 (by hand) | met at the points run |
-| modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, tt wire 1 (by hand) | met at the points run |
-| profile_shape | at most 10 % of depth | 0.72 % | model, tt wire 1 (by hand) | met at the points run |
-| lock_window | at least 0 mV | 73.5 mV | model, ss wire 1 (by hand) | met at the points run |
-| lock_time | at most 20 us | 12.3 us at tt and ss; no cold start at ff | model, cold start at N = 10 and 20 (by hand) | open |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic (sign-off run on an earlier commit and by hand) | met |
-| lock_count, lock_sign, power | count error 0, right sign, at most 20 mW | 0, 1 and 0.67 mW at tt | loop, tt wire 1 (by hand) | met at the point run |
-| model_agreement, model_agreement_gain | at most 20 % | 373 % and 148 % | loop, tt wire 1 (by hand) | open |
-| mux_jumps | 0 bad jumps | 201 counted as bad | mux (previous release's sign-off) | open |
-| emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, tt wire 1 (by hand) | printed |
-| c2c_jitter (stretch) | at most 5 ps | 0.015 ps, no random noise | model, tt wire 1 (by hand) | printed |
+| range_low | at most 2.4875 GHz | 2.034 GHz | ring, ff -40 C wire 1 | met at 12 points |
+| range_high | at least 5.0 GHz | 5.579 GHz | ring, ss 125 C wire 2 | met at 12 points |
+| band_overlap | at least 0.1 of span | 0.298 | ring, ss -40 C wire 2 | met at 12 points |
+| cal_reach_low (project) | at most 2.475 GHz | 2.131 GHz | ring, ff -40 C wire 1 | met at 12 points |
+| cal_reach_high (project) | at least 5.05 GHz | 5.484 GHz | ring, ss 125 C wire 2 | met at 12 points |
+| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.549 to 0.810 | ring, ff 125 C wire 1 and ss -40 C wire 1 | open |
+| divider_margin | at least 1.0 | 1.42 | div, every point | met |
+| startup | fb_ok = 1 | 1 | startup, six points | met |
+| lock_tt, lock | locked = 1 | 1 | model (settling run), six points | met |
+| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.15 to 4.71 MHz | model, ff wire 2 and ff wire 1 | met |
+| peaking | at most 1.5 dB | 1.12 dB | model, ff wire 2 | met |
+| cal_code_min, cal_code_max (project) | 14 to 56 | 26 to 38 | model, ff wire 1 and ss wire 1 | met |
+| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4819 ppm | model, ss | met |
+| modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, six points | met |
+| profile_shape | at most 10 % of depth | 0.73 % | model, ff wire 2 | met |
+| lock_window | at least 0 mV | 55.3 mV | model, ss wire 2 | met |
+| lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
+| lock_count, lock_sign, power | count error 0, right sign, at most 20 mW | 0, 1 and 0.94 mW | loop, six points (power at ff wire 2) | met |
+| model_agreement, model_agreement_gain | at most 20 % | 30.6 % and 35.3 % | loop, ss wire 2 (1.8 to 15.4 % at tt wire 1 and ff) | open |
+| mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
+| emi_reduction (stretch) | at least 12 dB | 13.6 dB | model | printed |
+| c2c_jitter (stretch) | at most 5 ps | 0.021 ps, no random noise | model, ff wire 2 | printed |
 
 ## Blocks
 
@@ -126,8 +129,10 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). By hand, with seven or eight runs at once on the machine's eight cores,
-a point took: ring 14 CPU minutes at ss and ff (budget 4), model 9 at ss and 16 to 18 at ff, where the
-forced-settling deck needs its fine-step start (budget 10), loop 40 to 50 (budget 30), startup 5 at ss (budget 3), and from earlier runs logic 1.1 to 1.7, mux 4.8 to 5.4 and div 2.7 to 3.2. The ring and loop
-benches are over their budgets: the ring bench's 66 segments each need the decoupled stages' settling, and the loop
-bench's whole transistor loop costs about 0.6 CPU minutes a simulated nanosecond.
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit 050ce48 on a clean clone, with eight runs
+at once on the machine's eight cores, a point took (CPU minutes, budget in brackets): loop 37 to 47 (30), model 10 to
+13 (10), ring 6.8 to 9.2 (4), startup 4.7 to 5.4 (3), div 2.3 to 2.7 (2), mux 4.2 to 5.2 (6) and logic 1.5 (2). The
+rows took 4,416 s and the whole run 5,383 s (90 minutes), over the 80-minute aim; the faults run one after another
+(960 s). The loop bench's whole transistor loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a
+simulated nanosecond. The same deck has taken twice as long at one time of day as at another on this machine, so CPU
+times from different runs compare only roughly.
