@@ -14,6 +14,7 @@ WINDOW_HEADROOM = 0.19
 PUMP_CODE = 32
 PUMP_SETTLE = 12e-9
 PUMP_HOLD = 30e-9
+PUMP_STEP = 100e-12
 EDGE = 20e-12
 FORCE_STOP = 400e-9
 FORCE_BAND = 2e-3
@@ -182,7 +183,9 @@ def pump(where, run_folder, code=PUMP_CODE):
             f"Vhold vctrl 0 PWL(0 {levels[0]:.4f} {points})",
             "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
             instance("cp", "cp", ports, nets),
-            ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000", f".tran 20p {stop:.6g} @START@",
+            # held levels need no fine step: 100 ps gave the same unit current to 3e-5 and the same mismatch and taps
+            # as 20 ps at tt, ss and ff (by hand) for a quarter of the CPU
+            ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000", f".tran {PUMP_STEP:g} {stop:.6g} @START@",
             ".control", "run", "wrdata pump.txt i(vhold) v(vref_lo) v(vref_mid) v(vref_hi)", ".endc", ".end", ""]
         converged(run_folder, f"pump_{side}", starts("\n".join(lines)))
         time, columns = measure.read_wrdata(run_folder / "pump.txt", ["i", "lo", "mid", "hi"])
@@ -297,15 +300,28 @@ def band_ends(where, run_folder, vctrl):
     return float(frequencies[0]), float(frequencies[-1])
 
 
-def predict_band(first, last, target, bands=BANDS):
-    """Band nearest target, from the frequencies of the first and last band at one control voltage.
+# The bank's periods do not step evenly: band b's share of the period from band 0 to band 15 follows
+# a x + (1 - a) x^2 with x = b / 15. The model bench's survey (bands 0, 4, 8 and 12 between 0 and 15, at the window's
+# ends and the calibration taps) read 0.19 to 0.22 at band 4, 0.44 to 0.47 at band 8 and 0.73 to 0.76 at band 12 at
+# tt, ss and ff with wire 1 and 2 (sign-off run of commit 050ce48); a = 0.687 gives 0.21, 0.46 and 0.75.
+BANK_LINEAR_SHARE = 0.687
 
-    The band adds capacitance in equal steps, so the period is taken as a straight line in the band code.
-    """
-    if not (np.isfinite(first) and np.isfinite(last)) or first <= 0 or last <= 0 or first == last:
-        raise measure.MeasureError(f"band ends at {first:g} and {last:g} Hz give no band slope")
-    code = (1 / target - 1 / first) / (1 / last - 1 / first) * (bands - 1)
-    return int(np.clip(np.rint(code), 0, bands - 1))
+
+def band_share(code, bands=BANDS):
+    """Band code's share of the period step from band 0 to the last band."""
+    x = np.asarray(code, float) / (bands - 1)
+    return BANK_LINEAR_SHARE * x + (1 - BANK_LINEAR_SHARE) * x * x
+
+
+def predict_band(first, last, target, bands=BANDS):
+    """Band nearest target, from the frequencies of band 0 (first, the fastest) and the last band at one control
+    voltage, on the bank's period curve band_share."""
+    if not (np.isfinite(first) and np.isfinite(last)) or first <= 0 or last <= 0 or first <= last:
+        raise measure.MeasureError(f"band ends at {first:g} and {last:g} Hz: band 0 must be the faster")
+    share = float(np.clip((1 / target - 1 / first) / (1 / last - 1 / first), 0.0, 1.0))
+    a = BANK_LINEAR_SHARE
+    x = (-a + np.sqrt(a * a + 4 * (1 - a) * share)) / (2 * (1 - a))
+    return int(np.clip(np.rint(x * (bands - 1)), 0, bands - 1))
 
 
 def cal_gain(path=REGS):

@@ -110,10 +110,19 @@ def long_probe(where, run_folder, name, band, vlock, icp):
     return speed, float(early[-1]), steady
 
 
-def held_tuning(band, vlock, clk_div, start, stop, slope):
-    """The model's ring: a line of the given slope through the clk_div frequency read between start and stop, while
-    vctrl is held at vlock."""
-    return params.LineTuning(band, vlock, ring_frequency(clk_div, start, stop), slope)
+def period_tuning(band, time, vctrl, start, stop, ratio, slope):
+    """The model's ring: a line of the given slope through the mean frequency over one whole divider period, from
+    the fb rise at start to the fb rise at stop (ratio ring periods), at the mean vctrl over that period."""
+    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
+    if time.shape != vctrl.shape or time.ndim != 1 or not np.all(np.isfinite(vctrl)):
+        raise measure.MeasureError("the anchor needs a finite vctrl on the time axis")
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasureError(f"the anchor period {start:g} to {stop:g} s is not inside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate((np.interp([start], time, vctrl), vctrl[inside], np.interp([stop], time, vctrl)))
+    mean = float(np.trapezoid(v, t) / (stop - start))
+    return params.LineTuning(band, mean, ratio / (stop - start), slope)
 
 
 def secant_slope(v0, f0, v1, f1, fallback):
@@ -353,7 +362,8 @@ def run():
 
     # the calibration's code on the line through the probes
     tuning = params.LineTuning(band, probe_vlock, probe_speed, slope)
-    icp = calibrated_code(tuning, band, taps, characterise.cal_gain())
+    cal_gain = characterise.cal_gain()
+    icp = calibrated_code(tuning, band, taps, cal_gain)
 
     # the same start: one reference edge clears the detector after the early fb edges, ref leads the whole period's
     # end by the starting error, vctrl is let go after that pair, and the measured cycles start one period later
@@ -370,18 +380,22 @@ def run():
         raise common.BenchError(f"the divider's first whole period ended {(seen - steady) * 1e12:.0f} ps from the probes' "
                                 f"prediction: the probes took the wrong fb edge")
     steady = seen
-    # the transistors' own ring at vlock, read while the hold still stands; the probes' line put it about 150 ppm
-    # off at some points, 0.6 ps a cycle, which the model would add up as drift over the ten cycles
-    try:
-        anchored = held_tuning(band, vlock, edges["clk_div"], RELEASE + SETTLED, steady, slope)
-    except (ValueError, measure.MeasureError) as error:
-        raise common.BenchError(f"loop: ring under the hold: {error}") from None
-    held_speed = float(anchored.frequency(band, vlock))
     ref = edges["ref"][edges["ref"] >= ref_start + 0.5 / REF_HZ]
     before = edges["fb"][edges["fb"] < steady + 0.5 / REF_HZ]
     fb = edges["fb"][edges["fb"] >= steady + 0.5 / REF_HZ]
     if ref.size < CYCLES or fb.size < CYCLES + 1 or before.size == 0:
         raise common.BenchError(f"{ref.size} ref and {fb.size} fb edges in a run of {CYCLES} reference cycles")
+    # the transistors' own ring over the whole divider period that ends at the first measured fb edge: vctrl is let
+    # go 0.3 ns into it and meets no pump until its end. A reading under the hold, from 3 ns to the first whole
+    # period's end, left the model 150 to 350 ppm off: the ring was still settling then, most at ss
+    period = float(fb[0]) - steady
+    if abs(period * target / RATIO - 1) > 0.05:
+        raise common.BenchError(f"the fb period before the cycles is {period * 1e9:.3f} ns: an fb edge is missing or extra")
+    try:
+        anchored = period_tuning(band, time, waves["vctrl"], steady, float(fb[0]), RATIO, slope)
+    except (ValueError, measure.MeasureError) as error:
+        raise common.BenchError(f"loop: ring over the period before the cycles: {error}") from None
+    anchor_speed = RATIO / period
 
     try:
         errors = start_errors(ref[:CYCLES], fb)
@@ -403,10 +417,10 @@ def run():
     power = measure.mean_power(time, current, where.vdd, *window)
 
     # the model from the transistors' start with their jumps, its ring the line with the probes' slope through the
-    # transistors' speed at vlock in this run; no level is forced in this run, so the forced settling constant is
+    # transistors' speed over the period before the cycles in this run; no level is forced in this run, so the forced settling constant is
     # never used, and R1 C1 stands in
     corner = params.Corner(where.vdd, anchored, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
-                           low, high, r1 * c1, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
+                           low, high, r1 * c1, cal_gain=cal_gain, f_ref=REF_HZ)
     start_vctrl = float(np.interp(ref[0], time, waves["vctrl"]))
     try:
         model = model_errors(corner, band, icp, start_vctrl, errors[0], jumps, CYCLES)
@@ -434,7 +448,7 @@ def run():
         "vlock_v": vlock,
         "speed_freq_err_ppm": (speed / target - 1) * 1e6,
         "probe_freq_err_ppm": (probe_speed / target - 1) * 1e6,
-        "held_freq_err_ppm": (held_speed / target - 1) * 1e6,
+        "anchor_freq_err_ppm": (anchor_speed / target - 1) * 1e6,
         "cycles": int(min(CYCLES, fb.size - 1)),
         "ref_delay_ps": delay * 1e12,
     })

@@ -55,18 +55,14 @@ def segment_length(band, vctrl, previous=None, speed=1.0):
     return settle + CYCLES / expected_frequency(band, vctrl, speed)
 
 
-# the gates that each mux input drives (input inverter 1/1 fins, enable latch clock 1/1, gating stage 2/2),
-# in place of the whole mux, whose 940 devices would triple the bench's CPU time for a load of 8 fins a phase
+# the gates that each mux input drives (input inverter 1/1 fins, enable latch clock 1/1, gating stage 2/2) as one
+# inverter of their summed fins with their summed wire load: the same gate load in two devices instead of six, where
+# six made a third of the ring deck's devices. The whole mux's 940 devices would triple the bench's CPU time for a load
+# of 8 fins a phase
 MUX_INPUT = """.subckt mux_input_load p vdd vss
-Nn_inverter inverted p vss vss nmos_lvt l=20n nfin=1
-Np_inverter inverted p vdd vdd pmos_lvt l=20n nfin=1
-Nn_latch latched p vss vss nmos_lvt l=20n nfin=1
-Np_latch latched p vdd vdd pmos_lvt l=20n nfin=1
-Nn_gate gated p vss vss nmos_lvt l=20n nfin=2
-Np_gate gated p vdd vdd pmos_lvt l=20n nfin=2
-Cinverted inverted vss {0.15f*wire}
-Clatched latched vss {0.15f*wire}
-Cgated gated vss {0.15f*wire}
+Nn_inputs loaded p vss vss nmos_lvt l=20n nfin=4
+Np_inputs loaded p vdd vdd pmos_lvt l=20n nfin=4
+Cloaded loaded vss {0.45f*wire}
 .ends mux_input_load
 """
 

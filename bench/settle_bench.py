@@ -1,4 +1,4 @@
-import importlib
+import shutil
 import sys
 from pathlib import Path
 
@@ -6,25 +6,30 @@ import numpy as np
 
 import common
 import measure
-from characterise import predict_band  # noqa: F401
 
 REF_HZ = 250e6
+BRIDGES = " ".join(f"{name}_bridge" for name in [f"ptr{k}" for k in range(4, -1, -1)] + [f"n{k}" for k in range(4, -1, -1)]
+                   + [f"band{k}" for k in range(3, -1, -1)] + [f"icp{k}" for k in range(5, -1, -1)])
+ICP_ROUNDING = "\n".join(f"ricp{k} icp{k}_bridge icp{k} {{4k*rscale}}\ncicp{k} icp{k} vss {{1f*cscale+0.15f*wire}}"
+                         for k in range(5, -1, -1))
 RATIO = 20
-BANDS = 16
 DEGREE = 3
-FIT_POINTS = 5
 START_LAG = 40e-12
+# from a ring edge to fb at the detector: two 1 ps bridge delays, half of the fb bridge's 20 ps ramp and its
+# rounding
+FB_PATH_DELAY = 18e-12
+RING_RISE = 10e-12
 REF_DELAY = 1e-9
-STOP = 0.25e-6
+REF_EDGE = 20e-12
+# tanh(k sin) rises from 10 to 90 % in 2 atanh(0.8) / (2 pi f k)
+REF_STEEP = 2 * np.arctanh(0.8) / (2 * np.pi * REF_HZ * REF_EDGE)
+# the calibrated loop settles within 40 ns from START_LAG behind lock and the lock window is the last 25 cycles:
+# the sign-off run of commit 050ce48, cut at 150 ns, still read lock at all six points (worst 8.3 ps, drift 0.54 mV)
+# and the filter fault's run still read none
+STOP = 0.16e-6
 WINDOW_CYCLES = 25
 PHASE_LIMIT = 10e-12
 VCTRL_LIMIT = 2e-3
-WINDOW_LOW = 0.18
-WINDOW_HEADROOM = 0.19
-LOW_TAP = 0.335
-MID_TAP = 0.50
-HIGH_TAP = 0.65
-BAND_TRIES = 3
 
 
 def fit_tuning(vctrls, freqs, center, degree=DEGREE):
@@ -52,16 +57,6 @@ def lock_voltage(coefficients, center, target, low, high):
     if not freqs[0] <= target <= freqs[-1]:
         raise measure.MeasureError(f"{target / 1e9:.4g} GHz lies outside {freqs[0] / 1e9:.4g} to {freqs[-1] / 1e9:.4g} GHz")
     return float(np.interp(target, freqs, grid))
-
-
-def band_step(coefficients, center, target, span, slower):
-    """Band code step toward target when it lies outside the fitted curve over span; slower is the code step that lowers f."""
-    ends = np.polynomial.polynomial.polyval(np.asarray(span, float) - center, coefficients)
-    if target < ends.min():
-        return slower
-    if target > ends.max():
-        return -slower
-    return 0
 
 
 def phase_errors(ref, fb):
@@ -129,78 +124,72 @@ def option(name, default=None):
     return default
 
 
-def fit_oscillator(where, run_folder):
-    try:
-        ring_bench = importlib.import_module("ring_bench")
-        tuning, sweep = ring_bench.tuning, ring_bench.simulate
-    except (ImportError, AttributeError) as error:
-        raise common.BenchError(f"no tuning fit: the loaded ring's tuning curve is unavailable ({error})") from None
-
-    low, high = WINDOW_LOW, where.vdd - WINDOW_HEADROOM
-    middle = MID_TAP * where.vdd
-    target = RATIO * REF_HZ
-
-    # both end bands in one transient, to pay the ring's warm-up once
-    ends, _ = sweep(where, run_folder, [(0, middle), (BANDS - 1, middle)], "band_ends")
-    ends = np.asarray(ends, float).ravel()
-    try:
-        band = predict_band(ends[0], ends[-1], target)
-    except measure.MeasureError as error:
-        raise common.BenchError(str(error)) from None
-
-    # the bands are not evenly spaced, so step while 5.0 GHz misses the vref_lo to vref_hi span
-    slower = 1 if ends[-1] < ends[0] else -1
-    span = np.array([LOW_TAP, HIGH_TAP]) * where.vdd
-    vctrls = np.linspace(low, high, FIT_POINTS)
-    for attempt in range(BAND_TRIES):
-        freqs = np.asarray(tuning(where, run_folder, band, list(vctrls)), float).ravel()
-        try:
-            coefficients = fit_tuning(vctrls, freqs, middle)
-            step = band_step(coefficients, middle, target, span, slower)
-            if step == 0 or attempt == BAND_TRIES - 1 or not 0 <= band + step < BANDS:
-                vlock = lock_voltage(coefficients, middle, target, low, high)
-                break
-        except measure.MeasureError as error:
-            raise common.BenchError(f"band {band}: {error}") from None
-        band += step
-    return {"band": band, "center": middle, "low": low, "high": high, "coefficients": coefficients, "vlock": vlock}
-
-
 def loop_deck(where, run_folder, fit, icp_code):
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias", "ring_stage"])
     f0, f1, f2, f3 = fit["coefficients"]
     period = 1 / REF_HZ
 
-    # first fb rise lands START_LAG after the first ref rise
-    first_fb = REF_DELAY + START_LAG
-    phase0 = 1 - first_fb * REF_HZ
-    icp = ["vdd" if icp_code >> bit & 1 else "vss" for bit in range(5, -1, -1)]
+    # the ring is let go at phase 0.75, a quarter of its period at the fit's lock frequency before its first rising
+    # edge, which the divider passes at once; fb then reaches the detector START_LAG after the first ref rise
+    f_lock = float(np.polynomial.polynomial.polyval(fit["vlock"] - fit["center"], fit["coefficients"]))
+    ring_start = REF_DELAY + START_LAG - FB_PATH_DELAY - 0.25 / f_lock
 
-    return f"""* settling run with the behavioural ring and divider
+    return f"""* settling run: behavioural ring, XSPICE divider, the controller through d_cosim, and the transistor
+* detector, pump, filter and bias
 .include {header}
 .include {cells}
-.model ring_divider oscillator f0={f0:.9g} f1={f1:.9g} f2={f2:.9g} f3={f3:.9g}
-+ vcenter={fit['center']:.6g} vlow={fit['low']:.6g} vhigh={fit['high']:.6g} ratio={RATIO} phase0={phase0:.9g}
-+ ref_period={period:g} ref_start={REF_DELAY:g}
+.include {common.ROOT / 'spice' / 'ctrl.sp'}
+.model ring_model oscillator f0={f0:.9g} f1={f1:.9g} f2={f2:.9g} f3={f3:.9g}
++ vcenter={fit['center']:.6g} vlow={fit['low']:.6g} vhigh={fit['high']:.6g} ratio=1 divider={RATIO} phase0=0.75
++ start={ring_start:.9g}
++ rise={RING_RISE:g} ref_period={period:g} ref_start={REF_DELAY:g}
 
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
-{common.BENCH_INVERTER}vclock clock vss PULSE({{vdd}} 0 {REF_DELAY:g} 20p 20p {period / 2 - 20e-12:g} {period:g})
+* the reference source: a smooth edge of 20 ps (10 to 90 %) that crosses mid-rail where a 20 ps ramp from REF_DELAY
+* would, with no breakpoints. With a PULSE source the time step collapsed at reference edges beside the fb bridge's
+* events (ff wire 1 at 7.02 ns, tt wire 1 at 125 ns, by hand)
+{common.BENCH_INVERTER}bclock clock vss v = {{vdd}}/2*(1 + tanh({REF_STEEP:.6g}*sin({2 * np.pi * REF_HZ:.9g}*(time - {REF_DELAY + REF_EDGE / 2:g}) + {np.pi:.12g})))
 rclock clock clock_gate 1k
 xdriver clock_gate ref vdd vss bench_inverter
 
+* the controller in its closed-loop test mode from preset codes: N = {RATIO}, the calibrated band and pump code, no
+* spread. Its lock detector counts fb against the reference as in the product. Its pump code drives the pump's
+* bits through the bridges' ramps rounded by 4 kOhm into 1 fF; the kit buffers of the transistor loop are left out,
+* as these bits hold still once the presets are in, about 0.3 ns into the run, and the buffers cost a third of the
+* run's time
+vrst_n rst_n 0 {{vdd}}
+xctrl ref fb rst_n vss {BRIDGES} vdd vss ctrl_logic
++ n={RATIO} band={fit['band']} icp={icp_code} mcode=0
+{ICP_ROUNDING}
 xpfd ref fb up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl vzero iref {' '.join(icp)} vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
+xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
 xlf vctrl vzero vss lf
 xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
-noscillator vctrl fb vdd vss ring_divider
+nring vctrl ring vdd vss ring_model
+
+* the divider: the ring's edges through a bridge, divided by N in XSPICE, and back to the detector through a
+* bridge's ramp rounded by 4 kOhm into 1 fF, as the controller's outputs are; with 500 ohm and no rounding the time
+* step collapsed at a reference edge near lock (tt wire 1, 125 ns, by hand)
+aring [%vd(ring vss)] [ring_digital] ring_bridge
+.model ring_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+adivider ring_digital fb_digital divider
+.model divider d_fdiv div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay=1p fall_delay=1p
+afb [fb_digital] [fb_ramp] fb_bridge
+.model fb_bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20p t_fall=20p
+rfb fb_ramp fb {{4k*rscale}}
+cfb fb vss {{1f*cscale+0.15f*wire}}
 
 * the five ring stages as load on the starve gates, held still with every bank switch on
 * because an open switch leaves its bank node floating and the operating point fails
 xstarve_load vss vdd load_p load_n vbn vbp vdd vdd vdd vdd vdd vss ring_stage m=5
 
-.ic v(vctrl)={fit['vlock']:.6g} v(up)=0 v(dn)=0 v(upb)={where.vdd} v(dnb)={where.vdd}
+* the detector's flops and their set gate form a loop that the operating point can leave half-way when its outputs
+* are forced, and the controller's buffers left gmin stepping unable to converge that way: its outputs are only
+* guided to the reset state
+.ic v(vctrl)={fit['vlock']:.6g}
+.nodeset v(up)=0 v(dn)=0 v(upb)={where.vdd} v(dnb)={where.vdd}
 {common.OPTIONS}
 .tran 1p {STOP:g} 0 100p
 
@@ -231,6 +220,7 @@ def plot_lock(path, time, vctrl, ref, errors):
 
 def settle(where, run_folder, fit, icp_code, plot=None):
     """The settling run from the fit's lock voltage with a phase error, and its lock figures."""
+    shutil.copy(common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp", run_folder / "ctrl_cosim.vvp")
     common.ngspice(loop_deck(where, run_folder, fit, icp_code), run_folder, "settle")
 
     try:
@@ -253,7 +243,7 @@ def settle(where, run_folder, fit, icp_code, plot=None):
         plot_lock(plot, time, waves["vctrl"], ref, errors)
 
     figures = {"locked": int(held), "phase_err_ps": errors[-1] * 1e12, "phase_err_max_ps": worst * 1e12,
-               "vctrl_drift_mv": drift * 1e3, "vctrl_v": final, "band": fit["band"], "vlock_fit_v": fit["vlock"]}
+               "vctrl_drift_mv": drift * 1e3, "start_err_ps": errors[0] * 1e12, "vctrl_v": final, "band": fit["band"], "vlock_fit_v": fit["vlock"]}
     if settled is None:
         print("phase error never stayed within the limit", file=sys.stderr)
     else:

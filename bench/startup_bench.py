@@ -75,7 +75,9 @@ def run():
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "mux", "div"])
     bench_cells = kit_cells(run_folder, cells, [DRIVER])
-    stop = RELEASE + (FB_CYCLES + 1.5) * N / SLOWEST_RING
+    # the first fb edge comes about 0.6 ns after release (sign-off run of commit 050ce48, every point), so three
+    # quarters of a period's margin still leaves the last whole period about 1 ns inside the run at ss wire 2
+    stop = RELEASE + (FB_CYCLES + 0.75) * N / SLOWEST_RING
     common.ngspice(deck(header, cells, bench_cells, stop, "startup.txt"), run_folder, "startup")
     try:
         time, values = measure.read_wrdata(run_folder / "startup.txt", ["ph0", "fb", "vctrl"])

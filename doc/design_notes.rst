@@ -208,6 +208,11 @@ Jumps in the whole transistor loop
    time step collapsed at a reference edge 36 ns into the run, at the reference driver's input, next to pointer edges
    that the co-simulation's bridges drive. The loop bench runs without the jumps until the pointer's edges are kept
    away from the reference edges.
+   A second try moved the co-simulation's outputs to 500 ps after their inputs, so that the pointer's edges come
+   half a nanosecond after fb's: with the modulator on, the long probe at ff wire 1 then saw only one fb edge in the
+   6 ns after the divider's reset (at 3.47 ns), against two early edges and a whole period before, so the bench
+   stopped before its main run (by hand). The presets also arrive 500 ps later then, and the divider's first period
+   after reset depends on them. The jumps stay off.
 
 Probes read a ring still settling
    With the stages' local supplies decoupled, the loop bench released at 1 ns read its probes while the ring was still
@@ -261,8 +266,19 @@ Model's ring off the transistors' at the lock voltage
    before the first measured pair as the anchor (after the hold, with vctrl within 6 uV of vlock on average) give
    model_err_pct 2.4 to 9.7 % at all six points and model_gain_err_pct 1.2 to 19.5 % except 29.0 % at ss wire 1, where
    the start is 358 ppm off 5.0 GHz, the model's open loop drifts 13 ps and only 6 ps of correction is left to
-   compare. That anchor, and probe windows of whole fb periods so that the start lies closer to 5.0 GHz, are not built
-   yet.
+   compare. The anchor is now that whole period, from the fb rise that ends the divider's first whole period to the
+   first measured fb rise, at the mean vctrl over it; the loop bench by hand at ff (band 4, see the next note) gave
+   model_err_pct 5.0 and 2.2 % and model_gain_err_pct 3.4 and 1.7 % at wire 1 and 2. Probe windows of whole fb
+   periods, which would bring the start closer to 5.0 GHz at ss, are not built.
+
+Band predicted on a straight period line
+   The loop bench predicted its band from the end bands with the period taken as a straight line in the band code.
+   The bank's periods do not step evenly: in the model bench's survey of the sign-off run of commit 050ce48 band 4,
+   8 and 12 lay at 0.19 to 0.22, 0.44 to 0.47 and 0.73 to 0.76 of the way from band 0 to band 15 in period, not at
+   0.27, 0.53 and 0.80. So the bench predicted band 1 at tt and needed a second probe to reach band 2, and at ff it
+   took band 3, 6.5 % fast at the middle tap, where the controller's own search (the model bench's settling run) takes
+   band 4. The prediction now follows a x + (1 - a) x^2 with x = b / 15 and a = 0.687 through those surveys; it gives
+   band 2 at tt, 0 at ss and 4 at ff from the same runs' end bands, the bands that the controller's search takes.
 
 Controller
 ----------
@@ -327,6 +343,42 @@ Floating bank nodes
 Band predicted from the end bands
    Predicting the band from bands 0 and 15 missed by a few codes. The bench steps the band while 5.0 GHz lies outside
    the span from vref_lo to vref_hi.
+
+Divider folded into the oscillator
+   The settling run's Verilog-A oscillator gave fb itself, divided by 20 inside, and the pump's code was tied to the
+   rails, so neither an XSPICE divider nor the controller took part. The oscillator now gives the ring (ratio 1), an
+   XSPICE divider (d_fdiv, 20) gives fb through a bridge, and the controller runs through d_cosim in its closed-loop
+   test mode from preset codes, its pump code driving the pump's bits. The oscillator steps to each of its own edges
+   and ends the step 0.5 ps after it, so that the bridge reads the edge to within 0.5 ps without fine steps around
+   every ring edge; fine steps stay around fb and ref edges. A deck with a fixed control voltage gives fb every 20
+   ring periods from the first ring edge to within 0.5 ps (test of the settle bench).
+
+Detector left half-way at the operating point
+   With the controller's buffers in the deck the operating point needed source stepping, and with the detector's
+   outputs forced by ``.ic`` it ended with the flops half-way: up rose from 0.26 V to 0.45 V in the first 15 ps and
+   the time step collapsed (tt wire 1, by hand). The outputs are now only guided by ``.nodeset``, and dynamic gmin
+   stepping converges to the reset state.
+
+Time step collapsed at fb's falling edge
+   fb fell 2 ns after each rise, just past the 60 ps of fine steps after each falling ref edge, and the time step
+   collapsed there at 15.07 ns (tt wire 1, by hand). The oscillator, told the divider's ratio, now also keeps fine
+   steps around each fb edge.
+
+Time step collapsed at reference edges
+   With fb's bridge driving the detector through 500 ohm and no rounding, the time step collapsed at the reference
+   edge at 125 ns, where fb and ref rise within 2 ps of each other (tt wire 1, by hand). With fb's bridge driving 4 kOhm
+   into 1 fF, as the controller's outputs do, tt ran through but ff wire 1 collapsed at the falling reference edge at
+   7.02 ns ("trouble with node ref"), and ending the oscillator's steps 1.3 ps after its edges instead of 0.5 ps moved
+   the collapse to 63 ns. Falling fb edges a quarter period after the rise, away from the reference's, left them
+   without fine steps and collapsed at 2.06 ns. A sine reference ran through but ended 11.3 ps late, unlocked: its slow
+   edge at the driver's input changes the detector's timing. What ran through at tt and ff wire 1 is a reference
+   source with the PULSE's 20 ps edge and mid-rail crossings but no breakpoints, tanh(k sin(2 pi f t)), so the PULSE's
+   corners no longer fall among the bridge's events (by hand, both locked, 6.0 and 6.6 ps worst error).
+
+Controller's buffers in the settling run
+   With the controller's outputs through its twenty kit buffers the settling run took 359 CPU seconds against 243 s
+   without the controller (tt wire 1, by hand). The pump's code holds still once the presets are in, so the settling
+   run takes the controller without its buffers (ctrl_logic) and rounds the pump bits with 4 kOhm into 1 fF.
 
 First model fault stopped the settling run
    The first circuit fault for the model bench wrote the loop filter's R1 as 5 ohm for 5 kohm. With C2 that left a
@@ -401,4 +453,16 @@ Ring frequency against the time step
 Phase drivers of the mux bench at ff
    The mux bench's operating point fails at ff in the kit inverters that drive the twenty phases, so row mux_jumps
    has no ff figure yet.
+
+Sign-off still over 80 minutes
+   The sign-off run of commit 050ce48 took 90 minutes: 4,416 s of rows and 960 s of faults, which signoff runs one
+   after another after the rows. Three cuts with the same figures: the pump check's transient, whose levels are held
+   for 30 ns each, ran at a 20 ps step and now runs at 100 ps (unit current within 3e-5, the same mismatch and taps at
+   tt, ss and ff wire 1, by hand, for a quarter of the CPU); the ring decks' stand-in for the mux inputs drew an
+   inverter, a latch clock and a gating stage as six devices a phase, a third of the ring deck's devices, and is now
+   one inverter of their summed fins and wire load (ring bench at tt -40 C wire 1 by hand: every frequency, gain and
+   overlap within 1e-5 of the sign-off run's, 370 CPU seconds against 480); and the settling run stops at 160 ns
+   instead of 250 ns (the sign-off run's settling runs cut at 150 ns still held lock at all six points, with a worst
+   error of 8.3 ps and a drift of 0.54 mV, and the filter fault's runs still missed it). The start-up bench at a 3 ps
+   step aborted at ff with "Timestep too small" at 6.62 ns (ff -40 C wire 1, by hand), so it keeps 2 ps.
 

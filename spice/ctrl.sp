@@ -2,7 +2,9 @@
 * the logic runs in Icarus through d_cosim, so the deck's folder must hold ctrl_cosim.vvp from build/rtl
 * the presets are in place within 100 ps of time zero without clk_ref; rst_n high holds the controller
 * in its closed-loop test mode and releases the clk_fb domain, which takes clk_ref edges
-.subckt ctrl clk_ref clk_fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd vss
+* ctrl_logic is the logic with its bridges: outputs are the bridges' ramps, for a deck that rounds them itself.
+* ctrl drives the outputs through kit buffers, as the logic's cells drive the transistor nets.
+.subckt ctrl_logic clk_ref clk_fb rst_n spread_en ptr4_bridge ptr3_bridge ptr2_bridge ptr1_bridge ptr0_bridge n4_bridge n3_bridge n2_bridge n1_bridge n0_bridge band3_bridge band2_bridge band1_bridge band0_bridge icp5_bridge icp4_bridge icp3_bridge icp2_bridge icp1_bridge icp0_bridge vdd vss
 + n=20 band=8 icp=32 mcode=0
 
 * preset bits are tie-offs read from the vdd rail. A bridge threshold at mid-rail reads a one,
@@ -70,13 +72,20 @@ alogic [ref_digital clk_digital rst_n_digital spread_digital
 + [ptr4_digital ptr3_digital ptr2_digital ptr1_digital ptr0_digital n4_digital n3_digital n2_digital n1_digital n0_digital
 + band3_digital band2_digital band1_digital band0_digital icp5_digital icp4_digital icp3_digital icp2_digital icp1_digital icp0_digital] logic
 
-* outputs through kit buffers. Each bridge drives its buffer through 4 kOhm into 1 fF to round its
-* ramp. With the sharp ramp on a BSIM-CMG gate the time step collapsed at the first edges.
+* output bridges with 10 ps ramps
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 aoutputs [ptr4_digital ptr3_digital ptr2_digital ptr1_digital ptr0_digital n4_digital n3_digital n2_digital n1_digital n0_digital
 + band3_digital band2_digital band1_digital band0_digital icp5_digital icp4_digital icp3_digital icp2_digital icp1_digital icp0_digital]
 + [ptr4_bridge ptr3_bridge ptr2_bridge ptr1_bridge ptr0_bridge n4_bridge n3_bridge n2_bridge n1_bridge n0_bridge
 + band3_bridge band2_bridge band1_bridge band0_bridge icp5_bridge icp4_bridge icp3_bridge icp2_bridge icp1_bridge icp0_bridge] output_bridge
+.ends ctrl_logic
+
+.subckt ctrl clk_ref clk_fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd vss
++ n=20 band=8 icp=32 mcode=0
+xlogic clk_ref clk_fb rst_n spread_en ptr4_bridge ptr3_bridge ptr2_bridge ptr1_bridge ptr0_bridge n4_bridge n3_bridge n2_bridge n1_bridge n0_bridge band3_bridge band2_bridge band1_bridge band0_bridge icp5_bridge icp4_bridge icp3_bridge icp2_bridge icp1_bridge icp0_bridge vdd vss ctrl_logic n={n} band={band} icp={icp} mcode={mcode}
+
+* outputs through kit buffers. Each bridge drives its buffer through 4 kOhm into 1 fF to round its
+* ramp. With the sharp ramp on a BSIM-CMG gate the time step collapsed at the first edges.
 rptr4 ptr4_bridge ptr4_driven {4k*rscale}
 xptr4 vss vdd ptr4_driven ptr4 BUFx2_ASAP7_75t_L
 rptr3 ptr3_bridge ptr3_driven {4k*rscale}

@@ -128,7 +128,7 @@ def test_run_reports_count_sign_and_power(monkeypatch, tmp_path, capsys):
     assert values["count_err"] == "0"
     assert float(values["power_mw"]) == pytest.approx(0.7, rel=1e-3)
     assert float(values["probe_freq_err_ppm"]) == pytest.approx(0, abs=1)
-    assert float(values["held_freq_err_ppm"]) == pytest.approx(0, abs=1)
+    assert float(values["anchor_freq_err_ppm"]) == pytest.approx(0, abs=1)
     assert values["sign_ok"] == "1"
     assert float(values["ref_delay_ps"]) == pytest.approx(15, abs=0.1)
     assert float(values["start_err_ps"]) == pytest.approx(20, abs=1)
@@ -159,20 +159,32 @@ def test_ring_frequency_fails_with_too_few_edges():
         loop_bench.ring_frequency([1.1e-9, 1.3e-9, 3e-9], 1e-9, 2.5e-9)
 
 
-def test_held_tuning_goes_through_the_held_speed_with_the_given_slope():
-    slow = np.arange(0, 1e-9, 0.4e-9)
-    held = np.arange(1e-9, 5e-9, 0.2e-9)
-    tuning = loop_bench.held_tuning(2, 0.36, np.concatenate((slow, held)), 1.05e-9, 4.5e-9, 3.2e9)
-    assert tuning.frequency(2, 0.36) == pytest.approx(5e9)
-    assert tuning.frequency(2, 0.37) == pytest.approx(5e9 + 3.2e7)
-    assert tuning.frequency(2, 0.35) == pytest.approx(5e9 - 3.2e7)
+def test_period_tuning_reads_one_divider_period_at_its_mean_vctrl():
+    time = np.linspace(0, 10e-9, 1001)
+    vctrl = np.interp(time, [0, 2e-9, 6e-9, 10e-9], [0.25, 0.30, 0.32, 0.40])
+    tuning = loop_bench.period_tuning(2, time, vctrl, 2e-9, 6e-9, 20, 3.2e9)
+    assert tuning.frequency(2, 0.31) == pytest.approx(5e9)
+    assert tuning.frequency(2, 0.32) == pytest.approx(5e9 + 3.2e7)
+    # twice the period reads half the frequency
+    assert loop_bench.period_tuning(2, time, vctrl, 2e-9, 10e-9, 20, 3.2e9).frequency(2, 0.31) < 3e9
 
 
-def test_held_tuning_fails_without_edges_or_with_a_falling_slope():
-    with pytest.raises(loop_bench.measure.MeasureError):
-        loop_bench.held_tuning(2, 0.36, [1.1e-9, 3e-9], 1e-9, 2.5e-9, 3.2e9)
+@pytest.mark.parametrize("start, stop", [(6e-9, 2e-9), (2e-9, 2e-9), (-1e-9, 4e-9), (2e-9, 11e-9)])
+def test_period_tuning_fails_on_a_period_outside_the_run(start, stop):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.period_tuning(2, time, np.full_like(time, 0.3), start, stop, 20, 3.2e9)
+
+
+def test_period_tuning_fails_on_garbled_vctrl_or_a_falling_slope():
+    time = np.linspace(0, 10e-9, 101)
+    vctrl = np.full_like(time, 0.3)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.period_tuning(2, time, np.where(time > 3e-9, np.nan, vctrl), 2e-9, 6e-9, 20, 3.2e9)
+    with pytest.raises(measure.MeasureError):
+        loop_bench.period_tuning(2, time, vctrl[:-1], 2e-9, 6e-9, 20, 3.2e9)
     with pytest.raises(ValueError):
-        loop_bench.held_tuning(2, 0.36, np.arange(1e-9, 5e-9, 0.2e-9), 1.05e-9, 4.5e-9, -3.2e9)
+        loop_bench.period_tuning(2, time, vctrl, 2e-9, 6e-9, 20, -3.2e9)
 
 
 def test_secant_slope_either_order():

@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
+import characterise  # noqa: E402
 import common  # noqa: E402
 import measure  # noqa: E402
 import settle_bench  # noqa: E402
@@ -74,38 +75,40 @@ def test_lock_voltage_fails_outside(coefficients, target):
 
 
 def band_frequency(band):
-    return 6.5e9 / (1 + 0.11 * band)
+    """A bank whose periods follow the bank's own curve from 6.5 GHz at band 0 to 2.0 GHz at band 15."""
+    first, last = 1 / 6.5e9, 1 / 2.0e9
+    return 1 / (first + (last - first) * characterise.band_share(band))
 
 
-@pytest.mark.parametrize("band", [0, 3, 7, 12, 15])
+@pytest.mark.parametrize("band", [0, 1, 2, 3, 4, 7, 12, 15])
 def test_predict_band_recovers_code(band):
     target = band_frequency(band) * 1.004
-    assert settle_bench.predict_band(band_frequency(0), band_frequency(15), target) == band
+    assert characterise.predict_band(band_frequency(0), band_frequency(15), target) == band
 
 
-def test_predict_band_either_code_order():
-    target = band_frequency(4)
-    assert settle_bench.predict_band(band_frequency(15), band_frequency(0), target) == 11
+def test_predict_band_nearest_between_codes():
+    # a third of the way from band 2 to band 3 in period, and two thirds
+    near_2 = 1 / (2 / 3 / band_frequency(2) + 1 / 3 / band_frequency(3))
+    near_3 = 1 / (1 / 3 / band_frequency(2) + 2 / 3 / band_frequency(3))
+    assert characterise.predict_band(band_frequency(0), band_frequency(15), near_2) == 2
+    assert characterise.predict_band(band_frequency(0), band_frequency(15), near_3) == 3
+
+
+def test_band_share_ends_and_middle():
+    assert characterise.band_share(0) == 0
+    assert characterise.band_share(15) == pytest.approx(1)
+    assert characterise.band_share(8) == pytest.approx(0.46, abs=0.005)
 
 
 def test_predict_band_clips_to_range():
-    assert settle_bench.predict_band(band_frequency(0), band_frequency(15), 9e9) == 0
-    assert settle_bench.predict_band(band_frequency(0), band_frequency(15), 1e9) == 15
+    assert characterise.predict_band(band_frequency(0), band_frequency(15), 9e9) == 0
+    assert characterise.predict_band(band_frequency(0), band_frequency(15), 1e9) == 15
 
 
-@pytest.mark.parametrize("first, last", [(5e9, 5e9), (np.nan, 4e9), (6e9, 0.0)])
+@pytest.mark.parametrize("first, last", [(5e9, 5e9), (np.nan, 4e9), (6e9, 0.0), (2e9, 6.5e9)])
 def test_predict_band_rejects_bad_ends(first, last):
     with pytest.raises(measure.MeasureError):
-        settle_bench.predict_band(first, last, 5e9)
-
-
-@pytest.mark.parametrize("slower", [1, -1])
-def test_band_step_toward_target(slower):
-    coefficients = [5.0e9, 1.0e10, 0.0, 0.0]
-    span = (0.245, 0.448)
-    assert settle_bench.band_step(coefficients, 0.35, 5.0e9, span, slower) == 0
-    assert settle_bench.band_step(coefficients, 0.35, 3.5e9, span, slower) == slower
-    assert settle_bench.band_step(coefficients, 0.35, 6.5e9, span, slower) == -slower
+        characterise.predict_band(first, last, 5e9)
 
 
 def test_phase_error_sign_and_size():
@@ -266,3 +269,42 @@ def test_oscillator_matches_fit(oscillator, monkeypatch, vctrl, slope_only):
     measured = 20 * 10 / (values["last"] - values["second"])
     assert measured == pytest.approx(expected, rel=1e-3)
     assert values["first"] == pytest.approx(0.75 * 20 / expected, abs=2e-12)
+
+
+DIVIDER_DECK = """behavioural ring at fixed control voltage through the XSPICE divider
+vsupply vdd 0 0.7
+vcontrol vctrl 0 {vctrl}
+nring vctrl ring vdd 0 ring_model
+.model ring_model oscillator f0=5e9 f1=8e9 f2=-3e9 f3=2e9 vcenter=0.35 vlow=0.18 vhigh=0.51 ratio=1 divider=20
++ phase0=0.75 start=1n rise=10p
+aring [%vd(ring 0)] [ring_digital] ring_bridge
+.model ring_bridge adc_bridge in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p
+adivider ring_digital fb_digital divider
+.model divider d_fdiv div_factor=20 high_cycles=10 i_count=0 rise_delay=1p fall_delay=1p
+afb [fb_digital] [fb] fb_bridge
+.model fb_bridge dac_bridge out_low=0 out_high=0.7 t_rise=20p t_fall=20p
+.options method=trap
+.tran 1p 30n 0 100p
+.meas tran ring_first when v(ring)=0.35 rise=1
+.meas tran ring_second when v(ring)=0.35 rise=2
+.meas tran fb_first when v(fb)=0.35 rise=1
+.meas tran fb_second when v(fb)=0.35 rise=2
+.meas tran fb_last when v(fb)=0.35 rise=6
+.meas tran fb_fall when v(fb)=0.35 fall=1
+.end
+"""
+
+
+def test_divider_outside_the_ring_divides_by_twenty_from_the_first_edge(oscillator, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(oscillator))
+    names = ["ring_first", "ring_second", "fb_first", "fb_second", "fb_last", "fb_fall"]
+    _, values = common.ngspice(DIVIDER_DECK.format(vctrl=0.43), oscillator, "divided", names)
+    expected = np.polynomial.polynomial.polyval(0.43 - 0.35, CUBIC)
+    # the ring waits at phase 0.75 until 1 ns, so its first rising edge is a quarter period later
+    assert values["ring_first"] == pytest.approx(1e-9 + 0.25 / expected, abs=1e-12)
+    assert values["ring_second"] - values["ring_first"] == pytest.approx(1 / expected, abs=1e-12)
+    # fb rises at that first edge (two 1 ps bridge delays and half the 20 ps ramp) and every 20 periods after it
+    assert values["fb_first"] - values["ring_first"] == pytest.approx(12e-12, abs=1.5e-12)
+    assert values["fb_second"] - values["fb_first"] == pytest.approx(20 / expected, abs=1.5e-12)
+    assert (values["fb_last"] - values["fb_first"]) / 5 == pytest.approx(20 / expected, abs=0.5e-12)
+    assert values["fb_fall"] - values["fb_first"] == pytest.approx(10 / expected, abs=1.5e-12)

@@ -99,7 +99,7 @@ built (jitter, phase_step, ref_spur, flow) and the rows still open stand in `sig
 | phases | SPICE | ph0..ph9 p0..p19 vdd vss |
 | mux | xschem | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
-| ctrl | SPICE around d_cosim | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
+| ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
 | pll | SPICE | ref fb rst_n rst en pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
 
 Buses are written as flat SPICE names, most significant bit first. Resistors and capacitors are ideal, written
@@ -120,7 +120,7 @@ filter values, the ring's tuning over bands) are in `bench/characterise.py`.
 | mux | mux and divider driven by twenty phases through kit inverters, every jump -1 to +3 from every phase in one run, pointer arrival swept, 2.5 and 5.0 GHz, and the decoder case at N = 12 | bad_jumps |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
-| model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run (behavioural ring and divider, transistor pfd, cp, lf and bias) on the calibrated codes | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
+| model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error, and the model from the same start (the modulator's jumps at the peak of N = 20 are built but off) | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
 
