@@ -310,10 +310,15 @@ of each row, schematic netlists and the model). Rows not built (jitter, phase_st
      - 0, 1 and 0.94 mW
      - loop, six points (power at ff wire 2)
      - met
-   * - model_agreement, model_agreement_gain
+   * - model_agreement
      - at most 20 %
-     - 30.6 % and 35.3 %
-     - loop, ss wire 2 (1.8 to 15.4 % at tt wire 1 and ff)
+     - 9.7 %
+     - loop, ss wire 1
+     - met at six points
+   * - model_agreement_gain
+     - at most 20 %
+     - 29.0 %
+     - loop, ss wire 1 (1.2 to 18.0 % at the other five points)
      - open
    * - mux_jumps
      - 0 bad jumps
@@ -331,6 +336,16 @@ of each row, schematic netlists and the model). Rows not built (jitter, phase_st
      - model, ff wire 2
      - printed
 
+Lock transient
+--------------
+
+The settling run at tt, wire 1 (model bench, ``make lock``): the Verilog-A ring fitted at the point, the XSPICE
+divider and the controller through d_cosim around the transistor detector, pump, filter and bias, started 25 ps
+behind lock on the calibrated codes (band 2, pump code 33). The phase error stays within 10 ps from 37 ns and ends at
+-4.0 ps; vctrl drifts 0.32 mV over the last 25 cycles.
+
+.. image:: plots/lock_tt.png
+
 Known limits of this release
 ----------------------------
 
@@ -338,10 +353,10 @@ Known limits of this release
   -40 C wire 1 at the ends), just outside the planned 0.55 to 0.8, because the V-to-I's share falls about 12 % from
   cold and slow to hot and fast. The calibration's count difference is 65.1 at ff 125 C, against the 67 the gain budget
   assumes.
-- The model's response to the loop bench's start differs from the transistors' by up to 30.6 % of the starting error
-  at ss and tt wire 2 (sign-off run), and its correction by the tenth cycle by up to 35.3 %; at tt wire 1 and ff it
-  agrees within 7.7 % and 15.4 %. The model's ring is anchored on the transistors' speed read under the hold, and that
-  reading is off by tens to hundreds of ppm at ss and tt wire 2 (see the design notes).
+- The model's response to the loop bench's start differs from the transistors' by at most 9.7 % of the starting error
+  (loop bench in the sign-off run, ss wire 1), but its correction by the tenth cycle differs from theirs by 29.0 % at
+  ss wire 1 (1.2 to 18.0 % at the other points). There the start is 358 ppm off 5.0 GHz, so the open loop drifts
+  13 ps over the ten cycles and only 6 ps of correction is left to compare (see the design notes).
 - The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
   It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
   before the measured cycles.
@@ -351,7 +366,7 @@ Known limits of this release
 - The pump check, last run with 4 uA dummy-buffer tails and the shorter reset path that was taken out again, missed at
   every point run: dummy tracking 10.4 to 13.7 mV against the check's own 10 mV and up/down mismatch 3.16 % at ff 125 C
   (limit 3 %). It has not been run on the design as committed.
-- The settling run ends 4.5, 8.5 and 5.1 ps early at tt, ss and ff (model bench, wire 1, by hand), against the
+- The settling run ends 4.0, 7.9 and 3.9 ps early at tt, ss and ff (model bench, wire 1, sign-off run), against the
   settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero phase error, and at ss the
   detector's long reset adds the pump's up/down mismatch.
 - The simulated ring frequency depends on the time step; no convergence run of the ring bench's step exists yet.

@@ -455,8 +455,8 @@ Phase drivers of the mux bench at ff
    has no ff figure yet.
 
 Sign-off still over 80 minutes
-   The sign-off run of commit 050ce48 took 90 minutes: 4,416 s of rows and 960 s of faults, which signoff runs one
-   after another after the rows. Three cuts with the same figures: the pump check's transient, whose levels are held
+   The sign-off run of commit 050ce48 took 90 minutes: 4,416 s of rows and 960 s of faults, which signoff runs after
+   the rows, the three at once with two runs each. Three cuts with the same figures: the pump check's transient, whose levels are held
    for 30 ns each, ran at a 20 ps step and now runs at 100 ps (unit current within 3e-5, the same mismatch and taps at
    tt, ss and ff wire 1, by hand, for a quarter of the CPU); the ring decks' stand-in for the mux inputs drew an
    inverter, a latch clock and a gating stage as six devices a phase, a third of the ring deck's devices, and is now
@@ -465,4 +465,9 @@ Sign-off still over 80 minutes
    instead of 250 ns (the sign-off run's settling runs cut at 150 ns still held lock at all six points, with a worst
    error of 8.3 ps and a drift of 0.54 mV, and the filter fault's runs still missed it). The start-up bench at a 3 ps
    step aborted at ff with "Timestep too small" at 6.62 ns (ff -40 C wire 1, by hand), so it keeps 2 ps.
+   With these cuts and the new settling run, the sign-off run of commit c5cbc33 took 4,010 s of rows and 899 s of
+   faults, 4,916 s in all (82 minutes), still over the aim. Its tail: the stretch rows' three model points start last
+   (56 minutes in) and the one at ff takes 10.4 minutes, 2.5 of them in the forced-settling deck, which converges at
+   ff only from its fourth start; and the start-up fault's six points run two at a time, three rounds of about 4.5
+   minutes.
 

@@ -76,7 +76,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The loop bench alone would take 45 CPU minutes a point.
      - Settling run on a behavioural ring and divider fitted at the corner, ten reference cycles of the transistor loop started in lock, mux jumps chained in one run, CPU time printed by every bench.
-     - Every bench prints ``cpu_s``. Built.
+     - Every bench prints ``cpu_s``. Built. The settling run, first built with the divider folded into the oscillator, now divides the behavioural ring in XSPICE and runs the controller through d_cosim, as the specification's behavioural loop does; its oscillator ends a step just after each of its edges, so the ring's edges cost two steps a period, and fine steps stay around fb and ref edges.
    * - R13
      - medium
      - A toggle synchroniser can't count fb above f_ref during band search.
@@ -86,7 +86,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - A model agreement measured as a share of the whole step passes with a 35 % loop gain error, because both responses are still far from settled at 40 ns.
      - Also divide the difference in correction at the tenth cycle by the transistors' own correction and hold that to 20 %.
-     - Row model_agreement_gain (loop bench, the model from the transistors' start with their jumps). Built; in the sign-off run 2.1 to 15.4 % at ff and tt wire 1 but 31 to 35 % at ss and tt wire 2, listed with four attempts (see the design notes).
+     - Row model_agreement_gain (loop bench, the model from the transistors' start with their jumps). Built. In the sign-off run of commit c5cbc33, with the model's ring anchored on the whole fb period before the measured cycles, row model_agreement is met at six points (at most 9.7 %, ss wire 1) and model_agreement_gain gives 1.2 to 18.0 % at five points but 29.0 % at ss wire 1, listed with five attempts (see the design notes).
    * - S2
      - medium
      - Decoding after the pointer register can pass through code 0 on a 7 to 8 jump (00111 to 01000) and enable phase 0, at N = 12 where phase 0 falls inside the hazard.
@@ -106,17 +106,17 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The loop bench's ten transistor cycles never moved the multiplexer, so the pump's answer to a 10 ps edge move was never seen in a closed transistor loop.
      - The fixed modulator input at 62/32 through the register block's test overrides, written before the first reference edge, and the loop bench decodes the pointer each fb period and gives the model the same jumps.
-     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges. Open.
+     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges. A second try with the co-simulation's outputs 500 ps after their inputs left the divider without a whole period in the long probe at ff wire 1 (by hand). Open.
    * - F3
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
      - The locked file lists the longest benches' rows first and every bench prints its CPU time.
-     - The whole ``.ci/run``. Not met: in the sign-off run of commit 050ce48 on a clean clone the rows took 4,416 s (5,584 s before), with the interpolators' parallel fingers now one device each and the tests beside the sign-off, and the whole run 5,383 s (90 minutes), of which the faults took 960 s, one after another. A point took (CPU minutes, eight runs at once): loop 37 to 47 (budget 30), model 10 to 13 (budget 10), ring 6.8 to 9.2 (budget 4), startup 4.7 to 5.4 (budget 3), div 2.3 to 2.7 (budget 2), mux 4.2 to 5.2 (budget 6), logic 1.5 (budget 2).
+     - The whole ``.ci/run``. Not met: in the sign-off run of commit c5cbc33 on a clean clone the rows took 4,010 s (4,416 s in the run of commit 050ce48 and 5,584 s before it), the faults 899 s, and the whole run 4,916 s (82 minutes). A point took (CPU minutes, eight runs at once): loop 37.5 to 47.9 (budget 30), model 7.3 to 11.4 (budget 10, over at ff only), ring 5.2 to 7.1 (budget 4), startup 4.0 to 4.9 (budget 3), div 2.5 to 2.9 (budget 2), mux 5.3 to 5.8 (budget 6), logic 1.5 (budget 2). The cuts since the run of commit 050ce48 are in the design notes (sign-off still over 80 minutes).
    * - F4
      - medium
      - The force gates tied vctrl to a tap while C1 charged through R1, so each forced level waited about 1.4 us.
      - Two force amplifiers drive both vctrl and the filter's zero node (a new port of lf and cp) to the selected tap.
-     - Model bench figure ``force_settle_ns`` (17 ns at tt and 22 ns at ss from the window's bottom to within 2 mV of vref_mid) and the pump check. Built. At ff and -40 C the forced-settling deck finds no operating point, so row lock_time has no figure there and is listed.
+     - Model bench figure ``force_settle_ns`` (15.5 to 21.9 ns from the window's bottom to within 2 mV of vref_mid at every point, sign-off run of commit c5cbc33) and the pump check. Built. At ff and -40 C only the forced-settling deck's last start (a supply ramp at a 20 ps step) converges, after three that fail.
    * - F5
      - medium
      - The ring's frequency moved 4.2 % between a 2 ps and a 3 ps maximum step.
@@ -156,7 +156,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - Settling run, model and cold start each needed the 16-band ring fit, and the sign-off would take about 110 minutes.
      - One model bench measures the blocks once and runs the settling run, the model and cold start.
-     - Rows lock_tt, lock and lock_time read the model bench. Built. The circuit fault on the model bench (the loop filter's two capacitor values swapped) is aimed at row lock_tt, the model row with the fewest points: by hand (model bench, tt wire 1 and 2, on a patched copy) the settling run then misses lock with a worst phase error of 10.9 and 11.0 ps against 10 ps and the peaking reads 62 dB. The whole ``.ci/run`` is still over its 80-minute aim (F3).
+     - Rows lock_tt, lock and lock_time read the model bench. Built. The circuit fault on the model bench (the loop filter's two capacitor values swapped) is aimed at row lock_tt, the model row with the fewest points: by hand (model bench, tt wire 1 and 2, on a patched copy) the settling run then misses lock with a worst phase error of 10.9 and 11.0 ps against 10 ps and the peaking reads 62 dB. In the sign-off run of commit c5cbc33 that fault is caught (row lock_tt fails at tt wire 1 and 2) and so are the other two. The whole ``.ci/run`` is still over its 80-minute aim (F3).
    * - P4
      - high
      - The loop bench could not start in lock with the product's logic.

@@ -55,7 +55,7 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 
 ## Results
 
-The figures are from the sign-off run of commit 050ce48 on a clean clone (signoff's own benches at every point of
+The figures are from the sign-off run of commit c5cbc33 on a clean clone (signoff's own benches at every point of
 each row, schematic netlists and the loop model fitted at the point). The same table is in the datasheet. Rows not
 built (jitter, phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
 
@@ -80,7 +80,8 @@ built (jitter, phase_step, ref_spur, flow) and the rows still open stand in `sig
 | lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
 | lock_count, lock_sign, power | count error 0, right sign, at most 20 mW | 0, 1 and 0.94 mW | loop, six points (power at ff wire 2) | met |
-| model_agreement, model_agreement_gain | at most 20 % | 30.6 % and 35.3 % | loop, ss wire 2 (1.8 to 15.4 % at tt wire 1 and ff) | open |
+| model_agreement | at most 20 % | 9.7 % | loop, ss wire 1 | met at six points |
+| model_agreement_gain | at most 20 % | 29.0 % | loop, ss wire 1 (1.2 to 18.0 % at the other five points) | open |
 | mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model | printed |
 | c2c_jitter (stretch) | at most 5 ps | 0.021 ps, no random noise | model, ff wire 2 | printed |
@@ -129,10 +130,12 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit 050ce48 on a clean clone, with eight runs
-at once on the machine's eight cores, a point took (CPU minutes, budget in brackets): loop 37 to 47 (30), model 10 to
-13 (10), ring 6.8 to 9.2 (4), startup 4.7 to 5.4 (3), div 2.3 to 2.7 (2), mux 4.2 to 5.2 (6) and logic 1.5 (2). The
-rows took 4,416 s and the whole run 5,383 s (90 minutes), over the 80-minute aim; the faults run one after another
-(960 s). The loop bench's whole transistor loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a
-simulated nanosecond. The same deck has taken twice as long at one time of day as at another on this machine, so CPU
-times from different runs compare only roughly.
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit c5cbc33 on a clean clone, with eight runs
+at once on the machine's eight cores, a point took (CPU minutes, budget in brackets): loop 37.5 to 47.9 (30), model
+7.3 to 11.4 (10; over budget only at ff, where the forced-settling deck converges only from its last start), ring 5.2
+to 7.1 (4), startup 4.0 to 4.9 (3), div 2.5 to 2.9 (2), mux 5.3 to 5.8 (6) and logic 1.5 (2). The rows took 4,010 s,
+the faults 899 s (signoff runs the three at once, two runs each, so the start-up fault's six points take three
+rounds), and the whole run 4,916 s (82 minutes), still over the 80-minute aim. The loop bench's whole transistor
+loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a simulated nanosecond. The same deck has taken
+twice as long at one time of day as at another on this machine, so CPU times from different runs compare only
+roughly.
