@@ -307,7 +307,7 @@ of each row, schematic netlists and the model). Rows not built (jitter, phase_st
      - met
    * - lock_count, lock_sign, power
      - count error 0, right sign, at most 20 mW
-     - 0, 1 and 0.94 mW
+     - 0, 1 and 0.98 mW
      - loop, six points (power at ff wire 2)
      - met
    * - model_agreement

@@ -467,7 +467,7 @@ Sign-off still over 80 minutes
    step aborted at ff with "Timestep too small" at 6.62 ns (ff -40 C wire 1, by hand), so it keeps 2 ps.
    With these cuts and the new settling run, the sign-off run of commit c5cbc33 took 4,010 s of rows and 899 s of
    faults, 4,916 s in all (82 minutes), still over the aim. Its tail: the stretch rows' three model points start last
-   (56 minutes in) and the one at ff takes 10.4 minutes, 2.5 of them in the forced-settling deck, which converges at
+   (56 minutes in) and the one at ff takes 10.4 minutes, 2.1 of them in the forced-settling deck, which converges at
    ff only from its fourth start; and the start-up fault's six points run two at a time, three rounds of about 4.5
    minutes.
 
