@@ -358,6 +358,8 @@ Known limits of this release
   ss wire 1 (1.2 to 18.0 % at the other points). There the start is 358 ppm off 5.0 GHz, so the open loop drifts
   13 ps over the ten cycles and only 6 ps of correction is left to compare (see the design notes).
 - The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
+  Row model_agreement is met without them; with them (by hand, a reference source without breakpoints, tt and ff
+  wire 1) the model's agreement read 21.4 and 33.5 % of the starting error.
   It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
   before the measured cycles.
 - The detector's reset pulse is 87 to 92 ps at tt (pump check, tt, wire 1) and above the 100 ps budget at ss. A shorter

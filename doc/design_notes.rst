@@ -213,6 +213,14 @@ Jumps in the whole transistor loop
    6 ns after the divider's reset (at 3.47 ns), against two early edges and a whole period before, so the bench
    stopped before its main run (by hand). The presets also arrive 500 ps later then, and the divider's first period
    after reset depends on them. The jumps stay off.
+   A third try, by hand on a copy (not in the committed bench), kept the 100 ps delay and gave the reference driver a
+   source with the PWL's 20 ps edges but no breakpoints, as the settling run now has (a sum of tanh steps). With the
+   jumps on, the PWL source collapsed the time step again at ff wire 1 (40.0 ns, "trouble with node ref_gate"); the
+   smooth source ran through at ff wire 1 and tt wire 1 with count_err 0, sign_ok 1 and seven jumps of up to +3 from
+   the third cycle on. The fb phase then moves about 110 ps over the ten cycles, and the model, given the same jumps,
+   follows it to within 4 to 6 ps, but that is 21.4 % and 33.5 % of the 20 ps start (model_err_pct at tt and ff wire
+   1) and model_gain_err_pct 20.4 % and 20.0 %, over the 20 % rows. So the jumps stay off in the committed bench until
+   the model's agreement with them is mended.
 
 Probes read a ring still settling
    With the stages' local supplies decoupled, the loop bench released at 1 ns read its probes while the ring was still

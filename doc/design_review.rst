@@ -106,7 +106,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The loop bench's ten transistor cycles never moved the multiplexer, so the pump's answer to a 10 ps edge move was never seen in a closed transistor loop.
      - The fixed modulator input at 62/32 through the register block's test overrides, written before the first reference edge, and the loop bench decodes the pointer each fb period and gives the model the same jumps.
-     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges. A second try with the co-simulation's outputs 500 ps after their inputs left the divider without a whole period in the long probe at ff wire 1 (by hand). Open.
+     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges. A second try with the co-simulation's outputs 500 ps after their inputs left the divider without a whole period in the long probe at ff wire 1 (by hand). A third, by hand on a copy, gave the reference a source without breakpoints: the loop then ran with seven jumps of up to +3 at tt and ff wire 1 with count_err 0 and sign_ok 1, but the model's agreement read 21.4 and 33.5 % (model_err_pct) and 20.4 and 20.0 % (model_gain_err_pct), over the 20 % rows, so the committed bench keeps the jumps off. Open.
    * - F3
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
