@@ -313,7 +313,7 @@ of each row, schematic netlists and the model). Rows not built (jitter, phase_st
    * - model_agreement
      - at most 20 %
      - 9.7 %
-     - loop, ss wire 1
+     - loop, ss wire 1, without the modulator's jumps
      - met at six points
    * - model_agreement_gain
      - at most 20 %

@@ -80,7 +80,7 @@ built (jitter, phase_step, ref_spur, flow) and the rows still open stand in `sig
 | lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
 | lock_count, lock_sign, power | count error 0, right sign, at most 20 mW | 0, 1 and 0.98 mW | loop, six points (power at ff wire 2) | met |
-| model_agreement | at most 20 % | 9.7 % | loop, ss wire 1 | met at six points |
+| model_agreement | at most 20 % | 9.7 % | loop, ss wire 1, without the modulator's jumps | met at six points |
 | model_agreement_gain | at most 20 % | 29.0 % | loop, ss wire 1 (1.2 to 18.0 % at the other five points) | open |
 | mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model | printed |
