@@ -417,8 +417,8 @@ def run():
     power = measure.mean_power(time, current, where.vdd, *window)
 
     # the model from the transistors' start with their jumps, its ring the line with the probes' slope through the
-    # transistors' speed over the period before the cycles in this run; no level is forced in this run, so the forced settling constant is
-    # never used, and R1 C1 stands in
+    # transistors' speed over the period before the cycles in this run; no level is forced in this run, so the forced
+    # settling constant is never used, and R1 C1 stands in
     corner = params.Corner(where.vdd, anchored, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
                            low, high, r1 * c1, cal_gain=cal_gain, f_ref=REF_HZ)
     start_vctrl = float(np.interp(ref[0], time, waves["vctrl"]))

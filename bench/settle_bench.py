@@ -4,12 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+import characterise
 import common
 import measure
 
 REF_HZ = 250e6
-BRIDGES = " ".join(f"{name}_bridge" for name in [f"ptr{k}" for k in range(4, -1, -1)] + [f"n{k}" for k in range(4, -1, -1)]
-                   + [f"band{k}" for k in range(3, -1, -1)] + [f"icp{k}" for k in range(5, -1, -1)])
+CTRL = common.ROOT / "spice" / "ctrl.sp"
 ICP_ROUNDING = "\n".join(f"ricp{k} icp{k}_bridge icp{k} {{4k*rscale}}\ncicp{k} icp{k} vss {{1f*cscale+0.15f*wire}}"
                          for k in range(5, -1, -1))
 RATIO = 20
@@ -135,11 +135,17 @@ def loop_deck(where, run_folder, fit, icp_code):
     f_lock = float(np.polynomial.polynomial.polyval(fit["vlock"] - fit["center"], fit["coefficients"]))
     ring_start = REF_DELAY + START_LAG - FB_PATH_DELAY - 0.25 / f_lock
 
+    # the controller's ports as ctrl.sp writes them: its bridges' outputs keep their own names
+    ports, _ = characterise.subckt(CTRL, "ctrl_logic")
+    nets = {port: port for port in ports}
+    nets.update({"clk_ref": "ref", "clk_fb": "fb", "spread_en": "vss"})
+    controller = characterise.instance("ctrl", "ctrl_logic", ports, nets)
+
     return f"""* settling run: behavioural ring, XSPICE divider, the controller through d_cosim, and the transistor
 * detector, pump, filter and bias
 .include {header}
 .include {cells}
-.include {common.ROOT / 'spice' / 'ctrl.sp'}
+.include {CTRL}
 .model ring_model oscillator f0={f0:.9g} f1={f1:.9g} f2={f2:.9g} f3={f3:.9g}
 + vcenter={fit['center']:.6g} vlow={fit['low']:.6g} vhigh={fit['high']:.6g} ratio=1 divider={RATIO} phase0=0.75
 + start={ring_start:.9g}
@@ -156,12 +162,11 @@ xdriver clock_gate ref vdd vss bench_inverter
 
 * the controller in its closed-loop test mode from preset codes: N = {RATIO}, the calibrated band and pump code, no
 * spread. Its lock detector counts fb against the reference as in the product. Its pump code drives the pump's
-* bits through the bridges' ramps rounded by 4 kOhm into 1 fF; the kit buffers of the transistor loop are left out,
-* as these bits hold still once the presets are in, about 0.3 ns into the run, and the buffers cost a third of the
-* run's time
+* bits through the bridges' ramps rounded by 4 kOhm into 1 fF. The kit buffers of the transistor loop are left out:
+* these bits hold still once the presets are in, about 0.3 ns into the run, and with the buffers the run took 359
+* CPU seconds against 243 s without the controller (tt wire 1, by hand)
 vrst_n rst_n 0 {{vdd}}
-xctrl ref fb rst_n vss {BRIDGES} vdd vss ctrl_logic
-+ n={RATIO} band={fit['band']} icp={icp_code} mcode=0
+{controller} n={RATIO} band={fit['band']} icp={icp_code} mcode=0
 {ICP_ROUNDING}
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
@@ -170,8 +175,7 @@ xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
 nring vctrl ring vdd vss ring_model
 
 * the divider: the ring's edges through a bridge, divided by N in XSPICE, and back to the detector through a
-* bridge's ramp rounded by 4 kOhm into 1 fF, as the controller's outputs are; with 500 ohm and no rounding the time
-* step collapsed at a reference edge near lock (tt wire 1, 125 ns, by hand)
+* bridge's ramp rounded by 4 kOhm into 1 fF, as the controller's outputs are
 aring [%vd(ring vss)] [ring_digital] ring_bridge
 .model ring_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 adivider ring_digital fb_digital divider
@@ -185,9 +189,8 @@ cfb fb vss {{1f*cscale+0.15f*wire}}
 * because an open switch leaves its bank node floating and the operating point fails
 xstarve_load vss vdd load_p load_n vbn vbp vdd vdd vdd vdd vdd vss ring_stage m=5
 
-* the detector's flops and their set gate form a loop that the operating point can leave half-way when its outputs
-* are forced, and the controller's buffers left gmin stepping unable to converge that way: its outputs are only
-* guided to the reset state
+* the detector's flops and their set gate form a loop that the operating point left half-way when its outputs were
+* forced and gmin stepping failed (with the controller in the deck), so its outputs are only guided to the reset state
 .ic v(vctrl)={fit['vlock']:.6g}
 .nodeset v(up)=0 v(dn)=0 v(upb)={where.vdd} v(dnb)={where.vdd}
 {common.OPTIONS}
@@ -243,7 +246,8 @@ def settle(where, run_folder, fit, icp_code, plot=None):
         plot_lock(plot, time, waves["vctrl"], ref, errors)
 
     figures = {"locked": int(held), "phase_err_ps": errors[-1] * 1e12, "phase_err_max_ps": worst * 1e12,
-               "vctrl_drift_mv": drift * 1e3, "start_err_ps": errors[0] * 1e12, "vctrl_v": final, "band": fit["band"], "vlock_fit_v": fit["vlock"]}
+               "vctrl_drift_mv": drift * 1e3, "start_err_ps": errors[0] * 1e12, "vctrl_v": final, "band": fit["band"],
+               "vlock_fit_v": fit["vlock"]}
     if settled is None:
         print("phase error never stayed within the limit", file=sys.stderr)
     else:
