@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff mux-full clean
+.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence clean
 
 all: deps netlists osdi rtl
 
@@ -52,3 +52,9 @@ clean:
 # about five CPU hours a point, so it runs outside CI
 mux-full: all
 	$(PYTHON) bench/blocks.py mux_full --corner tt
+
+# the loaded ring at band 0 and 15 at the window's ends with maximum time steps of 0.5 to 3 ps, each frequency
+# against the finest step's; outside CI
+ring-convergence: all
+	$(PYTHON) bench/blocks.py ring_convergence --corner tt
+	$(PYTHON) bench/blocks.py ring_convergence --corner ff

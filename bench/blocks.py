@@ -11,4 +11,5 @@ MODES = ("ring", "mux", "div", "startup")
 if __name__ == "__main__":
     modes = {mode: (lambda mode=mode: importlib.import_module(f"{mode}_bench").run()) for mode in MODES}
     modes["mux_full"] = lambda: importlib.import_module("mux_bench").run_full()
+    modes["ring_convergence"] = lambda: importlib.import_module("ring_bench").run_convergence()
     common.main(modes)

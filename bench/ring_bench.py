@@ -26,6 +26,7 @@ BANK_SETTLE = 0.4e-9
 CYCLES = 1.2
 MAX_STEP = 3e-12
 STAND_IN_LOADS = 5
+CONVERGENCE_STEPS = (0.5e-12, 1e-12, 2e-12, 3e-12)
 
 
 def window(vdd):
@@ -103,7 +104,7 @@ def pwl(name, node, levels, starts):
     return f"V{name} {node}_source 0 pwl({' '.join(points)})\nR{name} {node}_source {node} 1k"
 
 
-def deck(where, run_folder, settings, name):
+def deck(where, run_folder, settings, name, max_step=MAX_STEP):
     """One transient that walks through (band, vctrl) settings, with the segments' start and stop times."""
     header = common.header(where, run_folder)
     netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"] if real_loads() else ["bias", "ring_stage"])
@@ -145,14 +146,14 @@ def deck(where, run_folder, settings, name):
                 lines.append(f"Xload{i}_{k} vss vdd ph{i} load{i}_{k} INVx1_ASAP7_75t_L")
                 lines.append(f"Cload{i}_{k} load{i}_{k} vss {{0.15f*wire}}")
     lines += ["", ".ic v(ph0)=0 v(ph5)=0.3", common.OPTIONS,
-              f".tran 1p {stop:.6g} 0 {MAX_STEP:g} uic", ".control", "run",
+              f".tran 1p {stop:.6g} 0 {max_step:g} uic", ".control", "run",
               f"wrdata {name}.data " + " ".join(f"v(ph{i})" for i in range(PHASES)), ".endc", ".end", ""]
     return "\n".join(lines), starts + [stop]
 
 
-def simulate(where, run_folder, settings, name):
+def simulate(where, run_folder, settings, name, max_step=MAX_STEP):
     """Frequencies (Hz) of each (band, vctrl) setting, and the worst phase spacing error as a share of T/10."""
-    text, bounds = deck(where, run_folder, settings, name)
+    text, bounds = deck(where, run_folder, settings, name, max_step)
     common.ngspice(text, run_folder, name)
     try:
         time, waves = measure.read_wrdata(run_folder / f"{name}.data", [f"ph{i}" for i in range(PHASES)])
@@ -368,3 +369,31 @@ def run():
     except measure.MeasureError as error:
         raise common.BenchError(str(error)) from None
     common.report("ring", result)
+
+
+def convergence_settings(vdd):
+    low, top = window(vdd)
+    return [(0, low), (BANDS - 1, low), (BANDS - 1, top), (0, top)]
+
+
+def run_convergence():
+    """The loaded ring at band 0 and the last band, at the window's ends, for each maximum time step."""
+    where = common.point()
+    run_folder = common.folder("ring_convergence", where)
+    settings = convergence_settings(where.vdd)
+    steps = sorted(CONVERGENCE_STEPS)
+    frequencies, cpu = {}, {}
+    for step in steps:
+        before = common.cpu_seconds()
+        frequencies[step], _ = simulate(where, run_folder, settings, f"step_{step * 1e12:g}ps", step)
+        cpu[step] = common.cpu_seconds() - before
+    finest = frequencies[steps[0]]
+    result = {}
+    for step in steps:
+        label = f"{step * 1e12:g}".replace(".", "p") + "ps"
+        for (band, vctrl), f, reference in zip(settings, frequencies[step], finest):
+            end = "lo" if vctrl < where.vdd / 2 else "hi"
+            result[f"f_b{band}_{end}_{label}_ghz"] = f / 1e9
+            result[f"diff_b{band}_{end}_{label}_pct"] = 100 * (f / reference - 1)
+        result[f"cpu_{label}_s"] = cpu[step]
+    common.report("ring_convergence", result)
