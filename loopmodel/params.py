@@ -189,8 +189,8 @@ class Corner:
     """Block figures at one corner.
 
     i_unit is the pump current of one code (A), r1 and c1 the series branch of the filter and c2 its shunt
-    capacitor (ohm, F), t_reset the PFD reset pulse (s) and mismatch the pump's up current over its down current
-    less one. vref_lo, vref_mid and vref_hi are the calibration taps and window_lo, window_hi the ends of the
+    capacitor (ohm, F), t_reset the PFD reset pulse (s), or None where it was not measured, and mismatch the pump's
+    up current over its down current less one. vref_lo, vref_mid and vref_hi are the calibration taps and window_lo, window_hi the ends of the
     pump's window (V). tau_force is the time constant with which a forced level settles (s), or None where
     no forced settling was measured, and then no level can be forced.
     """
@@ -201,7 +201,7 @@ class Corner:
     r1: float
     c1: float
     c2: float
-    t_reset: float
+    t_reset: float | None
     mismatch: float
     vref_lo: float
     vref_mid: float
@@ -218,7 +218,7 @@ class Corner:
         numbers = ("vdd", "i_unit", "r1", "c1", "c2", "t_reset", "mismatch", "vref_lo", "vref_mid", "vref_hi",
                    "window_lo", "window_hi", "tau_force", "f_ref")
         for name in numbers:
-            if name == "tau_force" and self.tau_force is None:
+            if name in ("t_reset", "tau_force") and getattr(self, name) is None:
                 continue
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
@@ -228,7 +228,7 @@ class Corner:
         for name in ("vdd", "i_unit", "r1", "c1", "c2", "tau_force", "f_ref"):
             if getattr(self, name) is not None and getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
-        if self.t_reset < 0:
+        if self.t_reset is not None and self.t_reset < 0:
             raise ValueError("t_reset must not be negative")
         if abs(self.mismatch) >= 1:
             raise ValueError("mismatch is a fraction and must lie within -1 to 1")

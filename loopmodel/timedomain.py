@@ -31,6 +31,8 @@ class Loop:
     """
 
     def __init__(self, corner, n, band, icp_code, vctrl, t0=0.0, phase_error=0.0):
+        if corner.t_reset is None:
+            raise ValueError("no reset pulse was measured at this corner")
         self.corner = corner
         self._check_n(n)
         self._check_band(band)

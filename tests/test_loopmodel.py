@@ -86,6 +86,14 @@ def test_corner_rejects_garbled_values():
         made_up_corner(r1=float("nan"))
     with pytest.raises(TypeError):
         made_up_corner(tuning="nokit")
+    with pytest.raises(ValueError):
+        made_up_corner(t_reset=-1e-12)
+    with pytest.raises(TypeError):
+        made_up_corner(t_reset="80p")
+
+
+def test_corner_without_a_reset_pulse():
+    assert made_up_corner(t_reset=None).t_reset is None
 
 
 # linear loop

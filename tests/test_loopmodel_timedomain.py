@@ -194,3 +194,9 @@ def test_no_force_without_a_measured_settling():
         loop.set_controls(force="mid")
     with pytest.raises(ValueError):
         made_up_corner(tau_force=-1e-9)
+
+
+def test_no_time_domain_loop_without_a_reset_pulse():
+    Loop(made_up_corner(), 20, 4, 30, 0.35)
+    with pytest.raises(ValueError):
+        Loop(made_up_corner(t_reset=None), 20, 4, 30, 0.35)
