@@ -2,12 +2,16 @@
 forced settling, filter values and the loaded ring's tuning over bands and control voltage."""
 
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
 import common
 import measure
+
+sys.path.insert(0, str(common.ROOT))
+from loopmodel import figures, params  # noqa: E402
 
 WINDOW_LOW = 0.18
 WINDOW_HEADROOM = 0.19
@@ -23,6 +27,7 @@ RESET_PERIOD = 4e-9
 RESET_CYCLES = 3
 SURVEY_BANDS = (0, 4, 8, 12, 15)
 BANDS = 16
+REF_HZ = 250e6
 REGS = common.ROOT / "rtl" / "regs.sv"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -334,3 +339,21 @@ def cal_gain(path=REGS):
     if not match:
         raise common.BenchError(f"no CalGainReset in {path}")
     return int(match.group(1))
+
+
+def loop_corner(where, run_folder, tuning, pump, t_reset=None, tau_force=None):
+    """The loop model's corner at the point: the ring's tuning, the pump's unit current, mismatch and taps, and the
+    filter's values from its netlist. t_reset and tau_force stay None where they were not measured."""
+    r1, c1, c2 = filter_values(common.netlist(run_folder, ["lf"]), where.params.get("rscale", 1.0),
+                               where.params.get("cscale", 1.0))
+    low, high = window(where.vdd)
+    return params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1, c2, t_reset, pump["mismatch"], pump["vref_lo"],
+                         pump["vref_mid"], pump["vref_hi"], low, high, tau_force, cal_gain=cal_gain(), f_ref=REF_HZ)
+
+
+def loop_figures(corner):
+    """Least and greatest bandwidth, greatest peaking and the calibrated pump codes over every band and N, after
+    the controller's search and calibration."""
+    bw_min, bw_max, peaking, code_min, code_max = figures.bandwidth_sweep(corner)
+    return {"bw_min_mhz": bw_min / 1e6, "bw_max_mhz": bw_max / 1e6, "peaking_db": peaking, "icp_min": code_min,
+            "icp_max": code_max}

@@ -14,7 +14,7 @@ import settle_bench
 sys.path.insert(0, str(common.ROOT))
 from loopmodel import calibration, figures, params  # noqa: E402
 
-REF_HZ = 250e6
+REF_HZ = characterise.REF_HZ
 SPREAD_RATIOS = (10, 20)
 COLD_START_RATIOS = (10, 20)
 FIT_POINTS = 7
@@ -45,14 +45,12 @@ def measure_corner(where, run_folder):
     except common.BenchError as error:
         print(f"model: forced settling not measured, so no cold start: {error}", file=sys.stderr)
         force_settle, tau_force = None, None
-    r1, c1, c2 = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
-                                            where.params.get("cscale", 1.0))
     taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
     bands, vctrls, freqs = characterise.ring_survey(where, run_folder, taps)
     low, high = characterise.window(where.vdd)
     tuning = params.Tuning(bands, vctrls, freqs)
-    corner = params.Corner(where.vdd, tuning, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps, low, high,
-                           tau_force, cal_gain=characterise.cal_gain(), f_ref=REF_HZ)
+    corner = characterise.loop_corner(where, run_folder, tuning, pump, reset, tau_force)
+    r1, c1, c2 = corner.r1, corner.c1, corner.c2
     blocks = {"i_unit_ua": pump["i_unit"] * 1e6, "pump_mismatch_pct": pump["mismatch"] * 100,
               "reset_ps": reset * 1e12, "r1_kohm": r1 / 1e3,
               "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12, "vref_lo_v": taps[0], "vref_hi_v": taps[2],
@@ -96,11 +94,10 @@ def section(name, result, compute):
 
 
 def loop_figures(corner):
-    bw_min, bw_max, peaking, code_min, code_max = figures.bandwidth_sweep(corner)
     budget_min, budget_max, budget_peaking, _, _ = figures.gain_error_sweep(corner)
-    return {"bw_min_mhz": bw_min / 1e6, "bw_max_mhz": bw_max / 1e6, "peaking_db": peaking, "icp_min": code_min,
-            "icp_max": code_max, "design_gain": figures.design_gain(corner), "bw_budget_min_mhz": budget_min / 1e6,
-            "bw_budget_max_mhz": budget_max / 1e6, "peaking_budget_db": budget_peaking}
+    return dict(characterise.loop_figures(corner), design_gain=figures.design_gain(corner),
+                bw_budget_min_mhz=budget_min / 1e6, bw_budget_max_mhz=budget_max / 1e6,
+                peaking_budget_db=budget_peaking)
 
 
 def spread_figures(corner, run_folder, ratio):
