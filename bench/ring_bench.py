@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import characterise  # noqa: E402
 import common  # noqa: E402
 import measure  # noqa: E402
+from loopmodel import params  # noqa: E402
 
 ROOT = common.ROOT
 BANDS = 16
@@ -357,6 +360,45 @@ def figures(where, settings, frequencies, spacing):
     return result
 
 
+def loop_tuning(where, settings, frequencies):
+    """The loop model's tuning from every band at the window's ends and at the calibration taps."""
+    voltages = [window(where.vdd)[0], *taps(where.vdd), window(where.vdd)[1]]
+    grid = characterise.tuning_grid(settings, frequencies, range(BANDS), voltages)
+    return params.Tuning(np.arange(BANDS), voltages, grid)
+
+
+def middle_error(where, settings, frequencies, tuning):
+    """Worst |fitted / simulated - 1| of the gain bands at the taps' middle, which the tuning leaves out."""
+    table = {(band, round(v, 6)): f for (band, v), f in zip(settings, frequencies)}
+    errors = []
+    for band in GAIN_BANDS:
+        for v in gain_points(where.vdd)[1:-1]:
+            if (band, round(v, 6)) not in table:
+                raise measure.MeasureError(f"no frequency of band {band} at {v:.4f} V")
+            errors.append(abs(tuning.frequency(band, v) / table[(band, round(v, 6))] - 1))
+    return max(errors)
+
+
+def loop_figures(where, run_folder, settings, frequencies):
+    """Bandwidth, peaking and calibrated codes of the loop model on this ring and the pump at the point. A
+    model that can't be formed prints why and leaves its figures out, so their rows fail."""
+    start = common.cpu_seconds()
+    pump = characterise.pump(where, run_folder)
+    pump_cpu = common.cpu_seconds() - start
+    start = common.cpu_seconds()
+    try:
+        tuning = loop_tuning(where, settings, frequencies)
+        corner = characterise.loop_corner(where, run_folder, tuning, pump)
+        result = characterise.loop_figures(corner)
+        result["tuning_mid_err_pct"] = 100 * middle_error(where, settings, frequencies, tuning)
+    except (ValueError, TypeError, measure.MeasureError) as error:
+        print(f"ring: loop model not computed: {error}", file=sys.stderr)
+        result = {}
+    result.update({"i_unit_ua": pump["i_unit"] * 1e6, "pump_cpu_s": pump_cpu,
+                   "loop_cpu_s": common.cpu_seconds() - start})
+    return result
+
+
 def run():
     where = common.point()
     run_folder = common.folder("ring", where)
@@ -368,8 +410,9 @@ def run():
         result = figures(where, settings, frequencies, spacing)
     except measure.MeasureError as error:
         raise common.BenchError(str(error)) from None
+    result["ring_cpu_s"] = common.cpu_seconds()
+    result.update(loop_figures(where, run_folder, settings, frequencies))
     common.report("ring", result)
-
 
 def convergence_settings(vdd):
     low, top = window(vdd)
