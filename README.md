@@ -111,13 +111,14 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 Benches are modes of `bench/blocks.py` (ring, mux, div, startup) and `bench/loop.py` (model, loop), and
 `bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
 `name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
-one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`. The block
+one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`. `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time
+steps of 0.5 to 3 ps at tt and ff, outside CI. The block
 measurements that the model and loop benches share (pump current and taps, detector reset pulse, forced settling,
 filter values, the ring's tuning over bands) are in `bench/characterise.py`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| ring | bias, ring and its real tap loads (interpolators and mux inputs), 16 bands at the control window's ends and at the calibration taps | f_low_ghz f_high_ghz overlap_min cal_low_ghz cal_high_ghz gain_min gain_max count_diff_min step_span_ratio |
+| ring | bias, ring and its real tap loads (interpolators and mux inputs), 16 bands at the control window's ends and at the calibration taps, then the pump at the point and the loop model on that tuning after the RTL's calibration over every band and N | f_low_ghz f_high_ghz overlap_min cal_low_ghz cal_high_ghz gain_min gain_max count_diff_min step_span_ratio bw_min_mhz bw_max_mhz peaking_db icp_min icp_max |
 | mux | mux and divider driven by twenty phases through kit inverters, every jump -1 to +3 from every phase in one run, pointer arrival swept, 2.5 and 5.0 GHz, and the decoder case at N = 12 | bad_jumps |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
