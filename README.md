@@ -109,12 +109,12 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 ## Benches
 
 Benches are modes of `bench/blocks.py` (ring, mux, div, startup) and `bench/loop.py` (model, loop), and
-`bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
-`name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
-one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`. `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time
-steps of 0.5 to 3 ps at tt and ff, outside CI. The block
-measurements that the model and loop benches share (pump current and taps, detector reset pulse, forced settling,
-filter values, the ring's tuning over bands) are in `bench/characterise.py`.
+`bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as `name
+= value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at one point
+with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`. `make ring-convergence`
+runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of 0.5 to 3 ps at tt and ff,
+outside CI. The block measurements that the model and loop benches share (pump current and taps, detector reset pulse,
+forced settling, filter values, the ring's tuning over bands) are in `bench/characterise.py`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
