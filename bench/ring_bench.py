@@ -392,6 +392,7 @@ def loop_figures(where, run_folder, settings, frequencies):
         tuning = loop_tuning(where, settings, frequencies)
         corner = characterise.loop_corner(where, run_folder, tuning, pump)
         result = characterise.loop_figures(corner)
+        result["tuning_residual_pct"] = 100 * tuning.residual()
         result["tuning_mid_err_pct"] = 100 * middle_error(where, settings, frequencies, tuning)
     except (ValueError, TypeError, measure.MeasureError) as error:
         print(f"ring: loop model not computed: {error}", file=sys.stderr)
