@@ -417,6 +417,7 @@ def run():
     result.update(loop_figures(where, run_folder, settings, frequencies))
     common.report("ring", result)
 
+
 def convergence_settings(vdd):
     low, top = window(vdd)
     return [(0, low), (BANDS - 1, low), (BANDS - 1, top), (0, top)]

@@ -189,10 +189,10 @@ class Corner:
     """Block figures at one corner.
 
     i_unit is the pump current of one code (A), r1 and c1 the series branch of the filter and c2 its shunt
-    capacitor (ohm, F), t_reset the PFD reset pulse (s), or None where it was not measured, and mismatch the pump's
-    up current over its down current less one. vref_lo, vref_mid and vref_hi are the calibration taps and window_lo, window_hi the ends of the
-    pump's window (V). tau_force is the time constant with which a forced level settles (s), or None where
-    no forced settling was measured, and then no level can be forced.
+    capacitor (ohm, F), t_reset the PFD reset pulse (s), or None where it was not measured, and mismatch the
+    pump's up current over its down current less one. vref_lo, vref_mid and vref_hi are the calibration taps and
+    window_lo, window_hi the ends of the pump's window (V). tau_force is the time constant with which a forced
+    level settles (s), or None where no forced settling was measured, and then no level can be forced.
     """
 
     vdd: float
