@@ -54,7 +54,7 @@ mux-full: all
 	$(PYTHON) bench/blocks.py mux_full --corner tt
 
 # the loaded ring at band 0 and 15 at the window's ends with maximum time steps of 0.5 to 3 ps, each frequency
-# against the finest step's; outside CI
+# against the finest step's: about six CPU minutes a corner, outside CI
 ring-convergence: all
 	$(PYTHON) bench/blocks.py ring_convergence --corner tt
 	$(PYTHON) bench/blocks.py ring_convergence --corner ff
