@@ -190,9 +190,13 @@ def pump(where, run_folder, code=PUMP_CODE):
             instance("cp", "cp", ports, nets),
             # held levels need no fine step: 100 ps gave the same unit current to 3e-5 and the same mismatch and taps
             # as 20 ps at tt, ss and ff (by hand) for a quarter of the CPU
-            ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000", f".tran {PUMP_STEP:g} {stop:.6g} @START@",
+            ".options @SOLVER@ abstol=1e-10 gmin=1e-10 itl1=1000 itl6=1000",
+            f".tran {PUMP_STEP:g} {stop:.6g} 0 @STEP@ @START@",
             ".control", "run", "wrdata pump.txt i(vhold) v(vref_lo) v(vref_mid) v(vref_hi)", ".endc", ".end", ""]
-        converged(run_folder, f"pump_{side}", starts("\n".join(lines)))
+        # at tt and -40 C the time step collapses at node up on the control's step to the window's top from an
+        # operating point, and in the supply ramp at 100 ps, so the ramp is tried last at a 20 ps step
+        variants = starts("\n".join(lines), FINE_STEP)
+        converged(run_folder, f"pump_{side}", [text.replace("@STEP@", f"{PUMP_STEP:g}") for text in variants])
         time, columns = measure.read_wrdata(run_folder / "pump.txt", ["i", "lo", "mid", "hi"])
         currents[side] = held_currents(time, columns["i"], holds, PUMP_HOLD - EDGE)
         taps = {name: float(columns[name][-1]) for name in ("lo", "mid", "hi")}
