@@ -1,0 +1,285 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+import noise_bench  # noqa: E402
+from loopmodel import linear, noise  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+PERIOD = 200e-12
+KT = 1.380649e-23 * 298.15
+
+
+# integration and jitter
+
+def test_flicker_integral_is_log_ratio():
+    f = noise.offsets(1e4, 1e8)
+    assert noise.integrate(f, 1 / f) == pytest.approx(math.log(1e4), rel=1e-9)
+
+
+def test_white_integral_and_jitter():
+    f = noise.offsets(1e4, 1e8, per_decade=200)
+    ssb = np.full(f.size, 1e-15)
+    assert noise.integrate(f, ssb) == pytest.approx(1e-15 * (1e8 - 1e4), rel=1e-3)
+    expected = math.sqrt(2 * 1e-15 * (1e8 - 1e4)) / (2 * math.pi * 5e9)
+    assert noise.jitter(f, ssb, 5e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_jitter_doubles_with_four_times_the_noise():
+    f = noise.offsets()
+    ssb = 1e-8 / f ** 2
+    assert noise.jitter(f, 4 * ssb, 5e9) == pytest.approx(2 * noise.jitter(f, ssb, 5e9), rel=1e-12)
+
+
+def test_first_order_high_pass_against_closed_form():
+    # L(f) = a / f^2 through |f^2 / (f^2 + fc^2)|: the integral of a / (f^2 + fc^2) is a / fc atan(f / fc)
+    a, fc = 1e-2, 1e6
+    f = noise.offsets(per_decade=400)
+    shaped = a / f ** 2 * f ** 2 / (f ** 2 + fc ** 2)
+    closed = a / fc * (math.atan(1e8 / fc) - math.atan(1e4 / fc))
+    assert noise.integrate(f, shaped) == pytest.approx(closed, rel=1e-4)
+
+
+def test_garbled_spectrum_fails():
+    f = noise.offsets()
+    with pytest.raises(ValueError):
+        noise.integrate(f, np.full(f.size, np.nan))
+    with pytest.raises(ValueError):
+        noise.integrate(f[::-1], np.ones(f.size))
+    with pytest.raises(ValueError):
+        noise.integrate(f, -np.ones(f.size))
+
+
+# oscillator phase noise
+
+def test_constant_isf_white_noise_closed_form():
+    # Gamma = 1 everywhere: phase = integral of i / q_max, so S_phi = S_i / (q_max w)^2 and L = S_phi / 2
+    f = np.array([1e5, 1e6, 1e7])
+    q_max, white = 4e-15, 1e-24
+    gamma_rms, gamma_dc = noise.isf_moments(np.ones(64))
+    expected = white / (q_max * 2 * math.pi * f) ** 2 / 2
+    assert noise.oscillator_phase_noise(f, gamma_rms, gamma_dc, q_max, white) == pytest.approx(expected, rel=1e-12)
+
+
+def test_sinusoidal_isf_moments_and_phase_noise():
+    x = np.arange(200) / 200
+    gamma = 0.2 + 0.8 * np.cos(2 * math.pi * x)
+    gamma_rms, gamma_dc = noise.isf_moments(gamma)
+    assert gamma_dc == pytest.approx(0.2)
+    assert gamma_rms == pytest.approx(math.sqrt(0.04 + 0.32))
+    white_only = noise.oscillator_phase_noise(1e6, gamma_rms, gamma_dc, 1e-15, 1e-24)
+    assert white_only == pytest.approx(0.36 * 1e-24 / (8 * math.pi ** 2 * 1e-30 * 1e12))
+    flicker_only = noise.oscillator_phase_noise(1e6, 0.0, gamma_dc, 1e-15, 0.0, 1e-22)
+    assert flicker_only == pytest.approx(0.04 * 1e-22 / (8 * math.pi ** 2 * 1e-30 * 1e12))
+
+
+def test_ring_terms_of_steady_noise_match_the_moments():
+    gamma = 0.5 + np.sin(2 * math.pi * np.arange(8) / 8)
+    spectrum = np.tile([3e-24, 2e-24, 1e-24], (8, 1))
+    white, flicker = noise_bench.ring_terms(gamma, [spectrum])
+    rms, dc = noise.isf_moments(gamma)
+    assert white == pytest.approx(rms ** 2 * 1e-24)
+    assert flicker == pytest.approx(dc ** 2 * np.array([2e-24, 1e-24, 0.0]))
+
+
+def test_ring_terms_weight_the_noise_where_the_isf_is():
+    gamma = np.array([1.0, 1.0, 0.0, 0.0])
+    loud_early = np.array([[4.0], [4.0], [0.0], [0.0]]) * np.ones((1, 2))
+    loud_late = loud_early[::-1]
+    assert noise_bench.ring_terms(gamma, [loud_early])[0] == pytest.approx(2.0)
+    assert noise_bench.ring_terms(gamma, [loud_late])[0] == 0.0
+
+
+# loop paths
+
+def test_vctrl_noise_jitter_and_resistor_divider():
+    r1, c1, c2 = 5e3, 90e-12, 1.5e-12
+    assert noise.resistor_vctrl_psd(1e3, r1, c1, c2, 25.0) == pytest.approx(4 * KT * r1 * (c1 / (c1 + c2)) ** 2,
+                                                                             rel=1e-6)
+    pole = (c1 + c2) / (2 * math.pi * r1 * c1 * c2)
+    assert noise.resistor_vctrl_psd(pole, r1, c1, c2, 25.0) == pytest.approx(
+        noise.resistor_vctrl_psd(1.0, r1, c1, c2, 25.0) / 2, rel=1e-6)
+    f = noise.offsets(1e3, 1e9)
+    one = noise.jitter_from_vctrl_noise(f, np.full(f.size, 1e-16), 25e-6, 3.5e9, 20, r1, c1, c2)
+    four = noise.jitter_from_vctrl_noise(f, np.full(f.size, 4e-16), 25e-6, 3.5e9, 20, r1, c1, c2)
+    assert four == pytest.approx(2 * one)
+    assert 0 < one < 100
+
+
+def test_loop_shapes_oscillator_and_input_noise_apart():
+    loop = linear.open_loop(25e-6, 3.5e9, 20, 5e3, 90e-12, 1.5e-12)
+    low, high = np.array([1e4]), np.array([1e8])
+    assert noise.high_pass(low, loop)[0] < 1e-3 and noise.high_pass(high, loop)[0] == pytest.approx(1, abs=0.02)
+    assert noise.low_pass(low, loop)[0] == pytest.approx(1, abs=1e-3) and noise.low_pass(high, loop)[0] < 1e-2
+    assert noise.locked_from_input(low, [1e-14], 20, loop)[0] == pytest.approx(0.5 * 400 * 1e-14, rel=1e-3)
+
+
+def test_vctrl_jitter_with_garbled_input_fails():
+    f = noise.offsets()
+    with pytest.raises(ValueError):
+        noise.jitter_from_vctrl_noise(f, np.ones(f.size - 1), 25e-6, 3.5e9, 20, 5e3, 90e-12, 1.5e-12)
+
+
+# ISF extraction from edge trains
+
+def train(shifts, kicks, cycles=70, taps=10, drift=0.0):
+    """Rising edges of ten taps with each kick's shift added to every edge a cycle after it or later; drift (s) is
+    added to the n-th cycle as drift n^2, a ring still settling."""
+    edges = []
+    for tap in range(taps):
+        n = np.arange(cycles)
+        base = n * PERIOD + tap * PERIOD / taps + drift * n ** 2
+        moved = base + sum(s * (base > k + PERIOD) for s, k in zip(shifts, kicks))
+        edges.append(moved)
+    return edges
+
+
+def test_kick_shifts_recovered_with_both_signs():
+    kicks = 5 * PERIOD + PERIOD * (4 * np.arange(12) + np.arange(12) / 12)
+    shifts = 1e-13 * np.sin(2 * math.pi * np.arange(12) / 12 + 0.3)
+    edges = train(shifts, kicks)
+    found, phases = noise_bench.kick_shifts(edges, kicks, PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-17)
+    # a kick's phase is read against tap 0's edges as the earlier kicks left them
+    expected = [(k - edges[0][edges[0] < k][-1]) / PERIOD for k in kicks]
+    distance = np.abs((phases - expected + 0.5) % 1.0 - 0.5)
+    assert np.all(distance < 1e-6)
+    flipped, _ = noise_bench.kick_shifts(train(-shifts, kicks), kicks, PERIOD)
+    assert flipped == pytest.approx(-shifts, abs=1e-17)
+
+
+def test_kick_shifts_of_alternating_kicks_against_a_drifting_period():
+    # a shift of one sign in every kick plus the opposite, as alternating charges give with a mean ISF
+    kicks = 5 * PERIOD + PERIOD * (3 * np.arange(20) + np.arange(20) / 20)
+    signs = (-1.0) ** np.arange(20)
+    shifts = signs * 1e-13 * (0.4 + np.cos(2 * math.pi * np.arange(20) / 20))
+    found, _ = noise_bench.kick_shifts(train(shifts, kicks, drift=2e-15), kicks, PERIOD * 1.001)
+    assert found == pytest.approx(shifts, abs=2e-16)
+
+
+def test_isf_sign_and_size_from_shifts():
+    phases = np.arange(10) / 10
+    shifts = np.where(phases < 0.5, -1e-13, 2e-13)
+    grid, gamma = noise_bench.isf_samples(shifts, phases, PERIOD, 1e-16, 1e-15, 10)
+    assert gamma[0] == pytest.approx(2 * math.pi * 1e-13 / PERIOD * 10)
+    assert gamma[-1] == pytest.approx(-2 * gamma[0])
+    _, doubled = noise_bench.isf_samples(shifts, phases, PERIOD, 0.5e-16, 1e-15, 10)
+    assert doubled == pytest.approx(2 * gamma)
+
+
+def test_kick_shifts_with_too_few_edges_fail():
+    kicks = 5 * PERIOD + PERIOD * 4 * np.arange(4)
+    edges = train(np.zeros(4), kicks, cycles=12)
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD)
+
+
+def test_kicks_too_close_fail():
+    kicks = 5 * PERIOD + PERIOD * np.arange(4)
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(train(np.zeros(4), kicks), kicks, PERIOD)
+
+
+def test_isf_with_a_gap_fails():
+    with pytest.raises(MeasureError):
+        noise_bench.isf_samples(np.zeros(10), np.linspace(0, 0.5, 10), PERIOD, 1e-16, 1e-15, 8)
+
+
+# ngspice noise output
+
+RAW = """Title: noise
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 8
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_n.xbias.nmirror\tvoltage-density
+\t3\tonoise_n.xbias.nmirror_id\tvoltage-density
+\t4\tonoise_n.xring.xstage0.nstarve_n\tvoltage-density
+\t5\tonoise_n.xring.xstage0.nstarve_n_id\tvoltage-density
+\t6\tonoise_n.xring.xstage0.nstarve_n_1overf\tvoltage-density
+\t7\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+03
+\t1.0e-08
+\t3.0e-12
+\t3.0e-12
+\t4.0e-12
+\t1.0e-12
+\t3.8e-12
+\t5.0e-12
+ 1\t1.0e+09
+\t1.0e-09
+\t3.0e-13
+\t3.0e-13
+\t4.0e-13
+\t4.0e-13
+\t0.0
+\t5.0e-13
+"""
+
+
+def test_device_spectra_by_name_and_group(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    f, devices = noise_bench.device_spectra(noise_bench.read_raw(path))
+    assert f == pytest.approx([1e3, 1e9])
+    assert set(devices) == {"xbias.nmirror", "xring.xstage0.nstarve_n"}
+    assert devices["xring.xstage0.nstarve_n"] == pytest.approx([16e-24, 16e-26])
+    assert [noise_bench.group(name) for name in sorted(devices)] == ["bias", "ring"]
+
+
+def test_raw_without_noise_section_fails(tmp_path):
+    path = tmp_path / "constants.raw"
+    path.write_text(RAW.replace("onoise_spectrum", "constant").replace("frequency\tfrequency", "time\ttime"))
+    with pytest.raises(MeasureError):
+        noise_bench.device_spectra(noise_bench.read_raw(path))
+
+
+def test_raw_cut_short_fails(tmp_path):
+    path = tmp_path / "short.raw"
+    path.write_text(RAW[:-40])
+    with pytest.raises(MeasureError):
+        noise_bench.read_raw(path)
+
+
+def test_contributions_that_do_not_add_up_fail(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t5.0e-12\n", "\t9.0e-12\n"))
+    with pytest.raises(MeasureError):
+        noise_bench.device_spectra(noise_bench.read_raw(path))
+
+
+# lock point
+
+def test_lock_point_on_a_line_and_out_of_range():
+    settings = [(3, 0.2), (3, 0.3), (3, 0.4)]
+    vlock, slope = noise_bench.lock_point(settings, [4.0e9, 4.5e9, 5.5e9])
+    curve = np.polynomial.Polynomial.fit([0.2, 0.3, 0.4], [4.0e9, 4.5e9, 5.5e9], 2)
+    assert curve(vlock) == pytest.approx(5e9)
+    assert slope == pytest.approx(curve.deriv()(vlock))
+    assert 0.3 < vlock < 0.4
+    with pytest.raises(MeasureError):
+        noise_bench.lock_point(settings, [4.0e9, 4.5e9, 4.8e9])
+    with pytest.raises(MeasureError):
+        noise_bench.lock_point(settings, [5.5e9, 4.5e9, 4.0e9])
+
+
+def test_kick_capacitance_from_node_steps():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    wave = 0.35 + 0.2 * np.sin(2 * math.pi * time / PERIOD)
+    kicks = np.array([1.0, 1.6, 2.2, 2.8]) * 1e-9 + np.array([0.0, 0.25, 0.5, 0.75]) * PERIOD
+    stepped = wave + sum(0.01 * (time >= k + 0.5e-12) for k in kicks)
+    found = noise_bench.kick_capacitance(time, stepped, kicks, 0.1e-15, PERIOD)
+    assert found == pytest.approx(0.1e-15 / 0.01, rel=0.05)
+    with pytest.raises(MeasureError):
+        noise_bench.kick_capacitance(time, wave - sum(0.01 * (time >= k) for k in kicks), kicks, 0.1e-15, PERIOD)
