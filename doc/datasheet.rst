@@ -204,7 +204,7 @@ Results
 -------
 
 The figures below are from the sign-off run of this design on a clean clone (signoff's own benches at every point
-of each row, schematic netlists and the model). Rows not built (jitter, phase_step, ref_spur, flow) stand in
+of each row, schematic netlists and the model). Rows not built (phase_step, ref_spur, flow) and row jitter stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -346,6 +346,63 @@ behind lock on the calibrated codes (band 2, pump code 33). The phase error stay
 
 .. image:: plots/lock_tt.png
 
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an
+estimate from simulated sensitivities and device noise (noise bench, ``python3 bench/blocks.py noise``). The bench
+finds the band and control voltage of 5.0 GHz on the loaded ring, and the pump code that the controller's
+calibration gives on that band. Twenty charge kicks of 0.1 fC, alternating in sign and three cycles apart, on ph0 in
+one transient at 1 ps steps give the impulse sensitivity function. The ring is then held at eight points of its cycle
+for .noise of the current into ph0, the bias cell's noise is referred to vctrl through the ring's supply current, and
+the pump's current noise with up and down both on is scaled by the reset pulse's share of the reference period.
+``loopmodel/noise.py`` integrates each source through the loop model over 10 kHz to 100 MHz. The ring's ten taps are
+taken as uncorrelated sources with the same ISF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 25 C, wire 1
+     - ss, 125 C, wire 2
+   * - jitter_ps (limit 4.0)
+     - 19.8
+     - 21.6
+   * - ring devices (ps)
+     - 2.42
+     - 6.22
+   * - bias chain (ps)
+     - 19.6
+     - 20.7
+   * - pump in its reset pulse (ps)
+     - 0.99
+     - 1.20
+   * - R1 (ps)
+     - 0.68
+     - 0.81
+   * - ring, free running, 1 and 10 MHz (dBc/Hz)
+     - -82.6 and -102.9
+     - -74.7 and -94.8
+   * - bias chain, free running, 1 and 10 MHz (dBc/Hz)
+     - -63.8 and -85.3
+     - -63.6 and -85.0
+   * - bias chain at vctrl, 10 MHz (nV/rtHz)
+     - 222
+     - 238
+   * - ISF rms and mean
+     - 0.174 and 0.085
+     - 0.334 and 0.045
+   * - band, lock voltage, pump code
+     - 2, 0.360 V, 32
+     - 0, 0.282 V, 36
+
+The bias chain's largest terms at tt are Nmirror (10.4 ps alone), Nsense (9.3 ps), Nbias_diode (9.0 ps), Rbias
+(5.7 ps) and Nfixed (4.3 ps), the fixed share's reference path. The figures are from single runs of the bench by hand
+on this design, not from a sign-off run. The detector's own timing noise, the reference and the divider are not in the
+estimate.
+
+.. image:: plots/phase_noise_tt.png
+
 Known limits of this release
 ----------------------------
 
@@ -373,4 +430,6 @@ Known limits of this release
   detector's long reset adds the pump's up/down mismatch.
 - The simulated ring frequency depends on the time step; no convergence run of the ring bench's step exists yet.
 - The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only. ``make mux-full`` has not been run.
-- The noise, steps and spur benches and the logic's OpenROAD flow are not built.
+- Integrated jitter is 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2 (noise bench, an estimate), against the
+  specification's 4 ps. The bias chain gives nearly all of it.
+- The steps and spur benches and the logic's OpenROAD flow are not built.

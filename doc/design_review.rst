@@ -136,7 +136,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The starve devices mirrored a 4-fin diode at about 60 to 1, so the bias chain's noise set the ring's.
      - The vbn and vbp diodes are 24 fins against five 24-fin starve devices, 5 to 1.
-     - Noise bench and row jitter. Not built yet.
+     - Noise bench and row jitter: 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2, 19.6 and 20.7 ps of it from the bias chain. Open.
    * - F9
      - medium
      - Unselected pump legs still switched with up and dn, so their leakage reached vctrl, and the idle dummy sat up to 53 mV from vctrl.
