@@ -138,8 +138,8 @@ at once on the machine's eight cores, a point took (CPU minutes, budget in brack
 7.3 to 11.4 (10; over budget only at ff, where the forced-settling deck converges only from its last start), ring 5.2
 to 7.1 (4), startup 4.0 to 4.9 (3), div 2.5 to 2.9 (2), mux 5.3 to 5.8 (6) and logic 1.5 (2). The noise bench,
 not yet in a sign-off run, took 4.6 CPU minutes at tt wire 1 and 4.1 at ss wire 2 by hand with other runs on the
-machine (6 budgeted): 1.4 for the lock point, 2.4 for the kick transient and 0.8 for the held ring's .noise. The rows took 4,010 s,
-the faults 899 s (signoff runs the three at once, two runs each, so the start-up fault's six points take three
+machine (6 budgeted): 1.4 for the lock point, 2.4 for the kick transient and 0.8 for the held ring's .noise.
+The rows took 4,010 s, the faults 899 s (signoff runs the three at once, two runs each, so the start-up fault's six points take three
 rounds), and the whole run 4,916 s (82 minutes), still over the 80-minute aim. The loop bench's whole transistor
 loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a simulated nanosecond. The same deck has taken
 twice as long at one time of day as at another on this machine, so CPU times from different runs compare only
