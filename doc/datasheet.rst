@@ -431,5 +431,6 @@ Known limits of this release
 - The simulated ring frequency depends on the time step; no convergence run of the ring bench's step exists yet.
 - The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only. ``make mux-full`` has not been run.
 - Integrated jitter is 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2 (noise bench, an estimate), against the
-  specification's 4 ps. The bias chain gives nearly all of it.
+  specification's 4 ps. The bias chain gives nearly all of it. At ff wire 1 the bench stops with an error, because
+  the held ring's operating point does not converge at one of its eight cycle points at -40 C.
 - The steps and spur benches and the logic's OpenROAD flow are not built.
