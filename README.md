@@ -57,7 +57,9 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 
 The figures are from the sign-off run of commit c5cbc33 on a clean clone (signoff's own benches at every point of
 each row, schematic netlists and the loop model fitted at the point). The same table is in the datasheet. Rows not
-built (jitter, phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
+built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`. Row jitter has no sign-off
+figure yet: the noise bench by hand gives 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2 (limit 4.0 ps), an estimate
+from .noise and the ring's impulse sensitivity.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
@@ -108,13 +110,14 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 
 ## Benches
 
-Benches are modes of `bench/blocks.py` (ring, mux, div, startup) and `bench/loop.py` (model, loop), and
-`bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as `name
-= value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at one point
-with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`. `make ring-convergence`
-runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of 0.5 to 3 ps at tt and ff,
-outside CI. The block measurements that the model and loop benches share (pump current and taps, detector reset pulse,
-forced settling, filter values, the ring's tuning over bands) are in `bench/characterise.py`.
+Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise) and `bench/loop.py` (model, loop), and
+`bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
+`name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
+one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
+`make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of
+0.5 to 3 ps at tt and ff, outside CI. The block measurements that the model and loop benches share (pump current and
+taps, detector reset pulse, forced settling, filter values, the ring's tuning over bands) are in
+`bench/characterise.py`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -122,6 +125,7 @@ forced settling, filter values, the ring's tuning over bands) are in `bench/char
 | mux | mux and divider driven by twenty phases through kit inverters, every jump -1 to +3 from every phase in one run, pointer arrival swept, 2.5 and 5.0 GHz, and the decoder case at N = 12 | bad_jumps |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
+| noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the held ring at eight points of the cycle, of the bias cell referred to vctrl and of the pump in its reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error, and the model from the same start (the modulator's jumps at the peak of N = 20 are built but off) | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
@@ -134,8 +138,10 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit c5cbc33 on a clean clone, with eight runs
 at once on the machine's eight cores, a point took (CPU minutes, budget in brackets): loop 37.5 to 47.9 (30), model
 7.3 to 11.4 (10; over budget only at ff, where the forced-settling deck converges only from its last start), ring 5.2
-to 7.1 (4), startup 4.0 to 4.9 (3), div 2.5 to 2.9 (2), mux 5.3 to 5.8 (6) and logic 1.5 (2). The rows took 4,010 s,
-the faults 899 s (signoff runs the three at once, two runs each, so the start-up fault's six points take three
+to 7.1 (4), startup 4.0 to 4.9 (3), div 2.5 to 2.9 (2), mux 5.3 to 5.8 (6) and logic 1.5 (2). The noise bench,
+not yet in a sign-off run, took 4.6 CPU minutes at tt wire 1 and 4.1 at ss wire 2 by hand with other runs on the
+machine (6 budgeted): 1.4 for the lock point, 2.4 for the kick transient and 0.8 for the held ring's .noise.
+The rows took 4,010 s, the faults 899 s (signoff runs the three at once, two runs each, so the start-up fault's six points take three
 rounds), and the whole run 4,916 s (82 minutes), still over the 80-minute aim. The loop bench's whole transistor
 loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a simulated nanosecond. The same deck has taken
 twice as long at one time of day as at another on this machine, so CPU times from different runs compare only
