@@ -17,46 +17,46 @@ C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vref_lo}
 C {res.sym} 780 0 0 0 {name=Rlo value="\{1.675k*rscale\}" m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vref_lo}
 C {lab_pin.sym} 780 30 0 0 {name=l8 lab=vss}
-C {res.sym} 1040 0 0 0 {name=Rbias value="\{23.33k*rscale\}" m=1}
+C {res.sym} 1040 0 0 0 {name=Rbias value="\{0.583k*rscale\}"}" m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=sense}
-T {Iunit = 0.35 vdd / Rbias, about 10 uA as before the taps moved; same kind as the loop filter resistor} 1020 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1300 0 0 0 {name=Nsense l=40n nfin=2}
+T {the core carries 0.35 vdd / Rbias, about 420 uA or forty Iunit, so its resistor and sense device add a fortieth of the noise power to the fixed share; same kind as the loop filter resistor} 1020 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1300 0 0 0 {name=Nsense l=40n nfin=80}
 C {lab_pin.sym} 1320 -30 0 1 {name=l11 lab=sense}
 C {lab_pin.sym} 1280 0 0 0 {name=l12 lab=gate}
 C {lab_pin.sym} 1320 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l14 lab=vss}
-C {nfet_lvt.sym} 1560 0 0 0 {name=Namp_sense l=20n nfin=24}
+C {nfet_lvt.sym} 1560 0 0 0 {name=Namp_sense l=20n nfin=240}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 lab=amp_diode}
 C {lab_pin.sym} 1540 0 0 0 {name=l16 lab=sense}
 C {lab_pin.sym} 1580 30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 1580 0 0 1 {name=l18 lab=vss}
-T {nfin=24: wide pair leaves the tail headroom at 0.665 V and -40 C} 1540 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1820 0 0 0 {name=Namp_ref l=20n nfin=24}
+T {nfin=240: ten times the first cut, so the amplifier's noise against vref_hi stays small in the fixed share; the wide pair leaves the tail headroom at 0.665 V and -40 C} 1540 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1820 0 0 0 {name=Namp_ref l=20n nfin=240}
 C {lab_pin.sym} 1840 -30 0 1 {name=l19 lab=gate}
 C {lab_pin.sym} 1800 0 0 0 {name=l20 lab=vref_hi}
 C {lab_pin.sym} 1840 30 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 1840 0 0 1 {name=l22 lab=vss}
-C {pfet_lvt.sym} 0 200 0 0 {name=Namp_load l=40n nfin=4}
+C {pfet_lvt.sym} 0 200 0 0 {name=Namp_load l=40n nfin=40}
 C {lab_pin.sym} 20 170 0 1 {name=l23 lab=amp_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=amp_diode}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l26 lab=vdd}
-C {pfet_lvt.sym} 260 200 0 0 {name=Namp_mirror l=40n nfin=4}
+C {pfet_lvt.sym} 260 200 0 0 {name=Namp_mirror l=40n nfin=40}
 C {lab_pin.sym} 280 170 0 1 {name=l27 lab=gate}
 C {lab_pin.sym} 240 200 0 0 {name=l28 lab=amp_diode}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 280 200 0 1 {name=l30 lab=vdd}
-C {nfet_lvt.sym} 520 200 0 0 {name=Ntail l=40n nfin=8}
+C {nfet_lvt.sym} 520 200 0 0 {name=Ntail l=40n nfin=80}
 C {lab_pin.sym} 540 170 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l32 lab=gate}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l34 lab=vss}
 T {tail follows the output, so the amplifier biases itself} 500 245 0 0 0.2 0.2 {}
-C {capa.sym} 780 200 0 0 {name=Ccomp value="\{20f*cscale\}" m=1}
+C {capa.sym} 780 200 0 0 {name=Ccomp value="\{200f*cscale\}"}" m=1}
 C {lab_pin.sym} 780 170 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 780 230 0 0 {name=l36 lab=vss}
-T {dominant pole of the current loop, settles in about 1 ns} 760 245 0 0 0.2 0.2 {}
+T {dominant pole of the current loop, scaled with the amplifier so the pole stays put} 760 245 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 1040 200 0 0 {name=Nmirror l=40n nfin=2}
 C {lab_pin.sym} 1060 170 0 1 {name=l37 lab=pbias}
 C {lab_pin.sym} 1020 200 0 0 {name=l38 lab=gate}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 1580 170 0 1 {name=l45 lab=iref}
 C {lab_pin.sym} 1540 200 0 0 {name=l46 lab=pbias}
 C {lab_pin.sym} 1580 230 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1580 200 0 1 {name=l48 lab=vdd}
-C {pfet_lvt.sym} 1820 200 0 0 {name=Nstart l=20n nfin=1}
+C {pfet_lvt.sym} 1820 200 0 0 {name=Nstart l=20n nfin=4}
 C {lab_pin.sym} 1840 170 0 1 {name=l49 lab=gate}
 C {lab_pin.sym} 1800 200 0 0 {name=l50 lab=start}
 C {lab_pin.sym} 1840 230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1840 200 0 1 {name=l52 lab=vdd}
-T {start-up: pulls the gate up until the cell carries current} 1800 245 0 0 0.2 0.2 {}
+T {nfin=4, start-up: pulls the gate up until the cell carries current; four fins for the larger core} 1800 245 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 0 400 0 0 {name=Nstart_sense l=40n nfin=4}
 C {lab_pin.sym} 20 370 0 1 {name=l53 lab=start}
 C {lab_pin.sym} -20 400 0 0 {name=l54 lab=pbias}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 800 370 0 1 {name=l65 lab=en_b}
 C {lab_pin.sym} 760 400 0 0 {name=l66 lab=en}
 C {lab_pin.sym} 800 430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 800 400 0 1 {name=l68 lab=vss}
-C {nfet_lvt.sym} 1040 400 0 0 {name=Nen_gate l=20n nfin=1}
+C {nfet_lvt.sym} 1040 400 0 0 {name=Nen_gate l=20n nfin=10}
 C {lab_pin.sym} 1060 370 0 1 {name=l69 lab=gate}
 C {lab_pin.sym} 1020 400 0 0 {name=l70 lab=en_b}
 C {lab_pin.sym} 1060 430 0 1 {name=l71 lab=vss}
@@ -109,74 +109,74 @@ C {lab_pin.sym} 1320 370 0 1 {name=l73 lab=start}
 C {lab_pin.sym} 1280 400 0 0 {name=l74 lab=en}
 C {lab_pin.sym} 1320 430 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1320 400 0 1 {name=l76 lab=vdd}
-C {pfet_lvt.sym} 1560 400 0 0 {name=Nen_vbp l=20n nfin=2}
+C {pfet_lvt.sym} 1560 400 0 0 {name=Nen_vbp l=20n nfin=10}
 C {lab_pin.sym} 1580 370 0 1 {name=l77 lab=vbp}
 C {lab_pin.sym} 1540 400 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 1580 430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1580 400 0 1 {name=l80 lab=vdd}
-C {nfet_lvt.sym} 1820 400 0 0 {name=Nen_vbn l=20n nfin=2}
+C {nfet_lvt.sym} 1820 400 0 0 {name=Nen_vbn l=20n nfin=10}
 C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=vbn}
 C {lab_pin.sym} 1800 400 0 0 {name=l82 lab=en_b}
 C {lab_pin.sym} 1840 430 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1840 400 0 1 {name=l84 lab=vss}
-T {holds vbn low while disabled, against the n side of the V-to-I} 1800 445 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 600 0 0 {name=Nfixed l=40n nfin=10}
+T {nfin=10: holds vbn low while disabled, against the n side of the V-to-I} 1800 445 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 600 0 0 {name=Nfixed l=80n nfin=160}
 C {lab_pin.sym} 20 570 0 1 {name=l85 lab=vbn}
-C {lab_pin.sym} -20 600 0 0 {name=l86 lab=pbias}
-C {lab_pin.sym} 20 630 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} -20 600 0 0 {name=l86 lab=pfixed}
+C {lab_pin.sym} 20 630 0 1 {name=l87 lab=fixed_source}
 C {lab_pin.sym} 20 600 0 1 {name=l88 lab=vdd}
-T {nfin=10: 5 Iunit, the fixed share of the starve current} -20 645 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=48}
+T {nfin=160 l=80n: copies the 160-fin diode 1 to 1; the 190 Ohm source resistors drop about 0.09 V, which cuts the pair's own noise and leaves about 0.3 V across it at tt} -20 645 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=480}
 C {lab_pin.sym} 280 570 0 1 {name=l89 lab=vsub}
 C {lab_pin.sym} 240 600 0 0 {name=l90 lab=vctrl}
 C {lab_pin.sym} 280 630 0 1 {name=l91 lab=degen_p}
 C {lab_pin.sym} 280 600 0 1 {name=l92 lab=vdd}
-T {takes current away as vctrl falls; works in the lower half of the window} 240 645 0 0 0.2 0.2 {}
-C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{31k*rscale\}" m=1}
+T {nfin=480: takes current away as vctrl falls and works in the lower half of the window; ten times the first cut with a tenth of the degeneration, for two stages' current} 240 645 0 0 0.2 0.2 {}
+C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{3.27k*rscale\}"}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
-T {degeneration sets the gain at lock, near 0.7 of f per volt with the n side} 500 645 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=40n nfin=4}
+T {3.27k: a tenth of the first cut with ten times the device, so the gain at lock stays between 0.55 and 0.8 of f per volt with the n side and the resistor's noise referred to vctrl is about 7 nV/rtHz} 500 645 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=40}
 C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vsub}
 C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vsub}
 C {lab_pin.sym} 800 630 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l98 lab=vss}
-C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=40n nfin=4}
+C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=80n nfin=40}
 C {lab_pin.sym} 1060 570 0 1 {name=l99 lab=vbn}
 C {lab_pin.sym} 1020 600 0 0 {name=l100 lab=vsub}
 C {lab_pin.sym} 1060 630 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l102 lab=vss}
-C {nfet_lvt.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=20}
+C {nfet_lvt.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=200}
 C {lab_pin.sym} 1320 570 0 1 {name=l103 lab=vadd}
 C {lab_pin.sym} 1280 600 0 0 {name=l104 lab=vctrl}
 C {lab_pin.sym} 1320 630 0 1 {name=l105 lab=degen_n}
 C {lab_pin.sym} 1320 600 0 1 {name=l106 lab=vss}
-T {adds current as vctrl rises; works in the upper half of the window} 1280 645 0 0 0.2 0.2 {}
-C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{35k*rscale\}" m=1}
+T {nfin=200: adds current as vctrl rises and works in the upper half of the window; ten times the first cut} 1280 645 0 0 0.2 0.2 {}
+C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{3.7k*rscale\}"}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l107 lab=degen_n}
 C {lab_pin.sym} 1560 630 0 0 {name=l108 lab=vss}
-C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=40n nfin=4}
+C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=40}
 C {lab_pin.sym} 1840 570 0 1 {name=l109 lab=vadd}
 C {lab_pin.sym} 1800 600 0 0 {name=l110 lab=vadd}
 C {lab_pin.sym} 1840 630 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1840 600 0 1 {name=l112 lab=vdd}
-C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=40n nfin=4}
+C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=80n nfin=40}
 C {lab_pin.sym} 20 770 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} -20 800 0 0 {name=l114 lab=vadd}
 C {lab_pin.sym} 20 830 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l116 lab=vdd}
-C {nfet_lvt.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=24}
+C {nfet_lvt.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=240}
 C {lab_pin.sym} 280 770 0 1 {name=l117 lab=vbn}
 C {lab_pin.sym} 240 800 0 0 {name=l118 lab=vbn}
 C {lab_pin.sym} 280 830 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 280 800 0 1 {name=l120 lab=vss}
-T {nfin=24: one stage's starve device, so the ring mirrors this branch 5 to 1} 240 845 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 800 0 0 {name=Nvbp_sink l=40n nfin=24}
+T {nfin=240: two stages' starve devices, so each stage mirrors half this branch; the branch runs at twice a stage's current to halve its noise power against one stage} 240 845 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 800 0 0 {name=Nvbp_sink l=40n nfin=240}
 C {lab_pin.sym} 540 770 0 1 {name=l121 lab=vbp}
 C {lab_pin.sym} 500 800 0 0 {name=l122 lab=vbn}
 C {lab_pin.sym} 540 830 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l124 lab=vss}
-C {pfet_lvt.sym} 780 800 0 0 {name=Nvbp_diode l=40n nfin=24}
+C {pfet_lvt.sym} 780 800 0 0 {name=Nvbp_diode l=40n nfin=240}
 C {lab_pin.sym} 800 770 0 1 {name=l125 lab=vbp}
 C {lab_pin.sym} 760 800 0 0 {name=l126 lab=vbp}
 C {lab_pin.sym} 800 830 0 1 {name=l127 lab=vdd}
@@ -214,13 +214,45 @@ C {lab_pin.sym} 1300 1030 0 0 {name=l148 lab=vss}
 C {capa.sym} 1560 1000 0 0 {name=Cwire_vadd value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1560 970 0 0 {name=l149 lab=vadd}
 C {lab_pin.sym} 1560 1030 0 0 {name=l150 lab=vss}
-C {iopin.sym} 0 1300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 80 1300 0 0 {name=p2 lab=vss}
-C {ipin.sym} 160 1300 0 0 {name=p3 lab=en}
-C {ipin.sym} 240 1300 0 0 {name=p4 lab=vctrl}
-C {opin.sym} 320 1300 0 0 {name=p5 lab=iref}
-C {opin.sym} 400 1300 0 0 {name=p6 lab=vbn}
-C {opin.sym} 480 1300 0 0 {name=p7 lab=vbp}
-C {opin.sym} 560 1300 0 0 {name=p8 lab=vref_lo}
-C {opin.sym} 640 1300 0 0 {name=p9 lab=vref_mid}
-C {opin.sym} 720 1300 0 0 {name=p10 lab=vref_hi}
+C {nfet_lvt.sym} 0 1200 0 0 {name=Nfixed_sink l=40n nfin=100}
+C {lab_pin.sym} 20 1170 0 1 {name=l_Nfixed_sink_d lab=pfixed}
+C {lab_pin.sym} -20 1200 0 0 {name=l_Nfixed_sink_g lab=gate}
+C {lab_pin.sym} 20 1230 0 1 {name=l_Nfixed_sink_s lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l_Nfixed_sink_b lab=vss}
+T {nfin=100: 1.25 times Nsense, the fixed share of the two-stage diode branch (about 460 uA at tt, the drain sitting at 0.2 V)} -20 1245 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 1200 0 0 {name=Nfixed_diode l=80n nfin=160}
+C {lab_pin.sym} 280 1170 0 1 {name=l_Nfixed_diode_d lab=pfixed}
+C {lab_pin.sym} 240 1200 0 0 {name=l_Nfixed_diode_g lab=pfixed}
+C {lab_pin.sym} 280 1230 0 1 {name=l_Nfixed_diode_s lab=fixed_diode_source}
+C {lab_pin.sym} 280 1200 0 1 {name=l_Nfixed_diode_b lab=vdd}
+T {nfin=160 l=80n: twice the minimum length for flicker, about 3 uA a fin} 240 1245 0 0 0.2 0.2 {}
+C {res.sym} 780 1200 0 0 {name=Rfixed_source value="\{190*rscale\}" m=1}
+C {lab_pin.sym} 780 1170 0 0 {name=l_Rfixed_source_a lab=vdd}
+C {lab_pin.sym} 780 1230 0 0 {name=l_Rfixed_source_b lab=fixed_source}
+T {190 Ohm under each side of the pmos pair, matched so the copy is 1 to 1} 760 1245 0 0 0.2 0.2 {}
+C {res.sym} 1040 1200 0 0 {name=Rfixed_diode_source value="\{190*rscale\}" m=1}
+C {lab_pin.sym} 1040 1170 0 0 {name=l_Rfixed_diode_source_a lab=vdd}
+C {lab_pin.sym} 1040 1230 0 0 {name=l_Rfixed_diode_source_b lab=fixed_diode_source}
+C {capa.sym} 1300 1200 0 0 {name=Cwire_fixed_source value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1300 1170 0 0 {name=l_Cwire_fixed_source_a lab=fixed_source}
+C {lab_pin.sym} 1300 1230 0 0 {name=l_Cwire_fixed_source_b lab=vss}
+C {capa.sym} 1560 1200 0 0 {name=Cwire_fixed_diode_source value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1560 1170 0 0 {name=l_Cwire_fixed_diode_source_a lab=fixed_diode_source}
+C {lab_pin.sym} 1560 1230 0 0 {name=l_Cwire_fixed_diode_source_b lab=vss}
+C {capa.sym} 520 1200 0 0 {name=Cwire_pfixed value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 520 1170 0 0 {name=l_Cwire_pfixed_a lab=pfixed}
+C {lab_pin.sym} 520 1230 0 0 {name=l_Cwire_pfixed_b lab=vss}
+T {nfin=80: forty times Nmirror, so pbias and iref stay at Iunit} 1280 45 0 0 0.2 0.2 {}
+T {nfin=10: holds the gate low against the larger amplifier while disabled} 1020 445 0 0 0.2 0.2 {}
+T {l=80n nfin=40, all four V-to-I mirrors: twice the first cut's length for flicker, ten times its fins for two stages' current} 760 645 0 0 0.2 0.2 {}
+T {nfin=240, vbp sink and diode: the same size as the vbn diode, so the p starve devices mirror it 5 to 2 as well} 500 845 0 0 0.2 0.2 {}
+C {iopin.sym} 0 1500 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 80 1500 0 0 {name=p2 lab=vss}
+C {ipin.sym} 160 1500 0 0 {name=p3 lab=en}
+C {ipin.sym} 240 1500 0 0 {name=p4 lab=vctrl}
+C {opin.sym} 320 1500 0 0 {name=p5 lab=iref}
+C {opin.sym} 400 1500 0 0 {name=p6 lab=vbn}
+C {opin.sym} 480 1500 0 0 {name=p7 lab=vbp}
+C {opin.sym} 560 1500 0 0 {name=p8 lab=vref_lo}
+C {opin.sym} 640 1500 0 0 {name=p9 lab=vref_mid}
+C {opin.sym} 720 1500 0 0 {name=p10 lab=vref_hi}
