@@ -61,90 +61,90 @@ C {lab_pin.sym} 540 170 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 500 200 0 0 {name=l40 lab=outn}
 C {lab_pin.sym} 540 230 0 1 {name=l41 lab=vns}
 C {lab_pin.sym} 540 200 0 1 {name=l42 lab=vss}
-C {nfet_lvt.sym} 780 200 0 0 {name=Nswitch_outp0 l=20n nfin=5}
+C {nfet_lvt.sym} 780 200 0 0 {name=Nswitch_outp0 l=20n nfin=6}
 C {lab_pin.sym} 800 170 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 760 200 0 0 {name=l44 lab=band0}
 C {lab_pin.sym} 800 230 0 1 {name=l45 lab=bank_outp0}
 C {lab_pin.sym} 800 200 0 1 {name=l46 lab=vss}
-T {unit 6.5f: band 15 at vref_lo stays below 2.475 GHz in ff; switch fins follow the bit weight} 760 245 0 0 0.2 0.2 {}
-C {capa.sym} 1040 200 0 0 {name=Cbank_outp0 value="\{6.5f*cscale\}" m=1}
+T {unit 7.8f: band 15 at vref_lo stays below 2.475 GHz in ff; switch fins follow the bit weight} 760 245 0 0 0.2 0.2 {}
+C {capa.sym} 1040 200 0 0 {name=Cbank_outp0 value="\{7.8f*cscale\}"}" m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l47 lab=bank_outp0}
 C {lab_pin.sym} 1040 230 0 0 {name=l48 lab=vss}
 C {capa.sym} 1300 200 0 0 {name=Cwire_outp0 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l49 lab=bank_outp0}
 C {lab_pin.sym} 1300 230 0 0 {name=l50 lab=vss}
-C {nfet_lvt.sym} 1560 200 0 0 {name=Nswitch_outp1 l=20n nfin=10}
+C {nfet_lvt.sym} 1560 200 0 0 {name=Nswitch_outp1 l=20n nfin=12}
 C {lab_pin.sym} 1580 170 0 1 {name=l51 lab=outp}
 C {lab_pin.sym} 1540 200 0 0 {name=l52 lab=band1}
 C {lab_pin.sym} 1580 230 0 1 {name=l53 lab=bank_outp1}
 C {lab_pin.sym} 1580 200 0 1 {name=l54 lab=vss}
-C {capa.sym} 1820 200 0 0 {name=Cbank_outp1 value="\{13f*cscale\}" m=1}
+C {capa.sym} 1820 200 0 0 {name=Cbank_outp1 value="\{15.6f*cscale\}"}" m=1}
 C {lab_pin.sym} 1820 170 0 0 {name=l55 lab=bank_outp1}
 C {lab_pin.sym} 1820 230 0 0 {name=l56 lab=vss}
 C {capa.sym} 0 400 0 0 {name=Cwire_outp1 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l57 lab=bank_outp1}
 C {lab_pin.sym} 0 430 0 0 {name=l58 lab=vss}
-C {nfet_lvt.sym} 260 400 0 0 {name=Nswitch_outp2 l=20n nfin=20}
+C {nfet_lvt.sym} 260 400 0 0 {name=Nswitch_outp2 l=20n nfin=24}
 C {lab_pin.sym} 280 370 0 1 {name=l59 lab=outp}
 C {lab_pin.sym} 240 400 0 0 {name=l60 lab=band2}
 C {lab_pin.sym} 280 430 0 1 {name=l61 lab=bank_outp2}
 C {lab_pin.sym} 280 400 0 1 {name=l62 lab=vss}
-C {capa.sym} 520 400 0 0 {name=Cbank_outp2 value="\{26f*cscale\}" m=1}
+C {capa.sym} 520 400 0 0 {name=Cbank_outp2 value="\{31.2f*cscale\}"}" m=1}
 C {lab_pin.sym} 520 370 0 0 {name=l63 lab=bank_outp2}
 C {lab_pin.sym} 520 430 0 0 {name=l64 lab=vss}
 C {capa.sym} 780 400 0 0 {name=Cwire_outp2 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 780 370 0 0 {name=l65 lab=bank_outp2}
 C {lab_pin.sym} 780 430 0 0 {name=l66 lab=vss}
-C {nfet_lvt.sym} 1040 400 0 0 {name=Nswitch_outp3 l=20n nfin=40}
+C {nfet_lvt.sym} 1040 400 0 0 {name=Nswitch_outp3 l=20n nfin=48}
 C {lab_pin.sym} 1060 370 0 1 {name=l67 lab=outp}
 C {lab_pin.sym} 1020 400 0 0 {name=l68 lab=band3}
 C {lab_pin.sym} 1060 430 0 1 {name=l69 lab=bank_outp3}
 C {lab_pin.sym} 1060 400 0 1 {name=l70 lab=vss}
-C {capa.sym} 1300 400 0 0 {name=Cbank_outp3 value="\{52f*cscale\}" m=1}
+C {capa.sym} 1300 400 0 0 {name=Cbank_outp3 value="\{62.4f*cscale\}"}" m=1}
 C {lab_pin.sym} 1300 370 0 0 {name=l71 lab=bank_outp3}
 C {lab_pin.sym} 1300 430 0 0 {name=l72 lab=vss}
 C {capa.sym} 1560 400 0 0 {name=Cwire_outp3 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1560 370 0 0 {name=l73 lab=bank_outp3}
 C {lab_pin.sym} 1560 430 0 0 {name=l74 lab=vss}
-C {nfet_lvt.sym} 1820 400 0 0 {name=Nswitch_outn0 l=20n nfin=5}
+C {nfet_lvt.sym} 1820 400 0 0 {name=Nswitch_outn0 l=20n nfin=6}
 C {lab_pin.sym} 1840 370 0 1 {name=l75 lab=outn}
 C {lab_pin.sym} 1800 400 0 0 {name=l76 lab=band0}
 C {lab_pin.sym} 1840 430 0 1 {name=l77 lab=bank_outn0}
 C {lab_pin.sym} 1840 400 0 1 {name=l78 lab=vss}
-C {capa.sym} 0 600 0 0 {name=Cbank_outn0 value="\{6.5f*cscale\}" m=1}
+C {capa.sym} 0 600 0 0 {name=Cbank_outn0 value="\{7.8f*cscale\}"}" m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l79 lab=bank_outn0}
 C {lab_pin.sym} 0 630 0 0 {name=l80 lab=vss}
 C {capa.sym} 260 600 0 0 {name=Cwire_outn0 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 260 570 0 0 {name=l81 lab=bank_outn0}
 C {lab_pin.sym} 260 630 0 0 {name=l82 lab=vss}
-C {nfet_lvt.sym} 520 600 0 0 {name=Nswitch_outn1 l=20n nfin=10}
+C {nfet_lvt.sym} 520 600 0 0 {name=Nswitch_outn1 l=20n nfin=12}
 C {lab_pin.sym} 540 570 0 1 {name=l83 lab=outn}
 C {lab_pin.sym} 500 600 0 0 {name=l84 lab=band1}
 C {lab_pin.sym} 540 630 0 1 {name=l85 lab=bank_outn1}
 C {lab_pin.sym} 540 600 0 1 {name=l86 lab=vss}
-C {capa.sym} 780 600 0 0 {name=Cbank_outn1 value="\{13f*cscale\}" m=1}
+C {capa.sym} 780 600 0 0 {name=Cbank_outn1 value="\{15.6f*cscale\}"}" m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l87 lab=bank_outn1}
 C {lab_pin.sym} 780 630 0 0 {name=l88 lab=vss}
 C {capa.sym} 1040 600 0 0 {name=Cwire_outn1 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1040 570 0 0 {name=l89 lab=bank_outn1}
 C {lab_pin.sym} 1040 630 0 0 {name=l90 lab=vss}
-C {nfet_lvt.sym} 1300 600 0 0 {name=Nswitch_outn2 l=20n nfin=20}
+C {nfet_lvt.sym} 1300 600 0 0 {name=Nswitch_outn2 l=20n nfin=24}
 C {lab_pin.sym} 1320 570 0 1 {name=l91 lab=outn}
 C {lab_pin.sym} 1280 600 0 0 {name=l92 lab=band2}
 C {lab_pin.sym} 1320 630 0 1 {name=l93 lab=bank_outn2}
 C {lab_pin.sym} 1320 600 0 1 {name=l94 lab=vss}
-C {capa.sym} 1560 600 0 0 {name=Cbank_outn2 value="\{26f*cscale\}" m=1}
+C {capa.sym} 1560 600 0 0 {name=Cbank_outn2 value="\{31.2f*cscale\}"}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l95 lab=bank_outn2}
 C {lab_pin.sym} 1560 630 0 0 {name=l96 lab=vss}
 C {capa.sym} 1820 600 0 0 {name=Cwire_outn2 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1820 570 0 0 {name=l97 lab=bank_outn2}
 C {lab_pin.sym} 1820 630 0 0 {name=l98 lab=vss}
-C {nfet_lvt.sym} 0 800 0 0 {name=Nswitch_outn3 l=20n nfin=40}
+C {nfet_lvt.sym} 0 800 0 0 {name=Nswitch_outn3 l=20n nfin=48}
 C {lab_pin.sym} 20 770 0 1 {name=l99 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=band3}
 C {lab_pin.sym} 20 830 0 1 {name=l101 lab=bank_outn3}
 C {lab_pin.sym} 20 800 0 1 {name=l102 lab=vss}
-C {capa.sym} 260 800 0 0 {name=Cbank_outn3 value="\{52f*cscale\}" m=1}
+C {capa.sym} 260 800 0 0 {name=Cbank_outn3 value="\{62.4f*cscale\}"}" m=1}
 C {lab_pin.sym} 260 770 0 0 {name=l103 lab=bank_outn3}
 C {lab_pin.sym} 260 830 0 0 {name=l104 lab=vss}
 C {capa.sym} 520 800 0 0 {name=Cwire_outn3 value="\{0.15f*wire\}" m=1}
@@ -156,6 +156,13 @@ C {lab_pin.sym} 780 830 0 0 {name=l108 lab=vss}
 C {capa.sym} 1040 800 0 0 {name=Cwire_vns value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1040 770 0 0 {name=l109 lab=vns}
 C {lab_pin.sym} 1040 830 0 0 {name=l110 lab=vss}
+C {capa.sym} 1300 800 0 0 {name=Cload_outp value="\{6f*cscale\}" m=1}
+C {lab_pin.sym} 1300 770 0 0 {name=l_Cload_outp_a lab=outp}
+C {lab_pin.sym} 1300 830 0 0 {name=l_Cload_outp_b lab=vss}
+T {6f fixed load: slows band 0, which has speed to spare, for the divider's margin and a smaller bank step against the band span} 1280 845 0 0 0.2 0.2 {}
+C {capa.sym} 1560 800 0 0 {name=Cload_outn value="\{6f*cscale\}" m=1}
+C {lab_pin.sym} 1560 770 0 0 {name=l_Cload_outn_a lab=outn}
+C {lab_pin.sym} 1560 830 0 0 {name=l_Cload_outn_b lab=vss}
 C {ipin.sym} 0 1100 0 0 {name=p1 lab=inp}
 C {ipin.sym} 80 1100 0 0 {name=p2 lab=inn}
 C {opin.sym} 160 1100 0 0 {name=p3 lab=outp}
