@@ -32,9 +32,9 @@ def window(vdd):
     return WINDOW_LOW, vdd - WINDOW_TOP_MARGIN
 
 
-# the slow corner's ring is the guess itself at band 15 and the window's bottom (ss, 125 C, wire 2), and the others
-# run at least this much faster at every band and temperature, with 10 % to spare
-SPEED = {"ss": 1.0, "tt": 1.35, "ff": 1.5}
+# the slow corner's ring runs at 0.92 of the guess at band 15 and the window's bottom (ss, 125 C, wire 2), and the
+# others run at least this much faster at every band and temperature, with 10 % to spare
+SPEED = {"ss": 0.8, "tt": 1.08, "ff": 1.2}
 
 
 def expected_frequency(band, vctrl, speed=1.0):
