@@ -135,7 +135,7 @@ T {nfin=480: takes current away as vctrl falls and works in the lower half of th
 C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{3.27k*rscale\}"}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
-T {3.27k: a tenth of the first cut with ten times the device, so the gain at lock stays between 0.55 and 0.8 of f per volt with the n side and the resistor's noise referred to vctrl is about 7 nV/rtHz} 500 645 0 0 0.2 0.2 {}
+T {3.27k: a tenth of the first cut with ten times the device, so the gain at lock stays near the first cut's with the n side; the resistor's noise referred to vctrl is about 7 nV/rtHz} 500 645 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=40}
 C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vsub}
 C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vsub}
