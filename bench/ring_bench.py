@@ -366,7 +366,7 @@ def loop_tuning(where, settings, frequencies):
     """The loop model's tuning from every band at the window's ends and at the calibration taps."""
     voltages = [window(where.vdd)[0], *taps(where.vdd), window(where.vdd)[1]]
     grid = characterise.tuning_grid(settings, frequencies, range(BANDS), voltages)
-    return params.Tuning(np.arange(BANDS), voltages, grid)
+    return params.MeasuredTuning(np.arange(BANDS), voltages, grid)
 
 
 def middle_error(where, settings, frequencies, tuning):
@@ -392,7 +392,8 @@ def loop_figures(where, run_folder, settings, frequencies):
         tuning = loop_tuning(where, settings, frequencies)
         corner = characterise.loop_corner(where, run_folder, tuning, pump)
         result = characterise.loop_figures(corner)
-        result["tuning_residual_pct"] = 100 * tuning.residual()
+        # the model bench's survey fits the period over five bands; this says how far that fit would miss here
+        result["tuning_residual_pct"] = 100 * params.Tuning(tuning.bands, tuning.vctrls, tuning.freqs).residual()
         result["tuning_mid_err_pct"] = 100 * middle_error(where, settings, frequencies, tuning)
     except (ValueError, TypeError, measure.MeasureError) as error:
         print(f"ring: loop model not computed: {error}", file=sys.stderr)

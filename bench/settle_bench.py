@@ -224,7 +224,10 @@ def plot_lock(path, time, vctrl, ref, errors):
 def settle(where, run_folder, fit, icp_code, plot=None):
     """The settling run from the fit's lock voltage with a phase error, and its lock figures."""
     shutil.copy(common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp", run_folder / "ctrl_cosim.vvp")
-    common.ngspice(loop_deck(where, run_folder, fit, icp_code), run_folder, "settle")
+    # with the five-fold bias cell the time step collapsed 0.15 ns into the run under KLU at tt wire 2, and the
+    # default solver ran through (by hand), so that solver is the second start
+    deck = loop_deck(where, run_folder, fit, icp_code)
+    characterise.converged(run_folder, "settle", [deck, deck.replace(common.OPTIONS, ".options method=trap")])
 
     try:
         time, waves = measure.read_wrdata(run_folder / "settle.txt", ["ref", "fb", "vctrl"])

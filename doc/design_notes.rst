@@ -89,6 +89,48 @@ Gain spread over temperature
    difference is 65 at ff and 125 C against 67. Moving the whole gain can't fix both ends. Temperature compensation of
    the fixed share, or 1024-cycle counts, is the next step.
 
+Gain spread wider after the five-fold ring
+   The five-fold ring and ten-fold V-to-I (see Phase noise) give 0.505 to 0.803 of f per volt (ring bench by hand,
+   ff 125 C wire 1 and ss -40 C wire 2) and a count difference of 59.8 at ff 125 C, a wider spread than the first
+   cut's. The fixed share follows vdd while the V-to-I's slope does not (about 10 % between ss and ff), and the V-to-I
+   devices' own resistance is a quarter of the degeneration, so its gain falls about 10 % from -40 to 125 C. A plain
+   change of either resistor moves both ends the same way. Not mended: rows ring_gain_low and ring_gain_high stay
+   listed with this second attempt.
+
+Phase noise
+-----------
+
+Bias chain noise ten times the budget
+   The noise bench on the calibrated loop as it first landed (one stage of 24 fins, 48.4 uA a stage, 0.17 mW) gave
+   19.8 ps at tt wire 1 and 21.6 ps at ss wire 2 (limit 4.0). The bias chain gave 19.6 and 20.7 ps of it (222 nV/rtHz
+   at vctrl at 10 MHz against R1's 8.9 nV/rtHz), the ring's devices 2.42 and 6.22 ps, the pump in its reset pulse 0.99
+   and 1.20 ps, and R1 0.68 and 0.81 ps. The largest bias terms at tt were the fixed share's reference path: Nmirror
+   10.4 ps alone, Nsense 9.3 ps, Nbias_diode 9.0 ps, Rbias 5.7 ps and Nfixed 4.3 ps, because a 10.5 uA core was copied
+   five-fold into the stages' current.
+
+Ring and bias scaled for noise
+   Every device and capacitor of the stage went to five times the first cut (120-fin inverters and starve devices,
+   30-fin keepers at 40 nm, 300 fF decoupling, a 7.8 fF bank unit), about 1 mA of starve current and 0.67 mW at the
+   5.0 GHz lock point. The reference core now carries forty Iunit (Rbias 583 Ohm), and the fixed share is a 100-fin
+   copy of the core's gate into a degenerated 1:1 pmos pair at 80 nm, so no small device is multiplied into the
+   ring's current. The V-to-I has ten times the devices with a tenth of the degeneration, its mirrors are at 80 nm,
+   and the vbn and vbp diodes are two stages' size. Iref, the taps and the pump are unchanged. With a small deck of
+   the bias cell driving five stages' starve devices (tt, vctrl 0.35 V, .noise) the summed starve current's relative
+   noise fell from 2.55e-7 to 4.4e-8 /rtHz at 1 MHz. The noise bench then gave 4.59 ps at tt wire 1: bias chain 4.13
+   ps (45 nV/rtHz at vctrl at 10 MHz), ring 1.67 ps, pump 0.79 ps and R1 0.73 ps. The largest bias terms are now the
+   vbn diode (1.87 ps), the fixed-share sink (1.59 ps), the core's sense device (1.48 ps) and the tap divider through
+   the core's amplifier (Rtop, 1.15 ps). The bias cell draws 1.71 mW. Row jitter stays listed with this attempt.
+
+Low-pass on the fixed share not built
+   An RC at the fixed share's gate with its pole at 100 kHz or below would remove the sink, core and divider terms,
+   about 3.2 ps of the 4.13. Three tries failed. A value written 2M is 2 milliohm to SPICE (2Meg is meant). At 2 MOhm
+   and 1.2 pF the resistor's own noise, only divided by the pole's ratio, was larger than what it filtered, so the
+   resistor must be near 50 kOhm with about 48 pF. That 2.4 us time constant leaves the gate near half the supply
+   through every bench's few nanoseconds of warm-up (band 0 ran at 3.8 GHz instead of 7.8 GHz at tt, and the ring bench
+   found only six tap edges), and a 1 GOhm resistor with a small capacitor drops 173 mV of a 200-fin pmos's gate
+   leakage at 125 C. The filter needs a bypass switch that the sequencer opens after the bias wait, with benches that
+   drive it, or benches started from the bias operating point.
+
 Interpolator and phases
 -----------------------
 
@@ -101,6 +143,15 @@ Odd step far off with fast taps
 Output pmos dominated the random step
    The slow edge on the shorted node lets the output stage's pmos set the timing. Three output fingers a side cut this
    term.
+
+Larger interpolators stopped the ring bench at ff and -40 C
+   For two interpolators' mismatch term of 0.30 ps the inputs and outputs were to go to about four times the first
+   cut. With 20 input fingers and 3, 6, 7, 9, 12 or 15 output fingers, or 8 and 6, the ring bench stopped on a
+   collapsed time step at vctrl 0.8 to 3.4 ns into its start at ff -40 C wire 1, with or without KLU, and on the first
+   cut's ring as well; a 1 fF load on the output or 3 fF on mid did not help, and the waveforms show a few mV of
+   trapezoidal ringing on the outputs and the mux-input stand-in. The cause is not found. The interpolator keeps
+   8 input and 3 output fingers, which run at every point tried, so the step budget's interpolator term is still
+   above 0.30 ps.
 
 Divider
 -------

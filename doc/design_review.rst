@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added cases S1 to S3. The first loop that landed was then read as at a design review
-(F1 to F9), and the plan as revised for those findings once more (P1 to P5). Each finding is kept below with the test
+(F1 to F9), the plan as revised for those findings once more (P1 to P5), and the calibrated loop (C1 to C6). Each finding is kept below with the test
 or run that covers it.
 The status column says whether that test or run is built and run in the sign-off configuration
 (``signoff/spreadclock.toml``) or still listed in ``signoff/pending``.
@@ -121,7 +121,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The ring's frequency moved 4.2 % between a 2 ps and a 3 ps maximum step.
      - A convergence run of the ring, recorded, and a step within 0.5 % of the finest.
-     - Not built yet.
+     - ``make ring-convergence`` (band 0 and 15 at the window's ends, tt and ff, 0.5 to 3 ps), run outside CI and recorded in the design notes: the ring bench's 3 ps step reads within 0.40 % of a 0.5 ps step on the first cut's ring. Built.
    * - F6
      - medium
      - Row mux_jumps counted 201 of 203 jumps as bad and the mux bench failed its operating point at ff.
@@ -135,8 +135,8 @@ The status column says whether that test or run is built and run in the sign-off
    * - F8
      - high
      - The starve devices mirrored a 4-fin diode at about 60 to 1, so the bias chain's noise set the ring's.
-     - The vbn and vbp diodes are 24 fins against five 24-fin starve devices, 5 to 1.
-     - Noise bench and row jitter: 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2, 19.6 and 20.7 ps of it from the bias chain. Open.
+     - The vbn and vbp diodes are 240 fins against five 120-fin starve devices, 5 to 2, with the V-to-I's mirrors at 80 nm (C1).
+     - Noise bench and row jitter. Before C1's changes 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2, 19.6 and 20.7 ps of it from the bias chain (noise bench by hand). After them, see C1. Open.
    * - F9
      - medium
      - Unselected pump legs still switched with up and dn, so their leakage reached vctrl, and the idle dummy sat up to 53 mV from vctrl.
@@ -167,3 +167,33 @@ The status column says whether that test or run is built and run in the sign-off
      - The mux grouped four consecutive phases, so the jumps from one phase could not stand for the others.
      - Phase j in group j mod 5, with a netlist check of the rotation.
      - Not built yet; row mux_jumps is listed.
+   * - C1
+     - high
+     - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
+     - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy, the V-to-I at ten times its devices with a tenth of the degeneration, mirrors at 80 nm. The low-pass at the fixed share's gate is not built (design notes, Phase noise).
+     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built. @JITTER@ Open, listed.
+   * - C2
+     - high
+     - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
+     - More fingers, drawn per finger in the mismatch run.
+     - The interpolator has eight input and three output fingers; larger ones stopped the ring bench at ff -40 C (design notes). The steps bench and its per-finger draw are not built yet. Open.
+   * - C3
+     - high
+     - The mux register's output lands about 80 ps after its clock at tt and 1.6 to 1.8 times later at ss with doubled wire loads, on the new phase's rising edge of a +3 jump.
+     - Centre the register's output change in the 70 to 170 ps window at every corner; start the mux bench with a supply ramp under reset.
+     - Row mux_jumps. Not changed yet; listed.
+   * - C4
+     - medium
+     - With the jumps on, a 20 ps start makes the agreement measure read the anchor's error rather than the model's.
+     - Start the ten cycles 60 to 80 ps from lock and anchor the model's ring on whole fb periods.
+     - Rows model_agreement and model_agreement_gain. Not changed yet: the loop bench starts 20 ps from lock with the jumps off.
+   * - C5
+     - medium
+     - The bandwidth, peaking and code rows run only at each corner's own temperature, while the ring's gain is at its ends at ff 125 C and ss -40 C.
+     - The same figures at both temperature ends at every corner and wire.
+     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. @BWTEMP@
+   * - C6
+     - medium
+     - The loop bench's ten transistor cycles still run with the jumps off.
+     - Run the jumps with the reference source without breakpoints and the start of C4.
+     - Rows lock_count, lock_sign, model_agreement and model_agreement_gain. Not changed yet.

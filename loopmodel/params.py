@@ -155,6 +155,24 @@ class Tuning:
         return None
 
 
+class MeasuredTuning(Tuning):
+    """Tuning measured at every band code, where each band follows its own measured points. The quadratic in
+    the band code misses a bank with a fixed load by a few percent at some bands, which moves the gain at lock
+    that the loop sees."""
+
+    def __init__(self, bands, vctrls, freqs):
+        super().__init__(bands, vctrls, freqs)
+        if sorted(self.bands.tolist()) != list(range(BAND_CODES)):
+            raise ValueError(f"measured tuning needs every band code 0 to {BAND_CODES - 1}")
+        self._rows = {int(band): row for band, row in zip(self.bands, self.freqs)}
+
+    def fitted(self, band):
+        band = self._band(band)
+        if band != round(band):
+            raise ValueError(f"band {band:g} is not a band code")
+        return self._rows[int(band)]
+
+
 class LineTuning(Tuning):
     """One band's tuning as a straight line through (v0, f0) with slope df/dv, for a loop that never leaves
     its band and whose ring was measured at the lock point itself."""

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from loopmodel import calibration, linear  # noqa: E402
-from loopmodel.params import Corner, Tuning  # noqa: E402
+from loopmodel.params import Corner, MeasuredTuning, Tuning  # noqa: E402
 
 VCTRLS = [0.15, 0.25, 0.35, 0.45, 0.55]
 
@@ -67,6 +67,27 @@ def test_tuning_residual_of_one_bent_point():
 def test_tuning_rejects_garbled_input(bands, vctrls, freqs):
     with pytest.raises(ValueError):
         Tuning(bands, vctrls, freqs)
+
+
+def test_measured_tuning_keeps_each_band():
+    # band 5 measured 3 % slow: the quadratic spreads that error, the measured tuning returns it as it is
+    bands = list(range(16))
+    rows = [[surface(b, v) * (0.97 if b == 5 else 1.0) for v in VCTRLS] for b in bands]
+    measured, fitted = MeasuredTuning(bands, VCTRLS, rows), Tuning(bands, VCTRLS, rows)
+    assert measured.residual() == 0.0
+    assert fitted.residual() > 0.01
+    assert measured.frequency(5, 0.35) == pytest.approx(0.97 * surface(5, 0.35), rel=1e-12)
+    assert measured.frequency(4, 0.35) == pytest.approx(surface(4, 0.35), rel=1e-12)
+    assert measured.gain(6, 0.3) == pytest.approx(6.8e9 * 0.7 / 1.6, rel=1e-9)
+
+
+def test_measured_tuning_needs_every_band_code():
+    rows = [[surface(b, v) for v in VCTRLS] for b in range(15)]
+    with pytest.raises(ValueError):
+        MeasuredTuning(list(range(15)), VCTRLS, rows)
+    tuning = MeasuredTuning(list(range(16)), VCTRLS, rows + [[surface(15, v) for v in VCTRLS]])
+    with pytest.raises(ValueError):
+        tuning.frequency(2.5, 0.3)
 
 
 def test_tuning_rejects_band_outside_bank():
