@@ -23,8 +23,9 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
 # kicks: one every KICK_SPACING cycles on ph0, read SETTLE_CYCLES after it, their charge alternating in sign. The ring
 # runs at its final period 1.7 ns after the supply ramp at tt, so the quiet cycles before the kicks start at 2 ns. By
 # hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by
-# phase): a second-order delay of about +27 fs at 0.1 fC against shifts of 40 to 390 fs
-KICKS = 20
+# phase): a second-order delay of about +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after
+# each kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two
+KICKS = 12
 KICK_SPACING = 3
 SETTLE_CYCLES = 2
 KICK_CHARGE = 0.1e-15
@@ -38,6 +39,9 @@ HELD_POINTS = 8
 NOISE_SWEEP = "dec 2 1e3 1e9"
 ISF_NODES = PHASES
 BENCH_DEVICES = {"npump_diode"}
+HELD_NODES = re.compile(r"(?i)^v\(xring\.\S+\)$")
+FLOP_RESET = "resetn"
+FLOP_SET = "setn"
 
 
 # ISF extraction
@@ -90,6 +94,12 @@ def kick_shifts(edges, kicks, period, settle=SETTLE_CYCLES):
 def isf_samples(shifts, phases, period, charge, q_max, points):
     """Gamma on an even grid of points over the cycle: a delay s after a charge dq (one for each kick, signed) is a
     phase step -2 pi s / T = Gamma dq / q_max."""
+    grid = np.arange(points) / points
+    return grid, isf_at(shifts, phases, period, charge, q_max, grid)
+
+
+def isf_at(shifts, phases, period, charge, q_max, at):
+    """Gamma at the phases at (0 to 1 of the cycle of tap 0), interpolated between the kicks around the cycle."""
     shifts, phases = np.asarray(shifts, float), np.asarray(phases, float)
     charge = np.broadcast_to(np.asarray(charge, float), shifts.shape)
     if shifts.shape != phases.shape or shifts.size < 8 or np.any(charge == 0):
@@ -98,8 +108,16 @@ def isf_samples(shifts, phases, period, charge, q_max, points):
     x, gamma = phases[order], (-2 * math.pi * shifts / period * q_max / charge)[order]
     if np.max(np.diff(np.concatenate((x, [x[0] + 1])))) > 0.2:
         raise measure.MeasureError("the kicks leave a gap of over a fifth of the cycle")
-    grid = np.arange(points) / points
-    return grid, np.interp(grid, x, gamma, period=1.0)
+    return np.interp(np.asarray(at, float) % 1.0, x, gamma, period=1.0)
+
+
+def moment_phases(edges, moments, period):
+    """Phase (0 to 1) of each moment in the cycle that starts at tap 0's rising edge before it."""
+    edges, moments = np.asarray(edges, float), np.asarray(moments, float)
+    if edges.size < 1 or not period > 0 or np.any(moments <= edges[0]):
+        raise measure.MeasureError("every held moment needs a rising edge of tap 0 before it")
+    before = edges[np.searchsorted(edges, moments, side="right") - 1]
+    return ((moments - before) / period) % 1.0
 
 
 def kick_capacitance(time, wave, kicks, charge, period, share=1 / 3):
@@ -165,7 +183,7 @@ def device_spectra(raw):
 
 
 def group(path):
-    """Source group of a device by its top instance: the bias cell, the pump or the ring with its tap loads."""
+    """Source group of a device by its top instance: the bias cell, the pump, the detector or the ring."""
     top = path.split(".")[0]
     if path in BENCH_DEVICES:
         return "bench"
@@ -173,6 +191,8 @@ def group(path):
         return "bias"
     if top == "xcp":
         return "pump"
+    if top == "xpfd":
+        return "detector"
     return "ring"
 
 
@@ -198,6 +218,38 @@ def ring_terms(gamma, spectra):
     return white_term, flicker_term
 
 
+def saved_state(text):
+    """Moment and node voltages of a state that ngspice's wrnodev wrote, as .ic lines under a header."""
+    moment = re.search(r"(?m)^\*\s*Recorded at simulation time:\s*(\S+)\s*$", text)
+    values = {}
+    for name, value in re.findall(r"(?m)^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$", text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"saved state: {value!r} of {name} is not a number") from None
+    if not moment or not values:
+        raise measure.MeasureError("saved state has no recorded moment or no node voltage")
+    try:
+        return float(moment.group(1)), values
+    except ValueError:
+        raise measure.MeasureError(f"saved state: moment {moment.group(1)!r} is not a number") from None
+
+
+def tap_levels(values):
+    try:
+        return [values[f"v(ph{i})"] for i in range(PHASES)]
+    except KeyError as missing:
+        raise measure.MeasureError(f"saved state has no tap voltage {missing}") from None
+
+
+def nodesets(values):
+    """.nodeset lines for the held deck's own nodes inside the ring."""
+    lines = [f".nodeset {name}={value:.6g}" for name, value in values.items() if HELD_NODES.match(name)]
+    if not lines:
+        raise measure.MeasureError("saved state holds no node of the ring")
+    return lines
+
+
 # decks
 
 def ring_cells(run_folder):
@@ -206,8 +258,9 @@ def ring_cells(run_folder):
     return netlist, kit
 
 
-def kick_deck(where, run_folder, band, vlock, kicks, charges, stop):
-    """The ring bench's deck at one setting, with charge kicks on ph0 and the jitter time step."""
+def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
+    """The ring bench's deck at one setting, with charge kicks on ph0, the jitter time step, the ring on its own
+    supply, and its state saved at each held moment."""
     text, _ = ring_bench.deck(where, run_folder, [(band, vlock)], "isf")
     points = ["0 0"]
     for kick, charge in zip(kicks, charges):
@@ -215,8 +268,18 @@ def kick_deck(where, run_folder, band, vlock, kicks, charges, stop):
         points += [f"{kick:.6g} 0", f"{kick + KICK_WIDTH / 2:.6g} {height:.6g}", f"{kick + KICK_WIDTH:.6g} 0"]
     source = f"Ikick 0 ph0 pwl({' '.join(points)})\n"
     text, count = re.subn(r"(?m)^\.tran .*$", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", text)
-    if count != 1 or "\n.ic " not in text:
-        raise common.BenchError("the ring bench's deck has no single .tran and .ic line to extend")
+    text, supplies = re.subn(r"(?m)^(Xring .*) vdd vss ring$", r"\1 vdd_ring vss ring\nVring_supply vdd vdd_ring 0",
+                             text)
+    text, data = re.subn(r"(?m)^(wrdata isf\.data .*)$", r"\1 i(vring_supply)", text)
+    if count != 1 or supplies != 1 or data != 1 or "\n.ic " not in text or "\n.control\nrun\n" not in text:
+        raise common.BenchError("the ring bench's deck has no single .tran, .ic, ring, run and wrdata line to extend")
+
+    # a stop at each held moment saves the whole state there, for the held decks' nodesets
+    steps = []
+    for k, moment in enumerate(moments):
+        steps += [f"stop when time gt {moment:.6g}", "run" if k == 0 else "resume", f"wrnodev state{k}.ic", "delete all"]
+    steps.append("resume")
+    text = text.replace("\n.control\nrun\n", "\n.control\n" + "\n".join(steps) + "\n", 1)
     return text.replace("\n.ic ", "\n" + source + ".ic ", 1)
 
 
@@ -241,25 +304,34 @@ def node_voltages(text):
     return values
 
 
-def held_deck(where, run_folder, band, vlock, levels, bias_nodes):
-    """The ring at DC with every tap held at its level of one cycle point after another, vbn and vbp held at the bias
-    cell's own levels: .noise of the current into ph0's holder at each point, then the gains of the ring's supply
-    current from vbn and vbp at the first point. The tap loads are left out: they reach a held tap only through their gates, and with them the operating
-    point did not converge in over a CPU minute at tt."""
-    lines = ["held ring noise"] + ring_lines(where, run_folder, band, vlock, levels[0])
+def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, gains=False):
+    """The ring at DC with every tap held at its level of one cycle point, vbn and vbp held at the bias cell's own
+    levels: .noise of the current into ph0's holder, and with gains those of the ring's supply current from vbn and
+    vbp. Every node inside starts from the kick transient's own state at that moment.
+
+    The tap loads are left out: they reach a held tap only through their gates. By hand at tt wire 1, one held point
+    with the ring bench's interpolators and mux inputs on the taps gave them 1.2e-5 of the noise into ph0's holder at
+    1 GHz and less below, for ten times the CPU of the operating point."""
+    lines = ["held ring noise"] + ring_lines(where, run_folder, band, vlock, level) + states
     lines += [f"Vbn vbn 0 dc {bias_nodes['vbn']:.6g} ac 0", f"Vbp vbp 0 dc {bias_nodes['vbp']:.6g} ac 0"]
     # .noise runs with ngspice's default solver, because KLU gives wrong noise. The bank's nodes float at DC
-    # behind their off switches, so a shunt gives them an operating point; its 1e12 ohm adds 1.3e-16 A/rtHz at
-    # 25 C, negligible
-    lines += [".options method=trap rshunt=1e12", ".control", "set filetype=ascii"]
-    for k, level in enumerate(levels):
-        lines += [f"alter vhold{i} dc={level[i]:.6g}" for i in range(PHASES)]
-        lines += [f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", f"setplot noise{2 * k + 1}", f"write held{k}.raw"]
-    lines += [f"alter vhold{i} dc={levels[0][i]:.6g}" for i in range(PHASES)]
-    lines += ["alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3", "let from_vbn = real(v(ring_current))",
-              "print from_vbn", "alter vbn acmag=0", "alter vbp acmag=1", "ac lin 1 1e3 1e3",
-              "let from_vbp = real(v(ring_current))", "print from_vbp", ".endc", ".end", ""]
-    return "\n".join(lines)
+    # behind their off switches, so a shunt gives them an operating point. With 1e12 ohm the operating point needed
+    # ngspice's transient start at every point (about 5 CPU s each at tt) and failed at ff and -40 C; with 1e9 ohm it
+    # converged directly in 0.3 s, and the noise into ph0's holder moved less than 2e-5 from 1e10 ohm (by hand, tt
+    # wire 1)
+    lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii",
+              f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}"]
+    if gains:
+        lines += ["alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3",
+                  "let from_vbn = real(v(ring_current))", "print from_vbn", "alter vbn acmag=0", "alter vbp acmag=1",
+                  "ac lin 1 1e3 1e3", "let from_vbp = real(v(ring_current))", "print from_vbp"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def held_variants(text):
+    """The held deck as it is, then with more gmin and source steps and iterations."""
+    return [text.replace("@OPTIONS@", ""),
+            text.replace("@OPTIONS@", "gminsteps=100 srcsteps=100 itl1=2000 itl6=2000")]
 
 
 def ring_lines(where, run_folder, band, vlock, level):
@@ -272,6 +344,7 @@ def ring_lines(where, run_folder, band, vlock, level):
     lines += ["Vring_supply vdd_ring 0 {vdd}", "Vring_ground vss_ring 0 0",
               f"Xring vbn vbp band3 band2 band1 band0 {phases} vdd_ring vss_ring ring"]
     lines += [f"Vhold{i} ph{i} 0 dc {level[i]:.6g} ac {1 if i == 0 else 0}" for i in range(PHASES)]
+
     # sensed currents as voltages: ph0's holder, and the mean of the ring's supply and ground currents
     lines += ["Hnode node_current 0 Vhold0 1", "Hsupply supply_half 0 Vring_supply -0.5",
               "Hring ring_current supply_half Vring_ground 0.5"]
@@ -320,6 +393,59 @@ def pump_deck(where, run_folder, vlock, code):
     return "\n".join(lines)
 
 
+def detector_cell(netlist_path):
+    """The detector as a cell named pfd_on whose flops take their reset and set from two last ports, flop_reset and
+    flop_set, in place of the nets they had, so that a bench can hold both flops set."""
+    ports, body = characterise.subckt(netlist_path, "pfd")
+    kit = common._kit_subcircuits()
+    flops, lines = 0, []
+    for line in body:
+        words = line.split()
+        cell = words[-1].lower() if words else ""
+        if words and words[0].lower().startswith("x") and cell in kit:
+            pins = [pin.lower() for pin in kit[cell].split("\n", 1)[0].split()[2:]]
+            if FLOP_RESET in pins and FLOP_SET in pins and len(pins) == len(words) - 2:
+                words[1 + pins.index(FLOP_RESET)] = "flop_reset"
+                words[1 + pins.index(FLOP_SET)] = "flop_set"
+                line, flops = " ".join(words), flops + 1
+        lines.append(line)
+    if flops != 2:
+        raise common.BenchError(f"the detector has {flops} flops with a reset and a set, not two")
+    return "\n".join([f".subckt pfd_on {' '.join(ports)} flop_reset flop_set"] + lines + [".ends pfd_on", ""])
+
+
+def detector_deck(where, run_folder, vlock, code):
+    """Detector, bias and pump at DC with both flops held set, as in the reset pulse before the reset arrives, ref and
+    fb high and vctrl held: .noise of the current into vctrl, with the detector's own output stages driving the pump's
+    switches."""
+    cells = common.netlist(run_folder, ["pfd", "bias", "cp"])
+    ports, nets = characterise._pump_nets(cells, code)
+    nets["vzero"] = "vctrl"
+    pfd_ports, _ = characterise.subckt(cells, "pfd")
+    pfd_nets = {port: port for port in pfd_ports}
+    pfd_nets.update({"ref": "vdd", "fb": "vdd"})
+    lines = ["detector noise", f".include {common.header(where, run_folder)}", f".include {cells}",
+             detector_cell(cells), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             f"Vhold vctrl 0 dc {vlock:.6g} ac 1", "Hpump pump_current 0 Vhold 1",
+             "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             f"Xpfd {' '.join(pfd_nets[port] for port in pfd_ports)} vdd vss pfd_on",
+             characterise.instance("cp", "cp", ports, nets),
+             # the operating point took 11 CPU s with the shunt and 15 s without it at tt (by hand)
+             ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000 rshunt=1e9",
+             ".control", "set filetype=ascii", f"noise v(pump_current) vhold {NOISE_SWEEP} 1", "setplot noise1",
+             "write detector.raw", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def same_pump(driven, ideal):
+    """Median ratio of the pump's own noise with the detector driving its switches to that with the pump deck's
+    ideal drives. Switches left off by the detector show as a ratio far below one."""
+    driven, ideal = np.asarray(driven, float), np.asarray(ideal, float)
+    if driven.shape != ideal.shape or driven.size < 1 or np.any(ideal <= 0) or not np.all(np.isfinite(driven)):
+        raise measure.MeasureError("the pump's noise must come at the same frequencies from both decks")
+    return float(np.median(driven / ideal))
+
+
 # lock point
 
 def lock_point(settings, frequencies, target=TARGET):
@@ -339,12 +465,6 @@ def lock_point(settings, frequencies, target=TARGET):
     if len(roots) != 1:
         raise measure.MeasureError("no single crossing of the target between the points")
     return float(roots[0]), float(curve.deriv()(roots[0]))
-
-
-def cycle_levels(time, waves, start, period, points):
-    """Tap voltages at points evenly spread over one cycle from start."""
-    moments = start + period * np.arange(points) / points
-    return [[float(np.interp(t, time, waves[f"ph{i}"])) for i in range(PHASES)] for t in moments]
 
 
 def option(name):
@@ -405,21 +525,31 @@ def run():
     loop = linear.open_loop(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2)
     cpu = {"lock": common.cpu_seconds()}
 
-    # charge kicks on ph0 at the lock point
+    # charge kicks on ph0 at the lock point, the ring's state saved at the held moments of a quiet cycle
     period = 1 / TARGET
     first = QUIET_START + QUIET_CYCLES * period
     kicks = first + period * (KICK_SPACING * np.arange(KICKS) + np.arange(KICKS) / KICKS)
     charges = KICK_CHARGE * (-1.0) ** np.arange(KICKS)
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
-    common.ngspice(kick_deck(where, run_folder, band, vlock, kicks, charges, stop), run_folder, "isf")
+    points = int(option("--held-points") or HELD_POINTS)
+    moments = first - 2 * period + period * np.arange(points) / points
+    for old in [*run_folder.glob("state*.ic"), *run_folder.glob("held*.raw")]:
+        old.unlink()
+    common.ngspice(kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments), run_folder, "isf")
     try:
-        time, waves = measure.read_wrdata(run_folder / "isf.data", [f"ph{i}" for i in range(PHASES)])
+        time, waves = measure.read_wrdata(run_folder / "isf.data", [f"ph{i}" for i in range(PHASES)] + ["ring"])
         edges = [measure.crossings(time, waves[f"ph{i}"], where.vdd / 2, "rise") for i in range(PHASES)]
         quiet = [tap[(tap > QUIET_START) & (tap < first)] for tap in edges]
         measured = ring_bench.tap_frequency(quiet)
         shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured)
+        ring_power = measure.mean_power(time, waves["ring"], where.vdd, quiet[0][0], quiet[0][-1])
+        states = [saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]
+    except OSError as error:
+        raise common.BenchError(f"isf: {error}") from None
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
+    if not ring_power > 0:
+        raise common.BenchError(f"isf: the ring draws {ring_power:g} W from its supply")
     period = 1 / measured
     cpu["isf"] = common.cpu_seconds()
     start = quiet[0][-2]
@@ -427,24 +557,33 @@ def run():
     swing = float(np.ptp(waves["ph0"][inside]))
     try:
         q_max = kick_capacitance(time, waves["ph0"], kicks[::2], KICK_CHARGE, period) * swing
+        held_phases = moment_phases(edges[0], [moment for moment, _ in states], period)
+        gamma = isf_at(shifts, phases, period, charges, q_max, held_phases)
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
-    # ring and bias noise at the held cycle points
-    levels = cycle_levels(time, waves, start, period, HELD_POINTS)
+    # ring noise at the held moments, from the transient's own state there
     bias_text, _ = common.ngspice(bias_deck(where, run_folder, vlock), run_folder, "bias_op")
     bias_nodes = node_voltages(bias_text)
-    held_text, _ = common.ngspice(held_deck(where, run_folder, band, vlock, levels, bias_nodes), run_folder, "held")
-    weights = starve_weights(held_text)
+    node_spectra = {}
+    for k, (_, values) in enumerate(states):
+        try:
+            level, starts = tap_levels(values), nodesets(values)
+        except measure.MeasureError as error:
+            raise common.BenchError(f"held point {k}: {error}") from None
+        text = held_deck(where, run_folder, band, vlock, level, bias_nodes, starts, f"held{k}.raw", gains=k == 0)
+        held_text, _ = characterise.converged(run_folder, f"held{k}", held_variants(text))
+        if k == 0:
+            weights = starve_weights(held_text)
+        try:
+            f_sweep, devices = device_spectra(read_raw(run_folder / f"held{k}.raw"))
+        except measure.MeasureError as error:
+            raise common.BenchError(f"held point {k}: {error}") from None
+        for name, spectrum in devices.items():
+            if group(name) == "ring":
+                node_spectra.setdefault(name, []).append(spectrum)
     common.ngspice(bias_noise_deck(where, run_folder, vlock, weights), run_folder, "bias_noise")
     try:
-        grid, gamma = isf_samples(shifts, phases, period, charges, q_max, HELD_POINTS)
-        node_spectra = {}
-        for k in range(HELD_POINTS):
-            f_sweep, devices = device_spectra(read_raw(run_folder / f"held{k}.raw"))
-            for name, spectrum in devices.items():
-                if group(name) == "ring":
-                    node_spectra.setdefault(name, []).append(spectrum)
         white, flicker = ring_terms(gamma, [np.array(s) for s in node_spectra.values()])
         bias_raw = read_raw(run_folder / "bias.raw")
         f_bias, bias_devices = device_spectra(bias_raw)
@@ -452,7 +591,6 @@ def run():
         bias_vctrl = {name: s / gain for name, s in bias_devices.items() if group(name) == "bias"}
     except measure.MeasureError as error:
         raise common.BenchError(f"noise: {error}") from None
-
     cpu["held"] = common.cpu_seconds()
 
     # pump current noise, on only in the reset pulse
@@ -463,6 +601,21 @@ def run():
         raise common.BenchError(f"pump noise: {error}") from None
     duty = reset * REF_HZ
     pump_current = duty * sum(s for name, s in pump_devices.items() if group(name) != "bench")
+
+    # the detector's output stages on the pump's switches, also only in the reset pulse
+    common.ngspice(detector_deck(where, run_folder, vlock, icp), run_folder, "detector_noise")
+    try:
+        f_detector, detector_devices = device_spectra(read_raw(run_folder / "detector.raw"))
+        ratio = same_pump(sum(s for name, s in detector_devices.items() if group(name) == "pump"),
+                          sum(s for name, s in pump_devices.items() if group(name) == "pump"))
+    except measure.MeasureError as error:
+        raise common.BenchError(f"detector noise: {error}") from None
+    if not 0.5 < ratio < 2:
+        raise common.BenchError(f"detector noise: the pump's noise is {ratio:.3g} times that with ideal drives, so "
+                                "its switches are not on as in the reset pulse")
+    detector_current = duty * sum(s for name, s in detector_devices.items() if group(name) == "detector")
+    if not np.any(detector_current > 0):
+        raise common.BenchError("detector noise: no device of the detector in the noise plot")
 
     # phase noise by source and the integrated jitter
     f = noise.offsets()
@@ -475,6 +628,8 @@ def run():
         "bias": noise.locked_from_vctrl(f, bias_psd, kvco, loop),
         "pump": noise.locked_from_vctrl(f, noise.pump_vctrl_psd(f, noise.resample(f_pump, pump_current, f), r1, c1, c2),
                                         kvco, loop),
+        "detector": noise.locked_from_vctrl(
+            f, noise.pump_vctrl_psd(f, noise.resample(f_detector, detector_current, f), r1, c1, c2), kvco, loop),
         "r1": noise.locked_from_vctrl(f, noise.resistor_vctrl_psd(f, r1, c1, c2, where.temp), kvco, loop),
     }
     total = sum(sources.values())
@@ -486,6 +641,9 @@ def run():
     for label, offset in (("1mhz", 1e6), ("10mhz", 10e6)):
         result[f"ring_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, ring_free)))
         result[f"bias_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, bias_free)))
+    result["ring_power_mw"] = ring_power * 1e3
+    result["ring_fom_dbc"] = noise.figure_of_merit(float(np.interp(1e6, f, ring_free)), measured, ring_power)
+    result["pump_driven_ratio"] = ratio
     result.update({
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,
         "band": band, "vlock_v": vlock, "kvco_ghz_v": kvco / 1e9, "icp": icp, "i_unit_ua": pump["i_unit"] * 1e6,
@@ -498,7 +656,8 @@ def run():
               for name, s in bias_vctrl.items()}
     for name, value in sorted(shares.items(), key=lambda item: -item[1])[:8]:
         result["jitter_bias_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = value * 1e12
-    result.update({"cpu_lock_s": cpu["lock"], "cpu_isf_s": cpu["isf"] - cpu["lock"], "cpu_held_s": cpu["held"] - cpu["isf"]})
+    result.update({"cpu_lock_s": cpu["lock"], "cpu_isf_s": cpu["isf"] - cpu["lock"], "cpu_held_s": cpu["held"] - cpu["isf"],
+                   "cpu_pump_s": common.cpu_seconds() - cpu["held"]})
     plot = option("--plot")
     if plot:
         plot_sources(plot, f, sources, f"phase noise by source, {where.tag}, 5.0 GHz, estimate")

@@ -89,6 +89,13 @@ def oscillator_phase_noise(f, gamma_rms, gamma_dc, q_max, white, flicker=0.0):
     return (gamma_rms ** 2 * white + gamma_dc ** 2 * np.asarray(flicker, float)) / (8 * math.pi ** 2 * q_max ** 2 * f ** 2)
 
 
+def figure_of_merit(ssb, f0, power, offset=1e6):
+    """FoM (dBc/Hz) = L(offset) - 20 log10(f0 / offset) + 10 log10(P / 1 mW), from L(offset) in 1/Hz and P in W."""
+    if not (ssb > 0 and f0 > 0 and power > 0 and offset > 0):
+        raise ValueError("the figure of merit needs a positive L(f), carrier, power and offset")
+    return float(10 * math.log10(ssb) - 20 * math.log10(f0 / offset) + 10 * math.log10(power / 1e-3))
+
+
 # loop transfer functions
 
 def response(system, f):

@@ -283,3 +283,154 @@ def test_kick_capacitance_from_node_steps():
     assert found == pytest.approx(0.1e-15 / 0.01, rel=0.05)
     with pytest.raises(MeasureError):
         noise_bench.kick_capacitance(time, wave - sum(0.01 * (time >= k) for k in kicks), kicks, 0.1e-15, PERIOD)
+
+
+# ISF at the held moments
+
+def test_isf_at_offset_phases_matches_the_grid():
+    phases = np.arange(16) / 16
+    shifts = -1e-13 * np.sin(2 * math.pi * phases)
+    _, on_grid = noise_bench.isf_samples(shifts, phases, PERIOD, 1e-16, 1e-15, 16)
+    shifted = noise_bench.isf_at(shifts, phases, PERIOD, 1e-16, 1e-15, phases + 1 / 32)
+    assert shifted == pytest.approx(0.5 * (on_grid + np.roll(on_grid, -1)))
+    halved = noise_bench.isf_at(shifts, phases, PERIOD, 2e-16, 1e-15, phases)
+    assert halved == pytest.approx(on_grid / 2)
+
+
+def test_moment_phases_against_tap_edges():
+    edges = 1e-9 + PERIOD * np.arange(10)
+    moments = edges[3] + PERIOD * np.array([0.0, 0.25, 0.9, 1.1])
+    assert noise_bench.moment_phases(edges, moments, PERIOD) == pytest.approx([0.0, 0.25, 0.9, 0.1], abs=1e-9)
+    late = noise_bench.moment_phases(edges, moments, PERIOD * 1.01)
+    assert late[2] == pytest.approx(0.9 / 1.01, abs=1e-9)
+    with pytest.raises(MeasureError):
+        noise_bench.moment_phases(edges, [0.5e-9], PERIOD)
+
+
+# saved states and nodesets
+
+STATE = """* Intermediate Transient Solution
+* Circuit: ring bench isf
+* Recorded at simulation time: 2.40051e-09
+.ic v(ph0) = 0.61
+.ic v(ph1) = 0.52
+.ic v(ph2) = 0.43
+.ic v(ph3) = 0.3
+.ic v(ph4) = 0.1
+.ic v(ph5) = 0.02
+.ic v(ph6) = 0.11
+.ic v(ph7) = 0.25
+.ic v(ph8) = 0.4
+.ic v(ph9) = 0.55
+.ic v(xring.xstage0.vps) = 0.64
+.ic v(xphases.xp0.mid) = 0.05
+.ic v(xmux_input3.loaded) = 0.7
+.ic v(p3) = 0.69
+.ic v(xbias.gate) = 0.33
+.ic v(vctrl) = 0.36
+"""
+
+
+def test_saved_state_moment_levels_and_nodesets():
+    moment, values = noise_bench.saved_state(STATE)
+    assert moment == pytest.approx(2.40051e-9)
+    assert noise_bench.tap_levels(values) == pytest.approx([0.61, 0.52, 0.43, 0.3, 0.1, 0.02, 0.11, 0.25, 0.4, 0.55])
+    lines = noise_bench.nodesets(values)
+    assert lines == [".nodeset v(xring.xstage0.vps)=0.64"]
+
+
+def test_garbled_saved_state_fails():
+    with pytest.raises(MeasureError):
+        noise_bench.saved_state(STATE.replace("Recorded at simulation time", "Recorded"))
+    with pytest.raises(MeasureError):
+        noise_bench.saved_state(STATE.replace("= 0.64", "= high"))
+    with pytest.raises(MeasureError):
+        noise_bench.tap_levels(noise_bench.saved_state(STATE.replace("v(ph7)", "v(node7)"))[1])
+    with pytest.raises(MeasureError):
+        noise_bench.nodesets({"v(xbias.gate)": 0.33, "v(vctrl)": 0.36})
+
+
+# kick deck
+
+RING_DECK = """ring bench isf
+Xring vbn vbp band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd vss ring
+.ic v(ph0)=0 v(ph5)=0.3
+.tran 1p 5e-09 0 3e-12 uic
+.control
+run
+wrdata isf.data v(ph0) v(ph1)
+.endc
+.end
+"""
+
+
+def test_kick_deck_saves_states_in_order_and_powers_the_ring_apart(monkeypatch):
+    monkeypatch.setattr(noise_bench.ring_bench, "deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
+    kicks, charges = np.array([3e-9, 3.6e-9]), np.array([1e-16, -1e-16])
+    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9, 2.5e-9])
+    control = text[text.index(".control"):].splitlines()
+    assert control[1:10] == ["stop when time gt 2.4e-09", "run", "wrnodev state0.ic", "delete all",
+                             "stop when time gt 2.5e-09", "resume", "wrnodev state1.ic", "delete all", "resume"]
+    assert "vdd_ring vss ring\nVring_supply vdd vdd_ring 0\n" in text
+    assert "wrdata isf.data v(ph0) v(ph1) i(vring_supply)" in text
+    assert "3.0005e-09 0.0002" in text and "3.6005e-09 -0.0002" in text
+    assert ".tran 1e-12 5e-09 0 1e-12 uic" in text
+
+
+def test_kick_deck_without_a_run_line_fails(monkeypatch):
+    monkeypatch.setattr(noise_bench.ring_bench, "deck", lambda *args, **kwargs: (RING_DECK.replace("run\n", ""), []))
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_deck(None, None, 2, 0.36, np.array([3e-9]), np.array([1e-16]), 5e-9, [2.4e-9])
+
+
+# detector
+
+PFD = """.subckt pfd ref fb up upb dn dnb vdd vss
+xupflop vss vdd ref vdd reset_n vdd up_q DFFASRHQNx1_ASAP7_75t_L
+Nup4 up up_q vss vss nmos_lvt l=20n nfin=8
+xdnflop vss vdd fb vdd reset_n vdd dn_q DFFASRHQNx1_ASAP7_75t_L
+xboth vss vdd up_q dn_q both NOR2x1_ASAP7_75t_L
+.ends
+"""
+
+
+def test_detector_cell_takes_the_flops_reset_and_set_from_ports(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(PFD)
+    text = noise_bench.detector_cell(path)
+    assert text.startswith(".subckt pfd_on ref fb up upb dn dnb vdd vss flop_reset flop_set\n")
+    assert "xupflop vss vdd ref vdd flop_reset flop_set up_q DFFASRHQNx1_ASAP7_75t_L" in text
+    assert "xdnflop vss vdd fb vdd flop_reset flop_set dn_q DFFASRHQNx1_ASAP7_75t_L" in text
+    assert "xboth vss vdd up_q dn_q both NOR2x1_ASAP7_75t_L" in text and text.rstrip().endswith(".ends pfd_on")
+    path.write_text(PFD.replace("xdnflop", "* xdnflop"))
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.detector_cell(path)
+    path.write_text(PFD.replace("xdnflop vss vdd fb vdd reset_n vdd dn_q", "xdnflop vss vdd fb vdd reset_n dn_q"))
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.detector_cell(path)
+
+
+def test_same_pump_ratio_both_ways_and_garbled():
+    ideal = np.array([4e-22, 1e-22, 2e-22])
+    assert noise_bench.same_pump(2 * ideal, ideal) == pytest.approx(2.0)
+    assert noise_bench.same_pump(ideal, 2 * ideal) == pytest.approx(0.5)
+    assert noise_bench.same_pump(ideal * [1.0, 1e-6, 1.0], ideal) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        noise_bench.same_pump(ideal[:2], ideal)
+    with pytest.raises(MeasureError):
+        noise_bench.same_pump(ideal, ideal * [1.0, 0.0, 1.0])
+    assert noise_bench.group("xpfd.nup4") == "detector"
+
+
+# figure of merit
+
+def test_figure_of_merit_known_values():
+    assert noise.figure_of_merit(1e-10, 5e9, 1e-3) == pytest.approx(-100 - 20 * math.log10(5000), abs=1e-9)
+    assert noise.figure_of_merit(1e-10, 5e9, 2e-3) - noise.figure_of_merit(1e-10, 5e9, 1e-3) == pytest.approx(
+        10 * math.log10(2))
+    assert noise.figure_of_merit(1e-10, 2.5e9, 1e-3) - noise.figure_of_merit(1e-10, 5e9, 1e-3) == pytest.approx(
+        20 * math.log10(2))
+    with pytest.raises(ValueError):
+        noise.figure_of_merit(0.0, 5e9, 1e-3)
+    with pytest.raises(ValueError):
+        noise.figure_of_merit(1e-10, 5e9, -1e-3)
