@@ -24,8 +24,10 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
 # runs at its final period 1.7 ns after the supply ramp at tt, so the quiet cycles before the kicks start at 2 ns. By
 # hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by
 # phase): a second-order delay of about +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after
-# each kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two
-KICKS = 12
+# each kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two.
+# The count was not cut: by hand at tt wire 1, 12 kicks gave the ring -81.9 dBc/Hz at 1 MHz and 20 kicks -76.6 dBc/Hz
+# at the same held points, while an earlier run of 20 kicks had given -82.6 dBc/Hz
+KICKS = 20
 KICK_SPACING = 3
 SETTLE_CYCLES = 2
 KICK_CHARGE = 0.1e-15
@@ -34,8 +36,10 @@ QUIET_START = 2e-9
 QUIET_CYCLES = 4
 STEP = 1e-12
 
-# held cycle points for .noise, and its frequencies; the top one stands for the white floor
-HELD_POINTS = 8
+# held cycle points for .noise, and its frequencies; the top one stands for the white floor. By hand at tt wire 1 the
+# even 8 of 16 points read the ring 0.65 dB below all 16 at 1 MHz and the odd 8 0.6 dB above, and a point's deck takes
+# about 0.3 CPU s, so 16 are held
+HELD_POINTS = 16
 NOISE_SWEEP = "dec 2 1e3 1e9"
 ISF_NODES = PHASES
 BENCH_DEVICES = {"npump_diode"}
