@@ -16,9 +16,10 @@ REF_HZ = 250e6
 RATIO = 20
 TARGET = RATIO * REF_HZ
 PHASES = 10
-NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle points, the bias chain and the pump at "
-        "their operating points, the impulse sensitivity from charge kicks and R1's thermal noise, through the "
-        "calibrated loop model; ngspice's transient is noiseless")
+NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle points, the bias chain, the pump and "
+        "the detector's output stages at their operating points, the impulse sensitivity from charge kicks and R1's "
+        "thermal noise, through the calibrated loop model; the flops' edge timing, the reference and the divider are "
+        "left out; ngspice's transient is noiseless")
 
 # kicks: one every KICK_SPACING cycles on ph0, read SETTLE_CYCLES after it, their charge alternating in sign. The ring
 # runs at its final period 1.7 ns after the supply ramp at tt, so the quiet cycles before the kicks start at 2 ns. By
@@ -319,10 +320,10 @@ def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, ga
     lines = ["held ring noise"] + ring_lines(where, run_folder, band, vlock, level) + states
     lines += [f"Vbn vbn 0 dc {bias_nodes['vbn']:.6g} ac 0", f"Vbp vbp 0 dc {bias_nodes['vbp']:.6g} ac 0"]
     # .noise runs with ngspice's default solver, because KLU gives wrong noise. The bank's nodes float at DC
-    # behind their off switches, so a shunt gives them an operating point. With 1e12 ohm the operating point needed
-    # ngspice's transient start at every point (about 5 CPU s each at tt) and failed at ff and -40 C; with 1e9 ohm it
-    # converged directly in 0.3 s, and the noise into ph0's holder moved less than 2e-5 from 1e10 ohm (by hand, tt
-    # wire 1)
+    # behind their off switches, so a shunt gives them an operating point. With 1e12 ohm the operating point came
+    # only from ngspice's transient start (about 5 CPU s a point at tt) and failed at one point at ff and -40 C. With
+    # 1e9 ohm it converges directly in 0.3 s, and by hand at tt wire 1 the noise into ph0's holder moved less than
+    # 2e-5 from that with 1e10 ohm
     lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii",
               f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}"]
     if gains:
