@@ -115,7 +115,7 @@ def expected():
     return [ratio for ratio, periods in SEQUENCE for _ in range(periods)]
 
 
-def deck(where, run_folder, rate):
+def deck(where, run_folder, rate, steps_per_period=30):
     period = 1 / rate
     switches, clocks = schedule()
     stop = RESET + clocks * period
@@ -148,7 +148,8 @@ def deck(where, run_folder, rate):
     lines.append("Xdiv clk n4 n3 n2 n1 n0 rst fb load vdd vss div")
     lines.append(f"Xfb_next vss vdd fb fb_next {SOURCE}")
     lines.append(f"Xload_next vss vdd load load_next {SOURCE}")
-    lines += [common.OPTIONS, f".tran {period / 100:.4g} {stop:.6g} 0 {period / 30:.4g} uic", ".control", "run",
+    step = period / steps_per_period
+    lines += [common.OPTIONS, f".tran {period / 100:.4g} {stop:.6g} 0 {step:.4g} uic", ".control", "run",
               "wrdata waves.txt v(clk) v(fb) v(load)", ".endc", ".end"]
     return "\n".join(line for line in lines if line) + "\n"
 
@@ -175,7 +176,18 @@ def analyse(time, waves, vdd):
 
 
 def trial(where, run_folder, rate):
-    common.ngspice(deck(where, run_folder, rate), run_folder, f"div_{rate / 1e9:.4f}")
+    # at 11.2 GHz with doubled wire loads at ff -40 C the clock source's kit inverter collapsed the time step at a
+    # maximum step of a thirtieth of the period, and a sixtieth ran through (by hand), so that is the second start
+    name = f"div_{rate / 1e9:.4f}"
+    failures = []
+    for steps in (30, 60):
+        try:
+            common.ngspice(deck(where, run_folder, rate, steps), run_folder, name)
+            break
+        except common.BenchError as error:
+            failures.append(str(error))
+    else:
+        raise common.BenchError(f"{name}: no start ran through: " + "; ".join(failures))
     time, waves = measure.read_wrdata(run_folder / "waves.txt", ["clk", "fb", "load"])
     return dict(analyse(time, waves, where.vdd), rate=rate)
 

@@ -27,8 +27,9 @@ SETTLE = 0.3e-9
 BIG_STEP_SETTLE = 2e-9
 BANK_SETTLE = 0.4e-9
 CYCLES = 1.2
-# against a 0.5 ps step, 3 ps read band 0 at the window's top 0.34 % (tt, 25 C) and 0.40 % (ff, -40 C) low and band
-# 15 within 0.09 %, at wire 1 (make ring-convergence); 2 ps read within 0.22 % for up to 1.4 times the CPU
+# against a 0.5 ps step, 3 ps reads the five-fold ring's band 0 at the window's top 0.38 % (tt, 25 C) and 0.66 %
+# (ff, -40 C) low and band 15 within 0.41 %, at wire 1 (make ring-convergence); 2 ps reads within 0.23 % for up to
+# 1.4 times the CPU, which this bench's budget has no room for
 MAX_STEP = 3e-12
 STAND_IN_LOADS = 5
 CONVERGENCE_STEPS = (0.5e-12, 1e-12, 2e-12, 3e-12)

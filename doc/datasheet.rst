@@ -353,53 +353,56 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 estimate from simulated sensitivities and device noise (noise bench, ``python3 bench/blocks.py noise``). The bench
 finds the band and control voltage of 5.0 GHz on the loaded ring, and the pump code that the controller's
 calibration gives on that band. Twenty charge kicks of 0.1 fC, alternating in sign and three cycles apart, on ph0 in
-one transient at 1 ps steps give the impulse sensitivity function. The ring is then held at eight points of its cycle
-for .noise of the current into ph0, the bias cell's noise is referred to vctrl through the ring's supply current, and
-the pump's current noise with up and down both on is scaled by the reset pulse's share of the reference period.
+one transient at 1 ps steps give the impulse sensitivity function. The ring is then held at sixteen points of its
+cycle, each from the transient's own node voltages, for .noise of the current into ph0. The bias cell's noise is
+referred to vctrl through the ring's supply current, and the pump's current noise with up and down both on, driven by
+the detector's own output stages, is scaled by the reset pulse's share of the reference period.
 ``loopmodel/noise.py`` integrates each source through the loop model over 10 kHz to 100 MHz. The ring's ten taps are
-taken as uncorrelated sources with the same ISF.
+taken as uncorrelated sources with the same ISF. The flops' edge timing noise, the reference and the divider are not
+in the estimate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt, 25 C, wire 1
-     - ss, 125 C, wire 2
+   * - Figure (noise bench, sign-off run)
+     - tt wire 1
+     - tt wire 2
+     - ss wire 1
+     - ss wire 2
+     - ff wire 1
+     - ff wire 2
    * - jitter_ps (limit 4.0)
-     - 19.8
-     - 21.6
+     - 5.20
+     - 5.12
+     - 10.21
+     - 9.88
+     - 4.55
+     - 4.57
    * - ring devices (ps)
-     - 2.42
-     - 6.22
+     - 2.97
+     - 2.98
+     - 9.42
+     - 9.04
+     - 3.23
+     - 3.24
    * - bias chain (ps)
-     - 19.6
-     - 20.7
-   * - pump in its reset pulse (ps)
-     - 0.99
-     - 1.20
-   * - R1 (ps)
-     - 0.68
-     - 0.81
-   * - ring, free running, 1 and 10 MHz (dBc/Hz)
-     - -82.6 and -102.9
-     - -74.7 and -94.8
-   * - bias chain, free running, 1 and 10 MHz (dBc/Hz)
-     - -63.8 and -85.3
-     - -63.6 and -85.0
-   * - bias chain at vctrl, 10 MHz (nV/rtHz)
-     - 222
-     - 238
-   * - ISF rms and mean
-     - 0.174 and 0.085
-     - 0.334 and 0.045
-   * - band, lock voltage, pump code
-     - 2, 0.360 V, 32
-     - 0, 0.282 V, 36
+     - 4.13
+     - 4.02
+     - 3.68
+     - 3.73
+     - 3.06
+     - 3.08
 
-The bias chain's largest terms at tt are Nmirror (10.4 ps alone), Nsense (9.3 ps), Nbias_diode (9.0 ps), Rbias
-(5.7 ps) and Nfixed (4.3 ps), the fixed share's reference path. The figures are from single runs of the bench by hand
-on this design, not from a sign-off run. The detector's own timing noise, the reference and the divider are not in the
-estimate.
+At tt wire 1 the pump in its reset pulse gives 0.79 ps, R1 0.73 ps and the detector's output stages under 0.001 ps,
+and the largest bias terms are the vbn diode (1.87 ps), the fixed-share sink (1.59 ps), the core's sense device
+(1.48 ps) and the tap divider through the core's amplifier (1.15 ps). The ring there draws 0.70 mW and the estimate
+implies a figure of merit of -156.3 dBc/Hz; at ss wire 2 the ring's share rests on an ISF of rms 0.76 and a figure of
+merit of -147.8 dBc/Hz. Before the ring and bias were scaled for noise the same bench gave 19.8 ps at tt wire 1, 19.6 ps
+of it from the bias chain (by hand).
+
+The ring's share rests on the kick run, whose later kicks do not repeat well between runs (design notes, Phase
+noise), so it is uncertain by about 5 dB. The bench prints the figure of merit that its estimate implies
+(``ring_fom_dbc``).
 
 .. image:: plots/phase_noise_tt.png
 
@@ -428,9 +431,16 @@ Known limits of this release
 - The settling run ends 4.0, 7.9 and 3.9 ps early at tt, ss and ff (model bench, wire 1, sign-off run), against the
   settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero phase error, and at ss the
   detector's long reset adds the pump's up/down mismatch.
-- The simulated ring frequency depends on the time step; no convergence run of the ring bench's step exists yet.
+- The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
+  ``make ring-convergence``), and band 15 within 0.41 %.
 - The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only. ``make mux-full`` has not been run.
-- Integrated jitter is 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2 (noise bench, an estimate), against the
-  specification's 4 ps. The bias chain gives nearly all of it. At ff wire 1 the bench stops with an error, because
-  the held ring's operating point does not converge at one of its eight cycle points at -40 C.
+- Integrated jitter is above the specification's 4 ps: 4.55 to 10.21 ps at the six points (noise bench,
+  sign-off run), the worst at ss wire 1, where the ring's own share is 9.4 ps. At tt the bias chain gives 4.1 ps and
+  the ring 3.0 ps.
+- The ring's gain falls to about a third of the taps' secant between the window's bottom and vref_lo, where
+  calibration still lets a band lock, so the loop model on the ring bench's measured bands gives bandwidth and
+  peaking outside their limits at some temperature ends: the least bandwidth is 1.10 MHz and the peaking 1.64 dB
+  at ss 125 C wire 1 (ring bench, sign-off run).
+- The fixed share of the starve current is not low-passed, and the interpolators have eight input and three output
+  fingers, short of the step budget's four times the first cut (design notes).
 - The steps and spur benches and the logic's OpenROAD flow are not built.

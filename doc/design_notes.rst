@@ -97,6 +97,20 @@ Gain spread wider after the five-fold ring
    change of either resistor moves both ends the same way. Not mended: rows ring_gain_low and ring_gain_high stay
    listed with this second attempt.
 
+Band tuning fitted across the bank
+   The loop model fits the period as a quadratic in the band code. On the five-fold ring, whose bank has a fixed
+   load, that fit misses single bands by up to 4.2 % (ring bench, ss 125 C wire 1). The ring bench measures all 16
+   bands, so its loop figures now follow each band's own measured curve. They then show that the gain falls to about
+   a third of the taps' secant between the window's bottom and vref_lo (band 1 at ss 125 C: 1.17 GHz/V there against
+   3.4 GHz/V between the taps), where calibration still lets a band lock: a lock at 0.194 V gives 1.1 MHz. The first
+   cut's ring, read the same way, gives 1.8 MHz at that point, so this is the V-to-I's old compression near the
+   window's ends, hidden before by the fit. Not mended: the project rows at the temperature ends stay listed.
+
+Pump check without a start at tt -40 C
+   The ring bench now measures the pump at its own point, and at tt -40 C all three starts of the pump deck collapsed
+   their time step at node up. A fourth start, the supply ramp at a 20 ps maximum step, runs through there at about
+   90 CPU seconds.
+
 Phase noise
 -----------
 
@@ -130,6 +144,23 @@ Low-pass on the fixed share not built
    found only six tap edges), and a 1 GOhm resistor with a small capacitor drops 173 mV of a 200-fin pmos's gate
    leakage at 125 C. The filter needs a bypass switch that the sequencer opens after the bias wait, with benches that
    drive it, or benches started from the bias operating point.
+
+Held ring without an operating point at ff
+   The noise bench holds the ring at points of its cycle for .noise. With a 1e12 Ohm shunt on the floating bank nodes
+   every held point reached its operating point only through ngspice's transient start, and at ff -40 C wire 1 one
+   point failed. With 1e9 Ohm the operating point converges directly (the noise into ph0's holder moved under 2e-5
+   against 1e10 Ohm, tt wire 1), and each held point now starts from the kick transient's own node voltages, saved
+   at that moment, with a second start of more gmin and source steps.
+
+Impulse sensitivity not repeatable between kick runs
+   Kicks of one sign gave an ISF mean near 1.3 at ss wire 2, because a steady shift reads as a longer period, so the
+   kicks alternate in sign and each shift is fitted against a period and slow drift fitted over the whole run. Even
+   so, at tt wire 1 on the same held points 12 kicks gave the ring's L(1 MHz) as -81.9 dBc/Hz and 20 kicks -76.6
+   dBc/Hz. The first kick's shift agrees between runs (-187 and -177 fs) but later kicks at the same phase differ by
+   up to 2.5 times, and the two runs' edges differ by 10 to 50 fs after the same first kick, which points at the
+   transient's own timing noise. The ring's share of the jitter is therefore uncertain by about 5 dB. Not mended. The
+   bench keeps 20 kicks and 16 held points (8 points moved L(1 MHz) by 0.6 dB either way) and prints the figure of
+   merit that its estimate implies (``ring_fom_dbc``, -154 to -157 dBc/Hz on the first cut's ring).
 
 Interpolator and phases
 -----------------------
@@ -247,6 +278,12 @@ Detector reset path
    bench, ff wire 1, in a sign-off run), and a 2 ps step would cost the loop bench about half as much CPU again. The
    detector went back to its reset through three inverters after the NOR, so its pulse is again 87 to 92 ps at tt and
    above 100 ps at ss.
+
+Settling run's time step at tt wire 2 with the five-fold bias
+   With the larger bias cell the settling run's time step collapsed 0.15 ns into the run under KLU at tt wire 2
+   ("cause unrecorded"), while the same deck with ngspice's default solver ran through (model bench by hand). The
+   settling run now starts with KLU and falls back to the default solver, and locked at tt wire 2 (worst error 7.0
+   ps).
 
 Settling run too short for the calibrated loop
    From 100 ps behind lock the calibrated loop overshot to -11 ps and was still recovering when the 250 ns run ended, so
@@ -505,9 +542,14 @@ Start 80 ps from lock instead of 20 ps
 
 Ring frequency against the time step
    With a 2 ps maximum step the loop's probe read the ring 4.2 % faster than the fit from the ring bench (3 ps) at the
-   same control voltage (sign-off run, loop, tt and ss, wire 1). With 3 ps and KLU in the loop, its first probe read
-   -0.26 % to +0.82 % from the fit at the six points (loop, by hand). KLU alone moved the probe's edges by under
-   0.1 ps, so the step is the likely cause. Not mended: no study of the ring bench against the step has been run.
+   same control voltage (sign-off run, loop, tt and ss, wire 1). ``make ring-convergence`` runs the ring bench's own
+   deck at band 0 and 15 at the window's ends with 0.5, 1, 2 and 3 ps steps at tt and ff -40 C, wire 1. On the first
+   cut's ring 3 ps read within 0.40 % of 0.5 ps everywhere (worst band 0 at the window's top at ff, 7.965 against
+   7.997 GHz), and 2 and 3 ps differed by about 0.19 %, not 4.2 %, so the loop's probe and not the ring bench carried
+   that error. On the five-fold ring 3 ps reads band 0 at the top 0.38 % low at tt and 0.66 % low at ff (9.515 against
+   9.578 GHz), band 15 within 0.41 %, and 2 ps stays within 0.23 % for 1.1 to 1.4 times the CPU of these decks. The
+   ring bench keeps 3 ps because it is already over its CPU budget, so its figures at band 0's top carry up to 0.7 %:
+   range_high's worst point (6.10 GHz at ss 125 C wire 2) has 22 % to spare and the divider's margin 26 %.
 
 Phase drivers of the mux bench at ff
    The mux bench's operating point fails at ff in the kit inverters that drive the twenty phases, so row mux_jumps

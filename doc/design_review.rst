@@ -36,7 +36,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - At power-up the ring is stopped, so nothing clocked by fb can reset itself, and an unreset mux can hold clk_div stuck.
      - Asynchronous reset of the clk_fb domain, mux preset to phase 0, divider reset, released in order, with a reset synchroniser on clk_fb.
-     - Row startup (startup bench, no initial condition on any flop) and the first circuit fault (mux preset left open). Built. Row logic_reset: the Icarus reset test of the whole controller with clk_fb held at 0 and at 1 (``make -C rtl reset``). Built, 0 unknown outputs.
+     - Rows startup and startup_tt (startup bench, no initial condition on any flop) and the first circuit fault (mux preset left open), aimed at row startup_tt so that it reruns two points. Built. Row logic_reset: the Icarus reset test of the whole controller with clk_fb held at 0 and at 1 (``make -C rtl reset``). Built, 0 unknown outputs.
    * - R5
      - high
      - The first-cut filter peaked 1.61 dB at ff and 2.0 dB with a -28 % gain error.
@@ -121,7 +121,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The ring's frequency moved 4.2 % between a 2 ps and a 3 ps maximum step.
      - A convergence run of the ring, recorded, and a step within 0.5 % of the finest.
-     - ``make ring-convergence`` (band 0 and 15 at the window's ends, tt and ff, 0.5 to 3 ps), run outside CI and recorded in the design notes: the ring bench's 3 ps step reads within 0.40 % of a 0.5 ps step on the first cut's ring. Built.
+     - ``make ring-convergence`` (band 0 and 15 at the window's ends, tt and ff, 0.5 to 3 ps), run outside CI and recorded in the design notes: the ring bench's 3 ps step reads within 0.40 % of a 0.5 ps step on the first cut's ring and within 0.66 % on the five-fold ring (band 0 at the window's top, ff -40 C), which the rows at band 0's top carry as stated there. Built.
    * - F6
      - medium
      - Row mux_jumps counted 201 of 203 jumps as bad and the mux bench failed its operating point at ff.
@@ -171,7 +171,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
      - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy, the V-to-I at ten times its devices with a tenth of the degeneration, mirrors at 80 nm. The low-pass at the fixed share's gate is not built (design notes, Phase noise).
-     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built. @JITTER@ Open, listed.
+     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built. In the sign-off run of this design 4.55 to 10.21 ps over the six points (tt 5.12 to 5.20, ss 9.88 to 10.21 with the ring at 9.0 to 9.4 ps, ff 4.55 to 4.57), against 19.8 ps at tt wire 1 before (noise bench by hand). Open, listed.
    * - C2
      - high
      - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
@@ -191,7 +191,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The bandwidth, peaking and code rows run only at each corner's own temperature, while the ring's gain is at its ends at ff 125 C and ss -40 C.
      - The same figures at both temperature ends at every corner and wire.
-     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. @BWTEMP@
+     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. In the sign-off run of this design the least bandwidth is 1.10 MHz and the peaking 1.64 dB at ss 125 C wire 1, the bandwidth 2.64 to 2.96 MHz at ss -40 C, where the ring locks below vref_lo at a third of the taps' gain (design notes); codes 27 to 40 and bandwidth at most 5.18 MHz everywhere. Rows bandwidth_min_temp and peaking_temp are listed.
    * - C6
      - medium
      - The loop bench's ten transistor cycles still run with the jumps off.

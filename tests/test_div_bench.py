@@ -146,3 +146,31 @@ def test_ratio_bits_most_significant_first():
     assert div_bench.bits(20) == [1, 0, 1, 0, 0]
     assert div_bench.bits(10) == [0, 1, 0, 1, 0]
     assert div_bench.bits(11) == [0, 1, 0, 1, 1]
+
+
+def test_trial_retries_with_half_the_step(monkeypatch, tmp_path):
+    decks = []
+
+    def ngspice(deck, run_folder, name, measures=()):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise div_bench.common.BenchError("Timestep too small")
+        return "", {}
+
+    monkeypatch.setattr(div_bench.common, "ngspice", ngspice)
+    monkeypatch.setattr(div_bench, "deck", lambda where, folder, rate, steps=30: f"max step {1 / rate / steps:.4g}")
+    monkeypatch.setattr(div_bench.measure, "read_wrdata", lambda path, names: (None, None))
+    monkeypatch.setattr(div_bench, "analyse", lambda time, waves, vdd: {"passed": True})
+    result = div_bench.trial(type("Where", (), {"vdd": VDD})(), tmp_path, 10e9)
+    assert decks == ["max step 3.333e-12", "max step 1.667e-12"]
+    assert result == {"passed": True, "rate": 10e9}
+
+
+def test_trial_fails_when_no_start_runs(monkeypatch, tmp_path):
+    def ngspice(deck, run_folder, name, measures=()):
+        raise div_bench.common.BenchError("Timestep too small")
+
+    monkeypatch.setattr(div_bench.common, "ngspice", ngspice)
+    monkeypatch.setattr(div_bench, "deck", lambda where, folder, rate, steps=30: "deck")
+    with pytest.raises(div_bench.common.BenchError):
+        div_bench.trial(type("Where", (), {"vdd": VDD})(), tmp_path, 10e9)

@@ -45,9 +45,9 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` installs the Python packages of
 `requirements.txt`, builds, runs `make test`, then the whole sign-off.
 
-The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a
-row to fail: the mux's preset left off rst (row startup), the sequencer's calibration taps swapped (row logic_bench)
-and the loop filter's two capacitor values swapped (row lock_tt, model bench).
+The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
+to fail: the mux's preset left off rst (row startup_tt, the start-up bench at tt alone), the sequencer's calibration
+taps swapped (row logic_bench) and the loop filter's two capacitor values swapped (row lock_tt, model bench).
 
 Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
 Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-control and cocotb come from
