@@ -203,8 +203,10 @@ with the pump off.
 Results
 -------
 
-The figures below are from the sign-off run of this design on a clean clone (signoff's own benches at every point
-of each row, schematic netlists and the model). Rows not built (phase_step, ref_spur, flow) and row jitter stand in
+The figures below are from the sign-off run of commit c94d4b3 on a clean clone (signoff's own benches at every point
+of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise. In that
+run the divider bench stopped at ff wire 2 on a collapsed time step; with its retry at half the step it gives a margin
+of 1.42 there (div bench by hand). Rows not built (phase_step, ref_spur, flow) and the rows still open stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -217,40 +219,60 @@ of each row, schematic netlists and the model). Rows not built (phase_step, ref_
      - Status
    * - range_low
      - at most 2.4875 GHz
-     - 2.034 GHz
+     - 1.959 GHz
      - ring, ff -40 C wire 1
      - met at 12 points
    * - range_high
      - at least 5.0 GHz
-     - 5.579 GHz
+     - 6.098 GHz
      - ring, ss 125 C wire 2
      - met at 12 points
    * - band_overlap
      - at least 0.1 of span
-     - 0.298
-     - ring, ss -40 C wire 2
+     - 0.119
+     - ring, ss 125 C wire 2
      - met at 12 points
    * - cal_reach_low (project)
      - at most 2.475 GHz
-     - 2.131 GHz
+     - 2.054 GHz
      - ring, ff -40 C wire 1
      - met at 12 points
    * - cal_reach_high (project)
      - at least 5.05 GHz
-     - 5.484 GHz
+     - 6.009 GHz
      - ring, ss 125 C wire 2
      - met at 12 points
    * - ring_gain_low, ring_gain_high (project)
      - 0.55 to 0.8 of f per volt
-     - 0.549 to 0.810
-     - ring, ff 125 C wire 1 and ss -40 C wire 1
+     - 0.504 to 0.803
+     - ring, ff 125 C wire 2 and ss -40 C wire 2
+     - open
+   * - bandwidth_min_temp, bandwidth_max_temp (project)
+     - 3 to 6 MHz
+     - 1.10 to 5.25 MHz
+     - ring, ss 125 C wire 1 and ff -40 C wire 1
+     - open (least), met (greatest)
+   * - peaking_temp (project)
+     - at most 1.5 dB
+     - 1.64 dB
+     - ring, ss 125 C wire 1
+     - open
+   * - cal_code_min_temp, cal_code_max_temp (project)
+     - 14 to 56
+     - 26 to 40
+     - ring, ff -40 C wire 1 and ff 125 C wire 1
+     - met at 12 points
+   * - jitter
+     - at most 4 ps rms
+     - 10.2 ps (4.55 at ff, 5.20 at tt)
+     - noise, ss wire 1, an estimate
      - open
    * - divider_margin
      - at least 1.0
-     - 1.42
-     - div, every point
-     - met
-   * - startup
+     - 1.26
+     - div, ss wire 2
+     - met at five points, ff wire 2 by hand
+   * - startup, startup_tt
      - fb_ok = 1
      - 1
      - startup, six points
@@ -262,12 +284,12 @@ of each row, schematic netlists and the model). Rows not built (phase_step, ref_
      - met
    * - bandwidth_min, bandwidth_max
      - 3 to 6 MHz
-     - 3.15 to 4.71 MHz
-     - model, ff wire 2 and ff wire 1
+     - 3.04 to 4.71 MHz
+     - model, ff wire 2
      - met
    * - peaking
      - at most 1.5 dB
-     - 1.12 dB
+     - 1.15 dB
      - model, ff wire 2
      - met
    * - cal_code_min, cal_code_max (project)
@@ -277,8 +299,8 @@ of each row, schematic netlists and the model). Rows not built (phase_step, ref_
      - met
    * - spread_n10, spread_n20
      - -5000 to -4700 ppm
-     - -4852 and -4819 ppm
-     - model, ss
+     - -4852 and -4818 ppm
+     - model, ss wire 2 and tt wire 1
      - met
    * - modulation_n10, modulation_n20
      - 30 to 33 kHz
@@ -288,12 +310,12 @@ of each row, schematic netlists and the model). Rows not built (phase_step, ref_
    * - profile_shape
      - at most 10 % of depth
      - 0.73 %
-     - model, ff wire 2
+     - model, ff wire 1
      - met
    * - lock_window
      - at least 0 mV
-     - 55.3 mV
-     - model, ss wire 2
+     - 32.7 mV
+     - model, ss wire 1
      - met
    * - lock_time
      - at most 20 us
@@ -305,35 +327,40 @@ of each row, schematic netlists and the model). Rows not built (phase_step, ref_
      - 0 and 0
      - logic
      - met
-   * - lock_count, lock_sign, power
-     - count error 0, right sign, at most 20 mW
-     - 0, 1 and 0.98 mW
-     - loop, six points (power at ff wire 2)
+   * - lock_count, lock_sign
+     - count error 0, right sign
+     - 0 and 1
+     - loop, six points
+     - met
+   * - power
+     - at most 20 mW
+     - 2.80 mW
+     - loop, tt wire 2
      - met
    * - model_agreement
      - at most 20 %
-     - 9.7 %
-     - loop, ss wire 1, without the modulator's jumps
+     - 14.6 %
+     - loop, ff wire 1, without the modulator's jumps
      - met at six points
    * - model_agreement_gain
      - at most 20 %
-     - 29.0 %
-     - loop, ss wire 1 (1.2 to 18.0 % at the other five points)
+     - 30.5 %
+     - loop, tt wire 1 (5.0 to 23.2 % at the other five points)
      - open
    * - mux_jumps
      - 0 bad jumps
      - 202 counted as bad
-     - mux, ss wire 2
+     - mux, ss wire 2 (no figure at ff)
      - open
    * - emi_reduction (stretch)
      - at least 12 dB
      - 13.6 dB
-     - model
+     - model, six points
      - printed
    * - c2c_jitter (stretch)
      - at most 5 ps
-     - 0.021 ps, no random noise
-     - model, ff wire 2
+     - 0.020 ps, no random noise
+     - model, ff wire 1
      - printed
 
 Lock transient
@@ -341,8 +368,8 @@ Lock transient
 
 The settling run at tt, wire 1 (model bench, ``make lock``): the Verilog-A ring fitted at the point, the XSPICE
 divider and the controller through d_cosim around the transistor detector, pump, filter and bias, started 25 ps
-behind lock on the calibrated codes (band 2, pump code 33). The phase error stays within 10 ps from 37 ns and ends at
--4.0 ps; vctrl drifts 0.32 mV over the last 25 cycles.
+behind lock on the calibrated codes (band 2, pump code 32). The phase error stays within 10 ps from 33 ns and ends at
+-5.6 ps; vctrl drifts 0.32 mV over the last 25 cycles.
 
 .. image:: plots/lock_tt.png
 
@@ -409,14 +436,14 @@ noise), so it is uncertain by about 5 dB. The bench prints the figure of merit t
 Known limits of this release
 ----------------------------
 
-- The ring's gain at lock is 0.549 to 0.810 of f per volt (ring bench in the sign-off run, ff 125 C wire 1 and ss
-  -40 C wire 1 at the ends), just outside the planned 0.55 to 0.8, because the V-to-I's share falls about 12 % from
-  cold and slow to hot and fast. The calibration's count difference is 65.1 at ff 125 C, against the 67 the gain budget
-  assumes.
-- The model's response to the loop bench's start differs from the transistors' by at most 9.7 % of the starting error
-  (loop bench in the sign-off run, ss wire 1), but its correction by the tenth cycle differs from theirs by 29.0 % at
-  ss wire 1 (1.2 to 18.0 % at the other points). There the start is 358 ppm off 5.0 GHz, so the open loop drifts
-  13 ps over the ten cycles and only 6 ps of correction is left to compare (see the design notes).
+- The ring's gain at lock is 0.504 to 0.803 of f per volt (ring bench in the sign-off run, ff 125 C wire 2 and ss
+  -40 C wire 2 at the ends), outside the planned 0.55 to 0.8, because the V-to-I's slope falls about 10 % from -40 to
+  125 C while the fixed share follows vdd. The calibration's count difference is 59.8 at ff 125 C, against the 67 the
+  gain budget assumes.
+- The model's response to the loop bench's start differs from the transistors' by at most 14.6 % of the starting
+  error (loop bench in the sign-off run, ff wire 1), but its correction by the tenth cycle differs from theirs by 30.5 %
+  at tt wire 1, 23.2 % at ss wire 2 and 21.0 % at ff wire 1 (5.0 to 7.9 % at the other points), where a 20 ps start
+  leaves little correction to compare against the anchor's error (see the design notes).
 - The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
   Row model_agreement is met without them; with them (by hand, a reference source without breakpoints, tt and ff
   wire 1) the model's agreement read 21.4 and 33.5 % of the starting error.
@@ -428,7 +455,7 @@ Known limits of this release
 - The pump check, last run with 4 uA dummy-buffer tails and the shorter reset path that was taken out again, missed at
   every point run: dummy tracking 10.4 to 13.7 mV against the check's own 10 mV and up/down mismatch 3.16 % at ff 125 C
   (limit 3 %). It has not been run on the design as committed.
-- The settling run ends 4.0, 7.9 and 3.9 ps early at tt, ss and ff (model bench, wire 1, sign-off run), against the
+- The settling run ends 5.6, 5.9 and 3.4 ps early at tt, ss and ff (model bench, wire 1, sign-off run), against the
   settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero phase error, and at ss the
   detector's long reset adds the pump's up/down mismatch.
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,

@@ -204,6 +204,12 @@ Operating point singular at ff and -40 C
 Load strobe counted five clocks after fb near 11 GHz at ss
    fb passes through more gates than load. The strobe's position is now read at the rate the ring can reach.
 
+Clock source collapsed the time step at 11.2 GHz
+   The five-fold ring reaches 9.5 GHz at ff -40 C, so the divider bench starts at 11.2 GHz. At wire 2 the kit
+   inverter that shapes its clock collapsed the time step 5.2 ns into the run with a maximum step of a thirtieth of
+   the period, with KLU or without (sign-off run of commit c94d4b3, then by hand). Half that step, or gear
+   integration, ran through. A trial now retries at half the step, and ff wire 2 gives a margin of 1.42 (by hand).
+
 Multiplexer
 -----------
 
@@ -570,5 +576,7 @@ Sign-off still over 80 minutes
    faults, 4,916 s in all (82 minutes), still over the aim. Its tail: the stretch rows' three model points start last
    (56 minutes in) and the one at ff takes 10.4 minutes, 2.1 of them in the forced-settling deck, which converges at
    ff only from its fourth start; and the start-up fault's six points run two at a time, three rounds of about 4.5
-   minutes.
+   minutes. With the stretch rows at the model bench's own six points and the start-up
+   fault aimed at row startup_tt (two points), the sign-off run of commit c94d4b3 took 3,526 s of rows and 398 s of
+   faults, 3,931 s in all (66 minutes) with the noise bench added.
 

@@ -111,7 +111,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
      - The locked file lists the longest benches' rows first and every bench prints its CPU time.
-     - The whole ``.ci/run``. Not met: in the sign-off run of commit c5cbc33 on a clean clone the rows took 4,010 s (4,416 s in the run of commit 050ce48 and 5,584 s before it), the faults 899 s, and the whole run 4,916 s (82 minutes). A point took (CPU minutes, eight runs at once): loop 37.5 to 47.9 (budget 30), model 7.3 to 11.4 (budget 10, over at ff only), ring 5.2 to 7.1 (budget 4), startup 4.0 to 4.9 (budget 3), div 2.5 to 2.9 (budget 2), mux 5.3 to 5.8 (budget 6), logic 1.5 (budget 2). The cuts since the run of commit 050ce48 are in the design notes (sign-off still over 80 minutes).
+     - The whole ``.ci/run``. In the sign-off run of commit c94d4b3 on a clean clone, with the noise bench added and the start-up fault aimed at row startup_tt, the rows took 3,526 s, the faults 398 s and the whole run 3,931 s (66 minutes). A point took (CPU minutes, eight runs at once): loop 33.5 to 42.0 (budget 20), model 7.1 to 11.0 (10, over at ff wire 1), ring 5.2 to 7.4 (6), noise 4.9 to 6.5 (6), startup 3.2 to 4.3 (5), div 1.9 to 2.2 (3), mux 4.3 to 5.1 (8), logic 1.8 (2). The loop, ring, noise and model benches are over their budgets at some points. Open.
    * - F4
      - medium
      - The force gates tied vctrl to a tap while C1 charged through R1, so each forced level waited about 1.4 us.

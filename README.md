@@ -55,38 +55,43 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 
 ## Results
 
-The figures are from the sign-off run of commit c5cbc33 on a clean clone (signoff's own benches at every point of
-each row, schematic netlists and the loop model fitted at the point). The same table is in the datasheet. Rows not
-built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`. Row jitter has no sign-off
-figure yet: the noise bench by hand gives 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2 (limit 4.0 ps), an estimate
-from .noise and the ring's impulse sensitivity.
+The figures are from the sign-off run of commit c94d4b3 on a clean clone (signoff's own benches at every point of
+each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
+scaled for noise. The same table is in the datasheet. In that run the divider bench stopped at ff wire 2 on a
+collapsed time step; with the retry at half the step (commit 330ec95) it gives a margin of 1.42 there by hand. Rows
+not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
-| range_low | at most 2.4875 GHz | 2.034 GHz | ring, ff -40 C wire 1 | met at 12 points |
-| range_high | at least 5.0 GHz | 5.579 GHz | ring, ss 125 C wire 2 | met at 12 points |
-| band_overlap | at least 0.1 of span | 0.298 | ring, ss -40 C wire 2 | met at 12 points |
-| cal_reach_low (project) | at most 2.475 GHz | 2.131 GHz | ring, ff -40 C wire 1 | met at 12 points |
-| cal_reach_high (project) | at least 5.05 GHz | 5.484 GHz | ring, ss 125 C wire 2 | met at 12 points |
-| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.549 to 0.810 | ring, ff 125 C wire 1 and ss -40 C wire 1 | open |
-| divider_margin | at least 1.0 | 1.42 | div, every point | met |
-| startup | fb_ok = 1 | 1 | startup, six points | met |
+| range_low | at most 2.4875 GHz | 1.959 GHz | ring, ff -40 C wire 1 | met at 12 points |
+| range_high | at least 5.0 GHz | 6.098 GHz | ring, ss 125 C wire 2 | met at 12 points |
+| band_overlap | at least 0.1 of span | 0.119 | ring, ss 125 C wire 2 | met at 12 points |
+| cal_reach_low (project) | at most 2.475 GHz | 2.054 GHz | ring, ff -40 C wire 1 | met at 12 points |
+| cal_reach_high (project) | at least 5.05 GHz | 6.009 GHz | ring, ss 125 C wire 2 | met at 12 points |
+| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.504 to 0.803 | ring, ff 125 C wire 2 and ss -40 C wire 2 | open |
+| bandwidth_min_temp, bandwidth_max_temp (project) | 3 to 6 MHz | 1.10 to 5.25 MHz | ring, ss 125 C wire 1 and ff -40 C wire 1 | open (least), met (greatest) |
+| peaking_temp (project) | at most 1.5 dB | 1.64 dB | ring, ss 125 C wire 1 | open |
+| cal_code_min_temp, cal_code_max_temp (project) | 14 to 56 | 26 to 40 | ring, ff -40 C wire 1 and ff 125 C wire 1 | met at 12 points |
+| jitter | at most 4 ps rms | 10.2 ps (4.55 at ff, 5.20 at tt) | noise, ss wire 1, an estimate | open |
+| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at five points, ff wire 2 by hand |
+| startup, startup_tt | fb_ok = 1 | 1 | startup, six points | met |
 | lock_tt, lock | locked = 1 | 1 | model (settling run), six points | met |
-| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.15 to 4.71 MHz | model, ff wire 2 and ff wire 1 | met |
-| peaking | at most 1.5 dB | 1.12 dB | model, ff wire 2 | met |
+| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.04 to 4.71 MHz | model, ff wire 2 | met |
+| peaking | at most 1.5 dB | 1.15 dB | model, ff wire 2 | met |
 | cal_code_min, cal_code_max (project) | 14 to 56 | 26 to 38 | model, ff wire 1 and ss wire 1 | met |
-| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4819 ppm | model, ss | met |
+| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4818 ppm | model, ss wire 2 and tt wire 1 | met |
 | modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, six points | met |
-| profile_shape | at most 10 % of depth | 0.73 % | model, ff wire 2 | met |
-| lock_window | at least 0 mV | 55.3 mV | model, ss wire 2 | met |
+| profile_shape | at most 10 % of depth | 0.73 % | model, ff wire 1 | met |
+| lock_window | at least 0 mV | 32.7 mV | model, ss wire 1 | met |
 | lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
-| lock_count, lock_sign, power | count error 0, right sign, at most 20 mW | 0, 1 and 0.98 mW | loop, six points (power at ff wire 2) | met |
-| model_agreement | at most 20 % | 9.7 % | loop, ss wire 1, without the modulator's jumps | met at six points |
-| model_agreement_gain | at most 20 % | 29.0 % | loop, ss wire 1 (1.2 to 18.0 % at the other five points) | open |
+| lock_count, lock_sign | count error 0, right sign | 0 and 1 | loop, six points | met |
+| power | at most 20 mW | 2.80 mW | loop, tt wire 2 | met |
+| model_agreement | at most 20 % | 14.6 % | loop, ff wire 1, without the modulator's jumps | met at six points |
+| model_agreement_gain | at most 20 % | 30.5 % | loop, tt wire 1 (5.0 to 23.2 % at the other five points) | open |
 | mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
-| emi_reduction (stretch) | at least 12 dB | 13.6 dB | model | printed |
-| c2c_jitter (stretch) | at most 5 ps | 0.021 ps, no random noise | model, ff wire 2 | printed |
+| emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
+| c2c_jitter (stretch) | at most 5 ps | 0.020 ps, no random noise | model, ff wire 1 | printed |
 
 ## Blocks
 
@@ -135,14 +140,12 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit c5cbc33 on a clean clone, with eight runs
-at once on the machine's eight cores, a point took (CPU minutes, budget in brackets): loop 37.5 to 47.9 (30), model
-7.3 to 11.4 (10; over budget only at ff, where the forced-settling deck converges only from its last start), ring 5.2
-to 7.1 (4), startup 4.0 to 4.9 (3), div 2.5 to 2.9 (2), mux 5.3 to 5.8 (6) and logic 1.5 (2). The noise bench,
-not yet in a sign-off run, took 4.6 CPU minutes at tt wire 1 and 4.1 at ss wire 2 by hand with other runs on the
-machine (6 budgeted): 1.4 for the lock point, 2.4 for the kick transient and 0.8 for the held ring's .noise.
-The rows took 4,010 s, the faults 899 s (signoff runs the three at once, two runs each, so the start-up fault's six points take three
-rounds), and the whole run 4,916 s (82 minutes), still over the 80-minute aim. The loop bench's whole transistor
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit c94d4b3 on a clean clone, with eight runs
+at once on the machine's eight cores, a point took (CPU minutes, budget of the architecture's Verification table in
+brackets): loop 33.5 to 42.0 (20), model 7.1 to 11.0 (10, over at ff wire 1 only), ring 5.2 to 7.4 (6, over at five
+of twelve points), noise 4.9 to 6.5 (6, over at ff), startup 3.2 to 4.3 (5), div 1.9 to 2.2 (3), mux 4.3 to 5.1 at
+the four points that run (8) and logic 1.8 (2). The rows took 3,526 s, the faults 398 s (the start-up fault now
+reruns row startup_tt's two points), and the whole `.ci/run` 3,931 s (66 minutes). The loop bench's whole transistor
 loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a simulated nanosecond. The same deck has taken
 twice as long at one time of day as at another on this machine, so CPU times from different runs compare only
 roughly.
