@@ -17,7 +17,7 @@ C {lab_pin.sym} 520 30 0 0 {name=l6 lab=vref_lo}
 C {res.sym} 780 0 0 0 {name=Rlo value="\{1.675k*rscale\}" m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l7 lab=vref_lo}
 C {lab_pin.sym} 780 30 0 0 {name=l8 lab=vss}
-C {res.sym} 1040 0 0 0 {name=Rbias value="\{0.583k*rscale\}"}" m=1}
+C {res.sym} 1040 0 0 0 {name=Rbias value="\{0.583k*rscale\}" m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=sense}
 T {the core carries 0.35 vdd / Rbias, about 420 uA or forty Iunit, so its resistor and sense device add a fortieth of the noise power to the fixed share; same kind as the loop filter resistor} 1020 45 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 500 200 0 0 {name=l32 lab=gate}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l34 lab=vss}
 T {tail follows the output, so the amplifier biases itself} 500 245 0 0 0.2 0.2 {}
-C {capa.sym} 780 200 0 0 {name=Ccomp value="\{200f*cscale\}"}" m=1}
+C {capa.sym} 780 200 0 0 {name=Ccomp value="\{200f*cscale\}" m=1}
 C {lab_pin.sym} 780 170 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 780 230 0 0 {name=l36 lab=vss}
 T {dominant pole of the current loop, scaled with the amplifier so the pole stays put} 760 245 0 0 0.2 0.2 {}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 240 600 0 0 {name=l90 lab=vctrl}
 C {lab_pin.sym} 280 630 0 1 {name=l91 lab=degen_p}
 C {lab_pin.sym} 280 600 0 1 {name=l92 lab=vdd}
 T {nfin=480: takes current away as vctrl falls and works in the lower half of the window; ten times the first cut with a tenth of the degeneration, for two stages' current} 240 645 0 0 0.2 0.2 {}
-C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{3.27k*rscale\}"}" m=1}
+C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{3.27k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
 T {3.27k: a tenth of the first cut with ten times the device, so the gain at lock stays near the first cut's with the n side; the resistor's noise referred to vctrl is about 7 nV/rtHz} 500 645 0 0 0.2 0.2 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1280 600 0 0 {name=l104 lab=vctrl}
 C {lab_pin.sym} 1320 630 0 1 {name=l105 lab=degen_n}
 C {lab_pin.sym} 1320 600 0 1 {name=l106 lab=vss}
 T {nfin=200: adds current as vctrl rises and works in the upper half of the window; ten times the first cut} 1280 645 0 0 0.2 0.2 {}
-C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{3.7k*rscale\}"}" m=1}
+C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{3.7k*rscale\}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l107 lab=degen_n}
 C {lab_pin.sym} 1560 630 0 0 {name=l108 lab=vss}
 C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=40}

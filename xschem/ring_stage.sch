@@ -67,7 +67,7 @@ C {lab_pin.sym} 760 200 0 0 {name=l44 lab=band0}
 C {lab_pin.sym} 800 230 0 1 {name=l45 lab=bank_outp0}
 C {lab_pin.sym} 800 200 0 1 {name=l46 lab=vss}
 T {unit 7.8f: band 15 at vref_lo stays below 2.475 GHz in ff; switch fins follow the bit weight} 760 245 0 0 0.2 0.2 {}
-C {capa.sym} 1040 200 0 0 {name=Cbank_outp0 value="\{7.8f*cscale\}"}" m=1}
+C {capa.sym} 1040 200 0 0 {name=Cbank_outp0 value="\{7.8f*cscale\}" m=1}
 C {lab_pin.sym} 1040 170 0 0 {name=l47 lab=bank_outp0}
 C {lab_pin.sym} 1040 230 0 0 {name=l48 lab=vss}
 C {capa.sym} 1300 200 0 0 {name=Cwire_outp0 value="\{0.15f*wire\}" m=1}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1580 170 0 1 {name=l51 lab=outp}
 C {lab_pin.sym} 1540 200 0 0 {name=l52 lab=band1}
 C {lab_pin.sym} 1580 230 0 1 {name=l53 lab=bank_outp1}
 C {lab_pin.sym} 1580 200 0 1 {name=l54 lab=vss}
-C {capa.sym} 1820 200 0 0 {name=Cbank_outp1 value="\{15.6f*cscale\}"}" m=1}
+C {capa.sym} 1820 200 0 0 {name=Cbank_outp1 value="\{15.6f*cscale\}" m=1}
 C {lab_pin.sym} 1820 170 0 0 {name=l55 lab=bank_outp1}
 C {lab_pin.sym} 1820 230 0 0 {name=l56 lab=vss}
 C {capa.sym} 0 400 0 0 {name=Cwire_outp1 value="\{0.15f*wire\}" m=1}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 280 370 0 1 {name=l59 lab=outp}
 C {lab_pin.sym} 240 400 0 0 {name=l60 lab=band2}
 C {lab_pin.sym} 280 430 0 1 {name=l61 lab=bank_outp2}
 C {lab_pin.sym} 280 400 0 1 {name=l62 lab=vss}
-C {capa.sym} 520 400 0 0 {name=Cbank_outp2 value="\{31.2f*cscale\}"}" m=1}
+C {capa.sym} 520 400 0 0 {name=Cbank_outp2 value="\{31.2f*cscale\}" m=1}
 C {lab_pin.sym} 520 370 0 0 {name=l63 lab=bank_outp2}
 C {lab_pin.sym} 520 430 0 0 {name=l64 lab=vss}
 C {capa.sym} 780 400 0 0 {name=Cwire_outp2 value="\{0.15f*wire\}" m=1}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1060 370 0 1 {name=l67 lab=outp}
 C {lab_pin.sym} 1020 400 0 0 {name=l68 lab=band3}
 C {lab_pin.sym} 1060 430 0 1 {name=l69 lab=bank_outp3}
 C {lab_pin.sym} 1060 400 0 1 {name=l70 lab=vss}
-C {capa.sym} 1300 400 0 0 {name=Cbank_outp3 value="\{62.4f*cscale\}"}" m=1}
+C {capa.sym} 1300 400 0 0 {name=Cbank_outp3 value="\{62.4f*cscale\}" m=1}
 C {lab_pin.sym} 1300 370 0 0 {name=l71 lab=bank_outp3}
 C {lab_pin.sym} 1300 430 0 0 {name=l72 lab=vss}
 C {capa.sym} 1560 400 0 0 {name=Cwire_outp3 value="\{0.15f*wire\}" m=1}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1840 370 0 1 {name=l75 lab=outn}
 C {lab_pin.sym} 1800 400 0 0 {name=l76 lab=band0}
 C {lab_pin.sym} 1840 430 0 1 {name=l77 lab=bank_outn0}
 C {lab_pin.sym} 1840 400 0 1 {name=l78 lab=vss}
-C {capa.sym} 0 600 0 0 {name=Cbank_outn0 value="\{7.8f*cscale\}"}" m=1}
+C {capa.sym} 0 600 0 0 {name=Cbank_outn0 value="\{7.8f*cscale\}" m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l79 lab=bank_outn0}
 C {lab_pin.sym} 0 630 0 0 {name=l80 lab=vss}
 C {capa.sym} 260 600 0 0 {name=Cwire_outn0 value="\{0.15f*wire\}" m=1}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 540 570 0 1 {name=l83 lab=outn}
 C {lab_pin.sym} 500 600 0 0 {name=l84 lab=band1}
 C {lab_pin.sym} 540 630 0 1 {name=l85 lab=bank_outn1}
 C {lab_pin.sym} 540 600 0 1 {name=l86 lab=vss}
-C {capa.sym} 780 600 0 0 {name=Cbank_outn1 value="\{15.6f*cscale\}"}" m=1}
+C {capa.sym} 780 600 0 0 {name=Cbank_outn1 value="\{15.6f*cscale\}" m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l87 lab=bank_outn1}
 C {lab_pin.sym} 780 630 0 0 {name=l88 lab=vss}
 C {capa.sym} 1040 600 0 0 {name=Cwire_outn1 value="\{0.15f*wire\}" m=1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1320 570 0 1 {name=l91 lab=outn}
 C {lab_pin.sym} 1280 600 0 0 {name=l92 lab=band2}
 C {lab_pin.sym} 1320 630 0 1 {name=l93 lab=bank_outn2}
 C {lab_pin.sym} 1320 600 0 1 {name=l94 lab=vss}
-C {capa.sym} 1560 600 0 0 {name=Cbank_outn2 value="\{31.2f*cscale\}"}" m=1}
+C {capa.sym} 1560 600 0 0 {name=Cbank_outn2 value="\{31.2f*cscale\}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l95 lab=bank_outn2}
 C {lab_pin.sym} 1560 630 0 0 {name=l96 lab=vss}
 C {capa.sym} 1820 600 0 0 {name=Cwire_outn2 value="\{0.15f*wire\}" m=1}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l99 lab=outn}
 C {lab_pin.sym} -20 800 0 0 {name=l100 lab=band3}
 C {lab_pin.sym} 20 830 0 1 {name=l101 lab=bank_outn3}
 C {lab_pin.sym} 20 800 0 1 {name=l102 lab=vss}
-C {capa.sym} 260 800 0 0 {name=Cbank_outn3 value="\{62.4f*cscale\}"}" m=1}
+C {capa.sym} 260 800 0 0 {name=Cbank_outn3 value="\{62.4f*cscale\}" m=1}
 C {lab_pin.sym} 260 770 0 0 {name=l103 lab=bank_outn3}
 C {lab_pin.sym} 260 830 0 0 {name=l104 lab=vss}
 C {capa.sym} 520 800 0 0 {name=Cwire_outn3 value="\{0.15f*wire\}" m=1}
