@@ -130,10 +130,12 @@ Ring and bias scaled for noise
    ring's current. The V-to-I has ten times the devices with a tenth of the degeneration, its mirrors are at 80 nm,
    and the vbn and vbp diodes are two stages' size. Iref, the taps and the pump are unchanged. With a small deck of
    the bias cell driving five stages' starve devices (tt, vctrl 0.35 V, .noise) the summed starve current's relative
-   noise fell from 2.55e-7 to 4.4e-8 /rtHz at 1 MHz. The noise bench then gave 4.59 ps at tt wire 1: bias chain 4.13
-   ps (45 nV/rtHz at vctrl at 10 MHz), ring 1.67 ps, pump 0.79 ps and R1 0.73 ps. The largest bias terms are now the
-   vbn diode (1.87 ps), the fixed-share sink (1.59 ps), the core's sense device (1.48 ps) and the tap divider through
-   the core's amplifier (Rtop, 1.15 ps). The bias cell draws 1.71 mW. Row jitter stays listed with this attempt.
+   noise fell from 2.55e-7 to 4.4e-8 /rtHz at 1 MHz. In the sign-off run of commit c94d4b3 the noise bench gives 5.20
+   ps at tt wire 1: bias chain 4.13 ps (45 nV/rtHz at vctrl at 10 MHz), ring 2.97 ps, pump 0.79 ps and R1 0.73 ps. The
+   largest bias terms are now the vbn diode (1.87 ps), the fixed-share sink (1.59 ps), the core's sense device (1.48
+   ps) and the tap divider through the core's amplifier (Rtop, 1.15 ps). The worst point is ss wire 1 at 10.21 ps,
+   where the ring's share is 9.42 ps and the bias chain's 3.68 ps, and ff gives 4.55 to 4.57 ps. The bias cell draws
+   1.71 mW. Row jitter stays listed with this attempt.
 
 Low-pass on the fixed share not built
    An RC at the fixed share's gate with its pole at 100 kHz or below would remove the sink, core and divider terms,
