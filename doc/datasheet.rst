@@ -206,7 +206,7 @@ Results
 The figures below are from the sign-off run of commit c94d4b3 on a clean clone (signoff's own benches at every point
 of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise. In that
 run the divider bench stopped at ff wire 2 on a collapsed time step; with its retry at half the step it gives a margin
-of 1.42 there (div bench by hand). Rows not built (phase_step, ref_spur, flow) and the rows still open stand in
+of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (phase_step, ref_spur, flow) and the rows still open stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -271,7 +271,7 @@ of 1.42 there (div bench by hand). Rows not built (phase_step, ref_spur, flow) a
      - at least 1.0
      - 1.26
      - div, ss wire 2
-     - met at five points, ff wire 2 by hand
+     - met at six points (ff wire 2 in the run of 330ec95)
    * - startup, startup_tt
      - fb_ok = 1
      - 1

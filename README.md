@@ -58,7 +58,8 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 The figures are from the sign-off run of commit c94d4b3 on a clean clone (signoff's own benches at every point of
 each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
 scaled for noise. The same table is in the datasheet. In that run the divider bench stopped at ff wire 2 on a
-collapsed time step; with the retry at half the step (commit 330ec95) it gives a margin of 1.42 there by hand. Rows
+collapsed time step; with the retry at half the step, the sign-off run of commit 330ec95 (SIGNOFF OPEN, every other
+figure the same) gives a margin of 1.42 there. Rows
 not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
@@ -73,7 +74,7 @@ not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff
 | peaking_temp (project) | at most 1.5 dB | 1.64 dB | ring, ss 125 C wire 1 | open |
 | cal_code_min_temp, cal_code_max_temp (project) | 14 to 56 | 26 to 40 | ring, ff -40 C wire 1 and ff 125 C wire 1 | met at 12 points |
 | jitter | at most 4 ps rms | 10.2 ps (4.55 at ff, 5.20 at tt) | noise, ss wire 1, an estimate | open |
-| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at five points, ff wire 2 by hand |
+| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at six points (ff wire 2 in the run of 330ec95) |
 | startup, startup_tt | fb_ok = 1 | 1 | startup, six points | met |
 | lock_tt, lock | locked = 1 | 1 | model (settling run), six points | met |
 | bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.04 to 4.71 MHz | model, ff wire 2 | met |
