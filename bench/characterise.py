@@ -161,6 +161,47 @@ def _pump_nets(netlist_path, code, force="vss"):
     return ports, nets
 
 
+def bias_deck(where, run_folder, vctrl):
+    """The bias cell alone at a control voltage with the fixed share's filter in (fast low, as after the start):
+    its operating point, printed."""
+    netlist = common.netlist(run_folder, ["bias"])
+    return "\n".join(["bias operating point", f".include {common.header(where, run_folder)}", f".include {netlist}",
+                      "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.6g}",
+                      "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+                      "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
+                      ".options method=trap", ".control", "op", "print all", ".endc", ".end", ""])
+
+
+def node_voltages(text):
+    """Node voltages that an op's print all wrote, branch currents left out."""
+    values = {}
+    for name, value in re.findall(r"(?m)^\s*([\w.#%]+)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", text):
+        if "#" not in name:
+            values[name.lower()] = float(value)
+    if not values:
+        raise common.BenchError("the bias cell's operating point printed no node voltage")
+    return values
+
+
+def bias_op(where, run_folder, vctrl):
+    """Node voltages of the bias cell alone at its operating point, run in a folder of its own so that the bench's
+    cells.spice stays whole."""
+    folder = run_folder / "bias_op"
+    folder.mkdir(exist_ok=True)
+    text, _ = common.ngspice(bias_deck(where, folder, vctrl), folder, "bias_op")
+    return node_voltages(text)
+
+
+def filter_start(where, run_folder, instance="xbias"):
+    """An .ic line that starts the fixed share's filtered gate at its operating point. Its filter settles in tens of
+    microseconds, so a deck that starts with uic and the filter in (fast low) needs it; the fixed share does not
+    depend on vctrl, so the window's middle serves every setting."""
+    nodes = bias_op(where, run_folder, 0.5 * where.vdd)
+    if "xbias.fixed_gate" not in nodes:
+        raise common.BenchError("the bias cell's operating point has no fixed_gate node")
+    return f".ic v({instance}.fixed_gate)={nodes['xbias.fixed_gate']:.6g}"
+
+
 def pump(where, run_folder, code=PUMP_CODE):
     """Unit current, up/down mismatch and the bias taps, with iref from the bias cell and vctrl held at the window's
     ends and middle."""
@@ -186,7 +227,7 @@ def pump(where, run_folder, code=PUMP_CODE):
             f"Vdn dn_source 0 {{{down}*vdd}}", "Rdn dn_source dn 1k",
             f"Vdnb dnb_source 0 {{{1 - down}*vdd}}", "Rdnb dnb_source dnb 1k",
             f"Vhold vctrl 0 PWL(0 {levels[0]:.4f} {points})",
-            "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+            "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
             instance("cp", "cp", ports, nets),
             # held levels need no fine step: 100 ps gave the same unit current to 3e-5 and the same mismatch and taps
             # as 20 ps at tt, ss and ff (by hand) for a quarter of the CPU
@@ -251,7 +292,7 @@ def force_settling(where, run_folder):
         f".include {cells}",
         "@SUPPLY@", "Vss vss 0 0",
         "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-        "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+        "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
         instance("cp", "cp", ports, nets),
         instance("lf", "lf", lf_ports, lf_nets),
         f".ic v(vctrl)={low:.4f} v({zero})={low:.4f}",

@@ -257,13 +257,14 @@ shold vctrl hold_level hold_gate 0 hold_switch
 vhold_gate hold_gate 0 pwl(0 1 {hold_off:.6g} 1 {hold_off + 20e-12:.6g} 0)
 .model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e13
 
-xpll ref fb rst_n rst vdd_bench vdd_bench vss vss vss {"vdd_bench" if spread else "vss"} vctrl {TAPS} clk_div vdd vdd_logic vss pll
+xpll ref fb rst_n rst vdd_bench vss vdd_bench vss vss vss {"vdd_bench" if spread else "vss"} vctrl {TAPS} clk_div vdd vdd_logic vss pll
 + n={RATIO} band={band} icp={icp} mcode={MCODE}
 
 * the pump's dummy and its parked legs start where the dummy buffer holds them, as after any earlier cycle; from
 * 0 V the buffer took over 6 ns to slew the dummy up, and the first switching shared its charge with vctrl
 .ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
 .ic {pump_nodes}
+{characterise.filter_start(where, run_folder, "xpll.xbias")}
 {common.OPTIONS}
 .tran 1p {stop:.6g} 0 {MAX_STEP:g} uic
 

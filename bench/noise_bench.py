@@ -21,19 +21,21 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
         "thermal noise, through the calibrated loop model; the flops' edge timing, the reference and the divider are "
         "left out; ngspice's transient is noiseless")
 
-# kicks: one every KICK_SPACING cycles on ph0, read SETTLE_CYCLES after it, their charge alternating in sign. The ring
-# runs at its final period 1.7 ns after the supply ramp at tt, so the quiet cycles before the kicks start at 2 ns. By
+# kicks: one every KICK_SPACING cycles on ph0, read SETTLE_CYCLES after it, their charge alternating in sign. The quiet
+# cycles before the kicks start at 4 ns: at ss 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9
+# and 3.1 ns after the supply ramp, which the fit's quadratic drift can't follow, so with a start at 2 ns the kicks'
+# shifts took the drift up and the ISF's rms read 0.73 instead of 0.18 (noise bench by hand). By
 # hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by
 # phase): a second-order delay of about +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after
 # each kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two.
-# The count was not cut: by hand at tt wire 1, 12 kicks gave the ring -81.9 dBc/Hz at 1 MHz and 20 kicks -76.6 dBc/Hz
-# at the same held points, while an earlier run of 20 kicks had given -82.6 dBc/Hz
+# With the start at 4 ns, 12 kicks gave the ring -86.43 dBc/Hz at 1 MHz and 20 kicks -86.37 dBc/Hz at tt wire 1 (by
+# hand; with the start at 2 ns the same two counts had differed by 5 dB); 20 is the plan's least count
 KICKS = 20
 KICK_SPACING = 3
 SETTLE_CYCLES = 2
 KICK_CHARGE = 0.1e-15
 KICK_WIDTH = 1e-12
-QUIET_START = 2e-9
+QUIET_START = 4e-9
 QUIET_CYCLES = 4
 STEP = 1e-12
 
@@ -288,27 +290,6 @@ def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
     return text.replace("\n.ic ", "\n" + source + ".ic ", 1)
 
 
-def bias_deck(where, run_folder, vlock):
-    """The bias cell alone at the lock voltage: its operating point, printed for the held deck's nodesets."""
-    netlist = common.netlist(run_folder, ["bias"])
-    return "\n".join(["bias operating point", f".include {common.header(where, run_folder)}", f".include {netlist}",
-                      "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 {vlock:.6g}",
-                      "Xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
-                      "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-                      ".options method=trap", ".control", "op", "print all", ".endc", ".end", ""])
-
-
-def node_voltages(text):
-    """Node voltages that an op's print all wrote, branch currents left out."""
-    values = {}
-    for name, value in re.findall(r"(?m)^\s*([\w.#%]+)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", text):
-        if "#" not in name:
-            values[name.lower()] = float(value)
-    if not values:
-        raise common.BenchError("the bias cell's operating point printed no node voltage")
-    return values
-
-
 def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, gains=False):
     """The ring at DC with every tap held at its level of one cycle point, vbn and vbp held at the bias cell's own
     levels: .noise of the current into ph0's holder, and with gains those of the ring's supply current from vbn and
@@ -363,7 +344,7 @@ def bias_noise_deck(where, run_folder, vlock, weights):
     netlist = common.netlist(run_folder, ["bias"])
     return "\n".join(["bias noise", f".include {common.header(where, run_folder)}", f".include {netlist}",
                       "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vlock:.6g} ac 1",
-                      "Xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+                      "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
                       "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
                       f"Ebn from_vbn 0 vbn 0 {weights[0]:.6g}", f"Ebp ring_current from_vbn vbp 0 {weights[1]:.6g}",
                       ".options method=trap", ".control", "set filetype=ascii",
@@ -390,7 +371,7 @@ def pump_deck(where, run_folder, vlock, code):
              "Vup up_source 0 {vdd}", "Rup up_source up 1k", "Vupb upb_source 0 0", "Rupb upb_source upb 1k",
              "Vdn dn_source 0 {vdd}", "Rdn dn_source dn 1k", "Vdnb dnb_source 0 0", "Rdnb dnb_source dnb 1k",
              f"Vhold vctrl 0 dc {vlock:.6g} ac 1", "Hpump pump_current 0 Vhold 1",
-             "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
              characterise.instance("cp", "cp", ports, nets),
              ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000",
              ".control", "set filetype=ascii", f"noise v(pump_current) vhold {NOISE_SWEEP} 1", "setplot noise1",
@@ -432,7 +413,7 @@ def detector_deck(where, run_folder, vlock, code):
     lines = ["detector noise", f".include {common.header(where, run_folder)}", f".include {cells}",
              detector_cell(cells), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              f"Vhold vctrl 0 dc {vlock:.6g} ac 1", "Hpump pump_current 0 Vhold 1",
-             "Xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
              f"Xpfd {' '.join(pfd_nets[port] for port in pfd_ports)} vdd vss pfd_on",
              characterise.instance("cp", "cp", ports, nets),
              # the operating point took 11 CPU s with the shunt and 15 s without it at tt (by hand)
@@ -568,8 +549,7 @@ def run():
         raise common.BenchError(f"isf: {error}") from None
 
     # ring noise at the held moments, from the transient's own state there
-    bias_text, _ = common.ngspice(bias_deck(where, run_folder, vlock), run_folder, "bias_op")
-    bias_nodes = node_voltages(bias_text)
+    bias_nodes = characterise.bias_op(where, run_folder, vlock)
     node_spectra = {}
     for k, (_, values) in enumerate(states):
         try:

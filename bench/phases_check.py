@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import common  # noqa: E402
 import measure  # noqa: E402
 
@@ -56,9 +57,10 @@ def deck(where, run_folder, ring=None):
         bits = " ".join(f"band{k}" for k in range(3, -1, -1))
         lines += [f".include {common.ROOT / 'spice' / 'ring.sp'}", "Vdd vdd 0 pwl(0 0 200p {vdd})", "Vss vss 0 0",
                   "Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl:g}",
-                  "Xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+                  "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
                   "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-                  f"Xring vbn vbp {bits} {taps} vdd vss ring", ".ic v(ph0)=0 v(ph5)=0.3"]
+                  f"Xring vbn vbp {bits} {taps} vdd vss ring", ".ic v(ph0)=0 v(ph5)=0.3",
+                  characterise.filter_start(where, run_folder)]
         lines += [f"Vband{k} band{k} 0 {{{band >> k & 1}*vdd}}" for k in range(4)]
         stop, options = WARMUP + CYCLES * PERIOD * 1.5, " uic"
 

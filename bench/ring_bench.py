@@ -137,7 +137,7 @@ def deck(where, run_folder, settings, name, max_step=MAX_STEP):
         lines.append(pwl(f"band{bit}", f"band{bit}", [f"{vdd if band >> bit & 1 else 0:g}" for band, _ in settings], starts))
 
     lines += ["", "* bias, ring and the pump's diode as iref load",
-              "Xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+              "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
               "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
               f"Xring vbn vbp band3 band2 band1 band0 {phases} vdd vss ring"]
     lines += ["", "* tap loads"]
@@ -151,7 +151,7 @@ def deck(where, run_folder, settings, name, max_step=MAX_STEP):
             for k in range(STAND_IN_LOADS):
                 lines.append(f"Xload{i}_{k} vss vdd ph{i} load{i}_{k} INVx1_ASAP7_75t_L")
                 lines.append(f"Cload{i}_{k} load{i}_{k} vss {{0.15f*wire}}")
-    lines += ["", ".ic v(ph0)=0 v(ph5)=0.3", common.OPTIONS,
+    lines += ["", ".ic v(ph0)=0 v(ph5)=0.3", characterise.filter_start(where, run_folder), common.OPTIONS,
               f".tran 1p {stop:.6g} 0 {max_step:g} uic", ".control", "run",
               f"wrdata {name}.data " + " ".join(f"v(ph{i})" for i in range(PHASES)), ".endc", ".end", ""]
     return "\n".join(lines), starts + [stop]

@@ -171,7 +171,7 @@ vrst_n rst_n 0 {{vdd}}
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
 xlf vctrl vzero vss lf
-xbias vdd vss vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
+xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
 nring vctrl ring vdd vss ring_model
 
 * the divider: the ring's edges through a bridge, divided by N in XSPICE, and back to the detector through a

@@ -45,7 +45,10 @@ def deck(header, cells, bench_cells, stop, wave):
              pwl("rst", "rst_source", [(0.0, 0), (RELEASE, 1)]),
              f"xrst vss vdd rst_source rst {DRIVER}",
              f"ven en_source vss 0",
-             f"xen vss vdd en_source en {DRIVER}"]
+             f"xen vss vdd en_source en {DRIVER}",
+             "* fast high: the sequencer's start wait bypasses the fixed share's gate filter",
+             f"vfast fast_source vss 0",
+             f"xfast vss vdd fast_source fast {DRIVER}"]
     for bit in (3, 2, 1, 0):
         level = "0" if BAND >> bit & 1 else "vdd"
         lines += [f"vband{bit} band_source{bit} vss {level}", f"xband{bit} vss vdd band_source{bit} band{bit} {DRIVER}"]
@@ -53,7 +56,7 @@ def deck(header, cells, bench_cells, stop, wave):
         level = "0" if N >> bit & 1 else "vdd"
         lines += [f"vn{bit} n_source{bit} vss {level}", f"xn{bit} vss vdd n_source{bit} n{bit} {DRIVER}",
                   f"xptr{bit} vss vdd vdd ptr{bit} {DRIVER}"]
-    lines += ["xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+    lines += ["xbias vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
               "nref iref iref vss vss nmos_lvt l=20n nfin=8",
               f"xring vbn vbp band3 band2 band1 band0 {taps} vdd vss ring",
               f"xphases {taps} {phases} vdd vss phases",

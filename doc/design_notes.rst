@@ -135,17 +135,34 @@ Ring and bias scaled for noise
    largest bias terms are now the vbn diode (1.87 ps), the fixed-share sink (1.59 ps), the core's sense device (1.48
    ps) and the tap divider through the core's amplifier (Rtop, 1.15 ps). The worst point is ss wire 1 at 10.21 ps,
    where the ring's share is 9.42 ps and the bias chain's 3.68 ps, and ff gives 4.55 to 4.57 ps. The bias cell draws
-   1.71 mW. Row jitter stays listed with this attempt.
+   1.71 mW. Row jitter stayed listed with this first attempt; the ring's 9.42 ps at ss came from the kick fit (see
+   Impulse sensitivity not repeatable between kick runs).
 
-Low-pass on the fixed share not built
+Low-pass on the fixed share not built at first
    An RC at the fixed share's gate with its pole at 100 kHz or below would remove the sink, core and divider terms,
    about 3.2 ps of the 4.13. Three tries failed. A value written 2M is 2 milliohm to SPICE (2Meg is meant). At 2 MOhm
-   and 1.2 pF the resistor's own noise, only divided by the pole's ratio, was larger than what it filtered, so the
-   resistor must be near 50 kOhm with about 48 pF. That 2.4 us time constant leaves the gate near half the supply
-   through every bench's few nanoseconds of warm-up (band 0 ran at 3.8 GHz instead of 7.8 GHz at tt, and the ring bench
-   found only six tap edges), and a 1 GOhm resistor with a small capacitor drops 173 mV of a 200-fin pmos's gate
-   leakage at 125 C. The filter needs a bypass switch that the sequencer opens after the bias wait, with benches that
-   drive it, or benches started from the bias operating point.
+   and 1.2 pF the resistor's own noise, only divided by the pole's ratio, was larger than what it filtered. A 50 kOhm
+   and 48 pF filter's 2.4 us time constant left the gate near half the supply through every bench's few nanoseconds
+   of warm-up (band 0 ran at 3.8 GHz instead of 7.8 GHz at tt, and the ring bench found only six tap edges), and a
+   1 GOhm resistor with a small capacitor drops 173 mV of a 200-fin pmos's gate leakage at 125 C. Mended by the
+   filter behind a start bypass (next note).
+
+Fixed share filtered behind a start bypass, chain at the ring's current
+   Second attempt at row jitter. The resistor's current noise into the capacitor, sqrt(4kT/R) / (2 pi f C), falls
+   with R at a given C, so the filter is 2 MOhm with 8 pF (pole near 10 kHz, 1.8 nV/rtHz at 1 MHz) between the
+   fixed share's diode and its output pmos's gate, with the capacitor to vss. A transmission gate bypasses the
+   resistor while the new port fast is high; the sequencer drives it (bias_fast) through its start wait of 512 ns,
+   and with the 400-fin diode the gate settles in a few nanoseconds. Benches that start with uic hold fast low and
+   start the gate at the bias cell's own operating point (an .ic from ``characterise.filter_start``), the start-up
+   bench holds fast high as the start wait does. The vbn diode was the largest term left, because it carried two
+   stages' current and the ring mirrored it 5 to 2: the whole chain after the core (fixed share, V-to-I with a
+   twenty-fifth of the first cut's degeneration, its mirrors, and the vbn and vbp diodes) now runs at the five stages'
+   current, 1 to 1 into the starve devices. By hand on this circuit (noise bench, every corner and wire) row jitter
+   is 2.40 to 2.75 ps: 2.69 ps at tt wire 1 (ring 1.56, bias chain 1.92, pump 0.79, R1 0.73) and 2.75 ps at ss wire 2,
+   the worst (ring 1.51, bias 1.81, pump 1.18, R1 0.78), 2.40 to 2.42 ps at ff. The largest bias terms at tt wire 1
+   are the vbn diode (1.17 ps), the filter resistor (0.71 ps), the vbp sink (0.56 ps) and the fixed share's source
+   resistor (0.55 ps). The ring's phase noise at 1 MHz is -86.4 dBc/Hz and the bias chain's -84.3 dBc/Hz at tt wire 1,
+   so the chain still adds more than a third of the ring's own; the row has 1.25 ps of margin.
 
 Held ring without an operating point at ff
    The noise bench holds the ring at points of its cycle for .noise. With a 1e12 Ohm shunt on the floating bank nodes
@@ -158,11 +175,14 @@ Impulse sensitivity not repeatable between kick runs
    Kicks of one sign gave an ISF mean near 1.3 at ss wire 2, because a steady shift reads as a longer period, so the
    kicks alternate in sign and each shift is fitted against a period and slow drift fitted over the whole run. Even
    so, at tt wire 1 on the same held points 12 kicks gave the ring's L(1 MHz) as -81.9 dBc/Hz and 20 kicks -76.6
-   dBc/Hz. The first kick's shift agrees between runs (-187 and -177 fs) but later kicks at the same phase differ by
-   up to 2.5 times, and the two runs' edges differ by 10 to 50 fs after the same first kick, which points at the
-   transient's own timing noise. The ring's share of the jitter is therefore uncertain by about 5 dB. Not mended. The
-   bench keeps 20 kicks and 16 held points (8 points moved L(1 MHz) by 0.6 dB either way) and prints the figure of
-   merit that its estimate implies (``ring_fom_dbc``, -154 to -157 dBc/Hz on the first cut's ring).
+   dBc/Hz, and at ss 125 C wire 1 the ISF's rms read 0.73 against 0.29 at tt, which made the ring's share 9.42 ps
+   there (sign-off run of c94d4b3). Cause: the quiet stretch and the first kicks began 2 ns into the run, while the
+   ring still sped up after the supply ramp (at ss 125 C wire 1 its period fell from 203.8 ps at 1.9 ns to 199.6 ps
+   at 3.1 ns), and the fit's quadratic drift can't follow that, so the kicks' shifts took it up. The quiet stretch
+   now starts at 4 ns. On the circuit of that run the ring's share became 1.54 ps at tt wire 1 and 1.53 ps at ss wire
+   1 (ISF rms 0.21 and 0.18, implied figure of merit -162 and -163 dBc/Hz), and 12 and 20 kicks now agree within
+   0.06 dB at tt wire 1 (-86.43 and -86.37 dBc/Hz at 1 MHz, by hand on the chain at the ring's current). The bench
+   keeps 20 kicks, the plan's least count, and 16 held points.
 
 Interpolator and phases
 -----------------------

@@ -33,6 +33,7 @@ module ctrl_cosim (
   logic [15:0] reg_wdata;
   logic [15:0] reg_rdata;
   logic        bias_en;
+  logic        bias_fast;
   logic        pump_en;
   logic        force_lo;
   logic        force_mid;
@@ -96,6 +97,7 @@ module ctrl_cosim (
       .band     (band),
       .icp      (icp),
       .bias_en  (bias_en),
+      .bias_fast(bias_fast),
       .pump_en  (pump_en),
       .force_lo (force_lo),
       .force_mid(force_mid),

@@ -38,6 +38,7 @@ module sequencer #(
     output logic [3:0] band,
     output logic [5:0] icp,
     output logic       bias_en,
+    output logic       bias_fast,
     output logic       pump_en,
     output logic       force_lo,
     output logic       force_mid,
@@ -163,6 +164,7 @@ module sequencer #(
       band        <= 4'd8;
       icp         <= 6'd32;
       bias_en     <= 1'b0;
+      bias_fast   <= 1'b1;
       pump_en     <= 1'b0;
       force_lo    <= 1'b0;
       force_mid   <= 1'b0;
@@ -183,6 +185,8 @@ module sequencer #(
       force_mid   <= !closed && !(current == Calibrate && (cal_force_lo || cal_force_hi));
       div_rst     <= current == Start;
       fb_release  <= current != Start;
+      // the bias's fixed-share filter is bypassed through the start wait, so it has settled when the wait ends
+      bias_fast   <= current == Start;
       spread_on   <= (current == Locked || current == Hold) && spread_en;
       lock_enable <= closed;
     end

@@ -1,8 +1,9 @@
-.subckt pll ref fb rst_n rst en pump_en force_lo force_mid force_hi spread_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 clk_div vdd vdd_logic vss
+.subckt pll ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 clk_div vdd vdd_logic vss
 + n=20 band=8 icp=32 mcode=0
 
-* bias, detector, pump and filter; the pump has its own enable so that the start can hold it off
-xbias vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
+* bias, detector, pump and filter; the pump has its own enable so that the start can hold it off, and fast bypasses
+* the fixed share's gate filter through the start wait
+xbias vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 pump_en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss cp
 xlf vctrl vzero vss lf

@@ -137,3 +137,41 @@ def test_starts_add_a_fine_ramp_last():
     assert fine[:3] == plain
     assert fine[3].endswith(".tran 50p 1u 0 2e-11 uic")
     assert "pwl(0 0 1n {vdd})" in fine[3] and "klu" not in fine[3]
+
+
+OP_PRINT = """ No. of Data Rows : 1
+n.xbias.nen_gate#di = 1.0170571871e-12
+xbias.gate = 3.6965258736e-01
+xbias.fixed_gate = 1.9826943255e-01
+vbn = 2.5100000000e-01
+vdd#branch = -3.2000000000e-03
+"""
+
+
+def test_node_voltages_leave_branches_out():
+    values = characterise.node_voltages(OP_PRINT)
+    assert values == {"xbias.gate": pytest.approx(0.36965258736), "xbias.fixed_gate": pytest.approx(0.19826943255),
+                      "vbn": pytest.approx(0.251)}
+
+
+def test_node_voltages_fail_on_no_print():
+    with pytest.raises(common.BenchError):
+        characterise.node_voltages("Circuit: bias operating point\nno values here\n")
+
+
+class _Where:
+    vdd = 0.7
+
+
+def test_filter_start_names_the_instance(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(characterise, "bias_op",
+                        lambda where, folder, vctrl: asked.append(vctrl) or characterise.node_voltages(OP_PRINT))
+    assert characterise.filter_start(_Where(), tmp_path, "xpll.xbias") == ".ic v(xpll.xbias.fixed_gate)=0.198269"
+    assert asked == [pytest.approx(0.35)]
+
+
+def test_filter_start_fails_without_the_node(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "bias_op", lambda where, folder, vctrl: {"xbias.gate": 0.37})
+    with pytest.raises(common.BenchError):
+        characterise.filter_start(_Where(), tmp_path)

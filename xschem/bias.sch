@@ -109,74 +109,74 @@ C {lab_pin.sym} 1320 370 0 1 {name=l73 lab=start}
 C {lab_pin.sym} 1280 400 0 0 {name=l74 lab=en}
 C {lab_pin.sym} 1320 430 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1320 400 0 1 {name=l76 lab=vdd}
-C {pfet_lvt.sym} 1560 400 0 0 {name=Nen_vbp l=20n nfin=10}
+C {pfet_lvt.sym} 1560 400 0 0 {name=Nen_vbp l=20n nfin=25}
 C {lab_pin.sym} 1580 370 0 1 {name=l77 lab=vbp}
 C {lab_pin.sym} 1540 400 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 1580 430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1580 400 0 1 {name=l80 lab=vdd}
-C {nfet_lvt.sym} 1820 400 0 0 {name=Nen_vbn l=20n nfin=10}
+C {nfet_lvt.sym} 1820 400 0 0 {name=Nen_vbn l=20n nfin=25}
 C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=vbn}
 C {lab_pin.sym} 1800 400 0 0 {name=l82 lab=en_b}
 C {lab_pin.sym} 1840 430 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1840 400 0 1 {name=l84 lab=vss}
-T {nfin=10: holds vbn low while disabled, against the n side of the V-to-I} 1800 445 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 600 0 0 {name=Nfixed l=80n nfin=160}
+T {nfin=25: holds vbn low while disabled, against the n side of the V-to-I at its present size} 1800 445 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 0 600 0 0 {name=Nfixed l=80n nfin=400}
 C {lab_pin.sym} 20 570 0 1 {name=l85 lab=vbn}
-C {lab_pin.sym} -20 600 0 0 {name=l86 lab=pfixed}
+C {lab_pin.sym} -20 600 0 0 {name=l86 lab=fixed_gate}
 C {lab_pin.sym} 20 630 0 1 {name=l87 lab=fixed_source}
 C {lab_pin.sym} 20 600 0 1 {name=l88 lab=vdd}
-T {nfin=160 l=80n: copies the 160-fin diode 1 to 1; the 190 Ohm source resistors drop about 0.09 V, which cuts the pair's own noise and leaves about 0.3 V across it at tt} -20 645 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=480}
+T {nfin=400 l=80n: copies the 400-fin diode 1 to 1 through the gate filter; the 76 Ohm source resistors drop about 0.09 V, which cuts the pair's own noise and leaves about 0.3 V across it at tt} -20 645 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=1200}
 C {lab_pin.sym} 280 570 0 1 {name=l89 lab=vsub}
 C {lab_pin.sym} 240 600 0 0 {name=l90 lab=vctrl}
 C {lab_pin.sym} 280 630 0 1 {name=l91 lab=degen_p}
 C {lab_pin.sym} 280 600 0 1 {name=l92 lab=vdd}
-T {nfin=480: takes current away as vctrl falls and works in the lower half of the window; ten times the first cut with a tenth of the degeneration, for two stages' current} 240 645 0 0 0.2 0.2 {}
-C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{3.27k*rscale\}" m=1}
+T {nfin=1200: takes current away as vctrl falls and works in the lower half of the window; twenty-five times the first cut with a twenty-fifth of the degeneration, for five stages' current} 240 645 0 0 0.2 0.2 {}
+C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{1.31k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
-T {3.27k: a tenth of the first cut with ten times the device, so the gain at lock stays near the first cut's with the n side; the resistor's noise referred to vctrl is about 7 nV/rtHz} 500 645 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=40}
+T {1.31k: a twenty-fifth of the first cut with twenty-five times the device, so the gain at lock stays near the first cut's with the n side; the resistor's noise referred to vctrl is about 3 nV/rtHz} 500 645 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=100}
 C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vsub}
 C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vsub}
 C {lab_pin.sym} 800 630 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l98 lab=vss}
-C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=80n nfin=40}
+C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=80n nfin=100}
 C {lab_pin.sym} 1060 570 0 1 {name=l99 lab=vbn}
 C {lab_pin.sym} 1020 600 0 0 {name=l100 lab=vsub}
 C {lab_pin.sym} 1060 630 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l102 lab=vss}
-C {nfet_lvt.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=200}
+C {nfet_lvt.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=500}
 C {lab_pin.sym} 1320 570 0 1 {name=l103 lab=vadd}
 C {lab_pin.sym} 1280 600 0 0 {name=l104 lab=vctrl}
 C {lab_pin.sym} 1320 630 0 1 {name=l105 lab=degen_n}
 C {lab_pin.sym} 1320 600 0 1 {name=l106 lab=vss}
-T {nfin=200: adds current as vctrl rises and works in the upper half of the window; ten times the first cut} 1280 645 0 0 0.2 0.2 {}
-C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{3.7k*rscale\}" m=1}
+T {nfin=500: adds current as vctrl rises and works in the upper half of the window; twenty-five times the first cut} 1280 645 0 0 0.2 0.2 {}
+C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{1.48k*rscale\}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l107 lab=degen_n}
 C {lab_pin.sym} 1560 630 0 0 {name=l108 lab=vss}
-C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=40}
+C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=100}
 C {lab_pin.sym} 1840 570 0 1 {name=l109 lab=vadd}
 C {lab_pin.sym} 1800 600 0 0 {name=l110 lab=vadd}
 C {lab_pin.sym} 1840 630 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1840 600 0 1 {name=l112 lab=vdd}
-C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=80n nfin=40}
+C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=80n nfin=100}
 C {lab_pin.sym} 20 770 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} -20 800 0 0 {name=l114 lab=vadd}
 C {lab_pin.sym} 20 830 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l116 lab=vdd}
-C {nfet_lvt.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=240}
+C {nfet_lvt.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=600}
 C {lab_pin.sym} 280 770 0 1 {name=l117 lab=vbn}
 C {lab_pin.sym} 240 800 0 0 {name=l118 lab=vbn}
 C {lab_pin.sym} 280 830 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 280 800 0 1 {name=l120 lab=vss}
-T {nfin=240: two stages' starve devices, so each stage mirrors half this branch; the branch runs at twice a stage's current to halve its noise power against one stage} 240 845 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 800 0 0 {name=Nvbp_sink l=40n nfin=240}
+T {nfin=600: the five stages' starve devices, so the ring mirrors this branch 1 to 1; at 2 to 5 it gave the largest bias term (1.87 ps of 4.13 at tt wire 1, noise bench)} 240 845 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 800 0 0 {name=Nvbp_sink l=40n nfin=600}
 C {lab_pin.sym} 540 770 0 1 {name=l121 lab=vbp}
 C {lab_pin.sym} 500 800 0 0 {name=l122 lab=vbn}
 C {lab_pin.sym} 540 830 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l124 lab=vss}
-C {pfet_lvt.sym} 780 800 0 0 {name=Nvbp_diode l=40n nfin=240}
+C {pfet_lvt.sym} 780 800 0 0 {name=Nvbp_diode l=40n nfin=600}
 C {lab_pin.sym} 800 770 0 1 {name=l125 lab=vbp}
 C {lab_pin.sym} 760 800 0 0 {name=l126 lab=vbp}
 C {lab_pin.sym} 800 830 0 1 {name=l127 lab=vdd}
@@ -214,23 +214,23 @@ C {lab_pin.sym} 1300 1030 0 0 {name=l148 lab=vss}
 C {capa.sym} 1560 1000 0 0 {name=Cwire_vadd value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1560 970 0 0 {name=l149 lab=vadd}
 C {lab_pin.sym} 1560 1030 0 0 {name=l150 lab=vss}
-C {nfet_lvt.sym} 0 1200 0 0 {name=Nfixed_sink l=40n nfin=100}
+C {nfet_lvt.sym} 0 1200 0 0 {name=Nfixed_sink l=40n nfin=250}
 C {lab_pin.sym} 20 1170 0 1 {name=l_Nfixed_sink_d lab=pfixed}
 C {lab_pin.sym} -20 1200 0 0 {name=l_Nfixed_sink_g lab=gate}
 C {lab_pin.sym} 20 1230 0 1 {name=l_Nfixed_sink_s lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l_Nfixed_sink_b lab=vss}
-T {nfin=100: 1.25 times Nsense, the fixed share of the two-stage diode branch (about 460 uA at tt, the drain sitting at 0.2 V)} -20 1245 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 1200 0 0 {name=Nfixed_diode l=80n nfin=160}
+T {nfin=250: 3.1 times Nsense, the fixed share of the five-stage diode branch (about 1.15 mA at tt, the drain sitting at 0.2 V)} -20 1245 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 260 1200 0 0 {name=Nfixed_diode l=80n nfin=400}
 C {lab_pin.sym} 280 1170 0 1 {name=l_Nfixed_diode_d lab=pfixed}
 C {lab_pin.sym} 240 1200 0 0 {name=l_Nfixed_diode_g lab=pfixed}
 C {lab_pin.sym} 280 1230 0 1 {name=l_Nfixed_diode_s lab=fixed_diode_source}
 C {lab_pin.sym} 280 1200 0 1 {name=l_Nfixed_diode_b lab=vdd}
-T {nfin=160 l=80n: twice the minimum length for flicker, about 3 uA a fin} 240 1245 0 0 0.2 0.2 {}
-C {res.sym} 780 1200 0 0 {name=Rfixed_source value="\{190*rscale\}" m=1}
+T {nfin=400 l=80n: twice the minimum length for flicker, about 3 uA a fin} 240 1245 0 0 0.2 0.2 {}
+C {res.sym} 780 1200 0 0 {name=Rfixed_source value="\{76*rscale\}" m=1}
 C {lab_pin.sym} 780 1170 0 0 {name=l_Rfixed_source_a lab=vdd}
 C {lab_pin.sym} 780 1230 0 0 {name=l_Rfixed_source_b lab=fixed_source}
-T {190 Ohm under each side of the pmos pair, matched so the copy is 1 to 1} 760 1245 0 0 0.2 0.2 {}
-C {res.sym} 1040 1200 0 0 {name=Rfixed_diode_source value="\{190*rscale\}" m=1}
+T {76 Ohm under each side of the pmos pair, matched so the copy is 1 to 1} 760 1245 0 0 0.2 0.2 {}
+C {res.sym} 1040 1200 0 0 {name=Rfixed_diode_source value="\{76*rscale\}" m=1}
 C {lab_pin.sym} 1040 1170 0 0 {name=l_Rfixed_diode_source_a lab=vdd}
 C {lab_pin.sym} 1040 1230 0 0 {name=l_Rfixed_diode_source_b lab=fixed_diode_source}
 C {capa.sym} 1300 1200 0 0 {name=Cwire_fixed_source value="\{0.15f*wire\}" m=1}
@@ -244,15 +244,52 @@ C {lab_pin.sym} 520 1170 0 0 {name=l_Cwire_pfixed_a lab=pfixed}
 C {lab_pin.sym} 520 1230 0 0 {name=l_Cwire_pfixed_b lab=vss}
 T {nfin=80: forty times Nmirror, so pbias and iref stay at Iunit} 1280 45 0 0 0.2 0.2 {}
 T {nfin=10: holds the gate low against the larger amplifier while disabled} 1020 445 0 0 0.2 0.2 {}
-T {l=80n nfin=40, all four V-to-I mirrors: twice the first cut's length for flicker, ten times its fins for two stages' current} 760 645 0 0 0.2 0.2 {}
-T {nfin=240, vbp sink and diode: the same size as the vbn diode, so the p starve devices mirror it 5 to 2 as well} 500 845 0 0 0.2 0.2 {}
+T {l=80n nfin=100, all four V-to-I mirrors: twice the first cut's length for flicker, twenty-five times its fins for five stages' current} 760 645 0 0 0.2 0.2 {}
+T {nfin=600, vbp sink and diode: the same size as the vbn diode, so the p starve devices mirror it 1 to 1 as well} 500 845 0 0 0.2 0.2 {}
+C {res.sym} 0 1350 0 0 {name=Rfilter value="\{2Meg*rscale\}" m=1}
+C {lab_pin.sym} 0 1320 0 0 {name=l_Rfilter_a lab=pfixed}
+C {lab_pin.sym} 0 1380 0 0 {name=l_Rfilter_b lab=fixed_gate}
+T {2 MOhm with 8 pF: pole near 10 kHz, under the 100 kHz of the plan; the resistor's own current noise into 8 pF is 1.8 nV/rtHz at 1 MHz; the gate leakage of the 400-fin pair drops about a millivolt across it at 125 C} -20 1395 0 0 0.2 0.2 {}
+C {capa.sym} 260 1350 0 0 {name=Cfilter value="\{8p*cscale\}" m=1}
+C {lab_pin.sym} 260 1320 0 0 {name=l_Cfilter_a lab=fixed_gate}
+C {lab_pin.sym} 260 1380 0 0 {name=l_Cfilter_b lab=vss}
+T {to vss: at power-up the gate starts low, so the fixed share starts full and the diode charges the gate quickly through the bypass} 240 1425 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 520 1350 0 0 {name=Nbypass_n l=20n nfin=8}
+C {lab_pin.sym} 540 1320 0 1 {name=l_Nbypass_n_d lab=pfixed}
+C {lab_pin.sym} 500 1350 0 0 {name=l_Nbypass_n_g lab=fast}
+C {lab_pin.sym} 540 1380 0 1 {name=l_Nbypass_n_s lab=fixed_gate}
+C {lab_pin.sym} 540 1350 0 1 {name=l_Nbypass_n_b lab=vss}
+C {pfet_lvt.sym} 780 1350 0 0 {name=Nbypass_p l=20n nfin=8}
+C {lab_pin.sym} 800 1320 0 1 {name=l_Nbypass_p_d lab=pfixed}
+C {lab_pin.sym} 760 1350 0 0 {name=l_Nbypass_p_g lab=fast_b}
+C {lab_pin.sym} 800 1380 0 1 {name=l_Nbypass_p_s lab=fixed_gate}
+C {lab_pin.sym} 800 1350 0 1 {name=l_Nbypass_p_b lab=vdd}
+T {nfin=8 each, bypass of the filter while fast is high (the sequencer's start wait): with the 400-fin diode the gate settles in a few ns against 512 ns; both kinds, since the gate sits near 0.3 V at every corner} 500 1395 0 0 0.2 0.2 {}
+C {pfet_lvt.sym} 1040 1350 0 0 {name=Nfast_inv_p l=20n nfin=1}
+C {lab_pin.sym} 1060 1320 0 1 {name=l_Nfast_inv_p_d lab=fast_b}
+C {lab_pin.sym} 1020 1350 0 0 {name=l_Nfast_inv_p_g lab=fast}
+C {lab_pin.sym} 1060 1380 0 1 {name=l_Nfast_inv_p_s lab=vdd}
+C {lab_pin.sym} 1060 1350 0 1 {name=l_Nfast_inv_p_b lab=vdd}
+C {nfet_lvt.sym} 1300 1350 0 0 {name=Nfast_inv_n l=20n nfin=1}
+C {lab_pin.sym} 1320 1320 0 1 {name=l_Nfast_inv_n_d lab=fast_b}
+C {lab_pin.sym} 1280 1350 0 0 {name=l_Nfast_inv_n_g lab=fast}
+C {lab_pin.sym} 1320 1380 0 1 {name=l_Nfast_inv_n_s lab=vss}
+C {lab_pin.sym} 1320 1350 0 1 {name=l_Nfast_inv_n_b lab=vss}
+T {nfin=1: the bypass's gate inverter, switched once at the end of the start wait} 1020 1395 0 0 0.2 0.2 {}
+C {capa.sym} 1560 1350 0 0 {name=Cwire_fixed_gate value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1560 1320 0 0 {name=l_Cwire_fixed_gate_a lab=fixed_gate}
+C {lab_pin.sym} 1560 1380 0 0 {name=l_Cwire_fixed_gate_b lab=vss}
+C {capa.sym} 1820 1350 0 0 {name=Cwire_fast_b value="\{0.15f*wire\}" m=1}
+C {lab_pin.sym} 1820 1320 0 0 {name=l_Cwire_fast_b_a lab=fast_b}
+C {lab_pin.sym} 1820 1380 0 0 {name=l_Cwire_fast_b_b lab=vss}
 C {iopin.sym} 0 1500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 80 1500 0 0 {name=p2 lab=vss}
 C {ipin.sym} 160 1500 0 0 {name=p3 lab=en}
-C {ipin.sym} 240 1500 0 0 {name=p4 lab=vctrl}
-C {opin.sym} 320 1500 0 0 {name=p5 lab=iref}
-C {opin.sym} 400 1500 0 0 {name=p6 lab=vbn}
-C {opin.sym} 480 1500 0 0 {name=p7 lab=vbp}
-C {opin.sym} 560 1500 0 0 {name=p8 lab=vref_lo}
-C {opin.sym} 640 1500 0 0 {name=p9 lab=vref_mid}
-C {opin.sym} 720 1500 0 0 {name=p10 lab=vref_hi}
+C {ipin.sym} 240 1500 0 0 {name=p4 lab=fast}
+C {ipin.sym} 320 1500 0 0 {name=p5 lab=vctrl}
+C {opin.sym} 400 1500 0 0 {name=p6 lab=iref}
+C {opin.sym} 480 1500 0 0 {name=p7 lab=vbn}
+C {opin.sym} 560 1500 0 0 {name=p8 lab=vbp}
+C {opin.sym} 640 1500 0 0 {name=p9 lab=vref_lo}
+C {opin.sym} 720 1500 0 0 {name=p10 lab=vref_mid}
+C {opin.sym} 800 1500 0 0 {name=p11 lab=vref_hi}

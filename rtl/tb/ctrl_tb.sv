@@ -14,6 +14,7 @@ module ctrl_tb;
   logic  [3:0] band;
   logic  [5:0] icp;
   logic        bias_en;
+  logic        bias_fast;
   logic        pump_en;
   logic        force_lo;
   logic        force_mid;

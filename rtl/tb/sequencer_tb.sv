@@ -16,6 +16,7 @@ module sequencer_tb;
   logic  [3:0] band;
   logic  [5:0] icp;
   logic        bias_en;
+  logic        bias_fast;
   logic        pump_en;
   logic        force_lo;
   logic        force_mid;
@@ -128,14 +129,16 @@ module sequencer_tb;
   initial begin
     for (int b = 0; b < 16; b++) centre[b] = 1.5 / (1.0 + 0.07 * b);
     #1000 rst_n = 1'b0;
-    #1000 check(div_rst && !bias_en && !pump_en && !force_mid, "reset values");
+    #1000 check(div_rst && bias_fast && !bias_en && !pump_en && !force_mid, "reset values");
     #4000 rst_n = 1'b1;
     @(posedge clk_ref);
-    #1 check(bias_en && force_mid && div_rst && !pump_en, "bias on and vctrl at vref_mid after reset");
+    #1 check(bias_en && bias_fast && force_mid && div_rst && !pump_en,
+             "bias on with its filter bypassed and vctrl at vref_mid after reset");
 
     // cold start
     wait_state(4'd5, 20000, "cold start");
     expect_order("cold start", "12345");
+    check(!bias_fast, "the bias filter's bypass still on after the start wait");
     check(lock && band == 4'd7 && icp == 6'd25, $sformatf("locked %b at band %0d icp %0d", lock, band, icp));
     read(4'h8, word);
     check(word[0] && !word[1] && !word[2] && word[7:4] == 4'd5 && word[11:8] == 4'd7, $sformatf("status %h", word));

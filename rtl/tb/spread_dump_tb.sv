@@ -13,6 +13,7 @@ module spread_dump_tb;
   logic  [3:0] band;
   logic  [5:0] icp;
   logic        bias_en;
+  logic        bias_fast;
   logic        pump_en;
   logic        force_lo;
   logic        force_mid;
