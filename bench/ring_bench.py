@@ -23,9 +23,12 @@ GAIN_POINTS = 3
 CAL_CYCLES = 512
 EDGE = 50e-12
 WARMUP = 3.5e-9
-SETTLE = 0.3e-9
+# at 0.3 ns, and 0.7 ns after a switch of bank bit 2 or 3, single readings still sat up to 2.2 % (typically 0.4 %)
+# from the settled ones (ss 125 C wire 1), enough to swing the tuning's slope near vref_lo by a factor of two from
+# one band to the next; twice that settling reads the same bandwidth as 2.4 cycles a segment at 0.78 of the CPU
+SETTLE = 0.6e-9
 BIG_STEP_SETTLE = 2e-9
-BANK_SETTLE = 0.4e-9
+BANK_SETTLE = 0.8e-9
 CYCLES = 1.2
 # against a 0.5 ps step, 3 ps reads the five-fold ring's band 0 at the window's top 0.38 % (tt, 25 C) and 0.66 %
 # (ff, -40 C) low and band 15 within 0.41 %, at wire 1 (make ring-convergence); 2 ps reads within 0.23 % for up to
@@ -52,8 +55,8 @@ def expected_frequency(band, vctrl, speed=1.0):
 
 
 def segment_length(band, vctrl, previous=None, speed=1.0):
-    """Settling, then the periods measured. After a switch of bank bit 0 or 1 the ring reads within 0.3 % of its
-    settled frequency in 0.3 ns; a switch of bit 2 or 3 needs 0.7 ns and a large control step 2 ns more."""
+    """Settling, then the periods measured. Every segment settles 0.6 ns, 1.4 ns after a
+    switch of bank bit 2 or 3 or of several bits, and 2 ns more after a large control step."""
     settle = SETTLE
     if previous is not None:
         old_band, old_vctrl = previous

@@ -63,6 +63,9 @@ Top-level ports (pll)
    * - en
      - in
      - bias cell enable
+   * - fast
+     - in
+     - bypass of the fixed share's 10 kHz gate filter, high through the controller's start wait (bias_fast)
    * - pump_en
      - in
      - charge pump enable

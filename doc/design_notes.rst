@@ -97,6 +97,17 @@ Gain spread wider after the five-fold ring
    change of either resistor moves both ends the same way. Not mended: rows ring_gain_low and ring_gain_high stay
    listed with this second attempt.
 
+Smaller keepers lost the phase order
+   Third attempt at rows ring_gain_low and ring_gain_high. Band 0 has the least gain at every point (0.82 to 0.88 of
+   the middle bands' in the ring bench by hand on commit de286bd), and the keepers had cut the fast band's gain
+   before (see Keepers cut the fast band's gain), so the four keepers went from 30 to 20 fins. Ring bench by hand on
+   that change: gain_min 0.520 at ff 125 C wire 1 (0.514 before), gain_max 0.809 at ss -40 C wire 1 (0.810 before),
+   and at ss -40 C the taps lost their order (phase spacing error 13.2 % against the 10 % of R1). Not kept. The
+   spread is the product of the corner and temperature spread of the middle bands (0.61 at ff 125 C to 0.80 at ss
+   -40 C, 1.31) and band 0's own shortfall, about 1.56 in all against the 1.45 that 0.55 to 0.8 allows. Rows
+   ring_gain_low and ring_gain_high stay listed after three attempts; next: a V-to-I whose slope steps with the
+   band code, so that band 0 gets about a seventh more.
+
 Band tuning fitted across the bank
    The loop model fits the period as a quadratic in the band code. On the five-fold ring, whose bank has a fixed
    load, that fit misses single bands by up to 4.2 % (ring bench, ss 125 C wire 1). The ring bench measures all 16
@@ -105,6 +116,31 @@ Band tuning fitted across the bank
    3.4 GHz/V between the taps), where calibration still lets a band lock: a lock at 0.194 V gives 1.1 MHz. The first
    cut's ring, read the same way, gives 1.8 MHz at that point, so this is the V-to-I's old compression near the
    window's ends, hidden before by the fit. Not mended: the project rows at the temperature ends stay listed.
+
+Survey read before the ring settled
+   On commit de286bd row bandwidth_min_temp read 2.57 MHz at ss 125 C wire 1 (ring bench by hand), at N = 18 in band
+   1 locked at 0.225 V, just above vref_lo, where the band's tuning had a slope of 0.25 of f per volt below vref_lo
+   against 0.54 in band 2 next to it. A band's real curve can't differ that much from its neighbour's: with 0.3 ns
+   of settling, and 0.7 ns after a switch of bank bit 2 or 3, single readings sat up to 2.2 % (typically 0.4 %) from
+   those of a run with twice the settling, and the window's lowest 43 mV carry only 1 to 2.5 % of a band's frequency.
+   With twice the settling the segments' slopes run smoothly from band to band (0.42, 0.42, 0.53, 0.56 of f per volt
+   below vref_lo in bands 0 to 3) and the same point reads 2.78 MHz; 2.4 cycles a segment instead of 1.2 read 2.78
+   MHz as well, at 1.3 times the CPU of the longer settling, which the bench now uses. The ring bench's CPU rose by
+   about a third. What was left was real: the bias cell's current rose half as fast at 0.18 V as in the window's
+   middle (next note).
+
+V-to-I mirror in triode at the window's bottom
+   Third attempt at row bandwidth_min_temp. With 100-fin mirrors the nmos diode that takes the pmos V-to-I's current
+   held vsub at 0.34 V at ss 125 C, so at vctrl 0.15 V Nvtoi_p had 23 mV across it and worked in triode: a DC sweep
+   of the bias cell alone gave 0.52 of the mid-window slope of the vbn current at 0.18 V. At 400 fins for all four
+   V-to-I mirrors (same length) that is 0.79 at ss 125 C; at ss -40 C it stays near 0.66 at the bottom and 0.70 at
+   the top, where the pmos alone and the nmos alone carry the slope. Ring bench by hand with both changes:
+   bw_min_mhz 3.63 at ss 125 C wire 1 (2.57 before), 3.99 at ss 125 C wire 2, 3.13 at ss -40 C wire 2 (2.96), 4.20
+   at ff 125 C wire 1 and 3.26 at ff -40 C wire 1, but 2.84 at ss -40 C wire 1 (2.68), where N = 19 locks band 2 at
+   0.470 V near the window's top with 0.50 of f per volt against 0.77 between the taps. gain_min rose from 0.514 to
+   0.537 (ff 125 C wire 1) and gain_max from 0.810 to 0.822 (ss 125 C and -40 C wire 1), a spread of 1.53 against
+   1.58. Noise bench at tt wire 1: 2.71 ps (2.69 before). Row bandwidth_min_temp stays listed after three attempts;
+   next: a V-to-I whose two halves overlap further at the window's ends.
 
 Pump check without a start at tt -40 C
    The ring bench now measures the pump at its own point, and at tt -40 C all three starts of the pump deck collapsed

@@ -135,8 +135,8 @@ The status column says whether that test or run is built and run in the sign-off
    * - F8
      - high
      - The starve devices mirrored a 4-fin diode at about 60 to 1, so the bias chain's noise set the ring's.
-     - The vbn and vbp diodes are 240 fins against five 120-fin starve devices, 5 to 2, with the V-to-I's mirrors at 80 nm (C1).
-     - Noise bench and row jitter. Before C1's changes 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2, 19.6 and 20.7 ps of it from the bias chain (noise bench by hand). After them, see C1. Open.
+     - The vbn and vbp diodes are 600 fins against five 120-fin starve devices, 1 to 1, with the V-to-I's mirrors at 80 nm (C1).
+     - Noise bench and row jitter. Before C1's changes 19.8 ps at tt wire 1 and 21.6 ps at ss wire 2, 19.6 and 20.7 ps of it from the bias chain (noise bench by hand). After them, see C1. Built.
    * - F9
      - medium
      - Unselected pump legs still switched with up and dn, so their leakage reached vctrl, and the idle dummy sat up to 53 mV from vctrl.
@@ -170,8 +170,8 @@ The status column says whether that test or run is built and run in the sign-off
    * - C1
      - high
      - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
-     - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy, the V-to-I at ten times its devices with a tenth of the degeneration, mirrors at 80 nm. The low-pass at the fixed share's gate is not built (design notes, Phase noise).
-     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built. In the sign-off run of this design 4.55 to 10.21 ps over the six points (tt 5.12 to 5.20, ss 9.88 to 10.21 with the ring at 9.0 to 9.4 ps, ff 4.55 to 4.57), against 19.8 ps at tt wire 1 before (noise bench by hand). Open, listed.
+     - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy whose gate is low-passed by 2 MOhm and 8 pF (pole near 10 kHz) behind a bypass that the sequencer holds through its start wait, and the whole chain after the core (V-to-I, its mirrors at 80 nm, the vbn and vbp diodes) at the five stages' current, mirrored 1 to 1 into the starve devices (design notes, Phase noise).
+     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: @JITTER@
    * - C2
      - high
      - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
@@ -191,7 +191,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The bandwidth, peaking and code rows run only at each corner's own temperature, while the ring's gain is at its ends at ff 125 C and ss -40 C.
      - The same figures at both temperature ends at every corner and wire.
-     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. In the sign-off run of this design the least bandwidth is 1.10 MHz and the peaking 1.64 dB at ss 125 C wire 1, the bandwidth 2.64 to 2.96 MHz at ss -40 C, where the ring locks below vref_lo at a third of the taps' gain (design notes); codes 27 to 40 and bandwidth at most 5.18 MHz everywhere. Rows bandwidth_min_temp and peaking_temp are listed.
+     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. @C5@
    * - C6
      - medium
      - The loop bench's ten transistor cycles still run with the jumps off.

@@ -136,12 +136,12 @@ C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{1.31k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
 T {1.31k: a twenty-fifth of the first cut with twenty-five times the device, so the gain at lock stays near the first cut's with the n side; the resistor's noise referred to vctrl is about 3 nV/rtHz} 500 645 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=100}
+C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=400}
 C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vsub}
 C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vsub}
 C {lab_pin.sym} 800 630 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l98 lab=vss}
-C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=80n nfin=100}
+C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=80n nfin=400}
 C {lab_pin.sym} 1060 570 0 1 {name=l99 lab=vbn}
 C {lab_pin.sym} 1020 600 0 0 {name=l100 lab=vsub}
 C {lab_pin.sym} 1060 630 0 1 {name=l101 lab=vss}
@@ -155,12 +155,12 @@ T {nfin=500: adds current as vctrl rises and works in the upper half of the wind
 C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{1.48k*rscale\}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l107 lab=degen_n}
 C {lab_pin.sym} 1560 630 0 0 {name=l108 lab=vss}
-C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=100}
+C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=400}
 C {lab_pin.sym} 1840 570 0 1 {name=l109 lab=vadd}
 C {lab_pin.sym} 1800 600 0 0 {name=l110 lab=vadd}
 C {lab_pin.sym} 1840 630 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1840 600 0 1 {name=l112 lab=vdd}
-C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=80n nfin=100}
+C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=80n nfin=400}
 C {lab_pin.sym} 20 770 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} -20 800 0 0 {name=l114 lab=vadd}
 C {lab_pin.sym} 20 830 0 1 {name=l115 lab=vdd}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 520 1170 0 0 {name=l_Cwire_pfixed_a lab=pfixed}
 C {lab_pin.sym} 520 1230 0 0 {name=l_Cwire_pfixed_b lab=vss}
 T {nfin=80: forty times Nmirror, so pbias and iref stay at Iunit} 1280 45 0 0 0.2 0.2 {}
 T {nfin=10: holds the gate low against the larger amplifier while disabled} 1020 445 0 0 0.2 0.2 {}
-T {l=80n nfin=100, all four V-to-I mirrors: twice the first cut's length for flicker, twenty-five times its fins for five stages' current} 760 645 0 0 0.2 0.2 {}
+T {l=80n nfin=400, all four V-to-I mirrors: twice the first cut's length for flicker; at 100 fins vsub sat at 0.34 V at ss 125 C and left Nvtoi_p in triode at the window's bottom (half the mid-window slope at 0.18 V), at 400 fins 0.79 of it} 760 645 0 0 0.2 0.2 {}
 T {nfin=600, vbp sink and diode: the same size as the vbn diode, so the p starve devices mirror it 1 to 1 as well} 500 845 0 0 0.2 0.2 {}
 C {res.sym} 0 1350 0 0 {name=Rfilter value="\{2Meg*rscale\}" m=1}
 C {lab_pin.sym} 0 1320 0 0 {name=l_Rfilter_a lab=pfixed}

@@ -101,7 +101,7 @@ not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff
 | pfd | xschem | ref fb up upb dn dnb vdd vss |
 | cp | xschem, written by `xschem/generate_cp.py` | up upb dn dnb vctrl vzero iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
 | lf | xschem | vctrl vzero vss |
-| bias | xschem | vdd vss en vctrl iref vbn vbp vref_lo vref_mid vref_hi |
+| bias | xschem | vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi |
 | ring_stage | xschem | inp inn outp outn vbn vbp band3..band0 vdd vss |
 | ring | SPICE | vbn vbp band3..band0 ph0..ph9 vdd vss |
 | interp | xschem | a b out vdd vss |
@@ -109,7 +109,7 @@ not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff
 | mux | xschem | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
 | ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
-| pll | SPICE | ref fb rst_n rst en pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
+| pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
 
 Buses are written as flat SPICE names, most significant bit first. Resistors and capacitors are ideal, written
 `{value*rscale}` and `{value*cscale}`, and every local net carries `{0.15f*wire}`.
