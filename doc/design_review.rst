@@ -171,7 +171,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
      - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy whose gate is low-passed by 2 MOhm and 8 pF (pole near 10 kHz) behind a bypass that the sequencer holds through its start wait, and the whole chain after the core (V-to-I, its mirrors at 80 nm, the vbn and vbp diodes) at the five stages' current, mirrored 1 to 1 into the starve devices (design notes, Phase noise).
-     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: @JITTER@
+     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: by hand on this design 2.71 ps at tt wire 1 and 2.83 ps at ss wire 2 (noise bench), against 19.8 ps at tt wire 1 before C1's changes.
    * - C2
      - high
      - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
@@ -191,7 +191,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The bandwidth, peaking and code rows run only at each corner's own temperature, while the ring's gain is at its ends at ff 125 C and ss -40 C.
      - The same figures at both temperature ends at every corner and wire.
-     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. @C5@
+     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. By hand on this design (ring bench) the least bandwidth is 2.84 MHz at ss -40 C wire 1, where N = 19 locks band 2 near the window's top at about two thirds of the taps' gain, and 3.13 to 4.20 MHz at the other points run; peaking at most 1.09 dB. Row bandwidth_min_temp is listed.
    * - C6
      - medium
      - The loop bench's ten transistor cycles still run with the jumps off.
