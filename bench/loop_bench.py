@@ -24,8 +24,8 @@ START_ERROR = 20e-12
 RELEASE = 1e-9
 PROBE_WINDOW = 1.5e-9
 SETTLED = 2e-9
-# after release the divider gives two fb edges 0.8 ns apart and then its first whole period, which ends near 5.3 ns
-# after release at 5.0 GHz
+# after release the divider gives one fb edge as it enters state 1, about 0.65 ns later, and then its first whole
+# period, which ends near 4.65 ns after release at 5.0 GHz (tt wire 2, 4 ns pieces of the loop deck by hand)
 LONG_PROBE = 6e-9
 STEADY_TOLERANCE = 15e-12
 FAR = 1.0

@@ -17,7 +17,11 @@ SLOWEST_RING = 5.0e9
 
 
 def fb_ok(fb_rises, ring_rises, n, release, cycles=FB_CYCLES, tolerance=TOLERANCE):
-    """1 when every fb period after release is n ring periods within tolerance, over at least cycles periods."""
+    """1 when every fb period after release is n ring periods within tolerance, over at least cycles periods.
+
+    Each fb period is judged against the ring's mean period inside it: from power-up the fixed share's filtered gate
+    is still charging through the start bypass, and the ring slows by about a quarter over the run (startup bench,
+    ff wire 1), so a mean over the whole run would misjudge a divider that counts right."""
     fb_rises, ring_rises = np.asarray(fb_rises, float), np.asarray(ring_rises, float)
     for edges in (fb_rises, ring_rises):
         if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
@@ -26,9 +30,14 @@ def fb_ok(fb_rises, ring_rises, n, release, cycles=FB_CYCLES, tolerance=TOLERANC
     ring_rises = ring_rises[ring_rises > release]
     if fb_rises.size < cycles + 1 or ring_rises.size < 3:
         return 0
-    ring_period = (ring_rises[-1] - ring_rises[0]) / (ring_rises.size - 1)
-    fb_periods = np.diff(fb_rises)
-    return int(np.all(np.abs(fb_periods / (n * ring_period) - 1) <= tolerance))
+    for start, stop in zip(fb_rises[:-1], fb_rises[1:]):
+        inside = ring_rises[(ring_rises >= start) & (ring_rises <= stop)]
+        if inside.size < 2:
+            return 0
+        ring_period = (inside[-1] - inside[0]) / (inside.size - 1)
+        if abs((stop - start) / (n * ring_period) - 1) > tolerance:
+            return 0
+    return 1
 
 
 def deck(header, cells, bench_cells, stop, wave):

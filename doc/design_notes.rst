@@ -188,7 +188,8 @@ Fixed share filtered behind a start bypass, chain at the ring's current
    with R at a given C, so the filter is 2 MOhm with 8 pF (pole near 10 kHz, 1.8 nV/rtHz at 1 MHz) between the
    fixed share's diode and its output pmos's gate, with the capacitor to vss. A transmission gate bypasses the
    resistor while the new port fast is high; the sequencer drives it (bias_fast) through its start wait of 512 ns,
-   and with the 400-fin diode the gate settles in a few nanoseconds. Benches that start with uic hold fast low and
+   and the gate settles through the bypass with a time constant of about 15 ns (see the next note). Benches that
+   start with uic hold fast low and
    start the gate at the bias cell's own operating point (an .ic from ``characterise.filter_start``), the start-up
    bench holds fast high as the start wait does. The vbn diode was the largest term left, because it carried two
    stages' current and the ring mirrored it 5 to 2: the whole chain after the core (fixed share, V-to-I with a
@@ -199,6 +200,16 @@ Fixed share filtered behind a start bypass, chain at the ring's current
    are the vbn diode (1.17 ps), the filter resistor (0.71 ps), the vbp sink (0.56 ps) and the fixed share's source
    resistor (0.55 ps). The ring's phase noise at 1 MHz is -86.4 dBc/Hz and the bias chain's -84.3 dBc/Hz at tt wire 1,
    so the chain still adds more than a third of the ring's own; the row has 1.25 ps of margin.
+
+Start-up check misread a ring that slows as its gate charges
+   From power-up the fixed share's filtered gate charges from 0 V through the 8-fin bypass, so the fixed share starts
+   full and the ring slows as the gate rises: in the start-up bench at ff -40 C wire 1 the ring's period grew from
+   80 ps at the release to 98 ps at the end of the run, a time constant of about 15 ns fitted to it (the sequencer's
+   start wait is 512 ns). fb_ok judged every fb period against the ring's mean period over the whole run, so a divider
+   that counted right read 9.17 to 10.58 ring periods and missed the 5 % tolerance at ff wire 1 and 2 (clean-clone
+   sign-off of commit 6eef2f1; tt passed at 9.55 to 10.31). Each fb period is now judged against the ring's mean
+   period inside it, which is what n ring periods means; a test gives a ring drifting as this one does, with a right
+   divider and with one count dropped or added.
 
 Held ring without an operating point at ff
    The noise bench holds the ring at points of its cycle for .noise. With a 1e12 Ohm shunt on the floating bank nodes
@@ -267,6 +278,20 @@ Clock source collapsed the time step at 11.2 GHz
    inverter that shapes its clock collapsed the time step 5.2 ns into the run with a maximum step of a thirtieth of
    the period, with KLU or without (sign-off run of commit c94d4b3, then by hand). Half that step, or gear
    integration, ran through. A trial now retries at half the step, and ff wire 2 gives a margin of 1.42 (by hand).
+
+Counter started from a random state after reset
+   Reset holds q1 low, so the counter's flops, clocked by q1b, sit in their evaluate phase through reset, and reset
+   held only their outputs. Their middle nodes kept what power-up gave them, and after the release the outputs fell
+   towards them: the state nodes drifted to 0.3 to 0.45 V, and the first q1 edge took a state that depended on a few
+   ps of the ring's speed. In the loop bench at tt wire 2 the long probe's divider started from state 0 and the main
+   run's, at a control voltage 8 mV higher, from state 12, so its first whole period ended 1,595 ps from the probes'
+   prediction and the bench failed (clean-clone sign-off of commit 6eef2f1). The two fb edges 0.8 ns apart after the
+   release, seen earlier in the loop bench, fit the same fault: a counter that starts from 0 gives one. Reset now also pulls each counter flop's middle node low, one 1-fin
+   device each, which holds the output at its reset value until the first q1 edge: 4 ns pieces of the loop deck at
+   both control voltages (tt wire 2, by hand) now both count 0, 1, 2 from the release and give their first fb edge
+   within 10 ps of each other, and the whole loop bench at tt wire 2 (by hand) gives count error 0, the right sign and
+   model_err_pct 2.1 %. The divider bench gives the same margins as before, 1.42 at ff wire 1 and 1.26 at ss wire 2,
+   and the mux preset fault still gives fb_ok 0 at tt wire 1 (by hand).
 
 Multiplexer
 -----------

@@ -35,7 +35,7 @@ The status column says whether that test or run is built and run in the sign-off
    * - R4
      - high
      - At power-up the ring is stopped, so nothing clocked by fb can reset itself, and an unreset mux can hold clk_div stuck.
-     - Asynchronous reset of the clk_fb domain, mux preset to phase 0, divider reset, released in order, with a reset synchroniser on clk_fb.
+     - Asynchronous reset of the clk_fb domain, mux preset to phase 0, divider reset, released in order, with a reset synchroniser on clk_fb. The divider's reset also holds the middle node of each counter flop, which sits in its evaluate phase through reset, so the count starts from 0 at any ring speed (design notes, Divider).
      - Rows startup and startup_tt (startup bench, no initial condition on any flop) and the first circuit fault (mux preset left open), aimed at row startup_tt so that it reruns two points. Built. Row logic_reset: the Icarus reset test of the whole controller with clk_fb held at 0 and at 1 (``make -C rtl reset``). Built, 0 unknown outputs.
    * - R5
      - high

@@ -63,3 +63,24 @@ def test_garbled_edges_raise():
         startup_bench.fb_ok([3e-9, 2.9e-9, 5e-9], ring_edges(), 10, RELEASE)
     with pytest.raises(measure.MeasureError):
         startup_bench.fb_ok([3e-9, np.nan], ring_edges(), 10, RELEASE)
+
+
+def drifting_ring(first=76e-12, last=98e-12, count=120):
+    """Ring rises whose period grows linearly from first to last, as the ring slows while its filtered gate charges."""
+    return 0.1e-9 + np.concatenate(([0.0], np.cumsum(np.linspace(first, last, count - 1))))
+
+
+def test_drifting_ring_with_a_right_divider_passes():
+    ring = drifting_ring()
+    after = np.nonzero(ring > RELEASE)[0][0]
+    fb = ring[after + 3::10][:5] + 15e-12
+    assert startup_bench.fb_ok(fb, ring, 10, RELEASE) == 1
+
+
+def test_drifting_ring_with_one_count_dropped_or_added_fails():
+    ring = drifting_ring()
+    after = np.nonzero(ring > RELEASE)[0][0]
+    for change in (-1, 1):
+        steps = [10, 10, 10 + change, 10]
+        fb = ring[after + 3 + np.concatenate(([0], np.cumsum(steps)))] + 15e-12
+        assert startup_bench.fb_ok(fb, ring, 10, RELEASE) == 0

@@ -264,7 +264,7 @@ C {lab_pin.sym} 800 1320 0 1 {name=l_Nbypass_p_d lab=pfixed}
 C {lab_pin.sym} 760 1350 0 0 {name=l_Nbypass_p_g lab=fast_b}
 C {lab_pin.sym} 800 1380 0 1 {name=l_Nbypass_p_s lab=fixed_gate}
 C {lab_pin.sym} 800 1350 0 1 {name=l_Nbypass_p_b lab=vdd}
-T {nfin=8 each, bypass of the filter while fast is high (the sequencer's start wait): with the 400-fin diode the gate settles in a few ns against 512 ns; both kinds, since the gate sits near 0.3 V at every corner} 500 1395 0 0 0.2 0.2 {}
+T {nfin=8 each, bypass of the filter while fast is high (the sequencer's start wait): the gate settles with a time constant of about 15 ns (fitted to the ring's period in the start-up bench, ff -40 C wire 1) against the 512 ns wait; both kinds, since the gate sits near 0.3 V at every corner} 500 1395 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 1040 1350 0 0 {name=Nfast_inv_p l=20n nfin=1}
 C {lab_pin.sym} 1060 1320 0 1 {name=l_Nfast_inv_p_d lab=fast_b}
 C {lab_pin.sym} 1020 1350 0 0 {name=l_Nfast_inv_p_g lab=fast}
