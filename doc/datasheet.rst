@@ -206,11 +206,10 @@ with the pump off.
 Results
 -------
 
-The figures below are from the sign-off run of commit c94d4b3 on a clean clone (signoff's own benches at every point
-of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise. In that
-run the divider bench stopped at ff wire 2 on a collapsed time step; with its retry at half the step it gives a margin
-of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (phase_step, ref_spur, flow) and the rows still open stand in
-``signoff/pending``.
+The figures below are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point
+of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise, the
+fixed share low-passed and the divider's counter reset in full. Rows not built (phase_step, ref_spur, flow) and the
+rows still open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -222,59 +221,59 @@ of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (ph
      - Status
    * - range_low
      - at most 2.4875 GHz
-     - 1.959 GHz
+     - 1.935 GHz
      - ring, ff -40 C wire 1
      - met at 12 points
    * - range_high
      - at least 5.0 GHz
-     - 6.098 GHz
+     - 6.106 GHz
      - ring, ss 125 C wire 2
      - met at 12 points
    * - band_overlap
      - at least 0.1 of span
-     - 0.119
-     - ring, ss 125 C wire 2
+     - 0.200
+     - ring, ss -40 C wire 2
      - met at 12 points
    * - cal_reach_low (project)
      - at most 2.475 GHz
-     - 2.054 GHz
+     - 2.029 GHz
      - ring, ff -40 C wire 1
      - met at 12 points
    * - cal_reach_high (project)
      - at least 5.05 GHz
-     - 6.009 GHz
+     - 5.978 GHz
      - ring, ss 125 C wire 2
      - met at 12 points
    * - ring_gain_low, ring_gain_high (project)
      - 0.55 to 0.8 of f per volt
-     - 0.504 to 0.803
-     - ring, ff 125 C wire 2 and ss -40 C wire 2
-     - open
+     - 0.537 to 0.822
+     - ring, ff 125 C wire 1 and ss 125 C wire 1
+     - open after three attempts
    * - bandwidth_min_temp, bandwidth_max_temp (project)
      - 3 to 6 MHz
-     - 1.10 to 5.25 MHz
-     - ring, ss 125 C wire 1 and ff -40 C wire 1
-     - open (least), met (greatest)
+     - 2.84 to 5.00 MHz
+     - ring, ss -40 C wire 1 and ff 125 C wire 1
+     - open after three attempts (least), met (greatest)
    * - peaking_temp (project)
      - at most 1.5 dB
-     - 1.64 dB
-     - ring, ss 125 C wire 1
-     - open
+     - 1.13 dB
+     - ring, ff -40 C wire 2
+     - met at 12 points
    * - cal_code_min_temp, cal_code_max_temp (project)
      - 14 to 56
-     - 26 to 40
-     - ring, ff -40 C wire 1 and ff 125 C wire 1
+     - 26 to 38
+     - ring, tt -40 C wire 1 and ff 125 C wire 1
      - met at 12 points
    * - jitter
      - at most 4 ps rms
-     - 10.2 ps (4.55 at ff, 5.20 at tt)
-     - noise, ss wire 1, an estimate
-     - open
+     - 2.83 ps
+     - noise, ss wire 2, an estimate
+     - met at six points
    * - divider_margin
      - at least 1.0
      - 1.26
      - div, ss wire 2
-     - met at six points (ff wire 2 in the run of 330ec95)
+     - met at six points
    * - startup, startup_tt
      - fb_ok = 1
      - 1
@@ -287,23 +286,23 @@ of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (ph
      - met
    * - bandwidth_min, bandwidth_max
      - 3 to 6 MHz
-     - 3.04 to 4.71 MHz
+     - 3.14 to 4.64 MHz
      - model, ff wire 2
      - met
    * - peaking
      - at most 1.5 dB
-     - 1.15 dB
+     - 1.12 dB
      - model, ff wire 2
      - met
    * - cal_code_min, cal_code_max (project)
      - 14 to 56
-     - 26 to 38
-     - model, ff wire 1 and ss wire 1
+     - 25 to 36
+     - model, ff wire 2 and ss wire 1
      - met
    * - spread_n10, spread_n20
      - -5000 to -4700 ppm
-     - -4852 and -4818 ppm
-     - model, ss wire 2 and tt wire 1
+     - -4852 and -4817 ppm
+     - model, ss wire 2 and ff wire 2
      - met
    * - modulation_n10, modulation_n20
      - 30 to 33 kHz
@@ -317,7 +316,7 @@ of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (ph
      - met
    * - lock_window
      - at least 0 mV
-     - 32.7 mV
+     - 57.9 mV
      - model, ss wire 1
      - met
    * - lock_time
@@ -337,18 +336,18 @@ of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (ph
      - met
    * - power
      - at most 20 mW
-     - 2.80 mW
+     - 4.31 mW
      - loop, tt wire 2
      - met
    * - model_agreement
      - at most 20 %
-     - 14.6 %
-     - loop, ff wire 1, without the modulator's jumps
+     - 15.9 %
+     - loop, ss wire 2, without the modulator's jumps
      - met at six points
    * - model_agreement_gain
      - at most 20 %
-     - 30.5 %
-     - loop, tt wire 1 (5.0 to 23.2 % at the other five points)
+     - 32.3 %
+     - loop, tt wire 1 (0.4 to 22.5 % at the other five points)
      - open
    * - mux_jumps
      - 0 bad jumps
@@ -362,8 +361,8 @@ of 1.42 there (sign-off run of commit 330ec95, SIGNOFF OPEN). Rows not built (ph
      - printed
    * - c2c_jitter (stretch)
      - at most 5 ps
-     - 0.020 ps, no random noise
-     - model, ff wire 1
+     - 0.022 ps, no random noise
+     - model, ff wire 2
      - printed
 
 Lock transient
@@ -371,8 +370,8 @@ Lock transient
 
 The settling run at tt, wire 1 (model bench, ``make lock``): the Verilog-A ring fitted at the point, the XSPICE
 divider and the controller through d_cosim around the transistor detector, pump, filter and bias, started 25 ps
-behind lock on the calibrated codes (band 2, pump code 32). The phase error stays within 10 ps from 33 ns and ends at
--5.6 ps; vctrl drifts 0.32 mV over the last 25 cycles.
+behind lock on the calibrated codes (band 2, pump code 30), on commit 477a67e. The phase error stays within 10 ps
+from 33 ns and ends at -5.9 ps; vctrl drifts 0.29 mV over the last 25 cycles.
 
 .. image:: plots/lock_tt.png
 
@@ -394,7 +393,7 @@ in the estimate.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (noise bench, sign-off run)
+   * - Figure (noise bench, sign-off run of 477a67e)
      - tt wire 1
      - tt wire 2
      - ss wire 1
@@ -402,33 +401,63 @@ in the estimate.
      - ff wire 1
      - ff wire 2
    * - jitter_ps (limit 4.0)
-     - 5.20
-     - 5.12
-     - 10.21
-     - 9.88
-     - 4.55
-     - 4.57
+     - 2.71
+     - 2.70
+     - 2.82
+     - 2.83
+     - 2.44
+     - 2.44
    * - ring devices (ps)
-     - 2.97
-     - 2.98
-     - 9.42
-     - 9.04
-     - 3.23
-     - 3.24
+     - 1.56
+     - 1.54
+     - 1.53
+     - 1.53
+     - 1.63
+     - 1.60
    * - bias chain (ps)
-     - 4.13
-     - 4.02
-     - 3.68
-     - 3.73
-     - 3.06
-     - 3.08
+     - 1.93
+     - 1.92
+     - 1.88
+     - 1.88
+     - 1.55
+     - 1.57
+   * - pump (ps)
+     - 0.80
+     - 0.82
+     - 1.18
+     - 1.21
+     - 0.79
+     - 0.81
+   * - R1 (ps)
+     - 0.74
+     - 0.74
+     - 0.82
+     - 0.82
+     - 0.52
+     - 0.52
+   * - ring at 1 MHz (dBc/Hz)
+     - -86.3
+     - -86.4
+     - -87.0
+     - -87.0
+     - -85.9
+     - -86.0
+   * - bias chain at 1 MHz (dBc/Hz)
+     - -84.2
+     - -84.3
+     - -85.1
+     - -85.1
+     - -85.7
+     - -85.7
 
-At tt wire 1 the pump in its reset pulse gives 0.79 ps, R1 0.73 ps and the detector's output stages under 0.001 ps,
-and the largest bias terms are the vbn diode (1.87 ps), the fixed-share sink (1.59 ps), the core's sense device
-(1.48 ps) and the tap divider through the core's amplifier (1.15 ps). The ring there draws 0.70 mW and the estimate
-implies a figure of merit of -156.3 dBc/Hz; at ss wire 2 the ring's share rests on an ISF of rms 0.76 and a figure of
-merit of -147.8 dBc/Hz. Before the ring and bias were scaled for noise the same bench gave 19.8 ps at tt wire 1, 19.6 ps
-of it from the bias chain (by hand).
+The detector's output stages give under 0.001 ps at every point. At tt wire 1 the largest bias terms are the vbn
+diode (1.15 ps), the fixed share's filter resistor (0.69 ps), the vbp sink (0.56 ps), the fixed share's source
+resistor (0.54 ps), the vbp diode (0.51 ps) and the fixed share's device (0.50 ps). The ring there draws 0.70 mW and
+the estimate implies a figure of merit of -161.8 dBc/Hz. The bias chain's phase noise at 1 MHz is 2.1 dB above the
+ring's own at tt wire 1 and 0.1 to 2.1 dB above it at the other points, so the plan's aim of a chain under a third
+of the ring's is not met; the row has 1.17 ps of margin at its worst point, ss wire 2. Before the ring and bias were
+scaled for noise the same bench gave 19.8 ps at tt wire 1, 19.6 ps of it from the bias chain (by hand), and before
+the fixed share was low-passed 5.20 ps at tt wire 1 and 10.21 ps at ss wire 1 (sign-off run of c94d4b3).
 
 The ring's share rests on the kick run, whose later kicks do not repeat well between runs (design notes, Phase
 noise), so it is uncertain by about 5 dB. The bench prints the figure of merit that its estimate implies
@@ -439,38 +468,45 @@ noise), so it is uncertain by about 5 dB. The bench prints the figure of merit t
 Known limits of this release
 ----------------------------
 
-- The ring's gain at lock is 0.504 to 0.803 of f per volt (ring bench in the sign-off run, ff 125 C wire 2 and ss
-  -40 C wire 2 at the ends), outside the planned 0.55 to 0.8, because the V-to-I's slope falls about 10 % from -40 to
-  125 C while the fixed share follows vdd. The calibration's count difference is 59.8 at ff 125 C, against the 67 the
-  gain budget assumes.
-- The model's response to the loop bench's start differs from the transistors' by at most 14.6 % of the starting
-  error (loop bench in the sign-off run, ff wire 1), but its correction by the tenth cycle differs from theirs by 30.5 %
-  at tt wire 1, 23.2 % at ss wire 2 and 21.0 % at ff wire 1 (5.0 to 7.9 % at the other points), where a 20 ps start
-  leaves little correction to compare against the anchor's error (see the design notes).
+Figures below are from the sign-off run of commit 477a67e unless another run is named.
+
+- The ring's gain at lock is 0.537 to 0.822 of f per volt (ring bench, ff 125 C wire 1 and ss 125 C wire 1 at the
+  ends), outside the planned 0.55 to 0.8 after three recorded attempts: band 0 has 0.82 to 0.88 of the middle bands'
+  gain, and the middle bands spread 1.31 over corners and temperature (design notes). The calibration's count
+  difference is 63.6 and 63.9 at ff 125 C wire 1 and 2, against the 67 the gain budget assumes. The bank's largest step is 0.745 to
+  0.751 of the narrowest span at tt (at most 1/1.3 planned), up to 0.866 at ss -40 C.
+- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.84 MHz at ss -40 C wire 1 (N = 19,
+  band 2 locked at 0.470 V near the window's top, where the gain is 0.50 of f per volt against 0.77 between the
+  taps), under 3 MHz after three recorded attempts; 3.11 to 4.20 MHz at the other eleven points, and the peaking is
+  at most 1.13 dB.
+- The model's response to the loop bench's start differs from the transistors' by at most 15.9 % of the starting
+  error (loop bench, ss wire 2), but its correction by the tenth cycle differs from theirs by 32.3 % at tt wire 1,
+  22.5 % at ff wire 2 and 21.4 % at ss wire 2 (0.4 to 19.8 % at the other points), where a 20 ps start leaves little
+  correction to compare against the anchor's error (see the design notes).
 - The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
   Row model_agreement is met without them; with them (by hand, a reference source without breakpoints, tt and ff
   wire 1) the model's agreement read 21.4 and 33.5 % of the starting error.
   It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
   before the measured cycles.
-- The detector's reset pulse is 87 to 92 ps at tt (pump check, tt, wire 1) and above the 100 ps budget at ss. A shorter
-  reset path (66 to 73 ps at ss) collapsed the time step of the whole transistor loop at ff and -40 C and was taken
-  out again.
+- The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss, above the 100 ps budget, and
+  69 and 72 ps at ff (noise bench). A shorter reset path (66 to 73 ps at ss) collapsed the time step of the whole
+  transistor loop at ff and -40 C and was taken out again.
 - The pump check, last run with 4 uA dummy-buffer tails and the shorter reset path that was taken out again, missed at
   every point run: dummy tracking 10.4 to 13.7 mV against the check's own 10 mV and up/down mismatch 3.16 % at ff 125 C
   (limit 3 %). It has not been run on the design as committed.
-- The settling run ends 5.6, 5.9 and 3.4 ps early at tt, ss and ff (model bench, wire 1, sign-off run), against the
-  settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero phase error, and at ss the
-  detector's long reset adds the pump's up/down mismatch.
+- The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
+  bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
+  phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
   ``make ring-convergence``), and band 15 within 0.41 %.
-- The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only. ``make mux-full`` has not been run.
-- Integrated jitter is above the specification's 4 ps: 4.55 to 10.21 ps at the six points (noise bench,
-  sign-off run), the worst at ss wire 1, where the ring's own share is 9.4 ps. At tt the bias chain gives 4.1 ps and
-  the ring 3.0 ps.
-- The ring's gain falls to about a third of the taps' secant between the window's bottom and vref_lo, where
-  calibration still lets a band lock, so the loop model on the ring bench's measured bands gives bandwidth and
-  peaking outside their limits at some temperature ends: the least bandwidth is 1.10 MHz and the peaking 1.64 dB
-  at ss 125 C wire 1 (ring bench, sign-off run).
-- The fixed share of the starve current is not low-passed, and the interpolators have eight input and three output
-  fingers, short of the step budget's four times the first cut (design notes).
+- The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only, and its operating point fails at
+  ff. ``make mux-full`` has not been run.
+- Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps, noise bench).
+  The bias chain's phase noise at 1 MHz is 0.1 to 2.1 dB above the ring's own, where the plan aimed for under a
+  third of it.
+- From power-up the fixed share's filtered gate charges through the start bypass with a time constant of about
+  15 ns (start-up bench, ff -40 C wire 1), inside the controller's 512 ns start wait; a shorter wait would start the
+  band search on a ring still slowing.
+- The interpolators have eight input and three output fingers, short of the step budget's four times the first cut
+  (design notes).
 - The steps and spur benches and the logic's OpenROAD flow are not built.

@@ -199,7 +199,9 @@ Fixed share filtered behind a start bypass, chain at the ring's current
    the worst (ring 1.51, bias 1.81, pump 1.18, R1 0.78), 2.40 to 2.42 ps at ff. The largest bias terms at tt wire 1
    are the vbn diode (1.17 ps), the filter resistor (0.71 ps), the vbp sink (0.56 ps) and the fixed share's source
    resistor (0.55 ps). The ring's phase noise at 1 MHz is -86.4 dBc/Hz and the bias chain's -84.3 dBc/Hz at tt wire 1,
-   so the chain still adds more than a third of the ring's own; the row has 1.25 ps of margin.
+   so the chain still adds more than a third of the ring's own; the row has 1.25 ps of margin. The sign-off run of
+   commit 477a67e gives the same: 2.44 to 2.83 ps at the six points, 2.71 ps at tt wire 1 (ring 1.56, bias chain 1.93,
+   pump 0.80, R1 0.74) and 2.83 ps at ss wire 2 (ring 1.53, bias 1.88, pump 1.21, R1 0.82).
 
 Start-up check misread a ring that slows as its gate charges
    From power-up the fixed share's filtered gate charges from 0 V through the 8-fin bypass, so the fixed share starts
@@ -661,5 +663,8 @@ Sign-off still over 80 minutes
    ff only from its fourth start; and the start-up fault's six points run two at a time, three rounds of about 4.5
    minutes. With the stretch rows at the model bench's own six points and the start-up
    fault aimed at row startup_tt (two points), the sign-off run of commit c94d4b3 took 3,526 s of rows and 398 s of
-   faults, 3,931 s in all (66 minutes) with the noise bench added.
+   faults, 3,931 s in all (66 minutes) with the noise bench added. The project's CI run of commit 6eef2f1 took 4,885 s
+   (rows 4,305 s) with its loop at tt wire 2 stopping early, and the sign-off run of commit 477a67e on a clean clone
+   2,348 s with the same benches run in full (rows 2,069 s, faults 277 s, 266 CPU minutes of rows, the loop bench 20.4
+   to 25.5 a point), so CPU times from different runs compare only roughly.
 

@@ -146,12 +146,12 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - At a gain of 0.3 to 0.6 of f per volt a binary bank leaves gaps between the top bands at ss.
      - Gain 0.55 to 0.8 of f per volt, bank unit 1.3 fF, largest step at most 1/1.3 of the narrowest span at tt.
-     - Row band_overlap (0.30 or more at the points run by hand) and ring bench figure ``step_span_ratio`` (0.47 to 0.75). Built.
+     - Row band_overlap (0.200 at its worst point, ss -40 C wire 2, in the sign-off run of commit 477a67e) and ring bench figure ``step_span_ratio``: 0.745 to 0.751 at tt against at most 1/1.3 (0.769), up to 0.866 at ss -40 C. Built.
    * - P2
      - high
      - A 1 uA unit needs codes outside 14 to 56, and the count difference of 33 at ss makes the count term 6.1 %.
      - Unit about 0.75 uA, taps at 0.335 and 0.65 of VDD.
-     - Project rows cal_code_min and cal_code_max (model bench, 26 to 38 in the sign-off run) and ring bench figure ``count_diff_min``: 65.1 at ff 125 C against 67 (sign-off run), listed with ring_gain_low.
+     - Project rows cal_code_min and cal_code_max (model bench, 25 to 36 in the sign-off run of commit 477a67e) and ring bench figure ``count_diff_min``: 63.6 and 63.9 at ff 125 C wire 1 and 2 against 67 in that run, 67.1 or more at the other ten points, listed with ring_gain_low.
    * - P3
      - high
      - Settling run, model and cold start each needed the 16-band ring fit, and the sign-off would take about 110 minutes.
@@ -171,7 +171,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
      - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy whose gate is low-passed by 2 MOhm and 8 pF (pole near 10 kHz) behind a bypass that the sequencer holds through its start wait, and the whole chain after the core (V-to-I, its mirrors at 80 nm, the vbn and vbp diodes) at the five stages' current, mirrored 1 to 1 into the starve devices (design notes, Phase noise).
-     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: by hand on this design 2.71 ps at tt wire 1 and 2.83 ps at ss wire 2 (noise bench), against 19.8 ps at tt wire 1 before C1's changes.
+     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: 2.44 to 2.83 ps at the six points in the sign-off run of commit 477a67e (2.71 ps at tt wire 1: ring 1.56, bias chain 1.93, pump 0.80, R1 0.74; worst 2.83 ps at ss wire 2), against 19.8 ps at tt wire 1 before C1's changes (by hand). The bias chain's phase noise at 1 MHz is still 0.1 to 2.1 dB above the ring's own, where the plan aimed for under a third of it.
    * - C2
      - high
      - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
@@ -191,7 +191,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The bandwidth, peaking and code rows run only at each corner's own temperature, while the ring's gain is at its ends at ff 125 C and ss -40 C.
      - The same figures at both temperature ends at every corner and wire.
-     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. By hand on this design (ring bench) the least bandwidth is 2.84 MHz at ss -40 C wire 1, where N = 19 locks band 2 near the window's top at about two thirds of the taps' gain, and 3.13 to 4.20 MHz at the other points run; peaking at most 1.09 dB. Row bandwidth_min_temp is listed.
+     - Ring bench figures ``bw_min_mhz``, ``bw_max_mhz``, ``peaking_db``, ``icp_min`` and ``icp_max`` (the loop model on the ring bench's own 16-band tuning and the pump's unit at the point) and project rows bandwidth_min_temp, bandwidth_max_temp, peaking_temp, cal_code_min_temp and cal_code_max_temp. Built. In the sign-off run of commit 477a67e the least bandwidth is 2.84 MHz at ss -40 C wire 1, where N = 19 locks band 2 near the window's top at about two thirds of the taps' gain, and 3.11 to 4.20 MHz at the other eleven points; the greatest 5.00 MHz, the peaking at most 1.13 dB and the codes 26 to 38, met. Row bandwidth_min_temp is listed after three attempts.
    * - C6
      - medium
      - The loop bench's ten transistor cycles still run with the jumps off.

@@ -55,44 +55,42 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 
 ## Results
 
-The figures are from the sign-off run of commit c94d4b3 on a clean clone (signoff's own benches at every point of
+The figures are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point of
 each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
-scaled for noise. The same table is in the datasheet. In that run the divider bench stopped at ff wire 2 on a
-collapsed time step; with the retry at half the step, the sign-off run of commit 330ec95 (SIGNOFF OPEN, every other
-figure the same) gives a margin of 1.42 there. Rows
-not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
+scaled for noise, the fixed share low-passed and the divider's counter reset in full. The same table is in the
+datasheet. Rows not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
-| range_low | at most 2.4875 GHz | 1.959 GHz | ring, ff -40 C wire 1 | met at 12 points |
-| range_high | at least 5.0 GHz | 6.098 GHz | ring, ss 125 C wire 2 | met at 12 points |
-| band_overlap | at least 0.1 of span | 0.119 | ring, ss 125 C wire 2 | met at 12 points |
-| cal_reach_low (project) | at most 2.475 GHz | 2.054 GHz | ring, ff -40 C wire 1 | met at 12 points |
-| cal_reach_high (project) | at least 5.05 GHz | 6.009 GHz | ring, ss 125 C wire 2 | met at 12 points |
-| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.504 to 0.803 | ring, ff 125 C wire 2 and ss -40 C wire 2 | open |
-| bandwidth_min_temp, bandwidth_max_temp (project) | 3 to 6 MHz | 1.10 to 5.25 MHz | ring, ss 125 C wire 1 and ff -40 C wire 1 | open (least), met (greatest) |
-| peaking_temp (project) | at most 1.5 dB | 1.64 dB | ring, ss 125 C wire 1 | open |
-| cal_code_min_temp, cal_code_max_temp (project) | 14 to 56 | 26 to 40 | ring, ff -40 C wire 1 and ff 125 C wire 1 | met at 12 points |
-| jitter | at most 4 ps rms | 10.2 ps (4.55 at ff, 5.20 at tt) | noise, ss wire 1, an estimate | open |
-| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at six points (ff wire 2 in the run of 330ec95) |
+| range_low | at most 2.4875 GHz | 1.935 GHz | ring, ff -40 C wire 1 | met at 12 points |
+| range_high | at least 5.0 GHz | 6.106 GHz | ring, ss 125 C wire 2 | met at 12 points |
+| band_overlap | at least 0.1 of span | 0.200 | ring, ss -40 C wire 2 | met at 12 points |
+| cal_reach_low (project) | at most 2.475 GHz | 2.029 GHz | ring, ff -40 C wire 1 | met at 12 points |
+| cal_reach_high (project) | at least 5.05 GHz | 5.978 GHz | ring, ss 125 C wire 2 | met at 12 points |
+| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.537 to 0.822 | ring, ff 125 C wire 1 and ss 125 C wire 1 | open after three attempts |
+| bandwidth_min_temp, bandwidth_max_temp (project) | 3 to 6 MHz | 2.84 to 5.00 MHz | ring, ss -40 C wire 1 and ff 125 C wire 1 | open after three attempts (least), met (greatest) |
+| peaking_temp (project) | at most 1.5 dB | 1.13 dB | ring, ff -40 C wire 2 | met at 12 points |
+| cal_code_min_temp, cal_code_max_temp (project) | 14 to 56 | 26 to 38 | ring, tt -40 C wire 1 and ff 125 C wire 1 | met at 12 points |
+| jitter | at most 4 ps rms | 2.83 ps | noise, ss wire 2, an estimate | met at six points |
+| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at six points |
 | startup, startup_tt | fb_ok = 1 | 1 | startup, six points | met |
 | lock_tt, lock | locked = 1 | 1 | model (settling run), six points | met |
-| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.04 to 4.71 MHz | model, ff wire 2 | met |
-| peaking | at most 1.5 dB | 1.15 dB | model, ff wire 2 | met |
-| cal_code_min, cal_code_max (project) | 14 to 56 | 26 to 38 | model, ff wire 1 and ss wire 1 | met |
-| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4818 ppm | model, ss wire 2 and tt wire 1 | met |
+| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.14 to 4.64 MHz | model, ff wire 2 | met |
+| peaking | at most 1.5 dB | 1.12 dB | model, ff wire 2 | met |
+| cal_code_min, cal_code_max (project) | 14 to 56 | 25 to 36 | model, ff wire 2 and ss wire 1 | met |
+| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4817 ppm | model, ss wire 2 and ff wire 2 | met |
 | modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, six points | met |
 | profile_shape | at most 10 % of depth | 0.73 % | model, ff wire 1 | met |
-| lock_window | at least 0 mV | 32.7 mV | model, ss wire 1 | met |
+| lock_window | at least 0 mV | 57.9 mV | model, ss wire 1 | met |
 | lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
 | lock_count, lock_sign | count error 0, right sign | 0 and 1 | loop, six points | met |
-| power | at most 20 mW | 2.80 mW | loop, tt wire 2 | met |
-| model_agreement | at most 20 % | 14.6 % | loop, ff wire 1, without the modulator's jumps | met at six points |
-| model_agreement_gain | at most 20 % | 30.5 % | loop, tt wire 1 (5.0 to 23.2 % at the other five points) | open |
+| power | at most 20 mW | 4.31 mW | loop, tt wire 2 | met |
+| model_agreement | at most 20 % | 15.9 % | loop, ss wire 2, without the modulator's jumps | met at six points |
+| model_agreement_gain | at most 20 % | 32.3 % | loop, tt wire 1 (0.4 to 22.5 % at the other five points) | open |
 | mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
-| c2c_jitter (stretch) | at most 5 ps | 0.020 ps, no random noise | model, ff wire 1 | printed |
+| c2c_jitter (stretch) | at most 5 ps | 0.022 ps, no random noise | model, ff wire 2 | printed |
 
 ## Blocks
 
@@ -141,12 +139,10 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit c94d4b3 on a clean clone, with eight runs
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit 477a67e on a clean clone, with eight runs
 at once on the machine's eight cores, a point took (CPU minutes, budget of the architecture's Verification table in
-brackets): loop 33.5 to 42.0 (20), model 7.1 to 11.0 (10, over at ff wire 1 only), ring 5.2 to 7.4 (6, over at five
-of twelve points), noise 4.9 to 6.5 (6, over at ff), startup 3.2 to 4.3 (5), div 1.9 to 2.2 (3), mux 4.3 to 5.1 at
-the four points that run (8) and logic 1.8 (2). The rows took 3,526 s, the faults 398 s (the start-up fault now
-reruns row startup_tt's two points), and the whole `.ci/run` 3,931 s (66 minutes). The loop bench's whole transistor
-loop, whose mux holds 940 of its devices, costs about 0.6 CPU minutes a simulated nanosecond. The same deck has taken
-twice as long at one time of day as at another on this machine, so CPU times from different runs compare only
-roughly.
+brackets): loop 20.4 to 25.5 (20, over at every point), model 4.1 to 5.0 (10), ring 3.8 to 4.9 (6), noise 2.9 to 3.5
+(6), startup 2.5 to 2.8 (5), div 1.1 to 1.3 (3), mux 2.5 to 2.8 at the four points that run (8) and logic 0.7 (2),
+266 CPU minutes in all. The rows took 2,069 s, the faults 277 s, and the whole `.ci/run` 2,348 s (39 minutes). The
+project's CI run of commit 6eef2f1, with the same benches (its loop at tt wire 2 stopped early on the divider's
+start), took 4,885 s, 4,305 s of it rows, so CPU times from different runs compare only roughly.
