@@ -32,10 +32,9 @@ def fb_ok(fb_rises, ring_rises, n, release, cycles=FB_CYCLES, tolerance=TOLERANC
         return 0
     for start, stop in zip(fb_rises[:-1], fb_rises[1:]):
         inside = ring_rises[(ring_rises >= start) & (ring_rises <= stop)]
-        if inside.size < 2:
+        if inside.size < 3:
             return 0
-        ring_period = (inside[-1] - inside[0]) / (inside.size - 1)
-        if abs((stop - start) / (n * ring_period) - 1) > tolerance:
+        if abs((stop - start) * measure.frequency_of_edges(inside) / n - 1) > tolerance:
             return 0
     return 1
 

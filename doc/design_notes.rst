@@ -293,7 +293,10 @@ Counter started from a random state after reset
    both control voltages (tt wire 2, by hand) now both count 0, 1, 2 from the release and give their first fb edge
    within 10 ps of each other, and the whole loop bench at tt wire 2 (by hand) gives count error 0, the right sign and
    model_err_pct 2.1 %. The divider bench gives the same margins as before, 1.42 at ff wire 1 and 1.26 at ss wire 2,
-   and the mux preset fault still gives fb_ok 0 at tt wire 1 (by hand).
+   and the mux preset fault still gives fb_ok 0 at tt wire 1 (by hand). The start-up bench would not have shown the
+   fault: with the old divider netlisted into its decks from the sign-off run of commit 477a67e (tt and ff wire 1, ss
+   wire 2, by hand) the count started from 0 and the first fb edge came 4 ring rises after the release, as with the
+   new one; only the loop bench, whose ring runs through the reset, started it elsewhere.
 
 Multiplexer
 -----------
