@@ -402,3 +402,47 @@ def loop_figures(corner):
     bw_min, bw_max, peaking, code_min, code_max = figures.bandwidth_sweep(corner)
     return {"bw_min_mhz": bw_min / 1e6, "bw_max_mhz": bw_max / 1e6, "peaking_db": peaking, "icp_min": code_min,
             "icp_max": code_max}
+
+
+def lock_point(settings, frequencies, target):
+    """Control voltage of target on a quadratic through three (vctrl, frequency) points of one band, and the slope
+    (Hz/V) there."""
+    vctrls = np.array([v for _, v in settings], float)
+    frequencies = np.asarray(frequencies, float)
+    if vctrls.size != 3 or frequencies.shape != (3,) or np.any(np.diff(vctrls) <= 0):
+        raise measure.MeasureError("the lock point needs three rising control voltages with a frequency each")
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("frequency does not rise with the control voltage")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise measure.MeasureError(f"{target / 1e9:g} GHz lies outside {frequencies[0] / 1e9:.3f} to "
+                                   f"{frequencies[-1] / 1e9:.3f} GHz")
+    curve = np.polynomial.Polynomial.fit(vctrls, frequencies, 2)
+    roots = [r.real for r in (curve - target).roots() if abs(r.imag) < 1e-12 and vctrls[0] <= r.real <= vctrls[-1]]
+    if len(roots) != 1:
+        raise measure.MeasureError("no single crossing of the target between the points")
+    return float(roots[0]), float(curve.deriv()(roots[0]))
+
+
+def lock_setting(where, run_folder, taps, target, ratio):
+    """Band, control voltage and ring gain (Hz/V) of target on the loaded ring, and the pump code that the
+    controller's calibration gives on that band: the band predicted from the band ends at vref_mid, stepped once if
+    target lies outside its span between vref_lo and vref_hi, and the lock point on a quadratic through the three
+    taps."""
+    import ring_bench
+    from loopmodel import calibration
+
+    try:
+        band = predict_band(*band_ends(where, run_folder, taps[1]), target)
+        settings = [(band, taps[0]), (band, taps[1]), (band, taps[2])]
+        frequencies, _ = ring_bench.simulate(where, run_folder, settings, "tuning")
+        if not frequencies[0] <= target <= frequencies[-1]:
+            band += 1 if frequencies[0] > target else -1
+            settings = [(band, v) for _, v in settings]
+            frequencies, _ = ring_bench.simulate(where, run_folder, settings, "tuning")
+        vlock, kvco = lock_point(settings, frequencies, target)
+    except measure.MeasureError as error:
+        raise common.BenchError(f"lock point: {error}") from None
+    counts = [calibration.count(f, ratio, calibration.CAL_CYCLES, REF_HZ) for f in (frequencies[0], frequencies[-1])]
+    if counts[1] <= counts[0]:
+        raise common.BenchError(f"band {band}: no count difference between the calibration taps")
+    return band, vlock, kvco, calibration.icp_code(cal_gain(), counts[1] - counts[0])

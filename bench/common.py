@@ -30,6 +30,7 @@ class Point:
     temp: float
     params: dict = field(default_factory=dict)
     seed: int = 1
+    variant: str = ""
 
     @property
     def wire(self):
@@ -37,7 +38,7 @@ class Point:
 
     @property
     def tag(self):
-        return f"{self.corner}_t{self.temp:g}_w{self.wire:g}"
+        return f"{self.corner}_t{self.temp:g}_w{self.wire:g}{self.variant}"
 
 
 def corners():
@@ -46,7 +47,8 @@ def corners():
 
 
 def point(argv=None):
-    """The point to run: signoff's environment when it is set, else --corner/--temp/--wire from argv."""
+    """The point to run: signoff's environment when it is set, else --corner, --temp and the corner's parameters
+    (--wire, --cscale, ...) from argv."""
     if os.environ.get("SIGNOFF_HEADER"):
         entry = corners()[os.environ["SIGNOFF_CORNER"]]
         params = {name: float(os.environ.get("SIGNOFF_" + name.upper(), value)) for name, value in entry.get("params", {}).items()}
@@ -57,9 +59,13 @@ def point(argv=None):
     options = dict(zip(argv[::2], argv[1::2]))
     entry = corners()[options.get("--corner", "tt")]
     params = dict(entry.get("params", {}))
-    if "--wire" in options:
-        params["wire"] = float(options["--wire"])
-    return Point(entry["name"], entry["process"], float(entry["vdd"]), float(options.get("--temp", entry["temp"])), params)
+    variant = ""
+    for name in params:
+        if f"--{name}" in options:
+            params[name] = float(options[f"--{name}"])
+            variant += "" if name == "wire" else f"_{name}{params[name]:g}"
+    return Point(entry["name"], entry["process"], float(entry["vdd"]), float(options.get("--temp", entry["temp"])), params,
+                 variant=variant)
 
 
 def folder(bench, where):

@@ -10,7 +10,7 @@ import measure
 import ring_bench
 
 sys.path.insert(0, str(common.ROOT))
-from loopmodel import calibration, linear, noise  # noqa: E402
+from loopmodel import linear, noise  # noqa: E402
 
 REF_HZ = 250e6
 RATIO = 20
@@ -432,27 +432,6 @@ def same_pump(driven, ideal):
     return float(np.median(driven / ideal))
 
 
-# lock point
-
-def lock_point(settings, frequencies, target=TARGET):
-    """Control voltage of target on a quadratic through three (vctrl, frequency) points of one band, and the slope
-    (Hz/V) there."""
-    vctrls = np.array([v for _, v in settings], float)
-    frequencies = np.asarray(frequencies, float)
-    if vctrls.size != 3 or frequencies.shape != (3,) or np.any(np.diff(vctrls) <= 0):
-        raise measure.MeasureError("the lock point needs three rising control voltages with a frequency each")
-    if np.any(np.diff(frequencies) <= 0):
-        raise measure.MeasureError("frequency does not rise with the control voltage")
-    if not frequencies[0] <= target <= frequencies[-1]:
-        raise measure.MeasureError(f"{target / 1e9:g} GHz lies outside {frequencies[0] / 1e9:.3f} to "
-                                   f"{frequencies[-1] / 1e9:.3f} GHz")
-    curve = np.polynomial.Polynomial.fit(vctrls, frequencies, 2)
-    roots = [r.real for r in (curve - target).roots() if abs(r.imag) < 1e-12 and vctrls[0] <= r.real <= vctrls[-1]]
-    if len(roots) != 1:
-        raise measure.MeasureError("no single crossing of the target between the points")
-    return float(roots[0]), float(curve.deriv()(roots[0]))
-
-
 def option(name):
     argv = sys.argv[2:]
     if name in argv and argv.index(name) + 1 < len(argv):
@@ -493,21 +472,7 @@ def run():
                                             where.params.get("cscale", 1.0))
 
     # band, lock voltage, gain and the calibration's code on that band
-    try:
-        band = characterise.predict_band(*characterise.band_ends(where, run_folder, taps[1]), TARGET)
-        settings = [(band, taps[0]), (band, taps[1]), (band, taps[2])]
-        frequencies, _ = ring_bench.simulate(where, run_folder, settings, "tuning")
-        if not frequencies[0] <= TARGET <= frequencies[-1]:
-            band += 1 if frequencies[0] > TARGET else -1
-            settings = [(band, v) for _, v in settings]
-            frequencies, _ = ring_bench.simulate(where, run_folder, settings, "tuning")
-        vlock, kvco = lock_point(settings, frequencies)
-    except measure.MeasureError as error:
-        raise common.BenchError(f"lock point: {error}") from None
-    counts = [calibration.count(f, RATIO, calibration.CAL_CYCLES, REF_HZ) for f in (frequencies[0], frequencies[-1])]
-    if counts[1] <= counts[0]:
-        raise common.BenchError(f"band {band}: no count difference between the calibration taps")
-    icp = calibration.icp_code(characterise.cal_gain(), counts[1] - counts[0])
+    band, vlock, kvco, icp = characterise.lock_setting(where, run_folder, taps, TARGET, RATIO)
     loop = linear.open_loop(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2)
     cpu = {"lock": common.cpu_seconds()}
 

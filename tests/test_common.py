@@ -43,6 +43,13 @@ def test_point_reads_corner_and_wire():
     assert where.params["cscale"] == 1.15
 
 
+def test_point_takes_a_corner_parameter():
+    where = common.point(["--corner", "ff", "--cscale", "1.15"])
+    assert (where.params["cscale"], where.params["rscale"], where.wire) == (1.15, 0.85, 1)
+    assert where.tag == "ff_t-40_w1_cscale1.15"
+    assert common.point(["--corner", "ss", "--cscale", "0.85"]).params["cscale"] == 0.85
+
+
 def test_unknown_corner_fails():
     with pytest.raises(KeyError):
         common.point(["--corner", "nokit"])

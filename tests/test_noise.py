@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
+import characterise  # noqa: E402
 import noise_bench  # noqa: E402
 from loopmodel import linear, noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -263,15 +264,15 @@ def test_contributions_that_do_not_add_up_fail(tmp_path):
 
 def test_lock_point_on_a_line_and_out_of_range():
     settings = [(3, 0.2), (3, 0.3), (3, 0.4)]
-    vlock, slope = noise_bench.lock_point(settings, [4.0e9, 4.5e9, 5.5e9])
+    vlock, slope = characterise.lock_point(settings, [4.0e9, 4.5e9, 5.5e9], 5e9)
     curve = np.polynomial.Polynomial.fit([0.2, 0.3, 0.4], [4.0e9, 4.5e9, 5.5e9], 2)
     assert curve(vlock) == pytest.approx(5e9)
     assert slope == pytest.approx(curve.deriv()(vlock))
     assert 0.3 < vlock < 0.4
     with pytest.raises(MeasureError):
-        noise_bench.lock_point(settings, [4.0e9, 4.5e9, 4.8e9])
+        characterise.lock_point(settings, [4.0e9, 4.5e9, 4.8e9], 5e9)
     with pytest.raises(MeasureError):
-        noise_bench.lock_point(settings, [5.5e9, 4.5e9, 4.0e9])
+        characterise.lock_point(settings, [5.5e9, 4.5e9, 4.0e9], 5e9)
 
 
 def test_kick_capacitance_from_node_steps():
