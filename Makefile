@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence clean
+.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence ring-crossings clean
 
 all: deps netlists osdi rtl
 
@@ -58,3 +58,11 @@ mux-full: all
 ring-convergence: all
 	$(PYTHON) bench/blocks.py ring_convergence --corner tt
 	$(PYTHON) bench/blocks.py ring_convergence --corner ff
+
+# the band crossings with the bank capacitors scaled against the devices (ff devices with cscale 1.15, ss devices with
+# cscale 0.85) at both temperature ends: about four CPU minutes a run, outside CI
+ring-crossings: all
+	$(PYTHON) bench/blocks.py ring --corner ff --cscale 1.15 --temp -40
+	$(PYTHON) bench/blocks.py ring --corner ff --cscale 1.15 --temp 125
+	$(PYTHON) bench/blocks.py ring --corner ss --cscale 0.85 --temp -40
+	$(PYTHON) bench/blocks.py ring --corner ss --cscale 0.85 --temp 125

@@ -56,7 +56,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - Bank capacitors scale with cscale while device and wire capacitance do not, so the band overlap shrinks at ss.
      - Band span at least 1.5 times the largest step at tt.
-     - Row band_overlap at every corner and wire, both temperature ends. Built. The crossing run (ff devices with cscale 1.15, ss devices with cscale 0.85) is not run yet.
+     - Row band_overlap at every corner and wire, both temperature ends. Built. The crossing run (``make ring-crossings``: ring bench with ff devices and cscale 1.15, ss devices and cscale 0.85, wire 1, at -40 and 125 C) was run outside CI on the redesigned ring: least overlap 0.304 (ff, cscale 1.15, 125 C), 0.310 (ff, -40 C), 0.309 (ss, cscale 0.85, -40 C) and 0.331 (ss, 125 C), against 0.10, with the largest bank step 0.72 to 0.76 of the narrowest span. At the plain corners the same bench gives 0.200 to 0.404 (sign-off run of 272fa72), so the crossings sit inside that spread.
    * - R9
      - medium
      - A 64-cycle band choice can be 7 % off, so the spread peak can land outside the pump's window.
