@@ -149,6 +149,6 @@ def test_secant_between_held_offsets():
     assert gain == pytest.approx(28e-6, rel=1e-9, abs=0)
     assert spur_bench.secant([-2.5e-12, 0.0], [-0.04e-15, 0.03e-15], 23e-6) == pytest.approx(28e-6, rel=1e-9, abs=0)
     assert spur_bench.secant([1e-12, 1e-12], [0.03e-15, 0.03e-15], 23e-6) == 23e-6
-    assert spur_bench.cancelling_offset(-2.5e-12, -0.04e-15, gain) == pytest.approx(-30e-15 / 28e-6, rel=1e-9)
+    assert spur_bench.cancelling_offset(-2.5e-12, -0.04e-15, gain) == pytest.approx(-0.03e-15 / 28e-6, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         spur_bench.secant([0.0], [0.03e-15], 23e-6)
