@@ -22,8 +22,8 @@ SAMPLES = 4000
 MAX_STEP = 100e-12
 PACE_STEP = 2e-12
 PACE_BEFORE = 20e-12
-PACE_AFTER = 200e-12
-PACE_FALL = 40e-12
+PACE_AFTER = 320e-12
+PACE_FALL = 100e-12
 REPEAT_LIMIT = 0.01
 RESIDUAL_LIMIT = 0.1e-12
 
@@ -175,10 +175,21 @@ def deck(where, run_folder, name, vlock, icp, offset, cycles, held):
     return "\n".join(lines), start
 
 
+def simulate(text, run_folder, name):
+    """Run a deck with KLU, and once more with the default solver where KLU's time step collapses."""
+    try:
+        return common.ngspice(text, run_folder, name)
+    except common.BenchError:
+        log = Path(run_folder) / f"{name}.log"
+        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+    return common.ngspice(text.replace("method=trap klu ", "method=trap "), run_folder, name)
+
+
 def held_charge(where, run_folder, vlock, icp, offset):
     """Net charge into vctrl and the zero node over the last reference cycle, both held at vlock."""
     text, start = deck(where, run_folder, "held", vlock, icp, offset, HELD_CYCLES, held=True)
-    common.ngspice(text, run_folder, "held")
+    simulate(text, run_folder, "held")
     time, columns = measure.read_wrdata(run_folder / "held.txt", ["ctrl", "zero"])
     return float(cycle_charges(time, columns["ctrl"] + columns["zero"], start, PERIOD, HELD_CYCLES)[-1])
 
@@ -187,7 +198,7 @@ def free_ripple(where, run_folder, vlock, icp, offset, c1, c2):
     """vctrl on the filter at offset: the ripple over the last whole cycles and the charge that the filter took in
     the last cycle, from its capacitors."""
     text, start = deck(where, run_folder, "free", vlock, icp, offset, FREE_CYCLES, held=False)
-    common.ngspice(text, run_folder, "free")
+    simulate(text, run_folder, "free")
     time, columns = measure.read_wrdata(run_folder / "free.txt", ["vctrl", "zero"])
     window = start + (FREE_CYCLES - WINDOW_CYCLES) * PERIOD
     amplitude, _, repeat, swing = ripple(time, columns["vctrl"], window, PERIOD)
