@@ -65,18 +65,6 @@ def segment_length(band, vctrl, previous=None, speed=1.0):
     return settle + CYCLES / expected_frequency(band, vctrl, speed)
 
 
-# the gates that each mux input drives (input inverter 1/1 fins, enable latch clock 1/1, gating stage 2/2) as one
-# inverter of their summed fins with their summed wire load: the same gate load in two devices instead of six, where
-# six made a third of the ring deck's devices. The whole mux's 940 devices would triple the bench's CPU time for a load
-# of 8 fins a phase
-MUX_INPUT = """.subckt mux_input_load p vdd vss
-Nn_inputs loaded p vss vss nmos_lvt l=20n nfin=4
-Np_inputs loaded p vdd vdd pmos_lvt l=20n nfin=4
-Cloaded loaded vss {0.45f*wire}
-.ends mux_input_load
-"""
-
-
 def real_loads():
     """The phase interpolators as tap load, once they netlist."""
     needed = [ROOT / "spice" / "phases.sp", ROOT / "xschem" / "interp.sch"]
@@ -147,7 +135,7 @@ def deck(where, run_folder, settings, name, max_step=MAX_STEP):
     if loaded:
         points = " ".join(f"p{j}" for j in range(2 * PHASES))
         lines.append(f"Xphases {phases} {points} vdd vss phases")
-        lines.append(MUX_INPUT)
+        lines.append(characterise.MUX_INPUT)
         lines += [f"Xmux_input{j} p{j} vdd vss mux_input_load" for j in range(2 * PHASES)]
     else:
         for i in range(PHASES):
