@@ -6,10 +6,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 
-MODES = ("ring", "mux", "div", "startup", "noise")
+MODES = ("ring", "mux", "div", "startup", "noise", "steps")
 
 if __name__ == "__main__":
     modes = {mode: (lambda mode=mode: importlib.import_module(f"{mode}_bench").run()) for mode in MODES}
     modes["mux_full"] = lambda: importlib.import_module("mux_bench").run_full()
+    modes["steps_sensitivity"] = lambda: importlib.import_module("steps_bench").run_sensitivity()
     modes["ring_convergence"] = lambda: importlib.import_module("ring_bench").run_convergence()
     common.main(modes)

@@ -1,0 +1,417 @@
+import re
+import sys
+
+import numpy as np
+
+import characterise
+import common
+import measure
+import mismatch
+
+TARGET = 5.0e9
+RATIO = 20
+TAPS = 10
+PHASES = 20
+STEP = 1 / (PHASES * TARGET)
+MAX_STEP = 1e-12
+CYCLES = 2
+WINDOW_MARGIN = 1.05
+WARMUP = 4e-9
+SETTLE = 1e-9
+RETUNE_SETTLE = 0.6e-9
+RETUNE = 2e-3
+FREQUENCY_LIMIT = 5e-3
+SETTLED = 5e-4
+SENSITIVITY_RETUNES = 3
+DRIVEN = {"vdd", "vss", "en", "vctrl", "band0", "band1", "band2", "band3"}
+FIXED_GATE = "xbias.fixed_gate"
+
+
+def top_lines():
+    taps = " ".join(f"ph{i}" for i in range(TAPS))
+    outputs = " ".join(f"p{j}" for j in range(PHASES))
+    return ["Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+            "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
+            f"Xring vbn vbp band3 band2 band1 band0 {taps} vdd vss ring",
+            f"Xphases {taps} {outputs} vdd vss phases",
+            *[f"Xmux_input{j} p{j} vdd vss mux_input_load" for j in range(PHASES)]]
+
+
+def bias_top():
+    return top_lines()[:2]
+
+
+def flattener(run_folder):
+    """The deck's cells read once: leaf netlists, the kit's clock buffer, ring, phases and the mux input load."""
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
+    kit = common.extra_kit_cells(netlist, run_folder, ["INVx2_ASAP7_75t_L"])
+    paths = [netlist, common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"]
+    if kit:
+        paths.insert(1, run_folder / "bench_cells.spice")
+    return mismatch.Flattener(mismatch.read(paths) + "\n" + characterise.MUX_INPUT)
+
+
+def write_cells(run_folder, name, text):
+    path = run_folder / f"{name}.spice"
+    path.write_text(text)
+    return path
+
+
+# model check
+
+def model_check(where, run_folder):
+    """delvtrand must reach the model: +15 mV on an nmos_lvt and a pmos_lvt must draw the current of 15 mV more gate
+    drive, and a draw that the model ignored would read as a design without mismatch."""
+    half = where.vdd / 2
+    shift = mismatch.SIGMA
+    lines = ["delvtrand check", f".include {common.header(where, run_folder)}",
+             f"Vd d 0 {where.vdd}", f"Vs s 0 {where.vdd}"]
+    for k, (gate, offset) in enumerate([(half, 0.0), (half + shift, 0.0), (half, shift)]):
+        lines += [f"Vgn{k} gn{k} 0 {gate:.6g}", f"Vgp{k} gp{k} 0 {where.vdd - gate:.6g}",
+                  f"Nn{k} d gn{k} 0 0 nmos_lvt l=20n nfin=2 {mismatch.PARAMETER}={offset:g}",
+                  f"Np{k} 0 gp{k} s s pmos_lvt l=20n nfin=2 {mismatch.PARAMETER}={offset:g}"]
+    lines += [".control", "op"]
+    lines += [f"let in{k} = @nn{k}[ids]" for k in range(3)]
+    lines += [f"let ip{k} = @np{k}[ids]" for k in range(3)]
+    lines += ["print " + " ".join(f"in{k} ip{k}" for k in range(3)), ".endc", ".end", ""]
+    names = [f"{side}{k}" for k in range(3) for side in ("in", "ip")]
+    _, values = common.ngspice("\n".join(lines), run_folder, "delvtrand_check", names)
+    return judge_model_check(values)
+
+
+def judge_model_check(values):
+    """Current ratios of the drawn and the overdriven device to the plain one, each side."""
+    ratios = {}
+    for side in ("in", "ip"):
+        plain, driven, drawn = (abs(values[f"{side}{k}"]) for k in range(3))
+        if not plain > 0:
+            raise common.BenchError(f"delvtrand check: no current in the plain {side[1]}mos")
+        if not driven > 1.05 * plain:
+            raise common.BenchError(f"delvtrand check: 15 mV more gate drive moved the {side[1]}mos current by "
+                                    f"{driven / plain - 1:+.3f} only")
+        if abs(drawn / driven - 1) > 0.01:
+            raise common.BenchError(f"delvtrand check: +15 mV draw gives {drawn / plain:.3f} of the plain "
+                                    f"{side[1]}mos current, 15 mV more drive {driven / plain:.3f}")
+        ratios[side] = drawn / plain
+    return ratios
+
+
+# decks
+
+def bias_state(where, run_folder, flat, offsets, vctrl, name):
+    """Node voltages of the bias cell at its operating point with the given draws."""
+    text, _ = flat.expand(bias_top(), offsets)
+    cells = write_cells(run_folder, f"{name}_cells", text)
+    deck = "\n".join([f"steps bias {name}", f".include {common.header(where, run_folder)}", f".include {cells}",
+                      "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en vss {vdd}", f"Vctrl vctrl 0 {vctrl:.6g}",
+                      ".options method=trap", ".control", "op", "print all", ".endc", ".end", ""])
+    log, _ = common.ngspice(deck, run_folder, name)
+    nodes = characterise.node_voltages(log)
+    if FIXED_GATE not in nodes:
+        raise common.BenchError(f"{name}: the bias cell's operating point has no {FIXED_GATE}")
+    return {node: value for node, value in nodes.items() if node.startswith("xbias.") or node in
+            ("vbn", "vbp", "iref", "vref_lo", "vref_mid", "vref_hi")}
+
+
+def saved_state(path):
+    """Node voltages that ngspice's wrnodev wrote."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise common.BenchError(f"can't read the saved state {path}: {error}") from None
+    values = {}
+    for name, value in re.findall(r"(?m)^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise common.BenchError(f"saved state {path}: {value!r} of {name} is not a number") from None
+    if not values:
+        raise common.BenchError(f"saved state {path} holds no node voltage")
+    return values
+
+
+def start_lines(state, bias):
+    """.ic lines from a saved state, driven nodes left out, and the bias cell at its own operating point."""
+    values = {name: value for name, value in state.items() if name not in DRIVEN}
+    values.update(bias)
+    return [f".ic v({name})={value:.9g}" for name, value in values.items()]
+
+
+def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None):
+    """One transient of the flattened deck at (band, vctrl): from a supply ramp when starts is None, else from the
+    .ic lines starts. It records every output phase from record on and saves the state at stop."""
+    vdd = where.vdd
+    supply = f"Vdd vdd 0 pwl(0 0 200p {vdd})" if starts is None else "Vdd vdd 0 {vdd}"
+    lines = [f"steps bench {name}", f".include {common.header(where, run_folder)}", f".include {cells}",
+             supply, "Vss vss 0 0", "Ven en vss {vdd}", f"Vctrl vctrl 0 {vctrl:.9g}"]
+    lines += [f"Vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0:g}" for bit in range(4)]
+    lines += [".ic v(ph0)=0 v(ph5)=0.3"] if starts is None else []
+    lines += starts or []
+    lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g} uic", ".control", "run",
+              f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# measurement
+
+def output_edges(time, waves, level):
+    return [measure.crossings(time, waves[f"p{j}"], level, "rise") for j in range(PHASES)]
+
+
+def cycle_steps(edges, start, stop, cycles=CYCLES, settled=SETTLED):
+    """Steps p[j+1] - p[j] (s) in each whole cycle of p0 inside start to stop, p[20] being p0 one period later; every
+    phase must rise once a cycle, every step be positive and every phase's period hold within settled of the mean."""
+    if len(edges) != PHASES:
+        raise measure.MeasureError(f"steps need {PHASES} edge lists")
+    inside = [np.asarray(edge, float)[(edge >= start) & (edge < stop)] for edge in edges]
+    anchors = inside[0]
+    if anchors.size < cycles + 1:
+        raise measure.MeasureError(f"p0 rises {anchors.size} times between {start:g} and {stop:g} s: "
+                                   f"fewer than {cycles} whole cycles")
+    rises = np.empty((anchors.size - 1, PHASES + 1))
+    for k, (first, last) in enumerate(zip(anchors[:-1], anchors[1:])):
+        rises[k, 0], rises[k, PHASES] = first, last
+        for j in range(1, PHASES):
+            found = inside[j][(inside[j] >= first) & (inside[j] < last)]
+            if found.size != 1:
+                raise measure.MeasureError(f"p{j} rises {found.size} times in cycle {k} of p0")
+            rises[k, j] = found[0]
+    steps = np.diff(rises, axis=1)
+    if np.any(steps <= 0):
+        k, j = np.argwhere(steps <= 0)[0]
+        raise measure.MeasureError(f"step {j} of cycle {k} is {steps[k, j] * 1e12:.3f} ps: phases out of order")
+    periods = [np.diff(edge) for edge in inside if edge.size >= 2]
+    mean = float(np.mean(np.concatenate(periods)))
+    spread = max(float(np.ptp(period)) for period in periods)
+    if spread > settled * mean:
+        raise measure.MeasureError(f"periods vary by {spread * 1e12:.3f} ps within the window: not settled")
+    return steps, mean
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency (Hz) of p0 over the whole periods inside start to stop."""
+    edges = np.asarray(edges, float)
+    return measure.frequency_of_edges(edges[(edges >= start) & (edges < stop)])
+
+
+def read_run(run_folder, name, vdd, start, stop):
+    """p0's frequency and the output phases' rising edges of one run."""
+    try:
+        time, waves = measure.read_wrdata(run_folder / f"{name}.data", [f"p{j}" for j in range(PHASES)])
+        edges = output_edges(time, waves, vdd / 2)
+        return window_frequency(edges[0], start, stop), edges
+    except measure.MeasureError as error:
+        raise common.BenchError(f"{name}: {error}") from None
+
+
+def retuned(vctrl, frequency, gain, target=TARGET):
+    """Control voltage that moves frequency onto target at gain (Hz/V)."""
+    if not (np.isfinite(gain) and gain > 0):
+        raise common.BenchError(f"ring gain {gain:g} Hz/V is not positive")
+    return vctrl + (target - frequency) / gain
+
+
+def step_errors(steps, step=STEP):
+    """Largest |step - T/20| (s) of each row of steps, and the index of its step."""
+    steps = np.atleast_2d(np.asarray(steps, float))
+    if steps.shape[-1] != PHASES or steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise measure.MeasureError(f"step errors need rows of {PHASES} finite steps")
+    errors = np.abs(steps - step)
+    return errors.max(axis=1), errors.argmax(axis=1)
+
+
+def random_sigma(seeded, nominal):
+    """Spread (s) of the seeds' steps about the seed-free ones: the rms over the steps of each step's standard
+    deviation over the seeds."""
+    seeded, nominal = np.asarray(seeded, float), np.asarray(nominal, float)
+    if seeded.ndim != 2 or seeded.shape[0] < 2 or seeded.shape[1:] != nominal.shape:
+        raise measure.MeasureError("the random spread needs two seeds or more with a step each")
+    return float(np.sqrt(np.mean(np.var(seeded - nominal, axis=0, ddof=1))))
+
+
+def even_odd(steps, step=STEP):
+    """Mean error (s) of the even steps (p[2i] to p[2i+1]) and of the odd ones."""
+    steps = np.asarray(steps, float)
+    if steps.shape != (PHASES,):
+        raise measure.MeasureError(f"even and odd errors need {PHASES} steps")
+    return float(np.mean(steps[0::2]) - step), float(np.mean(steps[1::2]) - step)
+
+
+class Result:
+    def __init__(self, steps, frequency, vctrl, runs):
+        self.steps, self.frequency, self.vctrl, self.runs = steps, frequency, vctrl, runs
+
+    @property
+    def error(self):
+        return self.frequency / TARGET - 1
+
+
+class Setting:
+    """One point's lock setting, the deck's cells and the seed-free state that every mismatch run starts from."""
+
+    def __init__(self, where, run_folder):
+        self.where, self.run_folder = where, run_folder
+        model_check(where, run_folder)
+        pump = characterise.pump(where, run_folder)
+        taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
+        self.band, self.vlock, self.kvco, _ = characterise.lock_setting(where, run_folder, taps, TARGET, RATIO)
+        self.flat = flattener(run_folder)
+        self.window = (CYCLES + 1) / TARGET * WINDOW_MARGIN
+        self.state, self.vctrl = None, self.vlock
+
+    def draws(self, offsets):
+        """Offsets by transistor path, drawn once in deck order."""
+        _, devices = self.flat.expand(top_lines(), offsets)
+        return {device.path: device.offset for device in devices}
+
+    def nominal(self, retunes=1):
+        result = self.run("nominal", mismatch.nominal, retunes)
+        self.vctrl = result.vctrl
+        return result
+
+    def run(self, name, offsets, retunes=1):
+        """Steps at the control voltage of TARGET with the given draws: from a supply ramp while there is no
+        seed-free state, else from it. A run more than RETUNE off is retuned and continued from its own end, up to
+        retunes times, with the lock setting's gain and then the secant of the last two runs."""
+        where, run_folder = self.where, self.run_folder
+        table = self.draws(offsets)
+        offsets = lambda path, count: table[path]  # noqa: E731
+        text, _ = self.flat.expand(top_lines(), offsets)
+        cells = write_cells(run_folder, f"{name}_cells", text)
+        bias = bias_state(where, run_folder, self.flat, offsets, self.vctrl, f"{name}_bias")
+        if self.state is None:
+            starts, length = None, WARMUP + self.window
+        else:
+            starts, length = start_lines(self.state, bias), SETTLE + self.window
+        vctrl, previous = self.vctrl, None
+        for attempt in range(retunes + 1):
+            run_name = f"{name}_{attempt}"
+            text = deck(where, run_folder, run_name, cells, self.band, vctrl, length, length - self.window, starts)
+            if starts is None:
+                # the fixed share's filtered gate starts at its own operating point, because its filter settles in
+                # tens of microseconds
+                text = text.replace("\n.options", f"\n.ic v({FIXED_GATE})={bias[FIXED_GATE]:.9g}\n.options", 1)
+            common.ngspice(text, run_folder, run_name)
+            frequency, edges = read_run(run_folder, run_name, where.vdd, length - self.window, length)
+            if abs(frequency / TARGET - 1) <= RETUNE or attempt == retunes:
+                break
+            gain = self.kvco
+            if previous is not None and frequency != previous[1]:
+                gain = (frequency - previous[1]) / (vctrl - previous[0])
+                gain = gain if gain > 0 else self.kvco
+            previous = (vctrl, frequency)
+            vctrl = retuned(vctrl, frequency, gain)
+            starts, length = start_lines(saved_state(run_folder / f"{run_name}.ic"), {}), RETUNE_SETTLE + self.window
+        if abs(frequency / TARGET - 1) > FREQUENCY_LIMIT:
+            raise common.BenchError(f"{name}: {frequency / 1e9:.5f} GHz after {attempt} retuning, "
+                                    f"{(frequency / TARGET - 1) * 1e6:+.0f} ppm off")
+        try:
+            steps, _ = cycle_steps(edges, length - self.window, length)
+        except measure.MeasureError as error:
+            raise common.BenchError(f"{name}: {error}") from None
+        if self.state is None:
+            self.state = saved_state(run_folder / f"{run_name}.ic")
+        return Result(steps.mean(axis=0), frequency, vctrl, attempt + 1)
+
+
+def seed_figures(nominal, seeds, failures):
+    """Figures of the seed-free run and the seeds; step_err_ps only when every seed gave its steps."""
+    free_error, free_index = step_errors(nominal.steps)
+    even, odd = even_odd(nominal.steps)
+    figures = {"systematic_err_ps": float(free_error[0]) * 1e12, "systematic_step": int(free_index[0]),
+               "even_err_ps": even * 1e12, "odd_err_ps": odd * 1e12}
+    figures.update({f"nominal_step{j}_ps": float(step) * 1e12 for j, step in enumerate(nominal.steps)})
+    figures["seeds_failed"] = len(failures)
+    results = [nominal, *seeds.values()]
+    figures["freq_err_ppm"] = max(abs(result.error) for result in results) * 1e6
+    figures["retuned_runs"] = sum(result.runs > 1 for result in results)
+    if seeds:
+        order = list(seeds)
+        errors, indices = step_errors([seeds[seed].steps for seed in order])
+        worst = int(np.argmax(errors))
+        figures.update({"passing_err_ps": float(errors[worst]) * 1e12, "worst_seed": order[worst],
+                        "worst_step": int(indices[worst])})
+        if len(seeds) >= 2:
+            figures["random_sigma_ps"] = random_sigma([seeds[seed].steps for seed in order], nominal.steps) * 1e12
+        if not failures:
+            figures = {"step_err_ps": figures.pop("passing_err_ps"), **figures}
+    return figures
+
+
+def run():
+    where = common.point()
+    run_folder = common.folder("steps", where)
+    cpu = {}
+    before = common.cpu_seconds()
+    setting = Setting(where, run_folder)
+    cpu["lock_cpu_s"] = common.cpu_seconds() - before
+
+    before = common.cpu_seconds()
+    nominal = setting.nominal()
+    cpu["nominal_cpu_s"] = common.cpu_seconds() - before
+
+    before = common.cpu_seconds()
+    seeds, failures = {}, {}
+    for seed in mismatch.SEEDS:
+        try:
+            seeds[seed] = setting.run(f"seed{seed}", mismatch.seeded(seed))
+        except common.BenchError as error:
+            failures[seed] = str(error)
+    cpu["seeds_cpu_s"] = common.cpu_seconds() - before
+
+    try:
+        figures = seed_figures(nominal, seeds, failures)
+    except measure.MeasureError as error:
+        raise common.BenchError(str(error)) from None
+    figures.update({"band": setting.band, "vlock_v": setting.vlock, "vctrl_v": setting.vctrl,
+                    "kvco_ghz_per_v": setting.kvco / 1e9, **cpu})
+    common.report("steps", figures)
+    if failures:
+        for seed, reason in failures.items():
+            print(f"seed {seed}: {reason}", file=sys.stderr)
+        raise common.BenchError(f"{len(failures)} of {len(mismatch.SEEDS)} seeds gave no steps")
+
+
+# one-device sensitivity
+
+def positions(paths):
+    """Transistor paths of one ring stage, one clock buffer, one even and one odd interpolator, one mux input and the
+    bias cell."""
+    groups = (r"xring\.xstage0\.", r"xring\.xbuffer0\.", r"xphases\.xp0\.", r"xphases\.xp1\.", r"xmux_input0\.",
+              r"xbias\.")
+    chosen = [path for group in groups for path in paths if re.match(group, path)]
+    if not chosen:
+        raise common.BenchError("no transistor at any sensitivity position")
+    return chosen
+
+
+def run_sensitivity():
+    """Change of every step for +SIGMA / sqrt(m) of delvtrand on one transistor at a time, at the control voltage of
+    5.0 GHz, against the seed-free run; up to three retunings each."""
+    where = common.point()
+    run_folder = common.folder("steps_sensitivity", where)
+    setting = Setting(where, run_folder)
+    nominal = setting.nominal(retunes=SENSITIVITY_RETUNES)
+    table = setting.draws(mismatch.nominal)
+    rows, figures = [], {}
+    for path in positions(list(table)):
+        name = "s_" + re.sub(r"\W", "_", path)
+        try:
+            result = setting.run(name, mismatch.single(path), SENSITIVITY_RETUNES)
+        except common.BenchError as error:
+            rows.append((path, None, None, str(error)))
+            continue
+        change = result.steps - nominal.steps
+        index = int(np.argmax(np.abs(change)))
+        rows.append((path, float(change[index]), index, f"{result.runs} runs, {result.error * 1e6:+.0f} ppm, "
+                     f"vctrl {(result.vctrl - setting.vctrl) * 1e3:+.1f} mV"))
+        figures[f"sens_{re.sub(r'[^a-z0-9]+', '_', path)}_ps"] = abs(change[index]) * 1e12
+    print(f"{'transistor':34} {'largest change (ps)':>20} {'step':>5}  run")
+    for path, change, index, note in rows:
+        shown = f"{change * 1e12:+20.3f} {index:5d}" if change is not None else f"{'failed':>20} {'-':>5}"
+        print(f"{path:34} {shown}  {note}")
+    even, odd = even_odd(nominal.steps)
+    figures.update({"systematic_err_ps": float(step_errors(nominal.steps)[0][0]) * 1e12, "even_err_ps": even * 1e12,
+                    "odd_err_ps": odd * 1e12, "positions_failed": sum(change is None for _, change, _, _ in rows)})
+    common.report("steps_sensitivity", figures)
