@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence clean
+.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence steps-sensitivity clean
 
 all: deps netlists osdi rtl
 
@@ -58,3 +58,8 @@ mux-full: all
 ring-convergence: all
 	$(PYTHON) bench/blocks.py ring_convergence --corner tt
 	$(PYTHON) bench/blocks.py ring_convergence --corner ff
+
+# each device position of the steps bench's deck with +15 mV / sqrt(m) of delvtrand alone, and the seed-free even and
+# odd step errors, at the typical corner: about 80 runs from the seed-free state, outside CI
+steps-sensitivity: all
+	$(PYTHON) bench/blocks.py steps_sensitivity --corner tt
