@@ -22,7 +22,11 @@ RETUNE_SETTLE = 0.6e-9
 RETUNE = 2e-3
 FREQUENCY_LIMIT = 5e-3
 SETTLED = 5e-4
+# a single draw on a starve device or a ring input shifts its stage's local rails, which then settle for over a
+# nanosecond (sensitivity run by hand, tt wire 1), so the table's runs settle longer than the seeds'
 SENSITIVITY_RETUNES = 3
+SENSITIVITY_SETTLE = 2.5e-9
+SENSITIVITY_RETUNE_SETTLE = 1.5e-9
 DRIVEN = {"vdd", "vss", "en", "vctrl", "band0", "band1", "band2", "band3"}
 FIXED_GATE = "xbias.fixed_gate"
 
@@ -265,12 +269,14 @@ class Setting:
         _, devices = self.flat.expand(top_lines(), offsets)
         return {device.path: device.offset for device in devices}
 
-    def nominal(self, retunes=1):
-        result = self.run("nominal", mismatch.nominal, retunes)
-        self.vctrl = result.vctrl
-        return result
+    def nominal(self, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
+        """The seed-free state from a supply ramp, then the seed-free steps from that state with the same settling as
+        every mismatch run, so that a draw's change is not mixed with the state's own settling."""
+        cold = self.run("cold", mismatch.nominal, retunes)
+        self.vctrl = cold.vctrl
+        return self.run("nominal", mismatch.nominal, retunes, settle, retune_settle)
 
-    def run(self, name, offsets, retunes=1):
+    def run(self, name, offsets, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
         """Steps at the control voltage of TARGET with the given draws: from a supply ramp while there is no
         seed-free state, else from it. A run more than RETUNE off is retuned and continued from its own end, up to
         retunes times, with the lock setting's gain and then the secant of the last two runs."""
@@ -283,7 +289,7 @@ class Setting:
         if self.state is None:
             starts, length = None, WARMUP + self.window
         else:
-            starts, length = start_lines(self.state, bias), SETTLE + self.window
+            starts, length = start_lines(self.state, bias), settle + self.window
         vctrl, previous = self.vctrl, None
         for attempt in range(retunes + 1):
             run_name = f"{name}_{attempt}"
@@ -302,7 +308,7 @@ class Setting:
                 gain = gain if gain > 0 else self.kvco
             previous = (vctrl, frequency)
             vctrl = retuned(vctrl, frequency, gain)
-            starts, length = start_lines(saved_state(run_folder / f"{run_name}.ic"), {}), RETUNE_SETTLE + self.window
+            starts, length = start_lines(saved_state(run_folder / f"{run_name}.ic"), {}), retune_settle + self.window
         if abs(frequency / TARGET - 1) > FREQUENCY_LIMIT:
             raise common.BenchError(f"{name}: {frequency / 1e9:.5f} GHz after {attempt} retuning, "
                                     f"{(frequency / TARGET - 1) * 1e6:+.0f} ppm off")
@@ -392,13 +398,14 @@ def run_sensitivity():
     where = common.point()
     run_folder = common.folder("steps_sensitivity", where)
     setting = Setting(where, run_folder)
-    nominal = setting.nominal(retunes=SENSITIVITY_RETUNES)
+    nominal = setting.nominal(SENSITIVITY_RETUNES, SENSITIVITY_SETTLE, SENSITIVITY_RETUNE_SETTLE)
     table = setting.draws(mismatch.nominal)
     rows, figures = [], {}
     for path in positions(list(table)):
         name = "s_" + re.sub(r"\W", "_", path)
         try:
-            result = setting.run(name, mismatch.single(path), SENSITIVITY_RETUNES)
+            result = setting.run(name, mismatch.single(path), SENSITIVITY_RETUNES, SENSITIVITY_SETTLE,
+                                 SENSITIVITY_RETUNE_SETTLE)
         except common.BenchError as error:
             rows.append((path, None, None, str(error)))
             continue
