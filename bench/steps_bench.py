@@ -135,7 +135,7 @@ def saved_state(path):
 
 
 def start_lines(state, bias):
-    """.ic lines from a saved state, driven nodes left out, and the bias cell at its own operating point."""
+    """.ic lines from a saved state, driven nodes left out, with the nodes of bias in place of the state's."""
     values = {name: value for name, value in state.items() if name not in DRIVEN}
     values.update(bias)
     return [f".ic v({name})={value:.9g}" for name, value in values.items()]
@@ -289,7 +289,11 @@ class Setting:
         if self.state is None:
             starts, length = None, WARMUP + self.window
         else:
-            starts, length = start_lines(self.state, bias), settle + self.window
+            # only the filtered gate is taken from the draws' own operating point: the other bias nodes settle
+            # within the run, whereas presetting them too disturbed the seed-free restart by 0.15 ps a period at ss
+            # wire 2 after 1 ns
+            starts = start_lines(self.state, {FIXED_GATE: bias[FIXED_GATE]})
+            length = settle + self.window
         vctrl, previous = self.vctrl, None
         for attempt in range(retunes + 1):
             run_name = f"{name}_{attempt}"
