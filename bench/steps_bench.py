@@ -21,7 +21,10 @@ SETTLE = 1e-9
 RETUNE_SETTLE = 0.6e-9
 RETUNE = 2e-3
 FREQUENCY_LIMIT = 5e-3
-SETTLED = 5e-4
+# the restart from a saved state moves the period by about 0.15 ps, which decays over a nanosecond (seed-free run,
+# ss 125 C wire 2: 199.86 and 199.78 ps after 1 ns against 199.71 ps before the restart); a drift of 0.2 ps a window
+# moves a step by under 0.01 ps
+SETTLED = 1e-3
 # a single draw on a starve device or a ring input shifts its stage's local rails, which then settle for over a
 # nanosecond (sensitivity run by hand, tt wire 1), so the table's runs settle longer than the seeds'
 SENSITIVITY_RETUNES = 3
