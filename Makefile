@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence ring-crossings clean
+.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence ring-crossings steps-sensitivity clean
 
 all: deps netlists osdi rtl
 
@@ -66,3 +66,8 @@ ring-crossings: all
 	$(PYTHON) bench/blocks.py ring --corner ff --cscale 1.15 --temp 125
 	$(PYTHON) bench/blocks.py ring --corner ss --cscale 0.85 --temp -40
 	$(PYTHON) bench/blocks.py ring --corner ss --cscale 0.85 --temp 125
+
+# each device position of the steps bench's deck with +15 mV / sqrt(m) of delvtrand alone, and the seed-free even and
+# odd step errors, at the typical corner: about 80 runs from the seed-free state, outside CI
+steps-sensitivity: all
+	$(PYTHON) bench/blocks.py steps_sensitivity --corner tt
