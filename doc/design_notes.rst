@@ -255,6 +255,61 @@ Larger interpolators stopped the ring bench at ff and -40 C
    8 input and 3 output fingers, which run at every point tried, so the step budget's interpolator term is still
    above 0.30 ps.
 
+Phase steps
+-----------
+
+Ring stage rails float under threshold mismatch
+   Each ring stage's local rails (vps, vns) sit between two starve devices that both run as current sources, so their
+   common mode is set only by the balance of the two currents. With delvtrand drawn on every transistor at 15 mV a
+   finger, each 120-fin starve and inverter device first drew the full 15 mV because it was a single instance, and no
+   seed at tt wire 1 gave twenty ordered steps at 5.0 GHz: ten stopped the ring or held a tap, eight could not be
+   retuned within 0.5 %, one put p3 ahead of p2 and one did not settle (steps bench, commit dacfbe2). At ss wire 2
+   and ff wire 1, 19 of 20 seeds failed and the one left was 12.8 and 6.3 ps off. By hand at tt wire 1, +15 mV on
+   stage 0's starve nmos alone moved its vns from 0.164 to 0.056 V and the period from 200 to 222 ps.
+   The ring stage's devices of 30 fins or more were then drawn as fingers of 3 and 4 fins, as a layout would place
+   them, which left the ring bench's figures within 0.01 % (tt 25 C wire 1), and still all 20 seeds failed at tt
+   wire 1. With the bias cell's devices of 40 fins or more as fingers of 4 as well, which left the noise bench's
+   jitter at 2.71 ps (tt wire 1), 15 of 20 seeds still failed: two stopped the ring and the others stayed 0.5 to 4 %
+   off after retuning. The 5 that passed gave a worst step error of 6.52 ps and a random sigma of 2.77 ps against the
+   0.55 ps of the step budget (steps bench by hand, commit 25d7644). Three retunings with longer settling gave the
+   same 15 failures (6.60 ps, sigma 2.83 ps) for 1.7 times the CPU, so the bench keeps one. The stage needs rails whose
+   common mode is held, which is a redesign of the ring stage and its bias.
+
+Odd steps short without mismatch
+   Without mismatch the even steps (p[2i] to p[2i+1]) are long and the odd ones short: +0.92 and -0.93 ps at
+   tt wire 1, +1.05 and -1.07 ps at ss wire 2, +1.08 and -1.12 ps at ff wire 1 (steps bench, commits dacfbe2 and
+   dda65f7), against 0.3 ps in the step budget. The cause is not found.
+
+One-device step sensitivity
+   Each transistor position alone at delvtrand = +15 mV / sqrt(m), which lowers the threshold's magnitude, retuned to
+   5.0 GHz and compared with the seed-free run from the same state (make steps-sensitivity, tt wire 1, commit
+   dacfbe2, before the fingers, so every large device took the full 15 mV; 2,052 CPU s). The table gives the largest
+   change of any step.
+
+   ============================================  ===================  =============================================
+   Transistor                                    Largest change (ps)  Note
+   ============================================  ===================  =============================================
+   ring stage starve pmos                        +7.30                step 11
+   ring stage starve nmos                        no steps             -0.74 % after three retunings
+   ring stage inputs (inp_p, inp_n, inn_p,       -0.77, -0.62,        about -0.47 % off after three retunings
+   inn_n)                                        -0.79, -0.64
+   ring stage keepers                            0.09 to 0.12
+   ring stage bank switches, selected bit        +0.20
+   ring stage bank switches, other bits          under 0.002
+   clock buffer (kit INVx2)                      0.013 at most
+   even interpolator (xp0), inputs               0.05 to 0.11
+   even interpolator (xp0), output               -0.062 (pmos), -0.007 (nmos)
+   odd interpolator (xp1), inputs                -0.27 (a nmos), -0.20 (b pmos), 0.03 to 0.04 (others)
+   odd interpolator (xp1), output                +0.11 (pmos), -0.023 (nmos)
+   mux input load                                0.019 at most
+   bias: vbp diode                               +2.69                vctrl +262 mV
+   bias: amplifier, fixed share, V-to-I nmos     0.03 to 0.10         retuned by 5 to 76 mV
+   bias: sense, amplifier pair input, tail,      no steps             ring stopped or not retuned within 0.5 %
+   V-to-I pmos and its mirror, adder, vbn
+   diode, vbp sink
+   bias: start-up, enable, iref, bypass          under 0.001
+   ============================================  ===================  =============================================
+
 Divider
 -------
 
@@ -372,6 +427,21 @@ Detector reset path
    bench, ff wire 1, in a sign-off run), and a 2 ps step would cost the loop bench about half as much CPU again. The
    detector went back to its reset through three inverters after the NOR, so its pulse is again 87 to 92 ps at tt and
    above 100 ps at ss.
+
+Reference spur from the switching charge, not the static offset
+   By hand the reference spur was put at about -85 dBc from a 4 to 8 ps static offset and about -133 dBc from the
+   pump's leakage. The spur bench finds the offset at which the pump's net charge over a cycle is zero, leakage
+   included, on two held cycles, and reads vctrl's 250 MHz component on the free filter there. The offset is -0.99 ps
+   at tt 25 C wire 1, -1.49 ps at ss 125 C wire 2, +1.62 ps at ff -40 C wire 1 and -0.65 ps at ff 125 C wire 1 (fb
+   behind ref), and the spur is -90.4, -88.4, -92.4 and -89.4 dBc (ripple 3.9, 5.8, 3.7 and 5.0 uV, spur bench by
+   hand). The ripple does not come from the offset's charge. Around each reference edge the filter takes 0.38 fC in
+   and gives 0.39 fC back about 80 ps later at tt, and 0.34 to 0.47 fC each way at ss and ff. That charge moves while
+   the switches turn on and through the reset pulse, where up and down do not switch together, so the detector's reset
+   and the switches' edges set the spur. Leakage outside the pulses is 0.05 to 0.23 nA, about -120 dBc by itself.
+   With a 5 ps maximum step the ripple read 21 % low against a 1 ps step. A 2 ps step forced from 20 ps before each
+   edge to 320 ps after it, and 100 ps elsewhere, reads within 0.2 % of it (tt wire 1). ref and fb drive the detector
+   through plain-device inverters with no source resistor, because a 1 kOhm resistor into the inverter's gate
+   collapsed the time step at tt.
 
 Settling run's time step at tt wire 2 with the five-fold bias
    With the larger bias cell the settling run's time step collapsed 0.15 ns into the run under KLU at tt wire 2
