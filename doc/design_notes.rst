@@ -284,29 +284,27 @@ One-device step sensitivity
    Each transistor position alone at delvtrand = +15 mV / sqrt(m), which lowers the threshold's magnitude, retuned to
    5.0 GHz and compared with the seed-free run from the same state (make steps-sensitivity, tt wire 1, commit
    dacfbe2, before the fingers, so every large device took the full 15 mV; 2,052 CPU s). The table gives the largest
-   change of any step.
+   change of any step. The nine bias devices with no steps are the sense device, the amplifier's input pair and tail,
+   the V-to-I pmos and its mirror, the adder, the vbn diode and the vbp sink.
 
    ============================================  ===================  =============================================
    Transistor                                    Largest change (ps)  Note
    ============================================  ===================  =============================================
    ring stage starve pmos                        +7.30                step 11
    ring stage starve nmos                        no steps             -0.74 % after three retunings
-   ring stage inputs (inp_p, inp_n, inn_p,       -0.77, -0.62,        about -0.47 % off after three retunings
-   inn_n)                                        -0.79, -0.64
+   ring stage inputs                             -0.62 to -0.79       about -0.47 % off after three retunings
    ring stage keepers                            0.09 to 0.12
    ring stage bank switches, selected bit        +0.20
    ring stage bank switches, other bits          under 0.002
    clock buffer (kit INVx2)                      0.013 at most
    even interpolator (xp0), inputs               0.05 to 0.11
-   even interpolator (xp0), output               -0.062 (pmos), -0.007 (nmos)
-   odd interpolator (xp1), inputs                -0.27 (a nmos), -0.20 (b pmos), 0.03 to 0.04 (others)
-   odd interpolator (xp1), output                +0.11 (pmos), -0.023 (nmos)
+   even interpolator (xp0), output               -0.062               pmos; nmos -0.007
+   odd interpolator (xp1), inputs                -0.27                a nmos; b pmos -0.20, others 0.03 to 0.04
+   odd interpolator (xp1), output                +0.11                pmos; nmos -0.023
    mux input load                                0.019 at most
    bias: vbp diode                               +2.69                vctrl +262 mV
    bias: amplifier, fixed share, V-to-I nmos     0.03 to 0.10         retuned by 5 to 76 mV
-   bias: sense, amplifier pair input, tail,      no steps             ring stopped or not retuned within 0.5 %
-   V-to-I pmos and its mirror, adder, vbn
-   diode, vbp sink
+   bias: nine devices of the core and V-to-I     no steps             ring stopped or not retuned within 0.5 %
    bias: start-up, enable, iref, bypass          under 0.001
    ============================================  ===================  =============================================
 
