@@ -441,6 +441,22 @@ Reference spur from the switching charge, not the static offset
    through plain-device inverters with no source resistor, because a 1 kOhm resistor into the inverter's gate
    collapsed the time step at tt.
 
+Detector of plain devices
+   The shorter kit-flop reset (a NAND of both QN outputs onto the set inputs) collapsed the whole loop at ff and
+   -40 C because the flops' internal stack nodes sat 0.19 to 0.32 V below ground until the reset ended with both
+   clocks high, and then moved back at once (a 9.6 ns piece of the loop deck, ff wire 1, by hand). A detector of plain
+   devices was tried in its place: each flop arms a node while its clock is low, its state node falls at the edge that
+   finds it armed, and the reset (a NOR and two inverters at l = 40 nm) clears the arms. A clock-gated keeper on the
+   cleared arm left a floating stack node that collapsed the loop's speed probe at an fb edge (ff -40 C wire 1,
+   1.58 ns), and without it the loop collapsed at an fb falling edge 18.29 ns into its main run. With one small
+   holding device on each node that could float (the cleared arm, the arming stack's middle node, the edge stack's
+   foot and the NOR's pmos stack node), the pulse was 40 to 43 ps at ff -40 C and 72 to 77 ps at ss 125 C against a
+   switch turn-on of 38 and 53 ps, with skews within 1 ps (pump check, wire 1), and the loop bench ran through at
+   ff wire 1 and 2 and tt wire 1 with count_err 0 and sign_ok 1. Its model_err_pct read 24.1, 16.7 and 23.3 % and its
+   model_gain_err_pct 31.1, 25.3 and 104.5 %, so row model_agreement, met with the kit flops, would be lost. The
+   delay of the gates scales by 1.81 from ff to ss while the switch turn-on scales by 1.46, so ff sets the shortest
+   pulse. The detector keeps its kit flops and three-inverter reset.
+
 Settling run's time step at tt wire 2 with the five-fold bias
    With the larger bias cell the settling run's time step collapsed 0.15 ns into the run under KLU at tt wire 2
    ("cause unrecorded"), while the same deck with ngspice's default solver ran through (model bench by hand). The

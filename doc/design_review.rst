@@ -130,7 +130,7 @@ The status column says whether that test or run is built and run in the sign-off
    * - F7
      - medium
      - The detector's reset pulse was 87 to 92 ps at tt and above 100 ps at ss, so up/down mismatch acted for long each cycle.
-     - Not fixed. A reset path of one NAND of both flops' QN onto their set inputs gave 66 to 73 ps at ss 125 C against a switch turn-on of 54 ps (pump check), but collapsed the time step of the whole transistor loop at ff -40 C, so the detector keeps its three-inverter reset delay.
+     - Not fixed after three attempts. A reset path of one NAND of both flops' QN onto their set inputs gave 66 to 73 ps at ss 125 C against a switch turn-on of 54 ps (pump check), but collapsed the time step of the whole transistor loop at ff -40 C, where the kit flops' internal stack nodes float below ground. A detector of plain devices gave 40 to 43 ps at ff -40 C and 72 to 77 ps at ss 125 C against a switch turn-on of 38 and 53 ps (pump check, wire 1). Its first two cuts collapsed the loop at ff on floating nodes, and the third, with every node held, ran the loop at ff wire 1 and 2 and tt wire 1 with count_err 0 but model_err_pct 16.7 to 24.1 % against a met 20 % row (design notes). The detector keeps its three-inverter reset delay, 92 and 97 ps at tt and 127 and 134 ps at ss (noise bench), and the spur bench gives -88 to -93 dBc with it, over 50 dB inside row ref_spur.
      - Pump check and model bench figure ``reset_ps``. Open.
    * - F8
      - high
