@@ -114,14 +114,16 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 
 ## Benches
 
-Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise) and `bench/loop.py` (model, loop), and
+Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, spur) and `bench/loop.py` (model, loop), and
 `bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
 `name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
 one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
 `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of
-0.5 to 3 ps at tt and ff, outside CI. The block measurements that the model and loop benches share (pump current and
-taps, detector reset pulse, forced settling, filter values, the ring's tuning over bands) are in
-`bench/characterise.py`.
+0.5 to 3 ps at tt and ff, `make ring-crossings` runs the ring bench with the bank capacitors scaled against the
+devices (ff with cscale 1.15, ss with cscale 0.85) at both temperature ends, and `make steps-sensitivity` gives the
+steps bench's one-device table and seed-free steps at tt, all outside CI. The block measurements that the model and loop benches share (pump current and
+taps, detector reset pulse, forced settling, filter values, the ring's tuning over bands and the lock point at a
+target frequency) are in `bench/characterise.py`, and the steps bench's mismatch draws in `bench/mismatch.py`.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -130,6 +132,8 @@ taps, detector reset pulse, forced settling, filter values, the ring's tuning ov
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the ring held at 16 points of its cycle, of the bias cell referred to vctrl, and of the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz, ring power and figure of merit |
+| steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
+| spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error, and the model from the same start (the modulator's jumps at the peak of N = 20 are built but off) | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
