@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {pfet_lvt_m.sym} 0 0 0 0 {name=Nstarve_p l=40n nfin=4 m=30}
+C {pfet_lvt.sym} 0 0 0 0 {name=Nstarve_p l=40n nfin=120}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vps}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {120 fins as 30 fingers of 4 (each finger draws its own threshold offset), l=40n: five times the first cut with the whole stage, so the ring's starve current is about 1 mA, 0.7 mW (tt, vctrl 0.35 V), for its phase noise; the bias diodes are two stages' size} -20 45 0 0 0.2 0.2 {}
-C {nfet_lvt_m.sym} 260 0 0 0 {name=Nstarve_n l=40n nfin=4 m=30}
+T {nfin=120 l=40n: five times the first cut with the whole stage, so the ring's starve current is about 1 mA, 0.7 mW (tt, vctrl 0.35 V), for its phase noise; the bias diodes are two stages' size} -20 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 260 0 0 0 {name=Nstarve_n l=40n nfin=120}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=vns}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vss}
@@ -19,44 +19,44 @@ C {capa.sym} 520 0 0 0 {name=Cdecouple value="\{300f*cscale\}" m=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=vps}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=vns}
 T {local supply held over a cycle, so the starve current sets the swing and every band tunes alike} 500 45 0 0 0.2 0.2 {}
-C {pfet_lvt_m.sym} 780 0 0 0 {name=Ninp_p l=20n nfin=4 m=30}
+C {pfet_lvt.sym} 780 0 0 0 {name=Ninp_p l=20n nfin=120}
 C {lab_pin.sym} 800 -30 0 1 {name=l11 lab=outn}
 C {lab_pin.sym} 760 0 0 0 {name=l12 lab=inp}
 C {lab_pin.sym} 800 30 0 1 {name=l13 lab=vps}
 C {lab_pin.sym} 800 0 0 1 {name=l14 lab=vdd}
-T {120 fins as 30 fingers of 4 at l=20n: each output drives four interpolator inputs and a clock buffer; the inverter stays at the minimum length for speed} 760 45 0 0 0.2 0.2 {}
-C {nfet_lvt_m.sym} 1040 0 0 0 {name=Ninp_n l=20n nfin=4 m=30}
+T {nfin=120 at l=20n: each output drives four interpolator inputs and a clock buffer; the inverter stays at the minimum length for speed} 760 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 1040 0 0 0 {name=Ninp_n l=20n nfin=120}
 C {lab_pin.sym} 1060 -30 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=inp}
 C {lab_pin.sym} 1060 30 0 1 {name=l17 lab=vns}
 C {lab_pin.sym} 1060 0 0 1 {name=l18 lab=vss}
-C {pfet_lvt_m.sym} 1300 0 0 0 {name=Ninn_p l=20n nfin=4 m=30}
+C {pfet_lvt.sym} 1300 0 0 0 {name=Ninn_p l=20n nfin=120}
 C {lab_pin.sym} 1320 -30 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=inn}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 lab=vps}
 C {lab_pin.sym} 1320 0 0 1 {name=l22 lab=vdd}
-C {nfet_lvt_m.sym} 1560 0 0 0 {name=Ninn_n l=20n nfin=4 m=30}
+C {nfet_lvt.sym} 1560 0 0 0 {name=Ninn_n l=20n nfin=120}
 C {lab_pin.sym} 1580 -30 0 1 {name=l23 lab=outp}
 C {lab_pin.sym} 1540 0 0 0 {name=l24 lab=inn}
 C {lab_pin.sym} 1580 30 0 1 {name=l25 lab=vns}
 C {lab_pin.sym} 1580 0 0 1 {name=l26 lab=vss}
-C {pfet_lvt_m.sym} 1820 0 0 0 {name=Nkeepn_p l=40n nfin=3 m=10}
+C {pfet_lvt.sym} 1820 0 0 0 {name=Nkeepn_p l=40n nfin=30}
 C {lab_pin.sym} 1840 -30 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 1800 0 0 0 {name=l28 lab=outp}
 C {lab_pin.sym} 1840 30 0 1 {name=l29 lab=vps}
 C {lab_pin.sym} 1840 0 0 1 {name=l30 lab=vdd}
-T {30 fins as 10 fingers of 3, l=40n: a quarter of the inverter's fins holds the differential mode; twice the minimum length for flicker, since band 0 has speed to spare} 1800 45 0 0 0.2 0.2 {}
-C {nfet_lvt_m.sym} 0 200 0 0 {name=Nkeepn_n l=40n nfin=3 m=10}
+T {nfin=30 l=40n: a quarter of the inverter's fins holds the differential mode; twice the minimum length for flicker, since band 0 has speed to spare} 1800 45 0 0 0.2 0.2 {}
+C {nfet_lvt.sym} 0 200 0 0 {name=Nkeepn_n l=40n nfin=30}
 C {lab_pin.sym} 20 170 0 1 {name=l31 lab=outn}
 C {lab_pin.sym} -20 200 0 0 {name=l32 lab=outp}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=vns}
 C {lab_pin.sym} 20 200 0 1 {name=l34 lab=vss}
-C {pfet_lvt_m.sym} 260 200 0 0 {name=Nkeepp_p l=40n nfin=3 m=10}
+C {pfet_lvt.sym} 260 200 0 0 {name=Nkeepp_p l=40n nfin=30}
 C {lab_pin.sym} 280 170 0 1 {name=l35 lab=outp}
 C {lab_pin.sym} 240 200 0 0 {name=l36 lab=outn}
 C {lab_pin.sym} 280 230 0 1 {name=l37 lab=vps}
 C {lab_pin.sym} 280 200 0 1 {name=l38 lab=vdd}
-C {nfet_lvt_m.sym} 520 200 0 0 {name=Nkeepp_n l=40n nfin=3 m=10}
+C {nfet_lvt.sym} 520 200 0 0 {name=Nkeepp_n l=40n nfin=30}
 C {lab_pin.sym} 540 170 0 1 {name=l39 lab=outp}
 C {lab_pin.sym} 500 200 0 0 {name=l40 lab=outn}
 C {lab_pin.sym} 540 230 0 1 {name=l41 lab=vns}
