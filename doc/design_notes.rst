@@ -269,11 +269,14 @@ Ring stage rails float under threshold mismatch
    The ring stage's devices of 30 fins or more were then drawn as fingers of 3 and 4 fins, as a layout would place
    them, which left the ring bench's figures within 0.01 % (tt 25 C wire 1), and still all 20 seeds failed at tt
    wire 1. With the bias cell's devices of 40 fins or more as fingers of 4 as well, which left the noise bench's
-   jitter at 2.71 ps (tt wire 1), 15 of 20 seeds still failed: two stopped the ring and the others stayed 0.5 to 4 %
-   off after retuning. The 5 that passed gave a worst step error of 6.52 ps and a random sigma of 2.77 ps against the
-   0.55 ps of the step budget (steps bench by hand, commit 25d7644). Three retunings with longer settling gave the
-   same 15 failures (6.60 ps, sigma 2.83 ps) for 1.7 times the CPU, so the bench keeps one. The stage needs rails whose
-   common mode is held, which is a redesign of the ring stage and its bias.
+   jitter at 2.71 ps (tt wire 1), 14 to 19 of 20 seeds still failed at the six points: some stopped the ring and the
+   others stayed 0.5 to 4 % off after retuning. The seeds that passed gave worst step errors of 3.69 to 9.82 ps and a
+   random sigma of 1.63 to 3.16 ps against the 0.55 ps of the step budget (sign-off run of 97d4e5d). Three retunings
+   with longer settling gave the same 15 failures at tt wire 1 for 1.7 times the CPU, so the bench keeps one. The
+   fingers were not kept: the ring's 0.01 % move took the loop bench's model_err_pct at tt wire 1 from 15.9 to 21.8 %
+   and its model_gain_err_pct from 32.3 to 94.9 %, over the 20 % rows (same sign-off run), which shows how little the
+   ten cycles' agreement has to spare against the model's anchored ring speed. The stage needs rails whose common
+   mode is held, which is a redesign of the ring stage and its bias.
 
 Odd steps short without mismatch
    Without mismatch the even steps (p[2i] to p[2i+1]) are long and the odd ones short: +0.92 and -0.93 ps at

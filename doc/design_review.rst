@@ -66,7 +66,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - Each step is the difference of two interpolator paths and the row takes the worst of 400 draws, so the first budget failed one run in five.
      - Random sigma 0.63 ps and systematic 0.5 ps at most, starve mirrors at high overdrive.
-     - Steps bench (row phase_step): 20 seeds of delvtrand at 15 mV a finger at every corner and wire, the one-device sensitivity table and the seed-free run (``make steps-sensitivity``, design notes). Built, and the row is open after three attempts: at tt wire 1 15 of 20 seeds give no twenty ordered steps at 5.0 GHz, the 5 that do give 6.52 ps with a random sigma of 2.77 ps, and the seed-free even/odd error is 0.94 ps (steps bench by hand, commit 25d7644). The ring stage's rails float between its two starve current sources, so the starve mirrors carry most of the step's spread (design notes).
+     - Steps bench (row phase_step): 20 seeds of delvtrand at 15 mV a finger at every corner and wire, the one-device sensitivity table and the seed-free run (``make steps-sensitivity``, design notes). Built, and the row is open after three attempts: with the committed single-instance devices no seed set at tt wire 1 gives all twenty ordered steps at 5.0 GHz, and with the ring's and bias cell's large devices as fingers (not kept) 14 to 19 of 20 seeds still failed at the six points, the rest giving 3.69 to 9.82 ps with a random sigma of 1.63 to 3.16 ps; the seed-free even/odd error is 0.95 to 1.16 ps (sign-off run of 97d4e5d). The ring stage's rails float between its two starve current sources, so the starve mirrors carry most of the step's spread (design notes).
    * - R11
      - medium
      - At N = 15 the first accumulator keeps a residue after a triangle, so the mux keeps jumping with spread off.
@@ -176,7 +176,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
      - More fingers, drawn per finger in the mismatch run.
-     - The interpolator has eight input and three output fingers; larger ones stopped the ring bench at ff -40 C (design notes). Steps bench with the draw per finger (15 mV / sqrt(m) on an instance of m fingers, with a test that m = 4 spreads half as much as one finger); the ring stage's and bias cell's large devices are drawn as fingers. Built. By the sensitivity table the interpolators' largest single term is 0.27 ps against 7.3 ps for a ring stage's starve pmos, so the step's spread comes from the ring stage, and row phase_step is open (R10). Open.
+     - The interpolator has eight input and three output fingers; larger ones stopped the ring bench at ff -40 C (design notes). Steps bench with the draw per finger (15 mV / sqrt(m) on an instance of m fingers, with a test that m = 4 spreads half as much as one finger). Built. The ring stage's and bias cell's large devices were drawn as fingers for one attempt and not kept (R10). By the sensitivity table the interpolators' largest single term is 0.27 ps against 7.3 ps for a ring stage's starve pmos, so the step's spread comes from the ring stage, and row phase_step is open (R10). Open.
    * - C3
      - high
      - The mux register's output lands about 80 ps after its clock at tt and 1.6 to 1.8 times later at ss with doubled wire loads, on the new phase's rising edge of a +3 jump.
