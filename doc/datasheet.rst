@@ -354,6 +354,16 @@ rows still open stand in ``signoff/pending``.
      - 202 counted as bad
      - mux, ss wire 2 (no figure at ff)
      - open
+   * - ref_spur
+     - at most -35 dBc
+     - -88.36 dBc
+     - spur, ss 125 C wire 2
+     - met at 11 points; ff 125 C wire 2 stopped on the bench's lock check (-89.82 dBc in the run of 97d4e5d)
+   * - phase_step
+     - at most 3.0 ps
+     - no figure (seeds that fail)
+     - steps, six points
+     - open after three attempts
    * - emi_reduction (stretch)
      - at least 12 dB
      - 13.6 dB
@@ -465,6 +475,66 @@ noise), so it is uncertain by about 5 dB. The bench prints the figure of merit t
 
 .. image:: plots/phase_noise_tt.png
 
+Phase steps
+-----------
+
+The steps bench (``python3 bench/blocks.py steps``) runs the bias cell, the ring, the twenty interpolators and the
+mux's input load at the band and control voltage of 5.0 GHz with 1 ps steps. A seed-free run sets the reference
+state, and each of 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers, on every
+transistor) starts from it, retuned to 5.0 GHz. The twenty rising steps are measured in index order, signed, and
+step_err_ps is the largest |step - 10 ps| over steps and seeds. It is printed only when every seed gives all twenty
+steps.
+
+With the committed devices no point has a figure: 20 of 20 seeds fail at tt wire 1 and 2 and 19 of 20 at ss and ff, the one left at ss and ff being 6.29 to 12.77 ps off (sign-off run of 5e225b9). Without
+mismatch the even steps are about 1 ps long and the odd ones about 1 ps short (0.95 to 1.16 ps, against 0.3 ps in the
+step budget). Each ring stage's local rails sit between two starve current sources, so a few millivolts of offset
+move their common mode and the stage's delay. One +15 mV offset on a single starve pmos moves a step by 7.3 ps, where
+the worst interpolator device moves it by 0.27 ps (``make steps-sensitivity``, tt wire 1, design notes). With the
+ring's and bias cell's large devices drawn as fingers, 14 to 19 of 20 seeds still failed and the rest gave 3.69 to
+9.82 ps (sign-off run of 97d4e5d). Row phase_step is open.
+
+Reference spur
+--------------
+
+The spur bench (``python3 bench/blocks.py spur``) runs the detector, pump, filter and bias cell at the lock point of
+5.0 GHz with the calibrated pump code. ref and fb come through plain-device drivers, fb at the offset where the pump's
+net charge over a cycle is zero with leakage included, and the filter is left free for six reference cycles. The
+spur is the narrow-band FM sideband of vctrl's 250 MHz component with the loaded ring's gain measured at the same
+point. Spread is off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spur bench, sign-off run of 5e225b9 (dBc)
+     - tt w1
+     - tt w2
+     - ss w1
+     - ss w2
+     - ff w1
+     - ff w2
+   * - -40 C
+     - -92.6
+     - -90.6
+     - -109.5
+     - -114.9
+     - -92.4
+     - -90.5
+   * - 125 C
+     - -90.3
+     - -91.1
+     - -90.6
+     - -88.4
+     - -89.4
+     - no figure (lock check)
+
+The static offset is -1.72 to +1.62 ps. At ff 125 C wire 2 the bench's own check that the filter takes under 0.1 ps of
+pump current a cycle at the refined offset read 0.115 ps and stopped the run; the run of 97d4e5d gave -89.8 dBc there.
+
+The ripple comes from the charge that moves through the switches and the reset pulse around each reference edge,
+about 0.4 fC in and back out within 80 ps, not from the static offset (under 2 ps) or the leakage (about -120 dBc by
+itself). A by-hand estimate had put the spur at about -85 dBc from a 4 to 8 ps static offset. At ss -40 C the ripple
+is ten to thirty times smaller than at the other points, which was not looked into.
+
 Known limits of this release
 ----------------------------
 
@@ -488,12 +558,15 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   wire 1) the model's agreement read 21.4 and 33.5 % of the starting error.
   It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
   before the measured cycles.
-- The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss, above the 100 ps budget, and
-  69 and 72 ps at ff (noise bench). A shorter reset path (66 to 73 ps at ss) collapsed the time step of the whole
-  transistor loop at ff and -40 C and was taken out again.
-- The pump check, last run with 4 uA dummy-buffer tails and the shorter reset path that was taken out again, missed at
-  every point run: dummy tracking 10.4 to 13.7 mV against the check's own 10 mV and up/down mismatch 3.16 % at ff 125 C
-  (limit 3 %). It has not been run on the design as committed.
+- The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
+  100 ps budget at ss. A shorter reset path of the kit flops and three cuts of a detector of plain devices (72 to
+  77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole
+  transistor loop at ff and -40 C, and the last ran through but took the loop bench's model agreement over its row
+  (design notes).
+- The pump check on the committed detector (by hand, wire 1) gives a switch turn-on of 70.0 ps and a reset of 120 to
+  127 ps at ss 125 C, with up/down skew 2.08 ps and complement skew 3.41 ps against its own 2 ps limit, and dummy
+  tracking 11.5 mV against its own 10 mV; at ff -40 C (44.8 ps turn-on, 65 to 68 ps reset) its forced-level run
+  stopped on a collapsed time step. It was not run at tt.
 - The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
   bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
@@ -509,4 +582,8 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   band search on a ring still slowing.
 - The interpolators have eight input and three output fingers, short of the step budget's four times the first cut
   (design notes).
-- The steps and spur benches and the logic's OpenROAD flow are not built.
+- Row phase_step has no figure: mismatch seeds stop the ring or move it off 5.0 GHz, because each ring stage's rails
+  float between its two starve current sources (Phase steps above).
+- The band crossings (``make ring-crossings``, ff devices with cscale 1.15 and ss devices with cscale 0.85, wire 1,
+  -40 and 125 C) give a least band overlap of 0.304 (ff, 125 C), inside the plain corners' 0.200 to 0.404.
+- The logic's OpenROAD flow is not built.
