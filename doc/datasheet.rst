@@ -208,8 +208,8 @@ Results
 
 The figures below are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point
 of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise, the
-fixed share low-passed and the divider's counter reset in full. Rows not built (phase_step, ref_spur, flow) and the
-rows still open stand in ``signoff/pending``.
+fixed share low-passed and the divider's counter reset in full. The steps and spur rows are from the sign-off run of
+5e225b9. Rows not built (flow) and the rows still open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

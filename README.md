@@ -58,7 +58,8 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 The figures are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point of
 each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
 scaled for noise, the fixed share low-passed and the divider's counter reset in full. The same table is in the
-datasheet. Rows not built (phase_step, ref_spur, flow) and the rows still open stand in `signoff/pending`.
+datasheet. The steps and spur rows are from the sign-off run of 5e225b9, in which the loop rows, the ring's gain and the least
+bandwidth read as in 477a67e (the other rows were not compared). Rows not built (flow) and the rows still open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
@@ -89,6 +90,8 @@ datasheet. Rows not built (phase_step, ref_spur, flow) and the rows still open s
 | model_agreement | at most 20 % | 15.9 % | loop, ss wire 2, without the modulator's jumps | met at six points |
 | model_agreement_gain | at most 20 % | 32.3 % | loop, tt wire 1 (0.4 to 22.5 % at the other five points) | open |
 | mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
+| ref_spur | at most -35 dBc | -88.36 dBc | spur, ss 125 C wire 2 | met at 11 points; ff 125 C wire 2 stopped on the bench's lock check |
+| phase_step | at most 3.0 ps | no figure (seeds that fail) | steps, six points | open after three attempts |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
 | c2c_jitter (stretch) | at most 5 ps | 0.022 ps, no random noise | model, ff wire 2 | printed |
 
