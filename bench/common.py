@@ -176,6 +176,19 @@ def ngspice(deck, run_folder, name, measures=()):
     return text, values
 
 
+def ngspice_klu_first(deck, run_folder, name):
+    """Run a deck with KLU, and once more with the default solver where KLU's time step collapses."""
+    # neither solver gets through every detector and pump deck: at tt and -40 C only the default one did, and at tt
+    # and 25 C only KLU
+    try:
+        return ngspice(deck, run_folder, name)
+    except BenchError:
+        log = Path(run_folder) / f"{name}.log"
+        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+    return ngspice(deck.replace("method=trap klu ", "method=trap "), run_folder, name)
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

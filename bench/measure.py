@@ -1,5 +1,7 @@
 """Edge, period, phase, count and power extraction from simulated waveforms."""
 
+import re
+
 import numpy as np
 
 
@@ -94,3 +96,21 @@ def frequency_of_edges(edges):
     if np.any(np.diff(edges) <= 0):
         raise MeasureError("edges are not in time order")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def saved_state(text):
+    """Moment and node voltages of a state that ngspice's wrnodev wrote as .ic lines under a header, with the node
+    names in lower case and without v()."""
+    moment = re.search(r"(?m)^\*\s*Recorded at simulation time:\s*(\S+)\s*$", text)
+    values = {}
+    for name, value in re.findall(r"(?m)^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"saved state: {value!r} of {name} is not a number") from None
+    if not moment or not values:
+        raise MeasureError("saved state has no recorded moment or no node voltage")
+    try:
+        return float(moment.group(1)), values
+    except ValueError:
+        raise MeasureError(f"saved state: moment {moment.group(1)!r} is not a number") from None

@@ -46,7 +46,7 @@ HELD_POINTS = 16
 NOISE_SWEEP = "dec 2 1e3 1e9"
 ISF_NODES = PHASES
 BENCH_DEVICES = {"npump_diode"}
-HELD_NODES = re.compile(r"(?i)^v\(xring\.\S+\)$")
+HELD_NODES = re.compile(r"(?i)^xring\.\S+$")
 FLOP_RESET = "resetn"
 FLOP_SET = "setn"
 
@@ -225,33 +225,16 @@ def ring_terms(gamma, spectra):
     return white_term, flicker_term
 
 
-def saved_state(text):
-    """Moment and node voltages of a state that ngspice's wrnodev wrote, as .ic lines under a header."""
-    moment = re.search(r"(?m)^\*\s*Recorded at simulation time:\s*(\S+)\s*$", text)
-    values = {}
-    for name, value in re.findall(r"(?m)^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$", text):
-        try:
-            values[name.lower()] = float(value)
-        except ValueError:
-            raise measure.MeasureError(f"saved state: {value!r} of {name} is not a number") from None
-    if not moment or not values:
-        raise measure.MeasureError("saved state has no recorded moment or no node voltage")
-    try:
-        return float(moment.group(1)), values
-    except ValueError:
-        raise measure.MeasureError(f"saved state: moment {moment.group(1)!r} is not a number") from None
-
-
 def tap_levels(values):
     try:
-        return [values[f"v(ph{i})"] for i in range(PHASES)]
+        return [values[f"ph{i}"] for i in range(PHASES)]
     except KeyError as missing:
         raise measure.MeasureError(f"saved state has no tap voltage {missing}") from None
 
 
 def nodesets(values):
     """.nodeset lines for the held deck's own nodes inside the ring."""
-    lines = [f".nodeset {name}={value:.6g}" for name, value in values.items() if HELD_NODES.match(name)]
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in values.items() if HELD_NODES.match(name)]
     if not lines:
         raise measure.MeasureError("saved state holds no node of the ring")
     return lines
@@ -494,7 +477,7 @@ def run():
         measured = ring_bench.tap_frequency(quiet)
         shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured)
         ring_power = measure.mean_power(time, waves["ring"], where.vdd, quiet[0][0], quiet[0][-1])
-        states = [saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]
+        states = [measure.saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]
     except OSError as error:
         raise common.BenchError(f"isf: {error}") from None
     except measure.MeasureError as error:

@@ -286,21 +286,6 @@ def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=(), 
     return "\n".join(line for line in lines if line) + "\n"
 
 
-def simulate(deck_text, run_folder, name):
-    """Run a deck with KLU, and again with the default solver if KLU finds no operating point.
-
-    Neither solver finds every operating point of these decks: at tt and -40 C only the default one did, and at
-    tt and 25 C only KLU.
-    """
-    try:
-        return common.ngspice(deck_text, run_folder, name)
-    except common.BenchError:
-        log = Path(run_folder) / f"{name}.log"
-        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-    return common.ngspice(deck_text.replace("method=trap klu ", "method=trap "), run_folder, name)
-
-
 def held_sources(levels, starts, length):
     """vctrl and the zero node held together, so that no current flows in R1 and the bench reads the pump alone."""
     points = " ".join(f"{start:.6g} {v:.4f} {start + length - EDGE:.6g} {v:.4f}" for start, v in zip(starts, levels))
@@ -323,7 +308,7 @@ def run_held(where, run_folder, code):
                     f"X{active} vss vdd {active}_source {active} {DRIVER}\n" + quiet(idle, idle, "{vdd}"))
         deck_text = deck(where, run_folder, stimulus, holds, stop, code, 20e-12, ["i(vhold)", f"v({switch})"], [1e-9],
                          filter_load=False)
-        simulate(deck_text, run_folder, f"held_{side}_{code}")
+        common.ngspice_klu_first(deck_text, run_folder, f"held_{side}_{code}")
         time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "switch"])
         currents[side] = step_currents(time, columns["i"], starts, HOLD_TIME - EDGE)
         edges = measure.crossings(time, columns["switch"], where.vdd / 2, "rise")
@@ -342,7 +327,7 @@ def run_idle(where, run_folder, code):
     stimulus = quiet("ref", "ref", "{vdd}") + quiet("fb", "fb", "{vdd}")
     deck_text = deck(where, run_folder, stimulus, holds, stop, code, 20e-12, ["i(vhold)", "i(vzero)", "v(vctrl)", "v(xcp.dummy)"],
                      filter_load=False)
-    simulate(deck_text, run_folder, f"idle_{code}")
+    common.ngspice_klu_first(deck_text, run_folder, f"idle_{code}")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "izero", "vctrl", "dummy"])
     leakage = step_currents(time, columns["i"] + columns["izero"], starts, IDLE_HOLD_TIME - EDGE)
     offset = step_currents(time, columns["dummy"] - columns["vctrl"], starts, IDLE_HOLD_TIME - EDGE)
@@ -359,7 +344,7 @@ def run_aligned(where, run_folder, code):
     stimulus = clock("ref", "ref", first) + clock("fb", "fb", first)
     deck_text = deck(where, run_folder, stimulus, held_sources(levels, starts, length), stop, code, 20e-12,
                      ["v(ref)", "i(vhold)"], clock_edges(first, stop), filter_load=False)
-    simulate(deck_text, run_folder, f"aligned_{code}")
+    common.ngspice_klu_first(deck_text, run_folder, f"aligned_{code}")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", ["ref", "i"])
     ref = measure.crossings(time, columns["ref"], where.vdd / 2, "rise")
     last = np.array([ref[(ref > start) & (ref < start + length - REF_PERIOD / 2)][-1] for start in starts])
@@ -376,7 +361,7 @@ def run_sweep(where, run_folder, code, vctrl):
     holds = [f"Vhold vctrl 0 {vctrl:.4f}", f"Vzero vzero 0 {vctrl:.4f}"]
     deck_text = deck(where, run_folder, stimulus, holds, stop, code, 20e-12,
                      ["v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vhold)"], edges, filter_load=False)
-    simulate(deck_text, run_folder, f"sweep_{code}")
+    common.ngspice_klu_first(deck_text, run_folder, f"sweep_{code}")
     names = ["ref", "fb", "up", "upb", "dn", "dnb", "i"]
     return measure.read_wrdata(run_folder / "waves.txt", names)
 
@@ -390,7 +375,7 @@ def run_sign(where, run_folder, code, late, start):
     initial = f".ic v(vctrl)={start:.4f} v(vzero)={start:.4f}"
     edges = np.concatenate([clock_edges(first, stop), clock_edges(first + error, stop)])
     deck_text = deck(where, run_folder, stimulus, [], stop, code, 20e-12, ["v(vctrl)"], edges, initial)
-    simulate(deck_text, run_folder, f"sign_{'late' if late else 'early'}")
+    common.ngspice_klu_first(deck_text, run_folder, f"sign_{'late' if late else 'early'}")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", ["vctrl"])
     return float(columns["vctrl"][-1] - start)
 
@@ -402,7 +387,7 @@ def run_taps(where, run_folder):
     holds = [f"Vhold vctrl 0 {level:.4f}", f"Vzero vzero 0 {level:.4f}"]
     saves = [f"v(vref_{name})" for name in TAPS]
     deck_text = deck(where, run_folder, stimulus, holds, 1e-9, 0, 20e-12, saves, filter_load=False, enable=False)
-    simulate(deck_text, run_folder, "taps")
+    common.ngspice_klu_first(deck_text, run_folder, "taps")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", list(TAPS))
     return {name: float(columns[name][-1]) for name in TAPS}
 
@@ -416,7 +401,7 @@ def run_force(where, run_folder, name, start):
     # with the pump disabled the operating point failed at ff and -40 C
     deck_text = deck(where, run_folder, stimulus, [], stop, 0, 50e-12, ["v(vctrl)", "v(vzero)", f"v(vref_{name})"],
                      initial=initial)
-    simulate(deck_text, run_folder, f"force_{name}")
+    common.ngspice_klu_first(deck_text, run_folder, f"force_{name}")
     return measure.read_wrdata(run_folder / "waves.txt", ["vctrl", "vzero", "tap"])
 
 

@@ -26,6 +26,7 @@ PACE_AFTER = 320e-12
 PACE_FALL = 100e-12
 REPEAT_LIMIT = 0.01
 RESIDUAL_LIMIT = 0.1e-12
+FREE_RUNS = 2
 
 
 def cycle_charges(time, current, start, period, cycles):
@@ -175,21 +176,10 @@ def deck(where, run_folder, name, vlock, icp, offset, cycles, held):
     return "\n".join(lines), start
 
 
-def simulate(text, run_folder, name):
-    """Run a deck with KLU, and once more with the default solver where KLU's time step collapses."""
-    try:
-        return common.ngspice(text, run_folder, name)
-    except common.BenchError:
-        log = Path(run_folder) / f"{name}.log"
-        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-    return common.ngspice(text.replace("method=trap klu ", "method=trap "), run_folder, name)
-
-
 def held_charge(where, run_folder, vlock, icp, offset):
     """Net charge into vctrl and the zero node over the last reference cycle, both held at vlock."""
     text, start = deck(where, run_folder, "held", vlock, icp, offset, HELD_CYCLES, held=True)
-    simulate(text, run_folder, "held")
+    common.ngspice_klu_first(text, run_folder, "held")
     time, columns = measure.read_wrdata(run_folder / "held.txt", ["ctrl", "zero"])
     return float(cycle_charges(time, columns["ctrl"] + columns["zero"], start, PERIOD, HELD_CYCLES)[-1])
 
@@ -198,7 +188,7 @@ def free_ripple(where, run_folder, vlock, icp, offset, c1, c2):
     """vctrl on the filter at offset: the ripple over the last whole cycles and the charge that the filter took in
     the last cycle, from its capacitors."""
     text, start = deck(where, run_folder, "free", vlock, icp, offset, FREE_CYCLES, held=False)
-    simulate(text, run_folder, "free")
+    common.ngspice_klu_first(text, run_folder, "free")
     time, columns = measure.read_wrdata(run_folder / "free.txt", ["vctrl", "zero"])
     window = start + (FREE_CYCLES - WINDOW_CYCLES) * PERIOD
     amplitude, _, repeat, swing = ripple(time, columns["vctrl"], window, PERIOD)
@@ -230,6 +220,14 @@ def run():
         offset = cancelling_offset(offsets[1], charges[1], gain)
         cpu["offset"] = common.cpu_seconds()
         amplitude, repeat, swing, residual = free_ripple(where, run_folder, vlock, icp, offset, c1, c2)
+        free_runs = 1
+
+        # the free filter's own ripple moves the cycle's balance from the held runs' by about the check's width, so
+        # one more step is taken on the free run's residual where it is over the check
+        while abs(residual / gain) > RESIDUAL_LIMIT and free_runs < FREE_RUNS:
+            offset = cancelling_offset(offset, residual, gain)
+            amplitude, repeat, swing, residual = free_ripple(where, run_folder, vlock, icp, offset, c1, c2)
+            free_runs += 1
         cpu["ripple"] = common.cpu_seconds()
         if abs(residual / gain) > RESIDUAL_LIMIT:
             raise measure.MeasureError(f"the filter takes {residual * 1e15:.4g} fC a cycle at {offset * 1e12:.3g} ps, "
@@ -241,8 +239,8 @@ def run():
     figures.update({
         "ripple_uv": amplitude * 1e6, "ripple_pp_uv": swing * 1e6, "offset_ps": offset * 1e12,
         "charge_fc": charges[0] * 1e15, "charge_gain_ua": gain * 1e6, "residual_ps": residual / gain * 1e12,
-        "repeat_pct": 100 * repeat, "kvco_ghz_per_v": kvco / 1e9, "icp": icp, "icp_ua": current * 1e6, "band": band,
-        "vlock": vlock})
+        "repeat_pct": 100 * repeat, "free_runs": free_runs, "kvco_ghz_per_v": kvco / 1e9, "icp": icp,
+        "icp_ua": current * 1e6, "band": band, "vlock": vlock})
     steps = list(cpu)
     figures.update({f"cpu_{name}_s": cpu[name] - cpu[before] for before, name in zip(steps, steps[1:])})
     common.report("spur", figures)

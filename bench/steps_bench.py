@@ -123,18 +123,9 @@ def bias_state(where, run_folder, flat, offsets, vctrl, name):
 def saved_state(path):
     """Node voltages that ngspice's wrnodev wrote."""
     try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise common.BenchError(f"can't read the saved state {path}: {error}") from None
-    values = {}
-    for name, value in re.findall(r"(?m)^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", text):
-        try:
-            values[name.lower()] = float(value)
-        except ValueError:
-            raise common.BenchError(f"saved state {path}: {value!r} of {name} is not a number") from None
-    if not values:
-        raise common.BenchError(f"saved state {path} holds no node voltage")
-    return values
+        return measure.saved_state(path.read_text(errors="replace"))[1]
+    except (OSError, measure.MeasureError) as error:
+        raise common.BenchError(f"saved state {path}: {error}") from None
 
 
 def start_lines(state, bias):

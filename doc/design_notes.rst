@@ -444,6 +444,26 @@ Reference spur from the switching charge, not the static offset
    through plain-device inverters with no source resistor, because a 1 kOhm resistor into the inverter's gate
    collapsed the time step at tt.
 
+Spur bench's lock check at ff and 125 C
+   The spur bench checks that the free filter takes under 0.1 ps of pump current a cycle at the offset that it reads
+   the ripple at. In the sign-off run of commit 5e225b9 the check stopped the run at ff 125 C wire 2: the offset
+   refined on the two held cycles, -0.77 ps, left -0.0042 fC a cycle on the free filter, 0.115 ps at the held runs'
+   gain. The held runs hold vctrl and the zero node at the lock point, while on the free filter vctrl swings by 0.27
+   mV through each cycle there, and the balance moved by about the check's width (the cause within the pump was not
+   looked into). Where the check fails, the bench now takes one more step of the offset on the free run's own
+   residual and reads the ripple again. At ff 125 C wire 2 that gives -0.655 ps, a residual of 0.005 ps and -90.0
+   dBc, at about 60 CPU seconds more. The other eleven points need only the first free run, and their figures are
+   unchanged (spur bench by hand at all twelve points).
+
+Small spur at ss and -40 C
+   At ss -40 C the spur reads -109.5 and -114.9 dBc, against -88.4 to -92.6 dBc at the other points. vctrl's last
+   free cycle shows why. The ripple is one excursion of vctrl through the reset pulse, which the pump's up and down
+   currents make while they are not equal, and the filter is back on its ramp about 100 ps later. The excursion is
+   -160 uV at tt -40 C wire 1 and +190 uV at ff 125 C wire 2, so the up/down imbalance through the pulse changes
+   sign between the corners. At ss -40 C wire 1 it lies near that crossing, and the excursion is only about 20 uV each
+   way (spur bench by hand, free run's last cycle). The low figure is therefore a cancellation that the other corners
+   do not share, and the spur row rests on the other points.
+
 Detector of plain devices
    The shorter kit-flop reset (a NAND of both QN outputs onto the set inputs) collapsed the whole loop at ff and
    -40 C because the flops' internal stack nodes sat 0.19 to 0.32 V below ground until the reset ended with both

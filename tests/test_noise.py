@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 import characterise  # noqa: E402
+import measure  # noqa: E402
 import noise_bench  # noqa: E402
 from loopmodel import linear, noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -333,7 +334,7 @@ STATE = """* Intermediate Transient Solution
 
 
 def test_saved_state_moment_levels_and_nodesets():
-    moment, values = noise_bench.saved_state(STATE)
+    moment, values = measure.saved_state(STATE)
     assert moment == pytest.approx(2.40051e-9)
     assert noise_bench.tap_levels(values) == pytest.approx([0.61, 0.52, 0.43, 0.3, 0.1, 0.02, 0.11, 0.25, 0.4, 0.55])
     lines = noise_bench.nodesets(values)
@@ -342,11 +343,11 @@ def test_saved_state_moment_levels_and_nodesets():
 
 def test_garbled_saved_state_fails():
     with pytest.raises(MeasureError):
-        noise_bench.saved_state(STATE.replace("Recorded at simulation time", "Recorded"))
+        measure.saved_state(STATE.replace("Recorded at simulation time", "Recorded"))
     with pytest.raises(MeasureError):
-        noise_bench.saved_state(STATE.replace("= 0.64", "= high"))
+        measure.saved_state(STATE.replace("= 0.64", "= high"))
     with pytest.raises(MeasureError):
-        noise_bench.tap_levels(noise_bench.saved_state(STATE.replace("v(ph7)", "v(node7)"))[1])
+        noise_bench.tap_levels(measure.saved_state(STATE.replace("v(ph7)", "v(node7)"))[1])
     with pytest.raises(MeasureError):
         noise_bench.nodesets({"v(xbias.gate)": 0.33, "v(vctrl)": 0.36})
 
