@@ -208,8 +208,9 @@ Results
 
 The figures below are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point
 of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise, the
-fixed share low-passed and the divider's counter reset in full. The steps and spur rows are from the sign-off run of
-5e225b9. Rows not built (flow) and the rows still open stand in ``signoff/pending``.
+fixed share low-passed and the divider's counter reset in full. The jitter, steps and spur rows are from the
+sign-off run of 736e200 on a clean clone, in which the jitter row runs at both temperature ends and every other row
+of this table read as in 477a67e. Rows not built (flow) and the rows still open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +268,8 @@ fixed share low-passed and the divider's counter reset in full. The steps and sp
    * - jitter
      - at most 4 ps rms
      - 2.83 ps
-     - noise, ss wire 2, an estimate
-     - met at six points
+     - noise, ss 125 C wire 2, an estimate
+     - met at 12 points
    * - divider_margin
      - at least 1.0
      - 1.26
@@ -358,7 +359,7 @@ fixed share low-passed and the divider's counter reset in full. The steps and sp
      - at most -35 dBc
      - -88.36 dBc
      - spur, ss 125 C wire 2
-     - met at 11 points; ff 125 C wire 2 stopped on the bench's lock check (-89.82 dBc in the run of 97d4e5d)
+     - met at 12 points
    * - phase_step
      - at most 3.0 ps
      - no figure (seeds that fail)
@@ -403,71 +404,123 @@ in the estimate.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (noise bench, sign-off run of 477a67e)
-     - tt wire 1
-     - tt wire 2
-     - ss wire 1
-     - ss wire 2
-     - ff wire 1
-     - ff wire 2
-   * - jitter_ps (limit 4.0)
-     - 2.71
-     - 2.70
-     - 2.82
-     - 2.83
-     - 2.44
-     - 2.44
-   * - ring devices (ps)
-     - 1.56
-     - 1.54
-     - 1.53
-     - 1.53
+   * - Point (noise bench, sign-off run of 736e200)
+     - jitter_ps (limit 4.0)
+     - ring devices (ps)
+     - bias chain (ps)
+     - pump (ps)
+     - R1 (ps)
+     - ring at 1 MHz (dBc/Hz)
+     - bias chain at 1 MHz (dBc/Hz)
+   * - tt -40 C wire 1
+     - 2.67
      - 1.63
-     - 1.60
-   * - bias chain (ps)
-     - 1.93
-     - 1.92
-     - 1.88
-     - 1.88
-     - 1.55
-     - 1.57
-   * - pump (ps)
-     - 0.80
-     - 0.82
-     - 1.18
-     - 1.21
-     - 0.79
-     - 0.81
-   * - R1 (ps)
-     - 0.74
-     - 0.74
-     - 0.82
-     - 0.82
-     - 0.52
-     - 0.52
-   * - ring at 1 MHz (dBc/Hz)
+     - 1.77
+     - 0.99
+     - 0.60
+     - -86.2
+     - -85.2
+   * - tt -40 C wire 2
+     - 2.68
+     - 1.61
+     - 1.80
+     - 1.01
+     - 0.60
      - -86.3
-     - -86.4
-     - -87.0
-     - -87.0
+     - -85.1
+   * - tt 125 C wire 1
+     - 2.79
+     - 1.59
+     - 1.91
+     - 1.00
+     - 0.80
      - -85.9
+     - -84.1
+   * - tt 125 C wire 2
+     - 2.79
+     - 1.59
+     - 1.89
+     - 1.02
+     - 0.79
      - -86.0
-   * - bias chain at 1 MHz (dBc/Hz)
      - -84.2
-     - -84.3
+   * - ss -40 C wire 1
+     - 2.74
+     - 1.36
+     - 1.88
+     - 1.28
+     - 0.70
+     - -88.0
      - -85.1
+   * - ss -40 C wire 2
+     - 2.78
+     - 1.41
+     - 1.88
+     - 1.32
+     - 0.70
+     - -87.7
      - -85.1
+   * - ss 125 C wire 1
+     - 2.82
+     - 1.53
+     - 1.88
+     - 1.18
+     - 0.82
+     - -87.0
+     - -85.1
+   * - ss 125 C wire 2
+     - 2.83
+     - 1.53
+     - 1.88
+     - 1.21
+     - 0.82
+     - -87.0
+     - -85.1
+   * - ff -40 C wire 1
+     - 2.44
+     - 1.63
+     - 1.55
+     - 0.79
+     - 0.52
+     - -85.9
      - -85.7
+   * - ff -40 C wire 2
+     - 2.44
+     - 1.60
+     - 1.57
+     - 0.81
+     - 0.52
+     - -86.0
      - -85.7
+   * - ff 125 C wire 1
+     - 2.50
+     - 1.55
+     - 1.66
+     - 0.81
+     - 0.67
+     - -85.9
+     - -84.7
+   * - ff 125 C wire 2
+     - 2.50
+     - 1.55
+     - 1.65
+     - 0.83
+     - 0.67
+     - -85.9
+     - -84.7
 
-The detector's output stages give under 0.001 ps at every point. At tt wire 1 the largest bias terms are the vbn
-diode (1.15 ps), the fixed share's filter resistor (0.69 ps), the vbp sink (0.56 ps), the fixed share's source
-resistor (0.54 ps), the vbp diode (0.51 ps) and the fixed share's device (0.50 ps). The ring there draws 0.70 mW and
-the estimate implies a figure of merit of -161.8 dBc/Hz. The bias chain's phase noise at 1 MHz is 2.1 dB above the
-ring's own at tt wire 1 and 0.1 to 2.1 dB above it at the other points, so the plan's aim of a chain under a third
-of the ring's is not met; the row has 1.17 ps of margin at its worst point, ss wire 2. Before the ring and bias were
-scaled for noise the same bench gave 19.8 ps at tt wire 1, 19.6 ps of it from the bias chain (by hand), and before
-the fixed share was low-passed 5.20 ps at tt wire 1 and 10.21 ps at ss wire 1 (sign-off run of c94d4b3).
+The row runs at both temperature ends at every corner and wire, with the loop calibrated by the controller's rule at
+each point, so that ss at -40 C, the point of least bandwidth, is covered. There the estimate is 2.74 and 2.78 ps,
+below the worst point, ss 125 C wire 2 (2.83 ps, 1.17 ps inside the row). The detector's output stages give under
+0.001 ps at every point. The largest bias term is the vbn diode, 0.93 to 1.18 ps (noise bench, sign-off run of
+736e200). At tt 25 C wire 1 the next bias terms were the fixed share's filter resistor (0.69 ps), the vbp sink
+(0.56 ps), the fixed share's source resistor (0.54 ps), the vbp diode (0.51 ps) and the fixed share's device
+(0.50 ps), and the ring drew 0.70 mW with an implied figure of merit of -161.8 dBc/Hz (sign-off run of 477a67e). The
+figure of merit (ring_fom_dbc) is -159.4 to -164.5 dBc/Hz at the twelve points above. The bias chain's phase noise at 1 MHz is 0.2
+to 2.9 dB above the ring's own, so the plan's aim of a chain under a third of the ring's is not met. Before the ring
+and bias were scaled for noise the same bench gave 19.8 ps at tt 25 C wire 1, 19.6 ps of it from the bias chain (by
+hand), and before the fixed share was low-passed 5.20 ps at tt 25 C wire 1 and 10.21 ps at ss 125 C wire 1
+(sign-off run of c94d4b3).
 
 The ring's share rests on the kick run, whose later kicks do not repeat well between runs (design notes, Phase
 noise), so it is uncertain by about 5 dB. The bench prints the figure of merit that its estimate implies
@@ -505,7 +558,7 @@ point. Spread is off.
 .. list-table::
    :header-rows: 1
 
-   * - Spur bench, sign-off run of 5e225b9 (dBc)
+   * - Spur bench, sign-off run of 736e200 (dBc)
      - tt w1
      - tt w2
      - ss w1
@@ -525,15 +578,19 @@ point. Spread is off.
      - -90.6
      - -88.4
      - -89.4
-     - no figure (lock check)
+     - -90.0
 
-The static offset is -1.72 to +1.62 ps. At ff 125 C wire 2 the bench's own check that the filter takes under 0.1 ps of
-pump current a cycle at the refined offset read 0.115 ps and stopped the run; the run of 97d4e5d gave -89.8 dBc there.
+The static offset is -1.72 to +1.62 ps. The bench checks that the free filter takes under 0.1 ps of pump current a
+cycle at the offset it reads the ripple at. At ff 125 C wire 2 the offset refined on the held cycles left 0.115 ps,
+so the bench took one more step on the free run's own residual, which left 0.005 ps. The eleven other points pass
+the check at the first free run.
 
 The ripple comes from the charge that moves through the switches and the reset pulse around each reference edge,
 about 0.4 fC in and back out within 80 ps, not from the static offset (under 2 ps) or the leakage (about -120 dBc by
 itself). A by-hand estimate had put the spur at about -85 dBc from a 4 to 8 ps static offset. At ss -40 C the ripple
-is ten to thirty times smaller than at the other points, which was not looked into.
+is ten to thirty times smaller than at the other points, because the pump's up and down currents nearly cancel
+through the reset pulse there, while the imbalance has one sign at tt -40 C wire 1 and the other at ff 125 C wire 2
+(spur bench by hand, design notes).
 
 Known limits of this release
 ----------------------------
@@ -574,9 +631,9 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   ``make ring-convergence``), and band 15 within 0.41 %.
 - The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only, and its operating point fails at
   ff. ``make mux-full`` has not been run.
-- Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps, noise bench).
-  The bias chain's phase noise at 1 MHz is 0.1 to 2.1 dB above the ring's own, where the plan aimed for under a
-  third of it.
+- Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps at both
+  temperature ends, noise bench, sign-off run of 736e200). The bias chain's phase noise at 1 MHz is 0.2 to 2.9 dB
+  above the ring's own, where the plan aimed for under a third of it.
 - From power-up the fixed share's filtered gate charges through the start bypass with a time constant of about
   15 ns (start-up bench, ff -40 C wire 1), inside the controller's 512 ns start wait; a shorter wait would start the
   band search on a ring still slowing.

@@ -453,7 +453,7 @@ Spur bench's lock check at ff and 125 C
    looked into). Where the check fails, the bench now takes one more step of the offset on the free run's own
    residual and reads the ripple again. At ff 125 C wire 2 that gives -0.655 ps, a residual of 0.005 ps and -90.0
    dBc, at about 60 CPU seconds more. The other eleven points need only the first free run, and their figures are
-   unchanged (spur bench by hand at all twelve points).
+   unchanged (spur bench by hand at all twelve points, and the sign-off run of 736e200).
 
 Small spur at ss and -40 C
    At ss -40 C the spur reads -109.5 and -114.9 dBc, against -88.4 to -92.6 dBc at the other points. vctrl's last

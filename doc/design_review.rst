@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added cases S1 to S3. The first loop that landed was then read as at a design review
-(F1 to F9), the plan as revised for those findings once more (P1 to P5), and the calibrated loop (C1 to C6). Each finding is kept below with the test
+(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), and the ring, noise, steps and spur benches (D1 to D6, of which D5 is taken in so far). Each finding is kept below with the test
 or run that covers it.
 The status column says whether that test or run is built and run in the sign-off configuration
 (``signoff/spreadclock.toml``) or still listed in ``signoff/pending``.
@@ -141,7 +141,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - Unselected pump legs still switched with up and dn, so their leakage reached vctrl, and the idle dummy sat up to 53 mV from vctrl.
      - Each bit's switch drive is gated by its select, so an unselected leg stays on the dummy side, and a unity-gain buffer of two five-transistor amplifiers (16 uA tails) holds the dummy.
-     - Pump check at -40 and 125 C at every corner: leakage into vctrl 0.2 to 1.0 nA. Row ref_spur at -40 and 125 C at every corner and wire (spur bench). Built. By hand the spur is -88.4 to -92.6 dBc at tt (-40 and 125 C, both wires), ss 125 C wire 2 and ff -40 and 125 C wire 1, set by the switching charge around each edge rather than the static offset or the leakage (design notes).
+     - Pump check at -40 and 125 C at every corner: leakage into vctrl 0.2 to 1.0 nA. Row ref_spur at -40 and 125 C at every corner and wire (spur bench). Built and met at twelve points: -88.4 dBc at worst (ss 125 C wire 2), -114.9 dBc at best (ss -40 C wire 2), in the sign-off run of 736e200. The spur is set by the switching charge around each edge rather than the static offset or the leakage (design notes).
    * - P1
      - high
      - At a gain of 0.3 to 0.6 of f per volt a binary bank leaves gaps between the top bands at ss.
@@ -197,3 +197,8 @@ The status column says whether that test or run is built and run in the sign-off
      - The loop bench's ten transistor cycles still run with the jumps off.
      - Run the jumps with the reference source without breakpoints and the start of C4.
      - Rows lock_count, lock_sign, model_agreement and model_agreement_gain. Not changed yet.
+   * - D5
+     - medium
+     - The jitter row ran at tt 25 C, ss 125 C and ff -40 C, but the least bandwidth is at ss and -40 C, where the in-band ring and bias noise is least suppressed, about 3.3 ps by hand. The rails' own sensitivity was never kicked.
+     - Row jitter at both temperature ends at every corner and wire, the loop calibrated by the controller's rule at each point. Kicks on the shared rails come with the ring on shared rails.
+     - Noise bench and row jitter at twelve points. Built for the temperature ends: 2.44 to 2.83 ps, 2.74 and 2.78 ps at ss -40 C wire 1 and 2 (sign-off run of 736e200). The kicks on vps and vns are not built, because the ring has no shared rails yet.

@@ -58,8 +58,9 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 The figures are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point of
 each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
 scaled for noise, the fixed share low-passed and the divider's counter reset in full. The same table is in the
-datasheet. The steps and spur rows are from the sign-off run of 5e225b9, in which the loop rows, the ring's gain and the least
-bandwidth read as in 477a67e (the other rows were not compared). Rows not built (flow) and the rows still open stand in `signoff/pending`.
+datasheet. The jitter, steps and spur rows are from the sign-off run of 736e200 on a clean clone, in which the jitter row
+runs at both temperature ends and every other row of this table read as in 477a67e. Rows not built (flow) and the rows still
+open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
 |---|---|---|---|---|
@@ -72,7 +73,7 @@ bandwidth read as in 477a67e (the other rows were not compared). Rows not built 
 | bandwidth_min_temp, bandwidth_max_temp (project) | 3 to 6 MHz | 2.84 to 5.00 MHz | ring, ss -40 C wire 1 and ff 125 C wire 1 | open after three attempts (least), met (greatest) |
 | peaking_temp (project) | at most 1.5 dB | 1.13 dB | ring, ff -40 C wire 2 | met at 12 points |
 | cal_code_min_temp, cal_code_max_temp (project) | 14 to 56 | 26 to 38 | ring, tt -40 C wire 1 and ff 125 C wire 1 | met at 12 points |
-| jitter | at most 4 ps rms | 2.83 ps | noise, ss wire 2, an estimate | met at six points |
+| jitter | at most 4 ps rms | 2.83 ps | noise, ss 125 C wire 2, an estimate | met at 12 points |
 | divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at six points |
 | startup, startup_tt | fb_ok = 1 | 1 | startup, six points | met |
 | lock_tt, lock | locked = 1 | 1 | model (settling run), six points | met |
@@ -90,7 +91,7 @@ bandwidth read as in 477a67e (the other rows were not compared). Rows not built 
 | model_agreement | at most 20 % | 15.9 % | loop, ss wire 2, without the modulator's jumps | met at six points |
 | model_agreement_gain | at most 20 % | 32.3 % | loop, tt wire 1 (0.4 to 22.5 % at the other five points) | open |
 | mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
-| ref_spur | at most -35 dBc | -88.36 dBc | spur, ss 125 C wire 2 | met at 11 points; ff 125 C wire 2 stopped on the bench's lock check |
+| ref_spur | at most -35 dBc | -88.36 dBc | spur, ss 125 C wire 2 | met at 12 points |
 | phase_step | at most 3.0 ps | no figure (seeds that fail) | steps, six points | open after three attempts |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
 | c2c_jitter (stretch) | at most 5 ps | 0.022 ps, no random noise | model, ff wire 2 | printed |
@@ -136,7 +137,7 @@ target frequency) are in `bench/characterise.py`, and the steps bench's mismatch
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the ring held at 16 points of its cycle, of the bias cell referred to vctrl, and of the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz, ring power and figure of merit |
 | steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
-| spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
+| spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error, and the model from the same start (the modulator's jumps at the peak of N = 20 are built but off) | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
@@ -146,10 +147,10 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit 477a67e on a clean clone, with eight runs
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit 736e200 on a clean clone, with eight runs
 at once on the machine's eight cores, a point took (CPU minutes, budget of the architecture's Verification table in
-brackets): loop 20.4 to 25.5 (20, over at every point), model 4.1 to 5.0 (10), ring 3.8 to 4.9 (6), noise 2.9 to 3.5
-(6), startup 2.5 to 2.8 (5), div 1.1 to 1.3 (3), mux 2.5 to 2.8 at the four points that run (8) and logic 0.7 (2),
-266 CPU minutes in all. The rows took 2,069 s, the faults 277 s, and the whole `.ci/run` 2,348 s (39 minutes). The
-project's CI run of commit 6eef2f1, with the same benches (its loop at tt wire 2 stopped early on the divider's
-start), took 4,885 s, 4,305 s of it rows, so CPU times from different runs compare only roughly.
+brackets): loop 19.4 to 23.5 (22 for both of its runs, one run built), model 4.0 to 5.0 (5), ring 3.7 to 4.6 (5),
+noise 2.3 to 2.9 at twelve points (3.5), steps 4.9 to 5.4 (6), startup 2.3 to 2.7 (3), mux 2.3 to 2.9 at the four
+points that run (5), spur 1.5 to 2.4 at twelve points (2.5), div 1.0 to 1.3 (1.5) and logic 0.7 (1), 315 CPU minutes
+in all. The rows took 2,448 s, the faults 257 s, and the whole `.ci/run` 2,709 s (45 minutes). The same benches have
+run 2.6 times slower on one machine than on another, so CPU times from different runs compare only roughly.
