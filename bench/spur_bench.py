@@ -26,7 +26,6 @@ PACE_AFTER = 320e-12
 PACE_FALL = 100e-12
 REPEAT_LIMIT = 0.01
 RESIDUAL_LIMIT = 0.1e-12
-FREE_RUNS = 2
 
 
 def cycle_charges(time, current, start, period, cycles):
@@ -222,12 +221,12 @@ def run():
         amplitude, repeat, swing, residual = free_ripple(where, run_folder, vlock, icp, offset, c1, c2)
         free_runs = 1
 
-        # the free filter's own ripple moves the cycle's balance from the held runs' by about the check's width, so
-        # one more step is taken on the free run's residual where it is over the check
-        while abs(residual / gain) > RESIDUAL_LIMIT and free_runs < FREE_RUNS:
+        # the free filter's balance can sit about the check's width from the held runs' (ff 125 C wire 2), so one
+        # more step is taken on the free run's own residual where it is over the check
+        if abs(residual / gain) > RESIDUAL_LIMIT:
             offset = cancelling_offset(offset, residual, gain)
             amplitude, repeat, swing, residual = free_ripple(where, run_folder, vlock, icp, offset, c1, c2)
-            free_runs += 1
+            free_runs = 2
         cpu["ripple"] = common.cpu_seconds()
         if abs(residual / gain) > RESIDUAL_LIMIT:
             raise measure.MeasureError(f"the filter takes {residual * 1e15:.4g} fC a cycle at {offset * 1e12:.3g} ps, "
