@@ -1,5 +1,6 @@
 """Corner, netlist and ngspice plumbing shared by the bench scripts."""
 
+import math
 import os
 import re
 import resource
@@ -246,3 +247,11 @@ Nn y a vss vss nmos_lvt l=20n nfin=4
 Np y a vdd vdd pmos_lvt l=20n nfin=4
 .ends bench_inverter
 """
+
+
+def smooth_clock(name, node, crossing, frequency, edge=20e-12):
+    """A B source on node that falls through mid-rail at crossing and once a period after it, with a 10 to 90 % edge
+    of edge and no breakpoints: tanh(k sin) rises from 10 to 90 % in 2 atanh(0.8) / (2 pi f k)."""
+    steep = 2 * math.atanh(0.8) / (2 * math.pi * frequency * edge)
+    return (f"b{name} {node} vss v = {{vdd}}/2*(1 + tanh({steep:.6g}*sin({2 * math.pi * frequency:.9g}*"
+            f"(time - {crossing:.9g}) + {math.pi:.12g})))")

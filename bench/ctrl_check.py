@@ -134,7 +134,7 @@ def deck(where, run_folder, stop, saves):
         f"Vspread spread_source 0 PWL(0 0 {spread_off:g} 0 {spread_off + EDGE:g} {{vdd}})",
         f"Xspread vss vdd spread_source spread_en {DRIVER}",
 
-        f"Xctrl clk_ref clk_fb rst_n {outputs} spread_en vdd vss ctrl {presets}",
+        f"Xctrl clk_ref clk_fb rst_n {outputs} spread_en vdd vdd vss ctrl {presets}",
     ]
 
     # next-stage loads. Without them the static outputs' buffers collapsed the time step as they

@@ -13,28 +13,31 @@ from loopmodel import calibration, params, timedomain  # noqa: E402
 
 REF_HZ = 250e6
 RATIO = 20
-# the modulator held at the peak of N = 20 (62/32), so that the transistors make the 0 to +3 jumps it asks for.
-# The jumps stay off: with them the time step collapsed at ff at a reference edge next to a pointer edge from the
-# co-simulation's bridges.
+# the modulator held at the peak of N = 20 (62/32) through the test overrides, so that the transistors make the 0 to
+# +3 jumps it asks for
 MCODE = 62
-SPREAD = False
 START_ERROR = 20e-12
-# the decoupled ring stages settle for about a nanosecond after the start, so the probes read their speed later,
-# and the main run repeats the long probe's start so that the divider's first edges after reset fall the same way
+# the decoupled ring stages settle for about a nanosecond after the start, so the probes read their speed later
 RELEASE = 1e-9
 PROBE_WINDOW = 1.5e-9
 SETTLED = 2e-9
 # after release the divider gives one fb edge as it enters state 1, about 0.65 ns later, and then its first whole
 # period, which ends near 4.65 ns after release at 5.0 GHz (tt wire 2, 4 ns pieces of the loop deck by hand)
 LONG_PROBE = 6e-9
-STEADY_TOLERANCE = 15e-12
-FAR = 1.0
-# a reference edge this long after the divider's last early fb edge clears what the early edges left in the
-# detector; vctrl is let go this long after the first whole period's fb edge, so that the pump's first switching
-# after power-up, which shares the charge of its parked legs, goes into the hold
-CLEAR_LAG = 0.1e-9
-HOLD_DELAY = 0.3e-9
+PROBE_MARGIN = 0.3e-9
+# the runs from the saved state start this long before the end of the divider's first whole period, which leaves room
+# for the leakage window before their first measured reference edge; the lock run saves its state at SAVES moments
+# SAVE_STEP apart around that lead
+SAVE_LEAD = 0.85e-9
+SAVE_STEP = 0.1e-9
+SAVES = 7
+LEAST_LEAD = 0.75e-9
+MOST_LEAD = SAVE_LEAD + (SAVES // 2 + 0.5) * SAVE_STEP
+# a reference edge of the lock run meets the divider's first fb edges at least this close
+CLEAR_TOLERANCE = 0.2e-9
+# 4 ps collapsed the time step at ff wire 1 both from power-up and from the saved state (1.12 ns into a run)
 MAX_STEP = 3e-12
+RUN_MARGIN = 0.15e-9
 PULSE_WINDOW = (50e-12, 400e-12)
 CYCLES = 10
 # the speed probe's one reference edge, which gives the reference driver's delay
@@ -50,6 +53,10 @@ NOMINAL_GAIN = 0.65
 BAND_TRIES = 2
 # the probes hold vctrl throughout, so their pump code only fills the port
 PROBE_CODE = 32
+# nodes that sources drive, which a saved state must not set
+DRIVEN = {"vdd", "vdd_logic", "vdd_bench", "vss", "ref_source", "reset_source", "hold_level", "hold_gate", "connect"}
+# a run from a saved state connects the controller's outputs once its presets are out
+CONNECT = 0.2e-9
 
 
 def count_errors(fb, clk_div, ratio):
@@ -81,33 +88,36 @@ def ring_frequency(clk_div, start, stop):
 
 
 def probe(where, run_folder, name, band, vlock, icp):
-    """vctrl held and one reference edge: the clk_div frequency over PROBE_WINDOW once the ring has settled, and
-    the delay from the reference source's start to the ref rise at the detector."""
+    """vctrl held and one reference edge: the clk_div frequency over PROBE_WINDOW once the ring has settled, the
+    delay from the reference source's crossing to the ref rise at the detector, and the last fb rise after release,
+    which starts the divider's first whole period."""
     ref_start = RELEASE + DELAY_EDGE
     stop = RELEASE + SETTLED + PROBE_WINDOW
-    _, _, edges = simulate(where, run_folder, name, band, vlock, [ref_start], FAR, stop, icp)
+    _, _, edges = simulate(where, run_folder, name, band, vlock, ref_start, stop, icp)
     try:
         speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, stop)
     except measure.MeasureError as error:
         raise common.BenchError(f"{name}: {error}") from None
     ref = edges["ref"][edges["ref"] > ref_start]
+    fb = edges["fb"][edges["fb"] > RELEASE]
     if ref.size == 0:
-        raise common.BenchError(f"{name}: no ref rise after the reference source started")
-    return speed, float(ref[0] - ref_start)
+        raise common.BenchError(f"{name}: no ref rise after the reference source's edge")
+    if fb.size == 0:
+        raise common.BenchError(f"{name}: no fb rise after release")
+    return speed, float(ref[0] - ref_start), float(fb[-1])
 
 
-def long_probe(where, run_folder, name, band, vlock, icp):
-    """vctrl held and no reference until the divider's first whole period has ended: the clk_div frequency once
-    the ring has settled, the last fb rise before the whole period and the fb rise that ends it."""
-    stop = RELEASE + LONG_PROBE
-    _, _, edges = simulate(where, run_folder, name, band, vlock, [], FAR, stop, icp)
+def long_probe(where, run_folder, band, vlock, crossing, predicted):
+    """vctrl held until the divider's first whole period has ended, predicted near predicted: the clk_div frequency
+    once the ring has settled and the fb rise that ends that period."""
+    stop = min(predicted + PROBE_MARGIN, RELEASE + LONG_PROBE)
+    _, _, edges = simulate(where, run_folder, "probe", band, vlock, crossing, stop, PROBE_CODE)
     try:
         speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, stop)
         steady = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
     except measure.MeasureError as error:
-        raise common.BenchError(f"{name}: {error}") from None
-    early = edges["fb"][edges["fb"] < steady]
-    return speed, float(early[-1]), steady
+        raise common.BenchError(f"probe: {error}") from None
+    return speed, steady
 
 
 def period_tuning(band, time, vctrl, start, stop, ratio, slope):
@@ -199,6 +209,17 @@ def agreement(transistor, model, open_loop):
     return float(response), float(gain)
 
 
+def half_difference(plus, minus):
+    """Half the difference of two runs' error sequences, started above and below one state, in which what the runs
+    share (the ring's speed error, the model's anchor, the jumps) cancels."""
+    plus, minus = np.asarray(plus, float), np.asarray(minus, float)
+    if plus.ndim != 1 or plus.shape != minus.shape or plus.size == 0:
+        raise measure.MeasureError("the two runs need error sequences of equal length")
+    if not (np.all(np.isfinite(plus)) and np.all(np.isfinite(minus))):
+        raise measure.MeasureError("the two runs' errors must be finite")
+    return (plus - minus) / 2
+
+
 def filter_charge(time, waves, c1, c2, start, stop):
     """Charge that entered the filter between start and stop, from its two capacitor voltages."""
     zero = np.interp([start, stop], time, waves["xpll.vzero"])
@@ -206,30 +227,46 @@ def filter_charge(time, waves, c1, c2, start, stop):
     return c1 * (zero[1] - zero[0]) + c2 * (vctrl[1] - vctrl[0])
 
 
-def reference_source(rises, period, edge=20e-12):
-    """The inverted reference as a PWL source: the driver's output rises at each time in rises (source falls) and
-    falls half a period later, or earlier when the next rise is closer."""
-    rises = sorted(float(t) for t in rises)
-    if not rises:
-        return "dc {vdd}"
-    points = ["0 {vdd}"]
-    for rise, following in zip(rises, rises[1:] + [rises[-1] + period]):
-        fall = min(rise + period / 2, (rise + following) / 2)
-        if not rise > float(points[-1].split()[0]) or fall - rise < 2 * edge:
-            raise common.BenchError(f"reference edges at {rises} are too close together")
-        points += [f"{rise:.6g} {{vdd}}", f"{rise + edge:.6g} 0", f"{fall:.6g} 0", f"{fall + edge:.6g} {{vdd}}"]
-    return f"pwl({' '.join(points)})"
+def state_lines(values):
+    """.ic lines from a saved state, the driven nodes left out."""
+    values = {name: value for name, value in values.items() if name not in DRIVEN}
+    missing = [name for name in ("vctrl", "xpll.vzero") if name not in values]
+    if missing:
+        raise common.BenchError(f"the saved state has no {', '.join(missing)}")
+    return [f".ic v({name})={value:.9g}" for name, value in values.items()]
 
 
-def deck(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread):
+def deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False, state=None, saves=()):
+    """The whole loop with a reference whose source crosses mid-rail at crossing and every reference period after.
+    From power-up, vctrl is held at vlock throughout; from a saved state (its .ic lines), vctrl is free and the resets
+    are released from the start. Each moment in saves writes the state there."""
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, common.leaf_cells())
     kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"])
     spice = "\n".join(f".include {common.ROOT / 'spice' / name}" for name in SPICE)
-    legs = [f"xpll.xcp.{side}{k}" for side in ("sink", "source") for k in range(6)]
-    pump_nodes = " ".join(f"v({node})={vlock:.6g}" for node in ["xpll.xcp.dummy"] + legs)
-    period = 1 / REF_HZ
-    return f"""* whole transistor loop started in lock
+    if state is None:
+        legs = [f"xpll.xcp.{side}{k}" for side in ("sink", "source") for k in range(6)]
+        pump_nodes = " ".join(f"v({node})={vlock:.6g}" for node in ["xpll.xcp.dummy"] + legs)
+        reset = f"pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {{vdd}})"
+        connect = "{vdd}"
+        # the pump's dummy and its parked legs start where the dummy buffer holds them, as after any earlier cycle;
+        # from 0 V the buffer took over 6 ns to slew the dummy up, and the first switching shared its charge with vctrl
+        start = f"""vhold hold_level 0 {vlock:.6g}
+shold vctrl hold_level hold_gate 0 hold_switch
+vhold_gate hold_gate 0 1
+.model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e13
+.ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
+.ic {pump_nodes}
+{characterise.filter_start(where, run_folder, "xpll.xbias")}"""
+    else:
+        reset = "{vdd}"
+        connect = f"pwl(0 0 {CONNECT:.6g} 0 {CONNECT + 20e-12:.6g} {{vdd}})"
+        start = "\n".join(state)
+    control = ["run"]
+    for k, moment in enumerate(saves):
+        control[-1:] = [f"stop when time gt {moment:.9g}", "run" if k == 0 else "resume", f"wrnodev {name}_state{k}.ic",
+                        "delete all", "resume"]
+    return f"""* whole transistor loop
 .include {header}
 .include {cells}
 {kit}{spice}
@@ -239,45 +276,39 @@ vlogic vdd_logic 0 {{vdd}}
 vbench vdd_bench 0 {{vdd}}
 vground vss 0 0
 
-* reference through a source resistance and an inverter
-{common.BENCH_INVERTER}vref ref_source 0 {reference_source(ref_rises, period)}
+* reference through a source resistance and an inverter, from a source without breakpoints: a PWL source's corners
+* among the co-simulation's pointer events collapsed the time step at ff
+{common.BENCH_INVERTER}{common.smooth_clock("ref", "ref_source", crossing, REF_HZ)}
 rref ref_source ref_gate 1k
 xref_driver ref_gate ref vdd_bench vss bench_inverter
 
 * sequencer stand-in: resets released once the ring runs
-vreset reset_source 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {{vdd}})
+vreset reset_source 0 {reset}
 rreset reset_source reset_gate 1k
 xrst_driver reset_gate rst vdd_bench vss bench_inverter
 xrst_n_driver rst rst_n vdd_bench vss bench_inverter
 
-* vctrl held at the lock voltage through power-up and the divider's first edges, until a reference edge has
-* cleared what those edges left in the detector; the zero node keeps its initial charge meanwhile
-vhold hold_level 0 {vlock:.6g}
-shold vctrl hold_level hold_gate 0 hold_switch
-vhold_gate hold_gate 0 pwl(0 1 {hold_off:.6g} 1 {hold_off + 20e-12:.6g} 0)
-.model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e13
+* the controller's outputs reach its buffers once connect rises
+vconnect connect 0 {connect}
 
-xpll ref fb rst_n rst vdd_bench vss vdd_bench vss vss vss {"vdd_bench" if spread else "vss"} vctrl {TAPS} clk_div vdd vdd_logic vss pll
+xpll ref fb rst_n rst vdd_bench vss vdd_bench vss vss vss {"vdd_bench" if spread else "vss"} connect vctrl {TAPS} clk_div vdd vdd_logic vss pll
 + n={RATIO} band={band} icp={icp} mcode={MCODE}
 
-* the pump's dummy and its parked legs start where the dummy buffer holds them, as after any earlier cycle; from
-* 0 V the buffer took over 6 ns to slew the dummy up, and the first switching shared its charge with vctrl
-.ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
-.ic {pump_nodes}
-{characterise.filter_start(where, run_folder, "xpll.xbias")}
+{start}
 {common.OPTIONS}
-.tran 1p {stop:.6g} 0 {MAX_STEP:g} uic
+.tran 1p {stop:.9g} 0 {MAX_STEP:g} uic
 
 .control
-run
+{chr(10).join(control)}
 wrdata {name}.txt {" ".join(w if w.startswith("i(") else f"v({w})" for w in WAVES)}
 .endc
 .end
 """
 
 
-def simulate(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread=False):
-    common.ngspice(deck(where, run_folder, name, band, vlock, ref_rises, hold_off, stop, icp, spread), run_folder, name)
+def simulate(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False, state=None, saves=()):
+    common.ngspice(deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread, state, saves), run_folder,
+                   name)
     time, waves = measure.read_wrdata(run_folder / f"{name}.txt", WAVES)
     half = where.vdd / 2
     edges = {name: measure.crossings(time, waves[name], half) for name in ("ref", "fb", "clk_div")}
@@ -326,6 +357,15 @@ def model_errors(corner, band, icp, vctrl, phase_error, jumps, cycles, pump=True
     raise common.BenchError(f"the model gave no {cycles} paired ref and fb edges")
 
 
+def choose_state(states, next_fb, lead=SAVE_LEAD, least=LEAST_LEAD, most=MOST_LEAD):
+    """The saved state (moment, values) whose lead before next_fb is nearest lead, within least to most."""
+    usable = [(moment, values) for moment, values in states if least <= next_fb - moment <= most]
+    if not usable:
+        raise measure.MeasureError(f"no saved state lies {least * 1e9:.2f} to {most * 1e9:.2f} ns before the fb edge "
+                                   f"at {next_fb * 1e9:.3f} ns")
+    return min(usable, key=lambda state: abs(next_fb - state[0] - lead))
+
+
 def run():
     where = common.point()
     run_folder = common.folder("loop", where)
@@ -337,12 +377,13 @@ def run():
     reset = characterise.reset_pulse(where, run_folder)
     low, high = characterise.window(where.vdd)
     target = RATIO * REF_HZ
+    period = 1 / REF_HZ
 
     # the band from the ring alone, checked and stepped once by a probe of the whole loop at the middle tap
     try:
         band = characterise.predict_band(*characterise.band_ends(where, run_folder, taps[1]), target)
         for attempt in range(BAND_TRIES):
-            speed, delay = probe(where, run_folder, f"speed_b{band}", band, taps[1], PROBE_CODE)
+            speed, delay, last_fb = probe(where, run_folder, f"speed_b{band}", band, taps[1], PROBE_CODE)
             step = band_step(speed, taps[1], taps, target)
             if step == 0 or attempt == BAND_TRIES - 1 or not 0 <= band + step < characterise.BANDS:
                 break
@@ -356,91 +397,135 @@ def run():
     probe_vlock = taps[1] + (target - speed) / guess
     if not low < probe_vlock < high:
         raise common.BenchError(f"band {band}: 5.0 GHz needs {probe_vlock:.3f} V, outside the window")
-    probe_speed, probe_early, probe_steady = long_probe(where, run_folder, "probe", band, probe_vlock, PROBE_CODE)
+    predicted = last_fb * speed / target + RATIO / target
+    probe_speed, probe_steady = long_probe(where, run_folder, band, probe_vlock, predicted - delay, predicted)
     slope = secant_slope(taps[1], speed, probe_vlock, probe_speed, guess)
     vlock = probe_vlock + (target - probe_speed) / slope
-    steady, early = (t * probe_speed / target for t in (probe_steady, probe_early))
+    if not low < vlock < high:
+        raise common.BenchError(f"band {band}: the lock voltage {vlock:.3f} V is outside the window")
+    steady = probe_steady * probe_speed / target
 
     # the calibration's code on the line through the probes
     tuning = params.LineTuning(band, probe_vlock, probe_speed, slope)
     cal_gain = characterise.cal_gain()
     icp = calibrated_code(tuning, band, taps, cal_gain)
 
-    # the same start: one reference edge clears the detector after the early fb edges, ref leads the whole period's
-    # end by the starting error, vctrl is let go after that pair, and the measured cycles start one period later
-    ref_start = steady - START_ERROR - delay
-    rises = [early + CLEAR_LAG - delay] + [ref_start + k / REF_HZ for k in range(CYCLES + 2)]
-    stop = ref_start + (CYCLES + 1.08) / REF_HZ
-    time, waves, edges = simulate(where, run_folder, "loop", band, vlock, rises, steady + HOLD_DELAY, stop, icp,
-                                  spread=SPREAD)
+    # the lock run: vctrl held at vlock, a reference edge clearing the detector at the divider's first fb edges, and
+    # the state saved around SAVE_LEAD before the end of the divider's first whole period
+    saves = [steady - SAVE_LEAD + (k - SAVES // 2) * SAVE_STEP for k in range(SAVES)]
+    time, waves, edges = simulate(where, run_folder, "lock", band, vlock, steady - delay, saves[-1] + 1e-12, icp,
+                                  saves=saves)
     try:
-        seen = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
-    except measure.MeasureError as error:
-        raise common.BenchError(f"loop: {error}") from None
-    if abs(seen - steady) > STEADY_TOLERANCE:
-        raise common.BenchError(f"the divider's first whole period ended {(seen - steady) * 1e12:.0f} ps from the probes' "
-                                f"prediction: the probes took the wrong fb edge")
-    steady = seen
-    ref = edges["ref"][edges["ref"] >= ref_start + 0.5 / REF_HZ]
-    before = edges["fb"][edges["fb"] < steady + 0.5 / REF_HZ]
-    fb = edges["fb"][edges["fb"] >= steady + 0.5 / REF_HZ]
-    if ref.size < CYCLES or fb.size < CYCLES + 1 or before.size == 0:
-        raise common.BenchError(f"{ref.size} ref and {fb.size} fb edges in a run of {CYCLES} reference cycles")
-    # the transistors' own ring over the whole divider period that ends at the first measured fb edge: vctrl is let
-    # go 0.3 ns into it and meets no pump until its end. A reading under the hold, from 3 ns to the first whole
-    # period's end, left the model 150 to 350 ppm off: the ring was still settling then, most at ss
-    period = float(fb[0]) - steady
-    if abs(period * target / RATIO - 1) > 0.05:
-        raise common.BenchError(f"the fb period before the cycles is {period * 1e9:.3f} ns: an fb edge is missing or extra")
-    try:
-        anchored = period_tuning(band, time, waves["vctrl"], steady, float(fb[0]), RATIO, slope)
-    except (ValueError, measure.MeasureError) as error:
-        raise common.BenchError(f"loop: ring over the period before the cycles: {error}") from None
-    anchor_speed = RATIO / period
+        lock_speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, saves[-1])
+        fb = edges["fb"][(edges["fb"] > RELEASE) & (edges["fb"] < saves[0])]
+        if fb.size == 0:
+            raise measure.MeasureError("no fb rise between release and the saved moments")
+        early = float(fb[-1])
+        states = [measure.saved_state((run_folder / f"lock_state{k}.ic").read_text(errors="replace"))
+                  for k in range(SAVES)]
+        moment, values = choose_state(states, early + RATIO / lock_speed)
+    except (OSError, measure.MeasureError) as error:
+        raise common.BenchError(f"lock run: {error}") from None
+    if np.any(edges["fb"] > saves[0]):
+        raise common.BenchError(f"lock run: an fb edge at {edges['fb'][-1] * 1e9:.3f} ns among the saved moments")
+    if not np.any(np.abs(edges["ref"] - early) < CLEAR_TOLERANCE):
+        raise common.BenchError(f"no reference edge within {CLEAR_TOLERANCE * 1e12:.0f} ps of the fb edge at "
+                                f"{early * 1e9:.3f} ns: the detector would not start clear")
+    prefix = {"time": time, "waves": waves, "edges": edges, "moment": moment}
 
-    try:
-        errors = start_errors(ref[:CYCLES], fb)
-        counts = count_errors(fb[:CYCLES + 1], edges["clk_div"], RATIO)
-        reads = np.concatenate(([before[-1]], fb[:CYCLES - 1])) + POINTER_DELAY
-        pointers = pointer_codes(time, [waves[bit] for bit in POINTER], reads, where.vdd)
-        jumps = jump_sizes(pointers)
-    except measure.MeasureError as error:
-        raise common.BenchError(f"loop: {error}") from None
+    # two runs from the saved state with the controller brought up again in its test overrides, the reference
+    # START_ERROR before and after the end of the whole period
+    first = early + RATIO / lock_speed - moment
+    stop = first + (CYCLES - 1) * period + RUN_MARGIN
+    start = state_lines(values)
+    runs = {}
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        runs[name] = simulate(where, run_folder, name, band, vlock, first - delay - sign * START_ERROR, stop, icp,
+                              spread=True, state=start)
 
-    # charge of the first correction on the filter's capacitors, less the leakage of an equal window before it
     r1, c1, c2 = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
                                             where.params.get("cscale", 1.0))
-    charge = filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0], ref[0] + PULSE_WINDOW[1])
-    width = sum(PULSE_WINDOW)
-    charge -= filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0] - width, ref[0] - PULSE_WINDOW[0])
-    window = (ref[CYCLES - 5], ref[CYCLES - 1])
-    current = -waves["i(vsupply)"]
-    power = measure.mean_power(time, current, where.vdd, *window)
+    figures = {}
+    for name, (time, waves, edges) in runs.items():
+        ref = edges["ref"][edges["ref"] > 0]
+        fb = edges["fb"][edges["fb"] > 0]
+        if ref.size < CYCLES or fb.size < CYCLES:
+            raise common.BenchError(f"{name}: {ref.size} ref and {fb.size} fb edges in a run of {CYCLES} reference cycles")
+        try:
+            errors = start_errors(ref[:CYCLES], fb)
+            # the divider period that holds the saved moment is counted across the two runs
+            straddle = (measure.count(prefix["edges"]["clk_div"], early, moment)
+                        + measure.count(edges["clk_div"], 0, fb[0]))
+            counts = np.append(abs(straddle - RATIO), count_errors(fb[:CYCLES], edges["clk_div"], RATIO))
+            reads = np.concatenate((fb[:1], fb[:CYCLES - 1] + POINTER_DELAY))
+            jumps = jump_sizes(pointer_codes(time, [waves[bit] for bit in POINTER], reads, where.vdd))
+        except measure.MeasureError as error:
+            raise common.BenchError(f"{name}: {error}") from None
 
-    # the model from the transistors' start with their jumps, its ring the line with the probes' slope through the
-    # transistors' speed over the period before the cycles in this run; no level is forced in this run, so the forced
-    # settling constant is never used, and R1 C1 stands in
+        # charge of the first correction on the filter's capacitors, less the leakage of an equal window before it
+        charge = filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0], ref[0] + PULSE_WINDOW[1])
+        width = sum(PULSE_WINDOW)
+        charge -= filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0] - width, ref[0] - PULSE_WINDOW[0])
+        figures[name] = {"errors": errors, "counts": counts, "jumps": jumps, "charge": charge, "fb": fb, "ref": ref,
+                         "vctrl": float(np.interp(ref[0], time, waves["vctrl"])),
+                         "power": measure.mean_power(time, -waves["i(vsupply)"], where.vdd, ref[CYCLES - 5],
+                                                     ref[CYCLES - 1])}
+    plus, minus = figures["plus"], figures["minus"]
+    if not np.array_equal(plus["jumps"], minus["jumps"]):
+        raise common.BenchError(f"the two runs made different jumps: {plus['jumps'].tolist()} and {minus['jumps'].tolist()}")
+    if plus["fb"][0] != minus["fb"][0]:
+        shift = (plus["fb"][0] - minus["fb"][0]) * 1e12
+        if abs(shift) > 0.5:
+            raise common.BenchError(f"the two runs' first fb edges differ by {shift:.2f} ps: they did not start alike")
+    jumps = plus["jumps"]
+
+    # the model's ring: the line with the probes' slope through the transistors' speed over the whole divider period
+    # before the cycles, from the lock run's first whole period's end through the saved moment to the runs' first fb
+    # edge, at the mean vctrl over it
+    time, waves, _ = runs["plus"]
+    before = prefix["time"] <= moment
+    span_time = np.concatenate((prefix["time"][before], time[time > 0] + moment))
+    span_vctrl = np.concatenate((prefix["waves"]["vctrl"][before], waves["vctrl"][time > 0]))
+    fb_end = moment + float(plus["fb"][0])
+    try:
+        anchored = period_tuning(band, span_time, span_vctrl, early, fb_end, RATIO, slope)
+    except (ValueError, measure.MeasureError) as error:
+        raise common.BenchError(f"ring over the period before the cycles: {error}") from None
+    anchor_speed = RATIO / (fb_end - early)
+
+    # the model from each run's start with the same jumps; no level is forced in this run, so the forced settling
+    # constant is never used, and R1 C1 stands in
     corner = params.Corner(where.vdd, anchored, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
                            low, high, r1 * c1, cal_gain=cal_gain, f_ref=REF_HZ)
-    start_vctrl = float(np.interp(ref[0], time, waves["vctrl"]))
     try:
-        model = model_errors(corner, band, icp, start_vctrl, errors[0], jumps, CYCLES)
-        drift = model_errors(corner, band, icp, start_vctrl, errors[0], jumps, CYCLES, pump=False)
-        response_pct, gain_pct = agreement(errors, model, drift)
+        model, drift = {}, {}
+        for name, run_figures in figures.items():
+            start_error, start_vctrl = run_figures["errors"][0], run_figures["vctrl"]
+            model[name] = model_errors(corner, band, icp, start_vctrl, start_error, jumps, CYCLES)
+            drift[name] = model_errors(corner, band, icp, start_vctrl, start_error, jumps, CYCLES, pump=False)
+        transistor = half_difference(plus["errors"], minus["errors"])
+        response = half_difference(model["plus"], model["minus"])
+        open_loop = half_difference(drift["plus"], drift["minus"])
+        response_pct, gain_pct = agreement(transistor, response, open_loop)
     except (ValueError, measure.MeasureError) as error:
         raise common.BenchError(f"model comparison: {error}") from None
 
     common.report("loop", {
-        "count_err": int(np.max(counts)),
-        "sign_ok": int(corrects(errors[0], charge)),
-        "power_mw": power * 1e3,
+        "count_err": int(max(np.max(plus["counts"]), np.max(minus["counts"]))),
+        "sign_ok": int(corrects(plus["errors"][0], plus["charge"]) and corrects(minus["errors"][0], minus["charge"])),
+        "power_mw": plus["power"] * 1e3,
         "model_err_pct": response_pct,
         "model_gain_err_pct": gain_pct,
-        "start_err_ps": errors[0] * 1e12,
-        "end_err_ps": errors[-1] * 1e12,
-        "model_end_err_ps": model[-1] * 1e12,
-        "open_end_err_ps": drift[-1] * 1e12,
-        "first_charge_fc": charge * 1e15,
+        "start_err_ps": plus["errors"][0] * 1e12,
+        "start_err_minus_ps": minus["errors"][0] * 1e12,
+        "lock_offset_ps": (plus["errors"][0] + minus["errors"][0]) / 2 * 1e12,
+        "step_ps": transistor[0] * 1e12,
+        "end_err_ps": transistor[-1] * 1e12,
+        "model_end_err_ps": response[-1] * 1e12,
+        "open_end_err_ps": open_loop[-1] * 1e12,
+        "drift_end_ps": (plus["errors"][-1] + minus["errors"][-1]) / 2 * 1e12,
+        "first_charge_fc": plus["charge"] * 1e15,
+        "first_charge_minus_fc": minus["charge"] * 1e15,
         "jumps": int(np.count_nonzero(jumps)),
         "first_jump_cycle": int(np.flatnonzero(jumps)[0]) if np.any(jumps) else -1,
         "largest_jump": int(np.max(jumps)),
@@ -450,6 +535,7 @@ def run():
         "speed_freq_err_ppm": (speed / target - 1) * 1e6,
         "probe_freq_err_ppm": (probe_speed / target - 1) * 1e6,
         "anchor_freq_err_ppm": (anchor_speed / target - 1) * 1e6,
-        "cycles": int(min(CYCLES, fb.size - 1)),
+        "save_lead_ps": float(plus["fb"][0]) * 1e12,
+        "cycles": CYCLES,
         "ref_delay_ps": delay * 1e12,
     })

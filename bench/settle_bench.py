@@ -21,8 +21,6 @@ FB_PATH_DELAY = 18e-12
 RING_RISE = 10e-12
 REF_DELAY = 1e-9
 REF_EDGE = 20e-12
-# tanh(k sin) rises from 10 to 90 % in 2 atanh(0.8) / (2 pi f k)
-REF_STEEP = 2 * np.arctanh(0.8) / (2 * np.pi * REF_HZ * REF_EDGE)
 # the calibrated loop settles within 40 ns from START_LAG behind lock and the lock window is the last 25 cycles:
 # the sign-off run of commit 050ce48, cut at 150 ns, still read lock at all six points (worst 8.3 ps, drift 0.54 mV)
 # and the filter fault's run still read none
@@ -156,7 +154,7 @@ vground vss 0 0
 * the reference source: a smooth edge of 20 ps (10 to 90 %) that crosses mid-rail where a 20 ps ramp from REF_DELAY
 * would, with no breakpoints. With a PULSE source the time step collapsed at reference edges beside the fb bridge's
 * events (ff wire 1 at 7.02 ns, tt wire 1 at 125 ns, by hand)
-{common.BENCH_INVERTER}bclock clock vss v = {{vdd}}/2*(1 + tanh({REF_STEEP:.6g}*sin({2 * np.pi * REF_HZ:.9g}*(time - {REF_DELAY + REF_EDGE / 2:g}) + {np.pi:.12g})))
+{common.BENCH_INVERTER}{common.smooth_clock("clock", "clock", REF_DELAY + REF_EDGE / 2, REF_HZ, REF_EDGE)}
 rclock clock clock_gate 1k
 xdriver clock_gate ref vdd vss bench_inverter
 

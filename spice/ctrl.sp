@@ -80,51 +80,74 @@ aoutputs [ptr4_digital ptr3_digital ptr2_digital ptr1_digital ptr0_digital n4_di
 + band3_bridge band2_bridge band1_bridge band0_bridge icp5_bridge icp4_bridge icp3_bridge icp2_bridge icp1_bridge icp0_bridge] output_bridge
 .ends ctrl_logic
 
-.subckt ctrl clk_ref clk_fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd vss
+.subckt ctrl clk_ref clk_fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en connect vdd vss
 + n=20 band=8 icp=32 mcode=0
 xlogic clk_ref clk_fb rst_n spread_en ptr4_bridge ptr3_bridge ptr2_bridge ptr1_bridge ptr0_bridge n4_bridge n3_bridge n2_bridge n1_bridge n0_bridge band3_bridge band2_bridge band1_bridge band0_bridge icp5_bridge icp4_bridge icp3_bridge icp2_bridge icp1_bridge icp0_bridge vdd vss ctrl_logic n={n} band={band} icp={icp} mcode={mcode}
 
 * outputs through kit buffers. Each bridge drives its buffer through 4 kOhm into 1 fF to round its
 * ramp. With the sharp ramp on a BSIM-CMG gate the time step collapsed at the first edges.
-rptr4 ptr4_bridge ptr4_driven {4k*rscale}
+* The bridges read 0 until the logic's first outputs, 100 ps and more after time zero, so a run that
+* starts from a saved state holds connect low until the presets are out, and the 1 fF keeps each level.
+.model bridge_switch sw vt={vdd/2} vh=0 ron=1 roff=1e13
+sptr4 ptr4_bridge ptr4_passed connect vss bridge_switch
+rptr4 ptr4_passed ptr4_driven {4k*rscale}
 xptr4 vss vdd ptr4_driven ptr4 BUFx2_ASAP7_75t_L
-rptr3 ptr3_bridge ptr3_driven {4k*rscale}
+sptr3 ptr3_bridge ptr3_passed connect vss bridge_switch
+rptr3 ptr3_passed ptr3_driven {4k*rscale}
 xptr3 vss vdd ptr3_driven ptr3 BUFx2_ASAP7_75t_L
-rptr2 ptr2_bridge ptr2_driven {4k*rscale}
+sptr2 ptr2_bridge ptr2_passed connect vss bridge_switch
+rptr2 ptr2_passed ptr2_driven {4k*rscale}
 xptr2 vss vdd ptr2_driven ptr2 BUFx2_ASAP7_75t_L
-rptr1 ptr1_bridge ptr1_driven {4k*rscale}
+sptr1 ptr1_bridge ptr1_passed connect vss bridge_switch
+rptr1 ptr1_passed ptr1_driven {4k*rscale}
 xptr1 vss vdd ptr1_driven ptr1 BUFx2_ASAP7_75t_L
-rptr0 ptr0_bridge ptr0_driven {4k*rscale}
+sptr0 ptr0_bridge ptr0_passed connect vss bridge_switch
+rptr0 ptr0_passed ptr0_driven {4k*rscale}
 xptr0 vss vdd ptr0_driven ptr0 BUFx2_ASAP7_75t_L
-rn4 n4_bridge n4_driven {4k*rscale}
+sn4 n4_bridge n4_passed connect vss bridge_switch
+rn4 n4_passed n4_driven {4k*rscale}
 xn4 vss vdd n4_driven n4 BUFx2_ASAP7_75t_L
-rn3 n3_bridge n3_driven {4k*rscale}
+sn3 n3_bridge n3_passed connect vss bridge_switch
+rn3 n3_passed n3_driven {4k*rscale}
 xn3 vss vdd n3_driven n3 BUFx2_ASAP7_75t_L
-rn2 n2_bridge n2_driven {4k*rscale}
+sn2 n2_bridge n2_passed connect vss bridge_switch
+rn2 n2_passed n2_driven {4k*rscale}
 xn2 vss vdd n2_driven n2 BUFx2_ASAP7_75t_L
-rn1 n1_bridge n1_driven {4k*rscale}
+sn1 n1_bridge n1_passed connect vss bridge_switch
+rn1 n1_passed n1_driven {4k*rscale}
 xn1 vss vdd n1_driven n1 BUFx2_ASAP7_75t_L
-rn0 n0_bridge n0_driven {4k*rscale}
+sn0 n0_bridge n0_passed connect vss bridge_switch
+rn0 n0_passed n0_driven {4k*rscale}
 xn0 vss vdd n0_driven n0 BUFx2_ASAP7_75t_L
-rband3 band3_bridge band3_driven {4k*rscale}
+sband3 band3_bridge band3_passed connect vss bridge_switch
+rband3 band3_passed band3_driven {4k*rscale}
 xband3 vss vdd band3_driven band3 BUFx2_ASAP7_75t_L
-rband2 band2_bridge band2_driven {4k*rscale}
+sband2 band2_bridge band2_passed connect vss bridge_switch
+rband2 band2_passed band2_driven {4k*rscale}
 xband2 vss vdd band2_driven band2 BUFx2_ASAP7_75t_L
-rband1 band1_bridge band1_driven {4k*rscale}
+sband1 band1_bridge band1_passed connect vss bridge_switch
+rband1 band1_passed band1_driven {4k*rscale}
 xband1 vss vdd band1_driven band1 BUFx2_ASAP7_75t_L
-rband0 band0_bridge band0_driven {4k*rscale}
+sband0 band0_bridge band0_passed connect vss bridge_switch
+rband0 band0_passed band0_driven {4k*rscale}
 xband0 vss vdd band0_driven band0 BUFx2_ASAP7_75t_L
-ricp5 icp5_bridge icp5_driven {4k*rscale}
+sicp5 icp5_bridge icp5_passed connect vss bridge_switch
+ricp5 icp5_passed icp5_driven {4k*rscale}
 xicp5 vss vdd icp5_driven icp5 BUFx2_ASAP7_75t_L
-ricp4 icp4_bridge icp4_driven {4k*rscale}
+sicp4 icp4_bridge icp4_passed connect vss bridge_switch
+ricp4 icp4_passed icp4_driven {4k*rscale}
 xicp4 vss vdd icp4_driven icp4 BUFx2_ASAP7_75t_L
-ricp3 icp3_bridge icp3_driven {4k*rscale}
+sicp3 icp3_bridge icp3_passed connect vss bridge_switch
+ricp3 icp3_passed icp3_driven {4k*rscale}
 xicp3 vss vdd icp3_driven icp3 BUFx2_ASAP7_75t_L
-ricp2 icp2_bridge icp2_driven {4k*rscale}
+sicp2 icp2_bridge icp2_passed connect vss bridge_switch
+ricp2 icp2_passed icp2_driven {4k*rscale}
 xicp2 vss vdd icp2_driven icp2 BUFx2_ASAP7_75t_L
-ricp1 icp1_bridge icp1_driven {4k*rscale}
+sicp1 icp1_bridge icp1_passed connect vss bridge_switch
+ricp1 icp1_passed icp1_driven {4k*rscale}
 xicp1 vss vdd icp1_driven icp1 BUFx2_ASAP7_75t_L
-ricp0 icp0_bridge icp0_driven {4k*rscale}
+sicp0 icp0_bridge icp0_passed connect vss bridge_switch
+ricp0 icp0_passed icp0_driven {4k*rscale}
 xicp0 vss vdd icp0_driven icp0 BUFx2_ASAP7_75t_L
 
 * rounding and wire loads

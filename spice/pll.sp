@@ -1,4 +1,4 @@
-.subckt pll ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 clk_div vdd vdd_logic vss
+.subckt pll ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en connect vctrl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 clk_div vdd vdd_logic vss
 + n=20 band=8 icp=32 mcode=0
 
 * bias, detector, pump and filter; the pump has its own enable so that the start can hold it off, and fast bypasses
@@ -15,7 +15,7 @@ xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 ptr4 
 xdiv clk_div n4 n3 n2 n1 n0 rst fb load vdd vss div
 
 * clk_fb domain logic, on its own supply so that the analog power is read alone
-xctrl ref fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en vdd_logic vss ctrl n={n} band={band} icp={icp} mcode={mcode}
+xctrl ref fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en connect vdd_logic vss ctrl n={n} band={band} icp={icp} mcode={mcode}
 
 * wire loads
 cw_up up vss {0.15f*wire}
