@@ -214,6 +214,33 @@ def filter_start(where, run_folder, instance="xbias"):
     return f".ic v({instance}.fixed_gate)={nodes['xbias.fixed_gate']:.6g}"
 
 
+def pump_start(where, run_folder, vctrl, code, prefix):
+    """.ic lines that start the pump's own nodes at its operating point with vctrl held and the detector idle, for
+    the pump instance at prefix. From uic with only its dummy and legs set, the dummy buffer's own nodes started at 0 V and
+    the dummy sagged 80 mV under vctrl for nanoseconds (tt wire 1)."""
+    folder = run_folder / "pump_op"
+    folder.mkdir(exist_ok=True)
+    cells = common.netlist(folder, ["bias", "cp"])
+    ports, nets = _pump_nets(cells, code)
+    nets["vzero"] = "vctrl"
+    lines = ["pump operating point", f".include {common.header(where, folder)}", f".include {cells}",
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vctrl vctrl 0 {vctrl:.6g}",
+             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             "Xbias vdd vss vdd vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             instance("cp", "cp", ports, nets),
+             ".options method=trap", ".control", "op", "print all", ".endc", ".end", ""]
+    text, _ = common.ngspice("\n".join(lines), folder, "pump_op")
+    return pump_lines(node_voltages(text), prefix)
+
+
+def pump_lines(nodes, prefix):
+    """.ic lines for the pump's own nodes (those under xcp.) of an operating point, moved under prefix."""
+    own = {name[len("xcp."):]: value for name, value in nodes.items() if name.startswith("xcp.")}
+    if "dummy" not in own:
+        raise common.BenchError("the pump's operating point has no dummy node")
+    return [f".ic v({prefix}.{name})={value:.6g}" for name, value in sorted(own.items())]
+
+
 def pump(where, run_folder, code=PUMP_CODE):
     """Unit current, up/down mismatch and the bias taps, with iref from the bias cell and vctrl held at the window's
     ends and middle."""

@@ -245,23 +245,27 @@ def deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False
     kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"])
     spice = "\n".join(f".include {common.ROOT / 'spice' / name}" for name in SPICE)
     if state is None:
-        legs = [f"xpll.xcp.{side}{k}" for side in ("sink", "source") for k in range(6)]
-        pump_nodes = " ".join(f"v({node})={vlock:.6g}" for node in ["xpll.xcp.dummy"] + legs)
+        pump_nodes = "\n".join(characterise.pump_start(where, run_folder, vlock, icp, "xpll.xcp"))
         reset = f"pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {{vdd}})"
         connect = "{vdd}"
-        # the pump's dummy and its parked legs start where the dummy buffer holds them, as after any earlier cycle;
-        # from 0 V the buffer took over 6 ns to slew the dummy up, and the first switching shared its charge with vctrl
+        initial = " uic"
+        # the pump starts at its operating point: from 0 V the dummy buffer took over 6 ns to slew the dummy up, and the
+        # first switching shared its charge with vctrl
         start = f"""vhold hold_level 0 {vlock:.6g}
 shold vctrl hold_level hold_gate 0 hold_switch
 vhold_gate hold_gate 0 1
 .model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e13
 .ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
-.ic {pump_nodes}
+{pump_nodes}
 {characterise.filter_start(where, run_folder, "xpll.xbias")}"""
     else:
         reset = "{vdd}"
         connect = f"pwl(0 0 {CONNECT:.6g} 0 {CONNECT + 20e-12:.6g} {{vdd}})"
         start = "\n".join(state)
+        # the state holds no device's internal nodes, so a run from it starts from an operating point with every saved
+        # node held: from uic those nodes started at 0 V, vctrl rose 8 mV in the first 0.5 ns and the ring ran 1 %
+        # slow in the first nanosecond (ss wire 1)
+        initial = ""
     control = ["run"]
     for k, moment in enumerate(saves):
         control[-1:] = [f"stop when time gt {moment:.9g}", "run" if k == 0 else "resume", f"wrnodev {name}_state{k}.ic",
@@ -296,7 +300,7 @@ xpll ref fb rst_n rst vdd_bench vss vdd_bench vss vss vss {"vdd_bench" if spread
 
 {start}
 {common.OPTIONS}
-.tran 1p {stop:.9g} 0 {MAX_STEP:g} uic
+.tran 1p {stop:.9g} 0 {MAX_STEP:g}{initial}
 
 .control
 {chr(10).join(control)}
@@ -470,6 +474,8 @@ def run():
                          "vctrl": float(np.interp(ref[0], time, waves["vctrl"])),
                          "power": measure.mean_power(time, -waves["i(vsupply)"], where.vdd, ref[CYCLES - 5],
                                                      ref[CYCLES - 1])}
+    # the first correction's sign is that of the two runs' difference: both runs share what the pump's dummy leaves at
+    # the first pulse after the lock run, about -3 fC at tt against the 0.4 fC of a 20 ps error (design notes)
     plus, minus = figures["plus"], figures["minus"]
     if not np.array_equal(plus["jumps"], minus["jumps"]):
         raise common.BenchError(f"the two runs made different jumps: {plus['jumps'].tolist()} and {minus['jumps'].tolist()}")
@@ -512,7 +518,7 @@ def run():
 
     common.report("loop", {
         "count_err": int(max(np.max(plus["counts"]), np.max(minus["counts"]))),
-        "sign_ok": int(corrects(plus["errors"][0], plus["charge"]) and corrects(minus["errors"][0], minus["charge"])),
+        "sign_ok": int(corrects(transistor[0], (plus["charge"] - minus["charge"]) / 2)),
         "power_mw": plus["power"] * 1e3,
         "model_err_pct": response_pct,
         "model_gain_err_pct": gain_pct,
@@ -526,6 +532,7 @@ def run():
         "drift_end_ps": (plus["errors"][-1] + minus["errors"][-1]) / 2 * 1e12,
         "first_charge_fc": plus["charge"] * 1e15,
         "first_charge_minus_fc": minus["charge"] * 1e15,
+        "first_charge_step_fc": (plus["charge"] - minus["charge"]) / 2 * 1e15,
         "jumps": int(np.count_nonzero(jumps)),
         "first_jump_cycle": int(np.flatnonzero(jumps)[0]) if np.any(jumps) else -1,
         "largest_jump": int(np.max(jumps)),

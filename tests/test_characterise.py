@@ -175,3 +175,13 @@ def test_filter_start_fails_without_the_node(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "bias_op", lambda where, folder, vctrl: {"xbias.gate": 0.37})
     with pytest.raises(common.BenchError):
         characterise.filter_start(_Where(), tmp_path)
+
+
+def test_pump_lines_take_the_pump_nodes_under_the_instance():
+    nodes = {"xcp.dummy": 0.2695, "xcp.sink0": 0.2632, "xbias.gate": 0.37, "vctrl": 0.268}
+    assert characterise.pump_lines(nodes, "xpll.xcp") == [".ic v(xpll.xcp.dummy)=0.2695", ".ic v(xpll.xcp.sink0)=0.2632"]
+
+
+def test_pump_lines_fail_without_the_dummy():
+    with pytest.raises(common.BenchError):
+        characterise.pump_lines({"xcp.sink0": 0.26, "xbias.gate": 0.37}, "xpll.xcp")

@@ -80,7 +80,7 @@ def test_steady_edge_fails_without_a_whole_period():
 
 
 def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), first=4, gain=0.8, drift=0.0,
-                  jumps=None, ref_shift=0.0):
+                  jumps=None, ref_shift=0.0, charge_offset=0.0):
     """run() on made-up waves. The lock run: a clk_div at vco_hz from 1.05 ns, early fb edges, then fb every 20 of its
     edges 50 ps after a clk_div edge, ref at 250 MHz from its crossing with a driver delay of 15 ps, and seven saved
     states. The two runs go on from the chosen state: each error decays by gain a cycle from its start, both runs
@@ -132,7 +132,7 @@ def synthetic_run(monkeypatch, tmp_path, vco_hz, charge_sign, early=(1.12e-9,), 
                 later = time > (run_fb[k - 1] + 0.2e-9 if k else 0)
                 for index, bit in enumerate(loop_bench.POINTER):
                     waves[bit][later] = 0.7 * (code >> (4 - index) & 1)
-        waves["xpll.vzero"] = 0.31 + sign * charge_sign * 1e-6 * (time > ref[0] + 0.1e-9)
+        waves["xpll.vzero"] = 0.31 + (sign * charge_sign + charge_offset) * 1e-6 * (time > ref[0] + 0.1e-9)
         return time, waves, {"ref": ref[ref < stop], "fb": run_fb[run_fb < stop],
                               "clk_div": run_clk[(run_clk > 0) & (run_clk < stop)]}
 
@@ -170,6 +170,19 @@ def test_run_reports_count_sign_and_power(monkeypatch, tmp_path, capsys):
 def test_run_flags_a_correction_of_the_wrong_sign(monkeypatch, tmp_path, capsys):
     synthetic_run(monkeypatch, tmp_path, 5e9, -1)
     assert figures(capsys)["sign_ok"] == "0"
+
+
+def test_run_sign_from_the_two_runs_difference(monkeypatch, tmp_path, capsys):
+    # both runs lose 3 units of charge at the first pulse, and the plus run still gets 2 more than the minus run
+    synthetic_run(monkeypatch, tmp_path, 5e9, +1, charge_offset=-3.0)
+    values = figures(capsys)
+    assert float(values["first_charge_fc"]) < 0 and float(values["first_charge_minus_fc"]) < 0
+    assert float(values["first_charge_step_fc"]) == pytest.approx(90e-12 * 1e-6 * 1e15, rel=1e-3)
+    assert values["sign_ok"] == "1"
+    synthetic_run(monkeypatch, tmp_path, 5e9, -1, charge_offset=+3.0)
+    values = figures(capsys)
+    assert float(values["first_charge_fc"]) > 0 and float(values["first_charge_minus_fc"]) > 0
+    assert values["sign_ok"] == "0"
 
 
 def test_run_agreement_ignores_a_drift_both_runs_share(monkeypatch, tmp_path, capsys):
