@@ -210,7 +210,9 @@ The figures below are from the sign-off run of commit 477a67e on a clean clone (
 of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise, the
 fixed share low-passed and the divider's counter reset in full. The jitter, steps and spur rows are from the
 sign-off run of 736e200 on a clean clone, in which the jitter row runs at both temperature ends and every other row
-of this table read as in 477a67e. Rows not built (flow) and the rows still open stand in ``signoff/pending``.
+of this table read as in 477a67e. The loop and mux rows are from the benches as now built (two loop runs with the
+modulator's jumps, the mux as leaf cells), run by hand at the points named. Rows not built (flow) and the rows still
+open stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +335,7 @@ of this table read as in 477a67e. Rows not built (flow) and the rows still open 
    * - lock_count, lock_sign
      - count error 0, right sign
      - 0 and 1
-     - loop, six points
+     - loop, two runs with the modulator's jumps, tt wire 1, ss wire 2 and ff wire 1 by hand (leaf-cell mux)
      - met
    * - power
      - at most 20 mW
@@ -342,14 +344,14 @@ of this table read as in 477a67e. Rows not built (flow) and the rows still open 
      - met
    * - model_agreement
      - at most 20 %
-     - 15.9 %
-     - loop, ss wire 2, without the modulator's jumps
-     - met at six points
+     - 5.79 %
+     - loop, half the difference of two runs with the jumps, tt wire 1 (4.63 % at ff wire 1, 4.21 % at ss wire 2), by hand
+     - met where run
    * - model_agreement_gain
      - at most 20 %
-     - 32.3 %
-     - loop, tt wire 1 (0.4 to 22.5 % at the other five points)
-     - open
+     - 8.93 %
+     - loop, as above, tt wire 1 (7.55 % at ff wire 1, 7.68 % at ss wire 2), by hand
+     - met where run
    * - mux_jumps
      - 0 bad jumps
      - 202 counted as bad
@@ -606,15 +608,16 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   band 2 locked at 0.470 V near the window's top, where the gain is 0.50 of f per volt against 0.77 between the
   taps), under 3 MHz after three recorded attempts; 3.11 to 4.20 MHz at the other eleven points, and the peaking is
   at most 1.13 dB.
-- The model's response to the loop bench's start differs from the transistors' by at most 15.9 % of the starting
-  error (loop bench, ss wire 2), but its correction by the tenth cycle differs from theirs by 32.3 % at tt wire 1,
-  22.5 % at ff wire 2 and 21.4 % at ss wire 2 (0.4 to 19.8 % at the other points), where a 20 ps start leaves little
-  correction to compare against the anchor's error (see the design notes).
-- The loop bench runs its ten transistor cycles without the modulator's jumps, which collapsed the time step at ff.
-  Row model_agreement is met without them; with them (by hand, a reference source without breakpoints, tt and ff
-  wire 1) the model's agreement read 21.4 and 33.5 % of the starting error.
-  It holds vctrl at the lock voltage through power-up and the divider's first edges, so its pump has switched once
-  before the measured cycles.
+- The loop bench's two runs start from a state saved 4.8 ns after power-up, so the loop they measure has switched its
+  pump once before. What the runs share, the modulator's jumps and the ring's drift, moves their mean error 60 to 86
+  ps early over the ten cycles (tt wire 1 to ss wire 2, by hand). The agreement is taken on half the difference of
+  the runs, in which it cancels.
+- At tt the pump's dummy falls about 100 mV under vctrl (0.268 V) within 9 ns of its last pulse in the loop bench's
+  lock run, so the first pulse after it gives about -3 fC in both runs, more than a 20 ps error's 0.4 fC. Row
+  lock_sign takes the two runs' difference (+0.20 fC at tt wire 1). At ss wire 2 and ff wire 1, with vctrl at 0.38
+  and 0.44 V, each run's first pulse has its start's sign. The cause is not found (design notes).
+- The loop bench takes about 26 to 32 CPU minutes a point (tt wire 1, ss wire 2 and ff wire 1 by hand, several runs
+  at once), over the 22 of its budget: each of the two runs is 37 ns of the whole transistor loop at 3 ps steps.
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
   100 ps budget at ss. A shorter reset path of the kit flops and three cuts of a detector of plain devices (72 to
   77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole

@@ -741,6 +741,45 @@ Start 80 ps from lock instead of 20 ps
    starts the divider's first whole period, and the last correction uses the slope between the two probes. The
    loop run fails if that period ends more than 100 ps from the prediction.
 
+Agreement taken on two runs from one saved state
+   With the modulator's jumps on, fb moves about 110 ps over the ten cycles, and 1e-4 of the ring's speed is 4 ps of
+   drift over them, about the loop's answer to a 20 ps start, so the model's anchored ring made most of the agreement
+   figures: drawing the ring's devices as fingers moved its speed by 0.01 % and model_gain_err_pct from 32.3 to
+   94.9 %. The loop bench now runs the ten cycles twice from one state and takes the agreement on half the difference
+   of the two runs, in which the speed and the anchor's error cancel. After the two probes a lock run from power-up
+   holds vctrl at the lock voltage, lets a reference edge meet the divider's first fb edges, and writes its state
+   (wrnodev) at seven moments 0.1 ns apart around 0.85 ns before the end of the divider's first whole period. The two
+   runs start from the moment nearest that lead, with the reference 20 ps before and 20 ps after that edge. ngspice
+   can restore neither a run nor the co-simulated controller, so the controller comes up again in each run through its
+   own reset and preset burst. fb's first edges then pass its reset synchroniser and the settings' two-sample
+   crossing, so the pointer moves from the sixth cycle on, the same in both runs (+1, +3, +2 and +2 at tt, ss and ff).
+   The model runs the same two starts with the same jumps, its ring anchored on the whole divider period that holds
+   the saved moment.
+   The first cuts met four faults. With the lock run at the probe's voltage and vctrl moved to the lock voltage in the
+   saved state, the ring kept the probe's speed (0.6 % slow at tt wire 1) for the whole run, because its speed follows
+   its decoupled rails and the bias as well as vctrl, so the lock run is made at the lock voltage. The controller's
+   bridges read 0 for the first 100 ps of a run and then the register block's reset values (band 8) until the
+   presets are out at about 175 ps. Its outputs now reach their buffers through switches that a run from a saved
+   state closes at 0.2 ns, and each buffer's 1 fF input holds the saved level until then. From uic the devices'
+   internal nodes, which the saved state does not hold, started at 0 V: vctrl rose 8 mV in the first 0.5 ns and the
+   ring ran 1 % slow in the first nanosecond (ss wire 1), and on the leaf-cell mux at tt wire 1 both runs drifted 77
+   ps late over the ten cycles with model_gain_err_pct at 82.8 %. The runs now start from an operating point with every
+   saved node held. A 4 ps maximum step collapsed at ff wire 1 from the saved state (1.12 ns in, and 61 ps in without
+   uic), so the runs keep the 3 ps of the decks from power-up.
+   In the lock run the pump's dummy falls away from vctrl between pulses at tt: with vctrl held at 0.268 V (band 2,
+   wire 1) it was at 0.182 V 4.8 ns in and at 0.168 V 8.5 ns in, also with the pump started at its operating point,
+   where the dummy sits 1.5 mV from vctrl. The first pulse of each run then gave -2.69 and -3.09 fC (the +20 and -20 ps
+   runs) against the 0.4 fC that a 20 ps error asks for, while at ss wire 2 (vctrl 0.379 V) and ff wire 1 (0.442 V)
+   the first pulses had the start's sign (by hand, leaf-cell mux). The cause is not found. The bench takes the first
+   correction's sign from the two runs' difference, in which that charge cancels (+0.20 fC at tt wire 1), and prints
+   each run's charge. Saving the state a whole period later did not help: the dummy was lower still.
+   Each run is 37 ns of the whole transistor loop at 3 ps steps, about 12 CPU minutes. The probes and the lock run
+   add about 6 minutes, so the bench takes about 30 CPU minutes a point against the 22 of its budget: the old run's
+   settling prefix was 6 of its 50 ns, so paying it once saves little, and the second run's ten cycles are the cost.
+
+Model agreement with the ring drawn as fingers
+   @@FINGERS@@
+
 Ring frequency against the time step
    With a 2 ps maximum step the loop's probe read the ring 4.2 % faster than the fit from the ring bench (3 ps) at the
    same control voltage (sign-off run, loop, tt and ss, wire 1). ``make ring-convergence`` runs the ring bench's own

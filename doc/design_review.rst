@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added cases S1 to S3. The first loop that landed was then read as at a design review
-(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), and the ring, noise, steps and spur benches (D1 to D6, of which D5 is taken in so far). Each finding is kept below with the test
+(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), the ring, noise, steps and spur benches (D1 to D6, of which D3 and D5 are taken in so far), and the plan revised for shared rails (E1 to E5, of which E3 is taken in so far). Each finding is kept below with the test
 or run that covers it.
 The status column says whether that test or run is built and run in the sign-off configuration
 (``signoff/spreadclock.toml``) or still listed in ``signoff/pending``.
@@ -106,7 +106,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The loop bench's ten transistor cycles never moved the multiplexer, so the pump's answer to a 10 ps edge move was never seen in a closed transistor loop.
      - The fixed modulator input at 62/32 through the register block's test overrides, written before the first reference edge, and the loop bench decodes the pointer each fb period and gives the model the same jumps.
-     - Built but switched off in the loop bench. With the jumps on, tt wire 1 kept count_err = 0 and sign_ok = 1 (by hand), but at ff the time step collapsed at a reference edge next to a pointer edge from the co-simulation's bridges. A second try with the co-simulation's outputs 500 ps after their inputs left the divider without a whole period in the long probe at ff wire 1 (by hand). A third, by hand on a copy, gave the reference a source without breakpoints: the loop then ran with seven jumps of up to +3 at tt and ff wire 1 with count_err 0 and sign_ok 1, but the model's agreement read 21.4 and 33.5 % (model_err_pct) and 20.4 and 20.0 % (model_gain_err_pct), over the 20 % rows, so the committed bench keeps the jumps off. Open.
+     - Built and run. The loop bench's ten cycles run with the fixed input at 62/32 and a reference source without breakpoints, in two runs from one saved state (D3), and the pointer makes the jumps +1, +3, +2 and +2 from the sixth cycle on in both runs (tt, ss and ff by hand). The first two tries collapsed the time step at ff or left the divider without a whole period in the long probe (design notes, Jumps in the whole transistor loop). @@F2@@
    * - F3
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
@@ -186,7 +186,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - With the jumps on, a 20 ps start makes the agreement measure read the anchor's error rather than the model's.
      - Start the ten cycles 60 to 80 ps from lock and anchor the model's ring on whole fb periods.
-     - Rows model_agreement and model_agreement_gain. Not changed yet: the loop bench starts 20 ps from lock with the jumps off.
+     - Replaced by D3: the 60 to 80 ps start was not built, because half the difference of two runs cancels the anchor's error where a larger start only dilutes it. The model's ring is anchored on the whole divider period that holds the saved moment.
    * - C5
      - medium
      - The bandwidth, peaking and code rows run only at each corner's own temperature, while the ring's gain is at its ends at ff 125 C and ss -40 C.
@@ -196,9 +196,19 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The loop bench's ten transistor cycles still run with the jumps off.
      - Run the jumps with the reference source without breakpoints and the start of C4.
-     - Rows lock_count, lock_sign, model_agreement and model_agreement_gain. Not changed yet.
+     - Rows lock_count, lock_sign, model_agreement and model_agreement_gain from the two runs with the jumps on (F2, D3). Built.
+   * - D3
+     - high
+     - The loop bench's agreement figures could not resolve 20 %: drawing the ring's devices as fingers moved its speed by 0.01 % and model_gain_err_pct from 32.3 to 94.9 %, because 1e-4 of speed is about the loop's answer to a 20 ps start over ten cycles.
+     - Two runs from one state saved near lock, started 20 ps before and after it, transistors and model alike, with the agreement on half their difference.
+     - Loop bench, rows model_agreement and model_agreement_gain. Built: the lock run saves its state with wrnodev, and both runs start from it with the controller brought up again in its test overrides (design notes, Agreement taken on two runs from one saved state). Test ``test_agreement_on_two_runs_with_a_shared_drift`` gives the drift-free figures from two synthetic runs with an added common drift. @@D3@@
    * - D5
      - medium
      - The jitter row ran at tt 25 C, ss 125 C and ff -40 C, but the least bandwidth is at ss and -40 C, where the in-band ring and bias noise is least suppressed, about 3.3 ps by hand. The rails' own sensitivity was never kicked.
      - Row jitter at both temperature ends at every corner and wire, the loop calibrated by the controller's rule at each point. Kicks on the shared rails come with the ring on shared rails.
      - Noise bench and row jitter at twelve points. Built for the temperature ends: 2.44 to 2.83 ps, 2.74 and 2.78 ps at ss -40 C wire 1 and 2 (sign-off run of 736e200). The kicks on vps and vns are not built, because the ring has no shared rails yet.
+   * - E3
+     - high
+     - ngspice can neither fork a run nor restore the co-simulated controller, so the second run of D3 would repeat the settling prefix.
+     - Both runs start from the analog state written in the lock run, with the controller brought up again in its test overrides.
+     - Loop bench CPU a point. Built: the prefix (two probes and the lock run) is paid once, about 6 CPU minutes, but each run's ten cycles are 37 ns of the whole loop at 3 ps steps, about 12 CPU minutes, so the bench takes about 30 CPU minutes a point against its budget of 22. @@E3@@

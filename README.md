@@ -139,7 +139,7 @@ target frequency) are in `bench/characterise.py`, and the steps bench's mismatch
 | steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
 | spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
-| loop | the whole transistor loop with the controller through d_cosim, ten reference cycles started in lock with a 20 ps phase error, and the model from the same start (the modulator's jumps at the peak of N = 20 are built but off) | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
+| loop | the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): two probes, a lock run that saves its state, and ten reference cycles run twice from that state, 20 ps before and after lock; the model from the same two starts with the same jumps, compared on half the difference of the runs | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
 
 The design's history of failures and their fixes is in `doc/design_notes.rst`, and the review findings with the test
