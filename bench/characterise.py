@@ -32,13 +32,13 @@ REGS = common.ROOT / "rtl" / "regs.sv"
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
-# the gates that each mux input drives (input inverter 1/1 fins, enable latch clock 1/1, gating stage 2/2) as one
-# inverter of their summed fins with their summed wire load: the same gate load in two devices instead of six, where
-# six made a third of the ring deck's devices. The whole mux's 940 devices would triple the bench's CPU time for a load
-# of 8 fins a phase
+# the gates that each mux input drives in its select slice (input inverter 1/1 fins, the enable latch's pmos clock
+# 0/2 and keeper clock 1/0, gating stage 2/2) as one inverter of their summed fins with their summed wire load: the
+# same gate load in two devices, where the whole mux's 900 devices would triple the bench's CPU time for a load of
+# 9 fins a phase
 MUX_INPUT = """.subckt mux_input_load p vdd vss
 Nn_inputs loaded p vss vss nmos_lvt l=20n nfin=4
-Np_inputs loaded p vdd vdd pmos_lvt l=20n nfin=4
+Np_inputs loaded p vdd vdd pmos_lvt l=20n nfin=5
 Cloaded loaded vss {0.45f*wire}
 .ends mux_input_load
 """

@@ -39,7 +39,7 @@ PULSE_WINDOW = (50e-12, 400e-12)
 CYCLES = 10
 # the speed probe's one reference edge, which gives the reference driver's delay
 DELAY_EDGE = 0.5e-9
-SPICE = ["ring.sp", "phases.sp", "ctrl.sp", "pll.sp"]
+SPICE = ["ring.sp", "phases.sp", "ctrl.sp", "mux.sp", "pll.sp"]
 TAPS = " ".join(f"ph{i}" for i in range(10))
 POINTER = [f"xpll.ptr{bit}" for bit in range(4, -1, -1)]
 WAVES = ["ref", "fb", "clk_div", "vctrl", "xpll.vzero", "i(vsupply)"] + POINTER

@@ -1,8 +1,12 @@
+import re
+
 import numpy as np
 
 import common
 import measure
-from mux_bench import DRIVER, kit_cells, pwl
+from mux_bench import pwl
+
+DRIVER = "INVx2_ASAP7_75t_L"
 
 N = 10
 BAND = 0
@@ -14,6 +18,24 @@ TOLERANCE = 0.05
 FORCE_RESISTOR = "200"
 FILTER_SHUNT = "{1.5p*cscale}"
 SLOWEST_RING = 5.0e9
+
+
+def kit_cells(run_folder, netlist_path, names):
+    """Kit cells the bench itself places, skipped where the netlist already defines them."""
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_path.read_text())}
+    kit = common._kit_subcircuits()
+    wanted, pending = [], [name.lower() for name in names]
+    while pending:
+        name = pending.pop()
+        if name in have or name in wanted:
+            continue
+        if name not in kit:
+            raise common.BenchError(f"kit cell {name} is not in {common.KIT_CELLS}")
+        wanted.append(name)
+        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
+    path = run_folder / "bench_cells.spice"
+    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in wanted))
+    return path
 
 
 def fb_ok(fb_rises, ring_rises, n, release, cycles=FB_CYCLES, tolerance=TOLERANCE):
@@ -46,6 +68,7 @@ def deck(header, cells, bench_cells, stop, wave):
     root = common.ROOT
     lines = ["start-up bench", f".include {header}", f".include {cells}", f".include {bench_cells}",
              f".include {root / 'spice' / 'ring.sp'}", f".include {root / 'spice' / 'phases.sp'}",
+             f".include {root / 'spice' / 'mux.sp'}",
              f"vdd vdd 0 pwl(0 0 {RAMP_START:.4e} 0 {RAMP_START + RAMP:.4e} {{vdd}})", "vss vss 0 0",
              f"vforce force_source vss pwl(0 0 {RAMP_START:.4e} 0 {RAMP_START + RAMP:.4e} {{0.5*vdd}})",
              f"rforce force_source vctrl {FORCE_RESISTOR}",
@@ -80,11 +103,11 @@ def deck(header, cells, bench_cells, stop, wave):
 def run():
     where = common.point()
     run_folder = common.folder("startup", where)
-    for path in (common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"):
+    for path in (common.ROOT / "spice" / name for name in ("ring.sp", "phases.sp", "mux.sp")):
         if not path.exists():
-            raise common.BenchError(f"{path} is missing: the start-up bench needs the ring and the phase generator")
+            raise common.BenchError(f"{path} is missing: the start-up bench needs the ring, phases and mux levels")
     header = common.header(where, run_folder)
-    cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "mux", "div"])
+    cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "mux_slice", "mux_tree", "mux_control", "div"])
     bench_cells = kit_cells(run_folder, cells, [DRIVER])
     # the first fb edge comes about 0.6 ns after release (sign-off run of commit 050ce48, every point), so three
     # quarters of a period's margin still leaves the last whole period about 1 ns inside the run at ss wire 2

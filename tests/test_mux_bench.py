@@ -33,6 +33,41 @@ def fb_and_clock(steps, n=10, first=1e-9):
     return clk[::n] + 30e-12, clk
 
 
+def test_ci_chains_make_every_jump_size_once_from_reset_phase():
+    for case in mux_bench.ci_cases()[:2]:
+        steps = mux_bench.jumps_of(case.codes)
+        assert case.codes[0] == 0
+        assert sorted(steps) == sorted(mux_bench.JUMPS)
+        assert case.counted == len(steps)
+        assert case.times == [mux_bench.LATEST] * len(steps)
+    assert {case.frequency for case in mux_bench.ci_cases()[:2]} == {5.0e9, 2.5e9}
+
+
+def test_ci_decoder_case_crosses_seven_and_eight_both_ways_at_twelve():
+    case = mux_bench.ci_cases()[2]
+    assert case.n == 12
+    counted = list(zip(case.codes[:-1], case.codes[1:]))[-case.counted:]
+    assert sorted(counted) == [(7, 8), (8, 7)]
+
+
+def test_full_pieces_make_every_jump_from_every_phase_once():
+    moves = []
+    for case in mux_bench.full_cases():
+        if case.name.startswith("5g0_") and case.n == 10:
+            pairs = list(zip(case.codes[:-1], mux_bench.jumps_of(case.codes)))
+            lead = pairs[:len(pairs) - case.counted]
+            assert case.codes[0] == 0
+            assert all(y in range(-9, 4) for _, y in lead)
+            moves += pairs[len(pairs) - case.counted:]
+    assert sorted(moves) == sorted((p, y) for p in range(20) for y in mux_bench.JUMPS)
+
+
+def test_sequencer_times_follow_the_arrival_sweep():
+    for case in mux_bench.full_cases():
+        assert len(case.times) == len(case.codes) - 1
+        assert set(case.times) <= set(mux_bench.ARRIVALS)
+
+
 def test_chain_makes_every_jump_from_every_phase_once():
     codes = mux_bench.chain()
     steps = mux_bench.jumps_of(codes)
@@ -48,13 +83,13 @@ def test_jump_sign_follows_pointer_moving_earlier():
 
 def test_arrivals_sweep_window_for_each_jump_size():
     times = mux_bench.arrivals([3, 3, -1, 3, -1])
-    assert times == pytest.approx([0.1e-9, 0.3e-9, 0.1e-9, 0.5e-9, 0.3e-9])
+    assert times == pytest.approx([1.0e-9, 0.75e-9, 1.0e-9, 0.5e-9, 0.75e-9])
 
 
 def test_good_jumps_pass():
     steps = [3, -1, 0, 2, 1]
     fb, clk = fb_and_clock(steps)
-    verdicts = mux_bench.judge(fb[1:], clk, [], steps, PERIOD, 10)
+    verdicts = mux_bench.judge(fb[1:], clk, [], steps, PERIOD, 10)[0]
     assert verdicts == ["ok"] * 5
 
 
@@ -64,28 +99,28 @@ def test_period_off_by_three_picoseconds_fails_in_both_directions():
         fb, clk = fb_and_clock(steps)
         fb = fb.copy()
         fb[2:] += shift
-        verdicts = mux_bench.judge(fb[1:], clk, [], steps, PERIOD, 10)
+        verdicts = mux_bench.judge(fb[1:], clk, [], steps, PERIOD, 10)[0]
         assert verdicts == ["period", "ok"]
 
 
 def test_wrong_sign_of_jump_is_a_period_error():
     fb, clk = fb_and_clock([3])
-    assert mux_bench.judge(fb[1:], clk, [], [-3], PERIOD, 10) == ["period"]
+    assert mux_bench.judge(fb[1:], clk, [], [-3], PERIOD, 10)[0] == ["period"]
 
 
 def test_lost_and_extra_edges_are_named():
     steps = [1, 2]
     fb, clk = fb_and_clock(steps)
     lost = np.delete(clk, 14)
-    assert mux_bench.judge(fb[1:], lost, [], steps, PERIOD, 10) == ["lost", "ok"]
+    assert mux_bench.judge(fb[1:], lost, [], steps, PERIOD, 10)[0] == ["lost", "ok"]
     extra = np.sort(np.append(clk, clk[25] + 0.5 * PERIOD))
-    assert mux_bench.judge(fb[1:], extra, [], steps, PERIOD, 10) == ["ok", "extra"]
+    assert mux_bench.judge(fb[1:], extra, [], steps, PERIOD, 10)[0] == ["ok", "extra"]
 
 
 def test_missing_fb_edge_counts_as_lost():
     steps = [0, 0]
     fb, clk = fb_and_clock(steps)
-    assert mux_bench.judge(fb[1:2], clk, [], steps, PERIOD, 10) == ["lost", "lost"]
+    assert mux_bench.judge(fb[1:2], clk, [], steps, PERIOD, 10)[0] == ["lost", "lost"]
 
 
 def test_runt_is_found_and_charged_to_its_cycle():
@@ -97,7 +132,7 @@ def test_runt_is_found_and_charged_to_its_cycle():
     assert rises.size == 8
     assert runts.size == 1 and 1.94e-9 < runts[0] < 1.96e-9
     fb = np.array([1e-9, 1.8e-9, 2.6e-9])
-    assert mux_bench.judge(fb, rises, runts, [0, 0], PERIOD, 4) == ["ok", "runt"]
+    assert mux_bench.judge(fb, rises, runts, [0, 0], PERIOD, 4)[0] == ["ok", "runt"]
 
 
 def test_full_swing_edges_at_half_supply():
@@ -115,3 +150,89 @@ def test_garbled_input_fails():
         mux_bench.excursions([], [], VDD)
     with pytest.raises(measure.MeasureError):
         mux_bench.judge([2e-9, 1e-9], [], [], [0], PERIOD, 10)
+
+
+def phase(rises, stop, high=0.5 * PERIOD, step=0.5e-12):
+    return clock(rises, stop, high=high, step=step)
+
+
+def test_handoff_reads_the_delay_from_the_old_phase_edge():
+    rises = 1e-9 + PERIOD * np.arange(6)
+    time, old = phase(rises, 2.4e-9)
+    node = np.where(time < rises[2] + 53e-12, VDD, 0.0)
+    node = np.interp(time, time, node)
+    delay, at = mux_bench.handoff(time, old, node, VDD, rises[1] + 120e-12, "fall")
+    assert delay == pytest.approx(53e-12, abs=0.6e-12)
+    assert at == pytest.approx(rises[2] + 53e-12, abs=0.6e-12)
+
+
+def test_handoff_edge_and_scale_are_not_swapped():
+    rises = 1e-9 + PERIOD * np.arange(6)
+    time, old = phase(rises, 2.4e-9)
+    node = np.where((time >= rises[2] + 53e-12) & (time < rises[3] + 110e-12), 0.0, VDD)
+    falling, _ = mux_bench.handoff(time, old, node, VDD, rises[1] + 120e-12, "fall")
+    rising, _ = mux_bench.handoff(time, old, node, VDD, rises[1] + 120e-12, "rise")
+    assert falling == pytest.approx(53e-12, abs=0.6e-12)
+    assert rising == pytest.approx(110e-12, abs=0.6e-12)
+    assert abs(rising - 2 * falling) > 3e-12
+
+
+def test_handoff_without_edges_fails():
+    rises = 1e-9 + PERIOD * np.arange(3)
+    time, old = phase(rises, 1.8e-9)
+    flat = np.full_like(time, VDD)
+    with pytest.raises(measure.MeasureError):
+        mux_bench.handoff(time, old, flat, VDD, 1.1e-9, "fall")
+    with pytest.raises(measure.MeasureError):
+        mux_bench.handoff(time, np.zeros_like(time), 1 - flat, VDD, 0.0, "rise")
+    garbled = old.copy()
+    garbled[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        mux_bench.handoff(time, garbled, old, VDD, 0.0, "rise")
+
+
+def test_arrival_is_read_from_the_first_bit_edge_after_fb():
+    time = np.arange(0, 6e-9, 1e-12)
+    fb = np.array([1e-9, 3e-9, 5e-9])
+    bit = np.where(time >= 2.0e-9, VDD, 0.0)
+    other = np.where(time >= 5.8e-9, VDD, 0.0)
+    delays = mux_bench.arrival_times(time, [bit, other], fb, VDD, [0, 1, 1, 3])
+    assert delays[0] == pytest.approx(1.0e-9, abs=1e-12)
+    assert np.isnan(delays[1])
+    assert delays[2] == pytest.approx(0.8e-9, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        mux_bench.arrival_times(time, [bit], fb[:1], VDD, [0, 1, 2])
+
+
+def test_start_predicts_the_first_fb_edge_at_another_rate():
+    start = mux_bench.Start(edges=3, to_clock=45e-12, to_fb=70e-12)
+    for frequency in (5.0e9, 2.5e9):
+        period = 1 / frequency
+        first = start.first_fb(frequency)
+        assert first == pytest.approx(mux_bench.PHASE_START + 4 * period + 115e-12)
+        assert first > mux_bench.release(frequency)
+
+
+def test_start_is_read_back_from_a_probe():
+    frequency = 5.0e9
+    period = 1 / frequency
+    clocks = mux_bench.PHASE_START + 45e-12 + period * np.arange(8)
+    time, clock_wave = clock(clocks, 3e-9)
+    fb_edge = clocks[4] + 70e-12
+    _, fb = clock([fb_edge], 3e-9, high=400e-12)
+    start = mux_bench.start_of(time, clock_wave, fb, VDD, frequency)
+    assert start.first_fb(frequency) == pytest.approx(fb_edge, abs=1e-12)
+    assert start.first_fb(2.5e9) == pytest.approx(mux_bench.PHASE_START + 4 * 400e-12 + 115e-12, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        mux_bench.start_of(time, clock_wave, np.zeros_like(time), VDD, frequency)
+
+
+def test_plan_places_each_move_at_its_arrival():
+    case = mux_bench.Case("t", 5.0e9, 10, [0, 17, 18], 2)
+    start = mux_bench.Start(edges=3, to_clock=45e-12, to_fb=70e-12)
+    schedule, stop = mux_bench.plan(case, start)
+    first = start.first_fb(5.0e9)
+    assert schedule[0] == (0.0, 0)
+    assert schedule[1][0] == pytest.approx(first + 1.0e-9) and schedule[1][1] == 17
+    assert schedule[2][0] == pytest.approx(first + 9.85 * PERIOD + 1.0e-9) and schedule[2][1] == 18
+    assert stop > first + (9.85 + 10.05) * PERIOD
