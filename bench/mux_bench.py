@@ -19,6 +19,7 @@ RAMP = 300e-12
 PHASE_START = 350e-12
 DRIVER_DELAY = 10e-12
 ARRIVAL_SLIP = 25e-12
+MAX_STEP = 2e-12
 
 # phase_ctl's pointer is constrained to 1.0 ns after the fb rising edge; CI takes the latest arrival, and the full
 # chain steps each jump size through the window
@@ -238,15 +239,20 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
              common.BENCH_INVERTER]
 
     # the supply ramps up under reset with uic, as in the divider bench, because the operating point of the kit
-    # inverters that drove the phases did not converge at ff. With trapezoidal integration the time step collapsed
-    # on p0 at tt and ff, and at the end of a 100 ps ramp; gear with trtol 1 ran through for the same CPU
+    # inverters that drove the phases did not converge at ff. With steps of up to 10 ps the time step collapsed on
+    # p0, the phase selected through reset, at its first edge (tt and ff), so steps are held to 2 ps. fb's load
+    # inverter has a capacitor on its output: bare, its edge collapsed the time step at fb edges (ff, by hand)
     lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", "vss vss 0 0"]
 
-    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements
+    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements.
+    # The phase sources are smooth square waves with no breakpoints: pulse sources put one every 10 ps at 5 GHz,
+    # and at tt and ff the time step collapsed on p0 a few ps after one of them
+    sharpness = 2.2 / (2 * np.pi * case.frequency * EDGE)
     for j in range(PHASES):
-        delay = PHASE_START + j * period / PHASES
-        lines.append(f"vphase{j} phase_source{j} vss pulse({{vdd}} 0 {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{period / 2 - EDGE:.6e} {period:.6e})")
+        rise = PHASE_START + j * period / PHASES
+        lines.append(f"bphase{j} phase_source{j} vss v = time < {rise - period / 4:.6e} ? {{vdd}} : "
+                     f"{{vdd}} * 0.5 * (1 - tanh({sharpness:.4f} * sin({2 * np.pi * case.frequency:.6e} * "
+                     f"(time - {rise:.6e}))))")
         lines.append(f"xphase{j} phase_source{j} p{j} vdd vss bench_inverter")
     for bit in (4, 3, 2, 1, 0):
         points = [(when, 0 if code >> bit & 1 else 1) for when, code in schedule]
@@ -260,8 +266,9 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
     lines += [f"xmux {phases} ptr4 ptr3 ptr2 ptr1 ptr0 load rst clk_div vdd vss mux",
               "xdiv clk_div n4 n3 n2 n1 n0 rst fb load vdd vss div",
               "xfbload fb fb_load vdd vss bench_inverter",
-              f"{common.OPTIONS.replace('trap', 'gear')} trtol=1",
-              f".tran 10p {stop:.6e} uic"]
+              "cfbload fb_load vss 1f",
+              common.OPTIONS,
+              f".tran 10p {stop:.6e} 0 {MAX_STEP:.1e} uic"]
     probes = ["v(clk_div)", "v(fb)", "v(load)"] + [f"v(ptr{bit})" for bit in (4, 3, 2, 1, 0)]
     if timed:
         old, new = timed
@@ -283,13 +290,23 @@ class Start:
         return PHASE_START + (1 + self.edges) * period + self.to_clock + self.to_fb
 
 
+def simulate(text, run_folder, name):
+    """Run a deck, and once more with gear integration where the trapezoidal run's time step collapsed."""
+    try:
+        return common.ngspice(text, run_folder, name)
+    except common.BenchError:
+        log = Path(run_folder) / f"{name}.log"
+        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+    return common.ngspice(text.replace(common.OPTIONS, common.OPTIONS.replace("trap", "gear")), run_folder, name)
+
+
 def probe(case, where, run_folder, header, cells):
     """The first fb edge of a run with the pointer held, read as a count of clk_div edges and two delays."""
     period = 1 / case.frequency
     stop = release(case.frequency) + 5 * period
     name = f"{case.name}_probe"
-    common.ngspice(deck(case, cells, header, [(0.0, case.codes[0])], stop, f"{name}.txt"), run_folder,
-                   name)
+    simulate(deck(case, cells, header, [(0.0, case.codes[0])], stop, f"{name}.txt"), run_folder, name)
     time, values = measure.read_wrdata(run_folder / f"{name}.txt", ["clk_div", "fb", "load"] +
                                        [f"ptr{bit}" for bit in (4, 3, 2, 1, 0)])
     return start_of(time, values["clk_div"], values["fb"], where.vdd, case.frequency)
@@ -326,7 +343,7 @@ def run_case(case, where, run_folder, header, cells, start):
     period = 1 / case.frequency
     wave = f"{case.name}.txt"
     schedule, stop = plan(case, start)
-    common.ngspice(deck(case, cells, header, schedule, stop, wave, case.timed), run_folder, case.name)
+    simulate(deck(case, cells, header, schedule, stop, wave, case.timed), run_folder, case.name)
     names = ["clk_div", "fb", "load", "ptr4", "ptr3", "ptr2", "ptr1", "ptr0"]
     if case.timed:
         names += ["old", "new", "sel_b", "en"]
