@@ -460,6 +460,10 @@ def run():
                           "load_margin_ps": min(m.min() for m in margin.values()) * 1e12, **figures})
 
 
+def stop_estimate(case):
+    return sum(case.n - y / PHASES for y in jumps_of(case.codes)) / case.frequency
+
+
 def run_full():
     """Every jump from every phase in pieces, up to WORKERS ngspice runs at once."""
     import time as clock
@@ -479,8 +483,11 @@ def run_full():
         except measure.MeasureError as error:
             raise common.BenchError(f"{case.name}: {error}") from None
 
+    # the longest pieces start first, so that the last ones to finish are short
+    order = sorted(range(len(cases)), key=lambda k: -stop_estimate(cases[k]))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(one, cases))
+        finished = dict(zip(order, pool.map(one, [cases[k] for k in order])))
+    results = [finished[k] for k in range(len(cases))]
     bad, figures, errors = summarise(cases, results)
     totals = {}
     for rate in ("5g0", "2g5", "5g0_n12"):
