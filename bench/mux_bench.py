@@ -244,9 +244,8 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
     # inverter has a capacitor on its output: bare, its edge collapsed the time step at fb edges (ff, by hand)
     lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", "vss vss 0 0"]
 
-    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements.
-    # The phase sources are smooth square waves with no breakpoints: pulse sources put one every 10 ps at 5 GHz,
-    # and at tt and ff the time step collapsed on p0 a few ps after one of them
+    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements;
+    # the phase sources are smooth square waves, where pulse sources put a breakpoint every 10 ps at 5 GHz
     sharpness = 2.2 / (2 * np.pi * case.frequency * EDGE)
     for j in range(PHASES):
         rise = PHASE_START + j * period / PHASES
@@ -327,7 +326,7 @@ def start_of(time, clock, fb, vdd, frequency):
     return Start(edge - 1, to_clock, fb_rises[0] - clock_rises[-1])
 
 
-def plan(case, start, tolerance=0.0):
+def plan(case, start):
     """Pointer schedule from the predicted fb edges, and the run's end just after the last counted cycle."""
     period = 1 / case.frequency
     edges = [start.first_fb(case.frequency)]
