@@ -48,8 +48,8 @@ signoff: all
 clean:
 	rm -rf build
 
-# every jump from every phase at 2.5 and 5.0 GHz with the pointer arrival swept, and the decoder case at N = 12:
-# about five CPU hours a point, so it runs outside CI
+# every jump from every phase at 2.5 and 5.0 GHz with the pointer arrival swept, and the decoder case at N = 12, in
+# 21 decks that run four at a time: about 2.6 CPU hours and 40 minutes at tt wire 1, so it runs outside CI
 mux-full: all
 	$(PYTHON) bench/blocks.py mux_full --corner tt
 

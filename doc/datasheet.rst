@@ -352,9 +352,9 @@ of this table read as in 477a67e. Rows not built (flow) and the rows still open 
      - open
    * - mux_jumps
      - 0 bad jumps
-     - 202 counted as bad
-     - mux, ss wire 2 (no figure at ff)
-     - open
+     - 0
+     - mux, six points
+     - met at six points
    * - ref_spur
      - at most -35 dBc
      - -88.36 dBc
@@ -546,6 +546,85 @@ the worst interpolator device moves it by 0.27 ps (``make steps-sensitivity``, t
 ring's and bias cell's large devices drawn as fingers, 14 to 19 of 20 seeds still failed and the rest gave 3.69 to
 9.82 ps (sign-off run of 97d4e5d). Row phase_step is open.
 
+Phase multiplexer
+-----------------
+
+The multiplexer passes one of the twenty phases to clk_div. The controller's 5-bit pointer is predecoded into five
+high and four low lines, with codes 20 to 31 folded into the lines of phase 0, and each select slice decodes its own
+pair. A register bit in each slice takes its decode on the clk_div rise that follows the divider's load strobe, and
+each slice's enable latch passes that bit only while its own phase is low, so clk_div switches while the old and the
+new phase are both low. Phase j sits in group j mod 5 of the output tree, so every jump of -1 to +3 changes group.
+rst presets phase 0 and clears the others. The multiplexer is a SPICE level of twenty identical slices, one control
+cell and the output tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Devices
+     - Holds
+   * - mux_slice (twenty)
+     - 35
+     - decode gate, register bit, enable latch, gate on the phase
+   * - mux_control
+     - 100
+     - pointer buffers, predecoder, load latch, strobe
+   * - mux_tree
+     - 132
+     - five group gates of four phases, output gate and driver
+
+The mux bench (``python3 bench/blocks.py mux``) drives the multiplexer and the divider with twenty phases through
+plain-device inverters from a supply ramped up under reset. Each jump size runs once in one chain from phase 0 at
+5.0 and 2.5 GHz, and the decoder case (8 to 7 and 7 to 8) at N = 12, with the pointer 1.0 ns after fb. A jump is bad
+when its fb period is more than 2 ps from (N - y/20) T or holds a lost, extra or runt edge. A netlist check that a
+rotation by one phase maps the multiplexer onto itself lets those jumps stand for every phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (+3 jump at 5.0 GHz)
+     - tt wire 1
+     - worst point
+     - run
+   * - old phase rising to the register's output
+     - 52.8 ps
+     - 86.3 ps (ss wire 2)
+     - mux bench, commit 9a2d8d7
+   * - old phase rising to the new enable
+     - 76.4 ps
+     - 109.3 ps (ss wire 2)
+     - mux bench, commit 9a2d8d7
+   * - new enable to the new phase's rising edge
+     - 93.7 ps
+     - 60.8 ps (ss wire 2)
+     - mux bench, commit 9a2d8d7
+   * - bad jumps of 12
+     - 0
+     - 0 at all six points
+     - mux bench, commits 9a2d8d7 and 4413bc0
+
+The full chain (``make mux-full``) runs every jump from every phase at both rates, with the pointer's arrival swept
+from 0.05 to 1.0 ns after fb, and the decoder case, in 21 decks that start from reset and run four at a time. It has
+run at tt wire 1 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Full chain, tt wire 1
+     - Figure
+   * - bad jumps at 5.0 GHz, each size -1 to +3
+     - 0 of 100 (0, 0, 0, 0, 0)
+   * - bad jumps at 2.5 GHz, each size -1 to +3
+     - 0 of 100 (0, 0, 0, 0, 0)
+   * - bad jumps in the decoder case (N = 12, 8 to 7 twice, 7 to 8)
+     - 0 of 3
+   * - worst fb period error
+     - 0.024 ps
+   * - CPU time, wall time
+     - 9,326 s, 2,426 s
+   * - run
+     - mux_full, tt wire 1, commit 7a4f363
+
 Reference spur
 --------------
 
@@ -629,8 +708,8 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
   ``make ring-convergence``), and band 15 within 0.41 %.
-- The mux bench in CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz only, and its operating point fails at
-  ff. ``make mux-full`` has not been run.
+- The mux bench takes 545 to 698 CPU seconds a point (commits 9a2d8d7 and 4413bc0), over its 5-minute budget.
+- ``make mux-full`` has run at tt wire 1 only (commit 7a4f363), not at ss wire 2.
 - Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps at both
   temperature ends, noise bench, sign-off run of 736e200). The bias chain's phase noise at 1 MHz is 0.2 to 2.9 dB
   above the ring's own, where the plan aimed for under a third of it.

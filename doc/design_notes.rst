@@ -362,18 +362,83 @@ Unequal paths through the output tree
    the idle inputs' devices. One series stack per rotation of the inputs made every path 39.0 to 39.5 ps.
 
 Enable latch window
-   Each enable is a latch transparent while its own phase is low, rather than a flop on the falling edge. The register
-   output must then change between about T/20 and 17T/20 after the old phase rises. It changes about 80 ps after at tt,
-   inside that window at 2.5 and 5.26 GHz.
-
-Mux bench too long for CI
-   Every jump from every phase at two rates, with the pointer arrival swept, is about 200 divider cycles of 1,200
-   devices with an edge every 5 ps, about five CPU hours a point. CI runs each jump size once from phase 0 at 5.0 GHz
-   and counts the jumps it does not simulate as bad, so row mux_jumps stays open. The full chain is ``make mux-full``.
+   Each enable is a latch transparent while its own phase is low, rather than a flop on the falling edge. At 5.0 GHz
+   a +3 jump's new phase is low from 70 to 170 ps after the old phase rises, so the new enable must pass its latch
+   before 170 ps.
 
 +3 jump off at ss with doubled wire loads
-   In the CI chain at ss and wire = 2, the fb period after the +3 jump from phase 0 is more than 2 ps from
-   (N - 3/20) T, with no lost, extra or runt edge (mux bench, ss, wire 2). The cause is not found yet.
+   In the first cut's CI chain at ss and wire = 2, the fb period after the +3 jump from phase 0 was more than 2 ps
+   from (N - 3/20) T, with no lost, extra or runt edge (mux bench, ss, wire 2). The register was clocked by clk_div
+   through a NAND and an inverter, and its bit and the enable latch each had a tri-state stage and a reset gate, so
+   the register's output changed about 80 ps after the old phase rose at tt and 1.6 to 1.8 times later at ss with
+   doubled wire loads, and the new enable landed on the new phase's rising edge. The strobe is now one NOR of
+   clk_div_b, a stage ahead of clk_div, and the held load (6-fin stacked pmos). The register bit is one clocked
+   inverter into its storage node, and the enable latch one clocked inverter opened by the phase itself, so the new
+   enable is three stages after clk_div_b instead of eight. Preset and clear act on the keepers, off the selection
+   path. The timing at the six points is in the table below.
+
+Register timing at the handoff
+   The mux bench prints, for the +3 jump from phase 0 to phase 17 at 5.0 GHz, the time from the old phase's rising
+   edge to the new slice's register output (sel_b) and to its enable (en), both at VDD / 2, and the slack from the
+   enable to the new phase's next rising edge. The CI chain's pointer arrives 1.0 ns after fb rises.
+
+   =====  ====  ===========  =========  ==========  ==============================
+   point  wire  register ps  enable ps  slack ps    run
+   =====  ====  ===========  =========  ==========  ==============================
+   tt     1     52.8         76.4       93.7        mux bench, commit 9a2d8d7
+   tt     2     66.0         82.3       87.8        mux bench, commit 9a2d8d7
+   ss     1     69.0         84.8       85.2        mux bench, commit 4413bc0
+   ss     2     86.3         109.3      60.8        mux bench, commit 9a2d8d7
+   ff     1     41.6         74.7       95.4        mux bench, commit 9a2d8d7
+   ff     2     51.6         75.8       94.2        mux bench, commit 4413bc0
+   =====  ====  ===========  =========  ==========  ==============================
+
+   At ff the register changes before the new phase falls, so the enable passes as the latch opens, 70 ps after the
+   old phase rises. At 2.5 GHz the enable waits for the new phase's low time in the same way (145 to 151 ps).
+
+Mux bench in CI
+   CI runs each jump size once in one chain from the reset phase (0 to 17, 18, 18, 17, 15) at 5.0 and 2.5 GHz with
+   N = 10, and the decoder case (0 to 8, then 8 to 7 and 7 to 8) at N = 12, each move 1.0 ns after fb. The decoder
+   case runs at 5.0 GHz, where that arrival leaves the least time before the strobe. A netlist check shows that
+   renaming phase j as j + 1 maps the mux onto itself, so these jumps stand for every phase. The bench places the
+   pointer on fb edges predicted from a short probe and fails when a move lands more than 25 ps from its plan. The
+   load strobe rises 120 to 165 ps after the pointer at 5.0 GHz, least at ss wire 2. The bench takes 545 to 698 CPU
+   seconds a point (six points, commits 9a2d8d7 and 4413bc0), over its 5-minute budget: its 45 ns of simulated time run at about
+   15 CPU s a ns with steps of at most 2 ps. The full chain (``make mux-full``) splits every jump from every phase,
+   with the arrival swept from 0.05 to 1.0 ns, into 21 decks that run four at a time. Each deck starts from reset and
+   reaches its first phase through moves that are not counted; targets 10 to 16 take two, because a single move of
+   +4 to +10 puts the new phase's rising edge before the enable can pass. At tt wire 1 it gave 0 bad jumps of 203 in
+   9,326 CPU seconds and 40 minutes (mux_full, tt wire 1, commit 7a4f363). It was not run at ss wire 2.
+
+Mux bench operating point at ff
+   The operating point of the kit inverters that drove the twenty phases did not converge at ff. The bench now ramps
+   the supply up under reset and starts with ``uic``, as the divider bench does. With ``uic`` a kit inverter's
+   parasitic network collapsed the time step in the ramp, so every bench source drives through an inverter of plain
+   devices.
+
+Time step collapse on p0
+   With the supply ramp the time step collapsed on p0, the phase selected through reset, at tt, ss and ff: at its
+   first edge with steps of up to 10 ps, and at fb's rising edges with steps of 2 ps. Pulse sources also put a
+   breakpoint every 10 ps at 5.0 GHz. Two causes were found by hand on the ff probe deck. The first edge needs steps
+   of at most 2 ps, and the bare output of fb's load inverter collapsed the step at fb edges, which a 1 fF load on it
+   fixed (the same deck without that inverter ran through too). The phases are now smooth square waves with 10 ps
+   edges and no breakpoints, steps are held to 2 ps, and a run whose step collapses is run once more with gear
+   integration.
+
+Rotation check too slow
+   The netlist check compares the flattened mux (about 1,390 devices and capacitors as 6,580 nodes of device,
+   terminal and net) with its copy with phase j renamed j + 1. networkx's VF2++ took 25 s on it. Colour refinement
+   of both graphs side by side leaves every node a colour of its own, so the one map it allows is checked edge by
+   edge, in under 2 s. Where refinement leaves a tie the general search still runs.
+
+Unreset slice powers up selected
+   With slice 0's preset tied to vss (the start-up fault), its register bit powered up selected in the start-up bench
+   at tt wire 1, so reset cleared the other nineteen and the loop started on phase 0 as designed: fb_ok was 1 and the
+   fault was not caught (start-up bench on a patched copy of commit 4413bc0). In the mux alone, ramped up with every
+   phase held low, the bit stored the selection with the pointer at 5, where slice 0 is not decoded, and with the
+   keeper's pmos stack at 2, 3 or 4 fins or its gate's pull-down at 1 to 3 fins with the pointer at 0 (by hand). The
+   keeper's cross-coupled pair settles that way as the supply ramps, whatever the decode. No change of the design was
+   made for the fault.
 
 Start-up time step at vctrl
    A few hundred ps after the supply ramp the step collapsed at vctrl with a 10 ps step limit. A 2 ps limit, the
@@ -751,10 +816,6 @@ Ring frequency against the time step
    9.578 GHz), band 15 within 0.41 %, and 2 ps stays within 0.23 % for 1.1 to 1.4 times the CPU of these decks. The
    ring bench keeps 3 ps because it is already over its CPU budget, so its figures at band 0's top carry up to 0.7 %:
    range_high's worst point (6.10 GHz at ss 125 C wire 2) has 22 % to spare and the divider's margin 26 %.
-
-Phase drivers of the mux bench at ff
-   The mux bench's operating point fails at ff in the kit inverters that drive the twenty phases, so row mux_jumps
-   has no ff figure yet.
 
 Sign-off still over 80 minutes
    The sign-off run of commit 050ce48 took 90 minutes: 4,416 s of rows and 960 s of faults, which signoff runs after

@@ -26,7 +26,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - A select that is only valid within 1 ns of fb can change 80 ps after the old phase rises at 5 GHz, so a +3 jump loses an edge and the period is 20 steps wrong.
      - 5-bit pointer decoded before a transistor register, which loads on the clk_div rise after the divider's load strobe. Each enable is re-latched on its own phase's falling edge.
-     - Mux bench, row mux_jumps. Built. CI simulates the +3 and -1 jumps from phase 0 at 5.0 GHz and counts the other jumps as bad, so the row stays open. Every jump from every phase with the arrival swept, at 2.5 and 5.0 GHz, is ``make mux-full`` and has not been run.
+     - Mux bench, row mux_jumps. Built. CI runs each jump size once in one chain at 5.0 and 2.5 GHz with the pointer 1.0 ns after fb, the latest the flow allows, and the rotation check makes those jumps stand for every phase: 0 bad jumps of 12 at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). The load strobe rises at least 120 ps after the pointer at 5.0 GHz. ``make mux-full`` (every jump from every phase, the arrival swept from 0.05 to 1.0 ns, at 2.5 and 5.0 GHz, and the decoder case) was run once at tt wire 1: 0 bad of 203, worst period error 0.024 ps, 9,326 CPU seconds (mux_full, commit 7a4f363). It was not run at ss wire 2.
    * - R3
      - high
      - A +3 jump gives the divider a 0.85 T period with a 70 ps low time. Lost edges under UP push the ring past the divider's rate and the loop runs to the rail.
@@ -91,7 +91,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - Decoding after the pointer register can pass through code 0 on a 7 to 8 jump (00111 to 01000) and enable phase 0, at N = 12 where phase 0 falls inside the hazard.
      - The pointer is decoded before the register, which loads twenty one-hot bits.
-     - The mux decodes before its register (built). The mux bench case at N = 12 with the 7 to 8 and 8 to 7 jumps is part of ``make mux-full`` and has not been run.
+     - The mux decodes before its register, and codes 20 to 31 are folded into the predecoded lines of phase 0 (built). The mux bench's CI case at N = 12 with the 7 to 8 and 8 to 7 jumps at 5.0 GHz, the pointer 1.0 ns after fb: 0 bad at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). Built.
    * - S3
      - medium
      - Range rows at the window's ends can pass while gain calibration, which counts at vref_lo and vref_hi, can't bracket 2.5 GHz at ff or 5.0 GHz at ss.
@@ -126,7 +126,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - Row mux_jumps counted 201 of 203 jumps as bad and the mux bench failed its operating point at ff.
      - Every jump size from each phase whose path differs, at 2.5 and 5.0 GHz, with a netlist check of the rotation.
-     - Not built yet; row mux_jumps is listed.
+     - CI simulates every jump size once from the reset phase at 2.5 and 5.0 GHz with the latest pointer arrival, and the mux bench fails outright unless the netlist check shows that a rotation by one phase maps the mux onto itself. The bench ramps the supply up under reset with ``uic``, which mends the operating point at ff. Row mux_jumps: 0 bad jumps at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). ``make mux-full`` at tt wire 1: 0 bad of 203 (commit 7a4f363), not run at ss wire 2. Built.
    * - F7
      - medium
      - The detector's reset pulse was 87 to 92 ps at tt and above 100 ps at ss, so up/down mismatch acted for long each cycle.
@@ -166,7 +166,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The mux grouped four consecutive phases, so the jumps from one phase could not stand for the others.
      - Phase j in group j mod 5, with a netlist check of the rotation.
-     - Not built yet; row mux_jumps is listed.
+     - The mux is twenty identical select slices, a control cell and an output tree whose group gates and output gate are one series stack a rotation of their inputs. The mux bench flattens the SPICE level with the leaf netlists, renames phase j as j + 1 and tests by graph isomorphism (device kind and size, terminal roles, drain and source alike, every port held) that the result is the same circuit; each slice's pins on the predecoded lines and the reset ties get nets of their own for the comparison, because they hold still while the phases run. The check passes on the mux and fails without that cut; unit tests on small netlists cover a resized device, a swapped terminal, unrotated stacks and garbled input. Built.
    * - C1
      - high
      - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
@@ -180,8 +180,8 @@ The status column says whether that test or run is built and run in the sign-off
    * - C3
      - high
      - The mux register's output lands about 80 ps after its clock at tt and 1.6 to 1.8 times later at ss with doubled wire loads, on the new phase's rising edge of a +3 jump.
-     - Centre the register's output change in the 70 to 170 ps window at every corner; start the mux bench with a supply ramp under reset.
-     - Row mux_jumps. Not changed yet; listed.
+     - The register is clocked from clk_div_b, a stage ahead of clk_div, through one NOR with 6-fin pmos, its bit is one clocked inverter, and each enable latch is one clocked inverter opened by its own phase, so the new enable is three stages after clk_div_b instead of eight. The mux bench starts with a supply ramp under reset.
+     - Mux bench figures ``register_ps``, ``enable_ps`` and ``enable_slack_ps`` for the +3 jump at 5.0 GHz: the register changes 41.6 ps (ff wire 1) to 86.3 ps (ss wire 2) after the old phase rises and the new enable passes 74.7 to 109.3 ps after it, at least 60.8 ps before the new phase rises (design notes). Row mux_jumps: 0 bad jumps at all six points. Built. The arrival sweep is in ``make mux-full`` at tt wire 1 only.
    * - C4
      - medium
      - With the jumps on, a 20 ps start makes the agreement measure read the anchor's error rather than the model's.

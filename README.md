@@ -90,7 +90,7 @@ open stand in `signoff/pending`.
 | power | at most 20 mW | 4.31 mW | loop, tt wire 2 | met |
 | model_agreement | at most 20 % | 15.9 % | loop, ss wire 2, without the modulator's jumps | met at six points |
 | model_agreement_gain | at most 20 % | 32.3 % | loop, tt wire 1 (0.4 to 22.5 % at the other five points) | open |
-| mux_jumps | 0 bad jumps | 202 counted as bad | mux, ss wire 2 (no figure at ff) | open |
+| mux_jumps | 0 bad jumps | 0 | mux, six points | met |
 | ref_spur | at most -35 dBc | -88.36 dBc | spur, ss 125 C wire 2 | met at 12 points |
 | phase_step | at most 3.0 ps | no figure (seeds that fail) | steps, six points | open after three attempts |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
@@ -108,7 +108,10 @@ open stand in `signoff/pending`.
 | ring | SPICE | vbn vbp band3..band0 ph0..ph9 vdd vss |
 | interp | xschem | a b out vdd vss |
 | phases | SPICE | ph0..ph9 p0..p19 vdd vss |
-| mux | xschem | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
+| mux_slice | xschem | p high_b low_b preset clear strobe strobe_b gated_b vdd vss |
+| mux_control | xschem | ptr4..ptr0 load rst clk_div clk_div_b high_b0..high_b4 low_b0..low_b3 strobe strobe_b vdd vss |
+| mux_tree | xschem | gated_b0..gated_b19 clk_div_b clk_div vdd vss |
+| mux | SPICE: twenty slices, the control cell and the tree | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
 | ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
 | pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
@@ -132,7 +135,7 @@ target frequency) are in `bench/characterise.py`, and the steps bench's mismatch
 | Bench | What it runs | Figures |
 |---|---|---|
 | ring | bias, ring and its real tap loads (interpolators and mux inputs), 16 bands at the control window's ends and at the calibration taps, then the pump at the point and the loop model on that tuning after the RTL's calibration over every band and N | f_low_ghz f_high_ghz overlap_min cal_low_ghz cal_high_ghz gain_min gain_max count_diff_min step_span_ratio bw_min_mhz bw_max_mhz peaking_db icp_min icp_max |
-| mux | mux and divider driven by twenty phases through kit inverters, every jump -1 to +3 from every phase in one run, pointer arrival swept, 2.5 and 5.0 GHz, and the decoder case at N = 12 | bad_jumps |
+| mux | mux and divider driven by twenty phases through plain-device inverters from a supply ramped up under reset: the netlist check that a rotation by one phase maps the mux onto itself, then each jump size -1 to +3 once in one chain at 5.0 and 2.5 GHz and the decoder case at N = 12, the pointer 1.0 ns after fb (`make mux-full`: every jump from every phase with the arrival swept, in 21 decks four at a time) | bad_jumps, register_ps, enable_ps, enable_slack_ps, rotation_ok |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the ring held at 16 points of its cycle, of the bias cell referred to vctrl, and of the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz, ring power and figure of merit |
