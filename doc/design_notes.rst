@@ -431,6 +431,12 @@ Rotation check too slow
    of both graphs side by side leaves every node a colour of its own, so the one map it allows is checked edge by
    edge, in under 2 s. Where refinement leaves a tie the general search still runs.
 
+Mux input load in the ring decks
+   A select slice's phase input drives 4 nmos and 5 pmos fins: its inverter (1 and 1), the enable latch's pmos clock
+   (2) and keeper clock (1 nmos) and the gate on the phase (2 and 2), one pmos fin more than the first cut's slice.
+   The one-inverter stand-in of the ring and steps benches was changed to match. Those benches were not run again
+   with it.
+
 Unreset slice powers up selected
    With slice 0's preset tied to vss (the start-up fault), its register bit powered up selected in the start-up bench
    at tt wire 1, so reset cleared the other nineteen and the loop started on phase 0 as designed: fb_ok was 1 and the

@@ -56,7 +56,7 @@ C {lab_pin.sym} 2280 0 0 0 {name=l37 lab=ptr0}
 C {lab_pin.sym} 2320 -30 0 1 {name=l38 lab=ptr0_b}
 C {lab_pin.sym} 2320 0 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 2320 30 0 1 {name=l40 lab=vss}
-T {high_b0: codes 0 to 3 and 20 to 31 (ptr4 and ptr3 or ptr2), so the slices of phase 0 to 3 need no wrap input} 0 200 0 0 0.2 0.2 {}
+T {high_b0: codes 0 to 3 and 20 to 31 (ptr4 and ptr3 or ptr2); with low_b0 it sends codes 20 to 31 to phase 0, so no slice needs a wrap input} 0 200 0 0 0.2 0.2 {}
 C {nfet_lvt.sym} 0 300 0 0 {name=Nh0n1 l=20n nfin=1}
 C {lab_pin.sym} -20 300 0 0 {name=l41 lab=ptr4_b}
 C {lab_pin.sym} 20 270 0 1 {name=l42 lab=high_b0}
@@ -495,7 +495,7 @@ C {lab_pin.sym} -20 3600 0 0 {name=l377 lab=load_hold_b}
 C {lab_pin.sym} 20 3570 0 1 {name=l378 lab=strobe_s}
 C {lab_pin.sym} 20 3600 0 1 {name=l379 lab=vdd}
 C {lab_pin.sym} 20 3630 0 1 {name=l380 lab=vdd}
-T {nfin=6: the strobe reaches twenty register bits (60 fins) and its rise starts every selection, so it is the strongest stage that clk_div_b can drive} 40 3640 0 0 0.2 0.2 {}
+T {nfin=6: the strobe reaches twenty register bits (40 nmos and 20 pmos fins) and its rise starts every selection} 40 3640 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 700 3600 0 0 {name=Ns2 l=20n nfin=6}
 C {lab_pin.sym} 680 3600 0 0 {name=l381 lab=clk_div_b}
 C {lab_pin.sym} 720 3570 0 1 {name=l382 lab=strobe}

@@ -10,7 +10,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=high_b}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=dec_s}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=vdd}
-T {nfin=1: the lines settle a nanosecond before the strobe} 40 40 0 0 0.2 0.2 {}
+T {nfin=1: the lines settle at least 120 ps before load rises, a clock ahead of the strobe} 40 40 0 0 0.2 0.2 {}
 C {pfet_lvt.sym} 700 0 0 0 {name=Nd2 l=20n nfin=1}
 C {lab_pin.sym} 680 0 0 0 {name=l5 lab=low_b}
 C {lab_pin.sym} 720 -30 0 1 {name=l6 lab=dec}
