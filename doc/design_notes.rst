@@ -394,7 +394,8 @@ Register timing at the handoff
    =====  ====  ===========  =========  ==========  ==============================
 
    At ff the register changes before the new phase falls, so the enable passes as the latch opens, 70 ps after the
-   old phase rises. At 2.5 GHz the enable waits for the new phase's low time in the same way (145 to 151 ps).
+   old phase rises. At 2.5 GHz the enable waits for the new phase's low time in the same way, 145 to 151 ps after
+   the old phase rises (mux bench, six points).
 
 Mux bench in CI
    CI runs each jump size once in one chain from the reset phase (0 to 17, 18, 18, 17, 15) at 5.0 and 2.5 GHz with
@@ -402,7 +403,7 @@ Mux bench in CI
    case runs at 5.0 GHz, where that arrival leaves the least time before the strobe. A netlist check shows that
    renaming phase j as j + 1 maps the mux onto itself, so these jumps stand for every phase. The bench places the
    pointer on fb edges predicted from a short probe and fails when a move lands more than 25 ps from its plan. The
-   load strobe rises 120 to 165 ps after the pointer at 5.0 GHz, least at ss wire 2. The bench takes 545 to 698 CPU
+   load strobe rises 120 to 165 ps after the pointer at 5.0 GHz, least at ss wire 2 (mux bench, six points). The bench takes 545 to 698 CPU
    seconds a point (six points, commits 9a2d8d7 and 4413bc0), over its 5-minute budget: its 45 ns of simulated time run at about
    15 CPU s a ns with steps of at most 2 ps. The full chain (``make mux-full``) splits every jump from every phase,
    with the arrival swept from 0.05 to 1.0 ns, into 21 decks that run four at a time. Each deck starts from reset and
