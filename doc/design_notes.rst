@@ -850,7 +850,12 @@ Agreement taken on two runs from one saved state
    settling prefix was 6 of its 50 ns, so paying it once saves little, and the second run's ten cycles are the cost.
 
 Model agreement with the ring drawn as fingers
-   @@FINGERS@@
+   With the ring stage's devices of 30 fins and more drawn as fingers (nfin 4 or 3 with m, by hand on a copy at tt
+   wire 1, leaf-cell mux of commit 52e375d), the two-run figures read 6.23 % and 5.96 % against 5.79 % and 8.93 % with
+   the committed devices: model_err_pct moved 0.44 points and model_gain_err_pct 2.97, against 62.6 points for the
+   gain figure with one run. The transistors' half difference ended 9.96 against 10.23 ps while the model's moved
+   0.004 ps, so about 0.3 ps of the transistors' correction, 3 % of it, is what the figure can resolve at tt. The
+   review's mark was 2 points.
 
 Ring frequency against the time step
    With a 2 ps maximum step the loop's probe read the ring 4.2 % faster than the fit from the ring bench (3 ps) at the

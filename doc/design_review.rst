@@ -106,7 +106,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The loop bench's ten transistor cycles never moved the multiplexer, so the pump's answer to a 10 ps edge move was never seen in a closed transistor loop.
      - The fixed modulator input at 62/32 through the register block's test overrides, written before the first reference edge, and the loop bench decodes the pointer each fb period and gives the model the same jumps.
-     - Built and run. The loop bench's ten cycles run with the fixed input at 62/32 and a reference source without breakpoints, in two runs from one saved state (D3), and the pointer makes the jumps +1, +3, +2 and +2 from the sixth cycle on in both runs (tt, ss and ff by hand). The first two tries collapsed the time step at ff or left the divider without a whole period in the long probe (design notes, Jumps in the whole transistor loop). @@F2@@
+     - Built and run. The loop bench's ten cycles run with the fixed input at 62/32 and a reference source without breakpoints, in two runs from one saved state (D3), and the pointer makes the jumps +1, +3, +2 and +2 from the sixth cycle on in both runs (tt, ss and ff by hand). The first two tries collapsed the time step at ff or left the divider without a whole period in the long probe (design notes, Jumps in the whole transistor loop). By hand on the leaf-cell mux (commit 52e375d): count_err 0 at tt wire 1, ff wire 1 and ss wire 2, and the first correction's charge, taken on the two runs' difference, +0.20, +0.64 and +0.52 fC, of the start's sign.
    * - F3
      - high
      - The sign-off took 4,182 s of rows and 452 s of fault with under half of the benches, and the loop's points started last.
@@ -201,7 +201,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The loop bench's agreement figures could not resolve 20 %: drawing the ring's devices as fingers moved its speed by 0.01 % and model_gain_err_pct from 32.3 to 94.9 %, because 1e-4 of speed is about the loop's answer to a 20 ps start over ten cycles.
      - Two runs from one state saved near lock, started 20 ps before and after it, transistors and model alike, with the agreement on half their difference.
-     - Loop bench, rows model_agreement and model_agreement_gain. Built: the lock run saves its state with wrnodev, and both runs start from it with the controller brought up again in its test overrides (design notes, Agreement taken on two runs from one saved state). Test ``test_agreement_on_two_runs_with_a_shared_drift`` gives the drift-free figures from two synthetic runs with an added common drift. @@D3@@
+     - Loop bench, rows model_agreement and model_agreement_gain. Built: the lock run saves its state with wrnodev, and both runs start from it with the controller brought up again in its test overrides (design notes, Agreement taken on two runs from one saved state). Test ``test_agreement_on_two_runs_with_a_shared_drift`` gives the drift-free figures from two synthetic runs with an added common drift. By hand (leaf-cell mux of commit 52e375d): model_err_pct 5.79, 4.63 and 4.21 % and model_gain_err_pct 8.93, 7.55 and 7.68 % at tt wire 1, ff wire 1 and ss wire 2. With the ring's devices as fingers at tt wire 1 the figures read 6.23 and 5.96 %: 0.44 and 2.97 points from the committed devices, so the gain figure misses the 2-point mark by a point (design notes, Model agreement with the ring drawn as fingers).
    * - D5
      - medium
      - The jitter row ran at tt 25 C, ss 125 C and ff -40 C, but the least bandwidth is at ss and -40 C, where the in-band ring and bias noise is least suppressed, about 3.3 ps by hand. The rails' own sensitivity was never kicked.
@@ -211,4 +211,4 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - ngspice can neither fork a run nor restore the co-simulated controller, so the second run of D3 would repeat the settling prefix.
      - Both runs start from the analog state written in the lock run, with the controller brought up again in its test overrides.
-     - Loop bench CPU a point. Built: the prefix (two probes and the lock run) is paid once, about 6 CPU minutes, but each run's ten cycles are 37 ns of the whole loop at 3 ps steps, about 12 CPU minutes, so the bench takes about 30 CPU minutes a point against its budget of 22. @@E3@@
+     - Loop bench CPU a point. Built: the prefix (two probes and the lock run) is paid once, about 6 CPU minutes, but each run's ten cycles are 37 ns of the whole loop at 3 ps steps, about 12 CPU minutes, so the bench takes about 30 CPU minutes a point against its budget of 22. By hand, with six to nine runs at once: 25.8 (ss wire 2), 29.2 (tt wire 1) and 31.7 (ff wire 1) CPU minutes.

@@ -157,3 +157,7 @@ noise 2.3 to 2.9 at twelve points (3.5), steps 4.9 to 5.4 (6), startup 2.3 to 2.
 points that run (5), spur 1.5 to 2.4 at twelve points (2.5), div 1.0 to 1.3 (1.5) and logic 0.7 (1), 315 CPU minutes
 in all. The rows took 2,448 s, the faults 257 s, and the whole `.ci/run` 2,709 s (45 minutes). The same benches have
 run 2.6 times slower on one machine than on another, so CPU times from different runs compare only roughly.
+Since then the loop bench runs its ten cycles twice from a saved state with the modulator's jumps and the mux bench
+chains every jump size on the leaf-cell mux. By hand, with six to nine runs at once on the machine, the loop bench
+took 25.8 to 31.7 CPU minutes a point (ss wire 2, tt wire 1 and ff wire 1), each of its two runs being 37 ns of the
+whole transistor loop at 3 ps steps, and the mux bench 9.1 to 11.6 (six points), both over their budgets.
