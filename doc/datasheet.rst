@@ -605,25 +605,32 @@ rotation by one phase maps the multiplexer onto itself lets those jumps stand fo
 
 The full chain (``make mux-full``) runs every jump from every phase at both rates, with the pointer's arrival swept
 from 0.05 to 1.0 ns after fb, and the decoder case, in 21 decks that start from reset and run four at a time. It has
-run at tt wire 1 only.
+run at tt wire 1 and ss wire 2.
 
 .. list-table::
    :header-rows: 1
 
-   * - Full chain, tt wire 1
-     - Figure
+   * - Full chain
+     - tt wire 1
+     - ss wire 2
    * - bad jumps at 5.0 GHz, each size -1 to +3
+     - 0 of 100 (0, 0, 0, 0, 0)
      - 0 of 100 (0, 0, 0, 0, 0)
    * - bad jumps at 2.5 GHz, each size -1 to +3
      - 0 of 100 (0, 0, 0, 0, 0)
+     - 0 of 100 (0, 0, 0, 0, 0)
    * - bad jumps in the decoder case (N = 12, 8 to 7 twice, 7 to 8)
+     - 0 of 3
      - 0 of 3
    * - worst fb period error
      - 0.024 ps
+     - 0.015 ps
    * - CPU time, wall time
      - 9,326 s, 2,426 s
+     - 7,461 s, 1,934 s
    * - run
      - mux_full, tt wire 1, commit 7a4f363
+     - mux_full, ss wire 2, commit 2c2ccde
 
 Reference spur
 --------------
@@ -709,7 +716,7 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
   ``make ring-convergence``), and band 15 within 0.41 %.
 - The mux bench takes 545 to 698 CPU seconds a point (commits 9a2d8d7 and 4413bc0), over its 5-minute budget.
-- ``make mux-full`` has run at tt wire 1 only (commit 7a4f363), not at ss wire 2.
+- ``make mux-full`` has run at tt wire 1 (commit 7a4f363) and ss wire 2 (commit 2c2ccde) only.
 - Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps at both
   temperature ends, noise bench, sign-off run of 736e200). The bias chain's phase noise at 1 MHz is 0.2 to 2.9 dB
   above the ring's own, where the plan aimed for under a third of it.

@@ -409,7 +409,8 @@ Mux bench in CI
    with the arrival swept from 0.05 to 1.0 ns, into 21 decks that run four at a time. Each deck starts from reset and
    reaches its first phase through moves that are not counted; targets 10 to 16 take two, because a single move of
    +4 to +10 puts the new phase's rising edge before the enable can pass. At tt wire 1 it gave 0 bad jumps of 203 in
-   9,326 CPU seconds and 40 minutes (mux_full, tt wire 1, commit 7a4f363). It was not run at ss wire 2.
+   9,326 CPU seconds and 40 minutes (mux_full, tt wire 1, commit 7a4f363), and at ss wire 2 0 bad of 203 in
+   7,461 CPU seconds and 32 minutes (mux_full, ss wire 2, commit 2c2ccde).
 
 Mux bench operating point at ff
    The operating point of the kit inverters that drove the twenty phases did not converge at ff. The bench now ramps

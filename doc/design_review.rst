@@ -26,7 +26,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - A select that is only valid within 1 ns of fb can change 80 ps after the old phase rises at 5 GHz, so a +3 jump loses an edge and the period is 20 steps wrong.
      - 5-bit pointer decoded before a transistor register, which loads on the clk_div rise after the divider's load strobe. Each enable is re-latched on its own phase's falling edge.
-     - Mux bench, row mux_jumps. Built. CI runs each jump size once in one chain at 5.0 and 2.5 GHz with the pointer 1.0 ns after fb, the latest the flow allows, and the rotation check makes those jumps stand for every phase: 0 bad jumps of 12 at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). The load strobe rises at least 120 ps after the pointer at 5.0 GHz. ``make mux-full`` (every jump from every phase, the arrival swept from 0.05 to 1.0 ns, at 2.5 and 5.0 GHz, and the decoder case) was run once at tt wire 1: 0 bad of 203, worst period error 0.024 ps, 9,326 CPU seconds (mux_full, commit 7a4f363). It was not run at ss wire 2.
+     - Mux bench, row mux_jumps. Built. CI runs each jump size once in one chain at 5.0 and 2.5 GHz with the pointer 1.0 ns after fb, the latest the flow allows, and the rotation check makes those jumps stand for every phase: 0 bad jumps of 12 at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). The load strobe rises at least 120 ps after the pointer at 5.0 GHz. ``make mux-full`` (every jump from every phase, the arrival swept from 0.05 to 1.0 ns, at 2.5 and 5.0 GHz, and the decoder case) was run once at tt wire 1: 0 bad of 203, worst period error 0.024 ps, 9,326 CPU seconds (mux_full, commit 7a4f363), and at ss wire 2 0 bad of 203, worst period error 0.015 ps (mux_full, commit 2c2ccde).
    * - R3
      - high
      - A +3 jump gives the divider a 0.85 T period with a 70 ps low time. Lost edges under UP push the ring past the divider's rate and the loop runs to the rail.
@@ -126,7 +126,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - Row mux_jumps counted 201 of 203 jumps as bad and the mux bench failed its operating point at ff.
      - Every jump size from each phase whose path differs, at 2.5 and 5.0 GHz, with a netlist check of the rotation.
-     - CI simulates every jump size once from the reset phase at 2.5 and 5.0 GHz with the latest pointer arrival, and the mux bench fails outright unless the netlist check shows that a rotation by one phase maps the mux onto itself. The bench ramps the supply up under reset with ``uic``, which mends the operating point at ff. Row mux_jumps: 0 bad jumps at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). ``make mux-full`` at tt wire 1: 0 bad of 203 (commit 7a4f363), not run at ss wire 2. Built.
+     - CI simulates every jump size once from the reset phase at 2.5 and 5.0 GHz with the latest pointer arrival, and the mux bench fails outright unless the netlist check shows that a rotation by one phase maps the mux onto itself. The bench ramps the supply up under reset with ``uic``, which mends the operating point at ff. Row mux_jumps: 0 bad jumps at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). ``make mux-full``: 0 bad of 203 at tt wire 1 (commit 7a4f363) and 0 bad of 203 at ss wire 2 (commit 2c2ccde). Built.
    * - F7
      - medium
      - The detector's reset pulse was 87 to 92 ps at tt and above 100 ps at ss, so up/down mismatch acted for long each cycle.
@@ -181,7 +181,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The mux register's output lands about 80 ps after its clock at tt and 1.6 to 1.8 times later at ss with doubled wire loads, on the new phase's rising edge of a +3 jump.
      - The register is clocked from clk_div_b, a stage ahead of clk_div, through one NOR with 6-fin pmos, its bit is one clocked inverter, and each enable latch is one clocked inverter opened by its own phase, so the new enable is three stages after clk_div_b instead of eight. The mux bench starts with a supply ramp under reset.
-     - Mux bench figures ``register_ps``, ``enable_ps`` and ``enable_slack_ps`` for the +3 jump at 5.0 GHz: the register changes 41.6 ps (ff wire 1) to 86.3 ps (ss wire 2) after the old phase rises and the new enable passes 74.7 to 109.3 ps after it, at least 60.8 ps before the new phase rises (design notes). Row mux_jumps: 0 bad jumps at all six points. Built. The arrival sweep is in ``make mux-full`` at tt wire 1 only.
+     - Mux bench figures ``register_ps``, ``enable_ps`` and ``enable_slack_ps`` for the +3 jump at 5.0 GHz: the register changes 41.6 ps (ff wire 1) to 86.3 ps (ss wire 2) after the old phase rises and the new enable passes 74.7 to 109.3 ps after it, at least 60.8 ps before the new phase rises (design notes). Row mux_jumps: 0 bad jumps at all six points. Built. The arrival sweep is in ``make mux-full`` at tt wire 1 and ss wire 2 only.
    * - C4
      - medium
      - With the jumps on, a 20 ps start makes the agreement measure read the anchor's error rather than the model's.
