@@ -335,7 +335,7 @@ open stand in ``signoff/pending``.
    * - lock_count, lock_sign
      - count error 0, right sign
      - 0 and 1
-     - loop, two runs with the modulator's jumps, tt wire 1, ss wire 2 and ff wire 1 by hand (leaf-cell mux)
+     - loop, two runs with the modulator's jumps, six points by hand (leaf-cell mux)
      - met
    * - power
      - at most 20 mW
@@ -345,13 +345,13 @@ open stand in ``signoff/pending``.
    * - model_agreement
      - at most 20 %
      - 5.79 %
-     - loop, half the difference of two runs with the jumps, tt wire 1 (4.63 % at ff wire 1, 4.21 % at ss wire 2), by hand
-     - met where run
+     - loop, half the difference of two runs with the jumps, tt wire 1 (3.39 to 4.63 % at the other five points), by hand
+     - met at six points
    * - model_agreement_gain
      - at most 20 %
      - 8.93 %
-     - loop, as above, tt wire 1 (7.55 % at ff wire 1, 7.68 % at ss wire 2), by hand
-     - met where run
+     - loop, as above, tt wire 1 (1.53 to 7.81 % at the other five points), by hand
+     - met at six points
    * - mux_jumps
      - 0 bad jumps
      - 0
@@ -700,10 +700,10 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   the runs, in which it cancels.
 - At tt the pump's dummy falls about 100 mV under vctrl (0.268 V) within 9 ns of its last pulse in the loop bench's
   lock run, so the first pulse after it gives about -3 fC in both runs, more than a 20 ps error's 0.4 fC. Row
-  lock_sign takes the two runs' difference (+0.20 fC at tt wire 1). At ss wire 2 and ff wire 1, with vctrl at 0.38
-  and 0.44 V, each run's first pulse has its start's sign. The cause is not found (design notes).
-- The loop bench takes about 26 to 32 CPU minutes a point (tt wire 1, ss wire 2 and ff wire 1 by hand, several runs
-  at once), over the 22 of its budget: each of the two runs is 37 ns of the whole transistor loop at 3 ps steps.
+  lock_sign takes the two runs' difference (+0.20 fC at tt wire 1 and 2). At ss and ff, with vctrl at 0.37 to 0.45 V,
+  each run's first pulse has its start's sign. The cause is not found (design notes).
+- The loop bench takes 24.4 to 31.7 CPU minutes a point (six points by hand, six to nine runs at once), over the 22 of
+  its budget: each of the two runs is 37 ns of the whole transistor loop at 3 ps steps.
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
   100 ps budget at ss. A shorter reset path of the kit flops and three cuts of a detector of plain devices (72 to
   77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole

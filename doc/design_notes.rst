@@ -349,7 +349,7 @@ Counter started from a random state after reset
    both control voltages (tt wire 2, by hand) now both count 0, 1, 2 from the release and give their first fb edge
    within 10 ps of each other, and the whole loop bench at tt wire 2 (by hand) gives count error 0, the right sign and
    model_err_pct 2.1 %. The divider bench gives the same margins as before, 1.42 at ff wire 1 and 1.26 at ss wire 2,
-   and the mux preset fault still gives fb_ok 0 at tt wire 1 (by hand). The start-up bench would not have shown the
+   and the mux preset fault of that mux still gave fb_ok 0 at tt wire 1 (by hand). The start-up bench would not have shown the
    fault: with the old divider netlisted into its decks from the sign-off run of commit 477a67e (tt and ff wire 1, ss
    wire 2, by hand) the count started from 0 and the first fb edge came 4 ring rises after the release, as with the
    new one; only the loop bench, whose ring runs through the reset, started it elsewhere.
@@ -446,7 +446,9 @@ Unreset slice powers up selected
    phase held low, the bit stored the selection with the pointer at 5, where slice 0 is not decoded, and with the
    keeper's pmos stack at 2, 3 or 4 fins or its gate's pull-down at 1 to 3 fins with the pointer at 0 (by hand). The
    keeper's cross-coupled pair settles that way as the supply ramps, whatever the decode. No change of the design was
-   made for the fault.
+   made for the fault. The start-up fault is now slices 1 to 19 written with slice 0's ties, rst on their
+   preset pins and vss on their clear pins, so that reset selects every phase: the start-up bench on a patched copy
+   gave fb_ok 0 at tt wire 1 and 2 (by hand, after the merge of the leaf-cell mux).
 
 Start-up time step at vctrl
    A few hundred ps after the supply ramp the step collapsed at vctrl with a 10 ps step limit. A 2 ps limit, the

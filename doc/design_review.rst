@@ -36,7 +36,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - At power-up the ring is stopped, so nothing clocked by fb can reset itself, and an unreset mux can hold clk_div stuck.
      - Asynchronous reset of the clk_fb domain, mux preset to phase 0, divider reset, released in order, with a reset synchroniser on clk_fb. The divider's reset also holds the middle node of each counter flop, which sits in its evaluate phase through reset, so the count starts from 0 at any ring speed (design notes, Divider).
-     - Rows startup and startup_tt (startup bench, no initial condition on any flop) and the first circuit fault (mux preset left open), aimed at row startup_tt so that it reruns two points. Built. Row logic_reset: the Icarus reset test of the whole controller with clk_fb held at 0 and at 1 (``make -C rtl reset``). Built, 0 unknown outputs.
+     - Rows startup and startup_tt (startup bench, no initial condition on any flop) and the first circuit fault (slices 1 to 19 of the mux preset by rst like slice 0, so reset selects every phase), aimed at row startup_tt so that it reruns two points. Built: the start-up bench on a patched copy gives fb_ok 0 at tt wire 1 and 2 (by hand). With slice 0's preset left open instead, as in the earlier mux, it gave fb_ok 1 (design notes, Unreset slice powers up selected). Row logic_reset: the Icarus reset test of the whole controller with clk_fb held at 0 and at 1 (``make -C rtl reset``). Built, 0 unknown outputs.
    * - R5
      - high
      - The first-cut filter peaked 1.61 dB at ff and 2.0 dB with a -28 % gain error.

@@ -46,7 +46,7 @@ is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` inst
 `requirements.txt`, builds, runs `make test`, then the whole sign-off.
 
 The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
-to fail: the mux's preset left off rst (row startup_tt, the start-up bench at tt alone), the sequencer's calibration
+to fail: the mux's slices 1 to 19 preset by rst like slice 0 (row startup_tt, the start-up bench at tt alone), the sequencer's calibration
 taps swapped (row logic_bench) and the loop filter's two capacitor values swapped (row lock_tt, model bench).
 
 Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
@@ -59,7 +59,9 @@ The figures are from the sign-off run of commit 477a67e on a clean clone (signof
 each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
 scaled for noise, the fixed share low-passed and the divider's counter reset in full. The same table is in the
 datasheet. The jitter, steps and spur rows are from the sign-off run of 736e200 on a clean clone, in which the jitter row
-runs at both temperature ends and every other row of this table read as in 477a67e. Rows not built (flow) and the rows still
+runs at both temperature ends and every other row of this table read as in 477a67e. The loop and mux rows are from
+the benches as now built (two loop runs with the modulator's jumps, the mux as leaf cells), run by hand at the points
+named. Rows not built (flow) and the rows still
 open stand in `signoff/pending`.
 
 | Row | Limit | Worst figure | Bench, point | Status |
@@ -86,10 +88,10 @@ open stand in `signoff/pending`.
 | lock_window | at least 0 mV | 57.9 mV | model, ss wire 1 | met |
 | lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
-| lock_count, lock_sign | count error 0, right sign | 0 and 1 | loop, six points | met |
+| lock_count, lock_sign | count error 0, right sign | 0 and 1 | loop, two runs with the modulator's jumps, six points by hand | met |
 | power | at most 20 mW | 4.31 mW | loop, tt wire 2 | met |
-| model_agreement | at most 20 % | 15.9 % | loop, ss wire 2, without the modulator's jumps | met at six points |
-| model_agreement_gain | at most 20 % | 32.3 % | loop, tt wire 1 (0.4 to 22.5 % at the other five points) | open |
+| model_agreement | at most 20 % | 5.79 % | loop, half the difference of two runs with the jumps, tt wire 1 (3.39 to 4.63 % at the other five points), by hand | met at six points |
+| model_agreement_gain | at most 20 % | 8.93 % | loop, as above, tt wire 1 (1.53 to 7.81 % at the other five points), by hand | met at six points |
 | mux_jumps | 0 bad jumps | 0 | mux, six points | met |
 | ref_spur | at most -35 dBc | -88.36 dBc | spur, ss 125 C wire 2 | met at 12 points |
 | phase_step | at most 3.0 ps | no figure (seeds that fail) | steps, six points | open after three attempts |
@@ -159,5 +161,5 @@ in all. The rows took 2,448 s, the faults 257 s, and the whole `.ci/run` 2,709 s
 run 2.6 times slower on one machine than on another, so CPU times from different runs compare only roughly.
 Since then the loop bench runs its ten cycles twice from a saved state with the modulator's jumps and the mux bench
 chains every jump size on the leaf-cell mux. By hand, with six to nine runs at once on the machine, the loop bench
-took 25.8 to 31.7 CPU minutes a point (ss wire 2, tt wire 1 and ff wire 1), each of its two runs being 37 ns of the
-whole transistor loop at 3 ps steps, and the mux bench 9.1 to 11.6 (six points), both over their budgets.
+took 24.4 to 31.7 CPU minutes a point (six points), each of its two runs being 37 ns of the whole transistor loop at
+3 ps steps, and the mux bench 9.1 to 11.6 (six points), both over their budgets.
