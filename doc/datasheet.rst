@@ -537,7 +537,7 @@ The steps bench (``python3 bench/blocks.py steps``) runs the bias cell, the ring
 mux's input load at the band and control voltage of 5.0 GHz with 1 ps steps. A seed-free run sets the reference
 state, and each of 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers, on every
 transistor) starts from it, retuned to 5.0 GHz. The twenty rising steps are measured in index order, signed, and
-step_err_ps is the largest |step - 10 ps| over steps and seeds. It is printed only when every seed gives all twenty
+step_err_ps is the largest absolute difference of a step from 10 ps over steps and seeds. It is printed only when every seed gives all twenty
 steps.
 
 With the committed devices no point has a figure: 20 of 20 seeds fail at tt wire 1 and 2 and 19 of 20 at ss and ff, the one left at ss and ff being 6.29 to 12.77 ps off (sign-off run of 5e225b9). Without

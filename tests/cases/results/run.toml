@@ -1,0 +1,2 @@
+commit = "0000000"
+verdict = "SIGNOFF OPEN spreadclock"

@@ -1,0 +1,119 @@
+import importlib.util
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "results"
+
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+
+def lines(folder=CASES):
+    rows = results.read_rows()
+    found = results.read_table(Path(folder) / "table.md", rows)
+    return results.table(results.count_points(Path(folder) / "values.csv", found), results.read_pending(CASES / "pending"))
+
+
+def copy_cases(tmp_path):
+    folder = tmp_path / "source"
+    shutil.copytree(CASES, folder)
+    return folder
+
+
+def test_known_table():
+    assert lines() == [
+        ["lock_count_tt", "at most 0 cycles", "0 cycles", "loop bench, whole loop on the schematic, tt wire 1",
+         "met at 2 points"],
+        ["lock_count", "at most 0 cycles", "1 cycles (0 to 1)", "loop bench, whole loop on the schematic, ss wire 2",
+         "missed at 3 points, open (three attempts)"],
+        ["jitter", "at most 4 ps rms", "2.83 ps rms (2.44 to 2.83)",
+         "noise bench, schematic, an estimate, ss -40 C wire 2", "met at 2 points"],
+    ]
+
+
+def test_shared_text_follows_the_configuration_order(tmp_path):
+    folder = copy_cases(tmp_path)
+    table = (folder / "table.md").read_text().splitlines()
+    (folder / "table.md").write_text("\n".join(table[:2] + [table[4], table[2]]) + "\n")
+    with pytest.raises(results.ResultsError, match="about"):
+        results.read_table(folder / "table.md", results.read_rows())
+
+
+def test_places():
+    assert results.place("ss temp=-40 wire=2") == "ss -40 C wire 2"
+    assert results.place("ff temp=125 wire=1") == "ff 125 C wire 1"
+    assert results.place("tt") == "tt"
+
+
+@pytest.mark.parametrize("name", ["table.md", "values.csv"])
+def test_missing_input_fails(tmp_path, name):
+    folder = copy_cases(tmp_path)
+    (folder / name).unlink()
+    with pytest.raises(results.ResultsError, match="missing"):
+        lines(folder)
+
+
+@pytest.mark.parametrize("name, old, new, message", [
+    ("table.md", "| Row | Limit |", "| Rows | Limit |", "not signoff's"),
+    ("table.md", "| met |\n", "|\n", "cells"),
+    ("table.md", "largest error of the divider's count", "largest error of the count", "about"),
+    ("values.csv", "ff wire=1,0.0", "ff wire=1,zero", "not a number"),
+    ("values.csv", "ff wire=1,0.0", "ff wire=1,nan", "not finite"),
+    ("values.csv", "jitter,tt", "jitters,tt", "not in the results table"),
+    ("values.csv", "row,where", "rows,where", "header"),
+])
+def test_garbled_input_fails(tmp_path, name, old, new, message):
+    folder = copy_cases(tmp_path)
+    path = folder / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(results.ResultsError, match=message):
+        lines(folder)
+
+
+def test_write_both_tables(tmp_path):
+    folder = copy_cases(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"intro\n\n{results.README_START}\nold\n{results.README_END}\n\nrest\n")
+    sheet = tmp_path / "results.rst"
+    results.write(folder, sheet, readme, pending=CASES / "pending")
+    text = readme.read_text()
+    assert text.startswith("intro\n\n" + results.README_START) and text.endswith(results.README_END + "\n\nrest\n")
+    assert "old" not in text and "| jitter | at most 4 ps rms | 2.83 ps rms (2.44 to 2.83) |" in text
+    assert "commit 0000000" in text and "commit 0000000" in sheet.read_text()
+    assert sheet.read_text().startswith(".. written by doc/results.py")
+    assert "   * - lock_count_tt\n     - at most 0 cycles\n" in sheet.read_text()
+
+
+@pytest.mark.parametrize("body", ["no markers\n", f"{results.README_START}\n{results.README_END}\n" * 2])
+def test_readme_markers_must_be_there_once(tmp_path, body):
+    readme = tmp_path / "README.md"
+    readme.write_text(body)
+    with pytest.raises(results.ResultsError, match="markers"):
+        results.write(copy_cases(tmp_path), tmp_path / "results.rst", readme, pending=CASES / "pending")
+
+
+def test_run_without_verdict_fails(tmp_path):
+    folder = copy_cases(tmp_path)
+    (folder / "run.toml").write_text('commit = "0000000"\n')
+    with pytest.raises(results.ResultsError, match="verdict"):
+        results.read_run(folder / "run.toml")
+
+
+def test_take_run(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "table.md", run / "spec")
+    shutil.copy(CASES / "values.csv", run / "spec")
+    (run / "report.json").write_text(json.dumps({"verdict": "SIGNOFF OPEN spreadclock"}))
+    results.take_run(run, tmp_path / "source")
+    assert (tmp_path / "source" / "table.md").read_text() == (CASES / "table.md").read_text()
+    assert 'verdict = "SIGNOFF OPEN spreadclock"' in (tmp_path / "source" / "run.toml").read_text()
+    (run / "report.json").write_text("{}")
+    with pytest.raises(results.ResultsError, match="verdict"):
+        results.take_run(run, tmp_path / "other")

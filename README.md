@@ -26,33 +26,6 @@ synthesisable SystemVerilog in `rtl/`, which runs inside ngspice through d_cosim
 cocotb around the loop model, a Python package in `loopmodel/` built on python-control. The behavioural oscillator
 for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 
-## Getting started
-
-On a fresh machine of this project's kind two commands do all the set-up and runs:
-
-```
-make lock      # builds everything, then the model bench at tt, wire 1, whose settling run writes doc/plots/lock_tt.png
-make test      # builds everything and passes the tests
-```
-
-The sign-off is the machine's `signoff` command, which this project needs but does not contain:
-
-```
-signoff run signoff/spreadclock.toml
-```
-
-Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` installs the Python packages of
-`requirements.txt`, builds, runs `make test`, then the whole sign-off.
-
-The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
-to fail: the mux's slices 1 to 19 preset by rst like slice 0 (row startup_tt, the start-up bench at tt alone), the sequencer's calibration
-taps swapped (row logic_bench) and the loop filter's two capacitor values swapped (row lock_tt, model bench).
-
-Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
-Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-control and cocotb come from
-`requirements.txt`.
-
 ## Results
 
 The figures are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point of
@@ -97,6 +70,33 @@ open stand in `signoff/pending`.
 | phase_step | at most 3.0 ps | no figure (seeds that fail) | steps, six points | open after three attempts |
 | emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
 | c2c_jitter (stretch) | at most 5 ps | 0.022 ps, no random noise | model, ff wire 2 | printed |
+
+## Getting started
+
+On a fresh machine of this project's kind two commands do all the set-up and runs:
+
+```
+make lock      # builds everything, then the model bench at tt, wire 1, whose settling run writes doc/plots/lock_tt.png
+make test      # builds everything and passes the tests
+```
+
+The sign-off is the machine's `signoff` command, which this project needs but does not contain:
+
+```
+signoff run signoff/spreadclock.toml
+```
+
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` installs the Python packages of
+`requirements.txt`, builds, runs `make test`, then the whole sign-off.
+
+The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
+to fail: the mux's slices 1 to 19 preset by rst like slice 0 (row startup_tt, the start-up bench at tt alone), the sequencer's calibration
+taps swapped (row logic_bench) and the loop filter's two capacitor values swapped (row lock_tt, model bench).
+
+Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
+Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-control and cocotb come from
+`requirements.txt`.
 
 ## Blocks
 
