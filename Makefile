@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence ring-crossings steps-sensitivity clean
+.PHONY: all deps netlists osdi rtl test lock signoff results mux-full ring-convergence ring-crossings steps-sensitivity clean
 
 all: deps netlists osdi rtl
 
@@ -44,6 +44,10 @@ lock: all
 
 signoff: all
 	signoff run signoff/spreadclock.toml
+
+# the datasheet's and README's results tables from the last sign-off run, with a copy of its table in doc/results/
+results:
+	$(PYTHON) doc/results.py --take build/signoff/spreadclock
 
 clean:
 	rm -rf build
