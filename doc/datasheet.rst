@@ -712,7 +712,9 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
 - The pump check on the committed detector (by hand, wire 1) gives a switch turn-on of 70.0 ps and a reset of 120 to
   127 ps at ss 125 C, with up/down skew 2.08 ps and complement skew 3.41 ps against its own 2 ps limit, and dummy
   tracking 11.5 mV against its own 10 mV; at ff -40 C (44.8 ps turn-on, 65 to 68 ps reset) its forced-level run
-  stopped on a collapsed time step. It was not run at tt.
+  stopped on a collapsed time step. At tt 25 C wire 1 (commit 36454df, and the same on the redrawn pump schematic) it
+  gives a unit of 0.78 uA, up/down mismatch 0.77 %, complement skew 2.26 ps against its own 2 ps and dummy tracking
+  4.5 mV, and its force_hi run stops on a collapsed time step at 2.07 ns in the check's own reference driver.
 - The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
   bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
