@@ -12,7 +12,7 @@ CORE := reset_sync.sv bit_sync.sv bus_sync.sv gray_count.sv gray_sync.sv window_
 BENCHES := mash11_tb phase_ctl_tb ctrl_tb reset_tb gain_cal_tb gain_cal_table_tb band_search_tb lock_detect_tb profile_tb \
   sequencer_tb spread_dump_tb
 
-.PHONY: all test reset synth lint icarus clean
+.PHONY: all test reset synth lint icarus clean core
 
 all: $(BUILD)/ctrl_cosim.vvp
 
@@ -57,3 +57,7 @@ lint:
 
 clean:
 	rm -rf $(BUILD)
+
+# the synthesised sources, for the layout flow
+core:
+	@echo $(CORE)
