@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff mux-full ring-convergence ring-crossings steps-sensitivity clean
+.PHONY: all deps netlists osdi rtl test lock signoff flow flow-plot mux-full ring-convergence ring-crossings steps-sensitivity clean
 
 all: deps netlists osdi rtl
 
@@ -44,6 +44,14 @@ lock: all
 
 signoff: all
 	signoff run signoff/spreadclock.toml
+
+# the controller through the stock OpenROAD flow on asap7, in build/flow
+flow:
+	$(PYTHON) bench/flow.py
+
+# the routed layout for the datasheet, drawn by klayout from the flow's final GDS
+flow-plot: flow
+	$$PYTHON_EXE flow/plot.py build/flow/orfs/results/asap7/spreadclock_ctrl/base/6_final.gds doc/plots/ctrl_layout.png
 
 clean:
 	rm -rf build

@@ -28,7 +28,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DESIGN_DIR)/post_cts.tcl
 export CONSTRAINT_SDC = $(SDC_FILE)
 
-export CORE_UTILIZATION = 40
+# at 40 % and 0.55 the router needed five passes to clear its markers and a fifth more CPU
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.45

@@ -4,12 +4,13 @@ current_design spreadclock_ctrl
 set ref_period 4000.0
 
 # the shortest divider period: N = 10 less a +3 jump (9.85 ring periods) at the ring's top frequency, 9.4795 GHz at
-# band 0 with vctrl at its top (div bench, ff -40 C): 9.85 / 9.4795 GHz = 1039.1 ps
+# band 0 with vctrl at its top (div bench at ff, -40 C; 9.304 GHz at 125 C): 9.85 / 9.4795 GHz = 1039.1 ps
 set fb_period 1039.0
 
 create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 create_clock -name clk_fb -period $fb_period [get_ports clk_fb]
 
+# derates on cells and nets
 set_timing_derate -early 0.95 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -cell_delay
@@ -22,7 +23,6 @@ set_load 2.0 [all_outputs]
 # ports against the mean clock arrival at the registers once the tree is built
 source /opt/signoff/sdc.tcl
 set ref_edge [at_mean_arrival clk_ref]
-set fb_edge [at_mean_arrival clk_fb]
 
 set bus_inputs [get_ports {reg_we reg_addr* reg_wdata*}]
 set_input_delay {*}$ref_edge -max 1200.0 $bus_inputs
