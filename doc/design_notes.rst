@@ -893,3 +893,106 @@ Sign-off still over 80 minutes
    2,348 s with the same benches run in full (rows 2,069 s, faults 277 s, 266 CPU minutes of rows, the loop bench 20.4
    to 25.5 a point), so CPU times from different runs compare only roughly.
 
+
+Layout flow
+-----------
+
+The controller, spreadclock_ctrl, goes through the stock OpenROAD flow on the asap7 platform with the design files in
+``flow/``: ``config.mk``, the SDC ``constraint.sdc``, ``post_cts.tcl`` and ``timing.tcl``. ``bench/flow.py`` (``make
+flow``) runs the flow in ``build/flow`` or in signoff's run folder, then times the final routed database with its
+extracted SPEF in one openroad session a corner, with only that corner's Liberty loaded and the committed SDC read
+with the tree built and clocks propagated. With several corners in one session the latency of a clock mixes them.
+The bench prints the router's markers (``route_violations``, the markers of the router's DRC report, which must equal
+its own count) and the worst setup and hold slack over the slow and the fast corner. It fails on any flow error or an
+unread report.
+
+Synthesis maps to the low-threshold cells (asap7sc7p5t_28_L) at the slow corner. Repair runs at the slow and fast
+corners (the kit's SS and FF Liberty) with 20 ps of setup and hold margin, after the tree, where ``post_cts.tcl``
+reads the SDC again so that the port delays count from the tree's mean arrival. The core is at 30 % utilisation
+with a placement density of 0.45.
+
+The SDC is in ps and fF, with 5 % derates early and late on cells and nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - clk_ref
+     - 4000 ps
+     - the 250 MHz reference
+   * - clk_fb
+     - 1039 ps
+     - the shortest divider period, below
+   * - reg_we, reg_addr, reg_wdata, rst_n
+     - 100 to 1200 ps after clk_ref
+     - the register bus and reset come from the chip's clk_ref logic
+   * - reg_rdata and the analog controls (n, band, icp, bias, pump and force enables, div_rst, lock, cal_fail)
+     - 0 to 1200 ps before clk_ref
+     - read by clk_ref logic or settling analog inputs
+   * - ptr
+     - at most 1000 ps from clk_fb (set_max_delay), output delay 0 on clk_fb
+     - the mux's register loads ptr on the ring edge after the divider's load strobe, at least 1.0 ns after fb
+   * - fb_count_sync first stage, from clk_fb
+     - at most 1039 ps without clock latency, no hold check
+     - the count crosses as a Gray code, so its bits need only arrive within one count of each other
+   * - spread_sync and settings_sync first stages, from clk_ref
+     - at most 1039 ps without clock latency, no hold check
+     - a level and a quasi-static word taken once two samples agree
+   * - fb_reset stages, from clk_ref and rst_n
+     - at most 4000 ps without clock latency, no hold check
+     - the release is retimed by the synchroniser's two stages and used many reference cycles later
+
+The clk_fb period is the divider's shortest: N = 10 with a +3 jump, so 9.85 ring periods, at the ring's highest
+frequency (band 0 with vctrl at its top). The div bench printed ``ring_top_ghz = 9.4795`` at ff -40 C and 9.3044 at
+ff 125 C (by hand, commit 36454df), so the period is 9.85 / 9.4795 GHz = 1039.1 ps, written as 1039 ps. There is no
+blanket false path between the two clocks.
+
+In the sign-off run of commit 2d1c9dc (``signoff run`` on the flow rows alone) the bench printed no route marker, a
+worst setup slack of 101.4 ps (slow corner, 540.2 ps at the fast one) and a worst hold slack of 21.6 ps (fast corner,
+41.9 ps at the slow one). It took 647 CPU seconds (10.8 CPU minutes, budget 15) and 5 minutes 23 seconds with three
+threads. The routed block has 3,660 cells besides fill and taps (516 flip-flops and 518 tie cells among them), 486 um2
+of cell area on a die of 42.14 by 42.14 um. ``doc/plots/ctrl_layout.png`` shows its metals M2 to M7, drawn by klayout
+with ``flow/plot.py`` from that run's final GDS (``make flow-plot`` runs the bench and draws it).
+
+The flow's final report gives power at its slow and fast corners only (0.78 and 1.16 mW in that run, with the flow's
+default switching activity), so the bench prints no power figure for the typical corner.
+
+The planted fault ``ptr_bound_in_ns`` writes the ptr bound as 1.0 (ns) in the SDC, which reads it as 1 ps. Run by hand
+as signoff plants it (a copy of commit 2d1c9dc with the patch, ``signoff run`` on row flow_setup alone), the row read
+-229.5 ps and failed, in 5 minutes 43 seconds and 695 CPU seconds. Repair at the tree gave up on the five ptr outputs
+at -246 ps without lengthening the flow.
+
+The flow's ``make lvs`` fails as installed, so no LVS of the logic is run.
+
+Crossing exceptions named no register
+   Yosys names a single-bit register with a suffix (``spread_sync.meta$_DFF_PN0_``), so exceptions written to
+   ``spread_sync.meta`` and ``fb_reset.meta`` matched nothing (STA-0349 in the tree step's log) and the reset
+   synchroniser's recovery was timed against clk_fb at -1301 ps (flow by hand on the first SDC). Every exception names
+   its registers with a trailing ``*``.
+
+Reset crossing over a clk_fb period
+   With the crossings bounded by a clk_fb period, rst_n's 1.2 ns input delay alone passed the bound, and the reset
+   synchroniser read -396 ps at the slow corner after the tree (by hand, placement parasitics). The reset's bound is
+   a reference period, since the sequencer uses the clk_fb domain many reference cycles after the release.
+
+Abc mapped without a period
+   The flow takes abc's clock period from the first ``-period`` word of the SDC, which is a Tcl variable here, so
+   abc got no period. ``config.mk`` reads clk_fb's period from the SDC's ``set fb_period`` line.
+
+Regular-threshold cells missed clk_fb
+   With the kit's regular-threshold cells the path from settings_sync through the modulator's two adders and
+   phase_ctl to ptr[2] missed the 1039 ps period by 173 ps at the slow corner after the tree, and repair cut it by
+   only 2 ps (flow by hand). The flow maps to the low-threshold cells, as the rest of the design uses low-threshold
+   devices, and setup then closed with 84 ps to spare at 40 % utilisation.
+
+Driving cell of the other threshold
+   After the move to low-threshold cells the SDC's driving cell (BUFx2_ASAP7_75t_R) was not in the loaded Liberty, and
+   the flow stopped at its first read of the SDC (STA-0453); the bench exited with code 1. The driving cell is
+   BUFx2_ASAP7_75t_L.
+
+Router passes at 40 % utilisation
+   At 40 % utilisation and a placement density of 0.55 the router's markers went 707, 47, 36, 1, 1 and 0 over six
+   passes, 564 of the bench's 800 CPU seconds (bench by hand). At 30 % and 0.45 they went 651, 45, 15 and 0 over four
+   passes, 425 of 647 CPU seconds (sign-off run of commit 2d1c9dc).
