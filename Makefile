@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff results mux-full ring-convergence ring-crossings steps-sensitivity clean
+.PHONY: all deps netlists osdi rtl test lock signoff results flow flow-plot mux-full ring-convergence ring-crossings steps-sensitivity clean
 
 all: deps netlists osdi rtl
 
@@ -48,6 +48,14 @@ signoff: all
 # the datasheet's and README's results tables from the last sign-off run, with a copy of its table in doc/results/
 results:
 	$(PYTHON) doc/results.py --take build/signoff/spreadclock
+
+# the controller through the stock OpenROAD flow on asap7, in build/flow
+flow:
+	$(PYTHON) bench/flow.py
+
+# the routed layout for the datasheet, drawn by klayout from the flow's final GDS
+flow-plot: flow
+	$$PYTHON_EXE flow/plot.py build/flow/orfs/results/asap7/spreadclock_ctrl/base/6_final.gds doc/plots/ctrl_layout.png
 
 clean:
 	rm -rf build
