@@ -90,12 +90,15 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` installs the Python packages of
 `requirements.txt`, builds, runs `make test`, then the whole sign-off.
 
-The sign-off also plants three deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
-to fail: the mux's slices 1 to 19 preset by rst like slice 0 (row startup_tt, the start-up bench at tt alone), the sequencer's calibration
-taps swapped (row logic_bench) and the loop filter's two capacitor values swapped (row lock_tt, model bench).
+The sign-off also plants four deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
+to fail: the mux's slices 1 to 19 preset by rst like slice 0 (row startup_tt, the start-up bench at tt alone), the
+sequencer's calibration taps swapped (row logic_bench), the loop filter's two capacitor values swapped (row lock_tt,
+model bench) and the flow's bound from clk_fb to ptr written in ns in an SDC that is in ps (row flow_setup, flow
+bench).
 
 Tools used where the machine has them: ngspice 45 with OSDI, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang,
-Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-control and cocotb come from
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, and Python 3 with NumPy,
+SciPy, Matplotlib, docutils and pytest. The Python packages python-control and cocotb come from
 `requirements.txt`.
 
 ## Blocks
@@ -103,7 +106,7 @@ Python 3 with NumPy, SciPy, Matplotlib and pytest. The Python packages python-co
 | Block | Kind | Ports |
 |---|---|---|
 | pfd | xschem | ref fb up upb dn dnb vdd vss |
-| cp | xschem, written by `xschem/generate_cp.py` | up upb dn dnb vctrl vzero iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
+| cp | xschem | up upb dn dnb vctrl vzero iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
 | lf | xschem | vctrl vzero vss |
 | bias | xschem | vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi |
 | ring_stage | xschem | inp inn outp outn vbn vbp band3..band0 vdd vss |
@@ -123,8 +126,8 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 
 ## Benches
 
-Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, spur) and `bench/loop.py` (model, loop), and
-`bench/logic.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
+Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, spur) and `bench/loop.py` (model, loop),
+`bench/logic.py` and `bench/flow.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
 `name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
 one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
 `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of
@@ -146,6 +149,7 @@ target frequency) are in `bench/characterise.py`, and the steps bench's mismatch
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): two probes, a lock run that saves its state, and ten reference cycles run twice from that state, 20 ps before and after lock; the model from the same two starts with the same jumps, compared on half the difference of the runs | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
+| flow | the controller through the stock OpenROAD flow on asap7 low-threshold cells (`flow/`, `make flow`), then one timing session a corner, slow and fast, on the routed design with its parasitics and 5 % derates; `make flow-plot` draws `doc/plots/ctrl_layout.png`. The flow's `make lvs` fails as installed, so the logic has no LVS | route_violations setup_slack_ns hold_slack_ns |
 
 The design's history of failures and their fixes is in `doc/design_notes.rst`, and the review findings with the test
 that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet.rst`.
