@@ -680,6 +680,36 @@ is ten to thirty times smaller than at the other points, because the pump's up a
 through the reset pulse there, while the imbalance has one sign at tt -40 C wire 1 and the other at ff 125 C wire 2
 (spur bench by hand, design notes).
 
+Controller layout
+-----------------
+
+The controller (spreadclock_ctrl) is placed and routed by the stock OpenROAD flow on asap7 low-threshold cells
+(``flow/``, flow bench). It has 3,660 cells besides fill and taps, 516 of them flip-flops, with 486 um\ :sup:`2` of
+cells on a 42.14 um square die. The flow repairs timing at the kit's slow and fast corners, and the bench then times
+the routed design one corner at a time with its extracted parasitics and 5 % derates on cells and nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - clk_ref
+     - 4.0 ns (250 MHz)
+   * - clk_fb
+     - 1.039 ns: N = 10 less a +3 jump (9.85 ring periods) at the ring's top frequency, 9.48 GHz (div bench, ff -40 C)
+   * - clk_fb to ptr
+     - at most 1.0 ns
+   * - crossings
+     - the fb count's Gray code and the spread and settings synchronisers bounded by a clk_fb period, the clk_fb
+       reset synchroniser by a reference period, none held for hold
+
+The worst setup slack is 0.101 ns at the slow corner (0.540 ns at the fast one), the worst hold slack 0.022 ns at the
+fast corner (0.042 ns at the slow one), and the router leaves no markers (flow bench, commit 2d1c9dc, 10.8 CPU
+minutes). The flow's ``make lvs`` fails as installed, so the logic has no LVS. The sign-off run's own figures are in
+the results table.
+
+.. image:: plots/ctrl_layout.png
+
 Known limits of this release
 ----------------------------
 
