@@ -291,7 +291,7 @@ def pump(where, run_folder, code=PUMP_CODE):
 def reset_pulse(where, run_folder):
     """The detector's reset pulse: width of the up and down pulses with ref and fb rising together."""
     cells = common.netlist(run_folder, ["pfd"])
-    kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L"])
+    kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, cells)
     first = 1e-9
     stop = first + RESET_CYCLES * RESET_PERIOD
     pulse = f"pulse({{vdd}} 0 {first:g} {EDGE:g} {EDGE:g} {RESET_PERIOD / 2 - EDGE:g} {RESET_PERIOD:g})"

@@ -91,6 +91,8 @@ def header(where, run_folder):
 
 
 def _kit_subcircuits():
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"{KIT_CELLS} is missing: the kit's cell netlist is needed")
     text = KIT_CELLS.read_text(errors="replace")
     parts = re.split(r"(?i)\n\.subckt\s", "\n" + text)[1:]
     return {part.split(None, 1)[0].lower(): ".subckt " + part.split("\n.ends", 1)[0] + "\n.ends\n" for part in parts}
@@ -102,6 +104,38 @@ def _for_ngspice(text):
     text = re.sub(r"(?m)^\+[ \t]*\n", "", text)
     text = re.sub(r"(?im)^M(\S+)(.*?)\sW=\S+", r"NM\1\2", text)
     return text
+
+
+def _kit_texts(names, defined=""):
+    """The kit cells named and every subcircuit they use, converted for ngspice and in name order, less the
+    subcircuits that the netlist text defined already has."""
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", defined)}
+    kit, wanted = None, set()
+    pending = [name.lower() for name in names]
+    while pending:
+        name = pending.pop()
+        if name in wanted or name in have:
+            continue
+        kit = kit or _kit_subcircuits()
+        if name not in kit:
+            raise BenchError(f"{name} is not a cell of {KIT_CELLS}")
+        wanted.add(name)
+        # instance names such as x_PM_INVx2_ASAP7_75t_L match too and are skipped
+        used = (match.group(0).lower() for match in re.finditer(r"PM_\w+%\w+|\w+_ASAP7_75t_L\b", kit[name], re.I))
+        pending += [cell for cell in used if cell in kit]
+    return [_for_ngspice(kit[name]) for name in sorted(wanted)]
+
+
+def kit_cells(names, run_folder, netlist_path=None):
+    """Write the kit cells that a bench places around its blocks, with the subcircuits they use and less those that
+    the block netlist defines, to bench_cells.spice; the .include line for it, or "" when nothing is missing."""
+    defined = Path(netlist_path).read_text(errors="replace") if netlist_path else ""
+    texts = _kit_texts(names, defined)
+    if not texts:
+        return ""
+    path = Path(run_folder) / "bench_cells.spice"
+    path.write_text("\n".join(texts))
+    return f".include {path}"
 
 
 def netlist(run_folder, cells=None):
@@ -116,18 +150,8 @@ def netlist(run_folder, cells=None):
         if not path.exists():
             raise BenchError(f"{path} is missing: run make netlists")
         texts.append(path.read_text())
-    wanted, kit, seen = set(), None, set()
-    pending = [m.group(0).lower() for t in texts for m in KIT_CELL.finditer(t)]
-    while pending:
-        name = pending.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        kit = kit or _kit_subcircuits()
-        if name in kit:
-            wanted.add(name)
-            pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+|\w+_ASAP7_75t_L\b", kit[name], re.I)]
-    texts += [_for_ngspice(kit[name]) for name in sorted(wanted)]
+    used = {match.group(0) for text in texts for match in KIT_CELL.finditer(text)}
+    texts += _kit_texts(sorted(used))
     path = run_folder / "cells.spice"
     path.write_text("\n".join(texts))
     return path
@@ -214,26 +238,6 @@ def main(modes):
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         sys.exit(1)
-
-
-def extra_kit_cells(netlist_path, run_folder, names):
-    """An .include line for the kit cells a bench adds around its blocks, less those the block netlist has."""
-    text = Path(netlist_path).read_text(errors="replace")
-    have = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    kit, wanted, pending = _kit_subcircuits(), [], [name.lower() for name in names]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name in have:
-            continue
-        if name not in kit:
-            raise BenchError(f"{name} is not a cell of {KIT_CELLS}")
-        wanted.append(name)
-        pending += [match.group(0).lower() for match in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    if not wanted:
-        return ""
-    path = Path(run_folder) / "bench_cells.spice"
-    path.write_text("\n".join(_for_ngspice(kit[name]) for name in wanted))
-    return f".include {path}\n"
 
 
 # KLU in place of ngspice's default Sparse 1.3 solver: on the loop's 2.5 ns probe at tt and at ff and -40 C it gave

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -86,23 +85,6 @@ def settle_times(edges, time, columns, names, vdd):
     return delays
 
 
-def kit_cells(run_folder):
-    kit = common._kit_subcircuits()
-    wanted, pending = [], [DRIVER.lower(), BUFFER.lower()]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name not in kit:
-            continue
-        wanted.append(name)
-        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    for cell in (DRIVER, BUFFER):
-        if cell.lower() not in wanted:
-            raise common.BenchError(f"{cell} is not in {common.KIT_CELLS}")
-    path = run_folder / "kit.spice"
-    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in wanted))
-    return path
-
-
 def link_image(run_folder):
     if not IMAGE.exists():
         raise common.BenchError(f"{IMAGE} is missing: run make rtl")
@@ -119,7 +101,7 @@ def deck(where, run_folder, stop, saves):
     lines = [
         "ctrl check",
         f".include {common.header(where, run_folder)}",
-        f".include {kit_cells(run_folder)}",
+        common.kit_cells([DRIVER, BUFFER], run_folder),
         f".include {CTRL}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",

@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy as np
 
@@ -72,27 +71,6 @@ def clocks_after(clock_rises, starts, events):
     return np.searchsorted(clock_rises, ends, side="left") - np.searchsorted(clock_rises, starts[keep], side="right")
 
 
-def kit_cells(netlist_path, run_folder):
-    text = netlist_path.read_text(errors="replace")
-    missing = [cell for cell in (DRIVER, SOURCE) if not re.search(rf"(?im)^\.subckt\s+{cell}\b", text)]
-    if not missing:
-        return ""
-    kit = common._kit_subcircuits()
-    wanted, pending = [], [cell.lower() for cell in missing]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name not in kit:
-            continue
-        wanted.append(name)
-        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    for cell in missing:
-        if cell.lower() not in wanted:
-            raise common.BenchError(f"{cell} is not in {common.KIT_CELLS}")
-    path = run_folder / "drivers.spice"
-    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in wanted))
-    return f".include {path}"
-
-
 def bits(ratio):
     return [(ratio >> k) & 1 for k in range(4, -1, -1)]
 
@@ -124,7 +102,7 @@ def deck(where, run_folder, rate, steps_per_period=30):
     # the supply ramps up under reset with uic, because the operating point of the floating tspc stack
     # nodes is singular at -40 C
     lines = [f"divider at {rate / 1e9:.4g} GHz", f".include {common.header(where, run_folder)}", f".include {cells}",
-             kit_cells(cells, run_folder), "Vdd vdd 0 PWL(0 0 100p {vdd})", "Vss vss 0 0"]
+             common.kit_cells([DRIVER, SOURCE], run_folder, cells), "Vdd vdd 0 PWL(0 0 100p {vdd})", "Vss vss 0 0"]
 
     # clock with the low time of a +3 jump, through two kit inverters
     edge = 0.12 * period

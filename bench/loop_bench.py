@@ -242,7 +242,7 @@ def deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False
     are released from the start. Each moment in saves writes the state there."""
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, common.leaf_cells())
-    kit = common.extra_kit_cells(cells, run_folder, ["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"])
+    kit = common.kit_cells(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"], run_folder, cells)
     spice = "\n".join(f".include {common.ROOT / 'spice' / name}" for name in SPICE)
     if state is None:
         pump_nodes = "\n".join(characterise.pump_start(where, run_folder, vlock, icp, "xpll.xcp"))
@@ -273,7 +273,8 @@ vhold_gate hold_gate 0 1
     return f"""* whole transistor loop
 .include {header}
 .include {cells}
-{kit}{spice}
+{kit}
+{spice}
 
 vsupply vdd 0 {{vdd}}
 vlogic vdd_logic 0 {{vdd}}

@@ -244,7 +244,7 @@ def nodesets(values):
 
 def ring_cells(run_folder):
     netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
-    kit = ring_bench.kit_cells(run_folder, netlist, ["INVx2_ASAP7_75t_L"])
+    kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     return netlist, kit
 
 
@@ -306,7 +306,7 @@ def held_variants(text):
 def ring_lines(where, run_folder, band, vlock, level):
     netlist, kit = ring_cells(run_folder)
     phases = " ".join(f"ph{i}" for i in range(PHASES))
-    lines = [f".include {common.header(where, run_folder)}", f".include {netlist}", f".include {kit}",
+    lines = [f".include {common.header(where, run_folder)}", f".include {netlist}", kit,
              f".include {common.ROOT / 'spice' / 'ring.sp'}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vlock:.6g} ac 0"]
     lines += [f"Vband{bit} band{bit} 0 {where.vdd if band >> bit & 1 else 0:g}" for bit in range(4)]

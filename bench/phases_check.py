@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import re
 import sys
 from pathlib import Path
 
@@ -17,31 +16,13 @@ CYCLES = 4
 WARMUP = 3e-9
 
 
-def kit_cells(netlist_path, run_folder):
-    if re.search(rf"(?im)^\.subckt\s+{DRIVER}\b", netlist_path.read_text(errors="replace")):
-        return ""
-    kit = common._kit_subcircuits()
-    wanted, pending = [], [DRIVER.lower()]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name not in kit:
-            continue
-        wanted.append(name)
-        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    if DRIVER.lower() not in wanted:
-        raise common.BenchError(f"{DRIVER} is not in {common.KIT_CELLS}")
-    path = run_folder / "driver.spice"
-    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in wanted))
-    return f".include {path}"
-
-
 def deck(where, run_folder, ring=None):
     """Taps from kit inverters at 5 GHz, or from the ring itself at (band, vctrl) when ring is given."""
     cells = common.netlist(run_folder, ["interp"] if ring is None else ["bias", "ring_stage", "interp"])
     taps = " ".join(f"ph{i}" for i in range(10))
     outputs = " ".join(f"p{j}" for j in range(20))
     lines = ["phase generator check", f".include {common.header(where, run_folder)}", f".include {cells}",
-             kit_cells(cells, run_folder), f".include {common.ROOT / 'spice' / 'phases.sp'}"]
+             common.kit_cells([DRIVER], run_folder, cells), f".include {common.ROOT / 'spice' / 'phases.sp'}"]
 
     if ring is None:
         lines += ["Vdd vdd 0 {vdd}", "Vss vss 0 0"]

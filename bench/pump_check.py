@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import re
 import sys
 from pathlib import Path
 
@@ -233,25 +232,6 @@ def pacing(edges):
     return f"Vpace pace 0 PWL(0 0 {points})\nRpace pace 0 1k"
 
 
-def driver(netlist_path, run_folder):
-    """The kit inverter that drives ref and fb, with its parasitic subcircuits, when the netlist lacks it."""
-    if re.search(rf"(?im)^\.subckt\s+{DRIVER}\b", netlist_path.read_text(errors="replace")):
-        return ""
-    kit = common._kit_subcircuits()
-    wanted, pending = [], [DRIVER.lower()]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name not in kit:
-            continue
-        wanted.append(name)
-        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    if DRIVER.lower() not in wanted:
-        raise common.BenchError(f"{DRIVER} is not in {common.KIT_CELLS}")
-    path = run_folder / "driver.spice"
-    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in wanted))
-    return f".include {path}"
-
-
 def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=(), initial="", filter_load=True,
          enable=True):
     bits = " ".join(f"icp{k}" for k in range(5, -1, -1))
@@ -260,7 +240,7 @@ def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=(), 
         "pump check",
         f".include {common.header(where, run_folder)}",
         f".include {cells}",
-        driver(cells, run_folder),
+        common.kit_cells([DRIVER], run_folder, cells),
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         stimulus,

@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -75,22 +74,6 @@ def real_loads():
     return (ROOT / "build" / "netlist" / "interp.spice").exists()
 
 
-def kit_cells(run_folder, netlist_path, names):
-    """Kit cells used by ring.sp or the stand-in loads that the leaf netlist does not define yet."""
-    text = Path(netlist_path).read_text(errors="replace").lower()
-    kit = common._kit_subcircuits()
-    wanted, pending = set(), [name.lower() for name in names]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name not in kit or re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.M):
-            continue
-        wanted.add(name)
-        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+|\w+_ASAP7_75t_L\b", kit[name], re.I)]
-    path = run_folder / "ring_kit.spice"
-    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in sorted(wanted)))
-    return path
-
-
 def pwl(name, node, levels, starts):
     """Levels held from each start, the first one from time 0."""
     points = [f"0 {levels[0]}"]
@@ -106,7 +89,7 @@ def deck(where, run_folder, settings, name, max_step=MAX_STEP):
     header = common.header(where, run_folder)
     netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"] if real_loads() else ["bias", "ring_stage"])
     loaded = real_loads()
-    kit = kit_cells(run_folder, netlist, ["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]))
+    kit = common.kit_cells(["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]), run_folder, netlist)
 
     # segment edges on whole picoseconds, because at ff and -40 C the time step collapsed at a band edge off that grid
     starts, stop, previous = [], WARMUP, None
@@ -116,7 +99,7 @@ def deck(where, run_folder, settings, name, max_step=MAX_STEP):
         previous = (band, vctrl)
 
     vdd = where.vdd
-    lines = [f"ring bench {name}", f".include {header}", f".include {netlist}", f".include {kit}",
+    lines = [f"ring bench {name}", f".include {header}", f".include {netlist}", kit,
              f".include {ROOT / 'spice' / 'ring.sp'}"]
     if loaded:
         lines.append(f".include {ROOT / 'spice' / 'phases.sp'}")

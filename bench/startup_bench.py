@@ -1,5 +1,3 @@
-import re
-
 import numpy as np
 
 import common
@@ -18,24 +16,6 @@ TOLERANCE = 0.05
 FORCE_RESISTOR = "200"
 FILTER_SHUNT = "{1.5p*cscale}"
 SLOWEST_RING = 5.0e9
-
-
-def kit_cells(run_folder, netlist_path, names):
-    """Kit cells the bench itself places, skipped where the netlist already defines them."""
-    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_path.read_text())}
-    kit = common._kit_subcircuits()
-    wanted, pending = [], [name.lower() for name in names]
-    while pending:
-        name = pending.pop()
-        if name in have or name in wanted:
-            continue
-        if name not in kit:
-            raise common.BenchError(f"kit cell {name} is not in {common.KIT_CELLS}")
-        wanted.append(name)
-        pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    path = run_folder / "bench_cells.spice"
-    path.write_text("\n".join(common._for_ngspice(kit[name]) for name in wanted))
-    return path
 
 
 def fb_ok(fb_rises, ring_rises, n, release, cycles=FB_CYCLES, tolerance=TOLERANCE):
@@ -66,7 +46,7 @@ def deck(header, cells, bench_cells, stop, wave):
     phases = " ".join(f"p{j}" for j in range(20))
     taps = " ".join(f"ph{i}" for i in range(10))
     root = common.ROOT
-    lines = ["start-up bench", f".include {header}", f".include {cells}", f".include {bench_cells}",
+    lines = ["start-up bench", f".include {header}", f".include {cells}", bench_cells,
              f".include {root / 'spice' / 'ring.sp'}", f".include {root / 'spice' / 'phases.sp'}",
              f".include {root / 'spice' / 'mux.sp'}",
              f"vdd vdd 0 pwl(0 0 {RAMP_START:.4e} 0 {RAMP_START + RAMP:.4e} {{vdd}})", "vss vss 0 0",
@@ -108,7 +88,7 @@ def run():
             raise common.BenchError(f"{path} is missing: the start-up bench needs the ring, phases and mux levels")
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "mux_slice", "mux_tree", "mux_control", "div"])
-    bench_cells = kit_cells(run_folder, cells, [DRIVER])
+    bench_cells = common.kit_cells([DRIVER], run_folder, cells)
     # the first fb edge comes about 0.6 ns after release (sign-off run of commit 050ce48, every point), so three
     # quarters of a period's margin still leaves the last whole period about 1 ns inside the run at ss wire 2
     stop = RELEASE + (FB_CYCLES + 0.75) * N / SLOWEST_RING

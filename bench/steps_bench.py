@@ -51,7 +51,7 @@ def bias_top():
 def flattener(run_folder):
     """The deck's cells read once: leaf netlists, the kit's clock buffer, ring, phases and the mux input load."""
     netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
-    kit = common.extra_kit_cells(netlist, run_folder, ["INVx2_ASAP7_75t_L"])
+    kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     paths = [netlist, common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"]
     if kit:
         paths.insert(1, run_folder / "bench_cells.spice")

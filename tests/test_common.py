@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -60,3 +61,49 @@ def test_kit_cell_conversion():
     out = common._for_ngspice(text)
     assert out.startswith("NM0 N_M0_d N_M0_g VSS VSS nmos_lvt L=2e-08 nfin=3")
     assert "W=" not in out and "$" not in out
+
+
+def subcircuits(text):
+    return re.findall(r"(?im)^\.subckt\s+(\S+)", text)
+
+
+def test_kit_cell_comes_with_its_parasitics_converted(tmp_path):
+    line = common.kit_cells(["INVx2_ASAP7_75t_L"], tmp_path)
+    path = tmp_path / "bench_cells.spice"
+    assert line == f".include {path}"
+    text = path.read_text()
+    assert subcircuits(text) == ["INVx2_ASAP7_75t_L", "PM_INVx2_ASAP7_75t_L%A", "PM_INVx2_ASAP7_75t_L%Y"]
+    assert len(re.findall(r"(?m)^NM\d+ ", text)) == 4
+    assert not re.search(r"(?m)^M\d+ ", text)
+    assert " W=" not in text and "$" not in text
+
+
+def test_kit_cell_in_the_netlist_is_not_repeated(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt INVx2_ASAP7_75t_L VSS VDD A Y\nR1 A Y 1k\n.ends\n")
+    assert common.kit_cells(["INVx2_ASAP7_75t_L"], tmp_path, netlist) == ""
+    assert not (tmp_path / "bench_cells.spice").exists()
+    common.kit_cells(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"], tmp_path, netlist)
+    names = subcircuits((tmp_path / "bench_cells.spice").read_text())
+    assert names[0] == "BUFx2_ASAP7_75t_L" and len(names) > 1
+    assert not [name for name in names if "INVx2" in name]
+
+
+def test_unknown_kit_cell_fails(tmp_path):
+    with pytest.raises(common.BenchError, match="nokit_cell"):
+        common.kit_cells(["nokit_cell"], tmp_path)
+    with pytest.raises(common.BenchError, match="nokit_cell"):
+        common.kit_cells(["INVx2_ASAP7_75t_L", "nokit_cell"], tmp_path)
+
+
+def test_missing_kit_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(common, "KIT_CELLS", tmp_path / "nokit.sp")
+    with pytest.raises(common.BenchError, match="nokit.sp"):
+        common.kit_cells(["INVx2_ASAP7_75t_L"], tmp_path)
+
+
+def test_leaf_netlist_brings_each_kit_cell_once(tmp_path):
+    text = common.netlist(tmp_path, ["pfd", "lf"]).read_text()
+    names = [name.lower() for name in subcircuits(text)]
+    for cell in ("DFFASRHQNx1_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "NOR2x1_ASAP7_75t_L"):
+        assert names.count(cell.lower()) == 1
