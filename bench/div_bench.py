@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+import characterise
 import common
 import measure
 
@@ -187,20 +188,11 @@ def search(where, run_folder, base):
     return trials
 
 
-def ring_top(where, run_folder):
-    try:
-        import ring_bench
-        top_frequency = ring_bench.top_frequency
-    except (ImportError, AttributeError) as error:
-        raise common.BenchError(f"the ring's top frequency is not available ({error}), so margin is not computed") from None
-    return float(top_frequency(where, run_folder))
-
-
 def run():
     where = common.point()
     run_folder = common.folder("div", where)
     try:
-        top, missing = ring_top(where, run_folder), None
+        top, missing = characterise.top_frequency(where, run_folder), None
     except common.BenchError as error:
         top, missing = None, error
     required = top / 0.85 if top else UNKNOWN_RING_BASE

@@ -7,7 +7,6 @@ import numpy as np
 import characterise
 import common
 import measure
-import ring_bench
 
 sys.path.insert(0, str(common.ROOT))
 from loopmodel import linear, noise  # noqa: E402
@@ -251,7 +250,7 @@ def ring_cells(run_folder):
 def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
     """The ring bench's deck at one setting, with charge kicks on ph0, the jitter time step, the ring on its own
     supply, and its state saved at each held moment."""
-    text, _ = ring_bench.deck(where, run_folder, [(band, vlock)], "isf")
+    text, _ = characterise.ring_deck(where, run_folder, [(band, vlock)], "isf")
     points = ["0 0"]
     for kick, charge in zip(kicks, charges):
         height = charge / (KICK_WIDTH / 2)
@@ -474,7 +473,7 @@ def run():
         time, waves = measure.read_wrdata(run_folder / "isf.data", [f"ph{i}" for i in range(PHASES)] + ["ring"])
         edges = [measure.crossings(time, waves[f"ph{i}"], where.vdd / 2, "rise") for i in range(PHASES)]
         quiet = [tap[(tap > QUIET_START) & (tap < first)] for tap in edges]
-        measured = ring_bench.tap_frequency(quiet)
+        measured = characterise.tap_frequency(quiet)
         shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured)
         ring_power = measure.mean_power(time, waves["ring"], where.vdd, quiet[0][0], quiet[0][-1])
         states = [measure.saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]

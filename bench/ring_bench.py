@@ -10,9 +10,7 @@ import common  # noqa: E402
 import measure  # noqa: E402
 from loopmodel import params  # noqa: E402
 
-ROOT = common.ROOT
 BANDS = 16
-PHASES = 10
 WINDOW_LOW = 0.18
 WINDOW_TOP_MARGIN = 0.19
 REF_LOW = 0.335
@@ -20,137 +18,11 @@ REF_HIGH = 0.65
 GAIN_BANDS = (0, 15)
 GAIN_POINTS = 3
 CAL_CYCLES = 512
-EDGE = 50e-12
-WARMUP = 3.5e-9
-# at 0.3 ns, and 0.7 ns after a switch of bank bit 2 or 3, single readings still sat up to 2.2 % (typically 0.4 %)
-# from the settled ones (ss 125 C wire 1), enough to swing the tuning's slope near vref_lo by a factor of two from
-# one band to the next; twice that settling reads the same bandwidth as 2.4 cycles a segment at 0.78 of the CPU
-SETTLE = 0.6e-9
-BIG_STEP_SETTLE = 2e-9
-BANK_SETTLE = 0.8e-9
-CYCLES = 1.2
-# against a 0.5 ps step, 3 ps reads the five-fold ring's band 0 at the window's top 0.38 % (tt, 25 C) and 0.66 %
-# (ff, -40 C) low and band 15 within 0.41 %, at wire 1 (make ring-convergence); 2 ps reads within 0.23 % for up to
-# 1.4 times the CPU, which this bench's budget has no room for
-MAX_STEP = 3e-12
-STAND_IN_LOADS = 5
 CONVERGENCE_STEPS = (0.5e-12, 1e-12, 2e-12, 3e-12)
 
 
 def window(vdd):
     return WINDOW_LOW, vdd - WINDOW_TOP_MARGIN
-
-
-# the slow corner's ring runs at 0.92 of the guess at band 15 and the window's bottom (ss, 125 C, wire 2), and the
-# others run at least this much faster at every band and temperature, with 10 % to spare
-SPEED = {"ss": 0.8, "tt": 1.08, "ff": 1.2}
-
-
-def expected_frequency(band, vctrl, speed=1.0):
-    """A low guess of the loaded ring (0.6 of tt at speed 1), used only to size each segment."""
-    share = (vctrl - WINDOW_LOW) / 0.33
-    low, high = 3.3e9 / (1 + 0.14 * band), 4.3e9 / (1 + 0.14 * band)
-    return speed * (low + (high - low) * share)
-
-
-def segment_length(band, vctrl, previous=None, speed=1.0):
-    """Settling, then the periods measured. Every segment settles 0.6 ns, 1.4 ns after a
-    switch of bank bit 2 or 3 or of several bits, and 2 ns more after a large control step."""
-    settle = SETTLE
-    if previous is not None:
-        old_band, old_vctrl = previous
-        settle += BIG_STEP_SETTLE if abs(vctrl - old_vctrl) > 0.05 else 0.0
-        settle += BANK_SETTLE if (band ^ old_band) >= 4 or bin(band ^ old_band).count("1") > 1 else 0.0
-    return settle + CYCLES / expected_frequency(band, vctrl, speed)
-
-
-def real_loads():
-    """The phase interpolators as tap load, once they netlist."""
-    needed = [ROOT / "spice" / "phases.sp", ROOT / "xschem" / "interp.sch"]
-    if not all(path.exists() for path in needed):
-        return False
-    if common.os.environ.get("SIGNOFF_NETLIST"):
-        return True
-    return (ROOT / "build" / "netlist" / "interp.spice").exists()
-
-
-def pwl(name, node, levels, starts):
-    """Levels held from each start, the first one from time 0."""
-    points = [f"0 {levels[0]}"]
-    for level, before, start in zip(levels[1:], levels[:-1], starts[1:]):
-        points.append(f"{start:.6g} {before}")
-        points.append(f"{start + EDGE:.6g} {level}")
-    # a source resistance keeps the step from collapsing where a switch edge meets a ring edge
-    return f"V{name} {node}_source 0 pwl({' '.join(points)})\nR{name} {node}_source {node} 1k"
-
-
-def deck(where, run_folder, settings, name, max_step=MAX_STEP):
-    """One transient that walks through (band, vctrl) settings, with the segments' start and stop times."""
-    header = common.header(where, run_folder)
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"] if real_loads() else ["bias", "ring_stage"])
-    loaded = real_loads()
-    kit = common.kit_cells(["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]), run_folder, netlist)
-
-    # segment edges on whole picoseconds, because at ff and -40 C the time step collapsed at a band edge off that grid
-    starts, stop, previous = [], WARMUP, None
-    for band, vctrl in settings:
-        starts.append(stop)
-        stop = round(stop + segment_length(band, vctrl, previous, SPEED.get(where.process, 1.0)), 12)
-        previous = (band, vctrl)
-
-    vdd = where.vdd
-    lines = [f"ring bench {name}", f".include {header}", f".include {netlist}", kit,
-             f".include {ROOT / 'spice' / 'ring.sp'}"]
-    if loaded:
-        lines.append(f".include {ROOT / 'spice' / 'phases.sp'}")
-    phases = " ".join(f"ph{i}" for i in range(PHASES))
-    lines += ["", "* supply and controls",
-              f"Vdd vdd 0 pwl(0 0 200p {vdd})", "Vss vss 0 0", "Ven en vss {vdd}",
-              pwl("ctrl", "vctrl", [f"{v:.6g}" for _, v in settings], starts)]
-    for bit in range(4):
-        lines.append(pwl(f"band{bit}", f"band{bit}", [f"{vdd if band >> bit & 1 else 0:g}" for band, _ in settings], starts))
-
-    lines += ["", "* bias, ring and the pump's diode as iref load",
-              "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
-              "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-              f"Xring vbn vbp band3 band2 band1 band0 {phases} vdd vss ring"]
-    lines += ["", "* tap loads"]
-    if loaded:
-        points = " ".join(f"p{j}" for j in range(2 * PHASES))
-        lines.append(f"Xphases {phases} {points} vdd vss phases")
-        lines.append(characterise.MUX_INPUT)
-        lines += [f"Xmux_input{j} p{j} vdd vss mux_input_load" for j in range(2 * PHASES)]
-    else:
-        for i in range(PHASES):
-            for k in range(STAND_IN_LOADS):
-                lines.append(f"Xload{i}_{k} vss vdd ph{i} load{i}_{k} INVx1_ASAP7_75t_L")
-                lines.append(f"Cload{i}_{k} load{i}_{k} vss {{0.15f*wire}}")
-    lines += ["", ".ic v(ph0)=0 v(ph5)=0.3", characterise.filter_start(where, run_folder), common.OPTIONS,
-              f".tran 1p {stop:.6g} 0 {max_step:g} uic", ".control", "run",
-              f"wrdata {name}.data " + " ".join(f"v(ph{i})" for i in range(PHASES)), ".endc", ".end", ""]
-    return "\n".join(lines), starts + [stop]
-
-
-def simulate(where, run_folder, settings, name, max_step=MAX_STEP):
-    """Frequencies (Hz) of each (band, vctrl) setting, and the worst phase spacing error as a share of T/10."""
-    text, bounds = deck(where, run_folder, settings, name, max_step)
-    common.ngspice(text, run_folder, name)
-    try:
-        time, waves = measure.read_wrdata(run_folder / f"{name}.data", [f"ph{i}" for i in range(PHASES)])
-        frequencies, spacing = [], []
-        for (band, vctrl), stop in zip(settings, bounds[1:]):
-            start = stop - CYCLES / expected_frequency(band, vctrl, SPEED.get(where.process, 1.0))
-            edges = [segment_edges(time, waves[f"ph{i}"], where.vdd / 2, start, stop) for i in range(PHASES)]
-            frequencies.append(tap_frequency(edges))
-            spacing.append(phase_spacing_error(edges, 1 / frequencies[-1]))
-    except measure.MeasureError as error:
-        raise common.BenchError(f"{name}: {error}") from None
-    return np.array(frequencies), max(spacing)
-
-
-def segment_edges(time, value, level, start, stop):
-    edges = measure.crossings(time, value, level, "rise")
-    return edges[(edges >= start) & (edges < stop)]
 
 
 def segment_frequency(edges):
@@ -162,35 +34,6 @@ def segment_frequency(edges):
     if spread > 0.05:
         raise measure.MeasureError(f"periods in a segment vary by {100 * spread:.1f} %: not settled")
     return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def tap_frequency(edges):
-    """Frequency from the ten taps' rising edges: a period holds ten of them, so one period and a tap suffice."""
-    if len(edges) != PHASES:
-        raise measure.MeasureError(f"tap frequency needs {PHASES} edge lists")
-    every = np.sort(np.concatenate([np.asarray(tap, float) for tap in edges]))
-    if every.size < PHASES + 1:
-        raise measure.MeasureError(f"only {every.size} tap edges in a segment: less than one period")
-    gaps = np.diff(every)
-    if not np.all(gaps > 0):
-        raise measure.MeasureError("two taps rise at the same time")
-    spread = np.ptp(gaps) / np.mean(gaps)
-    if spread > 0.5:
-        raise measure.MeasureError(f"tap spacing varies by {100 * spread:.0f} %: not a ten-phase ring")
-    return (every.size - 1) / (PHASES * (every[-1] - every[0]))
-
-
-def phase_spacing_error(edges, period):
-    """Worst |lag - T/10| / (T/10) of ph[i+1] behind ph[i], ph0 behind ph9 included."""
-    if len(edges) != PHASES or not period > 0:
-        raise measure.MeasureError(f"phase spacing needs {PHASES} edge lists and a period")
-    step = period / PHASES
-    worst = 0.0
-    for i in range(PHASES):
-        lags = measure.lag(edges[i], edges[(i + 1) % PHASES], period)
-        lags = np.where(lags > period - step / 2, lags - period, lags)
-        worst = max(worst, float(np.max(np.abs(lags - step)) / step))
-    return worst
 
 
 def band_overlap(lows, highs):
@@ -250,17 +93,6 @@ def plan(vdd):
     middle = gain_points(vdd)[1:-1]
     settings += [(band, v) for band in GAIN_BANDS for v in middle]
     return settings
-
-
-def tuning(where, run_folder, band, vctrls):
-    """Loaded ring frequencies (Hz) of one band at the given control voltages."""
-    frequencies, _ = simulate(where, run_folder, [(band, v) for v in vctrls], f"tuning_b{band}")
-    return frequencies
-
-
-def top_frequency(where, run_folder):
-    """Loaded ring frequency (Hz) at band 0 with the control at the top of the window."""
-    return float(tuning(where, run_folder, 0, [window(where.vdd)[1]])[0])
 
 
 def band_gains(f_low, f_high, v_low, v_high):
@@ -381,10 +213,11 @@ def loop_figures(where, run_folder, settings, frequencies):
 def run():
     where = common.point()
     run_folder = common.folder("ring", where)
-    if not real_loads():
-        print(f"note: interpolators not netlisted yet; each tap is loaded by {STAND_IN_LOADS} kit INVx1 inputs instead")
+    if not characterise.real_loads():
+        print(f"note: interpolators not netlisted yet; each tap is loaded by {characterise.STAND_IN_LOADS} kit INVx1 "
+              "inputs instead")
     settings = plan(where.vdd)
-    frequencies, spacing = simulate(where, run_folder, settings, "ring")
+    frequencies, spacing = characterise.simulate_ring(where, run_folder, settings, "ring")
     try:
         result = figures(where, settings, frequencies, spacing)
     except measure.MeasureError as error:
@@ -408,7 +241,8 @@ def run_convergence():
     frequencies, cpu = {}, {}
     for step in steps:
         before = common.cpu_seconds()
-        frequencies[step], _ = simulate(where, run_folder, settings, f"step_{step * 1e12:g}ps", step)
+        name = f"step_{step * 1e12:g}ps"
+        frequencies[step], _ = characterise.simulate_ring(where, run_folder, settings, name, step)
         cpu[step] = common.cpu_seconds() - before
     finest = frequencies[steps[0]]
     result = {}

@@ -367,7 +367,7 @@ wrdata isf.data v(ph0) v(ph1)
 
 
 def test_kick_deck_saves_states_in_order_and_powers_the_ring_apart(monkeypatch):
-    monkeypatch.setattr(noise_bench.ring_bench, "deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
+    monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
     kicks, charges = np.array([3e-9, 3.6e-9]), np.array([1e-16, -1e-16])
     text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9, 2.5e-9])
     control = text[text.index(".control"):].splitlines()
@@ -380,7 +380,7 @@ def test_kick_deck_saves_states_in_order_and_powers_the_ring_apart(monkeypatch):
 
 
 def test_kick_deck_without_a_run_line_fails(monkeypatch):
-    monkeypatch.setattr(noise_bench.ring_bench, "deck", lambda *args, **kwargs: (RING_DECK.replace("run\n", ""), []))
+    monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK.replace("run\n", ""), []))
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.kick_deck(None, None, 2, 0.36, np.array([3e-9]), np.array([1e-16]), 5e-9, [2.4e-9])
 

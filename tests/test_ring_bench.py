@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import characterise  # noqa: E402
 import ring_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -55,36 +56,36 @@ def test_overlap_rejects_garbled_bands(lows, highs):
 # phase spacing
 
 def test_even_taps_have_no_spacing_error():
-    assert ring_bench.phase_spacing_error(taps(), PERIOD) == pytest.approx(0.0, abs=1e-9)
+    assert characterise.phase_spacing_error(taps(), PERIOD) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_one_late_tap_known_answer():
-    assert ring_bench.phase_spacing_error(taps({3: 3e-12}), PERIOD) == pytest.approx(0.15)
+    assert characterise.phase_spacing_error(taps({3: 3e-12}), PERIOD) == pytest.approx(0.15)
 
 
 def test_worst_tap_in_either_place():
-    early = ring_bench.phase_spacing_error(taps({1: 1e-12, 7: 3e-12}), PERIOD)
-    late = ring_bench.phase_spacing_error(taps({1: 3e-12, 7: 1e-12}), PERIOD)
+    early = characterise.phase_spacing_error(taps({1: 1e-12, 7: 3e-12}), PERIOD)
+    late = characterise.phase_spacing_error(taps({1: 3e-12, 7: 1e-12}), PERIOD)
     assert early == pytest.approx(0.15)
     assert late == pytest.approx(0.15)
 
 
 def test_wrap_from_last_tap_to_first_is_checked():
-    assert ring_bench.phase_spacing_error(taps({0: 4e-12}), PERIOD) == pytest.approx(0.2)
+    assert characterise.phase_spacing_error(taps({0: 4e-12}), PERIOD) == pytest.approx(0.2)
 
 
 def test_reversed_order_fails():
     edges = taps()[::-1]
-    assert ring_bench.phase_spacing_error(edges, PERIOD) == pytest.approx(8.0)
+    assert characterise.phase_spacing_error(edges, PERIOD) == pytest.approx(8.0)
 
 
 def test_spacing_rejects_missing_taps():
     with pytest.raises(MeasureError):
-        ring_bench.phase_spacing_error(taps()[:9], PERIOD)
+        characterise.phase_spacing_error(taps()[:9], PERIOD)
     edges = taps()
     edges[4] = np.array([])
     with pytest.raises(MeasureError):
-        ring_bench.phase_spacing_error(edges, PERIOD)
+        characterise.phase_spacing_error(edges, PERIOD)
 
 
 # gain against the secant
@@ -139,20 +140,20 @@ def test_segment_frequency_needs_steady_edges():
 def test_tap_frequency_known_answer():
     period = 200e-12
     taps = [np.array([i * period / 10, i * period / 10 + period]) for i in range(10)]
-    assert ring_bench.tap_frequency(taps) == pytest.approx(5e9)
+    assert characterise.tap_frequency(taps) == pytest.approx(5e9)
     taps = [np.array([i * 400e-12 / 10]) for i in range(10)] + []
     taps[0] = np.append(taps[0], 400e-12)
-    assert ring_bench.tap_frequency(taps) == pytest.approx(2.5e9)
+    assert characterise.tap_frequency(taps) == pytest.approx(2.5e9)
 
 
 def test_tap_frequency_needs_a_period_of_ten_taps():
-    with pytest.raises(ring_bench.measure.MeasureError):
-        ring_bench.tap_frequency([np.array([i * 20e-12]) for i in range(10)])
-    with pytest.raises(ring_bench.measure.MeasureError):
-        ring_bench.tap_frequency([np.array([0.0])] * 9)
+    with pytest.raises(MeasureError):
+        characterise.tap_frequency([np.array([i * 20e-12]) for i in range(10)])
+    with pytest.raises(MeasureError):
+        characterise.tap_frequency([np.array([0.0])] * 9)
     bunched = [np.array([0.0, 1e-12 * (i + 1)]) for i in range(10)]
-    with pytest.raises(ring_bench.measure.MeasureError):
-        ring_bench.tap_frequency(bunched)
+    with pytest.raises(MeasureError):
+        characterise.tap_frequency(bunched)
 
 
 # in-band gain, count difference and bank step
@@ -276,7 +277,7 @@ def test_figures_fail_on_a_missing_segment():
 
 
 def test_segments_shrink_with_the_corners_speed():
-    slow = ring_bench.segment_length(15, 0.18, speed=1.0) - ring_bench.SETTLE
-    fast = ring_bench.segment_length(15, 0.18, speed=1.5) - ring_bench.SETTLE
+    slow = characterise.segment_length(15, 0.18, speed=1.0) - characterise.SETTLE
+    fast = characterise.segment_length(15, 0.18, speed=1.5) - characterise.SETTLE
     assert slow == pytest.approx(1.5 * fast)
-    assert ring_bench.expected_frequency(0, 0.51, 1.35) == pytest.approx(1.35 * 4.3e9)
+    assert characterise.expected_frequency(0, 0.51, 1.35) == pytest.approx(1.35 * 4.3e9)
