@@ -253,6 +253,18 @@ Np y a vdd vdd pmos_lvt l=20n nfin=4
 """
 
 
+def logic_pwl(name, node, points, edge=10e-12):
+    """A PWL source that moves between 0 and vdd with edges of edge; points are (time, level), level 0 or 1."""
+    volts = {0: "0", 1: "{vdd}"}
+    level = points[0][1]
+    text = [f"0 {volts[level]}"]
+    for when, new in points[1:]:
+        if new != level:
+            text += [f"{when:.6e} {volts[level]}", f"{when + edge:.6e} {volts[new]}"]
+            level = new
+    return f"v{name} {node} vss pwl({' '.join(text)})"
+
+
 def smooth_clock(name, node, crossing, frequency, edge=20e-12):
     """A B source on node that falls through mid-rail at crossing and once a period after it, with a 10 to 90 % edge
     of edge and no breakpoints: tanh(k sin) rises from 10 to 90 % in 2 atanh(0.8) / (2 pi f k)."""

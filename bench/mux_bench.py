@@ -219,18 +219,6 @@ def release(frequency):
     return PHASE_START + 1.5 / frequency
 
 
-def pwl(name, node, points):
-    """A PWL source that moves between 0 and vdd with edges of EDGE; points are (time, level), level 0 or 1."""
-    volts = {0: "0", 1: "{vdd}"}
-    level = points[0][1]
-    text = [f"0 {volts[level]}"]
-    for when, new in points[1:]:
-        if new != level:
-            text += [f"{when:.6e} {volts[level]}", f"{when + EDGE:.6e} {volts[new]}"]
-            level = new
-    return f"v{name} {node} vss pwl({' '.join(text)})"
-
-
 def deck(case, cells, header, schedule, stop, wave, timed=()):
     period = 1 / case.frequency
     phases = " ".join(f"p{j}" for j in range(PHASES))
@@ -255,11 +243,11 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
         lines.append(f"xphase{j} phase_source{j} p{j} vdd vss bench_inverter")
     for bit in (4, 3, 2, 1, 0):
         points = [(when, 0 if code >> bit & 1 else 1) for when, code in schedule]
-        lines.append(pwl(f"ptr{bit}", f"ptr_source{bit}", points))
+        lines.append(common.logic_pwl(f"ptr{bit}", f"ptr_source{bit}", points, EDGE))
         lines.append(f"xptr{bit} ptr_source{bit} ptr{bit} vdd vss bench_inverter")
         level = "{vdd}" if case.n >> bit & 1 else "0"
         lines.append(f"vn{bit} n{bit} vss pwl(0 0 {RAMP:.4e} {level})")
-    lines.append(pwl("rst", "rst_source", [(0.0, 0), (release(case.frequency), 1)]))
+    lines.append(common.logic_pwl("rst", "rst_source", [(0.0, 0), (release(case.frequency), 1)], EDGE))
     lines.append("xrst rst_source rst vdd vss bench_inverter")
 
     lines += [f"xmux {phases} ptr4 ptr3 ptr2 ptr1 ptr0 load rst clk_div vdd vss mux",

@@ -2,7 +2,6 @@ import numpy as np
 
 import common
 import measure
-from mux_bench import pwl
 
 DRIVER = "INVx2_ASAP7_75t_L"
 
@@ -53,7 +52,7 @@ def deck(header, cells, bench_cells, stop, wave):
              f"vforce force_source vss pwl(0 0 {RAMP_START:.4e} 0 {RAMP_START + RAMP:.4e} {{0.5*vdd}})",
              f"rforce force_source vctrl {FORCE_RESISTOR}",
              f"cfilter vctrl vss {FILTER_SHUNT}",
-             pwl("rst", "rst_source", [(0.0, 0), (RELEASE, 1)]),
+             common.logic_pwl("rst", "rst_source", [(0.0, 0), (RELEASE, 1)]),
              f"xrst vss vdd rst_source rst {DRIVER}",
              f"ven en_source vss 0",
              f"xen vss vdd en_source en {DRIVER}",
