@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from coldstart import ROOT, RTL, CaseError, run_cases  # noqa: E402
+from cosim import ROOT, RTL, CaseError, run_cases  # noqa: E402
 
 CASES = ("coldstart_n10", "coldstart_n15", "coldstart_n20", "calfail", "relock", "spread", "fast_fb", "midway",
          "midway_plus", "midway_minus")

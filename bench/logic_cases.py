@@ -10,7 +10,7 @@ import cocotb
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from coldstart import (CONTROL, COUNT_HI, COUNT_LO, LOCK_CYCLES, RATIO, ROOT, STATUS, STATUS_LOST,  # noqa: E402
+from cosim import (CONTROL, COUNT_HI, COUNT_LO, LOCK_CYCLES, RATIO, ROOT, STATUS, STATUS_LOST,  # noqa: E402
                        Harness, corner_from_json, power_to_lock, read_register)
 from loopmodel.calibration import CAL_CYCLES, COMPARE_CYCLES, band_search, calibrate, icp_code  # noqa: E402
 

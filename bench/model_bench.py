@@ -6,10 +6,10 @@ import sys
 import numpy as np
 
 import characterise
-import coldstart
 import common
 import measure
-import settle_bench
+import model_cases
+import model_settling
 
 sys.path.insert(0, str(common.ROOT))
 from loopmodel import calibration, figures, params  # noqa: E402
@@ -26,8 +26,8 @@ def oscillator_fit(corner, band):
     freqs = np.array([corner.tuning.frequency(band, v) for v in vctrls])
     center = corner.vref_mid
     try:
-        coefficients = settle_bench.fit_tuning(vctrls, freqs, center)
-        vlock = settle_bench.lock_voltage(coefficients, center, settle_bench.RATIO * REF_HZ, corner.window_lo,
+        coefficients = model_settling.fit_tuning(vctrls, freqs, center)
+        vlock = model_settling.lock_voltage(coefficients, center, model_settling.RATIO * REF_HZ, corner.window_lo,
                                           corner.window_hi)
     except measure.MeasureError as error:
         raise common.BenchError(f"band {band}: {error}") from None
@@ -117,7 +117,7 @@ def cold_start(corner, run_folder):
         raise ValueError("no forced settling was measured at this point")
     result = {}
     for ratio in COLD_START_RATIOS:
-        start = coldstart.cold_start(run_folder / "corner.json", ratio, run_folder / f"coldstart_n{ratio}")
+        start = model_cases.cold_start(run_folder / "corner.json", ratio, run_folder / f"coldstart_n{ratio}")
         if start["cal_fail"] or start["lock_us"] is None:
             raise ValueError(f"cold start at N = {ratio} did not lock: {start}")
         result[f"coldstart_n{ratio}_us"] = start["lock_us"]
@@ -140,12 +140,12 @@ def run():
     section("cold start", result, lambda: cold_start(corner, run_folder))
 
     # settling run on the codes that the controller's search and calibration give at N = 20
-    band = calibration.band_search(corner, settle_bench.RATIO)
-    calibrated = calibration.calibrate(corner, settle_bench.RATIO, band)
+    band = calibration.band_search(corner, model_settling.RATIO)
+    calibrated = calibration.calibrate(corner, model_settling.RATIO, band)
     if calibrated.fail:
-        raise common.BenchError(f"calibration fails at N = {settle_bench.RATIO}: {calibrated}")
+        raise common.BenchError(f"calibration fails at N = {model_settling.RATIO}: {calibrated}")
     fit = oscillator_fit(corner, calibrated.band)
-    settled = settle_bench.settle(where, run_folder, fit, calibrated.icp, plot=settle_bench.option("--plot"))
+    settled = model_settling.settle(where, run_folder, fit, calibrated.icp, plot=model_settling.option("--plot"))
     result.update({f"settle_{key}": value for key, value in settled.items() if key != "locked"})
     result.update({"locked": settled["locked"], "settle_icp": calibrated.icp})
 

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import subprocess
 import sys
@@ -9,10 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-import coldstart  # noqa: E402
 import logic  # noqa: E402
-from coldstart import CaseError, corner_from_json, jump, read_corner  # noqa: E402
-from loopmodel.calibration import band_search, calibrate  # noqa: E402
+from cosim import CaseError, corner_from_json, jump, read_corner  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TT = CASES / "logic_tt.json"
@@ -205,25 +202,6 @@ def test_bench_works_in_signoff_folder(tmp_path, monkeypatch):
     assert logic.work_folder() == tmp_path
     monkeypatch.delenv("SIGNOFF_DIR")
     assert logic.work_folder() == ROOT / "build" / "logic"
-
-
-def test_cold_start_refuses_bad_input(tmp_path):
-    with pytest.raises(CaseError):
-        coldstart.cold_start(TT, 21, tmp_path)
-    with pytest.raises(CaseError):
-        coldstart.cold_start(tmp_path / "absent.json", 20, tmp_path)
-
-
-# one short run of the controller around the model
-def test_cold_start_at_n20_locks(tmp_path):
-    result = coldstart.cold_start(TT, 20, tmp_path)
-    corner = corner_from_json(TT)
-    model = calibrate(corner, 20, band_search(corner, 20))
-    assert result["lock_us"] is not None and 2 < result["lock_us"] <= 20
-    assert not result["cal_fail"]
-    assert result["band"] == model.band
-    assert math.isclose(result["icp"], model.icp, abs_tol=1)
-    assert 14 <= result["icp"] <= 56
 
 
 def test_bench_exits_non_zero_when_cases_cannot_run(tmp_path):

@@ -13,7 +13,6 @@ for folder in (ROOT, ROOT / "bench"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-import cocotb  # noqa: E402
 from cocotb.simtime import get_sim_time  # noqa: E402
 from cocotb.triggers import ReadOnly, Timer  # noqa: E402
 
@@ -437,35 +436,3 @@ async def power_to_lock(harness, n, relock=True, spread=False, limit=RUN_LIMIT):
     if not state["lock"]:
         return None
     return (harness.first("lock", 1, harness.release_tick) - harness.release_tick) / 1e6
-
-
-def cold_start(corner_json_path, n, work_folder):
-    """Power-up through band search, calibration and lock at divide ratio n, RTL and loop model together.
-
-    Returns lock_us (from rst_n release to the lock output, None without lock within RUN_LIMIT reference
-    cycles), band, icp and cal_fail as the RTL left them.
-    """
-    work = Path(work_folder)
-    work.mkdir(parents=True, exist_ok=True)
-    read_corner(corner_json_path)
-    if isinstance(n, bool) or not isinstance(n, int) or not 10 <= n <= 20:
-        raise CaseError(f"n = {n!r} is outside 10 to 20")
-    result = work / "coldstart.json"
-    result.unlink(missing_ok=True)
-    run_cases(work, "coldstart", testcases="coldstart_run",
-              environment={"COLDSTART_CORNER": str(Path(corner_json_path).resolve()), "COLDSTART_N": str(n),
-                           "COLDSTART_RESULT": str(result.resolve())})
-    if not result.is_file():
-        raise CaseError(f"cold start at n = {n} wrote no result; see {work / 'sim.log'}")
-    return json.loads(result.read_text())
-
-
-@cocotb.test()
-async def coldstart_run(dut):
-    corner = corner_from_json(os.environ["COLDSTART_CORNER"])
-    n = int(os.environ["COLDSTART_N"])
-    harness = Harness(dut, corner)
-    lock_us = await power_to_lock(harness, n)
-    state = harness.state
-    result = {"lock_us": lock_us, "band": state["band"], "icp": state["icp"], "cal_fail": bool(state["cal_fail"])}
-    Path(os.environ["COLDSTART_RESULT"]).write_text(json.dumps(result) + "\n")

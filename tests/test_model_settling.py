@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import characterise  # noqa: E402
 import common  # noqa: E402
 import measure  # noqa: E402
-import settle_bench  # noqa: E402
+import model_settling  # noqa: E402
 
 PERIOD = 4e-9
 CUBIC = np.array([5.0e9, 8.0e9, -3.0e9, 2.0e9])
@@ -29,14 +29,14 @@ def flat_vctrl(ref, level=0.35):
 def test_fit_recovers_cubic():
     vctrls = np.linspace(0.18, 0.51, 6)
     freqs = np.polynomial.polynomial.polyval(vctrls - 0.35, CUBIC)
-    assert settle_bench.fit_tuning(vctrls, freqs, 0.35) == pytest.approx(CUBIC, rel=1e-6)
+    assert model_settling.fit_tuning(vctrls, freqs, 0.35) == pytest.approx(CUBIC, rel=1e-6)
 
 
 def test_fit_uses_center():
     vctrls = np.linspace(0.18, 0.51, 6)
     freqs = np.polynomial.polynomial.polyval(vctrls - 0.30, CUBIC)
-    assert settle_bench.fit_tuning(vctrls, freqs, 0.30)[0] == pytest.approx(5.0e9, rel=1e-6)
-    assert settle_bench.fit_tuning(vctrls, freqs, 0.35)[0] != pytest.approx(5.0e9, rel=1e-3)
+    assert model_settling.fit_tuning(vctrls, freqs, 0.30)[0] == pytest.approx(5.0e9, rel=1e-6)
+    assert model_settling.fit_tuning(vctrls, freqs, 0.35)[0] != pytest.approx(5.0e9, rel=1e-3)
 
 
 @pytest.mark.parametrize("vctrls, freqs", [
@@ -48,20 +48,20 @@ def test_fit_uses_center():
 ])
 def test_fit_rejects_bad_input(vctrls, freqs):
     with pytest.raises(measure.MeasureError):
-        settle_bench.fit_tuning(vctrls, freqs, 0.35)
+        model_settling.fit_tuning(vctrls, freqs, 0.35)
 
 
 def test_fit_rejects_scattered_points():
     vctrls = np.linspace(0.18, 0.51, 6)
     freqs = np.polynomial.polynomial.polyval(vctrls - 0.35, CUBIC) * np.array([1, 1.05, 0.95, 1.05, 0.95, 1])
     with pytest.raises(measure.MeasureError):
-        settle_bench.fit_tuning(vctrls, freqs, 0.35)
+        model_settling.fit_tuning(vctrls, freqs, 0.35)
 
 
 def test_lock_voltage_linear():
     coefficients = [5.0e9, 1.0e10, 0.0, 0.0]
-    assert settle_bench.lock_voltage(coefficients, 0.35, 5.2e9, 0.18, 0.51) == pytest.approx(0.37, abs=1e-5)
-    assert settle_bench.lock_voltage(coefficients, 0.35, 4.8e9, 0.18, 0.51) == pytest.approx(0.33, abs=1e-5)
+    assert model_settling.lock_voltage(coefficients, 0.35, 5.2e9, 0.18, 0.51) == pytest.approx(0.37, abs=1e-5)
+    assert model_settling.lock_voltage(coefficients, 0.35, 4.8e9, 0.18, 0.51) == pytest.approx(0.33, abs=1e-5)
 
 
 @pytest.mark.parametrize("coefficients, target", [
@@ -71,7 +71,7 @@ def test_lock_voltage_linear():
 ])
 def test_lock_voltage_fails_outside(coefficients, target):
     with pytest.raises(measure.MeasureError):
-        settle_bench.lock_voltage(coefficients, 0.35, target, 0.18, 0.51)
+        model_settling.lock_voltage(coefficients, 0.35, target, 0.18, 0.51)
 
 
 def band_frequency(band):
@@ -113,24 +113,24 @@ def test_predict_band_rejects_bad_ends(first, last):
 
 def test_phase_error_sign_and_size():
     ref = reference()
-    assert settle_bench.phase_errors(ref, ref + 7e-12) == pytest.approx(np.full(ref.size, 7e-12), abs=1e-15)
-    assert settle_bench.phase_errors(ref, ref - 7e-12) == pytest.approx(np.full(ref.size, -7e-12), abs=1e-15)
-    assert settle_bench.phase_errors(ref + 7e-12, ref) == pytest.approx(np.full(ref.size, -7e-12), abs=1e-15)
+    assert model_settling.phase_errors(ref, ref + 7e-12) == pytest.approx(np.full(ref.size, 7e-12), abs=1e-15)
+    assert model_settling.phase_errors(ref, ref - 7e-12) == pytest.approx(np.full(ref.size, -7e-12), abs=1e-15)
+    assert model_settling.phase_errors(ref + 7e-12, ref) == pytest.approx(np.full(ref.size, -7e-12), abs=1e-15)
 
 
 def test_phase_error_picks_nearest_fb_edge():
     ref = reference()
     fb = ref + 0.3 * PERIOD
-    assert settle_bench.phase_errors(ref, fb)[5] == pytest.approx(0.3 * PERIOD)
+    assert model_settling.phase_errors(ref, fb)[5] == pytest.approx(0.3 * PERIOD)
     fb = ref + 0.7 * PERIOD
-    assert settle_bench.phase_errors(ref, fb)[5] == pytest.approx(-0.3 * PERIOD)
+    assert model_settling.phase_errors(ref, fb)[5] == pytest.approx(-0.3 * PERIOD)
 
 
 @pytest.mark.parametrize("offset", [9e-12, -9e-12])
 def test_settled_series_is_locked(offset):
     ref = reference()
     time, vctrl = flat_vctrl(ref)
-    held, worst, drift = settle_bench.lock_state(ref, ref + offset, time, vctrl)
+    held, worst, drift = model_settling.lock_state(ref, ref + offset, time, vctrl)
     assert held
     assert worst == pytest.approx(9e-12, abs=1e-15)
     assert drift == pytest.approx(0.0, abs=1e-9)
@@ -140,7 +140,7 @@ def test_settled_series_is_locked(offset):
 def test_offset_beyond_limit_is_not_locked(offset):
     ref = reference()
     time, vctrl = flat_vctrl(ref)
-    assert not settle_bench.lock_state(ref, ref + offset, time, vctrl)[0]
+    assert not model_settling.lock_state(ref, ref + offset, time, vctrl)[0]
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -148,7 +148,7 @@ def test_drifting_phase_is_not_locked(sign):
     ref = reference()
     time, vctrl = flat_vctrl(ref)
     fb = ref + sign * 0.5e-12 * np.arange(ref.size)
-    held, worst, _ = settle_bench.lock_state(ref, fb, time, vctrl)
+    held, worst, _ = model_settling.lock_state(ref, fb, time, vctrl)
     assert not held
     assert worst == pytest.approx(0.5e-12 * (ref.size - 1), rel=1e-6)
 
@@ -158,19 +158,19 @@ def test_drifting_vctrl_is_not_locked(sign):
     ref = reference()
     time = np.linspace(0, ref[-1] + PERIOD, 20 * ref.size)
     vctrl = 0.35 + sign * 3e-3 * time / (25 * PERIOD)
-    held, _, drift = settle_bench.lock_state(ref, ref + 2e-12, time, vctrl)
+    held, _, drift = model_settling.lock_state(ref, ref + 2e-12, time, vctrl)
     assert not held
     assert drift == pytest.approx(3e-3 * 24 / 25, rel=0.01)
 
     vctrl = 0.35 + sign * 1.5e-3 * time / (25 * PERIOD)
-    assert settle_bench.lock_state(ref, ref + 2e-12, time, vctrl)[0]
+    assert model_settling.lock_state(ref, ref + 2e-12, time, vctrl)[0]
 
 
 def test_vctrl_ripple_within_cycle_is_locked():
     ref = reference()
     time = np.linspace(0, ref[-1] + PERIOD, 200 * ref.size)
     vctrl = 0.35 + 5e-3 * np.sin(2 * np.pi * time / PERIOD)
-    assert settle_bench.lock_state(ref, ref + 2e-12, time, vctrl)[0]
+    assert model_settling.lock_state(ref, ref + 2e-12, time, vctrl)[0]
 
 
 @pytest.mark.parametrize("slip", ["missing", "extra"])
@@ -182,14 +182,14 @@ def test_cycle_slip_is_not_locked(slip):
         fb = np.delete(fb, ref.size - 10)
     else:
         fb = np.sort(np.append(fb, fb[-10] + PERIOD / 2))
-    assert not settle_bench.lock_state(ref, fb, time, vctrl)[0]
+    assert not model_settling.lock_state(ref, fb, time, vctrl)[0]
 
 
 def test_slip_before_window_is_locked():
     ref = reference()
     time, vctrl = flat_vctrl(ref)
     fb = np.delete(ref + 2e-12, 5)
-    assert settle_bench.lock_state(ref, fb, time, vctrl)[0]
+    assert model_settling.lock_state(ref, fb, time, vctrl)[0]
 
 
 @pytest.mark.parametrize("ref, fb", [
@@ -202,19 +202,19 @@ def test_slip_before_window_is_locked():
 def test_garbled_edges_fail(ref, fb):
     time, vctrl = flat_vctrl(reference())
     with pytest.raises(measure.MeasureError):
-        settle_bench.lock_state(ref, fb, time, vctrl)
+        model_settling.lock_state(ref, fb, time, vctrl)
 
 
 def test_vctrl_short_of_window_fails():
     ref = reference()
     time = np.linspace(0, ref[-5], 1000)
     with pytest.raises(measure.MeasureError):
-        settle_bench.lock_state(ref, ref, time, np.full_like(time, 0.35))
+        model_settling.lock_state(ref, ref, time, np.full_like(time, 0.35))
 
 
 def test_cycle_means_of_ramp():
     time = np.linspace(0, 10, 1001)
-    means = settle_bench.cycle_means(time, 2 * time, [1.0, 3.0, 7.0])
+    means = model_settling.cycle_means(time, 2 * time, [1.0, 3.0, 7.0])
     assert means == pytest.approx([4.0, 10.0])
 
 
@@ -222,12 +222,12 @@ def test_settle_time():
     ref = reference(40)
     errors = np.where(np.arange(40) < 12, 50e-12, 3e-12)
     errors[4] = -2e-12
-    assert settle_bench.settle_time(ref, errors) == pytest.approx(ref[12])
-    assert settle_bench.settle_time(ref, -errors) == pytest.approx(ref[12])
+    assert model_settling.settle_time(ref, errors) == pytest.approx(ref[12])
+    assert model_settling.settle_time(ref, -errors) == pytest.approx(ref[12])
     errors[-1] = -20e-12
-    assert settle_bench.settle_time(ref, errors) is None
+    assert model_settling.settle_time(ref, errors) is None
     with pytest.raises(measure.MeasureError):
-        settle_bench.settle_time(ref, errors[:-1])
+        model_settling.settle_time(ref, errors[:-1])
 
 
 OSCILLATOR_DECK = """behavioural oscillator at fixed control voltage
