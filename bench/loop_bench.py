@@ -1,6 +1,4 @@
-import re
 import shutil
-from pathlib import Path
 
 import numpy as np
 

@@ -4,10 +4,11 @@ import re
 
 import networkx as nx
 
+import characterise
 import common
+import measure
 import mismatch
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TRANSISTOR_SIZES = ("l", "nfin", "m")
 
 
@@ -16,10 +17,10 @@ class NetlistError(common.BenchError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
-    if not match:
-        raise NetlistError(f"{text!r} is not a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    try:
+        return characterise.spice_number(text)
+    except measure.MeasureError as error:
+        raise NetlistError(str(error)) from None
 
 
 def parameters(words, line):
