@@ -380,7 +380,8 @@ def test_kick_deck_saves_states_in_order_and_powers_the_ring_apart(monkeypatch):
 
 
 def test_kick_deck_without_a_run_line_fails(monkeypatch):
-    monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK.replace("run\n", ""), []))
+    unfinished = RING_DECK.replace("run\n", "")
+    monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (unfinished, []))
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.kick_deck(None, None, 2, 0.36, np.array([3e-9]), np.array([1e-16]), 5e-9, [2.4e-9])
 
