@@ -123,18 +123,20 @@ def _kit_texts(names, defined=""):
         # instance names such as x_PM_INVx2_ASAP7_75t_L match too and are skipped
         used = (match.group(0).lower() for match in re.finditer(r"PM_\w+%\w+|\w+_ASAP7_75t_L\b", kit[name], re.I))
         pending += [cell for cell in used if cell in kit]
-    return [_for_ngspice(kit[name]) for name in sorted(wanted)]
+    return {name: _for_ngspice(kit[name]) for name in sorted(wanted)}
 
 
 def kit_cells(names, run_folder, netlist_path=None):
     """Write the kit cells that a bench places around its blocks, with the subcircuits they use and less those that
-    the block netlist defines, to bench_cells.spice; the .include line for it, or "" when nothing is missing."""
+    the block netlist defines; the .include line for them, or "" when nothing is missing."""
     defined = Path(netlist_path).read_text(errors="replace") if netlist_path else ""
     texts = _kit_texts(names, defined)
     if not texts:
         return ""
-    path = Path(run_folder) / "bench_cells.spice"
-    path.write_text("\n".join(texts))
+    # a file for each set of cells, so that every deck kept in a run folder still includes the cells it ran with
+    label = "_".join(re.sub(r"_asap7_75t_l$", "", name) for name in texts if not name.startswith("pm_"))
+    path = Path(run_folder) / f"kit_{label}.spice"
+    path.write_text("\n".join(texts.values()))
     return f".include {path}"
 
 
@@ -151,7 +153,7 @@ def netlist(run_folder, cells=None):
             raise BenchError(f"{path} is missing: run make netlists")
         texts.append(path.read_text())
     used = {match.group(0) for text in texts for match in KIT_CELL.finditer(text)}
-    texts += _kit_texts(sorted(used))
+    texts += _kit_texts(sorted(used)).values()
     path = run_folder / "cells.spice"
     path.write_text("\n".join(texts))
     return path

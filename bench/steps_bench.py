@@ -1,5 +1,6 @@
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -54,7 +55,7 @@ def flattener(run_folder):
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     paths = [netlist, common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"]
     if kit:
-        paths.insert(1, run_folder / "bench_cells.spice")
+        paths.insert(1, Path(kit.removeprefix(".include ")))
     return mismatch.Flattener(mismatch.read(paths) + "\n" + characterise.MUX_INPUT)
 
 

@@ -69,7 +69,7 @@ def subcircuits(text):
 
 def test_kit_cell_comes_with_its_parasitics_converted(tmp_path):
     line = common.kit_cells(["INVx2_ASAP7_75t_L"], tmp_path)
-    path = tmp_path / "bench_cells.spice"
+    path = tmp_path / "kit_invx2.spice"
     assert line == f".include {path}"
     text = path.read_text()
     assert subcircuits(text) == ["INVx2_ASAP7_75t_L", "PM_INVx2_ASAP7_75t_L%A", "PM_INVx2_ASAP7_75t_L%Y"]
@@ -82,11 +82,20 @@ def test_kit_cell_in_the_netlist_is_not_repeated(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt INVx2_ASAP7_75t_L VSS VDD A Y\nR1 A Y 1k\n.ends\n")
     assert common.kit_cells(["INVx2_ASAP7_75t_L"], tmp_path, netlist) == ""
-    assert not (tmp_path / "bench_cells.spice").exists()
-    common.kit_cells(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"], tmp_path, netlist)
-    names = subcircuits((tmp_path / "bench_cells.spice").read_text())
+    assert not list(tmp_path.glob("kit_*"))
+    line = common.kit_cells(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"], tmp_path, netlist)
+    assert line == f".include {tmp_path / 'kit_bufx2.spice'}"
+    names = subcircuits((tmp_path / "kit_bufx2.spice").read_text())
     assert names[0] == "BUFx2_ASAP7_75t_L" and len(names) > 1
     assert not [name for name in names if "INVx2" in name]
+
+
+def test_each_set_of_kit_cells_has_its_own_file(tmp_path):
+    both = common.kit_cells(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"], tmp_path)
+    common.kit_cells(["INVx2_ASAP7_75t_L"], tmp_path)
+    names = subcircuits((tmp_path / "kit_bufx2_invx2.spice").read_text())
+    assert both == f".include {tmp_path / 'kit_bufx2_invx2.spice'}"
+    assert {"BUFx2_ASAP7_75t_L", "INVx2_ASAP7_75t_L"} <= set(names)
 
 
 def test_unknown_kit_cell_fails(tmp_path):
