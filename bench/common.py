@@ -91,6 +91,8 @@ def header(where, run_folder):
 
 
 def _kit_subcircuits():
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"{KIT_CELLS} is missing: the kit's cell netlist is needed")
     text = KIT_CELLS.read_text(errors="replace")
     parts = re.split(r"(?i)\n\.subckt\s", "\n" + text)[1:]
     return {part.split(None, 1)[0].lower(): ".subckt " + part.split("\n.ends", 1)[0] + "\n.ends\n" for part in parts}
@@ -102,6 +104,40 @@ def _for_ngspice(text):
     text = re.sub(r"(?m)^\+[ \t]*\n", "", text)
     text = re.sub(r"(?im)^M(\S+)(.*?)\sW=\S+", r"NM\1\2", text)
     return text
+
+
+def _kit_texts(names, defined=""):
+    """The kit cells named and every subcircuit they use, converted for ngspice and in name order, less the
+    subcircuits that the netlist text defined already has."""
+    have = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", defined)}
+    kit, wanted = None, set()
+    pending = [name.lower() for name in names]
+    while pending:
+        name = pending.pop()
+        if name in wanted or name in have:
+            continue
+        kit = kit or _kit_subcircuits()
+        if name not in kit:
+            raise BenchError(f"{name} is not a cell of {KIT_CELLS}")
+        wanted.add(name)
+        # instance names such as x_PM_INVx2_ASAP7_75t_L match too and are skipped
+        used = (match.group(0).lower() for match in re.finditer(r"PM_\w+%\w+|\w+_ASAP7_75t_L\b", kit[name], re.I))
+        pending += [cell for cell in used if cell in kit]
+    return {name: _for_ngspice(kit[name]) for name in sorted(wanted)}
+
+
+def kit_cells(names, run_folder, netlist_path=None):
+    """Write the kit cells that a bench places around its blocks, with the subcircuits they use and less those that
+    the block netlist defines; the .include line for them, or "" when nothing is missing."""
+    defined = Path(netlist_path).read_text(errors="replace") if netlist_path else ""
+    texts = _kit_texts(names, defined)
+    if not texts:
+        return ""
+    # a file for each set of cells, so that every deck kept in a run folder still includes the cells it ran with
+    label = "_".join(re.sub(r"_asap7_75t_l$", "", name) for name in texts if not name.startswith("pm_"))
+    path = Path(run_folder) / f"kit_{label}.spice"
+    path.write_text("\n".join(texts.values()))
+    return f".include {path}"
 
 
 def netlist(run_folder, cells=None):
@@ -116,18 +152,8 @@ def netlist(run_folder, cells=None):
         if not path.exists():
             raise BenchError(f"{path} is missing: run make netlists")
         texts.append(path.read_text())
-    wanted, kit, seen = set(), None, set()
-    pending = [m.group(0).lower() for t in texts for m in KIT_CELL.finditer(t)]
-    while pending:
-        name = pending.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        kit = kit or _kit_subcircuits()
-        if name in kit:
-            wanted.add(name)
-            pending += [m.group(0).lower() for m in re.finditer(r"PM_\w+%\w+|\w+_ASAP7_75t_L\b", kit[name], re.I)]
-    texts += [_for_ngspice(kit[name]) for name in sorted(wanted)]
+    used = {match.group(0) for text in texts for match in KIT_CELL.finditer(text)}
+    texts += _kit_texts(sorted(used)).values()
     path = run_folder / "cells.spice"
     path.write_text("\n".join(texts))
     return path
@@ -216,26 +242,6 @@ def main(modes):
         sys.exit(1)
 
 
-def extra_kit_cells(netlist_path, run_folder, names):
-    """An .include line for the kit cells a bench adds around its blocks, less those the block netlist has."""
-    text = Path(netlist_path).read_text(errors="replace")
-    have = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    kit, wanted, pending = _kit_subcircuits(), [], [name.lower() for name in names]
-    while pending:
-        name = pending.pop()
-        if name in wanted or name in have:
-            continue
-        if name not in kit:
-            raise BenchError(f"{name} is not a cell of {KIT_CELLS}")
-        wanted.append(name)
-        pending += [match.group(0).lower() for match in re.finditer(r"PM_\w+%\w+", kit[name], re.I)]
-    if not wanted:
-        return ""
-    path = Path(run_folder) / "bench_cells.spice"
-    path.write_text("\n".join(_for_ngspice(kit[name]) for name in wanted))
-    return f".include {path}\n"
-
-
 # KLU in place of ngspice's default Sparse 1.3 solver: on the loop's 2.5 ns probe at tt and at ff and -40 C it gave
 # the same edges to 0.1 ps and took 20 to 25 % less CPU
 OPTIONS = ".options method=trap klu"
@@ -247,6 +253,18 @@ Nn y a vss vss nmos_lvt l=20n nfin=4
 Np y a vdd vdd pmos_lvt l=20n nfin=4
 .ends bench_inverter
 """
+
+
+def logic_pwl(name, node, points, edge=10e-12):
+    """A PWL source that moves between 0 and vdd with edges of edge; points are (time, level), level 0 or 1."""
+    volts = {0: "0", 1: "{vdd}"}
+    level = points[0][1]
+    text = [f"0 {volts[level]}"]
+    for when, new in points[1:]:
+        if new != level:
+            text += [f"{when:.6e} {volts[level]}", f"{when + edge:.6e} {volts[new]}"]
+            level = new
+    return f"v{name} {node} vss pwl({' '.join(text)})"
 
 
 def smooth_clock(name, node, crossing, frequency, edge=20e-12):
