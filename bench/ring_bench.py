@@ -11,18 +11,12 @@ import measure  # noqa: E402
 from loopmodel import params  # noqa: E402
 
 BANDS = 16
-WINDOW_LOW = 0.18
-WINDOW_TOP_MARGIN = 0.19
 REF_LOW = 0.335
 REF_HIGH = 0.65
 GAIN_BANDS = (0, 15)
 GAIN_POINTS = 3
 CAL_CYCLES = 512
 CONVERGENCE_STEPS = (0.5e-12, 1e-12, 2e-12, 3e-12)
-
-
-def window(vdd):
-    return WINDOW_LOW, vdd - WINDOW_TOP_MARGIN
 
 
 def segment_frequency(edges):
@@ -84,7 +78,7 @@ def plan(vdd):
     """Settings in run order: every band at the window's bottom, at vref_lo, at vref_hi and at the window's top,
     each sweep in Gray order (one bank bit switches at a time) and the next one back, then the gain bands at the
     middle of the taps. The control steps only between sweeps."""
-    low, top = window(vdd)
+    low, top = characterise.window(vdd)
     ref_low, ref_high = taps(vdd)
     gray = [band ^ (band >> 1) for band in range(BANDS)]
     settings = []
@@ -129,7 +123,7 @@ def step_span_ratio(lows, highs):
 
 def figures(where, settings, frequencies, spacing):
     vdd = where.vdd
-    low, top = window(vdd)
+    low, top = characterise.window(vdd)
     ref_low, ref_high = taps(vdd)
     table = {}
     for (band, v), f in zip(settings, frequencies):
@@ -171,7 +165,7 @@ def figures(where, settings, frequencies, spacing):
 
 def loop_tuning(where, settings, frequencies):
     """The loop model's tuning from every band at the window's ends and at the calibration taps."""
-    voltages = [window(where.vdd)[0], *taps(where.vdd), window(where.vdd)[1]]
+    voltages = [characterise.window(where.vdd)[0], *taps(where.vdd), characterise.window(where.vdd)[1]]
     grid = characterise.tuning_grid(settings, frequencies, range(BANDS), voltages)
     return params.MeasuredTuning(np.arange(BANDS), voltages, grid)
 
@@ -228,7 +222,7 @@ def run():
 
 
 def convergence_settings(vdd):
-    low, top = window(vdd)
+    low, top = characterise.window(vdd)
     return [(0, low), (BANDS - 1, low), (BANDS - 1, top), (0, top)]
 
 

@@ -51,7 +51,7 @@ Loop gain far above the plan
    The ring's gain within a band is about 13 GHz/V at tt (band 3 spans 3.8 to 7.0 GHz over the window), six times the
    plan's, so icp = 32 gave a per-cycle loop gain near 2 and the settling run rang at about 60 MHz. With icp = 2 the loop
    settled, but the pump's up and down mismatch at two units left a static phase offset of 8.7 ps at wire = 1 and
-   14.3 ps at wire = 2 (settle bench, tt). The settle and loop benches preset icp = 4 (offset -3.9 ps at tt and
+   14.3 ps at wire = 2 (the model bench's settling run, tt). The settle and loop benches preset icp = 4 (offset -3.9 ps at tt and
    wire = 2) until calibration is built. The ring or the V-to-I must come down in gain before the calibrated code can
    sit in its 16 to 63 range.
 
@@ -723,7 +723,7 @@ Divider folded into the oscillator
    test mode from preset codes, its pump code driving the pump's bits. The oscillator steps to each of its own edges
    and ends the step 0.5 ps after it, so that the bridge reads the edge to within 0.5 ps without fine steps around
    every ring edge; fine steps stay around fb and ref edges. A deck with a fixed control voltage gives fb every 20
-   ring periods from the first ring edge to within 0.5 ps (test of the settle bench).
+   ring periods from the first ring edge to within 0.5 ps (test of the model bench's settling run).
 
 Detector left half-way at the operating point
    With the controller's buffers in the deck the operating point needed source stepping, and with the detector's

@@ -234,7 +234,7 @@ def test_step_span_ratio_rejects_garbled_bands(lows, highs):
 def test_plan_holds_every_band_at_both_taps_and_window_ends():
     vdd = 0.7
     settings = ring_bench.plan(vdd)
-    low, top = ring_bench.window(vdd)
+    low, top = characterise.window(vdd)
     for vctrl in (low, ring_bench.REF_LOW * vdd, ring_bench.REF_HIGH * vdd, top):
         assert sorted(b for b, v in settings if np.isclose(v, vctrl)) == list(range(ring_bench.BANDS))
     steps = [abs(b - a) for (_, a), (_, b) in zip(settings, settings[1:])]
@@ -243,7 +243,7 @@ def test_plan_holds_every_band_at_both_taps_and_window_ends():
 
 def test_taps_lie_40_mv_inside_the_window_at_every_supply():
     for vdd in (0.665, 0.70, 0.735):
-        low, top = ring_bench.window(vdd)
+        low, top = characterise.window(vdd)
         ref_low, ref_high = ring_bench.taps(vdd)
         assert ref_low >= low + 0.040 and ref_high <= top - 0.040
 
@@ -263,7 +263,7 @@ def test_figures_of_a_known_ring():
     expected = 2 * np.tanh(0.7 * (ref_high - ref_low) / 2) / (ref_high - ref_low)
     assert result["gain_min"] == pytest.approx(expected) and result["gain_max"] == pytest.approx(expected)
     assert result["count_diff_min"] == pytest.approx(512 * expected * (ref_high - ref_low))
-    low, top = ring_bench.window(0.7)
+    low, top = characterise.window(0.7)
     assert result["step_span_ratio"] == pytest.approx(0.12 / (np.exp(0.7 * (top - low)) - 1))
     assert result["cal_high_ghz"] == pytest.approx(6.5 * np.exp(0.7 * (ref_high - 0.35)))
     assert result["cal_low_ghz"] == pytest.approx(6.5 / 1.12 ** 15 * np.exp(0.7 * (ref_low - 0.35)))

@@ -67,7 +67,7 @@ def filter_netlist(tmp_path, monkeypatch):
 def hand_sweep(figures):
     """Every N and band by hand: the lock voltage and Kvco of the surface, both count phases, then the loop."""
     r1, c1, c2 = 5e3 * RSCALE, 90e-12 * CSCALE, 1.5e-12 * CSCALE
-    low, high = ring_bench.window(VDD)
+    low, high = characterise.window(VDD)
     bandwidths, peakings, codes = [], [], set()
     for n in range(10, 21):
         for band in range(16):
