@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock signoff results flow flow-plot mux-full ring-convergence ring-crossings steps-sensitivity clean
+.PHONY: all deps netlists osdi rtl test lock plots signoff results flow flow-plot mux-full ring-convergence ring-crossings steps-sensitivity clean
 
 all: deps netlists osdi rtl
 
@@ -41,6 +41,12 @@ test: all
 # the model bench at the typical corner, with the settling run's lock transient plot
 lock: all
 	$(PYTHON) bench/loop.py model --corner tt --plot doc/plots/lock_tt.png
+
+# the datasheet's plots at tt, wire 1: tuning curves (ring bench at 25 C), phase noise by source (noise bench at
+# 25 C), the lock transient (make lock) and the routed controller (make flow-plot)
+plots: lock flow-plot
+	$(PYTHON) bench/blocks.py ring --corner tt --temp 25 --wire 1 --plot doc/plots/tuning_tt.png
+	$(PYTHON) bench/blocks.py noise --corner tt --temp 25 --wire 1 --plot doc/plots/phase_noise_tt.png
 
 signoff: all
 	signoff run signoff/spreadclock.toml

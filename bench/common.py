@@ -69,6 +69,17 @@ def point(argv=None):
                  variant=variant)
 
 
+def option(name, default=None):
+    """A by-hand option's value from argv, such as --plot PATH."""
+    argv = sys.argv[2:]
+    if name in argv:
+        position = argv.index(name)
+        if position + 1 >= len(argv):
+            raise BenchError(f"{name} needs a value")
+        return argv[position + 1]
+    return default
+
+
 def folder(bench, where):
     """signoff's run folder, or build/bench/BENCH/POINT for a run by hand."""
     if os.environ.get("SIGNOFF_DIR"):

@@ -145,7 +145,7 @@ def run():
     if calibrated.fail:
         raise common.BenchError(f"calibration fails at N = {model_settling.RATIO}: {calibrated}")
     fit = oscillator_fit(corner, calibrated.band)
-    settled = model_settling.settle(where, run_folder, fit, calibrated.icp, plot=model_settling.option("--plot"))
+    settled = model_settling.settle(where, run_folder, fit, calibrated.icp, plot=common.option("--plot"))
     result.update({f"settle_{key}": value for key, value in settled.items() if key != "locked"})
     result.update({"locked": settled["locked"], "settle_icp": calibrated.icp})
 

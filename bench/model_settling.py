@@ -112,16 +112,6 @@ def _edges(edges, name):
     return edges
 
 
-def option(name, default=None):
-    argv = sys.argv[2:]
-    if name in argv:
-        position = argv.index(name)
-        if position + 1 >= len(argv):
-            raise common.BenchError(f"{name} needs a value")
-        return argv[position + 1]
-    return default
-
-
 def loop_deck(where, run_folder, fit, icp_code):
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias", "ring_stage"])

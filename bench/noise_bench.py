@@ -414,13 +414,6 @@ def same_pump(driven, ideal):
     return float(np.median(driven / ideal))
 
 
-def option(name):
-    argv = sys.argv[2:]
-    if name in argv and argv.index(name) + 1 < len(argv):
-        return argv[argv.index(name) + 1]
-    return None
-
-
 def plot_sources(path, f, sources, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -464,7 +457,7 @@ def run():
     kicks = first + period * (KICK_SPACING * np.arange(KICKS) + np.arange(KICKS) / KICKS)
     charges = KICK_CHARGE * (-1.0) ** np.arange(KICKS)
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
-    points = int(option("--held-points") or HELD_POINTS)
+    points = int(common.option("--held-points") or HELD_POINTS)
     moments = first - 2 * period + period * np.arange(points) / points
     for old in [*run_folder.glob("state*.ic"), *run_folder.glob("held*.raw")]:
         old.unlink()
@@ -590,7 +583,7 @@ def run():
         result["jitter_bias_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = value * 1e12
     result.update({"cpu_lock_s": cpu["lock"], "cpu_isf_s": cpu["isf"] - cpu["lock"], "cpu_held_s": cpu["held"] - cpu["isf"],
                    "cpu_pump_s": common.cpu_seconds() - cpu["held"]})
-    plot = option("--plot")
+    plot = common.option("--plot")
     if plot:
         plot_sources(plot, f, sources, f"phase noise by source, {where.tag}, 5.0 GHz, estimate")
     common.report("noise", result)

@@ -204,6 +204,34 @@ def loop_figures(where, run_folder, settings, frequencies):
     return result
 
 
+def plot_tuning(path, where, settings, frequencies):
+    """Each band's frequency against vctrl at the points the bench ran, with the window's ends and the taps."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=80)
+    curves = {}
+    for (band, vctrl), f in zip(settings, frequencies):
+        curves.setdefault(band, {})[vctrl] = f
+    for band in sorted(curves):
+        points = sorted(curves[band].items())
+        axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], "o-", lw=0.8, ms=2,
+                  color=plt.cm.viridis(band / (BANDS - 1)))
+    for v in characterise.window(where.vdd):
+        axes.axvline(v, color="k", lw=0.6)
+    for v in taps(where.vdd):
+        axes.axvline(v, color="k", lw=0.6, ls="--")
+    axes.axhspan(2.5, 5.0, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title(f"loaded ring, bands 0 (top) to 15, {where.tag}; window solid, taps dashed", fontsize=9)
+    axes.grid(True, lw=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def run():
     where = common.point()
     run_folder = common.folder("ring", where)
@@ -217,6 +245,10 @@ def run():
     except measure.MeasureError as error:
         raise common.BenchError(str(error)) from None
     result["ring_cpu_s"] = common.cpu_seconds()
+    plot = common.option("--plot")
+    if plot:
+        Path(plot).parent.mkdir(parents=True, exist_ok=True)
+        plot_tuning(plot, where, settings, frequencies)
     result.update(loop_figures(where, run_folder, settings, frequencies))
     common.report("ring", result)
 

@@ -378,6 +378,17 @@ open stand in ``signoff/pending``.
      - model, ff wire 2
      - printed
 
+Tuning curves
+-------------
+
+The loaded ring's frequency against vctrl in each of the 16 bands, at the window's ends (solid lines) and the
+calibration taps (dashed), with the gain bands 0 and 15 also at two points between the taps (ring bench by hand, tt
+25 C wire 1, ``make plots``, on the schematic of commit c96bf83). Band 15 at the window's bottom gives 1.379 GHz and
+band 0 at its top 7.745 GHz, the least overlap of adjacent bands is 0.32 of a band's span, and the in-band gain
+between the taps is 0.636 to 0.773 of f per volt. The shaded strip is the output range, 2.5 to 5.0 GHz.
+
+.. image:: plots/tuning_tt.png
+
 Lock transient
 --------------
 
@@ -527,6 +538,8 @@ hand), and before the fixed share was low-passed 5.20 ps at tt 25 C wire 1 and 1
 The ring's share rests on the kick run, whose later kicks do not repeat well between runs (design notes, Phase
 noise), so it is uncertain by about 5 dB. The bench prints the figure of merit that its estimate implies
 (``ring_fom_dbc``).
+
+Phase noise by source at tt 25 C wire 1 (noise bench by hand on commit 477a67e, ``make plots``), an estimate:
 
 .. image:: plots/phase_noise_tt.png
 

@@ -133,9 +133,13 @@ one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and
 `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of
 0.5 to 3 ps at tt and ff, `make ring-crossings` runs the ring bench with the bank capacitors scaled against the
 devices (ff with cscale 1.15, ss with cscale 0.85) at both temperature ends, and `make steps-sensitivity` gives the
-steps bench's one-device table and seed-free steps at tt, all outside CI. The block measurements that the model and loop benches share (pump current and
-taps, detector reset pulse, forced settling, filter values, the ring's tuning over bands and the lock point at a
-target frequency) are in `bench/characterise.py`, and the steps bench's mismatch draws in `bench/mismatch.py`.
+steps bench's one-device table and seed-free steps at tt, all outside CI. What several benches share lives in modules below
+them, and no bench imports another: the block measurements (pump current and taps, detector reset pulse, forced
+settling, filter values, the ring's tuning transient over bands and the lock point at a target frequency) in
+`bench/characterise.py`, the corner header, leaf netlists, kit-cell extraction and run folders in `bench/common.py`,
+the cocotb harness in `bench/cosim.py`, and the steps bench's mismatch draws in `bench/mismatch.py`. The model bench's
+settling run and cold start are `bench/model_settling.py` and `bench/model_cases.py`. `make plots` redraws the
+datasheet's plots at tt.
 
 | Bench | What it runs | Figures |
 |---|---|---|
