@@ -26,7 +26,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - A select that is only valid within 1 ns of fb can change 80 ps after the old phase rises at 5 GHz, so a +3 jump loses an edge and the period is 20 steps wrong.
      - 5-bit pointer decoded before a transistor register, which loads on the clk_div rise after the divider's load strobe. Each enable is re-latched on its own phase's falling edge.
-     - Mux bench, row mux_jumps. Built. CI runs each jump size once in one chain at 5.0 and 2.5 GHz with the pointer 1.0 ns after fb, the latest the flow allows, and the rotation check makes those jumps stand for every phase: 0 bad jumps of 12 at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). The load strobe rises at least 120 ps after the pointer at 5.0 GHz. ``make mux-full`` (every jump from every phase, the arrival swept from 0.05 to 1.0 ns, at 2.5 and 5.0 GHz, and the decoder case) was run once at tt wire 1: 0 bad of 203, worst period error 0.024 ps, 9,326 CPU seconds (mux_full, commit 7a4f363), and at ss wire 2 0 bad of 203, worst period error 0.015 ps (mux_full, commit 2c2ccde).
+     - Mux bench, row mux_jumps. Built. CI runs each jump size once in one chain at 5.0 and 2.5 GHz with the pointer 1.0 ns after fb, the latest the flow allows (the flow bench's SDC bounds clk_fb to ptr at 1.0 ns, held by row flow_setup), and the rotation check makes those jumps stand for every phase: 0 bad jumps of 12 at all six points, tt, ss and ff with wire 1 and 2 (mux bench, commits 9a2d8d7 and 4413bc0). The load strobe rises at least 120 ps after the pointer at 5.0 GHz. ``make mux-full`` (every jump from every phase, the arrival swept from 0.05 to 1.0 ns, at 2.5 and 5.0 GHz, and the decoder case) was run once at tt wire 1: 0 bad of 203, worst period error 0.024 ps, 9,326 CPU seconds (mux_full, commit 7a4f363), and at ss wire 2 0 bad of 203, worst period error 0.015 ps (mux_full, commit 2c2ccde).
    * - R3
      - high
      - A +3 jump gives the divider a 0.85 T period with a 70 ps low time. Lost edges under UP push the ring past the divider's rate and the loop runs to the rail.
