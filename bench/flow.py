@@ -5,13 +5,15 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+
+ROOT = common.ROOT
 DESIGN = ROOT / "flow"
 NAME = "spreadclock_ctrl"
 CORNERS = ("slow", "fast")
@@ -25,14 +27,6 @@ class FlowError(Exception):
 def work_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     return Path(folder) if folder else ROOT / "build" / "flow"
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def run(command, log, environment=None):
@@ -136,7 +130,7 @@ def main():
         setup, hold = worst(by_corner)
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {common.cpu_seconds():.1f}")
         return 1
 
     print(f"route_violations = {markers}")
@@ -145,7 +139,7 @@ def main():
     for corner, (corner_setup, corner_hold) in by_corner.items():
         print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
         print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
     return 0
 
 

@@ -4,12 +4,12 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
 from cosim import ROOT, RTL, CaseError, run_cases  # noqa: E402
 
 CASES = ("coldstart_n10", "coldstart_n15", "coldstart_n20", "calfail", "relock", "spread", "fast_fb", "midway",
@@ -68,14 +68,6 @@ def reset_test(work):
     return unknown_outputs(build / "reset.log")
 
 
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 def main():
     # the cocotb runner stops at the first failed test when it believes pytest called it; the records decide here
     os.environ.pop("PYTEST_CURRENT_TEST", None)
@@ -89,7 +81,7 @@ def main():
         unknown = reset_test(work)
     except (CaseError, OSError, subprocess.CalledProcessError) as error:
         print(f"logic: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {common.cpu_seconds():.1f}")
         return 1
 
     failures = 0
@@ -104,7 +96,7 @@ def main():
         for name, value in row["figures"].items():
             if isinstance(value, (int, float)) and not isinstance(value, bool):
                 print(f"{name} = {value:g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
     return 0
 
 
