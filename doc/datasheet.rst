@@ -206,177 +206,7 @@ with the pump off.
 Results
 -------
 
-The figures below are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point
-of each row, schematic netlists and the model), with the ring, bias chain and interpolators scaled for noise, the
-fixed share low-passed and the divider's counter reset in full. The jitter, steps and spur rows are from the
-sign-off run of 736e200 on a clean clone, in which the jitter row runs at both temperature ends and every other row
-of this table read as in 477a67e. The loop and mux rows are from the benches as now built (two loop runs with the
-modulator's jumps, the mux as leaf cells), run by hand at the points named. Rows not built (flow) and the rows still
-open stand in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst figure
-     - Bench, point
-     - Status
-   * - range_low
-     - at most 2.4875 GHz
-     - 1.935 GHz
-     - ring, ff -40 C wire 1
-     - met at 12 points
-   * - range_high
-     - at least 5.0 GHz
-     - 6.106 GHz
-     - ring, ss 125 C wire 2
-     - met at 12 points
-   * - band_overlap
-     - at least 0.1 of span
-     - 0.200
-     - ring, ss -40 C wire 2
-     - met at 12 points
-   * - cal_reach_low (project)
-     - at most 2.475 GHz
-     - 2.029 GHz
-     - ring, ff -40 C wire 1
-     - met at 12 points
-   * - cal_reach_high (project)
-     - at least 5.05 GHz
-     - 5.978 GHz
-     - ring, ss 125 C wire 2
-     - met at 12 points
-   * - ring_gain_low, ring_gain_high (project)
-     - 0.55 to 0.8 of f per volt
-     - 0.537 to 0.822
-     - ring, ff 125 C wire 1 and ss 125 C wire 1
-     - open after three attempts
-   * - bandwidth_min_temp, bandwidth_max_temp (project)
-     - 3 to 6 MHz
-     - 2.84 to 5.00 MHz
-     - ring, ss -40 C wire 1 and ff 125 C wire 1
-     - open after three attempts (least), met (greatest)
-   * - peaking_temp (project)
-     - at most 1.5 dB
-     - 1.13 dB
-     - ring, ff -40 C wire 2
-     - met at 12 points
-   * - cal_code_min_temp, cal_code_max_temp (project)
-     - 14 to 56
-     - 26 to 38
-     - ring, tt -40 C wire 1 and ff 125 C wire 1
-     - met at 12 points
-   * - jitter
-     - at most 4 ps rms
-     - 2.83 ps
-     - noise, ss 125 C wire 2, an estimate
-     - met at 12 points
-   * - divider_margin
-     - at least 1.0
-     - 1.26
-     - div, ss wire 2
-     - met at six points
-   * - startup, startup_tt
-     - fb_ok = 1
-     - 1
-     - startup, six points
-     - met
-   * - lock_tt, lock
-     - locked = 1
-     - 1
-     - model (settling run), six points
-     - met
-   * - bandwidth_min, bandwidth_max
-     - 3 to 6 MHz
-     - 3.14 to 4.64 MHz
-     - model, ff wire 2
-     - met
-   * - peaking
-     - at most 1.5 dB
-     - 1.12 dB
-     - model, ff wire 2
-     - met
-   * - cal_code_min, cal_code_max (project)
-     - 14 to 56
-     - 25 to 36
-     - model, ff wire 2 and ss wire 1
-     - met
-   * - spread_n10, spread_n20
-     - -5000 to -4700 ppm
-     - -4852 and -4817 ppm
-     - model, ss wire 2 and ff wire 2
-     - met
-   * - modulation_n10, modulation_n20
-     - 30 to 33 kHz
-     - 31.50 kHz
-     - model, six points
-     - met
-   * - profile_shape
-     - at most 10 % of depth
-     - 0.73 %
-     - model, ff wire 1
-     - met
-   * - lock_window
-     - at least 0 mV
-     - 57.9 mV
-     - model, ss wire 1
-     - met
-   * - lock_time
-     - at most 20 us
-     - 12.28 us
-     - model, cold start at N = 10 and 20, six points
-     - met
-   * - logic_bench, logic_reset
-     - 0 failures, 0 unknown outputs
-     - 0 and 0
-     - logic
-     - met
-   * - lock_count, lock_sign
-     - count error 0, right sign
-     - 0 and 1
-     - loop, two runs with the modulator's jumps, six points by hand (leaf-cell mux)
-     - met
-   * - power
-     - at most 20 mW
-     - 4.31 mW
-     - loop, tt wire 2
-     - met
-   * - model_agreement
-     - at most 20 %
-     - 5.79 %
-     - loop, half the difference of two runs with the jumps, tt wire 1 (3.39 to 4.63 % at the other five points), by hand
-     - met at six points
-   * - model_agreement_gain
-     - at most 20 %
-     - 8.93 %
-     - loop, as above, tt wire 1 (1.53 to 7.81 % at the other five points), by hand
-     - met at six points
-   * - mux_jumps
-     - 0 bad jumps
-     - 0
-     - mux, six points
-     - met at six points
-   * - ref_spur
-     - at most -35 dBc
-     - -88.36 dBc
-     - spur, ss 125 C wire 2
-     - met at 12 points
-   * - phase_step
-     - at most 3.0 ps
-     - no figure (seeds that fail)
-     - steps, six points
-     - open after three attempts
-   * - emi_reduction (stretch)
-     - at least 12 dB
-     - 13.6 dB
-     - model, six points
-     - printed
-   * - c2c_jitter (stretch)
-     - at most 5 ps
-     - 0.022 ps, no random noise
-     - model, ff wire 2
-     - printed
+.. include:: results.rst
 
 Tuning curves
 -------------
@@ -729,11 +559,12 @@ Known limits of this release
 Figures below are from the sign-off run of commit 477a67e unless another run is named.
 
 - The ring's gain at lock is 0.537 to 0.822 of f per volt (ring bench, ff 125 C wire 1 and ss 125 C wire 1 at the
-  ends), outside the planned 0.55 to 0.8 after three recorded attempts: band 0 has 0.82 to 0.88 of the middle bands'
+  ends, sign-off run of d8798af), outside the planned 0.55 to 0.8 after three recorded attempts: band 0 has 0.82 to 0.88 of the middle bands'
   gain, and the middle bands spread 1.31 over corners and temperature (design notes). The calibration's count
   difference is 63.6 and 63.9 at ff 125 C wire 1 and 2, against the 67 the gain budget assumes. The bank's largest step is 0.745 to
   0.751 of the narrowest span at tt (at most 1/1.3 planned), up to 0.866 at ss -40 C.
-- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.84 MHz at ss -40 C wire 1 (N = 19,
+- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.84 MHz at ss -40 C wire 1 (sign-off
+  run of d8798af; N = 19,
   band 2 locked at 0.470 V near the window's top, where the gain is 0.50 of f per volt against 0.77 between the
   taps), under 3 MHz after three recorded attempts; 3.11 to 4.20 MHz at the other eleven points, and the peaking is
   at most 1.13 dB.
@@ -745,8 +576,8 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   lock run, so the first pulse after it gives about -3 fC in both runs, more than a 20 ps error's 0.4 fC. Row
   lock_sign takes the two runs' difference (+0.20 fC at tt wire 1 and 2). At ss and ff, with vctrl at 0.37 to 0.45 V,
   each run's first pulse has its start's sign. The cause is not found (design notes).
-- The loop bench takes 24.4 to 31.7 CPU minutes a point (six points by hand, six to nine runs at once), over the 22 of
-  its budget: each of the two runs is 37 ns of the whole transistor loop at 3 ps steps.
+- The loop bench takes 24.2 to 29.8 CPU minutes a point (sign-off run of d8798af), over the 22 of its budget: each of
+  the two runs is 37 ns of the whole transistor loop at 3 ps steps. The mux bench takes 7.7 to 9.1 against 5.
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
   100 ps budget at ss. A shorter reset path of the kit flops and three cuts of a detector of plain devices (72 to
   77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole

@@ -29,17 +29,17 @@ README_END = "<!-- end of results table -->"
 
 # what each bench runs, for the table's run column
 RUNS = {
-    "ring": "ring bench, schematic",
-    "mux": "mux bench, schematic",
-    "div": "div bench, schematic",
-    "startup": "startup bench, schematic",
-    "steps": "steps bench, schematic with mismatch",
-    "spur": "spur bench, schematic",
-    "noise": "noise bench, schematic, an estimate",
-    "loop": "loop bench, whole loop on the schematic",
+    "ring": "ring bench",
+    "mux": "mux bench",
+    "div": "div bench",
+    "startup": "startup bench",
+    "steps": "steps bench, 20 mismatch seeds",
+    "spur": "spur bench",
+    "noise": "noise bench, an estimate",
+    "loop": "loop bench, whole transistor loop",
     "model": "model bench, loop model fitted at the point",
     "logic": "logic bench, RTL in Icarus",
-    "flow": "flow bench, the controller's routed layout",
+    "flow": "flow bench, routed controller",
 }
 
 
@@ -53,7 +53,6 @@ class Row:
     figure: str
     unit: str
     about: str
-    stretch: bool = False
     project: bool = False
 
     @property
@@ -79,8 +78,7 @@ def read_rows(config=CONFIG):
         project = path.name == Path(config).name
         for spec in data.get("spec", []):
             try:
-                rows.append(Row(spec["name"], spec["figure"], spec.get("unit", ""), spec.get("about", ""),
-                                bool(spec.get("stretch", False)), project))
+                rows.append(Row(spec["name"], spec["figure"], spec.get("unit", ""), spec.get("about", ""), project))
             except KeyError as error:
                 raise ResultsError(f"{path}: a row without {error}") from None
         include = data.get("include")
@@ -108,30 +106,31 @@ class Result:
 
 
 def cells(line):
-    if not (line.startswith("|") and line.endswith("|")):
+    """A Markdown table line's cells; a cell may hold an escaped bar."""
+    if not (line.startswith("|") and line.endswith("|")) or line.endswith("\\|"):
         return None
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
 
 
 def read_table(path, rows):
-    """signoff's spec/table.md, each line matched to its row by the row's about text in the configuration's order
-    (two rows may share a text, such as a typical-corner row and its every-corner twin)."""
+    """signoff's spec/table.md, each line matched to its row by the row's about text. Two rows may share a text, such
+    as a typical-corner row and its every-corner twin, and then take the lines in the configuration's order."""
     path = Path(path)
     if not path.is_file():
         raise ResultsError(f"{path} is missing: run make results after a sign-off run")
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3 or cells(lines[0]) != TABLE_HEADER or set(lines[1].replace("|", "")) != {"-"}:
         raise ResultsError(f"{path}: not signoff's results table (header {lines[:1]})")
-    results, position = [], 0
+    results, used = [], set()
     for number_, line in enumerate(lines[2:], 3):
         fields = cells(line)
         if fields is None or len(fields) != len(TABLE_HEADER):
             raise ResultsError(f"{path}:{number_}: not a line of {len(TABLE_HEADER)} cells")
         about = fields[0]
-        match = next((index for index in range(position, len(rows)) if rows[index].about == about), None)
+        match = next((index for index, row in enumerate(rows) if row.about == about and index not in used), None)
         if match is None:
-            raise ResultsError(f"{path}:{number_}: no row of the configuration is about {about!r}")
-        position = match + 1
+            raise ResultsError(f"{path}:{number_}: no row of the configuration, or none left, is about {about!r}")
+        used.add(match)
         results.append(Result(rows[match], *fields[1:3], *fields[4:8]))
     return results
 
@@ -181,7 +180,7 @@ def read_pending(path=PENDING):
 def status(result, pending):
     text = result.status
     if result.points:
-        text += f" at {result.points} point{'s' if result.points > 1 else ''}"
+        text += f", {result.points} point{'s' if result.points > 1 else ''}"
     reason = pending.get(result.row.name)
     if reason is not None:
         text += f", open ({reason.split(':', 1)[0]})"
@@ -193,7 +192,7 @@ def table(results, pending):
     lines = []
     for result in results:
         row = result.row
-        name = row.name + (" (project)" if row.project else "") + (" (stretch)" if row.stretch else "")
+        name = row.name + (" (project)" if row.project else "")
         unit = f" {row.unit}" if row.unit else ""
         if result.worst in ("", "-"):
             figure = "no figure"
@@ -212,10 +211,10 @@ def table(results, pending):
 def rst(lines, run):
     out = [".. written by doc/results.py from doc/results/: edit the generator or its source, not this file",
            "",
-           f"The figures are from the sign-off run of commit {run['commit']} on a clean clone ({run['verdict']}). "
-           "Each is the worst over the row's points, with the least and greatest in brackets; the run column names "
-           "the bench and whether it ran the schematic or the model, and the point of the worst figure. Open rows "
-           "stand in ``signoff/pending`` with their best figure and reason.",
+           f"The figures are from the sign-off run of commit {run['commit']} on a clean clone ({verdict(run)}). "
+           "Each is the worst over the row's points, with the least and greatest in brackets. The run column names "
+           "the bench and the point of the worst figure, and the status says whether the schematic or the model "
+           "was run. Open rows stand in ``signoff/pending`` with their best figure and reason.",
            "",
            ".. list-table::",
            "   :header-rows: 1",
@@ -229,7 +228,7 @@ def rst(lines, run):
 def markdown(lines, run):
     out = [README_START,
            "",
-           f"Sign-off run of commit {run['commit']} on a clean clone ({run['verdict']}); the worst figure over each "
+           f"Sign-off run of commit {run['commit']} on a clean clone ({verdict(run)}); the worst figure over each "
            "row's points, with the least and greatest in brackets.",
            "",
            "| Row | Limit | Worst figure | Run, point | Status |",
@@ -237,6 +236,11 @@ def markdown(lines, run):
     out += ["| " + " | ".join(line) + " |" for line in lines]
     out += ["", README_END]
     return "\n".join(out)
+
+
+def verdict(run):
+    text = run["verdict"]
+    return text if text.startswith("SIGNOFF") else f"SIGNOFF {text}"
 
 
 def read_run(path):

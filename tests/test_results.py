@@ -27,20 +27,31 @@ def copy_cases(tmp_path):
 
 def test_known_table():
     assert lines() == [
-        ["lock_count_tt", "at most 0 cycles", "0 cycles", "loop bench, whole loop on the schematic, tt wire 1",
-         "met at 2 points"],
-        ["lock_count", "at most 0 cycles", "1 cycles (0 to 1)", "loop bench, whole loop on the schematic, ss wire 2",
-         "missed at 3 points, open (three attempts)"],
-        ["jitter", "at most 4 ps rms", "2.83 ps rms (2.44 to 2.83)",
-         "noise bench, schematic, an estimate, ss -40 C wire 2", "met at 2 points"],
+        ["lock_count_tt", "at most 0 cycles", "0 cycles", "loop bench, whole transistor loop, tt wire 1",
+         "met on the schematic, 2 points"],
+        ["lock_count", "at most 0 cycles", "1 cycles (0 to 1)", "loop bench, whole transistor loop, ss wire 2",
+         "missed on the schematic, 3 points, open (three attempts)"],
+        ["jitter", "at most 4 ps rms", "2.83 ps rms (2.44 to 2.83)", "noise bench, an estimate, ss -40 C wire 2",
+         "met on the schematic, 2 points"],
+        ["phase_step", "at most 3 ps", "no figure", "steps bench, 20 mismatch seeds",
+         "not measured, open (three attempts, no figure)"],
     ]
 
 
-def test_shared_text_follows_the_configuration_order(tmp_path):
+def test_cells_keep_an_escaped_bar():
+    assert results.cells(r"| a \| b | c |") == ["a | b", "c"]
+    assert results.cells("| a | b") is None
+
+
+def test_shared_text_takes_rows_in_order(tmp_path):
     folder = copy_cases(tmp_path)
     table = (folder / "table.md").read_text().splitlines()
-    (folder / "table.md").write_text("\n".join(table[:2] + [table[4], table[2]]) + "\n")
-    with pytest.raises(results.ResultsError, match="about"):
+    (folder / "table.md").write_text("\n".join(table[:2] + [table[4], table[3], table[2]]) + "\n")
+    found = results.read_table(folder / "table.md", results.read_rows())
+    assert [result.row.name for result in found] == ["jitter", "lock_count_tt", "lock_count"]
+    assert [result.worst for result in found] == ["2.83", "1", "0"]
+    (folder / "table.md").write_text("\n".join(table[:3] + [table[2], table[2]]) + "\n")
+    with pytest.raises(results.ResultsError, match="none left"):
         results.read_table(folder / "table.md", results.read_rows())
 
 
@@ -60,7 +71,7 @@ def test_missing_input_fails(tmp_path, name):
 
 @pytest.mark.parametrize("name, old, new, message", [
     ("table.md", "| Row | Limit |", "| Rows | Limit |", "not signoff's"),
-    ("table.md", "| met |\n", "|\n", "cells"),
+    ("table.md", "| met on the schematic |\n", "|\n", "cells"),
     ("table.md", "largest error of the divider's count", "largest error of the count", "about"),
     ("values.csv", "ff wire=1,0.0", "ff wire=1,zero", "not a number"),
     ("values.csv", "ff wire=1,0.0", "ff wire=1,nan", "not finite"),
@@ -85,7 +96,8 @@ def test_write_both_tables(tmp_path):
     text = readme.read_text()
     assert text.startswith("intro\n\n" + results.README_START) and text.endswith(results.README_END + "\n\nrest\n")
     assert "old" not in text and "| jitter | at most 4 ps rms | 2.83 ps rms (2.44 to 2.83) |" in text
-    assert "commit 0000000" in text and "commit 0000000" in sheet.read_text()
+    assert "commit 0000000 on a clean clone (SIGNOFF OPEN spreadclock)" in text
+    assert "commit 0000000" in sheet.read_text()
     assert sheet.read_text().startswith(".. written by doc/results.py")
     assert "   * - lock_count_tt\n     - at most 0 cycles\n" in sheet.read_text()
 
@@ -117,3 +129,12 @@ def test_take_run(tmp_path):
     (run / "report.json").write_text("{}")
     with pytest.raises(results.ResultsError, match="verdict"):
         results.take_run(run, tmp_path / "other")
+
+
+def test_committed_tables_match_their_source(tmp_path):
+    readme = tmp_path / "README.md"
+    shutil.copy(ROOT / "README.md", readme)
+    sheet = tmp_path / "results.rst"
+    results.write(ROOT / "doc" / "results", sheet, readme)
+    assert sheet.read_text() == (ROOT / "doc" / "results.rst").read_text()
+    assert readme.read_text() == (ROOT / "README.md").read_text()

@@ -20,56 +20,63 @@ lock f_out = (N - m/20) f_ref, where m is the mean number of steps a reference c
                +-- fb
 ```
 
-The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. The levels above
-them (`spice/ring.sp`, `spice/phases.sp`, `spice/ctrl.sp`, `spice/pll.sp`) are hand-written SPICE. The logic is
-synthesisable SystemVerilog in `rtl/`, which runs inside ngspice through d_cosim and Icarus, and in Icarus under
-cocotb around the loop model, a Python package in `loopmodel/` built on python-control. The behavioural oscillator
-for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
-
 ## Results
 
-The figures are from the sign-off run of commit 477a67e on a clean clone (signoff's own benches at every point of
-each row, schematic netlists and the loop model fitted at the point), with the ring, bias chain and interpolators
-scaled for noise, the fixed share low-passed and the divider's counter reset in full. The same table is in the
-datasheet. The jitter, steps and spur rows are from the sign-off run of 736e200 on a clean clone, in which the jitter row
-runs at both temperature ends and every other row of this table read as in 477a67e. The loop and mux rows are from
-the benches as now built (two loop runs with the modulator's jumps, the mux as leaf cells), run by hand at the points
-named. Rows not built (flow) and the rows still
-open stand in `signoff/pending`.
+<!-- results table: written by doc/results.py from doc/results/; edit the generator or its source -->
 
-| Row | Limit | Worst figure | Bench, point | Status |
+Sign-off run of commit d8798af on a clean clone (SIGNOFF OPEN); the worst figure over each row's points, with the least and greatest in brackets.
+
+| Row | Limit | Worst figure | Run, point | Status |
 |---|---|---|---|---|
-| range_low | at most 2.4875 GHz | 1.935 GHz | ring, ff -40 C wire 1 | met at 12 points |
-| range_high | at least 5.0 GHz | 6.106 GHz | ring, ss 125 C wire 2 | met at 12 points |
-| band_overlap | at least 0.1 of span | 0.200 | ring, ss -40 C wire 2 | met at 12 points |
-| cal_reach_low (project) | at most 2.475 GHz | 2.029 GHz | ring, ff -40 C wire 1 | met at 12 points |
-| cal_reach_high (project) | at least 5.05 GHz | 5.978 GHz | ring, ss 125 C wire 2 | met at 12 points |
-| ring_gain_low, ring_gain_high (project) | 0.55 to 0.8 of f per volt | 0.537 to 0.822 | ring, ff 125 C wire 1 and ss 125 C wire 1 | open after three attempts |
-| bandwidth_min_temp, bandwidth_max_temp (project) | 3 to 6 MHz | 2.84 to 5.00 MHz | ring, ss -40 C wire 1 and ff 125 C wire 1 | open after three attempts (least), met (greatest) |
-| peaking_temp (project) | at most 1.5 dB | 1.13 dB | ring, ff -40 C wire 2 | met at 12 points |
-| cal_code_min_temp, cal_code_max_temp (project) | 14 to 56 | 26 to 38 | ring, tt -40 C wire 1 and ff 125 C wire 1 | met at 12 points |
-| jitter | at most 4 ps rms | 2.83 ps | noise, ss 125 C wire 2, an estimate | met at 12 points |
-| divider_margin | at least 1.0 | 1.26 | div, ss wire 2 | met at six points |
-| startup, startup_tt | fb_ok = 1 | 1 | startup, six points | met |
-| lock_tt, lock | locked = 1 | 1 | model (settling run), six points | met |
-| bandwidth_min, bandwidth_max | 3 to 6 MHz | 3.14 to 4.64 MHz | model, ff wire 2 | met |
-| peaking | at most 1.5 dB | 1.12 dB | model, ff wire 2 | met |
-| cal_code_min, cal_code_max (project) | 14 to 56 | 25 to 36 | model, ff wire 2 and ss wire 1 | met |
-| spread_n10, spread_n20 | -5000 to -4700 ppm | -4852 and -4817 ppm | model, ss wire 2 and ff wire 2 | met |
-| modulation_n10, modulation_n20 | 30 to 33 kHz | 31.50 kHz | model, six points | met |
-| profile_shape | at most 10 % of depth | 0.73 % | model, ff wire 1 | met |
-| lock_window | at least 0 mV | 57.9 mV | model, ss wire 1 | met |
-| lock_time | at most 20 us | 12.28 us | model, cold start at N = 10 and 20, six points | met |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic | met |
-| lock_count, lock_sign | count error 0, right sign | 0 and 1 | loop, two runs with the modulator's jumps, six points by hand | met |
-| power | at most 20 mW | 4.31 mW | loop, tt wire 2 | met |
-| model_agreement | at most 20 % | 5.79 % | loop, half the difference of two runs with the jumps, tt wire 1 (3.39 to 4.63 % at the other five points), by hand | met at six points |
-| model_agreement_gain | at most 20 % | 8.93 % | loop, as above, tt wire 1 (1.53 to 7.81 % at the other five points), by hand | met at six points |
-| mux_jumps | 0 bad jumps | 0 | mux, six points | met |
-| ref_spur | at most -35 dBc | -88.36 dBc | spur, ss 125 C wire 2 | met at 12 points |
-| phase_step | at most 3.0 ps | no figure (seeds that fail) | steps, six points | open after three attempts |
-| emi_reduction (stretch) | at least 12 dB | 13.6 dB | model, six points | printed |
-| c2c_jitter (stretch) | at most 5 ps | 0.022 ps, no random noise | model, ff wire 2 | printed |
+| lock_count_tt | at most 0 cycles | 0 cycles | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 2 points |
+| lock_count | at most 0 cycles | 0 cycles | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 6 points |
+| lock_sign_tt | at least 1 | 1 | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 2 points |
+| lock_sign | at least 1 | 1 | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 6 points |
+| model_agreement | at most 20 % | 6.4972 % (3.3935 to 6.4972) | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 6 points |
+| model_agreement_gain | at most 20 % | 8.1792 % (1.529 to 8.1792) | loop bench, whole transistor loop, ss wire 2 | met on the schematic, 6 points |
+| power | at most 20 mW | 4.315 mW (4.2481 to 4.315) | loop bench, whole transistor loop, tt wire 2 | met on the schematic, 2 points |
+| flow_route | at most 0 markers | 0 markers | flow bench, routed controller, tt | met, 1 point |
+| flow_setup | at least 0 ns | 0.1014 ns | flow bench, routed controller, tt | met, 1 point |
+| flow_hold | at least 0 ns | 0.0216 ns | flow bench, routed controller, tt | met, 1 point |
+| logic_bench | at most 0 checks | 0 checks | logic bench, RTL in Icarus, tt | met, 1 point |
+| logic_reset | at most 0 outputs | 0 outputs | logic bench, RTL in Icarus, tt | met, 1 point |
+| lock_tt | at least 1 | 1 | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 2 points |
+| lock | at least 1 | 1 | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
+| bandwidth_min | at least 3 MHz | 3.1363 MHz (3.1363 to 3.804) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| bandwidth_max | at most 6 MHz | 4.6372 MHz (4.5575 to 4.6372) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| peaking | at most 1.5 dB | 1.1234 dB (0.60671 to 1.1234) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| spread_n10 | at least -5000, at most -4700 ppm | -4852.3 ppm (-4852.3 to -4851.4) | model bench, loop model fitted at the point, ss wire 2 | met on the schematic, 6 points |
+| spread_n20 | at least -5000, at most -4700 ppm | -4817.4 ppm (-4819.4 to -4817.4) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| modulation_n10 | at least 30, at most 33 kHz | 31.502 kHz | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
+| modulation_n20 | at least 30, at most 33 kHz | 31.502 kHz | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
+| profile_shape | at most 10 % of depth | 0.73247 % of depth (0.70639 to 0.73247) | model bench, loop model fitted at the point, ff wire 1 | met on the schematic, 6 points |
+| lock_window | at least 0 mV | 57.885 mV (57.885 to 102.34) | model bench, loop model fitted at the point, ss wire 1 | met on the schematic, 6 points |
+| lock_time | at most 20 us | 12.278 us | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
+| mux_jumps | at most 0 jumps | 0 jumps | mux bench, tt wire 1 | met on the schematic, 6 points |
+| jitter | at most 4 ps rms | 2.8311 ps rms (2.4392 to 2.8311) | noise bench, an estimate, ss 125 C wire 2 | met on the schematic, 12 points |
+| phase_step | at most 3 ps | no figure | steps bench, 20 mismatch seeds | not measured, open (three attempts, no figure) |
+| range_low | at most 2.4875 GHz | 1.935 GHz (0.94715 to 1.935) | ring bench, ff -40 C wire 1 | met on the schematic, 12 points |
+| range_high | at least 5 GHz | 6.1063 GHz (6.1063 to 9.4816) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| band_overlap | at least 0.1 of span | 0.20051 of span (0.20051 to 0.40482) | ring bench, ss -40 C wire 2 | met on the schematic, 12 points |
+| startup | at least 1 | 1 | startup bench, tt wire 1 | met on the schematic, 6 points |
+| startup_tt | at least 1 | 1 | startup bench, tt wire 1 | met on the schematic, 2 points |
+| divider_margin | at least 1 ratio | 1.2649 ratio (1.2649 to 1.4226) | div bench, ss wire 2 | met on the schematic, 6 points |
+| ref_spur | at most -35 dBc | -88.356 dBc (-114.89 to -88.356) | spur bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| emi_reduction | at least 12 dB | 13.568 dB | model bench, loop model fitted at the point, tt wire 1 | met on the schematic (stretch), 6 points |
+| c2c_jitter | at most 5 ps | 0.021535 ps (0.010156 to 0.021535) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic (stretch), 6 points |
+| cal_reach_low (project) | at most 2.475 GHz | 2.0286 GHz (0.98291 to 2.0286) | ring bench, ff -40 C wire 1 | met on the schematic, 12 points |
+| cal_reach_high (project) | at least 5.05 GHz | 5.9783 GHz (5.9783 to 9.2034) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| cal_code_min (project) | at least 14 code | 25 code (25 to 27) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| cal_code_max (project) | at most 56 code | 36 code (34 to 36) | model bench, loop model fitted at the point, ss wire 1 | met on the schematic, 6 points |
+| ring_gain_low (project) | at least 0.55 1/V | 0.53667 1/V (0.53667 to 0.68367) | ring bench, ff 125 C wire 1 | missed on the schematic, 12 points, open (project row, three attempts) |
+| ring_gain_high (project) | at most 0.8 1/V | 0.82242 1/V (0.64576 to 0.82242) | ring bench, ss 125 C wire 1 | missed on the schematic, 12 points, open (project row, three attempts) |
+| bandwidth_min_temp (project) | at least 3 MHz | 2.8358 MHz (2.8358 to 4.2012) | ring bench, ss -40 C wire 1 | missed on the schematic, 12 points, open (project row, three attempts) |
+| bandwidth_max_temp (project) | at most 6 MHz | 4.9972 MHz (4.5576 to 4.9972) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
+| peaking_temp (project) | at most 1.5 dB | 1.1313 dB (0.5862 to 1.1313) | ring bench, ff -40 C wire 2 | met on the schematic, 12 points |
+| cal_code_min_temp (project) | at least 14 code | 26 code (26 to 30) | ring bench, tt -40 C wire 1 | met on the schematic, 12 points |
+| cal_code_max_temp (project) | at most 56 code | 38 code (33 to 38) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
+
+<!-- end of results table -->
 
 ## Getting started
 
@@ -88,7 +95,8 @@ signoff run signoff/spreadclock.toml
 
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the list of open items, `signoff/pending`, which CI prints. `.ci/run` installs the Python packages of
-`requirements.txt`, builds, runs `make test`, then the whole sign-off.
+`requirements.txt`, builds, runs `make test`, then the whole sign-off. After a sign-off run, `make results` copies its
+table into `doc/results/` and rewrites the results tables of this README and the datasheet with `doc/results.py`.
 
 The sign-off also plants four deliberate slips, each a patch in `tests/faults/` applied to a copy, and expects a row
 to fail: the mux's slices 1 to 19 preset by rst like slice 0 (row startup_tt, the start-up bench at tt alone), the
@@ -102,6 +110,12 @@ SciPy, Matplotlib, docutils and pytest. The Python packages python-control and c
 `requirements.txt`.
 
 ## Blocks
+
+The leaf cells are xschem schematics in `xschem/`, with the reason for each size beside the device. The levels above
+them (`spice/ring.sp`, `spice/phases.sp`, `spice/ctrl.sp`, `spice/pll.sp`) are hand-written SPICE. The logic is
+synthesisable SystemVerilog in `rtl/`, which runs inside ngspice through d_cosim and Icarus, and in Icarus under
+cocotb around the loop model, a Python package in `loopmodel/` built on python-control. The behavioural oscillator
+for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 
 | Block | Kind | Ports |
 |---|---|---|
@@ -160,14 +174,12 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit 736e200 on a clean clone, with eight runs
-at once on the machine's eight cores, a point took (CPU minutes, budget of the architecture's Verification table in
-brackets): loop 19.4 to 23.5 (22 for both of its runs, one run built), model 4.0 to 5.0 (5), ring 3.7 to 4.6 (5),
-noise 2.3 to 2.9 at twelve points (3.5), steps 4.9 to 5.4 (6), startup 2.3 to 2.7 (3), mux 2.3 to 2.9 at the four
-points that run (5), spur 1.5 to 2.4 at twelve points (2.5), div 1.0 to 1.3 (1.5) and logic 0.7 (1), 315 CPU minutes
-in all. The rows took 2,448 s, the faults 257 s, and the whole `.ci/run` 2,709 s (45 minutes). The same benches have
-run 2.6 times slower on one machine than on another, so CPU times from different runs compare only roughly.
-Since then the loop bench runs its ten cycles twice from a saved state with the modulator's jumps and the mux bench
-chains every jump size on the leaf-cell mux. By hand, with six to nine runs at once on the machine, the loop bench
-took 24.4 to 31.7 CPU minutes a point (six points), each of its two runs being 37 ns of the whole transistor loop at
-3 ps steps, and the mux bench 9.1 to 11.6 (six points), both over their budgets.
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit d8798af on a clean clone, with up to eight
+runs at once on the machine's eight cores, a point took (CPU minutes, budget of the architecture's Verification table
+in brackets): loop 24.2 to 29.8 (22 for both of its runs), mux 7.7 to 9.1 (5), model 3.1 to 4.5 (5), steps 4.1 to 4.8
+(6), ring 3.0 to 3.7 (5), noise 2.1 to 2.6 at twelve points (3.5), startup 1.9 to 2.3 (3), spur 1.5 to 2.2 at twelve
+points (2.5), div 0.9 to 1.2 (1.5), logic 0.6 (1) and flow 11.9 at its one point (15). The rows took 2,874 s, the four
+faults 324 s, and the whole `.ci/run` 3,200 s (53 minutes). The loop and mux benches are over their budgets: each of
+the loop bench's two runs is 37 ns of the whole transistor loop at 3 ps steps, and the mux bench chains every jump
+size at both rates on the leaf-cell mux. The same benches have run 2.6 times slower on one machine than on another,
+so CPU times from different runs compare only roughly.
