@@ -473,6 +473,13 @@ Unknown vectors in an automatic task
 Pump, detector and filter
 -------------------------
 
+The pump's schematic (``xschem/cp.sch``) is drawn by function: reference and enable, six bit columns, replica and
+error amplifier, dummy buffer and force stage. Each bit column is the unit leg (source, up and dummy switches, down
+and dummy switches, sink) with 2^k units' fins in each device, not 2^k repeated instances, so the netlist keeps one
+device a bit and function as the earlier generated drawing had, and the steps bench's mismatch, drawn once an
+instance, sees the same devices. The redrawn netlist is the same text as before, and the pump check and spur bench
+gave the same figures at tt 25 C wire 1.
+
 First force buffer too slow and offset
    Single-stage five-transistor amplifiers at l = 20 nm settled in over 150 ns and stayed 9 mV off at vref_lo and
    vref_hi (pump check, ss 125 C), from the offset of their current mirrors. Two-stage amplifiers with every device at
