@@ -603,6 +603,18 @@ def loop_corner(where, run_folder, tuning, pump, t_reset=None, tau_force=None):
                          pump["vref_mid"], pump["vref_hi"], low, high, tau_force, cal_gain=cal_gain(), f_ref=REF_HZ)
 
 
+def block_fits(where, run_folder, tau_force=None):
+    """The loop model's corner from the block benches at the point (pump, detector reset pulse, the ring survey and
+    the filter), as the bandwidth and peaking rows take it, with the pump figures and the survey's grid."""
+    pump_figures = pump(where, run_folder)
+    reset = reset_pulse(where, run_folder)
+    taps = (pump_figures["vref_lo"], pump_figures["vref_mid"], pump_figures["vref_hi"])
+    bands, vctrls, freqs = ring_survey(where, run_folder, taps)
+    tuning = params.Tuning(bands, vctrls, freqs)
+    corner = loop_corner(where, run_folder, tuning, pump_figures, reset, tau_force)
+    return corner, pump_figures, (bands, vctrls, freqs)
+
+
 def loop_figures(corner):
     """Least and greatest bandwidth, greatest peaking and the calibrated pump codes over every band and N, after
     the controller's search and calibration."""

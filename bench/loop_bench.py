@@ -7,7 +7,7 @@ import common
 import measure
 
 common.sys.path.insert(0, str(common.ROOT))
-from loopmodel import calibration, params, timedomain  # noqa: E402
+from loopmodel import calibration, timedomain  # noqa: E402
 
 REF_HZ = 250e6
 RATIO = 20
@@ -15,30 +15,35 @@ RATIO = 20
 # +3 jumps it asks for
 MCODE = 62
 START_ERROR = 20e-12
-# the decoupled ring stages settle for about a nanosecond after the start, so the probes read their speed later
+# the decoupled ring stages settle for about a nanosecond after the start, so the probe reads their speed later
 RELEASE = 1e-9
-PROBE_WINDOW = 1.5e-9
 SETTLED = 2e-9
 # after release the divider gives one fb edge as it enters state 1, about 0.65 ns later, and then its first whole
 # period, which ends near 4.65 ns after release at 5.0 GHz (tt wire 2, 4 ns pieces of the loop deck by hand)
-LONG_PROBE = 6e-9
-PROBE_MARGIN = 0.3e-9
-# the runs from the saved state start this long before the end of the divider's first whole period, which leaves room
-# for the leakage window before their first measured reference edge; the lock run saves its state at SAVES moments
+PROBE_STOP = 7e-9
+# the lock run holds vctrl until this long after the reference edge that meets the end of the divider's first whole
+# period, then runs free for FREE_PERIODS divider periods before its state is saved
+HOLD_AFTER = 1e-9
+FREE_PERIODS = 11
+FREE_CYCLES = 10
+# the static offset is the mean error over the last of the free cycles, once the placement error has decayed most
+OFFSET_CYCLES = 5
+# the runs from the saved state start this long before the end of a divider period, which leaves room for the
+# leakage window before their first measured reference edge; the lock run saves its state at SAVES moments
 # SAVE_STEP apart around that lead
 SAVE_LEAD = 0.85e-9
 SAVE_STEP = 0.1e-9
 SAVES = 7
 LEAST_LEAD = 0.75e-9
 MOST_LEAD = SAVE_LEAD + (SAVES // 2 + 0.5) * SAVE_STEP
-# a reference edge of the lock run meets the divider's first fb edges at least this close
+# a reference edge of the lock run meets the end of the divider's first whole period at least this close
 CLEAR_TOLERANCE = 0.2e-9
 # 4 ps collapsed the time step at ff wire 1 both from power-up and from the saved state (1.12 ns into a run)
 MAX_STEP = 3e-12
 RUN_MARGIN = 0.15e-9
 PULSE_WINDOW = (50e-12, 400e-12)
 CYCLES = 10
-# the speed probe's one reference edge, which gives the reference driver's delay
+# the probe's first reference edge, which gives the reference driver's delay
 DELAY_EDGE = 0.5e-9
 SPICE = ["ring.sp", "phases.sp", "ctrl.sp", "mux.sp", "pll.sp"]
 TAPS = " ".join(f"ph{i}" for i in range(10))
@@ -46,15 +51,11 @@ POINTER = [f"xpll.ptr{bit}" for bit in range(4, -1, -1)]
 WAVES = ["ref", "fb", "clk_div", "vctrl", "xpll.vzero", "i(vsupply)"] + POINTER
 # the pointer is read this long after each fb rise, once the logic and its buffers have moved it
 POINTER_DELAY = 2e-9
-# the ring's design gain at lock, f per volt, for the first step toward 5.0 GHz
-NOMINAL_GAIN = 0.65
-BAND_TRIES = 2
-# the probes hold vctrl throughout, so their pump code only fills the port
-PROBE_CODE = 32
 # nodes that sources drive, which a saved state must not set
 DRIVEN = {"vdd", "vdd_logic", "vdd_bench", "vss", "ref_source", "reset_source", "hold_level", "hold_gate", "connect"}
 # a run from a saved state connects the controller's outputs once its presets are out
 CONNECT = 0.2e-9
+SWITCH_EDGE = 20e-12
 
 
 def count_errors(fb, clk_div, ratio):
@@ -85,60 +86,61 @@ def ring_frequency(clk_div, start, stop):
     return measure.frequency_of_edges(clk_div[(clk_div > start) & (clk_div < stop)])
 
 
-def probe(where, run_folder, name, band, vlock, icp):
-    """vctrl held and one reference edge: the clk_div frequency over PROBE_WINDOW once the ring has settled, the
-    delay from the reference source's crossing to the ref rise at the detector, and the last fb rise after release,
-    which starts the divider's first whole period."""
-    ref_start = RELEASE + DELAY_EDGE
-    stop = RELEASE + SETTLED + PROBE_WINDOW
-    _, _, edges = simulate(where, run_folder, name, band, vlock, ref_start, stop, icp)
+def probe(where, run_folder, band, vlock, icp):
+    """vctrl held at vlock and the reference's edges from RELEASE + DELAY_EDGE: the clk_div frequency once the ring
+    has settled, the delay from the reference source's crossing to the ref rise at the detector, and the fb rise that
+    ends the divider's first whole period."""
+    crossing = RELEASE + DELAY_EDGE
+    _, _, edges = simulate(where, run_folder, "probe", band, vlock, crossing, PROBE_STOP, icp)
     try:
-        speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, stop)
-    except measure.MeasureError as error:
-        raise common.BenchError(f"{name}: {error}") from None
-    ref = edges["ref"][edges["ref"] > ref_start]
-    fb = edges["fb"][edges["fb"] > RELEASE]
-    if ref.size == 0:
-        raise common.BenchError(f"{name}: no ref rise after the reference source's edge")
-    if fb.size == 0:
-        raise common.BenchError(f"{name}: no fb rise after release")
-    return speed, float(ref[0] - ref_start), float(fb[-1])
-
-
-def long_probe(where, run_folder, band, vlock, crossing, predicted):
-    """vctrl held until the divider's first whole period has ended, predicted near predicted: the clk_div frequency
-    once the ring has settled and the fb rise that ends that period."""
-    stop = min(predicted + PROBE_MARGIN, RELEASE + LONG_PROBE)
-    _, _, edges = simulate(where, run_folder, "probe", band, vlock, crossing, stop, PROBE_CODE)
-    try:
-        speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, stop)
         steady = steady_edge(edges["fb"], edges["clk_div"], RATIO, RELEASE)
+        speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, steady)
     except measure.MeasureError as error:
         raise common.BenchError(f"probe: {error}") from None
-    return speed, steady
+    ref = edges["ref"][edges["ref"] > crossing]
+    if ref.size == 0:
+        raise common.BenchError("probe: no ref rise after the reference source's edge")
+    return speed, float(ref[0] - crossing), steady
 
 
-def period_tuning(band, time, vctrl, start, stop, ratio, slope):
-    """The model's ring: a line of the given slope through the mean frequency over one whole divider period, from
-    the fb rise at start to the fb rise at stop (ratio ring periods), at the mean vctrl over that period."""
-    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
-    if time.shape != vctrl.shape or time.ndim != 1 or not np.all(np.isfinite(vctrl)):
-        raise measure.MeasureError("the anchor needs a finite vctrl on the time axis")
-    if not time[0] <= start < stop <= time[-1]:
-        raise measure.MeasureError(f"the anchor period {start:g} to {stop:g} s is not inside the run")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    v = np.concatenate((np.interp([start], time, vctrl), vctrl[inside], np.interp([stop], time, vctrl)))
-    mean = float(np.trapezoid(v, t) / (stop - start))
-    return params.LineTuning(band, mean, ratio / (stop - start), slope)
+def lock_voltage(curve, target, low, high):
+    """Control voltage in [low, high] where a band's tuning curve reaches target, by bisection."""
+    if not (np.isfinite(curve.value(low)) and np.isfinite(curve.value(high))):
+        raise measure.MeasureError("the tuning curve is not finite at the window's ends")
+    if not curve.value(low) <= target <= curve.value(high):
+        raise measure.MeasureError(f"{target / 1e9:.4g} GHz lies outside {curve.value(low) / 1e9:.4g} to "
+                                   f"{curve.value(high) / 1e9:.4g} GHz across the window")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if curve.value(middle) < target else (low, middle)
+    return 0.5 * (low + high)
 
 
-def secant_slope(v0, f0, v1, f1, fallback):
-    """Tuning slope through two probe points; fallback when they are too close or give no rising slope."""
-    if abs(v1 - v0) < 1e-4:
-        return fallback
-    slope = (f1 - f0) / (v1 - v0)
-    return slope if slope > 0 else fallback
+def loop_gain(errors):
+    """Per-cycle loop gain fitted to an error sequence: minus the least-squares slope of ln(e_k / e_0) against k,
+    which for a loop that removes a share g of its error a cycle is -ln(1 - g)."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("the loop gain needs a finite error sequence of three cycles or more")
+    ratios = errors / errors[0] if errors[0] != 0 else np.zeros_like(errors)
+    if np.any(ratios <= 0):
+        raise measure.MeasureError("the error changes sign or starts at zero, so no decay can be fitted")
+    slope = np.polyfit(np.arange(errors.size), np.log(ratios), 1)[0]
+    return float(-slope)
+
+
+def free_cycles(ref, fb, release, save):
+    """fb less ref at each reference edge between release and save, and the static offset: the mean of the last
+    OFFSET_CYCLES of them."""
+    ref = np.asarray(ref, float)
+    ref = ref[(ref > release) & (ref < save)]
+    if ref.size < FREE_CYCLES:
+        raise measure.MeasureError(f"{ref.size} reference cycles between release and the saved state, fewer than "
+                                   f"{FREE_CYCLES}")
+    errors = start_errors(ref, fb)
+    if errors.size != ref.size:
+        raise measure.MeasureError("a free reference edge has no fb edge after it")
+    return errors, float(np.mean(errors[-OFFSET_CYCLES:]))
 
 
 def start_errors(ref, fb):
@@ -160,6 +162,11 @@ def corrects(first_error, charge):
     if first_error == 0 or charge == 0:
         return False
     return (first_error > 0) == (charge > 0)
+
+
+def signs_ok(plus_error, plus_charge, minus_error, minus_charge):
+    """Each run alone: the run started late (fb lagging) corrects upward, the run started early corrects downward."""
+    return plus_error > 0 > minus_error and corrects(plus_error, plus_charge) and corrects(minus_error, minus_charge)
 
 
 def jump_sizes(pointers, phases=20):
@@ -190,21 +197,25 @@ def pointer_codes(time, bits, samples, vdd):
 
 
 def agreement(transistor, model, open_loop):
-    """Largest model error over the cycles as a share of the starting error, and the model's error in the loop's
-    own correction by the last cycle as a share of the transistors' correction (both in %)."""
+    """The model against the transistors on one step response: the largest error over the cycles as a share of the
+    step, the per-cycle loop gain's error as a share of the transistors' gain, and the error in the loop's own
+    correction by the last cycle (from the response without the pump, open_loop) as a share of the transistors'
+    correction (all in %)."""
     transistor, model, open_loop = (np.asarray(x, float) for x in (transistor, model, open_loop))
-    if transistor.ndim != 1 or transistor.size < 2 or model.shape != transistor.shape or open_loop.shape != transistor.shape:
-        raise measure.MeasureError("agreement needs equal error sequences of two cycles or more")
+    if transistor.ndim != 1 or transistor.size < 3 or model.shape != transistor.shape or open_loop.shape != transistor.shape:
+        raise measure.MeasureError("agreement needs equal error sequences of three cycles or more")
     if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model)) and np.all(np.isfinite(open_loop))):
         raise measure.MeasureError("agreement needs finite errors")
     if transistor[0] == 0:
         raise measure.MeasureError("the transistor run starts with no phase error")
     correction = transistor[-1] - open_loop[-1]
-    if correction == 0:
+    gain = loop_gain(transistor)
+    if correction == 0 or gain <= 0:
         raise measure.MeasureError("the transistor loop made no correction")
     response = 100 * np.max(np.abs(model - transistor)) / abs(transistor[0])
-    gain = 100 * abs((model[-1] - open_loop[-1]) - correction) / abs(correction)
-    return float(response), float(gain)
+    gain_error = 100 * abs(loop_gain(model) - gain) / gain
+    correction_error = 100 * abs((model[-1] - open_loop[-1]) - correction) / abs(correction)
+    return float(response), float(gain_error), float(correction_error)
 
 
 def half_difference(plus, minus):
@@ -234,10 +245,10 @@ def state_lines(values):
     return [f".ic v({name})={value:.9g}" for name, value in values.items()]
 
 
-def deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False, state=None, saves=()):
+def deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False, state=None, saves=(), free=None):
     """The whole loop with a reference whose source crosses mid-rail at crossing and every reference period after.
-    From power-up, vctrl is held at vlock throughout; from a saved state (its .ic lines), vctrl is free and the resets
-    are released from the start. Each moment in saves writes the state there."""
+    From power-up, vctrl is held at vlock until free (throughout when free is None); from a saved state (its .ic
+    lines), vctrl is free and the resets are released from the start. Each moment in saves writes the state there."""
     header = common.header(where, run_folder)
     cells = common.netlist(run_folder, common.leaf_cells())
     kit = common.kit_cells(["INVx2_ASAP7_75t_L", "BUFx2_ASAP7_75t_L"], run_folder, cells)
@@ -247,11 +258,12 @@ def deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False
         reset = f"pwl(0 0 {RELEASE:.6g} 0 {RELEASE + 20e-12:.6g} {{vdd}})"
         connect = "{vdd}"
         initial = " uic"
+        gate = "1" if free is None else f"pwl(0 1 {free:.9g} 1 {free + SWITCH_EDGE:.9g} 0)"
         # the pump starts at its operating point: from 0 V the dummy buffer took over 6 ns to slew the dummy up, and the
         # first switching shared its charge with vctrl
         start = f"""vhold hold_level 0 {vlock:.6g}
 shold vctrl hold_level hold_gate 0 hold_switch
-vhold_gate hold_gate 0 1
+vhold_gate hold_gate 0 {gate}
 .model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e13
 .ic v(vctrl)={vlock:.6g} v(xpll.vzero)={vlock:.6g} v(ph0)=0 v(ph5)={{vdd}}
 {pump_nodes}
@@ -309,37 +321,13 @@ wrdata {name}.txt {" ".join(w if w.startswith("i(") else f"v({w})" for w in WAVE
 """
 
 
-def simulate(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False, state=None, saves=()):
-    common.ngspice(deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread, state, saves), run_folder,
-                   name)
+def simulate(where, run_folder, name, band, vlock, crossing, stop, icp, spread=False, state=None, saves=(), free=None):
+    common.ngspice(deck(where, run_folder, name, band, vlock, crossing, stop, icp, spread, state, saves, free),
+                   run_folder, name)
     time, waves = measure.read_wrdata(run_folder / f"{name}.txt", WAVES)
     half = where.vdd / 2
     edges = {name: measure.crossings(time, waves[name], half) for name in ("ref", "fb", "clk_div")}
     return time, waves, edges
-
-
-def calibrated_code(tuning, band, taps, gain):
-    """The pump code that the controller's calibration gives on the band: 512-cycle counts at vref_lo and vref_hi
-    and icp = cal_gain / (C_hi - C_lo), rounded half up."""
-    low, high = (float(tuning.frequency(band, v)) for v in (taps[0], taps[2]))
-    diff = (calibration.count(high, RATIO, calibration.CAL_CYCLES, REF_HZ)
-            - calibration.count(low, RATIO, calibration.CAL_CYCLES, REF_HZ))
-    if diff <= 0:
-        raise common.BenchError(f"band {band}: count difference {diff} between the calibration taps")
-    return calibration.icp_code(gain, diff)
-
-
-def band_step(speed, middle, taps, target, gain=NOMINAL_GAIN):
-    """Band code step toward target when target lies outside the band's span between the calibration taps, the
-    span estimated from the speed at the middle tap and the design gain; band 0 is the fastest."""
-    low, high = (speed * (1 + gain * (v - middle)) for v in (taps[0], taps[2]))
-    if not (np.isfinite(low) and np.isfinite(high) and 0 < low < high):
-        raise measure.MeasureError("the band's span between the taps is not a rising range")
-    if target < low:
-        return 1
-    if target > high:
-        return -1
-    return 0
 
 
 def model_errors(corner, band, icp, vctrl, phase_error, jumps, cycles, pump=True):
@@ -374,70 +362,60 @@ def run():
     run_folder = common.folder("loop", where)
     shutil.copy(common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp", run_folder / "ctrl_cosim.vvp")
 
-    # block figures for the model: pump current and mismatch, taps, detector reset pulse, filter
-    pump = characterise.pump(where, run_folder)
-    taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
-    reset = characterise.reset_pulse(where, run_folder)
+    # the model's corner from the block benches, as the model bench fits it for the bandwidth and peaking rows
+    corner, pump, _ = characterise.block_fits(where, run_folder)
     low, high = characterise.window(where.vdd)
     target = RATIO * REF_HZ
     period = 1 / REF_HZ
 
-    # the band from the ring alone, checked and stepped once by a probe of the whole loop at the middle tap
+    # band and pump code from the controller's search and calibration on that model, and the model's own lock voltage
     try:
-        band = characterise.predict_band(*characterise.band_ends(where, run_folder, taps[1]), target)
-        for attempt in range(BAND_TRIES):
-            speed, delay, last_fb = probe(where, run_folder, f"speed_b{band}", band, taps[1], PROBE_CODE)
-            step = band_step(speed, taps[1], taps, target)
-            if step == 0 or attempt == BAND_TRIES - 1 or not 0 <= band + step < characterise.BANDS:
-                break
-            band += step
-    except measure.MeasureError as error:
-        raise common.BenchError(f"band choice: {error}") from None
+        calibrated = calibration.calibrate(corner, RATIO, calibration.band_search(corner, RATIO))
+        if calibrated.fail:
+            raise measure.MeasureError(f"calibration fails at N = {RATIO}: {calibrated}")
+        band, icp = calibrated.band, calibrated.icp
+        curve = corner.tuning.curve(band)
+        model_vlock = lock_voltage(curve, target, low, high)
+    except (ValueError, measure.MeasureError) as error:
+        raise common.BenchError(f"model lock point: {error}") from None
 
-    # a long probe at the voltage that the design gain predicts, then the last step along the slope between the
-    # two probes; the ring runs from time zero, so its edges move in proportion to its period
-    guess = NOMINAL_GAIN * speed
-    probe_vlock = taps[1] + (target - speed) / guess
-    if not low < probe_vlock < high:
-        raise common.BenchError(f"band {band}: 5.0 GHz needs {probe_vlock:.3f} V, outside the window")
-    predicted = last_fb * speed / target + RATIO / target
-    probe_speed, probe_steady = long_probe(where, run_folder, band, probe_vlock, predicted - delay, predicted)
-    slope = secant_slope(taps[1], speed, probe_vlock, probe_speed, guess)
-    vlock = probe_vlock + (target - probe_speed) / slope
+    # one probe of the whole loop at the model's lock voltage, and the last step along the fitted slope; the ring runs
+    # from time zero, so its edges move in proportion to its period
+    speed, delay, probe_steady = probe(where, run_folder, band, model_vlock, icp)
+    vlock = model_vlock + (target - speed) / curve.slope(model_vlock)
     if not low < vlock < high:
         raise common.BenchError(f"band {band}: the lock voltage {vlock:.3f} V is outside the window")
-    steady = probe_steady * probe_speed / target
+    steady = probe_steady * speed / target
 
-    # the calibration's code on the line through the probes
-    tuning = params.LineTuning(band, probe_vlock, probe_speed, slope)
-    cal_gain = characterise.cal_gain()
-    icp = calibrated_code(tuning, band, taps, cal_gain)
-
-    # the lock run: vctrl held at vlock, a reference edge clearing the detector at the divider's first fb edges, and
-    # the state saved around SAVE_LEAD before the end of the divider's first whole period
-    saves = [steady - SAVE_LEAD + (k - SAVES // 2) * SAVE_STEP for k in range(SAVES)]
+    # the lock run: vctrl held at vlock until after a reference edge meets the end of the divider's first whole
+    # period, then the loop on its own for FREE_PERIODS divider periods, and the state saved around SAVE_LEAD before
+    # the end of the last
+    free = steady + HOLD_AFTER
+    saves = [steady + FREE_PERIODS * RATIO / target - SAVE_LEAD + (k - SAVES // 2) * SAVE_STEP for k in range(SAVES)]
     time, waves, edges = simulate(where, run_folder, "lock", band, vlock, steady - delay, saves[-1] + 1e-12, icp,
-                                  saves=saves)
+                                  saves=saves, free=free)
     try:
-        lock_speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, saves[-1])
+        first_whole = edges["fb"][np.argmin(np.abs(edges["fb"] - steady))]
+        if not np.any(np.abs(edges["ref"] - first_whole) < CLEAR_TOLERANCE):
+            raise measure.MeasureError(f"no reference edge within {CLEAR_TOLERANCE * 1e12:.0f} ps of the fb edge at "
+                                       f"{first_whole * 1e9:.3f} ns: the detector would not start clear")
+        held_speed = ring_frequency(edges["clk_div"], RELEASE + SETTLED, free)
+        lock_speed = ring_frequency(edges["clk_div"], free, saves[-1])
         fb = edges["fb"][(edges["fb"] > RELEASE) & (edges["fb"] < saves[0])]
-        if fb.size == 0:
-            raise measure.MeasureError("no fb rise between release and the saved moments")
         early = float(fb[-1])
+        free_errors, static_offset = free_cycles(edges["ref"], edges["fb"], free, saves[0])
+        free_counts = count_errors(fb[fb > free], edges["clk_div"], RATIO)
         states = [measure.saved_state((run_folder / f"lock_state{k}.ic").read_text(errors="replace"))
                   for k in range(SAVES)]
         moment, values = choose_state(states, early + RATIO / lock_speed)
-    except (OSError, measure.MeasureError) as error:
+    except (OSError, IndexError, measure.MeasureError) as error:
         raise common.BenchError(f"lock run: {error}") from None
     if np.any(edges["fb"] > saves[0]):
         raise common.BenchError(f"lock run: an fb edge at {edges['fb'][-1] * 1e9:.3f} ns among the saved moments")
-    if not np.any(np.abs(edges["ref"] - early) < CLEAR_TOLERANCE):
-        raise common.BenchError(f"no reference edge within {CLEAR_TOLERANCE * 1e12:.0f} ps of the fb edge at "
-                                f"{early * 1e9:.3f} ns: the detector would not start clear")
     prefix = {"time": time, "waves": waves, "edges": edges, "moment": moment}
 
     # two runs from the saved state with the controller brought up again in its test overrides, the reference
-    # START_ERROR before and after the end of the whole period
+    # START_ERROR before and after the end of the divider period
     first = early + RATIO / lock_speed - moment
     stop = first + (CYCLES - 1) * period + RUN_MARGIN
     start = state_lines(values)
@@ -446,8 +424,6 @@ def run():
         runs[name] = simulate(where, run_folder, name, band, vlock, first - delay - sign * START_ERROR, stop, icp,
                               spread=True, state=start)
 
-    r1, c1, c2 = characterise.filter_values(run_folder / "cells.spice", where.params.get("rscale", 1.0),
-                                            where.params.get("cscale", 1.0))
     figures = {}
     for name, (time, waves, edges) in runs.items():
         ref = edges["ref"][edges["ref"] > 0]
@@ -466,15 +442,13 @@ def run():
             raise common.BenchError(f"{name}: {error}") from None
 
         # charge of the first correction on the filter's capacitors, less the leakage of an equal window before it
-        charge = filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0], ref[0] + PULSE_WINDOW[1])
+        charge = filter_charge(time, waves, corner.c1, corner.c2, ref[0] - PULSE_WINDOW[0], ref[0] + PULSE_WINDOW[1])
         width = sum(PULSE_WINDOW)
-        charge -= filter_charge(time, waves, c1, c2, ref[0] - PULSE_WINDOW[0] - width, ref[0] - PULSE_WINDOW[0])
+        charge -= filter_charge(time, waves, corner.c1, corner.c2, ref[0] - PULSE_WINDOW[0] - width,
+                                ref[0] - PULSE_WINDOW[0])
         figures[name] = {"errors": errors, "counts": counts, "jumps": jumps, "charge": charge, "fb": fb, "ref": ref,
-                         "vctrl": float(np.interp(ref[0], time, waves["vctrl"])),
                          "power": measure.mean_power(time, -waves["i(vsupply)"], where.vdd, ref[CYCLES - 5],
                                                      ref[CYCLES - 1])}
-    # the first correction's sign is that of the two runs' difference: both runs share what the pump's dummy leaves at
-    # the first pulse after the lock run, about -3 fC at tt against the 0.4 fC of a 20 ps error (design notes)
     plus, minus = figures["plus"], figures["minus"]
     if not np.array_equal(plus["jumps"], minus["jumps"]):
         raise common.BenchError(f"the two runs made different jumps: {plus['jumps'].tolist()} and {minus['jumps'].tolist()}")
@@ -483,44 +457,39 @@ def run():
         if abs(shift) > 0.5:
             raise common.BenchError(f"the two runs' first fb edges differ by {shift:.2f} ps: they did not start alike")
     jumps = plus["jumps"]
-
-    # the model's ring: the line with the probes' slope through the transistors' speed over the whole divider period
-    # before the cycles, from the lock run's first whole period's end through the saved moment to the runs' first fb
-    # edge, at the mean vctrl over it
-    time, waves, _ = runs["plus"]
-    before = prefix["time"] <= moment
-    span_time = np.concatenate((prefix["time"][before], time[time > 0] + moment))
-    span_vctrl = np.concatenate((prefix["waves"]["vctrl"][before], waves["vctrl"][time > 0]))
     fb_end = moment + float(plus["fb"][0])
-    try:
-        anchored = period_tuning(band, span_time, span_vctrl, early, fb_end, RATIO, slope)
-    except (ValueError, measure.MeasureError) as error:
-        raise common.BenchError(f"ring over the period before the cycles: {error}") from None
     anchor_speed = RATIO / (fb_end - early)
 
-    # the model from each run's start with the same jumps; no level is forced in this run, so the forced settling
-    # constant is never used, and R1 C1 stands in
-    corner = params.Corner(where.vdd, anchored, pump["i_unit"], r1, c1, c2, reset, pump["mismatch"], *taps,
-                           low, high, r1 * c1, cal_gain=cal_gain, f_ref=REF_HZ)
+    # the model from its own lock voltage with each run's start error and the same jumps, and without its pump for
+    # the open-loop drift; no level is forced in these runs
     try:
         model, drift = {}, {}
         for name, run_figures in figures.items():
-            start_error, start_vctrl = run_figures["errors"][0], run_figures["vctrl"]
-            model[name] = model_errors(corner, band, icp, start_vctrl, start_error, jumps, CYCLES)
-            drift[name] = model_errors(corner, band, icp, start_vctrl, start_error, jumps, CYCLES, pump=False)
+            start_error = run_figures["errors"][0]
+            model[name] = model_errors(corner, band, icp, model_vlock, start_error, jumps, CYCLES)
+            drift[name] = model_errors(corner, band, icp, model_vlock, start_error, jumps, CYCLES, pump=False)
         transistor = half_difference(plus["errors"], minus["errors"])
         response = half_difference(model["plus"], model["minus"])
         open_loop = half_difference(drift["plus"], drift["minus"])
-        response_pct, gain_pct = agreement(transistor, response, open_loop)
+        response_pct, gain_pct, correction_pct = agreement(transistor, response, open_loop)
+        gains = loop_gain(transistor), loop_gain(response)
     except (ValueError, measure.MeasureError) as error:
         raise common.BenchError(f"model comparison: {error}") from None
 
     common.report("loop", {
         "count_err": int(max(np.max(plus["counts"]), np.max(minus["counts"]))),
-        "sign_ok": int(corrects(transistor[0], (plus["charge"] - minus["charge"]) / 2)),
+        "sign_ok": int(signs_ok(plus["errors"][0], plus["charge"], minus["errors"][0], minus["charge"])),
         "power_mw": plus["power"] * 1e3,
         "model_err_pct": response_pct,
         "model_gain_err_pct": gain_pct,
+        "model_correction_err_pct": correction_pct,
+        "loop_gain": gains[0],
+        "model_loop_gain": gains[1],
+        "static_offset_ps": static_offset * 1e12,
+        "free_cycles": int(free_errors.size),
+        "free_err_first_ps": free_errors[0] * 1e12,
+        "free_err_last_ps": free_errors[-1] * 1e12,
+        "free_count_err": int(np.max(free_counts)),
         "start_err_ps": plus["errors"][0] * 1e12,
         "start_err_minus_ps": minus["errors"][0] * 1e12,
         "lock_offset_ps": (plus["errors"][0] + minus["errors"][0]) / 2 * 1e12,
@@ -538,8 +507,9 @@ def run():
         "icp": icp,
         "band": band,
         "vlock_v": vlock,
+        "model_vlock_v": model_vlock,
         "speed_freq_err_ppm": (speed / target - 1) * 1e6,
-        "probe_freq_err_ppm": (probe_speed / target - 1) * 1e6,
+        "probe_freq_err_ppm": (held_speed / target - 1) * 1e6,
         "anchor_freq_err_ppm": (anchor_speed / target - 1) * 1e6,
         "save_lead_ps": float(plus["fb"][0]) * 1e12,
         "cycles": CYCLES,

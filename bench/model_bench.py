@@ -12,7 +12,7 @@ import model_cases
 import model_settling
 
 sys.path.insert(0, str(common.ROOT))
-from loopmodel import calibration, figures, params  # noqa: E402
+from loopmodel import calibration, figures  # noqa: E402
 
 REF_HZ = characterise.REF_HZ
 SPREAD_RATIOS = (10, 20)
@@ -37,19 +37,16 @@ def oscillator_fit(corner, band):
 
 def measure_corner(where, run_folder):
     """Block measurements at the point, and the loop model's corner built from them."""
-    pump = characterise.pump(where, run_folder)
-    reset = characterise.reset_pulse(where, run_folder)
     # without a forced settling there is no cold start, so its rows fail and the rest of the model still runs
     try:
         force_settle, tau_force = characterise.force_settling(where, run_folder)
     except common.BenchError as error:
         print(f"model: forced settling not measured, so no cold start: {error}", file=sys.stderr)
         force_settle, tau_force = None, None
-    taps = (pump["vref_lo"], pump["vref_mid"], pump["vref_hi"])
-    bands, vctrls, freqs = characterise.ring_survey(where, run_folder, taps)
+    corner, pump, (bands, vctrls, freqs) = characterise.block_fits(where, run_folder, tau_force)
+    taps = (corner.vref_lo, corner.vref_mid, corner.vref_hi)
+    reset, tuning = corner.t_reset, corner.tuning
     low, high = characterise.window(where.vdd)
-    tuning = params.Tuning(bands, vctrls, freqs)
-    corner = characterise.loop_corner(where, run_folder, tuning, pump, reset, tau_force)
     r1, c1, c2 = corner.r1, corner.c1, corner.c2
     blocks = {"i_unit_ua": pump["i_unit"] * 1e6, "pump_mismatch_pct": pump["mismatch"] * 100,
               "reset_ps": reset * 1e12, "r1_kohm": r1 / 1e3,
