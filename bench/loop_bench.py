@@ -20,7 +20,7 @@ RELEASE = 1e-9
 SETTLED = 2e-9
 # after release the divider gives one fb edge as it enters state 1, about 0.65 ns later, and then its first whole
 # period, which ends near 4.65 ns after release at 5.0 GHz (tt wire 2, 4 ns pieces of the loop deck by hand)
-PROBE_STOP = 7e-9
+PROBE_STOP = 6.5e-9
 # the lock run holds vctrl until this long after the reference edge that meets the end of the divider's first whole
 # period, then runs free for FREE_PERIODS divider periods before its state is saved
 HOLD_AFTER = 1e-9
