@@ -901,6 +901,43 @@ Sign-off still over 80 minutes
    to 25.5 a point), so CPU times from different runs compare only roughly.
 
 
+Lock state held by the bench
+   The lock run held vctrl at the predicted lock voltage through a switch whose gate stayed high until the state was
+   saved, so the saved dummy, zero node and phase were the bench's and not the loop's, and the agreement's model took
+   its tuning from the transistor deck's own probes. The lock run now opens the hold 1 ns after the reference edge
+   that meets the end of the divider's first whole period, and the loop runs on its own for eleven divider periods
+   (ten reference edges) before the state is saved. The band and pump code come from the controller's search and
+   calibration on the model bench's block fits (pump, detector reset, the ring survey and the filter, run again in
+   this bench), the probe runs at that model's own lock voltage, and one step along the fitted slope gives the lock
+   voltage. At tt wire 1 on the pump of commit e6e475b the survey put 5.0 GHz at 0.2889 V, the whole loop ran 1.60 %
+   fast there, and the corrected hold at 0.2674 V ran 517 ppm slow. Once free, the loop's error went from 6.6 to
+   23.6 ps over the ten free cycles: a static offset of 22.9 ps (mean of the last five), fb late, from the dummy's sag
+   (next notes). Each run then starts 20 ps before or after the fb edge that ends the saved period (18.7 and -21.2 ps
+   at that point), each corrects its own error (+0.48 and -0.50 fC), and sign_ok is judged on each run alone.
+
+Agreement blind to a 20 % gain error
+   Taken on the error sequence, the agreement figures read 10.8 and 5.4 % with the model's oscillator gain scaled by
+   0.8 on the transistor runs of tt wire 1, inside the 20 % rows (Design review findings, G1): in ten cycles the loop removes about half of the step, so the last cycle's
+   correction grows slower than the gain, and the sequence's figure divides by the 20 ps start. model_gain_err_pct now
+   compares the per-cycle loop gain, minus the least-squares slope of ln(e_k / e_0) over the ten cycles of the two
+   runs' half difference, which moves at least one for one with Icp Kvco. On the time-domain model with the jumps of
+   the N = 20 peak (``test_agreement_resolves_a_gain_or_resistor_error``), models with 0.75 and 1.3 times the pump
+   current read 27.7 and 36.8 %, with 0.75 and 1.3 times R1 23.4 and 27.6 %, and the unperturbed model against
+   itself started 3 ps off lock with a shared drift and 0.05 ps of noise 0.04 %. model_err_pct keeps its definition
+   and moves 9.0 to 11.5 % for the same four. The earlier correction figure is still printed as
+   model_correction_err_pct. At tt wire 1 on the pump of commit e6e475b the loop bench read a loop gain of 0.0970 a
+   cycle against the model's 0.0877, so model_gain_err_pct 9.59 % and model_err_pct 3.89 %.
+
+Loop bench CPU with the free cycles
+   The free cycles make the lock run 49 ns of the whole loop, against 7 ns before, and the block fits add the ring
+   survey (about 3 minutes with the pump and the detector). At tt wire 1 by hand, beside six other runs, the bench
+   took 63.9 CPU minutes: fits 3.3, probe 3.0, lock run 20.6, each run from the saved state 18.5. The runs took 12
+   minutes each in the sign-off run of commit e6e475b, so on that run's scale the bench is about 42 minutes a point,
+   twice its budget of 20. The decks are already at the longest step that runs through at ff (3 ps, earlier notes),
+   the mux holds 932 of the deck's 1,950 transistors, and device evaluation is 86 % of the CPU (a 4.5 ns piece of the
+   probe deck at tt: 1,534 time points, 4.1 Newton iterations each, 102 of 119 s in the device load). A 6 ps step
+   took 30 % fewer iterations there, but 4 ps already collapsed at ff, so no cut was made.
+
 Layout flow
 -----------
 

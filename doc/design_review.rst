@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added cases S1 to S3. The first loop that landed was then read as at a design review
-(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), the ring, noise, steps and spur benches (D1 to D6, of which D3 and D5 are taken in so far), and the plan revised for shared rails (E1 to E5, of which E3 is taken in so far). Each finding is kept below with the test
+(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), the ring, noise, steps and spur benches (D1 to D6, of which D3 and D5 are taken in so far), and the plan revised for shared rails (E1 to E5, of which E3 is taken in so far), and the steps, every-jump and flow work (G1 to G4). Each finding is kept below with the test
 or run that covers it.
 The status column says whether that test or run is built and run in the sign-off configuration
 (``signoff/spreadclock.toml``) or still listed in ``signoff/pending``.
@@ -212,3 +212,23 @@ The status column says whether that test or run is built and run in the sign-off
      - ngspice can neither fork a run nor restore the co-simulated controller, so the second run of D3 would repeat the settling prefix.
      - Both runs start from the analog state written in the lock run, with the controller brought up again in its test overrides.
      - Loop bench CPU a point. Built: the prefix (two probes and the lock run) is paid once, about 6 CPU minutes, but each run's ten cycles are 37 ns of the whole loop at 3 ps steps, about 12 CPU minutes, so the bench takes about 30 CPU minutes a point against its budget of 22. By hand, with six to nine runs at once: 25.8 (ss wire 2), 29.2 (tt wire 1) and 31.7 (ff wire 1) CPU minutes.
+   * - G1
+     - high
+     - With the transistor runs of tt wire 1 kept and the model's oscillator gain scaled by 0.8, 1.0 and 1.25, model_gain_err_pct read 10.8, 6.8 and 26.4 % and model_err_pct 5.4, 6.5 and 14.8 %, so a 20 % loop-gain error passed both rows. The compared model also took its tuning from the transistor deck's own probes.
+     - model_gain_err_pct compares the per-cycle loop gain fitted to the two runs' half difference (minus the slope of ln(e_k / e_0)), which moves at least one for one with Icp Kvco. The model is built from the block fits that the model bench makes for the bandwidth and peaking rows (pump, detector reset, ring survey, filter), run again in the loop bench, and starts at its own lock voltage on the band and code of the controller's calibration.
+     - Test ``test_agreement_resolves_a_gain_or_resistor_error``: models with 0.75 and 1.3 times the pump current read 27.7 and 36.8 %, with 0.75 and 1.3 times R1 23.4 and 27.6 %, the unperturbed one 0.04 %; model_err_pct moves 9.0 to 11.5 % for the same four. Rows model_agreement and model_agreement_gain on the new measure. Built.
+   * - G2
+     - medium
+     - At tt 25 C with vctrl and vzero held at 0.268 V, code 30 and UP held, the dummy sat at 0.123 V, 145 mV under vctrl: the buffer's nmos-input half lost its tail and the pmos half could not source the 22.8 uA of the idle down legs. The next switching after a long one-sided interval shared charge with vctrl.
+     - A dummy buffer that sources and sinks the whole DAC's current (code 56, about 44 uA) over the control window at every corner.
+     - Pump bench in sign-off with project rows pump_dummy_track (at most 10 mV, UP alone and DN alone held at the window's ends, codes 14 and 56) and pump_mismatch (at most 3 %). Built.
+   * - G3
+     - high
+     - Row lock_sign was judged on half the difference of the two runs, in which a constant charge cancels, so at tt it read 1 while both runs' first pulses were negative. The saved lock state came from a run whose hold switch stayed closed, so the dummy, the zero node and the static offset were the bench's.
+     - The hold opens after the divider's first whole period and the loop runs free for ten reference cycles before its state is saved; count and sign are judged on each run alone; the static offset over the free cycles is printed.
+     - Loop bench figures ``static_offset_ps``, ``free_cycles`` and ``free_count_err``, rows lock_sign and lock_count. Test ``test_run_judges_the_sign_on_each_run_alone``: a common charge of 3 units against the step's 1 flips one run and gives sign_ok 0. Built.
+   * - G4
+     - low
+     - The phase_step reason in ``signoff/pending`` said the fingers were dropped because they moved the agreement over its row. That held for the one-run measure (32.3 to 94.9 %), but with the two-run measure the fingers gave 6.23 and 5.96 % against 5.79 and 8.93 % without.
+     - The reason written from what is now true. The ring on shared rails keeps the fingers.
+     - ``signoff/pending`` read against the design notes (Model agreement with the ring drawn as fingers). Done.

@@ -165,7 +165,7 @@ datasheet's plots at tt.
 | steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
 | spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
-| loop | the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): two probes, a lock run that saves its state, and ten reference cycles run twice from that state, 20 ps before and after lock; the model from the same two starts with the same jumps, compared on half the difference of the runs | count_err sign_ok power_mw model_err_pct model_gain_err_pct |
+| loop | the model bench's block fits run again (pump, detector reset, ring survey, filter), the band and pump code from the controller's search and calibration on them, then the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): one probe at the model's lock voltage, a lock run whose hold opens after the divider's first whole period so that the loop runs free for ten reference cycles before its state is saved, and ten reference cycles run twice from that state, 20 ps before and after lock, each judged alone for count and sign; the model from its own lock voltage with the same two starts and jumps, compared on half the difference of the runs by the fitted per-cycle loop gain and by the error sequence | count_err sign_ok power_mw model_err_pct model_gain_err_pct static_offset_ps |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
 | flow | the controller through the stock OpenROAD flow on asap7 low-threshold cells (`flow/`, `make flow`), then one timing session a corner, slow and fast, on the routed design with its parasitics and 5 % derates; `make flow-plot` draws `doc/plots/ctrl_layout.png`. The flow's `make lvs` fails as installed, so the logic has no LVS | route_violations setup_slack_ns hold_slack_ns |
 
