@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 
-MODES = ("ring", "mux", "div", "startup", "noise", "spur", "steps")
+MODES = ("ring", "mux", "div", "startup", "noise", "spur", "steps", "pump")
 
 if __name__ == "__main__":
     modes = {mode: (lambda mode=mode: importlib.import_module(f"{mode}_bench").run()) for mode in MODES}

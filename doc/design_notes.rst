@@ -659,6 +659,46 @@ Band predicted on a straight period line
    band 4. The prediction now follows a x + (1 - a) x^2 with x = b / 15 and a = 0.687 through those surveys; it gives
    band 2 at tt, 0 at ss and 4 at ff from the same runs' end bands, the bands that the controller's search takes.
 
+Dummy buffer saturated at the lock voltage
+   The dummy buffer was two five-transistor amplifiers with their outputs tied to the dummy, each able to source or
+   sink only its 16 uA tail. With vctrl and the zero node held at 0.268 V, code 30 and UP held (.op of pump and bias
+   at tt 25 C, by hand), the idle down legs drew 22.8 uA from the dummy, the nmos half's tail sat at 11 mV and the
+   dummy fell to 0.123 V, 145 mV under vctrl. The buffer is now a two-stage amplifier. Both input pairs (32 uA tails)
+   fold into the gates of a common-source output pair of 40 fins, the nmos pair onto the pmos output's gate and the
+   pmos pair onto the nmos output's gate. A floating pair between the two gates, biased by diode stacks that replicate
+   the output devices, holds the outputs' idle current near 20 uA (14.5 to 29 uA from ss -40 C to ff 125 C) and lets
+   either output turn fully on. Miller capacitors of 0.25 pF with 3 kOhm in series go from the dummy to each gate.
+   The buffer draws 58 to 87 uA in all. In the same .op the dummy sits 1.2 mV under vctrl, and with UP alone or DN
+   alone held at codes 14 and 56 and vctrl at 0.18 V or VDD - 0.19 V it stays within 2.2 mV at tt 25 C, 1.7 mV at
+   tt -40 C, 3.6 mV at tt 125 C, 3.9 mV at ss 125 C, 1.5 mV at ss -40 C, 1.8 mV at ff -40 C and 3.6 mV at ff 125 C
+   (.op of pump and bias by hand, worst case code 56 with UP held each time).
+   The loop's phase margin, from an .ac run of the committed pump and bias with the loop broken at the buffer's
+   feedback gates, is 75.3 degrees at worst (ss -40 C, code 56, DN held, vctrl at VDD - 0.19 V, crossover 79 MHz)
+   and 78.9 to 130 degrees at the other window ends, codes, sides and corner ends. With 1 pF of compensation the
+   margin was 84 degrees or more but a 50 mV control step took up to 38 ns to come within 2 mV. With 0.25 pF the
+   same steps at code 56 (up from 0.18 V and down from VDD - 0.19 V, UP or DN held, tt 25 C, ss and ff at both
+   temperature ends, by hand) settle within 2 mV of their final value in 2.3 to 7.1 ns and never go past it. After
+   the change the spur bench at tt 25 C wire 1 gave -90.39 dBc against -90.38 dBc before, with the static offset
+   moving from -0.99 to -0.42 ps, and the block fits' pump measurement (``characterise.pump``, by hand) gave a unit
+   of 0.7704 uA at codes 14, 32 and 56 and a mismatch of +0.70 % before and after, both on the 1 pF cut.
+
+Pump bench's held run
+   The pump bench holds UP alone and then DN alone with single edges into the detector and steps the code between 14
+   and 56 while a side is held. The code step collapsed the time step in the detector's flops, as an unpaced clock
+   edge does (pump bench, tt wire 1, by hand), so the bench paces it the same way. Walked in three levels, the dummy
+   still read 9.7 mV off vctrl in an 8 ns level at the window's bottom with DN held at code 56 (pump bench, tt wire
+   1), because it settles from a step of half the window there. The levels at the window's ends are now held 16 ns
+   and the middle level 6 ns.
+
+Forced-level run collapsing after force_hi rises
+   From an operating point the forced-level run of force_hi at tt 25 C stops on a collapsed time step at 2.07 ns,
+   50 ps after force_hi rises, with KLU and with the default solver. ngspice names node fb or node ref, the
+   detector's quiet inputs, as it did with the kit inverters that drove them before. The same happens with plain-device
+   drivers, with a wire load on ref and fb and with a 100 ps force edge, and with 2 ps steps forced around the edge
+   KLU fails at the first time point. force_lo and force_mid run through at the same point. The cause was not found.
+   Started from a supply ramp with uic at a 20 ps step, as the model bench's forced-level deck is at ff and -40 C,
+   the run goes through, and the pump bench falls back to that start where a forced-level run collapses.
+
 Controller
 ----------
 

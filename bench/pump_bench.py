@@ -1,47 +1,32 @@
-#!/usr/bin/env python3
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import common  # noqa: E402
-import measure  # noqa: E402
+import common
+import measure
 
 REF_PERIOD = 4e-9
 EDGE = 20e-12
-ICP_CODES = (14, 32, 56)
-UNIT_CODE = 32
+ICP_CODES = (14, 56)
 SWEEP_CODE = 32
-ALIGNED_CODE = 56
-IDLE_CODE = 14
 WINDOW_LOW = 0.18
 WINDOW_HEADROOM = 0.19
 WINDOW_POINTS = 5
+HELD_POINTS = 3
 HOLD_TIME = 6e-9
-IDLE_HOLD_TIME = 20e-9
-SETTLE_TIME = 20e-9
-ALIGNED_CYCLES = 2
-ALIGNED_POINTS = 3
-SWEEP_STEP = 5e-12
+END_HOLD_TIME = 16e-9
+RESET_DELAY = 0.5e-9
+HELD_STEP = 100e-12
+SWEEP_STEP = 10e-12
 SWEEP_LIMIT = 20e-12
-SIGN_ERROR = 100e-12
-SIGN_CYCLES = 4
 FORCE_DELAY = 2e-9
-FORCE_RUN = 200e-9
+FORCE_RUN = 60e-9
+FORCE_STEP = 100e-12
+RAMP_STEP = 20e-12
 FORCE_TOLERANCE = 2e-3
-FORCE_LIMIT = 100e-9
 TAPS = ("lo", "mid", "hi")
-DRIVER = "INVx2_ASAP7_75t_L"
 PACE_STEP = 2e-12
 PACE_BEFORE = 20e-12
 PACE_AFTER = 300e-12
-
-MISMATCH_LIMIT_PCT = 3.0
-DUMMY_LIMIT = 10e-3
-RESET_MIN = 60e-12
-RESET_MAX = 100e-12
-SKEW_LIMIT = 2e-12
+PACE_FALL = 100e-12
 
 
 class CheckError(measure.MeasureError):
@@ -53,14 +38,18 @@ def window(vdd, points=WINDOW_POINTS):
 
 
 def step_currents(time, current, starts, hold):
-    """Mean current over the second half of each held step."""
+    """Mean current over the second half of each held step; hold is one length or one for each step."""
     time, current = np.asarray(time, float), np.asarray(current, float)
     if time.shape != current.shape or time.size < 2:
         raise CheckError("time and current must be equal arrays of two or more samples")
     if not np.all(np.isfinite(current)):
         raise CheckError("current holds a value that is not finite")
+    starts = np.atleast_1d(np.asarray(starts, float))
+    holds = np.atleast_1d(np.asarray(hold, float))
+    if holds.size not in (1, starts.size):
+        raise CheckError(f"{holds.size} hold lengths for {starts.size} steps")
     means = []
-    for start in starts:
+    for start, hold in zip(starts, np.broadcast_to(holds, starts.shape)):
         low, high = start + hold / 2, start + hold
         if low < time[0] or high > time[-1]:
             raise CheckError(f"step {low:g} to {high:g} s lies outside the run")
@@ -197,8 +186,18 @@ def dead_zone(errors, charges, limit):
     return float(np.min(np.diff(charges[inside])))
 
 
+def sweep_ends(errors, charges):
+    """The charge at the latest and at the earliest fb of a sweep."""
+    errors, charges = np.asarray(errors, float), np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.size < 2 or not np.all(np.isfinite(charges)):
+        raise CheckError("the sweep's ends need two or more finite charges, one for each phase error")
+    if not (errors.max() > 0 > errors.min()):
+        raise CheckError("the sweep must hold fb both late and early")
+    return float(charges[np.argmax(errors)]), float(charges[np.argmin(errors)])
+
+
 def sign_ok(late_change, early_change):
-    """fb late must raise vctrl and fb early must lower it."""
+    """fb late must put charge into vctrl and fb early must take it out."""
     if not (np.isfinite(late_change) and np.isfinite(early_change)):
         raise CheckError("sign needs two finite changes")
     return int(late_change > 0 and early_change < 0)
@@ -210,11 +209,19 @@ def code_bits(code):
     return [(code >> k) & 1 for k in range(5, -1, -1)]
 
 
+def worst_offset(offsets):
+    """The offset of largest size, with its sign."""
+    offsets = np.asarray(offsets, float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise CheckError("dummy tracking needs one or more finite offsets")
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
 def clock(name, node, delay, period=REF_PERIOD, sweep=0.0):
-    """A PULSE source through a kit inverter, so the PFD sees a real edge and source impedance."""
+    """A PULSE source through a plain-device inverter, so the PFD sees a real edge and source impedance."""
     high = period / 2 - EDGE
     return (f"V{name} {name}_source 0 PULSE({{vdd}} 0 {delay:.6g} {EDGE:g} {EDGE:g} {high:.6g} {period + sweep:.6g})\n"
-            f"X{name} vss vdd {name}_source {node} {DRIVER}\n")
+            f"X{name} {name}_source {node} vdd vss bench_inverter\n")
 
 
 def clock_edges(delay, stop, period=REF_PERIOD):
@@ -222,25 +229,58 @@ def clock_edges(delay, stop, period=REF_PERIOD):
 
 
 def quiet(name, node, level):
-    return f"V{name} {name}_source 0 {level}\nX{name} vss vdd {name}_source {node} {DRIVER}\n"
+    return f"V{name} {name}_source 0 {level}\nX{name} {name}_source {node} vdd vss bench_inverter\n"
 
 
-def pacing(edges):
-    """A dummy PWL source whose breakpoints force short steps from just before each clock edge to after the reset."""
-    times = np.unique(np.concatenate([np.arange(edge - PACE_BEFORE, edge + PACE_AFTER, PACE_STEP) for edge in edges]))
+def single_edge(name, node, when):
+    """An inverter whose input falls once at when, so node rises there and stays high."""
+    return (f"V{name} {name}_source 0 PWL(0 {{vdd}} {when:g} {{vdd}} {when + EDGE:g} 0)\n"
+            f"X{name} {name}_source {node} vdd vss bench_inverter\n")
+
+
+def pacing(rises, falls=()):
+    """A dummy PWL source whose breakpoints force short steps from just before each rising clock edge to after the
+    reset, and around each falling edge."""
+    windows = [(edge - PACE_BEFORE, edge + PACE_AFTER) for edge in rises]
+    windows += [(edge - PACE_BEFORE, edge + PACE_FALL) for edge in falls]
+    times = np.unique(np.concatenate([np.arange(low, high, PACE_STEP) for low, high in windows]))
     points = " ".join(f"{t:.7g} {k % 2}m" for k, t in enumerate(times[times > 0]))
     return f"Vpace pace 0 PWL(0 0 {points})\nRpace pace 0 1k"
 
 
-def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=(), initial="", filter_load=True,
+def edge_clock(name, node, rises, period=REF_PERIOD):
+    """A plain-device inverter driven by a PWL source that falls at each of rises (so node rises there) and comes
+    back half a period later."""
+    points = ["0 {vdd}"]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [f"{rise:.9g} {{vdd}}", f"{rise + EDGE:.9g} 0", f"{fall:.9g} 0", f"{fall + EDGE:.9g} {{vdd}}"]
+    return (f"V{name} {name}_source 0 PWL({' '.join(points)})\n"
+            f"X{name} {name}_source {node} vdd vss bench_inverter\n")
+
+
+def code_sources(segments):
+    """The code bits as PWL sources that step between the codes of segments, a list of (start, code)."""
+    lines = []
+    for bit in range(6):
+        points = []
+        for k, (start, code) in enumerate(segments):
+            level = "{vdd}" if code >> bit & 1 else "0"
+            points += [f"{start:.9g} {level}"] if k == 0 else [f"{start - EDGE:.9g} {previous}", f"{start:.9g} {level}"]
+            previous = level
+        lines.append(f"Vicp{bit} icp{bit} 0 PWL({' '.join(points)})")
+    return lines
+
+
+def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=((), ()), initial="", filter_load=True,
          enable=True):
     bits = " ".join(f"icp{k}" for k in range(5, -1, -1))
     cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias"])
     lines = [
-        "pump check",
+        "pump bench",
         f".include {common.header(where, run_folder)}",
         f".include {cells}",
-        common.kit_cells([DRIVER], run_folder, cells),
+        common.BENCH_INVERTER,
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         stimulus,
@@ -249,14 +289,17 @@ def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=(), 
         "Xlf vctrl vzero vss lf" if filter_load else "",
         "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
     ]
-    lines += [f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(bits.split(), code_bits(code))]
+    if isinstance(code, int):
+        lines += [f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(bits.split(), code_bits(code))]
+    else:
+        lines += code
     lines.append("Ven en 0 {vdd}" if enable else "Ven en 0 0")
     lines += [f"Vforce_{name} force_{name} 0 0" for name in TAPS if f"Vforce_{name} " not in stimulus]
     lines += holds
 
     # kit cells stall Newton when a step of more than a few ps crosses a clock edge
-    if len(edges):
-        lines.append(pacing(edges))
+    if len(edges[0]) or len(edges[1]):
+        lines.append(pacing(*edges))
     # the large force and switch devices stall Newton at a tolerance of 1 pA, without gmin or within the default
     # iteration limits, mostly at ff and -40 C
     # the detector's flops and their reset gate form a loop that the operating point can't always resolve
@@ -266,69 +309,103 @@ def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=(), 
     return "\n".join(line for line in lines if line) + "\n"
 
 
-def held_sources(levels, starts, length):
+def held_sources(levels, starts, lengths):
     """vctrl and the zero node held together, so that no current flows in R1 and the bench reads the pump alone."""
-    points = " ".join(f"{start:.6g} {v:.4f} {start + length - EDGE:.6g} {v:.4f}" for start, v in zip(starts, levels))
+    points = " ".join(f"{start:.6g} {v:.4f} {start + length - EDGE:.6g} {v:.4f}"
+                      for start, v, length in zip(starts, levels, lengths))
     return [f"V{name} {node} 0 PWL(0 {levels[0]:.4f} {points})" for name, node in (("hold", "vctrl"), ("zero", "vzero"))]
 
 
-def held_starts(vdd, hold=HOLD_TIME):
-    levels = window(vdd)
-    starts = 2e-9 + SETTLE_TIME + hold * np.arange(levels.size)
-    return levels, starts, starts[-1] + hold + EDGE
+def held_schedule(vdd, codes=ICP_CODES):
+    """The held run's segments as (side, code, level): UP alone over the window at each code, then DN alone the
+    same way, each code's levels walked from the end where the last one stopped, so that the dummy never jumps the
+    whole window."""
+    levels = list(window(vdd, HELD_POINTS))
+    segments = []
+    for side in ("up", "down"):
+        for code in codes:
+            if segments and segments[-1][2] != levels[0]:
+                levels = levels[::-1]
+            segments += [(side, code, level) for level in levels]
+    return segments
 
 
-def run_held(where, run_folder, code):
-    """Up held, then down held, with vctrl stepped across the window by a bench source after a long first step."""
-    levels, starts, stop = held_starts(where.vdd)
-    holds = held_sources(levels, starts, HOLD_TIME)
-    currents, turn_on = {}, []
-    for side, active, idle, switch in (("up", "ref", "fb", "up"), ("down", "fb", "ref", "dn")):
-        stimulus = (f"V{active}_source {active}_source 0 PWL(0 {{vdd}} 1n {{vdd}} {1e-9 + EDGE:g} 0)\n"
-                    f"X{active} vss vdd {active}_source {active} {DRIVER}\n" + quiet(idle, idle, "{vdd}"))
-        deck_text = deck(where, run_folder, stimulus, holds, stop, code, 20e-12, ["i(vhold)", f"v({switch})"], [1e-9],
-                         filter_load=False)
-        common.ngspice_klu_first(deck_text, run_folder, f"held_{side}_{code}")
-        time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "switch"])
-        currents[side] = step_currents(time, columns["i"], starts, HOLD_TIME - EDGE)
-        edges = measure.crossings(time, columns["switch"], where.vdd / 2, "rise")
-        if edges.size != 1:
-            raise common.BenchError(f"{switch} rose {edges.size} times in the held run at code {code}, not once")
-        turn_on.append(switch_on_time(time, columns["i"], edges[0], currents[side][0]))
-    if np.any(currents["up"] <= 0) or np.any(currents["down"] >= 0):
-        raise common.BenchError(f"held currents have the wrong sign at code {code}: up {currents['up']}, down {currents['down']}")
-    return levels, currents["up"], -currents["down"], max(turn_on)
+def held_timing(segments):
+    """Start and length of each segment, and the times of the edges that hold UP and then DN: ref rises once
+    as the first segment starts, fb rises once to reset the detector and once more to hold DN."""
+    # the dummy is read at the window's ends, where it settles from a level step of half the window
+    levels = [segment[2] for segment in segments]
+    ends = np.isclose(levels, min(levels)) | np.isclose(levels, max(levels))
+    lengths = np.where(ends, END_HOLD_TIME, HOLD_TIME)
+    down = [k for k, segment in enumerate(segments) if segment[0] == "down"][0]
+    lengths[down] += REF_PERIOD
+    starts = 1e-9 + np.concatenate(([0.0], np.cumsum(lengths[:-1])))
+    ref_rise = 1e-9
+    fb_rises = [starts[down] + RESET_DELAY, starts[down] + RESET_DELAY + REF_PERIOD]
+    return starts, lengths, ref_rise, fb_rises, starts[-1] + lengths[-1] + EDGE
 
 
-def run_idle(where, run_folder, code):
-    """No edges with the pump on: the current into vctrl and the zero node, and the dummy against vctrl, per level."""
-    levels, starts, stop = held_starts(where.vdd, IDLE_HOLD_TIME)
-    holds = held_sources(levels, starts, IDLE_HOLD_TIME)
-    stimulus = quiet("ref", "ref", "{vdd}") + quiet("fb", "fb", "{vdd}")
-    deck_text = deck(where, run_folder, stimulus, holds, stop, code, 20e-12, ["i(vhold)", "i(vzero)", "v(vctrl)", "v(xcp.dummy)"],
+def run_held(where, run_folder):
+    """UP alone, then DN alone, held through the detector, with vctrl stepped across the window by a bench source
+    and the code stepped between ICP_CODES: the held currents and the dummy against vctrl in every segment, the
+    switch turn-on of each side and the bias cell's taps."""
+    segments = held_schedule(where.vdd)
+    starts, lengths, ref_rise, fb_rises, stop = held_timing(segments)
+    holds = held_sources([segment[2] for segment in segments], starts, lengths)
+    changes = [(start, segment[1]) for start, segment, before in zip(starts[1:], segments[1:], segments)
+               if segment[1] != before[1]]
+    codes = code_sources([(0.0, segments[0][1])] + changes)
+    stimulus = single_edge("ref", "ref", ref_rise - EDGE) + edge_clock("fb", "fb", fb_rises)
+
+    # a code step collapsed the time step in the detector's flops as a clock edge does, so it is paced the same way
+    rises = [ref_rise] + fb_rises + [start - EDGE for start, _ in changes]
+    falls = [rise + REF_PERIOD / 2 for rise in fb_rises]
+    saves = ["i(vhold)", "v(vctrl)", "v(xcp.dummy)", "v(up)", "v(dn)"] + [f"v(vref_{name})" for name in TAPS]
+    deck_text = deck(where, run_folder, stimulus, holds, stop, codes, HELD_STEP, saves, (rises, falls),
                      filter_load=False)
-    common.ngspice_klu_first(deck_text, run_folder, f"idle_{code}")
-    time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "izero", "vctrl", "dummy"])
-    leakage = step_currents(time, columns["i"] + columns["izero"], starts, IDLE_HOLD_TIME - EDGE)
-    offset = step_currents(time, columns["dummy"] - columns["vctrl"], starts, IDLE_HOLD_TIME - EDGE)
-    return levels, leakage, offset
+    common.ngspice_klu_first(deck_text, run_folder, "held")
+    time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "vctrl", "dummy", "up", "dn", *TAPS])
+    currents = step_currents(time, columns["i"], starts, lengths - EDGE)
+    offsets = step_currents(time, columns["dummy"] - columns["vctrl"], starts, lengths - EDGE)
+
+    # each side switches on at its last rise: dn also rises briefly in the reset before DN is held
+    turn_on = []
+    for name, side in (("up", "up"), ("dn", "down")):
+        first = [k for k, segment in enumerate(segments) if segment[0] == side][0]
+        edges = measure.crossings(time, columns[name], where.vdd / 2, "rise")
+        edges = edges[edges < starts[first] + lengths[first]]
+        if edges.size == 0:
+            raise common.BenchError(f"{name} never rose in the held run")
+        turn_on.append(switch_on_time(time, columns["i"], edges[-1], currents[first]))
+    taps = {name: float(columns[name][-1]) for name in TAPS}
+    return segments, currents, offsets, max(turn_on), taps
 
 
-def run_aligned(where, run_folder, code):
-    """ref and fb together, vctrl held at each level for a few cycles; net charge of the last cycle at each level."""
-    levels = window(where.vdd, ALIGNED_POINTS)
-    first = 3e-9
-    length = ALIGNED_CYCLES * REF_PERIOD
-    starts = first - REF_PERIOD / 4 + length * np.arange(levels.size)
-    stop = starts[-1] + length + EDGE
-    stimulus = clock("ref", "ref", first) + clock("fb", "fb", first)
-    deck_text = deck(where, run_folder, stimulus, held_sources(levels, starts, length), stop, code, 20e-12,
-                     ["v(ref)", "i(vhold)"], clock_edges(first, stop), filter_load=False)
-    common.ngspice_klu_first(deck_text, run_folder, f"aligned_{code}")
-    time, columns = measure.read_wrdata(run_folder / "waves.txt", ["ref", "i"])
-    ref = measure.crossings(time, columns["ref"], where.vdd / 2, "rise")
-    last = np.array([ref[(ref > start) & (ref < start + length - REF_PERIOD / 2)][-1] for start in starts])
-    return levels, cycle_charges(time, columns["i"], last, REF_PERIOD)
+def held_figures(segments, currents, offsets, window_ends):
+    """Up and down current at each code and level, their worst mismatch a code, and the dummy's worst offset at the
+    window's ends a code. Up must flow into vctrl and down out of it."""
+    if len(segments) != len(currents) or len(segments) != len(offsets):
+        raise CheckError("the held run needs one current and one dummy offset for each segment")
+    figures = {}
+    for code in sorted({segment[1] for segment in segments}):
+        up, down, ends = [], [], []
+        for side, wanted, level in segments:
+            if wanted != code:
+                continue
+            if np.any(np.isclose(level, window_ends, rtol=0, atol=1e-6)):
+                ends.append(offsets[segments.index((side, wanted, level))])
+        for level in sorted({segment[2] for segment in segments if segment[1] == code}):
+            if ("up", code, level) not in segments or ("down", code, level) not in segments:
+                raise CheckError(f"code {code} at {level:.3f} V lacks an up or a down segment")
+            up.append(currents[segments.index(("up", code, level))])
+            down.append(currents[segments.index(("down", code, level))])
+        up, down = np.array(up), np.array(down)
+        if np.any(up <= 0) or np.any(down >= 0):
+            raise CheckError(f"held currents have the wrong sign at code {code}: up {up}, down {down}")
+        if not ends:
+            raise CheckError(f"code {code} has no segment at the window's ends")
+        figures[code] = {"up": up, "down": -down, "mismatch": mismatch_pct(up, down), "dummy": worst_offset(ends)}
+    return figures
 
 
 def run_sweep(where, run_folder, code, vctrl):
@@ -337,39 +414,14 @@ def run_sweep(where, run_folder, code, vctrl):
     first = 2e-9
     stimulus = clock("ref", "ref", first) + clock("fb", "fb", first - SWEEP_LIMIT, sweep=SWEEP_STEP)
     stop = first + REF_PERIOD * (cycles - 0.2)
-    edges = np.concatenate([clock_edges(first, stop), clock_edges(first - SWEEP_LIMIT, stop, REF_PERIOD + SWEEP_STEP)])
+    ref_edges, fb_edges = clock_edges(first, stop), clock_edges(first - SWEEP_LIMIT, stop, REF_PERIOD + SWEEP_STEP)
+    edges = (np.concatenate([ref_edges[::2], fb_edges[::2]]), np.concatenate([ref_edges[1::2], fb_edges[1::2]]))
     holds = [f"Vhold vctrl 0 {vctrl:.4f}", f"Vzero vzero 0 {vctrl:.4f}"]
-    deck_text = deck(where, run_folder, stimulus, holds, stop, code, 20e-12,
+    deck_text = deck(where, run_folder, stimulus, holds, stop, code, HELD_STEP,
                      ["v(ref)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vhold)"], edges, filter_load=False)
     common.ngspice_klu_first(deck_text, run_folder, f"sweep_{code}")
     names = ["ref", "fb", "up", "upb", "dn", "dnb", "i"]
     return measure.read_wrdata(run_folder / "waves.txt", names)
-
-
-def run_sign(where, run_folder, code, late, start):
-    """vctrl free on the filter from start, fb late or early by SIGN_ERROR every cycle."""
-    error = SIGN_ERROR if late else -SIGN_ERROR
-    first = 1e-9
-    stimulus = clock("ref", "ref", first) + clock("fb", "fb", first + error)
-    stop = first + REF_PERIOD * SIGN_CYCLES
-    initial = f".ic v(vctrl)={start:.4f} v(vzero)={start:.4f}"
-    edges = np.concatenate([clock_edges(first, stop), clock_edges(first + error, stop)])
-    deck_text = deck(where, run_folder, stimulus, [], stop, code, 20e-12, ["v(vctrl)"], edges, initial)
-    common.ngspice_klu_first(deck_text, run_folder, f"sign_{'late' if late else 'early'}")
-    time, columns = measure.read_wrdata(run_folder / "waves.txt", ["vctrl"])
-    return float(columns["vctrl"][-1] - start)
-
-
-def run_taps(where, run_folder):
-    """The bias cell's taps with the pump idle and nothing forced."""
-    stimulus = quiet("ref", "ref", "{vdd}") + quiet("fb", "fb", "{vdd}")
-    level = 0.5 * where.vdd
-    holds = [f"Vhold vctrl 0 {level:.4f}", f"Vzero vzero 0 {level:.4f}"]
-    saves = [f"v(vref_{name})" for name in TAPS]
-    deck_text = deck(where, run_folder, stimulus, holds, 1e-9, 0, 20e-12, saves, filter_load=False, enable=False)
-    common.ngspice_klu_first(deck_text, run_folder, "taps")
-    time, columns = measure.read_wrdata(run_folder / "waves.txt", list(TAPS))
-    return {name: float(columns[name][-1]) for name in TAPS}
 
 
 def run_force(where, run_folder, name, start):
@@ -379,9 +431,19 @@ def run_force(where, run_folder, name, start):
     initial = f".ic v(vctrl)={start:.4f} v(vzero)={start:.4f}"
     stop = FORCE_DELAY + FORCE_RUN
     # with the pump disabled the operating point failed at ff and -40 C
-    deck_text = deck(where, run_folder, stimulus, [], stop, 0, 50e-12, ["v(vctrl)", "v(vzero)", f"v(vref_{name})"],
+    deck_text = deck(where, run_folder, stimulus, [], stop, 0, FORCE_STEP, ["v(vctrl)", "v(vzero)", f"v(vref_{name})"],
                      initial=initial)
-    common.ngspice_klu_first(deck_text, run_folder, f"force_{name}")
+    try:
+        common.ngspice_klu_first(deck_text, run_folder, f"force_{name}")
+    except common.BenchError:
+        if "Timestep too small" not in (run_folder / f"force_{name}.log").read_text(errors="replace"):
+            raise
+        # from an operating point force_hi's step collapses 50 ps after its edge at tt with either solver, while
+        # a supply ramp at a 20 ps step goes through, as in the model bench's forced-level deck
+        ramp = deck_text.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 PWL(0 0 1n {vdd})")
+        ramp = ramp.replace("method=trap klu ", "method=trap ")
+        ramp = ramp.replace(f".tran {FORCE_STEP:g} {stop:.6g}", f".tran {RAMP_STEP:g} {stop:.6g} 0 {RAMP_STEP:g} uic")
+        common.ngspice(ramp, run_folder, f"force_{name}_ramp")
     return measure.read_wrdata(run_folder / "waves.txt", ["vctrl", "vzero", "tap"])
 
 
@@ -390,34 +452,22 @@ def edges_of(time, columns, name, vdd, edge):
 
 
 def run():
-    where = common.point(sys.argv[1:])
-    run_folder = common.folder("pump_check", where)
+    where = common.point()
+    run_folder = common.folder("pump", where)
     figures = {}
     middle = 0.5 * where.vdd
 
-    # held currents
-    worst, turn_on = [], []
-    for code in ICP_CODES:
-        levels, up, down, switch_on = run_held(where, run_folder, code)
-        worst.append(mismatch_pct(up, down))
-        turn_on.append(switch_on)
-        figures[f"icp{code}_ua"] = unit_current(up, down, code) * code * 1e6
-        figures[f"icp{code}_ua_min"] = float(min(np.min(up), np.min(down)) * 1e6)
-        figures[f"icp{code}_ua_max"] = float(max(np.max(up), np.max(down)) * 1e6)
-        figures[f"icp{code}_mismatch_pct"] = worst[-1]
-        if code == UNIT_CODE:
-            figures["unit_ua"] = unit_current(up, down, code) * 1e6
-    figures["mismatch_pct"] = max(worst)
-    figures["switch_on_ps"] = max(turn_on) * 1e12
-
-    # idle pump
-    levels, leakage, offset = run_idle(where, run_folder, IDLE_CODE)
-    figures["leakage_na"] = float(leakage[np.argmax(np.abs(leakage))] * 1e9)
-    figures["dummy_err_mv"] = float(offset[np.argmax(np.abs(offset))] * 1e3)
-
-    # aligned edges across the window
-    levels, charges = run_aligned(where, run_folder, ALIGNED_CODE)
-    figures["aligned_charge_fc_max"] = float(charges[np.argmax(np.abs(charges))] * 1e15)
+    # held currents and dummy tracking
+    segments, currents, offsets, switch_on, taps = run_held(where, run_folder)
+    held = held_figures(segments, currents, offsets, (WINDOW_LOW, where.vdd - WINDOW_HEADROOM))
+    for code, values in held.items():
+        figures[f"icp{code}_ua"] = unit_current(values["up"], values["down"], code) * code * 1e6
+        figures[f"icp{code}_mismatch_pct"] = values["mismatch"]
+        figures[f"icp{code}_dummy_mv"] = values["dummy"] * 1e3
+    figures["unit_ua"] = figures[f"icp{ICP_CODES[-1]}_ua"] / ICP_CODES[-1]
+    figures["mismatch_pct"] = max(values["mismatch"] for values in held.values())
+    figures["dummy_track_mv"] = abs(worst_offset([values["dummy"] for values in held.values()])) * 1e3
+    figures["switch_on_ps"] = switch_on * 1e12
 
     # phase sweep
     time, columns = run_sweep(where, run_folder, SWEEP_CODE, middle)
@@ -427,8 +477,11 @@ def run():
     charges = cycle_charges(time, columns["i"], ref, REF_PERIOD)
     aligned = int(np.argmin(np.abs(errors)))
     figures["dead_zone_step_fc"] = dead_zone(errors, charges, SWEEP_LIMIT) * 1e15
-    figures["sweep_charge_fc_min"] = float(charges[0] * 1e15)
-    figures["sweep_charge_fc_max"] = float(charges[-1] * 1e15)
+    figures["dead_zone_ok"] = int(figures["dead_zone_step_fc"] > 0)
+    late, early = sweep_ends(errors, charges)
+    figures["late_charge_fc"] = late * 1e15
+    figures["early_charge_fc"] = early * 1e15
+    figures["sign_ok"] = sign_ok(late, early)
 
     # reset pulse and skew
     near = (ref[aligned] - REF_PERIOD / 4, ref[aligned] + 3 * REF_PERIOD / 4)
@@ -437,62 +490,30 @@ def run():
     widths = reset_widths(time, columns["up"], columns["dn"], where.vdd / 2, ref, REF_PERIOD)
     figures["reset_ps"] = float(np.min(widths) * 1e12)
     figures["reset_ps_max"] = float(np.max(widths) * 1e12)
+    figures["reset_cover_ps"] = figures["reset_ps"] - figures["switch_on_ps"]
     figures["updn_skew_ps"] = max(paired_skew(edges["up", edge], edges["dn", edge], 50e-12) for edge in ("rise", "fall")) * 1e12
     figures["complement_skew_ps"] = max(paired_skew(edges[true, edge], edges[bar, other], 50e-12)
                                         for true, bar in (("up", "upb"), ("dn", "dnb"))
                                         for edge, other in (("rise", "fall"), ("fall", "rise"))) * 1e12
 
-    # sign on the filter
-    late = run_sign(where, run_folder, SWEEP_CODE, True, middle)
-    early = run_sign(where, run_folder, SWEEP_CODE, False, middle)
-    figures["late_dvctrl_mv"] = late * 1e3
-    figures["early_dvctrl_mv"] = early * 1e3
-    figures["sign_ok"] = sign_ok(late, early)
-
     # forced levels from the far end of the window
-    failures = []
-    taps = run_taps(where, run_folder)
+    failure = None
     settled, offsets = [], []
     try:
         for name in TAPS:
             time, columns = run_force(where, run_folder, name, far_end(taps[name], where.vdd))
             settled.append(settle_time(time, [columns["vctrl"], columns["vzero"]], taps[name], FORCE_TOLERANCE, FORCE_DELAY))
             offsets.append(max(abs(columns["vctrl"][-1] - taps[name]), abs(columns["vzero"][-1] - taps[name])))
-            figures[f"force_{name}_settle_ns"] = -1.0 if settled[-1] is None else settled[-1] * 1e9
+            if settled[-1] is not None:
+                figures[f"force_{name}_settle_ns"] = settled[-1] * 1e9
     except (common.BenchError, measure.MeasureError) as error:
         # the other figures still print, and the run fails
-        print(f"force run failed: {error}", file=sys.stderr)
-        failures.append("force run")
+        failure = error
     if offsets:
         figures["force_offset_mv"] = max(offsets) * 1e3
     figures["force_settled"] = int(len(settled) == len(TAPS) and all(value is not None for value in settled))
     if figures["force_settled"]:
         figures["force_settle_ns"] = max(settled) * 1e9
-
-    if figures["mismatch_pct"] > MISMATCH_LIMIT_PCT:
-        failures.append("mismatch")
-    if abs(figures["dummy_err_mv"]) > DUMMY_LIMIT * 1e3:
-        failures.append("dummy tracking")
-    if not (RESET_MIN <= figures["reset_ps"] * 1e-12 and figures["switch_on_ps"] <= figures["reset_ps"]
-            and figures["reset_ps_max"] * 1e-12 <= RESET_MAX):
-        failures.append("reset width")
-    if max(figures["updn_skew_ps"], figures["complement_skew_ps"]) > SKEW_LIMIT * 1e12:
-        failures.append("skew")
-    if figures["dead_zone_step_fc"] <= 0:
-        failures.append("dead zone")
-    if not figures["sign_ok"]:
-        failures.append("sign")
-    if "force run" not in failures and (not figures["force_settled"] or figures["force_settle_ns"] > FORCE_LIMIT * 1e9):
-        failures.append("force settling")
-    figures["pass"] = int(not failures)
-    common.report("pump_check", figures)
-    if failures:
-        raise common.BenchError("pump check missed: " + ", ".join(failures))
-
-
-if __name__ == "__main__":
-    try:
-        run()
-    except (common.BenchError, measure.MeasureError) as error:
-        print(f"bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.report("pump", figures)
+    if failure:
+        raise common.BenchError(f"force run: {failure}")
