@@ -10,7 +10,6 @@ SWEEP_CODE = 32
 WINDOW_LOW = 0.18
 WINDOW_HEADROOM = 0.19
 WINDOW_POINTS = 5
-HELD_POINTS = 3
 HOLD_TIME = 6e-9
 END_HOLD_TIME = 16e-9
 RESET_DELAY = 0.5e-9
@@ -259,19 +258,6 @@ def edge_clock(name, node, rises, period=REF_PERIOD):
             f"X{name} {name}_source {node} vdd vss bench_inverter\n")
 
 
-def code_sources(segments):
-    """The code bits as PWL sources that step between the codes of segments, a list of (start, code)."""
-    lines = []
-    for bit in range(6):
-        points = []
-        for k, (start, code) in enumerate(segments):
-            level = "{vdd}" if code >> bit & 1 else "0"
-            points += [f"{start:.9g} {level}"] if k == 0 else [f"{start - EDGE:.9g} {previous}", f"{start:.9g} {level}"]
-            previous = level
-        lines.append(f"Vicp{bit} icp{bit} 0 PWL({' '.join(points)})")
-    return lines
-
-
 def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=((), ()), initial="", filter_load=True,
          enable=True):
     bits = " ".join(f"icp{k}" for k in range(5, -1, -1))
@@ -316,18 +302,13 @@ def held_sources(levels, starts, lengths):
     return [f"V{name} {node} 0 PWL(0 {levels[0]:.4f} {points})" for name, node in (("hold", "vctrl"), ("zero", "vzero"))]
 
 
-def held_schedule(vdd, codes=ICP_CODES):
-    """The held run's segments as (side, code, level): UP alone over the window at each code, then DN alone the
-    same way, each code's levels walked from the end where the last one stopped, so that the dummy never jumps the
-    whole window."""
-    levels = list(window(vdd, HELD_POINTS))
-    segments = []
-    for side in ("up", "down"):
-        for code in codes:
-            if segments and segments[-1][2] != levels[0]:
-                levels = levels[::-1]
-            segments += [(side, code, level) for level in levels]
-    return segments
+def held_schedule(vdd, code):
+    """The held run's segments as (side, code, level) over the window's bottom, middle and top, one code a run. UP
+    reaches the bottom only from the operating point, because after a step down to it, or a code step there, the up
+    current at ff and -40 C was still 3 to 11 uA short 16 ns later (pump bench, ff wire 1 and 2). Every step is at
+    most half the window."""
+    low, middle, high = window(vdd, 3)
+    return [("up", code, level) for level in (low, middle, high)] + [("down", code, level) for level in (high, middle, low)]
 
 
 def held_timing(segments):
@@ -338,32 +319,27 @@ def held_timing(segments):
     ends = np.isclose(levels, min(levels)) | np.isclose(levels, max(levels))
     lengths = np.where(ends, END_HOLD_TIME, HOLD_TIME)
     down = [k for k, segment in enumerate(segments) if segment[0] == "down"][0]
-    lengths[down] += REF_PERIOD
+    lengths[down] = END_HOLD_TIME + REF_PERIOD
     starts = 1e-9 + np.concatenate(([0.0], np.cumsum(lengths[:-1])))
     ref_rise = 1e-9
     fb_rises = [starts[down] + RESET_DELAY, starts[down] + RESET_DELAY + REF_PERIOD]
     return starts, lengths, ref_rise, fb_rises, starts[-1] + lengths[-1] + EDGE
 
 
-def run_held(where, run_folder):
-    """UP alone, then DN alone, held through the detector, with vctrl stepped across the window by a bench source
-    and the code stepped between ICP_CODES: the held currents and the dummy against vctrl in every segment, the
-    switch turn-on of each side and the bias cell's taps."""
-    segments = held_schedule(where.vdd)
+def run_held(where, run_folder, code):
+    """UP alone, then DN alone, held through the detector at one code, with vctrl stepped across the window by a
+    bench source: the held currents and the dummy against vctrl in every segment, the switch turn-on of each side and
+    the bias cell's taps."""
+    segments = held_schedule(where.vdd, code)
     starts, lengths, ref_rise, fb_rises, stop = held_timing(segments)
     holds = held_sources([segment[2] for segment in segments], starts, lengths)
-    changes = [(start, segment[1]) for start, segment, before in zip(starts[1:], segments[1:], segments)
-               if segment[1] != before[1]]
-    codes = code_sources([(0.0, segments[0][1])] + changes)
     stimulus = single_edge("ref", "ref", ref_rise - EDGE) + edge_clock("fb", "fb", fb_rises)
-
-    # a code step collapsed the time step in the detector's flops as a clock edge does, so it is paced the same way
-    rises = [ref_rise] + fb_rises + [start - EDGE for start, _ in changes]
+    rises = [ref_rise] + fb_rises
     falls = [rise + REF_PERIOD / 2 for rise in fb_rises]
     saves = ["i(vhold)", "v(vctrl)", "v(xcp.dummy)", "v(up)", "v(dn)"] + [f"v(vref_{name})" for name in TAPS]
-    deck_text = deck(where, run_folder, stimulus, holds, stop, codes, HELD_STEP, saves, (rises, falls),
+    deck_text = deck(where, run_folder, stimulus, holds, stop, code, HELD_STEP, saves, (rises, falls),
                      filter_load=False)
-    common.ngspice_klu_first(deck_text, run_folder, "held")
+    common.ngspice_klu_first(deck_text, run_folder, f"held_{code}")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "vctrl", "dummy", "up", "dn", *TAPS])
     currents = step_currents(time, columns["i"], starts, lengths - EDGE)
     offsets = step_currents(time, columns["dummy"] - columns["vctrl"], starts, lengths - EDGE)
@@ -375,7 +351,7 @@ def run_held(where, run_folder):
         edges = measure.crossings(time, columns[name], where.vdd / 2, "rise")
         edges = edges[edges < starts[first] + lengths[first]]
         if edges.size == 0:
-            raise common.BenchError(f"{name} never rose in the held run")
+            raise common.BenchError(f"{name} never rose in the held run at code {code}")
         turn_on.append(switch_on_time(time, columns["i"], edges[-1], currents[first]))
     taps = {name: float(columns[name][-1]) for name in TAPS}
     return segments, currents, offsets, max(turn_on), taps
@@ -458,8 +434,14 @@ def run():
     middle = 0.5 * where.vdd
 
     # held currents and dummy tracking
-    segments, currents, offsets, switch_on, taps = run_held(where, run_folder)
-    held = held_figures(segments, currents, offsets, (WINDOW_LOW, where.vdd - WINDOW_HEADROOM))
+    segments, currents, offsets, turn_on = [], [], [], []
+    for code in ICP_CODES:
+        code_segments, code_currents, code_offsets, switch_on, taps = run_held(where, run_folder, code)
+        segments += code_segments
+        currents += list(code_currents)
+        offsets += list(code_offsets)
+        turn_on.append(switch_on)
+    held = held_figures(segments, np.array(currents), np.array(offsets), (WINDOW_LOW, where.vdd - WINDOW_HEADROOM))
     for code, values in held.items():
         figures[f"icp{code}_ua"] = unit_current(values["up"], values["down"], code) * code * 1e6
         figures[f"icp{code}_mismatch_pct"] = values["mismatch"]
@@ -467,7 +449,7 @@ def run():
     figures["unit_ua"] = figures[f"icp{ICP_CODES[-1]}_ua"] / ICP_CODES[-1]
     figures["mismatch_pct"] = max(values["mismatch"] for values in held.values())
     figures["dummy_track_mv"] = abs(worst_offset([values["dummy"] for values in held.values()])) * 1e3
-    figures["switch_on_ps"] = switch_on * 1e12
+    figures["switch_on_ps"] = max(turn_on) * 1e12
 
     # phase sweep
     time, columns = run_sweep(where, run_folder, SWEEP_CODE, middle)

@@ -298,28 +298,26 @@ def test_worst_offset_keeps_sign_in_both_orders():
         pump_bench.worst_offset([1e-3, np.nan])
 
 
-def test_held_schedule_walks_each_code_from_where_the_last_stopped():
-    segments = pump_bench.held_schedule(0.7)
-    assert [side for side, _, _ in segments] == ["up"] * 6 + ["down"] * 6
-    assert [code for _, code, _ in segments] == [14] * 3 + [56] * 3 + [14] * 3 + [56] * 3
-    levels = [level for _, _, level in segments]
-    assert levels[:6] == pytest.approx([0.18, 0.345, 0.51, 0.51, 0.345, 0.18])
-    assert all(abs(b - a) < 0.17 for a, b in zip(levels, levels[1:]))
+def test_held_schedule_reaches_the_bottom_with_up_only_first():
+    segments = pump_bench.held_schedule(0.7, 56)
+    assert [side for side, _, _ in segments] == ["up"] * 3 + ["down"] * 3
+    assert {code for _, code, _ in segments} == {56}
+    assert [level for _, _, level in segments] == pytest.approx([0.18, 0.345, 0.51, 0.51, 0.345, 0.18])
 
 
 def test_held_timing_resets_after_up_and_holds_down_before_its_reading():
-    segments = pump_bench.held_schedule(0.7)
+    segments = pump_bench.held_schedule(0.7, 14)
     starts, lengths, ref_rise, fb_rises, stop = pump_bench.held_timing(segments)
     assert ref_rise < starts[0] + lengths[0] / 2
-    assert fb_rises[0] == pytest.approx(starts[6] + pump_bench.RESET_DELAY)
-    assert fb_rises[0] > starts[5] + lengths[5]
+    assert fb_rises[0] == pytest.approx(starts[3] + pump_bench.RESET_DELAY)
+    assert fb_rises[0] > starts[2] + lengths[2]
     assert fb_rises[1] - fb_rises[0] == pytest.approx(pump_bench.REF_PERIOD)
-    assert fb_rises[1] < starts[6] + lengths[6] / 2
+    assert fb_rises[1] < starts[3] + lengths[3] / 2
     assert stop > starts[-1] + lengths[-1]
 
 
 def held_case(up_scale=1.0, dummy_worst=-3e-3):
-    segments = pump_bench.held_schedule(0.7)
+    segments = pump_bench.held_schedule(0.7, 14) + pump_bench.held_schedule(0.7, 56)
     currents, offsets = [], []
     for side, code, level in segments:
         unit = 0.78e-6 * code * (1 + 0.02 * level)
@@ -373,12 +371,3 @@ def test_sweep_ends_and_sign():
         pump_bench.sweep_ends(errors[2:], charges[2:])
     with pytest.raises(CheckError):
         pump_bench.sweep_ends(errors, charges[:-1])
-
-
-def test_code_sources_step_between_codes():
-    lines = pump_bench.code_sources([(0.0, 14), (30e-9, 56)])
-    assert len(lines) == 6
-    bit1 = [line for line in lines if line.startswith("Vicp1 ")][0]
-    assert bit1 == "Vicp1 icp1 0 PWL(0 {vdd} 2.998e-08 {vdd} 3e-08 0)"
-    bit5 = [line for line in lines if line.startswith("Vicp5 ")][0]
-    assert bit5 == "Vicp5 icp5 0 PWL(0 0 2.998e-08 0 3e-08 {vdd})"
