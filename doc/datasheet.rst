@@ -477,6 +477,137 @@ run at tt wire 1 and ss wire 2.
      - mux_full, tt wire 1, commit 7a4f363
      - mux_full, ss wire 2, commit 2c2ccde
 
+Charge pump
+-----------
+
+The pump bench (``python3 bench/blocks.py pump``) drives the pump, the bias cell and the filter through the
+detector's kit-flop outputs, with ref and fb from plain-device inverters. Single edges into the detector hold UP
+alone and then DN alone while a bench source steps vctrl and the zero node together over the control window (0.18 V
+to VDD - 0.19 V), in one run at code 14 and one at code 56. It reads the held currents, their up/down mismatch and the
+dummy against vctrl at the window's ends. fb then walks from 20 ps early to 20 ps late in 10 ps steps at code 32,
+which gives the reset pulse, the edge skews, the dead zone and the sign of the charge. Last, each force gate pulls
+vctrl and the zero node from the far end of the window on the free filter. Each figure below is held to a project
+row at every corner with wire loads of 1 and 2, at the corner's own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pump bench, by hand on commit ff6dfb1
+     - Limit
+     - tt w1
+     - tt w2
+     - ss w1
+     - ss w2
+     - ff w1
+     - ff w2
+   * - unit (uA)
+     - -
+     - 0.780
+     - 0.776
+     - 0.626
+     - 0.625
+     - 0.979
+     - 0.978
+   * - dummy tracking (mV)
+     - at most 10
+     - 3.26
+     - 3.26
+     - 5.38
+     - 5.38
+     - 2.12
+     - 2.12
+   * - up/down mismatch (%)
+     - at most 3
+     - 0.68
+     - 0.68
+     - 1.51
+     - 1.51
+     - 0.62
+     - 0.76
+   * - switch turn-on (ps)
+     - -
+     - 50.9
+     - 56.5
+     - 60.1
+     - 66.5
+     - 40.7
+     - 44.9
+   * - reset pulse, least (ps)
+     - at least 60
+     - 87.2
+     - 92.0
+     - 120.2
+     - 127.4
+     - 65.3
+     - 68.7
+   * - reset pulse, most (ps)
+     - at most 100
+     - 92.0
+     - 96.8
+     - 126.9
+     - 134.0
+     - 68.4
+     - 71.8
+   * - reset less turn-on (ps)
+     - at least 0
+     - 36.2
+     - 35.5
+     - 60.1
+     - 60.9
+     - 24.6
+     - 23.8
+   * - up/down skew (ps)
+     - at most 2
+     - 1.64
+     - 1.51
+     - 2.08
+     - 1.85
+     - 1.41
+     - 1.32
+   * - complement skew (ps)
+     - at most 2
+     - 2.27
+     - 2.62
+     - 3.43
+     - 4.02
+     - 1.58
+     - 1.81
+   * - least charge step (fC)
+     - above 0
+     - 0.258
+     - 0.255
+     - 0.211
+     - 0.209
+     - 0.323
+     - 0.319
+   * - sign
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - forced level settling (ns)
+     - at most 100
+     - 20.9
+     - 21.0
+     - 38.4
+     - 38.4
+     - none
+     - 14.6
+   * - CPU (s)
+     - -
+     - 258
+     - 214
+     - 198
+     - 265
+     - 150
+     - 188
+
+At ff wire 1 (-40 C) the forced-level run of force_lo collapses its time step, so that point has no settling figure
+and the bench exits non-zero there after printing the rest (design notes).
+
 Reference spur
 --------------
 
@@ -576,6 +707,8 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   lock run, so the first pulse after it gives about -3 fC in both runs, more than a 20 ps error's 0.4 fC. Row
   lock_sign takes the two runs' difference (+0.20 fC at tt wire 1 and 2). At ss and ff, with vctrl at 0.37 to 0.45 V,
   each run's first pulse has its start's sign. The cause is not found (design notes).
+  These loop runs were made with the earlier dummy buffer, whose output saturated at that voltage (design notes).
+  The loop bench has not been run on the class-AB buffer.
 - The loop bench takes 24.2 to 29.8 CPU minutes a point (sign-off run of d8798af), over the 22 of its budget: each of
   the two runs is 37 ns of the whole transistor loop at 3 ps steps. The mux bench takes 7.7 to 9.1 against 5.
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
@@ -583,12 +716,11 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole
   transistor loop at ff and -40 C, and the last ran through but took the loop bench's model agreement over its row
   (design notes).
-- The pump check on the committed detector (by hand, wire 1) gives a switch turn-on of 70.0 ps and a reset of 120 to
-  127 ps at ss 125 C, with up/down skew 2.08 ps and complement skew 3.41 ps against its own 2 ps limit, and dummy
-  tracking 11.5 mV against its own 10 mV; at ff -40 C (44.8 ps turn-on, 65 to 68 ps reset) its forced-level run
-  stopped on a collapsed time step. At tt 25 C wire 1 (commit 36454df, and the same on the redrawn pump schematic) it
-  gives a unit of 0.78 uA, up/down mismatch 0.77 %, complement skew 2.26 ps against its own 2 ps and dummy tracking
-  4.5 mV, and its force_hi run stops on a collapsed time step at 2.07 ns in the check's own reference driver.
+- The pump bench (by hand, wire 1 and 2 at each corner's own temperature) misses its own rows on the detector's
+  edges: up/down skew 2.08 ps at ss wire 1 and complement skew 2.27 and 2.62 ps at tt and 3.43 and 4.02 ps at ss (wire 1 and 2) against 2 ps, and a longest reset pulse of 126.9 and 134.0 ps at ss against 100 ps. At ff
+  -40 C wire 1 the forced-level run of force_lo collapses its time step from an operating point and from a supply
+  ramp, so the bench stops there after printing its other figures. The bench takes 150 to 265 CPU seconds a point,
+  against the 1 CPU minute of its budget (design notes).
 - The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
   bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.

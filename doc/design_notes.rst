@@ -668,7 +668,8 @@ Dummy buffer saturated at the lock voltage
    pmos pair onto the nmos output's gate. A floating pair between the two gates, biased by diode stacks that replicate
    the output devices, holds the outputs' idle current near 20 uA (14.5 to 29 uA from ss -40 C to ff 125 C) and lets
    either output turn fully on. Miller capacitors of 0.25 pF with 3 kOhm in series go from the dummy to each gate.
-   The buffer draws 58 to 87 uA in all. In the same .op the dummy sits 1.2 mV under vctrl, and with UP alone or DN
+   The buffer draws 58 to 87 uA in all (this and the idle current from the buffer alone on an ideal 10 uA
+   reference, .op by hand at the window's bottom, middle and top). In the first .op the dummy sits 1.2 mV under vctrl, and with UP alone or DN
    alone held at codes 14 and 56 and vctrl at 0.18 V or VDD - 0.19 V it stays within 2.2 mV at tt 25 C, 1.7 mV at
    tt -40 C, 3.6 mV at tt 125 C, 3.9 mV at ss 125 C, 1.5 mV at ss -40 C, 1.8 mV at ff -40 C and 3.6 mV at ff 125 C
    (.op of pump and bias by hand, worst case code 56 with UP held each time).
@@ -683,12 +684,25 @@ Dummy buffer saturated at the lock voltage
    of 0.7704 uA at codes 14, 32 and 56 and a mismatch of +0.70 % before and after, both on the 1 pF cut.
 
 Pump bench's held run
-   The pump bench holds UP alone and then DN alone with single edges into the detector and steps the code between 14
-   and 56 while a side is held. The code step collapsed the time step in the detector's flops, as an unpaced clock
-   edge does (pump bench, tt wire 1, by hand), so the bench paces it the same way. Walked in three levels, the dummy
+   The pump bench holds UP alone and then DN alone with single edges into the detector while a bench source steps
+   vctrl. A first cut stepped the code between 14 and 56 while a side was held. That step collapsed the time step in
+   the detector's flops, as an unpaced clock edge does (pump bench, tt wire 1, by hand), until it was paced the same
+   way. Walked in three levels, the dummy
    still read 9.7 mV off vctrl in an 8 ns level at the window's bottom with DN held at code 56 (pump bench, tt wire
    1), because it settles from a step of half the window there. The levels at the window's ends are now held 16 ns
-   and the middle level 6 ns.
+   and the middle level 6 ns. With each code walked down to the bottom, the up current at code 56 read 48.0 uA
+   there against 51.1 uA down at ff -40 C, a mismatch of 6.3 % at wire 1 and 9.9 % at wire 2, and with the code
+   stepped from 14 to 56 at the bottom it read 40.0 uA (pump bench by hand), while the block fits' measurement,
+   which holds each level 30 ns, gave 50.9 and 51.1 uA (0.62 %). The up side was still recovering from the step.
+   The held run is now one run a code. UP reaches the bottom only from the operating point and then walks up, and
+   DN, whose current settles within the hold, walks back down.
+
+Pump bench's CPU time
+   The bench takes 150 to 265 CPU seconds a point, against its budget of 1 minute: the two held runs, the sweep (about
+   65 s at 2 ps steps around each edge) and the three forced levels (40 to 100 s, force_hi at tt with its
+   supply-ramp start), pump bench by hand. The earlier check's sign on the filter (two 16 ns runs, 60 s) is now
+   read from the sweep's charges at 20 ps late and early. Further cuts (fewer forced levels, a coarser sweep) are
+   not made.
 
 Forced-level run collapsing after force_hi rises
    From an operating point the forced-level run of force_hi at tt 25 C stops on a collapsed time step at 2.07 ns,
@@ -697,7 +711,10 @@ Forced-level run collapsing after force_hi rises
    drivers, with a wire load on ref and fb and with a 100 ps force edge, and with 2 ps steps forced around the edge
    KLU fails at the first time point. force_lo and force_mid run through at the same point. The cause was not found.
    Started from a supply ramp with uic at a 20 ps step, as the model bench's forced-level deck is at ff and -40 C,
-   the run goes through, and the pump bench falls back to that start where a forced-level run collapses.
+   the run goes through, and the pump bench falls back to that start where a forced-level run collapses. At ff
+   -40 C wire 1 force_lo collapses the same way at 2.07 ns, and its supply-ramp start collapses at 0.55 ns with
+   either solver (node ref again), so the bench stops there with its other figures printed. At ff wire 2 all three
+   levels run from the operating point.
 
 Controller
 ----------
