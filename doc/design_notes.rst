@@ -680,8 +680,9 @@ Dummy buffer saturated at the lock voltage
    same steps at code 56 (up from 0.18 V and down from VDD - 0.19 V, UP or DN held, tt 25 C, ss and ff at both
    temperature ends, by hand) settle within 2 mV of their final value in 2.3 to 7.1 ns and never go past it. After
    the change the spur bench at tt 25 C wire 1 gave -90.39 dBc against -90.38 dBc before, with the static offset
-   moving from -0.99 to -0.42 ps, and the block fits' pump measurement (``characterise.pump``, by hand) gave a unit
-   of 0.7704 uA at codes 14, 32 and 56 and a mismatch of +0.70 % before and after, both on the 1 pF cut.
+   moving from -0.99 to -0.42 ps, and the block fits' pump measurement (``characterise.pump``, by hand at tt 25 C)
+   gave a unit of 0.7704 uA at codes 14, 32 and 56 before and after, with a mismatch of +0.69 to +0.74 % before and
+   +0.69 % after (both by hand on commit ff6dfb1's pump against the buffer before it).
 
 Pump bench's held run
    The pump bench holds UP alone and then DN alone with single edges into the detector while a bench source steps
