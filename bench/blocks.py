@@ -10,6 +10,7 @@ MODES = ("ring", "mux", "div", "startup", "noise", "spur", "steps", "pump")
 
 if __name__ == "__main__":
     modes = {mode: (lambda mode=mode: importlib.import_module(f"{mode}_bench").run()) for mode in MODES}
+    modes["pump_force"] = lambda: importlib.import_module("pump_bench").run_forced()
     modes["mux_full"] = lambda: importlib.import_module("mux_bench").run_full()
     modes["steps_sensitivity"] = lambda: importlib.import_module("steps_bench").run_sensitivity()
     modes["ring_convergence"] = lambda: importlib.import_module("ring_bench").run_convergence()

@@ -436,7 +436,7 @@ def run():
     # held currents and dummy tracking
     segments, currents, offsets, turn_on = [], [], [], []
     for code in ICP_CODES:
-        code_segments, code_currents, code_offsets, switch_on, taps = run_held(where, run_folder, code)
+        code_segments, code_currents, code_offsets, switch_on, _ = run_held(where, run_folder, code)
         segments += code_segments
         currents += list(code_currents)
         offsets += list(code_offsets)
@@ -478,7 +478,28 @@ def run():
                                         for true, bar in (("up", "upb"), ("dn", "dnb"))
                                         for edge, other in (("rise", "fall"), ("fall", "rise"))) * 1e12
 
-    # forced levels from the far end of the window
+    common.report("pump", figures)
+
+
+def run_taps(where, run_folder):
+    """The bias cell's taps with the pump idle at code 0 and nothing forced."""
+    stimulus = quiet("ref", "ref", "{vdd}") + quiet("fb", "fb", "{vdd}")
+    level = 0.5 * where.vdd
+    holds = [f"Vhold vctrl 0 {level:.4f}", f"Vzero vzero 0 {level:.4f}"]
+    saves = [f"v(vref_{name})" for name in TAPS]
+    deck_text = deck(where, run_folder, stimulus, holds, 1e-9, 0, 20e-12, saves, filter_load=False)
+    common.ngspice_klu_first(deck_text, run_folder, "taps")
+    _, columns = measure.read_wrdata(run_folder / "waves.txt", list(TAPS))
+    return {name: float(columns[name][-1]) for name in TAPS}
+
+
+def run_forced():
+    """Each forced level from the window's far end: a bench of its own, because at ff -40 C wire 1 force_lo's run
+    collapses its time step and that failure must not take the pump's other rows with it."""
+    where = common.point()
+    run_folder = common.folder("pump_force", where)
+    figures = {}
+    taps = run_taps(where, run_folder)
     failure = None
     settled, offsets = [], []
     try:
@@ -496,6 +517,6 @@ def run():
     figures["force_settled"] = int(len(settled) == len(TAPS) and all(value is not None for value in settled))
     if figures["force_settled"]:
         figures["force_settle_ns"] = max(settled) * 1e9
-    common.report("pump", figures)
+    common.report("pump_force", figures)
     if failure:
         raise common.BenchError(f"force run: {failure}")

@@ -605,8 +605,11 @@ row at every corner with wire loads of 1 and 2, at the corner's own temperature.
      - 150
      - 188
 
-At ff wire 1 (-40 C) the forced-level run of force_lo collapses its time step, so that point has no settling figure
-and the bench exits non-zero there after printing the rest (design notes).
+The forced levels run as a bench of their own (``python3 bench/blocks.py pump_force``), so that a failed forced-level
+run leaves the pump's other rows standing. At ff wire 1 (-40 C) the forced-level run of force_lo collapses its time
+step, so that point has no settling figure and that bench exits non-zero there (design notes). The figures in the
+table are from the pump bench by hand before the split (commit ff6dfb1), and the CPU column includes the forced
+levels, about 115 s of it at tt wire 1 (pump_force by hand).
 
 Reference spur
 --------------

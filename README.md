@@ -140,7 +140,7 @@ Buses are written as flat SPICE names, most significant bit first. Resistors and
 
 ## Benches
 
-Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, spur, pump) and `bench/loop.py` (model, loop),
+Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, spur, pump, pump_force) and `bench/loop.py` (model, loop),
 `bench/logic.py` and `bench/flow.py`. Each includes the corner header and the leaf netlist that signoff writes, prints its figures as
 `name = value` with its own CPU time (`cpu_s`), and exits non-zero when a simulation fails. By hand, a bench runs at
 one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
@@ -164,7 +164,8 @@ datasheet's plots at tt.
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the ring held at 16 points of its cycle, of the bias cell referred to vctrl, and of the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz, ring power and figure of merit |
 | steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
 | spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
-| pump | detector, pump, filter and bias, ref and fb through plain-device drivers: UP alone and DN alone held by single edges while vctrl and the zero node step over the window, one run at code 14 and one at 56, then fb swept from 20 ps early to 20 ps late at code 32, then each force gate from the far end of the window on the free filter | dummy_track_mv mismatch_pct unit_ua switch_on_ps reset_ps reset_ps_max reset_cover_ps updn_skew_ps complement_skew_ps dead_zone_ok sign_ok force_settle_ns |
+| pump | detector, pump, filter and bias, ref and fb through plain-device drivers: UP alone and DN alone held by single edges while vctrl and the zero node step over the window, one run at code 14 and one at 56, then fb swept from 20 ps early to 20 ps late at code 32 | dummy_track_mv mismatch_pct unit_ua switch_on_ps reset_ps reset_ps_max reset_cover_ps updn_skew_ps complement_skew_ps dead_zone_ok sign_ok |
+| pump_force | the pump's taps with nothing forced, then each force gate from the far end of the window on the free filter, a bench of its own so that a failed forced-level run leaves the pump's other rows standing | force_settle_ns |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the model bench's block fits run again (pump, detector reset, ring survey, filter), the band and pump code from the controller's search and calibration on them, then the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): one probe at the model's lock voltage, a lock run whose hold opens after the divider's first whole period so that the loop runs free for ten reference cycles before its state is saved, and ten reference cycles run twice from that state, 20 ps before and after lock, each judged alone for count and sign; the model from its own lock voltage with the same two starts and jumps, compared on half the difference of the runs by the fitted per-cycle loop gain and by the error sequence | count_err sign_ok power_mw model_err_pct model_gain_err_pct static_offset_ps |
 | logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
