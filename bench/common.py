@@ -278,6 +278,23 @@ def logic_pwl(name, node, points, edge=10e-12):
     return f"v{name} {node} vss pwl({' '.join(text)})"
 
 
+def smooth_logic(name, node, points, edge=10e-12):
+    """A B source on node that moves between 0 and vdd like logic_pwl, crossing mid-rail edge / 2 after each change
+    with a 10 to 90 % edge of edge, and that puts no breakpoint in the run; points are (time, level), level 0 or 1."""
+    scale = edge / (2 * math.atanh(0.8))
+    level = points[0][1]
+    if level not in (0, 1):
+        raise BenchError(f"{name}: level {level!r} is not 0 or 1")
+    terms = [f"{level}"]
+    for when, new in points[1:]:
+        if new not in (0, 1):
+            raise BenchError(f"{name}: level {new!r} is not 0 or 1")
+        if new != level:
+            terms.append(f"{'+' if new > level else '-'}0.5*(1+tanh((time-{when + edge / 2:.6e})/{scale:.6e}))")
+            level = new
+    return f"b{name} {node} vss v = {{vdd}}*({''.join(terms)})"
+
+
 def smooth_clock(name, node, crossing, frequency, edge=20e-12):
     """A B source on node that falls through mid-rail at crossing and once a period after it, with a 10 to 90 % edge
     of edge and no breakpoints: tanh(k sin) rises from 10 to 90 % in 2 atanh(0.8) / (2 pi f k)."""

@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
@@ -116,3 +117,29 @@ def test_leaf_netlist_brings_each_kit_cell_once(tmp_path):
     names = [name.lower() for name in subcircuits(text)]
     for cell in ("DFFASRHQNx1_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "NOR2x1_ASAP7_75t_L"):
         assert names.count(cell.lower()) == 1
+
+
+def smooth_wave(line, time, vdd=0.7):
+    expression = line.split("v = ", 1)[1].replace("{vdd}", repr(vdd))
+    return eval(expression, {"tanh": np.tanh, "time": time})
+
+
+def test_smooth_logic_crosses_mid_rail_half_an_edge_after_each_change():
+    line = common.smooth_logic("ptr0", "ptr_source0", [(0.0, 1), (2e-9, 0), (5e-9, 1)], 10e-12)
+    assert line.startswith("bptr0 ptr_source0 vss ") and "pwl" not in line
+    time = np.arange(0, 6e-9, 0.05e-12)
+    wave = smooth_wave(line, time)
+    assert wave[0] == pytest.approx(0.7) and wave[-1] == pytest.approx(0.7)
+    falls = time[1:][(wave[1:] < 0.35) & (wave[:-1] >= 0.35)]
+    rises = time[1:][(wave[1:] >= 0.35) & (wave[:-1] < 0.35)]
+    assert falls == pytest.approx([2.005e-9], abs=0.1e-12)
+    assert rises == pytest.approx([5.005e-9], abs=0.1e-12)
+    edge = time[(time > 4.9e-9) & (wave > 0.07) & (wave < 0.63)]
+    assert edge[-1] - edge[0] == pytest.approx(10e-12, abs=0.2e-12)
+
+
+def test_smooth_logic_rejects_a_level_that_is_not_logic():
+    with pytest.raises(common.BenchError):
+        common.smooth_logic("rst", "rst_source", [(0.0, 0), (1e-9, 2)])
+    with pytest.raises(common.BenchError):
+        common.smooth_logic("rst", "rst_source", [(0.0, 0.5)])
