@@ -19,7 +19,11 @@ RAMP = 300e-12
 PHASE_START = 350e-12
 DRIVER_DELAY = 10e-12
 ARRIVAL_SLIP = 25e-12
-MAX_STEP = 2e-12
+
+# each step limit divides the phase spacing T/20 (10 ps at 5.0 GHz, 20 ps at 2.5 GHz) in a run without breakpoints,
+# so every phase edge meets the time grid at the same point and the step's delay error cancels in each fb period.
+# A 4 ps step at 5.0 GHz, which does not divide 10 ps, put periods 0.76 ps off
+STEPS = {5.0e9: 10e-12 / 3, 2.5e9: 5e-12}
 
 # phase_ctl's pointer is constrained to 1.0 ns after the fb rising edge; CI takes the latest arrival, and the full
 # chain steps each jump size through the window
@@ -215,8 +219,15 @@ def arrival_times(time, bits, fb_rises, vdd, codes):
 
 
 def release(frequency):
-    """Reset falls half a period after a phase-0 edge, so the divider's first count is the same at every rate."""
-    return PHASE_START + 1.5 / frequency
+    """Reset falls half a period after phase 0's first rising edge, so the divider's first count is the same at every
+    rate."""
+    return PHASE_START + 0.5 / frequency
+
+
+def max_step(frequency):
+    if frequency not in STEPS:
+        raise common.BenchError(f"no time step is set for {frequency:g} Hz")
+    return STEPS[frequency]
 
 
 def deck(case, cells, header, schedule, stop, wave, timed=()):
@@ -227,13 +238,12 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
              common.BENCH_INVERTER]
 
     # the supply ramps up under reset with uic, as in the divider bench, because the operating point of the kit
-    # inverters that drove the phases did not converge at ff. With steps of up to 10 ps the time step collapsed on
-    # p0, the phase selected through reset, at its first edge (tt and ff), so steps are held to 2 ps. fb's load
-    # inverter has a capacitor on its output: bare, its edge collapsed the time step at fb edges (ff, by hand)
+    # inverters that drove the phases did not converge at ff. fb's load inverter has a capacitor on its output: bare,
+    # its edge collapsed the time step at fb edges (ff, by hand)
     lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", "vss vss 0 0"]
 
-    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements;
-    # the phase sources are smooth square waves, where pulse sources put a breakpoint every 10 ps at 5 GHz
+    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements.
+    # Every source is smooth: a breakpoint cuts the next step to a tenth and moves the time grid against the phases
     sharpness = 2.2 / (2 * np.pi * case.frequency * EDGE)
     for j in range(PHASES):
         rise = PHASE_START + j * period / PHASES
@@ -243,11 +253,11 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
         lines.append(f"xphase{j} phase_source{j} p{j} vdd vss bench_inverter")
     for bit in (4, 3, 2, 1, 0):
         points = [(when, 0 if code >> bit & 1 else 1) for when, code in schedule]
-        lines.append(common.logic_pwl(f"ptr{bit}", f"ptr_source{bit}", points, EDGE))
+        lines.append(common.smooth_logic(f"ptr{bit}", f"ptr_source{bit}", points, EDGE))
         lines.append(f"xptr{bit} ptr_source{bit} ptr{bit} vdd vss bench_inverter")
         level = "{vdd}" if case.n >> bit & 1 else "0"
         lines.append(f"vn{bit} n{bit} vss pwl(0 0 {RAMP:.4e} {level})")
-    lines.append(common.logic_pwl("rst", "rst_source", [(0.0, 0), (release(case.frequency), 1)], EDGE))
+    lines.append(common.smooth_logic("rst", "rst_source", [(0.0, 0), (release(case.frequency), 1)], EDGE))
     lines.append("xrst rst_source rst vdd vss bench_inverter")
 
     lines += [f"xmux {phases} ptr4 ptr3 ptr2 ptr1 ptr0 load rst clk_div vdd vss mux",
@@ -255,7 +265,7 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
               "xfbload fb fb_load vdd vss bench_inverter",
               "cfbload fb_load vss 1f",
               common.OPTIONS,
-              f".tran 10p {stop:.6e} 0 {MAX_STEP:.1e} uic"]
+              f".tran 10p {stop:.6e} 0 {max_step(case.frequency):.6e} uic"]
     probes = ["v(clk_div)", "v(fb)", "v(load)"] + [f"v(ptr{bit})" for bit in (4, 3, 2, 1, 0)]
     if timed:
         old, new = timed
@@ -315,14 +325,14 @@ def start_of(time, clock, fb, vdd, frequency):
 
 
 def plan(case, start):
-    """Pointer schedule from the predicted fb edges, and the run's end just after the last counted cycle."""
+    """Pointer schedule from the predicted fb edges, and the run's end half a period after the last counted cycle."""
     period = 1 / case.frequency
     edges = [start.first_fb(case.frequency)]
     for y in jumps_of(case.codes):
         edges.append(edges[-1] + (case.n - y / PHASES) * period)
     schedule = [(0.0, case.codes[0])] + [(edge + when, code) for edge, when, code in
                                          zip(edges, case.times, case.codes[1:])]
-    return schedule, edges[-1] + 2 * period
+    return schedule, edges[-1] + period / 2
 
 
 def run_case(case, where, run_folder, header, cells, start):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import common  # noqa: E402
 import measure  # noqa: E402
 import mux_bench  # noqa: E402
 
@@ -235,4 +236,39 @@ def test_plan_places_each_move_at_its_arrival():
     assert schedule[0] == (0.0, 0)
     assert schedule[1][0] == pytest.approx(first + 1.0e-9) and schedule[1][1] == 17
     assert schedule[2][0] == pytest.approx(first + 9.85 * PERIOD + 1.0e-9) and schedule[2][1] == 18
-    assert stop > first + (9.85 + 10.05) * PERIOD
+    assert stop == pytest.approx(first + (9.85 + 10.05 + 0.5) * PERIOD)
+
+
+def test_run_ends_after_the_last_counted_fb_edge_at_both_rates():
+    start = mux_bench.Start(edges=3, to_clock=45e-12, to_fb=70e-12)
+    for frequency in (5.0e9, 2.5e9):
+        case = mux_bench.Case("t", frequency, 10, [0, 17, 18], 2)
+        _, stop = mux_bench.plan(case, start)
+        last = start.first_fb(frequency) + (9.85 + 10.05) / frequency
+        assert last + mux_bench.ARRIVAL_SLIP < stop < last + 1 / frequency
+
+
+def test_reset_falls_half_a_period_after_the_first_phase_zero_edge():
+    assert mux_bench.release(5.0e9) == pytest.approx(mux_bench.PHASE_START + 100e-12)
+    assert mux_bench.release(2.5e9) == pytest.approx(mux_bench.PHASE_START + 200e-12)
+
+
+def test_steps_divide_the_phase_spacing_at_both_rates():
+    assert mux_bench.max_step(5.0e9) == pytest.approx(3.333333e-12)
+    assert mux_bench.max_step(2.5e9) == pytest.approx(5e-12)
+    for frequency in (5.0e9, 2.5e9):
+        ratio = 1 / frequency / mux_bench.PHASES / mux_bench.max_step(frequency)
+        assert ratio == pytest.approx(round(ratio)) and round(ratio) >= 3
+    with pytest.raises(common.BenchError):
+        mux_bench.max_step(3.0e9)
+
+
+def test_deck_has_no_breakpoint_source_after_the_ramp():
+    case = mux_bench.ci_cases()[0]
+    start = mux_bench.Start(edges=1, to_clock=45e-12, to_fb=70e-12)
+    schedule, stop = mux_bench.plan(case, start)
+    text = mux_bench.deck(case, "cells.spice", "header.spice", schedule, stop, "wave.txt", case.timed)
+    assert "0 3.333333e-12 uic" in text
+    pwl = [line for line in text.splitlines() if "pwl(" in line]
+    assert pwl and all(line.split()[0] == "vdd" or line.split()[0].startswith("vn") for line in pwl)
+    assert sum(line.startswith("bptr") for line in text.splitlines()) == 5
