@@ -25,6 +25,10 @@ ARRIVAL_SLIP = 25e-12
 # A 4 ps step at 5.0 GHz, which does not divide 10 ps, put periods 0.76 ps off
 STEPS = {5.0e9: 10e-12 / 3, 2.5e9: 5e-12}
 
+# at ff the first falling edge of p0 at 2.5 GHz, under reset, collapsed the time step with trap and with gear at
+# limits of 4 and 5 ps and ran through at 3.33 ps, which also divides T/20 there
+FINE_STEP = 10e-12 / 3
+
 # phase_ctl's pointer is constrained to 1.0 ns after the fb rising edge; CI takes the latest arrival, and the full
 # chain steps each jump size through the window
 LATEST = 1.0e-9
@@ -287,15 +291,24 @@ class Start:
         return PHASE_START + (1 + self.edges) * period + self.to_clock + self.to_fb
 
 
-def simulate(text, run_folder, name):
-    """Run a deck, and once more with gear integration where the trapezoidal run's time step collapsed."""
-    try:
-        return common.ngspice(text, run_folder, name)
-    except common.BenchError:
-        log = Path(run_folder) / f"{name}.log"
-        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-    return common.ngspice(text.replace(common.OPTIONS, common.OPTIONS.replace("trap", "gear")), run_folder, name)
+def simulate(text, run_folder, name, step):
+    """Run a deck, once more with gear integration where the trapezoidal run's time step collapsed, and then with
+    trap at FINE_STEP where step is longer; returns the method and step limit of the run that went through."""
+    gear = common.OPTIONS.replace("trap", "gear")
+    tran = f" 0 {step:.6e} uic"
+    if tran not in text:
+        raise common.BenchError(f"{name}: the deck's .tran line has no step limit of {step:g} s")
+    attempts = [("trap", step, text), ("gear", step, text.replace(common.OPTIONS, gear))]
+    if FINE_STEP < step:
+        attempts.append(("trap", FINE_STEP, text.replace(tran, f" 0 {FINE_STEP:.6e} uic")))
+    for index, (method, limit, deck_text) in enumerate(attempts):
+        try:
+            common.ngspice(deck_text, run_folder, name)
+            return method, limit
+        except common.BenchError:
+            log = Path(run_folder) / f"{name}.log"
+            if index + 1 == len(attempts) or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
 
 
 def probe(case, where, run_folder, header, cells):
@@ -303,7 +316,8 @@ def probe(case, where, run_folder, header, cells):
     period = 1 / case.frequency
     stop = release(case.frequency) + 5 * period
     name = f"{case.name}_probe"
-    simulate(deck(case, cells, header, [(0.0, case.codes[0])], stop, f"{name}.txt"), run_folder, name)
+    simulate(deck(case, cells, header, [(0.0, case.codes[0])], stop, f"{name}.txt"), run_folder, name,
+             max_step(case.frequency))
     time, values = measure.read_wrdata(run_folder / f"{name}.txt", ["clk_div", "fb", "load"] +
                                        [f"ptr{bit}" for bit in (4, 3, 2, 1, 0)])
     return start_of(time, values["clk_div"], values["fb"], where.vdd, case.frequency)
@@ -340,7 +354,8 @@ def run_case(case, where, run_folder, header, cells, start):
     period = 1 / case.frequency
     wave = f"{case.name}.txt"
     schedule, stop = plan(case, start)
-    simulate(deck(case, cells, header, schedule, stop, wave, case.timed), run_folder, case.name)
+    method, step = simulate(deck(case, cells, header, schedule, stop, wave, case.timed), run_folder, case.name,
+                            max_step(case.frequency))
     names = ["clk_div", "fb", "load", "ptr4", "ptr3", "ptr2", "ptr1", "ptr0"]
     if case.timed:
         names += ["old", "new", "sel_b", "en"]
@@ -376,7 +391,8 @@ def run_case(case, where, run_folder, header, cells, start):
         margins.append(after[0] - begin - delay)
 
     result = {"steps": steps[skip:], "verdicts": verdicts[skip:], "errors": errors[skip:],
-              "arrival": delays[skip:], "margin": np.array(margins[skip:])}
+              "arrival": delays[skip:], "margin": np.array(margins[skip:]), "gear": int(method == "gear"),
+              "step": step}
     if case.timed:
         jump = steps.index(3)
         change = fb_rises[jump] + delays[jump]
@@ -421,6 +437,8 @@ def summarise(cases, results):
                 f for f, s in zip(failed, steps) if s == y)
         for kind in ("period", "lost", "extra", "runt"):
             figures[f"{kind}_{case.name}"] = verdicts.count(kind)
+        figures[f"step_ps_{case.name}"] = result["step"] * 1e12
+        figures[f"gear_{case.name}"] = result["gear"]
         errors += [abs(e) for e in result["errors"] if np.isfinite(e)]
     return bad, figures, errors
 

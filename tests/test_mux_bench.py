@@ -272,3 +272,55 @@ def test_deck_has_no_breakpoint_source_after_the_ramp():
     pwl = [line for line in text.splitlines() if "pwl(" in line]
     assert pwl and all(line.split()[0] == "vdd" or line.split()[0].startswith("vn") for line in pwl)
     assert sum(line.startswith("bptr") for line in text.splitlines()) == 5
+
+
+def collapsing_ngspice(tmp_path, collapses, message="doAnalyses: TRAN:  Timestep too small; trouble with node \"p0\""):
+    """A stand-in for common.ngspice whose first `collapses` runs stop with message; records each deck."""
+    decks = []
+
+    def run(text, run_folder, name, measures=()):
+        decks.append(text)
+        if len(decks) <= collapses:
+            (tmp_path / f"{name}.log").write_text(message)
+            raise common.BenchError("ngspice stopped")
+        (tmp_path / f"{name}.log").write_text("ok")
+        return "ok", {}
+    return run, decks
+
+
+def fallback_deck(step):
+    return f"title\n{common.OPTIONS}\n.tran 10p 2e-08 0 {step:.6e} uic\n.end\n"
+
+
+def test_collapse_falls_back_to_gear_then_to_the_fine_step(tmp_path, monkeypatch):
+    for collapses, expected in ((0, ("trap", 5e-12)), (1, ("gear", 5e-12)), (2, ("trap", mux_bench.FINE_STEP))):
+        run, decks = collapsing_ngspice(tmp_path, collapses)
+        monkeypatch.setattr(common, "ngspice", run)
+        method, step = mux_bench.simulate(fallback_deck(5e-12), tmp_path, "2g5", 5e-12)
+        assert (method, step) == (expected[0], pytest.approx(expected[1]))
+        assert len(decks) == collapses + 1
+    assert "method=gear" in decks[1] and "method=trap" in decks[2]
+    assert f" 0 {mux_bench.FINE_STEP:.6e} uic" in decks[2] and " 0 5.000000e-12 uic" not in decks[2]
+
+
+def test_fine_step_run_that_collapses_fails(tmp_path, monkeypatch):
+    run, decks = collapsing_ngspice(tmp_path, 3)
+    monkeypatch.setattr(common, "ngspice", run)
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(5e-12), tmp_path, "2g5", 5e-12)
+    assert len(decks) == 3
+    run, decks = collapsing_ngspice(tmp_path, 2)
+    monkeypatch.setattr(common, "ngspice", run)
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(mux_bench.FINE_STEP), tmp_path, "5g0", mux_bench.FINE_STEP)
+    assert len(decks) == 2
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    run, decks = collapsing_ngspice(tmp_path, 1, message="Error: unknown subckt")
+    monkeypatch.setattr(common, "ngspice", run)
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(5e-12), tmp_path, "2g5", 5e-12)
+    assert len(decks) == 1
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(5e-12).replace(" uic", ""), tmp_path, "2g5", 5e-12)
