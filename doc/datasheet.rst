@@ -422,7 +422,10 @@ The mux bench (``python3 bench/blocks.py mux``) drives the multiplexer and the d
 plain-device inverters from a supply ramped up under reset. Each jump size runs once in one chain from phase 0 at
 5.0 and 2.5 GHz, and the decoder case (8 to 7 and 7 to 8) at N = 12, with the pointer 1.0 ns after fb. A jump is bad
 when its fb period is more than 2 ps from (N - y/20) T or holds a lost, extra or runt edge. A netlist check that a
-rotation by one phase maps the multiplexer onto itself lets those jumps stand for every phase.
+rotation by one phase maps the multiplexer onto itself lets those jumps stand for every phase. Every source in the
+bench is smooth, so a run has no breakpoint after the supply ramp, and the step limit is a whole fraction of the
+phase spacing T/20 (3.33 ps at 5.0 GHz, 5 ps at 2.5 GHz), so that every phase edge meets the time grid at the same
+point. A run whose time step collapses is run again with gear integration and then at 3.33 ps.
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +580,7 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   lock_sign takes the two runs' difference (+0.20 fC at tt wire 1 and 2). At ss and ff, with vctrl at 0.37 to 0.45 V,
   each run's first pulse has its start's sign. The cause is not found (design notes).
 - The loop bench takes 24.2 to 29.8 CPU minutes a point (sign-off run of d8798af), over the 22 of its budget: each of
-  the two runs is 37 ns of the whole transistor loop at 3 ps steps. The mux bench takes 7.7 to 9.1 against 5.
+  the two runs is 37 ns of the whole transistor loop at 3 ps steps.
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
   100 ps budget at ss. A shorter reset path of the kit flops and three cuts of a detector of plain devices (72 to
   77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole
@@ -594,7 +597,10 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
   ``make ring-convergence``), and band 15 within 0.41 %.
-- The mux bench takes 545 to 698 CPU seconds a point (commits 9a2d8d7 and 4413bc0), over its 5-minute budget.
+- The mux bench took 9.4 to 12.4 CPU minutes a point in the sign-off run of e6e475b, against its 6. By hand on one
+  machine, two runs at a time, it took 884 to 978 CPU s at three points before its steps were lengthened and 517 to 761 s
+  at six points after (mux bench, commit e03fc51), least gained at ff wire 1, where the 2.5 GHz case runs at 3.33 ps
+  (design notes). A sign-off run has not yet timed it.
 - ``make mux-full`` has run at tt wire 1 (commit 7a4f363) and ss wire 2 (commit 2c2ccde) only.
 - Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps at both
   temperature ends, noise bench, sign-off run of 736e200). The bias chain's phase noise at 1 MHz is 0.2 to 2.9 dB

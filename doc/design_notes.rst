@@ -403,9 +403,9 @@ Mux bench in CI
    case runs at 5.0 GHz, where that arrival leaves the least time before the strobe. A netlist check shows that
    renaming phase j as j + 1 maps the mux onto itself, so these jumps stand for every phase. The bench places the
    pointer on fb edges predicted from a short probe and fails when a move lands more than 25 ps from its plan. The
-   load strobe rises 120 to 165 ps after the pointer at 5.0 GHz, least at ss wire 2 (mux bench, six points). The bench takes 545 to 698 CPU
-   seconds a point (six points, commits 9a2d8d7 and 4413bc0), over its 5-minute budget: its 45 ns of simulated time run at about
-   15 CPU s a ns with steps of at most 2 ps. The full chain (``make mux-full``) splits every jump from every phase,
+   load strobe rises 120 to 165 ps after the pointer at 5.0 GHz, least at ss wire 2 (mux bench, six points). The bench took 545 to 698 CPU
+   seconds a point (six points, commits 9a2d8d7 and 4413bc0) with steps of at most 2 ps, and its present steps and CPU
+   time are under Mux bench CPU time. The full chain (``make mux-full``) splits every jump from every phase,
    with the arrival swept from 0.05 to 1.0 ns, into 21 decks that run four at a time. Each deck starts from reset and
    reaches its first phase through moves that are not counted; targets 10 to 16 take two, because a single move of
    +4 to +10 puts the new phase's rising edge before the enable can pass. At tt wire 1 it gave 0 bad jumps of 203 in
@@ -424,8 +424,62 @@ Time step collapse on p0
    breakpoint every 10 ps at 5.0 GHz. Two causes were found by hand on the ff probe deck. The first edge needs steps
    of at most 2 ps, and the bare output of fb's load inverter collapsed the step at fb edges, which a 1 fF load on it
    fixed (the same deck without that inverter ran through too). The phases are now smooth square waves with 10 ps
-   edges and no breakpoints, steps are held to 2 ps, and a run whose step collapses is run once more with gear
+   edges and no breakpoints, steps were held to 2 ps, and a run whose step collapses is run once more with gear
    integration.
+
+Mux bench CPU time
+   In the sign-off run of commit e6e475b the mux bench took 9.4 to 12.4 CPU minutes a point against its budget of 6.
+   Its probe and three cases held 45 ns of simulated time, 99 % of the steps sat at the 2 ps limit, and the load of
+   the decks' 1,235 transistors took 91 % of a run at four Newton iterations a step (the first 3.3 ns of the 5.0 GHz
+   case, tt wire 1, by hand). A longer limit saves less than its ratio, because the iterations follow the edges more
+   than the steps: on that piece limits of 3.33 and 5 ps cut the steps 1.6 and 2.3 times and the iterations by 20 and
+   22 %. At 2.5 GHz, where the phase edges are half as dense, a 5 ps limit halved the case's CPU time.
+
+   A longer step also moves every edge by a delay error that depends on where the edge falls between time points.
+   With the pointer and reset as PWL sources, whose corners are breakpoints that restart the step, the fb periods
+   came out up to 0.47 ps from (N - y/20) T with a 4 ps limit at 5.0 GHz and 0.59 ps with 5 ps at 2.5 GHz, against
+   0.02 ps at 2 ps (tt wire 1, by hand). The pointer and reset are now smooth tanh steps like the phases, so a run has
+   no breakpoint after the supply ramp, and each limit divides the phase spacing T/20: 3.33 ps at 5.0 GHz and 5 ps
+   at 2.5 GHz. Every phase edge then meets the time grid at the same point and the step's error cancels in each
+   period, to 0.001 ps with 5 ps at 2.5 GHz. A smooth run with 4 ps at 5.0 GHz, which does not divide 10 ps, put
+   periods 0.76 ps off. At ff the first falling edge of p0 at 2.5 GHz, under reset, collapsed the step with trap and
+   with gear at 4 and 5 ps and ran through at 3.33 ps (by hand), so a case whose trap and gear runs both collapse
+   runs once more at 3.33 ps. Each case prints its step limit (step_ps_5g0 and so on) and whether gear ran it.
+
+   Reset now falls half a period after phase 0's first rising edge instead of one and a half, and each run ends half
+   a period after its last counted fb edge instead of two periods, which takes 2.2 ns off the four runs. The probe
+   deck is kept, because reading the first fb edge from the first case's own run would need the run to stop, place
+   the pointer and resume. The decks hold only the mux, the divider and the inverters that drive their inputs and
+   load fb, so no device was taken out.
+
+   The figures before the change are from the mux bench at commit e6e475b and those after from commit e03fc51, both
+   by hand on the same machine, two runs at a time beside other work. Every delay agreed within 0.74 ps, the largest
+   being register_ps_2g5 at tt wire 1, whose 2.5 GHz case now runs at 5 ps, and the arrivals within 1.2 ps, because
+   that case's fb edges come about 1.2 ps later than the 3.33 ps probe predicts. The period error stayed within
+   0.01 ps.
+
+   ========================  ====================  ====================  ====================
+   figure                    tt wire 1             ss wire 2             ff wire 1
+   ========================  ====================  ====================  ====================
+   bad_jumps                 0, 0                  0, 0                  0, 0
+   register_ps               52.76, 52.98          86.30, 86.50          41.63, 41.87
+   enable_ps                 76.36, 76.54          109.25, 109.50        74.65, 74.91
+   enable_slack_ps           93.66, 93.48          60.77, 60.53          95.36, 95.09
+   register_ps_2g5           52.93, 53.67          89.65, 90.02          41.66, 41.90
+   enable_ps_2g5             146.28, 146.67        150.58, 150.80        144.65, 144.91
+   enable_slack_ps_2g5       193.74, 193.35        189.45, 189.23        195.36, 195.10
+   period_err_ps             0.017, 0.001          0.015, 0.009          0.001, 0.001
+   arrival_ps_min            1007.13, 1005.93      1003.67, 1003.39      1006.92, 1006.48
+   arrival_ps_max            1008.11, 1008.10      1008.58, 1008.77      1007.73, 1007.58
+   load_margin_ps            156.42, 156.44        120.35, 120.14        165.09, 164.93
+   cpu_s                     907, 622              884, 562              978, 761
+   ========================  ====================  ====================  ====================
+
+   Each cell gives the figure before and after. At ff wire 1 the 2.5 GHz case's trap and gear runs collapsed at 5 ps
+   and it ran at 3.33 ps, so that point gained least. After the change the other three points took 682 s (tt wire
+   2), 517 s (ss wire 1) and 644 s (ff wire 2). The three points run before the change took 884 to 978 s here
+   against 564 to 744 s a point in the sign-off run of commit e6e475b, so whether the bench now meets its 6 CPU
+   minutes at every point is shown only by the next sign-off run.
 
 Rotation check too slow
    The netlist check compares the flattened mux (about 1,390 devices and capacitors as 6,580 nodes of device,

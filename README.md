@@ -158,7 +158,7 @@ datasheet's plots at tt.
 | Bench | What it runs | Figures |
 |---|---|---|
 | ring | bias, ring and its real tap loads (interpolators and mux inputs), 16 bands at the control window's ends and at the calibration taps, then the pump at the point and the loop model on that tuning after the RTL's calibration over every band and N | f_low_ghz f_high_ghz overlap_min cal_low_ghz cal_high_ghz gain_min gain_max count_diff_min step_span_ratio bw_min_mhz bw_max_mhz peaking_db icp_min icp_max |
-| mux | mux and divider driven by twenty phases through plain-device inverters from a supply ramped up under reset: the netlist check that a rotation by one phase maps the mux onto itself, then each jump size -1 to +3 once in one chain at 5.0 and 2.5 GHz and the decoder case at N = 12, the pointer 1.0 ns after fb (`make mux-full`: every jump from every phase with the arrival swept, in 21 decks four at a time) | bad_jumps, register_ps, enable_ps, enable_slack_ps, rotation_ok |
+| mux | mux and divider driven by twenty phases through plain-device inverters from a supply ramped up under reset: the netlist check that a rotation by one phase maps the mux onto itself, then each jump size -1 to +3 once in one chain at 5.0 and 2.5 GHz and the decoder case at N = 12, the pointer 1.0 ns after fb, every source smooth and the step limit a whole fraction of T/20 (3.33 ps at 5.0 GHz, 5 ps at 2.5 GHz) (`make mux-full`: every jump from every phase with the arrival swept, in 21 decks four at a time) | bad_jumps, register_ps, enable_ps, enable_slack_ps, rotation_ok, step_ps_* |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the ring held at 16 points of its cycle, of the bias cell referred to vctrl, and of the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz, ring power and figure of merit |
@@ -181,5 +181,7 @@ in brackets): loop 24.2 to 29.8 (22 for both of its runs), mux 7.7 to 9.1 (5), m
 points (2.5), div 0.9 to 1.2 (1.5), logic 0.6 (1) and flow 11.9 at its one point (15). The rows took 2,874 s, the four
 faults 324 s, and the whole `.ci/run` 3,200 s (53 minutes). The loop and mux benches are over their budgets: each of
 the loop bench's two runs is 37 ns of the whole transistor loop at 3 ps steps, and the mux bench chains every jump
-size at both rates on the leaf-cell mux. The same benches have run 2.6 times slower on one machine than on another,
+size at both rates on the leaf-cell mux. The mux bench's steps have since been lengthened where its figures agree
+(design notes, Mux bench CPU time): by hand, two runs at a time on one machine, it took 517 to 761 CPU s a point
+(commit e03fc51) where it took 884 to 978 s at three points before. The same benches have run 2.6 times slower on one machine than on another,
 so CPU times from different runs compare only roughly.
