@@ -25,8 +25,8 @@ ARRIVAL_SLIP = 25e-12
 # A 4 ps step at 5.0 GHz, which does not divide 10 ps, put periods 0.76 ps off
 STEPS = {5.0e9: 10e-12 / 3, 2.5e9: 5e-12}
 
-# at ff the first falling edge of p0 at 2.5 GHz, under reset, collapsed the time step with trap and with gear at
-# limits of 4 and 5 ps and ran through at 3.33 ps, which also divides T/20 there
+# at ff wire 1 the first falling edge of p0 at 2.5 GHz, under reset, collapsed the time step at limits of 4 and 5 ps
+# (with gear too at 5 ps) and ran through at 3.33 ps, which also divides T/20 there
 FINE_STEP = 10e-12 / 3
 
 # phase_ctl's pointer is constrained to 1.0 ns after the fb rising edge; CI takes the latest arrival, and the full

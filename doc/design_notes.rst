@@ -442,9 +442,9 @@ Mux bench CPU time
    no breakpoint after the supply ramp, and each limit divides the phase spacing T/20: 3.33 ps at 5.0 GHz and 5 ps
    at 2.5 GHz. Every phase edge then meets the time grid at the same point and the step's error cancels in each
    period, to 0.001 ps with 5 ps at 2.5 GHz. A smooth run with 4 ps at 5.0 GHz, which does not divide 10 ps, put
-   periods 0.76 ps off. At ff the first falling edge of p0 at 2.5 GHz, under reset, collapsed the step with trap and
-   with gear at 4 and 5 ps and ran through at 3.33 ps (by hand), so a case whose trap and gear runs both collapse
-   runs once more at 3.33 ps. Each case prints its step limit (step_ps_5g0 and so on) and whether gear ran it.
+   periods 0.76 ps off. At ff wire 1 the first falling edge of p0 at 2.5 GHz, under reset, collapsed the step at 4
+   and 5 ps (with gear too at 5 ps) and ran through at 3.33 ps (by hand), so a case whose trap and gear runs both
+   collapse runs once more at 3.33 ps. Each case prints its step limit (step_ps_5g0 and so on) and whether gear ran it.
 
    Reset now falls half a period after phase 0's first rising edge instead of one and a half, and each run ends half
    a period after its last counted fb edge instead of two periods, which takes 2.2 ns off the four runs. The probe
