@@ -19,7 +19,15 @@ RAMP = 300e-12
 PHASE_START = 350e-12
 DRIVER_DELAY = 10e-12
 ARRIVAL_SLIP = 25e-12
-MAX_STEP = 2e-12
+
+# each step limit divides the phase spacing T/20 (10 ps at 5.0 GHz, 20 ps at 2.5 GHz) in a run without breakpoints,
+# so every phase edge meets the time grid at the same point and the step's delay error cancels in each fb period.
+# A 4 ps step at 5.0 GHz, which does not divide 10 ps, put periods 0.76 ps off
+STEPS = {5.0e9: 10e-12 / 3, 2.5e9: 5e-12}
+
+# at ff wire 1 the first falling edge of p0 at 2.5 GHz, under reset, collapsed the time step at limits of 4 and 5 ps
+# (with gear too at 5 ps) and ran through at 3.33 ps, which also divides T/20 there
+FINE_STEP = 10e-12 / 3
 
 # phase_ctl's pointer is constrained to 1.0 ns after the fb rising edge; CI takes the latest arrival, and the full
 # chain steps each jump size through the window
@@ -215,8 +223,15 @@ def arrival_times(time, bits, fb_rises, vdd, codes):
 
 
 def release(frequency):
-    """Reset falls half a period after a phase-0 edge, so the divider's first count is the same at every rate."""
-    return PHASE_START + 1.5 / frequency
+    """Reset falls half a period after phase 0's first rising edge, so the divider's first count is the same at every
+    rate."""
+    return PHASE_START + 0.5 / frequency
+
+
+def max_step(frequency):
+    if frequency not in STEPS:
+        raise common.BenchError(f"no time step is set for {frequency:g} Hz")
+    return STEPS[frequency]
 
 
 def deck(case, cells, header, schedule, stop, wave, timed=()):
@@ -227,13 +242,12 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
              common.BENCH_INVERTER]
 
     # the supply ramps up under reset with uic, as in the divider bench, because the operating point of the kit
-    # inverters that drove the phases did not converge at ff. With steps of up to 10 ps the time step collapsed on
-    # p0, the phase selected through reset, at its first edge (tt and ff), so steps are held to 2 ps. fb's load
-    # inverter has a capacitor on its output: bare, its edge collapsed the time step at fb edges (ff, by hand)
+    # inverters that drove the phases did not converge at ff. fb's load inverter has a capacitor on its output: bare,
+    # its edge collapsed the time step at fb edges (ff, by hand)
     lines += [f"vdd vdd 0 pwl(0 0 {RAMP:.4e} {{vdd}})", "vss vss 0 0"]
 
-    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements;
-    # the phase sources are smooth square waves, where pulse sources put a breakpoint every 10 ps at 5 GHz
+    # twenty phases T/20 apart and the pointer through inverters of plain devices, whose sources are complements.
+    # Every source is smooth: a breakpoint cuts the next step to a tenth and moves the time grid against the phases
     sharpness = 2.2 / (2 * np.pi * case.frequency * EDGE)
     for j in range(PHASES):
         rise = PHASE_START + j * period / PHASES
@@ -243,11 +257,11 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
         lines.append(f"xphase{j} phase_source{j} p{j} vdd vss bench_inverter")
     for bit in (4, 3, 2, 1, 0):
         points = [(when, 0 if code >> bit & 1 else 1) for when, code in schedule]
-        lines.append(common.logic_pwl(f"ptr{bit}", f"ptr_source{bit}", points, EDGE))
+        lines.append(common.smooth_logic(f"ptr{bit}", f"ptr_source{bit}", points, EDGE))
         lines.append(f"xptr{bit} ptr_source{bit} ptr{bit} vdd vss bench_inverter")
         level = "{vdd}" if case.n >> bit & 1 else "0"
         lines.append(f"vn{bit} n{bit} vss pwl(0 0 {RAMP:.4e} {level})")
-    lines.append(common.logic_pwl("rst", "rst_source", [(0.0, 0), (release(case.frequency), 1)], EDGE))
+    lines.append(common.smooth_logic("rst", "rst_source", [(0.0, 0), (release(case.frequency), 1)], EDGE))
     lines.append("xrst rst_source rst vdd vss bench_inverter")
 
     lines += [f"xmux {phases} ptr4 ptr3 ptr2 ptr1 ptr0 load rst clk_div vdd vss mux",
@@ -255,7 +269,7 @@ def deck(case, cells, header, schedule, stop, wave, timed=()):
               "xfbload fb fb_load vdd vss bench_inverter",
               "cfbload fb_load vss 1f",
               common.OPTIONS,
-              f".tran 10p {stop:.6e} 0 {MAX_STEP:.1e} uic"]
+              f".tran 10p {stop:.6e} 0 {max_step(case.frequency):.6e} uic"]
     probes = ["v(clk_div)", "v(fb)", "v(load)"] + [f"v(ptr{bit})" for bit in (4, 3, 2, 1, 0)]
     if timed:
         old, new = timed
@@ -277,15 +291,24 @@ class Start:
         return PHASE_START + (1 + self.edges) * period + self.to_clock + self.to_fb
 
 
-def simulate(text, run_folder, name):
-    """Run a deck, and once more with gear integration where the trapezoidal run's time step collapsed."""
-    try:
-        return common.ngspice(text, run_folder, name)
-    except common.BenchError:
-        log = Path(run_folder) / f"{name}.log"
-        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-    return common.ngspice(text.replace(common.OPTIONS, common.OPTIONS.replace("trap", "gear")), run_folder, name)
+def simulate(text, run_folder, name, step):
+    """Run a deck, once more with gear integration where the trapezoidal run's time step collapsed, and then with
+    trap at FINE_STEP where step is longer; returns the method and step limit of the run that went through."""
+    gear = common.OPTIONS.replace("trap", "gear")
+    tran = f" 0 {step:.6e} uic"
+    if tran not in text:
+        raise common.BenchError(f"{name}: the deck's .tran line has no step limit of {step:g} s")
+    attempts = [("trap", step, text), ("gear", step, text.replace(common.OPTIONS, gear))]
+    if FINE_STEP < step:
+        attempts.append(("trap", FINE_STEP, text.replace(tran, f" 0 {FINE_STEP:.6e} uic")))
+    for index, (method, limit, deck_text) in enumerate(attempts):
+        try:
+            common.ngspice(deck_text, run_folder, name)
+            return method, limit
+        except common.BenchError:
+            log = Path(run_folder) / f"{name}.log"
+            if index + 1 == len(attempts) or not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
 
 
 def probe(case, where, run_folder, header, cells):
@@ -293,7 +316,8 @@ def probe(case, where, run_folder, header, cells):
     period = 1 / case.frequency
     stop = release(case.frequency) + 5 * period
     name = f"{case.name}_probe"
-    simulate(deck(case, cells, header, [(0.0, case.codes[0])], stop, f"{name}.txt"), run_folder, name)
+    simulate(deck(case, cells, header, [(0.0, case.codes[0])], stop, f"{name}.txt"), run_folder, name,
+             max_step(case.frequency))
     time, values = measure.read_wrdata(run_folder / f"{name}.txt", ["clk_div", "fb", "load"] +
                                        [f"ptr{bit}" for bit in (4, 3, 2, 1, 0)])
     return start_of(time, values["clk_div"], values["fb"], where.vdd, case.frequency)
@@ -315,14 +339,14 @@ def start_of(time, clock, fb, vdd, frequency):
 
 
 def plan(case, start):
-    """Pointer schedule from the predicted fb edges, and the run's end just after the last counted cycle."""
+    """Pointer schedule from the predicted fb edges, and the run's end half a period after the last counted cycle."""
     period = 1 / case.frequency
     edges = [start.first_fb(case.frequency)]
     for y in jumps_of(case.codes):
         edges.append(edges[-1] + (case.n - y / PHASES) * period)
     schedule = [(0.0, case.codes[0])] + [(edge + when, code) for edge, when, code in
                                          zip(edges, case.times, case.codes[1:])]
-    return schedule, edges[-1] + 2 * period
+    return schedule, edges[-1] + period / 2
 
 
 def run_case(case, where, run_folder, header, cells, start):
@@ -330,7 +354,8 @@ def run_case(case, where, run_folder, header, cells, start):
     period = 1 / case.frequency
     wave = f"{case.name}.txt"
     schedule, stop = plan(case, start)
-    simulate(deck(case, cells, header, schedule, stop, wave, case.timed), run_folder, case.name)
+    method, step = simulate(deck(case, cells, header, schedule, stop, wave, case.timed), run_folder, case.name,
+                            max_step(case.frequency))
     names = ["clk_div", "fb", "load", "ptr4", "ptr3", "ptr2", "ptr1", "ptr0"]
     if case.timed:
         names += ["old", "new", "sel_b", "en"]
@@ -366,7 +391,8 @@ def run_case(case, where, run_folder, header, cells, start):
         margins.append(after[0] - begin - delay)
 
     result = {"steps": steps[skip:], "verdicts": verdicts[skip:], "errors": errors[skip:],
-              "arrival": delays[skip:], "margin": np.array(margins[skip:])}
+              "arrival": delays[skip:], "margin": np.array(margins[skip:]), "gear": int(method == "gear"),
+              "step": step}
     if case.timed:
         jump = steps.index(3)
         change = fb_rises[jump] + delays[jump]
@@ -411,6 +437,8 @@ def summarise(cases, results):
                 f for f, s in zip(failed, steps) if s == y)
         for kind in ("period", "lost", "extra", "runt"):
             figures[f"{kind}_{case.name}"] = verdicts.count(kind)
+        figures[f"step_ps_{case.name}"] = result["step"] * 1e12
+        figures[f"gear_{case.name}"] = result["gear"]
         errors += [abs(e) for e in result["errors"] if np.isfinite(e)]
     return bad, figures, errors
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import common  # noqa: E402
 import measure  # noqa: E402
 import mux_bench  # noqa: E402
 
@@ -235,4 +236,91 @@ def test_plan_places_each_move_at_its_arrival():
     assert schedule[0] == (0.0, 0)
     assert schedule[1][0] == pytest.approx(first + 1.0e-9) and schedule[1][1] == 17
     assert schedule[2][0] == pytest.approx(first + 9.85 * PERIOD + 1.0e-9) and schedule[2][1] == 18
-    assert stop > first + (9.85 + 10.05) * PERIOD
+    assert stop == pytest.approx(first + (9.85 + 10.05 + 0.5) * PERIOD)
+
+
+def test_run_ends_after_the_last_counted_fb_edge_at_both_rates():
+    start = mux_bench.Start(edges=3, to_clock=45e-12, to_fb=70e-12)
+    for frequency in (5.0e9, 2.5e9):
+        case = mux_bench.Case("t", frequency, 10, [0, 17, 18], 2)
+        _, stop = mux_bench.plan(case, start)
+        last = start.first_fb(frequency) + (9.85 + 10.05) / frequency
+        assert last + mux_bench.ARRIVAL_SLIP < stop < last + 1 / frequency
+
+
+def test_reset_falls_half_a_period_after_the_first_phase_zero_edge():
+    assert mux_bench.release(5.0e9) == pytest.approx(mux_bench.PHASE_START + 100e-12)
+    assert mux_bench.release(2.5e9) == pytest.approx(mux_bench.PHASE_START + 200e-12)
+
+
+def test_steps_divide_the_phase_spacing_at_both_rates():
+    assert mux_bench.max_step(5.0e9) == pytest.approx(3.333333e-12)
+    assert mux_bench.max_step(2.5e9) == pytest.approx(5e-12)
+    for frequency in (5.0e9, 2.5e9):
+        ratio = 1 / frequency / mux_bench.PHASES / mux_bench.max_step(frequency)
+        assert ratio == pytest.approx(round(ratio)) and round(ratio) >= 3
+    with pytest.raises(common.BenchError):
+        mux_bench.max_step(3.0e9)
+
+
+def test_deck_has_no_breakpoint_source_after_the_ramp():
+    case = mux_bench.ci_cases()[0]
+    start = mux_bench.Start(edges=1, to_clock=45e-12, to_fb=70e-12)
+    schedule, stop = mux_bench.plan(case, start)
+    text = mux_bench.deck(case, "cells.spice", "header.spice", schedule, stop, "wave.txt", case.timed)
+    assert "0 3.333333e-12 uic" in text
+    pwl = [line for line in text.splitlines() if "pwl(" in line]
+    assert pwl and all(line.split()[0] == "vdd" or line.split()[0].startswith("vn") for line in pwl)
+    assert sum(line.startswith("bptr") for line in text.splitlines()) == 5
+
+
+def collapsing_ngspice(tmp_path, collapses, message="doAnalyses: TRAN:  Timestep too small; trouble with node \"p0\""):
+    """A stand-in for common.ngspice whose first `collapses` runs stop with message; records each deck."""
+    decks = []
+
+    def run(text, run_folder, name, measures=()):
+        decks.append(text)
+        if len(decks) <= collapses:
+            (tmp_path / f"{name}.log").write_text(message)
+            raise common.BenchError("ngspice stopped")
+        (tmp_path / f"{name}.log").write_text("ok")
+        return "ok", {}
+    return run, decks
+
+
+def fallback_deck(step):
+    return f"title\n{common.OPTIONS}\n.tran 10p 2e-08 0 {step:.6e} uic\n.end\n"
+
+
+def test_collapse_falls_back_to_gear_then_to_the_fine_step(tmp_path, monkeypatch):
+    for collapses, expected in ((0, ("trap", 5e-12)), (1, ("gear", 5e-12)), (2, ("trap", mux_bench.FINE_STEP))):
+        run, decks = collapsing_ngspice(tmp_path, collapses)
+        monkeypatch.setattr(common, "ngspice", run)
+        method, step = mux_bench.simulate(fallback_deck(5e-12), tmp_path, "2g5", 5e-12)
+        assert (method, step) == (expected[0], pytest.approx(expected[1]))
+        assert len(decks) == collapses + 1
+    assert "method=gear" in decks[1] and "method=trap" in decks[2]
+    assert f" 0 {mux_bench.FINE_STEP:.6e} uic" in decks[2] and " 0 5.000000e-12 uic" not in decks[2]
+
+
+def test_fine_step_run_that_collapses_fails(tmp_path, monkeypatch):
+    run, decks = collapsing_ngspice(tmp_path, 3)
+    monkeypatch.setattr(common, "ngspice", run)
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(5e-12), tmp_path, "2g5", 5e-12)
+    assert len(decks) == 3
+    run, decks = collapsing_ngspice(tmp_path, 2)
+    monkeypatch.setattr(common, "ngspice", run)
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(mux_bench.FINE_STEP), tmp_path, "5g0", mux_bench.FINE_STEP)
+    assert len(decks) == 2
+
+
+def test_other_failures_are_not_retried(tmp_path, monkeypatch):
+    run, decks = collapsing_ngspice(tmp_path, 1, message="Error: unknown subckt")
+    monkeypatch.setattr(common, "ngspice", run)
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(5e-12), tmp_path, "2g5", 5e-12)
+    assert len(decks) == 1
+    with pytest.raises(common.BenchError):
+        mux_bench.simulate(fallback_deck(5e-12).replace(" uic", ""), tmp_path, "2g5", 5e-12)
