@@ -19,7 +19,7 @@ SWEEP_LIMIT = 20e-12
 FORCE_DELAY = 2e-9
 FORCE_RUN = 60e-9
 FORCE_STEP = 100e-12
-RAMP_STEP = 20e-12
+FORCE_PACE = 1e-9
 FORCE_TOLERANCE = 2e-3
 TAPS = ("lo", "mid", "hi")
 PACE_STEP = 2e-12
@@ -237,10 +237,12 @@ def single_edge(name, node, when):
             f"X{name} {name}_source {node} vdd vss bench_inverter\n")
 
 
-def pacing(rises, falls=()):
-    """A dummy PWL source whose breakpoints force short steps from just before each rising clock edge to after the
-    reset, and around each falling edge."""
-    windows = [(edge - PACE_BEFORE, edge + PACE_AFTER) for edge in rises]
+def pacing(rises, falls=(), after=PACE_AFTER):
+    """A dummy PWL source whose breakpoints force short steps from just before each rising edge until after it (by
+    default past the detector's reset), and around each falling edge."""
+    if len(rises) + len(falls) == 0 or after <= 0:
+        raise CheckError("pacing needs one edge or more and a positive time after each rising edge")
+    windows = [(edge - PACE_BEFORE, edge + after) for edge in rises]
     windows += [(edge - PACE_BEFORE, edge + PACE_FALL) for edge in falls]
     times = np.unique(np.concatenate([np.arange(low, high, PACE_STEP) for low, high in windows]))
     points = " ".join(f"{t:.7g} {k % 2}m" for k, t in enumerate(times[times > 0]))
@@ -404,22 +406,15 @@ def run_force(where, run_folder, name, start):
     """One force gate from the far end of the window, the filter free and the pump idle."""
     stimulus = quiet("ref", "ref", "{vdd}") + quiet("fb", "fb", "{vdd}")
     stimulus += f"Vforce_{name} force_{name} 0 PWL(0 0 {FORCE_DELAY:.6g} 0 {FORCE_DELAY + EDGE:.6g} {{vdd}})\n"
+    # a 20 to 50 ps step while the force bias starts sent Newton through fbias_en and iref to NaN, and ngspice retries
+    # every shorter step from that iterate, so the run collapsed. The first nanosecond is stepped at 2 ps instead.
+    stimulus += pacing([FORCE_DELAY], after=FORCE_PACE) + "\n"
     initial = f".ic v(vctrl)={start:.4f} v(vzero)={start:.4f}"
     stop = FORCE_DELAY + FORCE_RUN
     # with the pump disabled the operating point failed at ff and -40 C
     deck_text = deck(where, run_folder, stimulus, [], stop, 0, FORCE_STEP, ["v(vctrl)", "v(vzero)", f"v(vref_{name})"],
                      initial=initial)
-    try:
-        common.ngspice_klu_first(deck_text, run_folder, f"force_{name}")
-    except common.BenchError:
-        if "Timestep too small" not in (run_folder / f"force_{name}.log").read_text(errors="replace"):
-            raise
-        # from an operating point force_hi's step collapses 50 ps after its edge at tt with either solver, while
-        # a supply ramp at a 20 ps step goes through, as in the model bench's forced-level deck
-        ramp = deck_text.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 PWL(0 0 1n {vdd})")
-        ramp = ramp.replace("method=trap klu ", "method=trap ")
-        ramp = ramp.replace(f".tran {FORCE_STEP:g} {stop:.6g}", f".tran {RAMP_STEP:g} {stop:.6g} 0 {RAMP_STEP:g} uic")
-        common.ngspice(ramp, run_folder, f"force_{name}_ramp")
+    common.ngspice_klu_first(deck_text, run_folder, f"force_{name}")
     return measure.read_wrdata(run_folder / "waves.txt", ["vctrl", "vzero", "tap"])
 
 
@@ -494,8 +489,8 @@ def run_taps(where, run_folder):
 
 
 def run_forced():
-    """Each forced level from the window's far end: a bench of its own, because at ff -40 C wire 1 force_lo's run
-    collapses its time step and that failure must not take the pump's other rows with it."""
+    """Each forced level from the window's far end: a bench of its own, so that a forced-level run that fails does not
+    take the pump's other rows with it."""
     where = common.point()
     run_folder = common.folder("pump_force", where)
     figures = {}

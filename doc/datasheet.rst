@@ -597,7 +597,7 @@ row at every corner with wire loads of 1 and 2, at the corner's own temperature.
      - 21.0
      - 38.4
      - 38.4
-     - none
+     - 14.6
      - 14.6
    * - CPU (s)
      - -
@@ -609,10 +609,11 @@ row at every corner with wire loads of 1 and 2, at the corner's own temperature.
      - 188
 
 The forced levels run as a bench of their own (``python3 bench/blocks.py pump_force``), so that a failed forced-level
-run leaves the pump's other rows standing. At ff wire 1 (-40 C) the forced-level run of force_lo collapses its time
-step, so that point has no settling figure and that bench exits non-zero there (design notes). The figures in the
-table are from the pump bench by hand before the split (commit ff6dfb1), and the CPU column includes the forced
-levels, about 115 s of it at tt wire 1 (pump_force by hand).
+run leaves the pump's other rows standing. Each forced-level run holds its time step to 2 ps for the first nanosecond
+after its force edge, where the force bias starts, because a longer step there collapsed the run (design notes). The
+forced-level row is from pump_force by hand with those steps at all six points, which took 40 to 72 CPU seconds a
+point (64 s at tt wire 1 and 40 s at ff wire 1). The other rows are from the pump bench by hand before the split
+(commit ff6dfb1), and its CPU column includes the forced levels as they ran then.
 
 Reference spur
 --------------
@@ -723,10 +724,8 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   transistor loop at ff and -40 C, and the last ran through but took the loop bench's model agreement over its row
   (design notes).
 - The pump bench (by hand, wire 1 and 2 at each corner's own temperature) misses its own rows on the detector's
-  edges: up/down skew 2.08 ps at ss wire 1 and complement skew 2.27 and 2.62 ps at tt and 3.43 and 4.02 ps at ss (wire 1 and 2) against 2 ps, and a longest reset pulse of 126.9 and 134.0 ps at ss against 100 ps. At ff
-  -40 C wire 1 the forced-level run of force_lo collapses its time step from an operating point and from a supply
-  ramp, so the bench stops there after printing its other figures. The bench takes 150 to 265 CPU seconds a point,
-  against the 1 CPU minute of its budget (design notes).
+  edges: up/down skew 2.08 ps at ss wire 1 and complement skew 2.27 and 2.62 ps at tt and 3.43 and 4.02 ps at ss (wire 1 and 2) against 2 ps, and a longest reset pulse of 126.9 and 134.0 ps at ss against 100 ps. The
+  bench takes 150 to 265 CPU seconds a point, against the 1 CPU minute of its budget (design notes).
 - The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
   bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.

@@ -759,17 +759,39 @@ Pump bench's CPU time
    read from the sweep's charges at 20 ps late and early. Further cuts (fewer forced levels, a coarser sweep) are
    not made.
 
-Forced-level run collapsing after force_hi rises
-   From an operating point the forced-level run of force_hi at tt 25 C stops on a collapsed time step at 2.07 ns,
-   50 ps after force_hi rises, with KLU and with the default solver. ngspice names node fb or node ref, the
-   detector's quiet inputs, as it did with the kit inverters that drove them before. The same happens with plain-device
-   drivers, with a wire load on ref and fb and with a 100 ps force edge, and with 2 ps steps forced around the edge
-   KLU fails at the first time point. force_lo and force_mid run through at the same point. The cause was not found.
-   Started from a supply ramp with uic at a 20 ps step, as the model bench's forced-level deck is at ff and -40 C,
-   the run goes through, and the pump bench falls back to that start where a forced-level run collapses. At ff
-   -40 C wire 1 force_lo collapses the same way at 2.07 ns, and its supply-ramp start collapses at 0.55 ns with
-   either solver (node ref again), so the bench stops there with its other figures printed. At ff wire 2 all three
-   levels run from the operating point.
+Forced-level run collapsing after the force edge
+   From an operating point the forced-level run of force_lo at ff -40 C wire 1 stopped on a collapsed time step at
+   2.07 ns, 50 ps after force_lo rose, with KLU and with the default solver, as force_hi had at tt 25 C wire 1.
+   ngspice named node ref (fb in earlier decks), but that name only marks where its convergence check first met a
+   NaN. With ``set ngdebug`` the solution at ref was NaN, ref is the first node of the deck that no source holds, and
+   with the detector replaced by sources the same collapse named iref instead.
+
+   The accepted time points up to 2.0696 ns were the same with step limits of 40, 50 and 100 ps. A 40 ps step from
+   there converged, while after a failed 50 ps step every shorter step down to about 1e-22 s failed. ngspice starts
+   the retry of a rejected step from the failed step's last Newton iterate, and the BSIM-CMG devices, loaded through
+   OSDI, take their bias from that iterate, so once an iterate is NaN no retry recovers. A Verilog-A probe on every
+   node that prints its voltage at each evaluation showed the failed step. force_any went to 1.15 V on the first
+   iterate and fbias_en to -1.1, -3.4 and -7.6 V on the next three, which pulled iref to -1.6 V, and from iref the
+   pump's replica amplifier and unit mirrors ran off to 3e18 V by the tenth iterate and to NaN on the next. Every
+   retry, at 6.25 ps and shorter, was NaN from its first evaluation. The force bias (force_idle, force_any, fbias_p,
+   fbias_en and low_bias_p) settles within 5 mV about 0.55 ns after the edge at ff -40 C wire 1 (2 ps steps, by
+   hand).
+
+   Shunts (rshunt) of 1e12 to 1e7 Ohm and gmin from 1e-12 to 1e-8 left the collapse at 2.07 ns, and one device held
+   at terminal voltages of up to 1 kV gave finite currents, so neither a node without a DC path nor a model overflow
+   at the terminals shows. With the unit cells, the replica amplifier or the detector taken out the run still collapsed
+   at 2.07 ns. Without the dummy buffer or its park switch it went through, but the step control then chose 41 ps
+   instead of 50 ps at 2.07 ns, so this points at neither. A 20 ps step limit over the whole run went through at ff
+   and tt wire 1 and moved the collapse to force_mid at 2.06 ns at ff wire 2, with fbias_p, fbias_en and iref leading
+   again.
+
+   The forced-level run now holds the step to 2 ps from 20 ps before the force edge to 1 ns after it, through a
+   pacing source, and steps freely up to its 100 ps output step after that. The supply-ramp start is no longer used,
+   so a forced-level run that collapses fails the bench. Its collapse at 0.55 ns at ff -40 C wire 1 was not probed.
+   All three levels then ran from the operating point at all six points (pump_force by hand), with force_settle_ns of
+   14.59 ns at ff wire 1 and 2, 20.89 and 20.99 ns at tt wire 1 and 2 and 38.39 ns at ss wire 1 and 2, in 40 to 72
+   CPU seconds a point. At tt the operating point of force_mid and force_hi fails with KLU, whatever the step, and
+   the default solver runs them, as it does for other pump decks.
 
 Controller
 ----------

@@ -371,3 +371,40 @@ def test_sweep_ends_and_sign():
         pump_bench.sweep_ends(errors[2:], charges[2:])
     with pytest.raises(CheckError):
         pump_bench.sweep_ends(errors, charges[:-1])
+
+
+def pace_times(text):
+    source = text.splitlines()[0]
+    points = source[source.index("PWL(") + 4:source.rindex(")")].split()
+    return np.array([float(value) for value in points[2::2]])
+
+
+def test_pacing_known_answer():
+    times = pace_times(pump_bench.pacing([2e-9], after=1e-9))
+    assert times[0] == pytest.approx(1.98e-9)
+    assert times[-1] == pytest.approx(3e-9, abs=2.1e-12)
+    assert np.allclose(np.diff(times), 2e-12)
+    reset = pace_times(pump_bench.pacing([2e-9], [4e-9]))
+    assert reset[0] == pytest.approx(1.98e-9) and reset[-1] == pytest.approx(4.1e-9, abs=2.1e-12)
+    assert np.count_nonzero(reset < 3e-9) == 160
+
+
+@pytest.mark.parametrize("rises, falls, after", [([], [], 300e-12), ([2e-9], [], 0), ([2e-9], [], -1e-9)])
+def test_pacing_rejects_bad_input(rises, falls, after):
+    with pytest.raises(CheckError):
+        pump_bench.pacing(rises, falls, after)
+
+
+def test_force_deck_paces_the_force_start(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(pump_bench.common, "netlist", lambda folder, cells: tmp_path / "cells.spice")
+    monkeypatch.setattr(pump_bench.common, "header", lambda where, folder: tmp_path / "header.spice")
+    monkeypatch.setattr(pump_bench.common, "ngspice_klu_first", lambda text, folder, name: decks.append(text))
+    monkeypatch.setattr(pump_bench.measure, "read_wrdata", lambda path, names: (None, None))
+    pump_bench.run_force(pump_bench.common.Point("tt", "tt", 0.7, 25.0), tmp_path, "lo", 0.51)
+    assert len(decks) == 1
+    pace = [line for line in decks[0].splitlines() if line.startswith("Vpace ")]
+    assert len(pace) == 1
+    times = pace_times(pace[0])
+    assert times[0] < pump_bench.FORCE_DELAY and times[-1] > pump_bench.FORCE_DELAY + 0.99e-9
+    assert [line for line in decks[0].splitlines() if line.startswith(".tran")] == [".tran 1e-10 6.2e-08"]
