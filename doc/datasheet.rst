@@ -229,6 +229,133 @@ from 33 ns and ends at -5.9 ps; vctrl drifts 0.29 mV over the last 25 cycles.
 
 .. image:: plots/lock_tt.png
 
+Lock on transistors
+-------------------
+
+The loop bench (``python3 bench/loop.py loop``) runs the whole loop on transistors: bias, ring, phases, mux,
+divider, detector, pump and filter, with the controller's RTL through d_cosim in its test overrides and the
+modulator held at the peak of N = 20, which asks for jumps of 0 to +3 phases. The band and pump code come from the
+controller's band search and calibration on the model bench's block fits, which this bench runs again at its own
+point. One probe with vctrl held at the model's lock voltage gives the whole loop's speed there, and one step along
+the fitted slope gives the hold voltage of the lock run. The hold opens 1 ns after the reference edge that meets the
+end of the divider's first whole period, and the loop then runs free for ten reference cycles before its state is
+written. Two runs start from that state with the reference 20 ps late and 20 ps early against the fb edge that ends
+the saved period. Each run is judged alone for the divider's count and for the sign of its first correction, and
+the model is compared on half the difference of the two runs, in which what they share cancels (the ring's drift
+and the jumps). model_gain_err_pct compares the per-cycle loop gain fitted to that half difference (minus the slope
+of ln(e_k / e_0)), and model_err_pct the largest error over the ten cycles as a share of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench, by hand on commit 99b3475
+     - tt w1
+     - tt w2
+     - ss w1
+     - ss w2
+     - ff w1
+     - ff w2
+   * - band, pump code
+     - 2, 30
+     - 2, 31
+     - 1, 35
+     - 1, 35
+     - 4, 29
+     - 4, 30
+   * - hold voltage (V)
+     - 0.2674
+     - 0.2738
+     - 0.3727
+     - 0.3784
+     - 0.2936
+     - 0.2992
+   * - held frequency error (ppm)
+     - -452
+     - -307
+     - +217
+     - +139
+     - +33
+     - -221
+   * - free cycles, first and last error (ps)
+     - 6.0, 20.4
+     - 4.5, 9.1
+     - 1.2, -5.8
+     - 0.7, -7.0
+     - 0.4, 0.1
+     - 1.5, 4.5
+   * - static_offset_ps (last five free cycles)
+     - 18.95
+     - 8.04
+     - -4.43
+     - -5.49
+     - 0.15
+     - 4.02
+   * - start errors (ps)
+     - 18.9, -21.2
+     - 20.3, -19.9
+     - 20.4, -19.5
+     - 20.1, -19.9
+     - 20.4, -19.8
+     - 19.5, -20.3
+   * - first charges (fC)
+     - +0.47, -0.51
+     - +0.52, -0.47
+     - +0.48, -0.51
+     - +0.50, -0.47
+     - +0.58, -0.60
+     - +0.59, -0.62
+   * - count_err, sign_ok
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - loop gain a cycle, transistors and model
+     - 0.0970, 0.0877
+     - 0.1026, 0.0912
+     - 0.0922, 0.0768
+     - 0.0910, 0.0758
+     - 0.1063, 0.0955
+     - 0.1085, 0.0996
+   * - model_gain_err_pct
+     - 9.60
+     - 11.16
+     - 16.67
+     - 16.72
+     - 10.20
+     - 8.22
+   * - model_err_pct
+     - 4.21
+     - 4.46
+     - 6.16
+     - 6.35
+     - 6.13
+     - 4.51
+   * - power (mW)
+     - 4.28
+     - 4.35
+     - 3.43
+     - 3.49
+     - 5.75
+     - 5.83
+   * - CPU (s)
+     - 2673
+     - 2603
+     - 2474
+     - 2416
+     - 2983
+     - 2696
+
+The hold's frequency error sets the free cycles. The probe runs the ring 0.3 to 1.6 % away from the ring bench's
+survey at the model's lock voltage, and one step along the fitted slope leaves 33 to 452 ppm, which moves the
+phase by up to 1.8 ps a reference cycle once the hold opens. Ten free cycles are about one time constant of a loop
+with 3 to 4 MHz of bandwidth, so static_offset_ps is the error that the loop has reached by then, and at tt wire 1
+it still moves by 0.8 ps a cycle. It is not the pump's static offset, which the spur bench reads on
+the settled pump and filter (-1.72 to +1.62 ps). The model's loop gain is 8 to 17 % under the transistors' at every
+point, most at ss. The runs' shared drift (63 to 84 ps early over ten cycles) comes mostly from the jumps, each of which takes fb
+10 ps a phase earlier while the ring stays near 5.0 GHz, and it cancels in the half difference.
+
 Jitter estimate
 ---------------
 
@@ -706,18 +833,15 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   band 2 locked at 0.470 V near the window's top, where the gain is 0.50 of f per volt against 0.77 between the
   taps), under 3 MHz after three recorded attempts; 3.11 to 4.20 MHz at the other eleven points, and the peaking is
   at most 1.13 dB.
-- The loop bench's two runs start from a state saved 4.8 ns after power-up, so the loop they measure has switched its
-  pump once before. What the runs share, the modulator's jumps and the ring's drift, moves their mean error 60 to 86
-  ps early over the ten cycles (tt wire 1 to ss wire 2, by hand). The agreement is taken on half the difference of
-  the runs, in which it cancels.
-- At tt the pump's dummy falls about 100 mV under vctrl (0.268 V) within 9 ns of its last pulse in the loop bench's
-  lock run, so the first pulse after it gives about -3 fC in both runs, more than a 20 ps error's 0.4 fC. Row
-  lock_sign takes the two runs' difference (+0.20 fC at tt wire 1 and 2). At ss and ff, with vctrl at 0.37 to 0.45 V,
-  each run's first pulse has its start's sign. The cause is not found (design notes).
-  These loop runs were made with the earlier dummy buffer, whose output saturated at that voltage (design notes).
-  The loop bench has not been run on the class-AB buffer.
-- The loop bench takes 24.2 to 29.8 CPU minutes a point (sign-off run of d8798af), over the 22 of its budget: each of
-  the two runs is 37 ns of the whole transistor loop at 3 ps steps.
+- The loop bench's lock run opens its hold at a frequency 33 to 452 ppm off (by hand on commit 99b3475), so its
+  static_offset_ps is the error after ten free cycles, not the settled offset: 18.95 ps at tt wire 1, still rising
+  0.8 ps a cycle, and -5.49 to 8.04 ps at the other points (Lock on transistors above).
+- The model's per-cycle loop gain is 8 to 17 % under the transistors' (model_gain_err_pct 8.22 to 16.72 %, loop
+  bench by hand), inside the 20 % row, and the gap is largest at ss. Its cause is not isolated.
+- The loop bench takes 40 to 50 CPU minutes a point by hand with eight runs on the machine's eight cores, against
+  its budget of 20. Its three runs of the whole transistor loop (the lock run with its ten free cycles and the two
+  runs of ten cycles) are about 125 ns at 3 ps steps, and looser solver tolerances did not cut the Newton
+  iterations (design notes, Loop bench CPU with the free cycles).
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
   100 ps budget at ss. A shorter reset path of the kit flops and three cuts of a detector of plain devices (72 to
   77 ps at ss 125 C, 40 to 43 ps at ff -40 C) were tried: the first three collapsed the time step of the whole

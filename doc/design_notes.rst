@@ -1045,9 +1045,18 @@ Lock state held by the bench
    this bench), the probe runs at that model's own lock voltage, and one step along the fitted slope gives the lock
    voltage. At tt wire 1 on the pump of commit e6e475b the survey put 5.0 GHz at 0.2889 V, the whole loop ran 1.60 %
    fast there, and the corrected hold at 0.2674 V ran 517 ppm slow. Once free, the loop's error went from 6.6 to
-   23.6 ps over the ten free cycles: a static offset of 22.9 ps (mean of the last five), fb late, from the dummy's sag
-   (next notes). Each run then starts 20 ps before or after the fb edge that ends the saved period (18.7 and -21.2 ps
-   at that point), each corrects its own error (+0.48 and -0.50 fC), and sign_ok is judged on each run alone.
+   23.6 ps over the ten free cycles, a static offset of 22.9 ps (mean of the last five) with fb late. Each run then
+   starts 20 ps before or after the fb edge that ends the saved period (18.7 and -21.2 ps at that point), each
+   corrects its own error (+0.48 and -0.50 fC), and sign_ok is judged on each run alone.
+
+   With the class-AB dummy buffer the same point gave 6.0 to 20.4 ps over the free cycles and a static offset of
+   18.95 ps (loop bench by hand on commit 99b3475), so the dummy was not the cause. The error follows the hold's
+   frequency error. The corrected hold ran 452 ppm slow, which moves fb 1.8 ps later each reference cycle, and the
+   error's rise slowed from 3.7 to 0.8 ps a cycle as the loop pulled vctrl up by 0.5 mV. At ss, 139 and 217 ppm
+   fast, the error fell about 0.8 ps a cycle throughout. Ten cycles are about one time constant of a 3 to 4 MHz
+   loop, so the printed figure is the state after ten free cycles. The pump's own static offset comes from the spur
+   bench on the settled filter. A second probe at the corrected voltage (about 3 CPU minutes a point) was not
+   added, because the bench is already over its budget.
 
 Agreement blind to a 20 % gain error
    Taken on the error sequence, the agreement figures read 10.8 and 5.4 % with the model's oscillator gain scaled by
@@ -1071,6 +1080,14 @@ Loop bench CPU with the free cycles
    the mux holds 932 of the deck's 1,950 transistors, and device evaluation is 86 % of the CPU (a 4.5 ns piece of the
    probe deck at tt: 1,534 time points, 4.1 Newton iterations each, 102 of 119 s in the device load). A 6 ps step
    took 30 % fewer iterations there, but 4 ps already collapsed at ff, so no cut was made.
+
+   The time points are set by the step limit (2,206 for the 6.5 ns probe at tt wire 1, 2.95 ps on average), and
+   each takes 4.4 Newton iterations. On a 3 ns piece of that probe (1,041 time points, by hand) reltol = 2e-3,
+   abstol = 1e-10 and vntol = 1e-5 each left 4,470 to 4,542 iterations against 4,542 with the defaults, and 52 to
+   60 CPU s against 58 s, so looser tolerances were not kept. By hand on commit 99b3475, six points at once beside
+   two other runs on eight cores, the bench took 2,416 to 2,983 CPU s a point (40 to 50 minutes). The lock run's
+   ten free cycles and the two runs of ten cycles are the least that the bench's figures allow, so the budget of
+   20 minutes needs a deck with fewer transistors a nanosecond or a longer step that runs through at ff.
 
 Layout flow
 -----------

@@ -221,12 +221,12 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - At tt 25 C with vctrl and vzero held at 0.268 V, code 30 and UP held, the dummy sat at 0.123 V, 145 mV under vctrl: the buffer's nmos-input half lost its tail and the pmos half could not source the 22.8 uA of the idle down legs. The next switching after a long one-sided interval shared charge with vctrl.
      - A dummy buffer that sources and sinks the whole DAC's current (code 56, about 44 uA) over the control window at every corner.
-     - Pump bench in sign-off with project rows pump_dummy_track (at most 10 mV, UP alone and DN alone held at the window's ends, codes 14 and 56) and pump_mismatch (at most 3 %). Built.
+     - Pump bench in sign-off with project rows pump_dummy_track (at most 10 mV, UP alone and DN alone held at the window's ends, codes 14 and 56) and pump_mismatch (at most 3 %). In the loop bench by hand on commit 99b3475 each run's first correction has its start's sign at all six points (+0.47 to +0.59 fC late, -0.47 to -0.62 fC early). Built.
    * - G3
      - high
      - Row lock_sign was judged on half the difference of the two runs, in which a constant charge cancels, so at tt it read 1 while both runs' first pulses were negative. The saved lock state came from a run whose hold switch stayed closed, so the dummy, the zero node and the static offset were the bench's.
      - The hold opens after the divider's first whole period and the loop runs free for ten reference cycles before its state is saved; count and sign are judged on each run alone; the static offset over the free cycles is printed.
-     - Loop bench figures ``static_offset_ps``, ``free_cycles`` and ``free_count_err``, rows lock_sign and lock_count. Test ``test_run_judges_the_sign_on_each_run_alone``: a common charge of 3 units against the step's 1 flips one run and gives sign_ok 0. Built.
+     - Loop bench figures ``static_offset_ps``, ``free_cycles`` and ``free_count_err``, rows lock_sign and lock_count. Test ``test_run_judges_the_sign_on_each_run_alone``: a common charge of 3 units against the step's 1 flips one run and gives sign_ok 0. By hand on commit 99b3475: ten free cycles at every point, static_offset_ps 18.95 and 8.04 at tt wire 1 and 2, -4.43 and -5.49 at ss, 0.15 and 4.02 at ff, set by the hold's 33 to 452 ppm frequency error (Datasheet, Lock on transistors). Built.
    * - G4
      - low
      - The phase_step reason in ``signoff/pending`` said the fingers were dropped because they moved the agreement over its row. That held for the one-run measure (32.3 to 94.9 %), but with the two-run measure the fingers gave 6.23 and 5.96 % against 5.79 and 8.93 % without.

@@ -186,7 +186,8 @@ the loop bench's two runs is 37 ns of the whole transistor loop at 3 ps steps, a
 size at both rates on the leaf-cell mux. The mux bench's steps have since been lengthened where its figures agree
 (design notes, Mux bench CPU time): by hand, two runs at a time on one machine, it took 517 to 761 CPU s a point
 (commit e03fc51) where it took 884 to 978 s at three points before. The pump bench, which that run did not have, took
-150 to 265 CPU seconds a point by hand with its forced levels (design notes), against its budget of 1 minute. The loop
-bench with its free cycles and block fits took 63.9 CPU minutes at tt wire 1 by hand beside six other runs (design
-notes, Loop bench CPU with the free cycles), against its budget of 20. The same benches have run 2.6 times slower on
+150 to 265 CPU seconds a point by hand with its forced levels (design notes), against its budget of 1 minute, and
+the forced levels alone (pump_force) 40 to 72 s. The loop bench with its free cycles and block fits took 40 to 50
+CPU minutes a point by hand on commit 99b3475, six points at once beside two other runs (design notes, Loop bench CPU
+with the free cycles), against its budget of 20. The same benches have run 2.6 times slower on
 one machine than on another, so CPU times from different runs compare only roughly.
