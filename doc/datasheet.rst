@@ -837,7 +837,9 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   static_offset_ps is the error after ten free cycles, not the settled offset: 18.95 ps at tt wire 1, still rising
   0.8 ps a cycle, and -5.49 to 8.04 ps at the other points (Lock on transistors above).
 - The model's per-cycle loop gain is 8 to 17 % under the transistors' (model_gain_err_pct 8.22 to 16.72 %, loop
-  bench by hand), inside the 20 % row, and the gap is largest at ss. Its cause is not isolated.
+  bench by hand), inside the 20 % row, and the gap is largest at ss. The pump's current in the loop runs 4 to 14 %
+  above the block fit's held current, which accounts for the gap at tt and about half of it at ss and ff (design
+  notes, Model's loop gain under the transistors').
 - The loop bench takes 40 to 50 CPU minutes a point by hand with eight runs on the machine's eight cores, against
   its budget of 20. Its three runs of the whole transistor loop (the lock run with its ten free cycles and the two
   runs of ten cycles) are about 125 ns at 3 ps steps, and looser solver tolerances did not cut the Newton

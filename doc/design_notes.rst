@@ -1071,6 +1071,18 @@ Agreement blind to a 20 % gain error
    model_correction_err_pct. At tt wire 1 on the pump of commit e6e475b the loop bench read a loop gain of 0.0970 a
    cycle against the model's 0.0877, so model_gain_err_pct 9.59 % and model_err_pct 3.89 %.
 
+Model's loop gain under the transistors'
+   The model's per-cycle loop gain reads 8 to 17 % under the transistors' at the six points (loop bench by hand on
+   commit 99b3475). At tt, ss and ff wire 1 the half difference of the two runs' first charges over the step gives the
+   pump's current in the loop as 24.61, 24.61 and 29.22 uA, against 23.11, 21.66 and 28.06 uA for the code times the
+   block fit's unit current (+6.5, +13.6 and +4.1 %). The whole loop's slope between the probe's and the hold's
+   voltages is 3.83, 3.24 and 3.66 GHz/V against the survey's 3.70, 3.33 and 3.68 GHz/V on the same points (+3.5,
+   -2.6 and -0.5 %). The products, 1.103, 1.106 and 1.036, account for the loop gain ratios of 1.106, 1.200 and 1.114
+   at tt and for about half of them at ss and ff (block fits run again by hand at those points). The fit takes the
+   unit current from UP and DN held 30 ns each at the window's middle, while the loop's pulses last 100 to 150 ps at
+   the lock voltage. The rest of the gap is not isolated. A pump fit from the charge per picosecond of phase error
+   would move the model bench's bandwidth and peaking rows as well, so it was not made here.
+
 Loop bench CPU with the free cycles
    The free cycles make the lock run 49 ns of the whole loop, against 7 ns before, and the block fits add the ring
    survey (about 3 minutes with the pump and the detector). At tt wire 1 by hand, beside six other runs, the bench
