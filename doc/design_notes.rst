@@ -1079,7 +1079,7 @@ Model's loop gain under the transistors'
    voltages is 3.83, 3.24 and 3.66 GHz/V against the survey's 3.70, 3.33 and 3.68 GHz/V on the same points (+3.5,
    -2.6 and -0.5 %). The products, 1.103, 1.106 and 1.036, account for the loop gain ratios of 1.106, 1.200 and 1.114
    at tt and for about half of them at ss and ff (block fits run again by hand at those points). The fit takes the
-   unit current from UP and DN held 30 ns each at the window's middle, while the loop's pulses last 100 to 150 ps at
+   unit current from UP and DN held 30 ns each at the window's middle, while the loop's pulses last 90 to 150 ps at
    the lock voltage. The rest of the gap is not isolated. A pump fit from the charge per picosecond of phase error
    would move the model bench's bandwidth and peaking rows as well, so it was not made here.
 
