@@ -1099,7 +1099,10 @@ Loop bench CPU with the free cycles
    60 CPU s against 58 s, so looser tolerances were not kept. By hand on commit 99b3475, six points at once beside
    two other runs on eight cores, the bench took 2,416 to 2,983 CPU s a point (40 to 50 minutes). The lock run's
    ten free cycles and the two runs of ten cycles are the least that the bench's figures allow, so the budget of
-   20 minutes needs a deck with fewer transistors a nanosecond or a longer step that runs through at ff.
+   20 minutes needs a deck with fewer transistors a nanosecond or a longer step that runs through at ff. The
+   forced-level deck's collapse came from one failed long step whose NaN iterate no retry recovered (Forced-level
+   run collapsing after the force edge). Whether the whole loop's collapse at 4 ps has the same cause was not
+   checked.
 
 Layout flow
 -----------
