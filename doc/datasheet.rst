@@ -347,6 +347,7 @@ of ln(e_k / e_0)), and model_err_pct the largest error over the ten cycles as a 
      - 2983
      - 2696
 
+The sign-off run of b49bdfa printed the same figures at the six points, with 40.9 to 52.1 CPU minutes a point.
 The hold's frequency error sets the free cycles. The probe runs the ring 0.3 to 1.6 % away from the ring bench's
 survey at the model's lock voltage, and one step along the fitted slope leaves 33 to 452 ppm, which moves the
 phase by up to 1.8 ps a reference cycle once the hold opens. Ten free cycles are about one time constant of a loop
@@ -840,8 +841,7 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   bench by hand), inside the 20 % row, and the gap is largest at ss. The pump's current in the loop runs 4 to 14 %
   above the block fit's held current, which accounts for the gap at tt and about half of it at ss and ff (design
   notes, Model's loop gain under the transistors').
-- The loop bench takes 40 to 50 CPU minutes a point by hand with eight runs on the machine's eight cores, against
-  its budget of 20. Its three runs of the whole transistor loop (the lock run with its ten free cycles and the two
+- The loop bench takes 40.9 to 52.1 CPU minutes a point (sign-off run of b49bdfa), against its budget of 20. Its three runs of the whole transistor loop (the lock run with its ten free cycles and the two
   runs of ten cycles) are about 125 ns at 3 ps steps, and looser solver tolerances did not cut the Newton
   iterations (design notes, Loop bench CPU with the free cycles).
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
@@ -851,16 +851,16 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   (design notes).
 - The pump bench (by hand, wire 1 and 2 at each corner's own temperature) misses its own rows on the detector's
   edges: up/down skew 2.08 ps at ss wire 1 and complement skew 2.27 and 2.62 ps at tt and 3.43 and 4.02 ps at ss (wire 1 and 2) against 2 ps, and a longest reset pulse of 126.9 and 134.0 ps at ss against 100 ps. The
-  bench takes 150 to 265 CPU seconds a point, against the 1 CPU minute of its budget (design notes).
+  bench takes 1.4 to 1.9 CPU minutes a point and the forced levels (pump_force) 0.8 to 1.4 (sign-off run of
+  b49bdfa), against the 1 CPU minute of the pump's budget.
 - The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
   bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
   ``make ring-convergence``), and band 15 within 0.41 %.
-- The mux bench took 9.4 to 12.4 CPU minutes a point in the sign-off run of e6e475b, against its 6. By hand on one
-  machine, two runs at a time, it took 884 to 978 CPU s at three points before its steps were lengthened and 517 to 761 s
-  at six points after (mux bench, commit e03fc51), least gained at ff wire 1, where the 2.5 GHz case runs at 3.33 ps
-  (design notes). A sign-off run has not yet timed it.
+- The mux bench takes 6.0 to 7.4 CPU minutes a point (sign-off run of b49bdfa), against its 6, where it took 9.4
+  to 12.4 before its steps were lengthened (sign-off run of e6e475b). The most is at ff wire 1, where the 2.5 GHz
+  case runs at 3.33 ps (design notes).
 - ``make mux-full`` has run at tt wire 1 (commit 7a4f363) and ss wire 2 (commit 2c2ccde) only.
 - Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps at both
   temperature ends, noise bench, sign-off run of 736e200). The bias chain's phase noise at 1 MHz is 0.2 to 2.9 dB

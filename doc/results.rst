@@ -1,6 +1,6 @@
 .. written by doc/results.py from doc/results/: edit the generator or its source, not this file
 
-The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOFF OPEN). Each is the worst over the row's points, with the least and greatest in brackets. The run column names the bench and the point of the worst figure, and the status says whether the schematic or the model was run. Open rows stand in ``signoff/pending`` with their best figure and reason.
+The figures are from the sign-off run of commit b49bdfa on a clean clone (SIGNOFF OPEN). Each is the worst over the row's points, with the least and greatest in brackets. The run column names the bench and the point of the worst figure, and the status says whether the schematic or the model was run. Open rows stand in ``signoff/pending`` with their best figure and reason.
 
 .. list-table::
    :header-rows: 1
@@ -32,17 +32,17 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - met on the schematic, 6 points
    * - model_agreement
      - at most 20 %
-     - 6.4972 % (3.3935 to 6.4972)
-     - loop bench, whole transistor loop, tt wire 1
+     - 6.3547 % (4.2057 to 6.3547)
+     - loop bench, whole transistor loop, ss wire 2
      - met on the schematic, 6 points
    * - model_agreement_gain
      - at most 20 %
-     - 8.1792 % (1.529 to 8.1792)
+     - 16.724 % (8.223 to 16.724)
      - loop bench, whole transistor loop, ss wire 2
      - met on the schematic, 6 points
    * - power
      - at most 20 mW
-     - 4.315 mW (4.2481 to 4.315)
+     - 4.3523 mW (4.2837 to 4.3523)
      - loop bench, whole transistor loop, tt wire 2
      - met on the schematic, 2 points
    * - flow_route
@@ -82,17 +82,17 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - met on the schematic, 6 points
    * - bandwidth_min
      - at least 3 MHz
-     - 3.1363 MHz (3.1363 to 3.804)
+     - 3.1365 MHz (3.1365 to 3.8108)
      - model bench, loop model fitted at the point, ff wire 2
      - met on the schematic, 6 points
    * - bandwidth_max
      - at most 6 MHz
-     - 4.6372 MHz (4.5575 to 4.6372)
+     - 4.6374 MHz (4.5574 to 4.6374)
      - model bench, loop model fitted at the point, ff wire 2
      - met on the schematic, 6 points
    * - peaking
      - at most 1.5 dB
-     - 1.1234 dB (0.60671 to 1.1234)
+     - 1.1234 dB (0.60592 to 1.1234)
      - model bench, loop model fitted at the point, ff wire 2
      - met on the schematic, 6 points
    * - spread_n10
@@ -117,7 +117,7 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - met on the schematic, 6 points
    * - profile_shape
      - at most 10 % of depth
-     - 0.73247 % of depth (0.70639 to 0.73247)
+     - 0.73247 % of depth (0.70648 to 0.73247)
      - model bench, loop model fitted at the point, ff wire 1
      - met on the schematic, 6 points
    * - lock_window
@@ -137,7 +137,7 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - met on the schematic, 6 points
    * - jitter
      - at most 4 ps rms
-     - 2.8311 ps rms (2.4392 to 2.8311)
+     - 2.8288 ps rms (2.4392 to 2.8288)
      - noise bench, an estimate, ss 125 C wire 2
      - met on the schematic, 12 points
    * - phase_step
@@ -177,7 +177,7 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - met on the schematic, 6 points
    * - ref_spur
      - at most -35 dBc
-     - -88.356 dBc (-114.89 to -88.356)
+     - -88.473 dBc (-116.45 to -88.473)
      - spur bench, ss 125 C wire 2
      - met on the schematic, 12 points
    * - emi_reduction
@@ -187,7 +187,7 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - met on the schematic (stretch), 6 points
    * - c2c_jitter
      - at most 5 ps
-     - 0.021535 ps (0.010156 to 0.021535)
+     - 0.021536 ps (0.010173 to 0.021536)
      - model bench, loop model fitted at the point, ff wire 2
      - met on the schematic (stretch), 6 points
    * - cal_reach_low (project)
@@ -222,17 +222,17 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - missed on the schematic, 12 points, open (project row, three attempts)
    * - bandwidth_min_temp (project)
      - at least 3 MHz
-     - 2.8358 MHz (2.8358 to 4.2012)
+     - 2.8349 MHz (2.8349 to 4.2084)
      - ring bench, ss -40 C wire 1
      - missed on the schematic, 12 points, open (project row, three attempts)
    * - bandwidth_max_temp (project)
      - at most 6 MHz
-     - 4.9972 MHz (4.5576 to 4.9972)
+     - 5.0061 MHz (4.556 to 5.0061)
      - ring bench, ff 125 C wire 1
      - met on the schematic, 12 points
    * - peaking_temp (project)
      - at most 1.5 dB
-     - 1.1313 dB (0.5862 to 1.1313)
+     - 1.1313 dB (0.58544 to 1.1313)
      - ring bench, ff -40 C wire 2
      - met on the schematic, 12 points
    * - cal_code_min_temp (project)
@@ -245,3 +245,53 @@ The figures are from the sign-off run of commit d8798af on a clean clone (SIGNOF
      - 38 code (33 to 38)
      - ring bench, ff 125 C wire 1
      - met on the schematic, 12 points
+   * - pump_dummy_track (project)
+     - at most 10 mV
+     - 5.3847 mV (2.1201 to 5.3847)
+     - pump bench, ss wire 1
+     - met on the schematic, 6 points
+   * - pump_mismatch (project)
+     - at most 3 %
+     - 1.5082 % (0.61645 to 1.5082)
+     - pump bench, ss wire 1
+     - met on the schematic, 6 points
+   * - pump_reset_min (project)
+     - at least 60 ps
+     - 65.293 ps (65.293 to 127.38)
+     - pump bench, ff wire 1
+     - met on the schematic, 6 points
+   * - pump_reset_max (project)
+     - at most 100 ps
+     - 134.01 ps (68.442 to 134.01)
+     - pump bench, ss wire 2
+     - missed on the schematic, 6 points, open (reset_ps_max 134.0 ps at ss wire 2 against 100 ps (pump bench by hand))
+   * - pump_reset_cover (project)
+     - at least 0 ps
+     - 23.75 ps (23.75 to 60.906)
+     - pump bench, ff wire 2
+     - met on the schematic, 6 points
+   * - pump_updn_skew (project)
+     - at most 2 ps
+     - 2.0835 ps (1.3195 to 2.0835)
+     - pump bench, ss wire 1
+     - missed on the schematic, 6 points, open (updn_skew_ps 2.08 ps at ss wire 1 and 1.32 to 2.08 ps over the six points against 2 ps (pump bench by hand))
+   * - pump_complement_skew (project)
+     - at most 2 ps
+     - 4.0217 ps (1.5814 to 4.0217)
+     - pump bench, ss wire 2
+     - missed on the schematic, 6 points, open (complement_skew_ps 4.02 ps at ss wire 2 and 1.58 to 4.02 ps over the six points against 2 ps (pump bench by hand))
+   * - pump_dead_zone (project)
+     - at least 1
+     - 1
+     - pump bench, tt wire 1
+     - met on the schematic, 6 points
+   * - pump_sign (project)
+     - at least 1
+     - 1
+     - pump bench, tt wire 1
+     - met on the schematic, 6 points
+   * - pump_force_settle (project)
+     - at most 100 ns
+     - 38.385 ns (14.585 to 38.385)
+     - pump_force bench, ss wire 1
+     - met on the schematic, 6 points
