@@ -829,11 +829,11 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   gain, and the middle bands spread 1.31 over corners and temperature (design notes). The calibration's count
   difference is 63.6 and 63.9 at ff 125 C wire 1 and 2, against the 67 the gain budget assumes. The bank's largest step is 0.745 to
   0.751 of the narrowest span at tt (at most 1/1.3 planned), up to 0.866 at ss -40 C.
-- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.84 MHz at ss -40 C wire 1 (sign-off
-  run of d8798af; N = 19,
-  band 2 locked at 0.470 V near the window's top, where the gain is 0.50 of f per volt against 0.77 between the
-  taps), under 3 MHz after three recorded attempts; 3.11 to 4.20 MHz at the other eleven points, and the peaking is
-  at most 1.13 dB.
+- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.83 MHz at ss -40 C wire 1 (ring
+  bench, sign-off run of b49bdfa), under 3 MHz after three recorded attempts, and 3.11 to 4.21 MHz at the other
+  eleven points. In the sign-off run of d8798af it was 2.84 MHz there (N = 19, band 2 locked at 0.470 V near the
+  window's top, where the gain is 0.50 of f per volt against 0.77 between the taps), and the peaking was at most
+  1.13 dB.
 - The loop bench's lock run opens its hold at a frequency 33 to 452 ppm off (by hand on commit 99b3475), so its
   static_offset_ps is the error after ten free cycles, not the settled offset: 18.95 ps at tt wire 1, still rising
   0.8 ps a cycle, and -5.49 to 8.04 ps at the other points (Lock on transistors above).

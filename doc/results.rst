@@ -264,7 +264,7 @@ The figures are from the sign-off run of commit b49bdfa on a clean clone (SIGNOF
      - at most 100 ps
      - 134.01 ps (68.442 to 134.01)
      - pump bench, ss wire 2
-     - missed on the schematic, 6 points, open (reset_ps_max 134.0 ps at ss wire 2 against 100 ps (pump bench by hand))
+     - missed on the schematic, 6 points, open (reset_ps_max 134.0 ps at ss wire 2 against 100 ps (pump bench by hand, and the same in the sign-off run of b49bdfa))
    * - pump_reset_cover (project)
      - at least 0 ps
      - 23.75 ps (23.75 to 60.906)
@@ -274,12 +274,12 @@ The figures are from the sign-off run of commit b49bdfa on a clean clone (SIGNOF
      - at most 2 ps
      - 2.0835 ps (1.3195 to 2.0835)
      - pump bench, ss wire 1
-     - missed on the schematic, 6 points, open (updn_skew_ps 2.08 ps at ss wire 1 and 1.32 to 2.08 ps over the six points against 2 ps (pump bench by hand))
+     - missed on the schematic, 6 points, open (updn_skew_ps 2.08 ps at ss wire 1 and 1.32 to 2.08 ps over the six points against 2 ps (pump bench by hand, and the same in the sign-off run of b49bdfa))
    * - pump_complement_skew (project)
      - at most 2 ps
      - 4.0217 ps (1.5814 to 4.0217)
      - pump bench, ss wire 2
-     - missed on the schematic, 6 points, open (complement_skew_ps 4.02 ps at ss wire 2 and 1.58 to 4.02 ps over the six points against 2 ps (pump bench by hand))
+     - missed on the schematic, 6 points, open (complement_skew_ps 4.02 ps at ss wire 2 and 1.58 to 4.02 ps over the six points against 2 ps (pump bench by hand, and the same in the sign-off run of b49bdfa))
    * - pump_dead_zone (project)
      - at least 1
      - 1

@@ -78,10 +78,10 @@ Sign-off run of commit b49bdfa on a clean clone (SIGNOFF OPEN); the worst figure
 | pump_dummy_track (project) | at most 10 mV | 5.3847 mV (2.1201 to 5.3847) | pump bench, ss wire 1 | met on the schematic, 6 points |
 | pump_mismatch (project) | at most 3 % | 1.5082 % (0.61645 to 1.5082) | pump bench, ss wire 1 | met on the schematic, 6 points |
 | pump_reset_min (project) | at least 60 ps | 65.293 ps (65.293 to 127.38) | pump bench, ff wire 1 | met on the schematic, 6 points |
-| pump_reset_max (project) | at most 100 ps | 134.01 ps (68.442 to 134.01) | pump bench, ss wire 2 | missed on the schematic, 6 points, open (reset_ps_max 134.0 ps at ss wire 2 against 100 ps (pump bench by hand)) |
+| pump_reset_max (project) | at most 100 ps | 134.01 ps (68.442 to 134.01) | pump bench, ss wire 2 | missed on the schematic, 6 points, open (reset_ps_max 134.0 ps at ss wire 2 against 100 ps (pump bench by hand, and the same in the sign-off run of b49bdfa)) |
 | pump_reset_cover (project) | at least 0 ps | 23.75 ps (23.75 to 60.906) | pump bench, ff wire 2 | met on the schematic, 6 points |
-| pump_updn_skew (project) | at most 2 ps | 2.0835 ps (1.3195 to 2.0835) | pump bench, ss wire 1 | missed on the schematic, 6 points, open (updn_skew_ps 2.08 ps at ss wire 1 and 1.32 to 2.08 ps over the six points against 2 ps (pump bench by hand)) |
-| pump_complement_skew (project) | at most 2 ps | 4.0217 ps (1.5814 to 4.0217) | pump bench, ss wire 2 | missed on the schematic, 6 points, open (complement_skew_ps 4.02 ps at ss wire 2 and 1.58 to 4.02 ps over the six points against 2 ps (pump bench by hand)) |
+| pump_updn_skew (project) | at most 2 ps | 2.0835 ps (1.3195 to 2.0835) | pump bench, ss wire 1 | missed on the schematic, 6 points, open (updn_skew_ps 2.08 ps at ss wire 1 and 1.32 to 2.08 ps over the six points against 2 ps (pump bench by hand, and the same in the sign-off run of b49bdfa)) |
+| pump_complement_skew (project) | at most 2 ps | 4.0217 ps (1.5814 to 4.0217) | pump bench, ss wire 2 | missed on the schematic, 6 points, open (complement_skew_ps 4.02 ps at ss wire 2 and 1.58 to 4.02 ps over the six points against 2 ps (pump bench by hand, and the same in the sign-off run of b49bdfa)) |
 | pump_dead_zone (project) | at least 1 | 1 | pump bench, tt wire 1 | met on the schematic, 6 points |
 | pump_sign (project) | at least 1 | 1 | pump bench, tt wire 1 | met on the schematic, 6 points |
 | pump_force_settle (project) | at most 100 ns | 38.385 ns (14.585 to 38.385) | pump_force bench, ss wire 1 | met on the schematic, 6 points |
