@@ -97,20 +97,13 @@ def filter_values(netlist_path, rscale, cscale):
 
 
 def held_currents(time, current, starts, hold):
-    """Mean current over the second half of each held level; hold is one length or one for each level."""
+    """Mean current over the second half of each held level."""
     time, current = np.asarray(time, float), np.asarray(current, float)
     if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
         raise measure.MeasureError("held currents need equal finite arrays")
-    starts = np.atleast_1d(np.asarray(starts, float))
-    holds = np.atleast_1d(np.asarray(hold, float))
-    if holds.size not in (1, starts.size):
-        raise measure.MeasureError(f"{holds.size} hold lengths for {starts.size} levels")
     means = []
-    for start, length in zip(starts, np.broadcast_to(holds, starts.shape)):
-        low, high = start + length / 2, start + length
-        if low < time[0] or high > time[-1]:
-            raise measure.MeasureError(f"the level held from {start:g} s runs outside the run")
-        inside = (time >= low) & (time <= high)
+    for start in starts:
+        inside = (time >= start + hold / 2) & (time <= start + hold)
         if np.count_nonzero(inside) < 2:
             raise measure.MeasureError(f"no samples in the level held from {start:g} s")
         means.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
@@ -128,17 +121,12 @@ def pulse_widths(time, value, level):
 
 
 def settle_time(time, value, target, band, start=0.0):
-    """Time from start after which value stays within band of target to the end of the run, or None; value is one
-    wave or a list of waves, which must all stay within."""
-    time, waves = np.asarray(time, float), np.atleast_2d(np.asarray(value, float))
-    if time.size < 2 or np.any(np.diff(time) < 0):
-        raise measure.MeasureError("settling needs a rising time axis of two samples or more")
-    if waves.shape[1:] != time.shape or not np.all(np.isfinite(waves)):
-        raise measure.MeasureError("settling needs finite waves as long as the time axis")
-    if not time[0] <= start < time[-1]:
-        raise measure.MeasureError(f"settling starts at {start:g} s, outside the run")
+    """First time after which value stays within band of target, or None."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("settling needs equal finite arrays")
     after = time >= start
-    outside = np.nonzero(after & np.any(np.abs(waves - target) > band, axis=0))[0]
+    outside = np.nonzero(after & (np.abs(value - target) > band))[0]
     if outside.size == 0:
         return float(time[after][0] - start)
     if outside[-1] == time.size - 1:

@@ -1,6 +1,5 @@
 import numpy as np
 
-import characterise
 import common
 import measure
 
@@ -8,6 +7,8 @@ REF_PERIOD = 4e-9
 EDGE = 20e-12
 ICP_CODES = (14, 56)
 SWEEP_CODE = 32
+WINDOW_LOW = 0.18
+WINDOW_HEADROOM = 0.19
 WINDOW_POINTS = 5
 HOLD_TIME = 6e-9
 END_HOLD_TIME = 16e-9
@@ -32,7 +33,29 @@ class CheckError(measure.MeasureError):
 
 
 def window(vdd, points=WINDOW_POINTS):
-    return np.linspace(*characterise.window(vdd), points)
+    return np.linspace(WINDOW_LOW, vdd - WINDOW_HEADROOM, points)
+
+
+def step_currents(time, current, starts, hold):
+    """Mean current over the second half of each held step; hold is one length or one for each step."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2:
+        raise CheckError("time and current must be equal arrays of two or more samples")
+    if not np.all(np.isfinite(current)):
+        raise CheckError("current holds a value that is not finite")
+    starts = np.atleast_1d(np.asarray(starts, float))
+    holds = np.atleast_1d(np.asarray(hold, float))
+    if holds.size not in (1, starts.size):
+        raise CheckError(f"{holds.size} hold lengths for {starts.size} steps")
+    means = []
+    for start, hold in zip(starts, np.broadcast_to(holds, starts.shape)):
+        low, high = start + hold / 2, start + hold
+        if low < time[0] or high > time[-1]:
+            raise CheckError(f"step {low:g} to {high:g} s lies outside the run")
+        inside = (time >= low) & (time <= high)
+        grid = np.concatenate(([low], time[inside], [high]))
+        means.append(np.trapezoid(np.interp(grid, time, current), grid) / (high - low))
+    return np.array(means)
 
 
 def mismatch_pct(up, down):
@@ -61,10 +84,32 @@ def unit_current(up, down, code):
 
 def far_end(tap, vdd):
     """The end of the control window farther from a tap."""
-    low, high = characterise.window(vdd)
+    low, high = WINDOW_LOW, vdd - WINDOW_HEADROOM
     if not low <= tap <= high:
         raise CheckError(f"tap {tap:.4f} V lies outside the window {low:.3f} to {high:.3f} V")
     return low if tap - low >= high - tap else high
+
+
+def settle_time(time, waves, target, tolerance, start):
+    """Time from start until every wave stays within tolerance of target to the end of the run; None if it never does."""
+    time = np.asarray(time, float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise CheckError("settling needs a rising time axis of two samples or more")
+    if not time[0] <= start < time[-1]:
+        raise CheckError(f"settling starts at {start:g} s, outside the run")
+    outside = np.zeros(time.size, bool)
+    for wave in waves:
+        wave = np.asarray(wave, float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise CheckError("settling needs finite waves as long as the time axis")
+        outside |= np.abs(wave - target) > tolerance
+    outside &= time >= start
+    if outside[-1]:
+        return None
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1] - start)
 
 
 def switch_on_time(time, current, edge, target, fraction=0.1, span=2e-9):
@@ -77,7 +122,7 @@ def switch_on_time(time, current, edge, target, fraction=0.1, span=2e-9):
     if edge + span > time[-1]:
         raise CheckError(f"switch turn-on span {edge:g} to {edge + span:g} s runs past the end of the run")
     inside = time <= edge + span
-    settled = characterise.settle_time(time[inside], current[inside], target, abs(target) * fraction, edge)
+    settled = settle_time(time[inside], [current[inside]], target, abs(target) * fraction, edge)
     if settled is None:
         raise CheckError(f"the current is not within {fraction:.0%} of {target:g} A {span:g} s after the switch edge")
     return settled
@@ -298,8 +343,8 @@ def run_held(where, run_folder, code):
                      filter_load=False)
     common.ngspice_klu_first(deck_text, run_folder, f"held_{code}")
     time, columns = measure.read_wrdata(run_folder / "waves.txt", ["i", "vctrl", "dummy", "up", "dn", *TAPS])
-    currents = characterise.held_currents(time, columns["i"], starts, lengths - EDGE)
-    offsets = characterise.held_currents(time, columns["dummy"] - columns["vctrl"], starts, lengths - EDGE)
+    currents = step_currents(time, columns["i"], starts, lengths - EDGE)
+    offsets = step_currents(time, columns["dummy"] - columns["vctrl"], starts, lengths - EDGE)
 
     # each side switches on at its last rise: dn also rises briefly in the reset before DN is held
     turn_on = []
@@ -391,7 +436,7 @@ def run():
         currents += list(code_currents)
         offsets += list(code_offsets)
         turn_on.append(switch_on)
-    held = held_figures(segments, np.array(currents), np.array(offsets), characterise.window(where.vdd))
+    held = held_figures(segments, np.array(currents), np.array(offsets), (WINDOW_LOW, where.vdd - WINDOW_HEADROOM))
     for code, values in held.items():
         figures[f"icp{code}_ua"] = unit_current(values["up"], values["down"], code) * code * 1e6
         figures[f"icp{code}_mismatch_pct"] = values["mismatch"]
@@ -455,8 +500,7 @@ def run_forced():
     try:
         for name in TAPS:
             time, columns = run_force(where, run_folder, name, far_end(taps[name], where.vdd))
-            settled.append(characterise.settle_time(time, [columns["vctrl"], columns["vzero"]], taps[name],
-                                                   FORCE_TOLERANCE, FORCE_DELAY))
+            settled.append(settle_time(time, [columns["vctrl"], columns["vzero"]], taps[name], FORCE_TOLERANCE, FORCE_DELAY))
             offsets.append(max(abs(columns["vctrl"][-1] - taps[name]), abs(columns["vzero"][-1] - taps[name])))
             if settled[-1] is not None:
                 figures[f"force_{name}_settle_ns"] = settled[-1] * 1e9

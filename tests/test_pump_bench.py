@@ -24,6 +24,35 @@ def pulse_train(time, starts, widths):
     return sum(pulse(time, start, width) for start, width in zip(starts, widths))
 
 
+def test_step_currents_known_means():
+    time = np.arange(0, 12e-9 + STEP, STEP)
+    current = np.where(time < 6e-9, 300e-6, -150e-6)
+    means = pump_bench.step_currents(time, current, [0, 6e-9], 6e-9)
+    assert means == pytest.approx([300e-6, -150e-6], rel=1e-3)
+
+
+def test_step_currents_use_second_half_only():
+    time = np.arange(0, 6e-9 + STEP, STEP)
+    current = np.where(time < 3e-9, 1e-3, 100e-6)
+    assert pump_bench.step_currents(time, current, [0], 6e-9)[0] == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_step_currents_reject_step_beyond_run():
+    time = np.arange(0, 6e-9, STEP)
+    with pytest.raises(CheckError):
+        pump_bench.step_currents(time, np.ones_like(time), [4e-9], 6e-9)
+
+
+def test_step_currents_reject_garbled_current():
+    time = np.arange(0, 6e-9, STEP)
+    current = np.ones_like(time)
+    current[100] = np.nan
+    with pytest.raises(CheckError):
+        pump_bench.step_currents(time, current, [0], 6e-9)
+    with pytest.raises(CheckError):
+        pump_bench.step_currents(time, current[:-1], [0], 6e-9)
+
+
 def test_mismatch_known_answer():
     assert pump_bench.mismatch_pct([103.0], [97.0]) == pytest.approx(6.0)
     assert pump_bench.mismatch_pct([100.0], [100.0]) == pytest.approx(0.0)
@@ -181,6 +210,47 @@ def exponential(time, start, target, initial, tau):
     return np.where(time < start, initial, target + (initial - target) * np.exp(-(time - start) / tau))
 
 
+def test_settle_time_known_answer():
+    time = np.arange(0, 400e-9, 10e-12)
+    fast = exponential(time, 2e-9, 0.33, 0.18, 10e-9)
+    slow = exponential(time, 2e-9, 0.33, 0.18, 20e-9)
+    expected = 20e-9 * np.log(0.15 / 2e-3)
+    assert pump_bench.settle_time(time, [fast, slow], 0.33, 2e-3, 2e-9) == pytest.approx(expected, abs=20e-12)
+    assert pump_bench.settle_time(time, [slow, fast], 0.33, 2e-3, 2e-9) == pytest.approx(expected, abs=20e-12)
+    falling = exponential(time, 2e-9, 0.245, 0.51, 20e-9)
+    assert pump_bench.settle_time(time, [falling], 0.245, 2e-3, 2e-9) == pytest.approx(20e-9 * np.log(0.265 / 2e-3),
+                                                                                        abs=20e-12)
+
+
+def test_settle_time_counts_the_last_excursion():
+    time = np.arange(0, 200e-9, 10e-12)
+    wave = exponential(time, 2e-9, 0.33, 0.18, 5e-9)
+    wave = wave + np.where((time > 100e-9) & (time < 110e-9), 5e-3, 0.0)
+    assert pump_bench.settle_time(time, [wave], 0.33, 2e-3, 2e-9) == pytest.approx(108e-9, abs=0.05e-9)
+
+
+def test_settle_time_none_when_it_stays_off():
+    time = np.arange(0, 200e-9, 10e-12)
+    wave = exponential(time, 2e-9, 0.336, 0.18, 5e-9)
+    assert pump_bench.settle_time(time, [wave], 0.33, 2e-3, 2e-9) is None
+    assert pump_bench.settle_time(time, [wave, wave - 6e-3], 0.33, 2e-3, 2e-9) is None
+
+
+def test_settle_time_rejects_garbled_input():
+    time = np.arange(0, 200e-9, 10e-12)
+    wave = exponential(time, 2e-9, 0.33, 0.18, 5e-9)
+    with pytest.raises(CheckError):
+        pump_bench.settle_time(time, [wave[:-1]], 0.33, 2e-3, 2e-9)
+    broken = wave.copy()
+    broken[50] = np.nan
+    with pytest.raises(CheckError):
+        pump_bench.settle_time(time, [broken], 0.33, 2e-3, 2e-9)
+    with pytest.raises(CheckError):
+        pump_bench.settle_time(time, [wave], 0.33, 2e-3, 300e-9)
+    with pytest.raises(CheckError):
+        pump_bench.settle_time(time[::-1], [wave], 0.33, 2e-3, 2e-9)
+
+
 def test_switch_on_time_known_answer():
     time = np.arange(0, 30e-9, 1e-12)
     rising = exponential(time, 1e-9, 25e-6, 0.0, 20e-12)
@@ -207,6 +277,15 @@ def test_switch_on_time_rejects_a_current_that_never_arrives():
         pump_bench.switch_on_time(time, current, 29e-9, 25e-6)
     with pytest.raises(CheckError):
         pump_bench.switch_on_time(time, current[:-1], 1e-9, 25e-6)
+
+
+def test_step_currents_take_one_hold_a_step():
+    time = np.arange(0, 20e-9 + STEP, STEP)
+    current = np.where(time < 12e-9, np.where(time < 5e-9, 1e-3, 40e-6), np.where(time < 15e-9, 1e-3, -20e-6))
+    means = pump_bench.step_currents(time, current, [0, 12e-9], [12e-9, 8e-9])
+    assert means == pytest.approx([40e-6, -20e-6], rel=1e-2)
+    with pytest.raises(CheckError):
+        pump_bench.step_currents(time, current, [0, 12e-9], [12e-9, 8e-9, 8e-9])
 
 
 def test_worst_offset_keeps_sign_in_both_orders():
