@@ -180,7 +180,7 @@ def bias_deck(where, run_folder, vctrl):
     netlist = common.netlist(run_folder, ["bias"])
     return "\n".join(["bias operating point", f".include {common.header(where, run_folder)}", f".include {netlist}",
                       "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.6g}",
-                      "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+                      "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
                       "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
                       ".options method=trap", ".control", "op", "print all", ".endc", ".end", ""])
 
@@ -227,7 +227,7 @@ def pump_start(where, run_folder, vctrl, code, prefix):
     lines = ["pump operating point", f".include {common.header(where, folder)}", f".include {cells}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vctrl vctrl 0 {vctrl:.6g}",
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-             "Xbias vdd vss vdd vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             "Xbias vdd vss vdd vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
              instance("cp", "cp", ports, nets),
              ".options method=trap", ".control", "op", "print all", ".endc", ".end", ""]
     text, _ = common.ngspice("\n".join(lines), folder, "pump_op")
@@ -267,7 +267,7 @@ def pump(where, run_folder, code=PUMP_CODE):
             f"Vdn dn_source 0 {{{down}*vdd}}", "Rdn dn_source dn 1k",
             f"Vdnb dnb_source 0 {{{1 - down}*vdd}}", "Rdnb dnb_source dnb 1k",
             f"Vhold vctrl 0 PWL(0 {levels[0]:.4f} {points})",
-            "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+            "Xbias vdd vss vdd vdd vctrl iref vbn vref_lo vref_mid vref_hi bias",
             instance("cp", "cp", ports, nets),
             # held levels need no fine step: 100 ps gave the same unit current to 3e-5 and the same mismatch and taps
             # as 20 ps at tt, ss and ff (by hand) for a quarter of the CPU
@@ -332,7 +332,7 @@ def force_settling(where, run_folder):
         f".include {cells}",
         "@SUPPLY@", "Vss vss 0 0",
         "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-        "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+        "Xbias vdd vss vdd vdd vctrl iref vbn vref_lo vref_mid vref_hi bias",
         instance("cp", "cp", ports, nets),
         instance("lf", "lf", lf_ports, lf_nets),
         f".ic v(vctrl)={low:.4f} v({zero})={low:.4f}",
@@ -383,12 +383,12 @@ def expected_frequency(band, vctrl, speed=1.0):
 
 def segment_length(band, vctrl, previous=None, speed=1.0):
     """Settling, then the periods measured. Every segment settles 0.6 ns, 1.4 ns after a
-    switch of bank bit 2 or 3 or of several bits, and 2 ns more after a large control step."""
+    switch of more than one bank segment, and 2 ns more after a large control step."""
     settle = SETTLE
     if previous is not None:
         old_band, old_vctrl = previous
         settle += BIG_STEP_SETTLE if abs(vctrl - old_vctrl) > 0.05 else 0.0
-        settle += BANK_SETTLE if (band ^ old_band) >= 4 or bin(band ^ old_band).count("1") > 1 else 0.0
+        settle += BANK_SETTLE if abs(band - old_band) > 1 else 0.0
     return settle + CYCLES / expected_frequency(band, vctrl, speed)
 
 
@@ -415,7 +415,7 @@ def setting_pwl(name, node, levels, starts):
 def ring_deck(where, run_folder, settings, name, max_step=MAX_STEP):
     """One transient that walks through (band, vctrl) settings, with the segments' start and stop times."""
     header = common.header(where, run_folder)
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"] if real_loads() else ["bias", "ring_stage"])
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp"] if real_loads() else ["bias", "ring_stage", "ring_rails"])
     loaded = real_loads()
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]), run_folder, netlist)
 
@@ -435,14 +435,14 @@ def ring_deck(where, run_folder, settings, name, max_step=MAX_STEP):
     lines += ["", "* supply and controls",
               f"Vdd vdd 0 pwl(0 0 200p {vdd})", "Vss vss 0 0", "Ven en vss {vdd}",
               setting_pwl("ctrl", "vctrl", [f"{v:.6g}" for _, v in settings], starts)]
-    for bit in range(4):
-        levels = [f"{vdd if band >> bit & 1 else 0:g}" for band, _ in settings]
-        lines.append(setting_pwl(f"band{bit}", f"band{bit}", levels, starts))
+    for segment in range(common.SEGMENTS):
+        levels = [f"{common.segment_levels(band, vdd)[f'seg{segment}']:g}" for band, _ in settings]
+        lines.append(setting_pwl(f"seg{segment}", f"seg{segment}", levels, starts))
 
     lines += ["", "* bias, ring and the pump's diode as iref load",
-              "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+              "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
               "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-              f"Xring vbn vbp band3 band2 band1 band0 {phases} vdd vss ring"]
+              f"Xring vbn {common.segment_nets()} {phases} vdd vss ring"]
     lines += ["", "* tap loads"]
     if loaded:
         points = " ".join(f"p{j}" for j in range(2 * PHASES))

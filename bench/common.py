@@ -257,6 +257,27 @@ def main(modes):
 # the same edges to 0.1 ps and took 20 to 25 % less CPU
 OPTIONS = ".options method=trap klu"
 
+# the ring's bank: band b switches segments 0 to b - 1 in, so band 0 is the fastest
+SEGMENTS = 15
+
+
+def segment_nets():
+    """The ring's segment ports in subcircuit order, seg14 first."""
+    return " ".join(f"seg{k}" for k in range(SEGMENTS - 1, -1, -1))
+
+
+def segment_levels(band, vdd):
+    """Each segment's level (V) for a band, as the controller's band_decode drives it."""
+    if not 0 <= band <= SEGMENTS:
+        raise BenchError(f"band {band} is outside 0 to {SEGMENTS}")
+    return {f"seg{k}": (vdd if band > k else 0.0) for k in range(SEGMENTS)}
+
+
+def segment_sources(band, vdd):
+    """DC sources that hold the segments at a band."""
+    return [f"Vseg{k} seg{k} 0 {level:g}" for k, level in
+            ((int(name[3:]), level) for name, level in segment_levels(band, vdd).items())]
+
 # a reference or control driver of plain devices; a kit cell's parasitic network collapses the time step
 # at a driven edge when the run starts without an operating point
 BENCH_INVERTER = """.subckt bench_inverter a y vdd vss

@@ -114,7 +114,7 @@ def _edges(edges, name):
 
 def loop_deck(where, run_folder, fit, icp_code):
     header = common.header(where, run_folder)
-    cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias", "ring_stage"])
+    cells = common.netlist(run_folder, ["pfd", "cp", "lf", "bias", "ring_stage", "ring_rails"])
     f0, f1, f2, f3 = fit["coefficients"]
     period = 1 / REF_HZ
 
@@ -159,7 +159,7 @@ vrst_n rst_n 0 {{vdd}}
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 vdd vss vss vss vref_lo vref_mid vref_hi vdd vss cp
 xlf vctrl vzero vss lf
-xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
+xbias vdd vss vdd vdd vctrl iref vbn vref_lo vref_mid vref_hi bias
 nring vctrl ring vdd vss ring_model
 
 * the divider: the ring's edges through a bridge, divided by N in XSPICE, and back to the detector through a
@@ -173,9 +173,8 @@ afb [fb_digital] [fb_ramp] fb_bridge
 rfb fb_ramp fb {{4k*rscale}}
 cfb fb vss {{1f*cscale+0.15f*wire}}
 
-* the five ring stages as load on the starve gates, held still with every bank switch on
-* because an open switch leaves its bank node floating and the operating point fails
-xstarve_load vss vdd load_p load_n vbn vbp vdd vdd vdd vdd vdd vss ring_stage m=5
+* the ring's rails as load on vbn
+xrails_load vbn load_p load_n vdd vss ring_rails
 
 * the detector's flops and their set gate form a loop that the operating point left half-way when its outputs were
 * forced and gmin stepping failed (with the controller in the deck), so its outputs are only guided to the reset state

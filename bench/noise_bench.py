@@ -242,7 +242,7 @@ def nodesets(values):
 # decks
 
 def ring_cells(run_folder):
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     return netlist, kit
 
@@ -308,9 +308,9 @@ def ring_lines(where, run_folder, band, vlock, level):
     lines = [f".include {common.header(where, run_folder)}", f".include {netlist}", kit,
              f".include {common.ROOT / 'spice' / 'ring.sp'}",
              "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vlock:.6g} ac 0"]
-    lines += [f"Vband{bit} band{bit} 0 {where.vdd if band >> bit & 1 else 0:g}" for bit in range(4)]
+    lines += common.segment_sources(band, where.vdd)
     lines += ["Vring_supply vdd_ring 0 {vdd}", "Vring_ground vss_ring 0 0",
-              f"Xring vbn vbp band3 band2 band1 band0 {phases} vdd_ring vss_ring ring"]
+              f"Xring vbn {common.segment_nets()} {phases} vdd_ring vss_ring ring"]
     lines += [f"Vhold{i} ph{i} 0 dc {level[i]:.6g} ac {1 if i == 0 else 0}" for i in range(PHASES)]
 
     # sensed currents as voltages: ph0's holder, and the mean of the ring's supply and ground currents
@@ -326,7 +326,7 @@ def bias_noise_deck(where, run_folder, vlock, weights):
     netlist = common.netlist(run_folder, ["bias"])
     return "\n".join(["bias noise", f".include {common.header(where, run_folder)}", f".include {netlist}",
                       "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vlock:.6g} ac 1",
-                      "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+                      "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
                       "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
                       f"Ebn from_vbn 0 vbn 0 {weights[0]:.6g}", f"Ebp ring_current from_vbn vbp 0 {weights[1]:.6g}",
                       ".options method=trap", ".control", "set filetype=ascii",
@@ -353,7 +353,7 @@ def pump_deck(where, run_folder, vlock, code):
              "Vup up_source 0 {vdd}", "Rup up_source up 1k", "Vupb upb_source 0 0", "Rupb upb_source upb 1k",
              "Vdn dn_source 0 {vdd}", "Rdn dn_source dn 1k", "Vdnb dnb_source 0 0", "Rdnb dnb_source dnb 1k",
              f"Vhold vctrl 0 dc {vlock:.6g} ac 1", "Hpump pump_current 0 Vhold 1",
-             "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             "Xbias vdd vss vdd vdd vctrl iref vbn vref_lo vref_mid vref_hi bias",
              characterise.instance("cp", "cp", ports, nets),
              ".options method=trap abstol=1e-10 gmin=1e-10 itl1=1000",
              ".control", "set filetype=ascii", f"noise v(pump_current) vhold {NOISE_SWEEP} 1", "setplot noise1",
@@ -395,7 +395,7 @@ def detector_deck(where, run_folder, vlock, code):
     lines = ["detector noise", f".include {common.header(where, run_folder)}", f".include {cells}",
              detector_cell(cells), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              f"Vhold vctrl 0 dc {vlock:.6g} ac 1", "Hpump pump_current 0 Vhold 1",
-             "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+             "Xbias vdd vss vdd vdd vctrl iref vbn vref_lo vref_mid vref_hi bias",
              f"Xpfd {' '.join(pfd_nets[port] for port in pfd_ports)} vdd vss pfd_on",
              characterise.instance("cp", "cp", ports, nets),
              # the operating point took 11 CPU s with the shunt and 15 s without it at tt (by hand)

@@ -18,7 +18,7 @@ WARMUP = 3e-9
 
 def deck(where, run_folder, ring=None):
     """Taps from kit inverters at 5 GHz, or from the ring itself at (band, vctrl) when ring is given."""
-    cells = common.netlist(run_folder, ["interp"] if ring is None else ["bias", "ring_stage", "interp"])
+    cells = common.netlist(run_folder, ["interp"] if ring is None else ["bias", "ring_stage", "ring_rails", "interp"])
     taps = " ".join(f"ph{i}" for i in range(10))
     outputs = " ".join(f"p{j}" for j in range(20))
     lines = ["phase generator check", f".include {common.header(where, run_folder)}", f".include {cells}",
@@ -35,14 +35,13 @@ def deck(where, run_folder, ring=None):
         stop, options = (CYCLES + 1) * PERIOD, ""
     else:
         band, vctrl = ring
-        bits = " ".join(f"band{k}" for k in range(3, -1, -1))
         lines += [f".include {common.ROOT / 'spice' / 'ring.sp'}", "Vdd vdd 0 pwl(0 0 200p {vdd})", "Vss vss 0 0",
                   "Ven en 0 {vdd}", f"Vctrl vctrl 0 {vctrl:g}",
-                  "Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+                  "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
                   "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-                  f"Xring vbn vbp {bits} {taps} vdd vss ring", ".ic v(ph0)=0 v(ph5)=0.3",
+                  f"Xring vbn {common.segment_nets()} {taps} vdd vss ring", ".ic v(ph0)=0 v(ph5)=0.3",
                   characterise.filter_start(where, run_folder)]
-        lines += [f"Vband{k} band{k} 0 {{{band >> k & 1}*vdd}}" for k in range(4)]
+        lines += common.segment_sources(band, where.vdd)
         stop, options = WARMUP + CYCLES * PERIOD * 1.5, " uic"
 
     # the mux inputs, taken as one kit inverter a phase

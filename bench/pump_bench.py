@@ -275,7 +275,7 @@ def deck(where, run_folder, stimulus, holds, stop, code, step, saves, edges=((),
         "Xpfd ref fb up upb dn dnb vdd vss pfd",
         f"Xcp up upb dn dnb vctrl vzero iref {bits} en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss cp",
         "Xlf vctrl vzero vss lf" if filter_load else "",
-        "Xbias vdd vss vdd vdd vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+        "Xbias vdd vss vdd vdd vctrl iref vbn vref_lo vref_mid vref_hi bias",
     ]
     if isinstance(code, int):
         lines += [f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in zip(bits.split(), code_bits(code))]

@@ -76,14 +76,14 @@ def taps(vdd):
 
 def plan(vdd):
     """Settings in run order: every band at the window's bottom, at vref_lo, at vref_hi and at the window's top,
-    each sweep in Gray order (one bank bit switches at a time) and the next one back, then the gain bands at the
+    each sweep in band order (one bank segment switches at a time) and the next one back, then the gain bands at the
     middle of the taps. The control steps only between sweeps."""
     low, top = characterise.window(vdd)
     ref_low, ref_high = taps(vdd)
-    gray = [band ^ (band >> 1) for band in range(BANDS)]
+    bands = list(range(BANDS))
     settings = []
     for index, vctrl in enumerate((low, ref_low, ref_high, top)):
-        settings += [(band, vctrl) for band in (gray if index % 2 == 0 else gray[::-1])]
+        settings += [(band, vctrl) for band in (bands if index % 2 == 0 else bands[::-1])]
     middle = gain_points(vdd)[1:-1]
     settings += [(band, v) for band in GAIN_BANDS for v in middle]
     return settings

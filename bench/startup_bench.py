@@ -59,16 +59,16 @@ def deck(header, cells, bench_cells, stop, wave):
              "* fast high: the sequencer's start wait bypasses the fixed share's gate filter",
              f"vfast fast_source vss 0",
              f"xfast vss vdd fast_source fast {DRIVER}"]
-    for bit in (3, 2, 1, 0):
-        level = "0" if BAND >> bit & 1 else "vdd"
-        lines += [f"vband{bit} band_source{bit} vss {level}", f"xband{bit} vss vdd band_source{bit} band{bit} {DRIVER}"]
+    for name, level in common.segment_levels(BAND, 1.0).items():
+        source = "0" if level else "vdd"
+        lines += [f"v{name} {name}_source vss {source}", f"x{name} vss vdd {name}_source {name} {DRIVER}"]
     for bit in (4, 3, 2, 1, 0):
         level = "0" if N >> bit & 1 else "vdd"
         lines += [f"vn{bit} n_source{bit} vss {level}", f"xn{bit} vss vdd n_source{bit} n{bit} {DRIVER}",
                   f"xptr{bit} vss vdd vdd ptr{bit} {DRIVER}"]
-    lines += ["xbias vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+    lines += ["xbias vdd vss en fast vctrl iref vbn vref_lo vref_mid vref_hi bias",
               "nref iref iref vss vss nmos_lvt l=20n nfin=8",
-              f"xring vbn vbp band3 band2 band1 band0 {taps} vdd vss ring",
+              f"xring vbn {common.segment_nets()} {taps} vdd vss ring",
               f"xphases {taps} {phases} vdd vss phases",
               f"xmux {phases} ptr4 ptr3 ptr2 ptr1 ptr0 load rst clk_div vdd vss mux",
               "xdiv clk_div n4 n3 n2 n1 n0 rst fb load vdd vss div",
@@ -86,7 +86,7 @@ def run():
         if not path.exists():
             raise common.BenchError(f"{path} is missing: the start-up bench needs the ring, phases and mux levels")
     header = common.header(where, run_folder)
-    cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "mux_slice", "mux_tree", "mux_control", "div"])
+    cells = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp", "mux_slice", "mux_tree", "mux_control", "div"])
     bench_cells = common.kit_cells([DRIVER], run_folder, cells)
     # the first fb edge comes about 0.6 ns after release (sign-off run of commit 050ce48, every point), so three
     # quarters of a period's margin still leaves the last whole period about 1 ns inside the run at ss wire 2

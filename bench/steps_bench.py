@@ -31,16 +31,16 @@ SETTLED = 1e-3
 SENSITIVITY_RETUNES = 3
 SENSITIVITY_SETTLE = 2.5e-9
 SENSITIVITY_RETUNE_SETTLE = 1.5e-9
-DRIVEN = {"vdd", "vss", "en", "vctrl", "band0", "band1", "band2", "band3"}
+DRIVEN = {"vdd", "vss", "en", "vctrl", *(f"seg{k}" for k in range(common.SEGMENTS))}
 FIXED_GATE = "xbias.fixed_gate"
 
 
 def top_lines():
     taps = " ".join(f"ph{i}" for i in range(TAPS))
     outputs = " ".join(f"p{j}" for j in range(PHASES))
-    return ["Xbias vdd vss en vss vctrl iref vbn vbp vref_lo vref_mid vref_hi bias",
+    return ["Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
             "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-            f"Xring vbn vbp band3 band2 band1 band0 {taps} vdd vss ring",
+            f"Xring vbn {common.segment_nets()} {taps} vdd vss ring",
             f"Xphases {taps} {outputs} vdd vss phases",
             *[f"Xmux_input{j} p{j} vdd vss mux_input_load" for j in range(PHASES)]]
 
@@ -51,7 +51,7 @@ def bias_top():
 
 def flattener(run_folder):
     """The deck's cells read once: leaf netlists, the kit's clock buffer, ring, phases and the mux input load."""
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     paths = [netlist, common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"]
     if kit:
@@ -143,7 +143,7 @@ def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None)
     supply = f"Vdd vdd 0 pwl(0 0 200p {vdd})" if starts is None else "Vdd vdd 0 {vdd}"
     lines = [f"steps bench {name}", f".include {common.header(where, run_folder)}", f".include {cells}",
              supply, "Vss vss 0 0", "Ven en vss {vdd}", f"Vctrl vctrl 0 {vctrl:.9g}"]
-    lines += [f"Vband{bit} band{bit} 0 {vdd if band >> bit & 1 else 0:g}" for bit in range(4)]
+    lines += common.segment_sources(band, vdd)
     lines += [".ic v(ph0)=0 v(ph5)=0.3"] if starts is None else []
     lines += starts or []
     lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g} uic", ".control", "run",

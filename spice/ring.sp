@@ -1,11 +1,14 @@
-.subckt ring vbn vbp band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd vss
+.subckt ring vbn seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd vss
+
+* one pair of rails for the five stages
+Xrails vbn vps vns vdd vss ring_rails
 
 * stage k gives ph[k] and ph[k+5]; ph[i+1] lags ph[i] by a tenth of a period
-Xstage0 ph9 ph4 ph0 ph5 vbn vbp band3 band2 band1 band0 vdd vss ring_stage
-Xstage1 ph5 ph0 ph6 ph1 vbn vbp band3 band2 band1 band0 vdd vss ring_stage
-Xstage2 ph1 ph6 ph2 ph7 vbn vbp band3 band2 band1 band0 vdd vss ring_stage
-Xstage3 ph7 ph2 ph8 ph3 vbn vbp band3 band2 band1 band0 vdd vss ring_stage
-Xstage4 ph3 ph8 ph4 ph9 vbn vbp band3 band2 band1 band0 vdd vss ring_stage
+Xstage0 ph9 ph4 ph0 ph5 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vps vns vdd vss ring_stage
+Xstage1 ph5 ph0 ph6 ph1 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vps vns vdd vss ring_stage
+Xstage2 ph1 ph6 ph2 ph7 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vps vns vdd vss ring_stage
+Xstage3 ph7 ph2 ph8 ph3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vps vns vdd vss ring_stage
+Xstage4 ph3 ph8 ph4 ph9 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vps vns vdd vss ring_stage
 
 * serializer clock buffers
 Xbuffer0 vss vdd ph0 clock0 INVx2_ASAP7_75t_L

@@ -109,11 +109,6 @@ C {lab_pin.sym} 1320 370 0 1 {name=l73 lab=start}
 C {lab_pin.sym} 1280 400 0 0 {name=l74 lab=en}
 C {lab_pin.sym} 1320 430 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 1320 400 0 1 {name=l76 lab=vdd}
-C {pfet_lvt.sym} 1560 400 0 0 {name=Nen_vbp l=20n nfin=25}
-C {lab_pin.sym} 1580 370 0 1 {name=l77 lab=vbp}
-C {lab_pin.sym} 1540 400 0 0 {name=l78 lab=en}
-C {lab_pin.sym} 1580 430 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} 1580 400 0 1 {name=l80 lab=vdd}
 C {nfet_lvt.sym} 1820 400 0 0 {name=Nen_vbn l=20n nfin=25}
 C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=vbn}
 C {lab_pin.sym} 1800 400 0 0 {name=l82 lab=en_b}
@@ -171,16 +166,6 @@ C {lab_pin.sym} 240 800 0 0 {name=l118 lab=vbn}
 C {lab_pin.sym} 280 830 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 280 800 0 1 {name=l120 lab=vss}
 T {nfin=600: the five stages' starve devices, so the ring mirrors this branch 1 to 1; at 2 to 5 it gave the largest bias term (1.87 ps of 4.13 at tt wire 1, noise bench)} 240 845 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 520 800 0 0 {name=Nvbp_sink l=40n nfin=600}
-C {lab_pin.sym} 540 770 0 1 {name=l121 lab=vbp}
-C {lab_pin.sym} 500 800 0 0 {name=l122 lab=vbn}
-C {lab_pin.sym} 540 830 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 540 800 0 1 {name=l124 lab=vss}
-C {pfet_lvt.sym} 780 800 0 0 {name=Nvbp_diode l=40n nfin=600}
-C {lab_pin.sym} 800 770 0 1 {name=l125 lab=vbp}
-C {lab_pin.sym} 760 800 0 0 {name=l126 lab=vbp}
-C {lab_pin.sym} 800 830 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 800 800 0 1 {name=l128 lab=vdd}
 C {capa.sym} 1040 800 0 0 {name=Cwire_sense value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1040 770 0 0 {name=l129 lab=sense}
 C {lab_pin.sym} 1040 830 0 0 {name=l130 lab=vss}
@@ -245,7 +230,6 @@ C {lab_pin.sym} 520 1230 0 0 {name=l_Cwire_pfixed_b lab=vss}
 T {nfin=80: forty times Nmirror, so pbias and iref stay at Iunit} 1280 45 0 0 0.2 0.2 {}
 T {nfin=10: holds the gate low against the larger amplifier while disabled} 1020 445 0 0 0.2 0.2 {}
 T {l=80n nfin=400, all four V-to-I mirrors: twice the first cut's length for flicker; at 100 fins vsub sat at 0.34 V at ss 125 C and left Nvtoi_p in triode at the window's bottom (half the mid-window slope at 0.18 V), at 400 fins 0.79 of it} 760 645 0 0 0.2 0.2 {}
-T {nfin=600, vbp sink and diode: the same size as the vbn diode, so the p starve devices mirror it 1 to 1 as well} 500 845 0 0 0.2 0.2 {}
 C {res.sym} 0 1350 0 0 {name=Rfilter value="\{2Meg*rscale\}" m=1}
 C {lab_pin.sym} 0 1320 0 0 {name=l_Rfilter_a lab=pfixed}
 C {lab_pin.sym} 0 1380 0 0 {name=l_Rfilter_b lab=fixed_gate}
@@ -289,7 +273,6 @@ C {ipin.sym} 240 1500 0 0 {name=p4 lab=fast}
 C {ipin.sym} 320 1500 0 0 {name=p5 lab=vctrl}
 C {opin.sym} 400 1500 0 0 {name=p6 lab=iref}
 C {opin.sym} 480 1500 0 0 {name=p7 lab=vbn}
-C {opin.sym} 560 1500 0 0 {name=p8 lab=vbp}
 C {opin.sym} 640 1500 0 0 {name=p9 lab=vref_lo}
 C {opin.sym} 720 1500 0 0 {name=p10 lab=vref_mid}
 C {opin.sym} 800 1500 0 0 {name=p11 lab=vref_hi}
