@@ -30,6 +30,8 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
 # With the start at 4 ns, 12 kicks gave the ring -86.43 dBc/Hz at 1 MHz and 20 kicks -86.37 dBc/Hz at tt wire 1 (by
 # hand; with the start at 2 ns the same two counts had differed by 5 dB); 20 is the plan's least count
 KICKS = 20
+KICKED_NODES = ["ph0"]
+TAP_NODE = "ph0"
 KICK_SPACING = 3
 SETTLE_CYCLES = 2
 KICK_CHARGE = 0.1e-15
@@ -38,11 +40,16 @@ QUIET_START = 4e-9
 QUIET_CYCLES = 4
 STEP = 1e-12
 
-# held cycle points for .noise, and its frequencies; the top one stands for the white floor. By hand at tt wire 1 the
-# even 8 of 16 points read the ring 0.65 dB below all 16 at 1 MHz and the odd 8 0.6 dB above, and a point's deck takes
-# about 0.3 CPU s, so 16 are held
+# held cycle points for .noise. By hand at tt wire 1 the even 8 of 16 points read the ring 0.65 dB below all 16 at
+# 1 MHz and the odd 8 0.6 dB above, and a point's deck takes about 0.3 CPU s, so 16 are held
 HELD_POINTS = 16
+
+# the low sweep gives flicker and the white floor from a + b / f fitted up to FIT_TOP, the harmonic points the
+# white noise that the ISF's harmonics 1 to HARMONICS take. The noise into a held tap rises about 1.7 times from
+# 1 GHz to 5 GHz, so a floor read at the sweep's top misses most of what the fundamental converts
 NOISE_SWEEP = "dec 2 1e3 1e9"
+FIT_TOP = 100e6
+HARMONICS = 4
 ISF_NODES = PHASES
 BENCH_DEVICES = {"npump_diode"}
 HELD_NODES = re.compile(r"(?i)^xring\.\S+$")
@@ -202,26 +209,104 @@ def group(path):
     return "ring"
 
 
-def white_and_flicker(spectrum):
-    """The floor at the sweep's top frequency, and what lies above it at each frequency."""
-    spectrum = np.asarray(spectrum, float)
-    white = spectrum[..., -1]
-    return white, np.maximum(spectrum - white[..., None], 0.0)
+def flicker_fit(f, spectrum, top=FIT_TOP):
+    """White floor a and flicker b of a + b / f fitted to each held point's spectrum at f <= top, as least squares of
+    the error relative to the spectrum so that every decade counts alike, with a and b kept non-negative."""
+    f, spectrum = np.asarray(f, float), np.asarray(spectrum, float)
+    below = f <= top
+    if f.ndim != 1 or spectrum.shape[-1:] != f.shape or np.count_nonzero(below) < 3:
+        raise measure.MeasureError("the flicker fit needs a spectrum at three frequencies or more below its top")
+    if not np.all(np.isfinite(spectrum)) or np.any(spectrum < 0):
+        raise measure.MeasureError("a spectrum for the flicker fit is negative or not finite")
+    rows = spectrum.reshape(-1, f.size)[:, below]
+    floors, flickers = [], []
+    for values in rows:
+        if not np.any(values > 0):
+            floors.append(0.0)
+            flickers.append(0.0)
+            continue
+        weights = 1 / np.maximum(values, values.max() * 1e-12)
+        design = np.column_stack((weights, weights / f[below]))
+        target = np.ones(values.size)
+
+        # either term alone, or both where that fits better than rounding, without a negative term
+        best = None
+        for columns in ([0], [1], [0, 1]):
+            solution, *_ = np.linalg.lstsq(design[:, columns], target, rcond=None)
+            if np.any(solution < 0):
+                continue
+            residual = float(np.sum((design[:, columns] @ solution - target) ** 2))
+            terms = np.zeros(2)
+            terms[columns] = solution
+            if best is None or residual < best[0] - 1e-12 * values.size:
+                best = (residual, terms)
+        floors.append(best[1][0])
+        flickers.append(best[1][1])
+    shape = spectrum.shape[:-1]
+    return np.reshape(floors, shape), np.reshape(flickers, shape)
 
 
-def ring_terms(gamma, spectra):
-    """White and flicker terms of one node's injected noise (A^2/Hz) weighted by the ISF: sum over devices of
-    mean(Gamma^2 i_w^2) and of mean(Gamma i_f)^2 at each frequency, the devices' own noise modulation included.
-    spectra[d] holds a device's spectrum at each held point (points x frequencies)."""
+def harmonic_white(gamma, floor, harmonics):
+    """White term of one device by harmonic n of the cycle, n = 0 to half the held points: w_n |C_n|^2, where C_n is
+    the n-th Fourier coefficient of Gamma(x) sqrt(S(x, n f0)) over the held points x, w_n is 1 at n = 0 and at the
+    grid's Nyquist harmonic and 2 between (c_n^2 / 2 in cosine amplitudes), S at n = 0 is the fitted floor and S above
+    the last harmonic is held at the last. A spectrum flat in frequency gives mean(Gamma^2 S) exactly, by Parseval."""
+    gamma, floor, harmonics = np.asarray(gamma, float), np.asarray(floor, float), np.asarray(harmonics, float)
+    if gamma.ndim != 1 or floor.shape != gamma.shape or harmonics.ndim != 2 or harmonics.shape[0] != gamma.size:
+        raise measure.MeasureError("one held point's floor and harmonic spectrum for each ISF sample")
+    if harmonics.shape[1] < 1 or not (np.all(np.isfinite(harmonics)) and np.all(np.isfinite(floor))):
+        raise measure.MeasureError("a harmonic spectrum is missing or not finite")
+    if np.any(harmonics < 0) or np.any(floor < 0):
+        raise measure.MeasureError("a noise spectrum can't be negative")
+    points = gamma.size
+    terms = np.zeros(points // 2 + 1)
+    for n in range(terms.size):
+        spectrum = floor if n == 0 else harmonics[:, min(n, harmonics.shape[1]) - 1]
+        coefficient = np.fft.rfft(gamma * np.sqrt(spectrum))[n] / points
+        weight = 1.0 if n == 0 or 2 * n == points else 2.0
+        terms[n] = weight * abs(coefficient) ** 2
+    return terms
+
+
+def ring_terms(gamma, f, spectra, harmonics):
+    """White term by harmonic (A^2/Hz, summed over devices) and flicker term at each f of one node's injected noise
+    weighted by the ISF. spectra[d] holds a device's low-frequency spectrum at each held point (points x f) and
+    harmonics[d] its spectrum at f0, 2 f0, ... (points x harmonics). Flicker is mean(Gamma sqrt(b / f))^2 with b
+    from the fit of a + b / f, the devices' own noise modulation included."""
     gamma = np.asarray(gamma, float)
-    white_term, flicker_term = 0.0, 0.0
-    for spectrum in spectra:
-        white, flicker = white_and_flicker(np.asarray(spectrum, float))
-        if white.shape != gamma.shape:
+    f = np.asarray(f, float)
+    if len(spectra) != len(harmonics) or not spectra:
+        raise measure.MeasureError("each device needs its low-frequency and its harmonic spectrum")
+    white_terms, flicker_term = 0.0, 0.0
+    for spectrum, harmonic in zip(spectra, harmonics):
+        spectrum = np.asarray(spectrum, float)
+        if spectrum.shape != (gamma.size, f.size):
             raise measure.MeasureError("one held point's spectrum for each ISF sample")
-        white_term = white_term + float(np.mean(gamma ** 2 * white))
-        flicker_term = flicker_term + np.mean(gamma[:, None] * np.sqrt(flicker), axis=0) ** 2
-    return white_term, flicker_term
+        floor, flicker = flicker_fit(f, spectrum)
+        white_terms = white_terms + harmonic_white(gamma, floor, harmonic)
+        flicker_term = flicker_term + np.mean(gamma * np.sqrt(flicker)) ** 2 / f
+    return white_terms, flicker_term
+
+
+def floor_white(gamma, f, spectra, at):
+    """White term with each device's floor read from the low sweep at frequency at, the sum over devices of
+    mean(Gamma^2 S(at)), for comparison with the harmonics."""
+    f, gamma = np.asarray(f, float), np.asarray(gamma, float)
+    index = int(np.argmin(np.abs(np.log(f / at))))
+    if abs(f[index] / at - 1) > 0.01:
+        raise measure.MeasureError(f"the low sweep has no point at {at:g} Hz")
+    return float(sum(np.mean(gamma ** 2 * np.asarray(spectrum, float)[:, index]) for spectrum in spectra))
+
+
+def harmonic_spectra(raw, f0, count=HARMONICS):
+    """Each device's output noise power at f0, 2 f0, ... count f0 from a held deck's second noise plot."""
+    f, devices = device_spectra(raw)
+    expected = f0 * np.arange(1, count + 1)
+    if f.shape != expected.shape or not np.allclose(f, expected, rtol=1e-6, atol=0):
+        raise measure.MeasureError(f"the harmonic noise plot is not at {count} multiples of {f0 / 1e9:.4g} GHz")
+    if any(not np.all(np.isfinite(values)) for values in devices.values()):
+        raise measure.MeasureError("a harmonic noise value is not finite")
+    return devices
 
 
 def tap_levels(values):
@@ -247,15 +332,32 @@ def ring_cells(run_folder):
     return netlist, kit
 
 
-def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
-    """The ring bench's deck at one setting, with charge kicks on ph0, the jitter time step, the ring on its own
-    supply, and its state saved at each held moment."""
+def kick_schedule(first, period, count=KICKS, nodes=KICKED_NODES):
+    """Times, charges and nodes of the kicks: count on each node in turn, one every KICK_SPACING cycles, each 1 /
+    count of a cycle later in phase than the one before, their charge alternating in sign."""
+    if count < 2 or not nodes:
+        raise common.BenchError("the kicks need two or more a node and a node to kick")
+    index = np.arange(count * len(nodes))
+    times = first + period * (KICK_SPACING * index + (index % count) / count)
+    return times, KICK_CHARGE * (-1.0) ** index, [nodes[i // count] for i in index]
+
+
+def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nodes=None):
+    """The ring bench's deck at one setting, with charge kicks on their nodes (every one on the first kicked node
+    unless nodes are given), the jitter time step, the ring on its own supply, and its state saved at each held
+    moment."""
     text, _ = characterise.ring_deck(where, run_folder, [(band, vlock)], "isf")
-    points = ["0 0"]
-    for kick, charge in zip(kicks, charges):
-        height = charge / (KICK_WIDTH / 2)
-        points += [f"{kick:.6g} 0", f"{kick + KICK_WIDTH / 2:.6g} {height:.6g}", f"{kick + KICK_WIDTH:.6g} 0"]
-    source = f"Ikick 0 ph0 pwl({' '.join(points)})\n"
+    nodes = list(nodes) if nodes is not None else [KICKED_NODES[0]] * len(kicks)
+    if len(nodes) != len(kicks):
+        raise common.BenchError("one node for each kick")
+    source = ""
+    for node in dict.fromkeys(nodes):
+        points = ["0 0"]
+        for kick, charge, kicked in zip(kicks, charges, nodes):
+            if kicked == node:
+                height = charge / (KICK_WIDTH / 2)
+                points += [f"{kick:.6g} 0", f"{kick + KICK_WIDTH / 2:.6g} {height:.6g}", f"{kick + KICK_WIDTH:.6g} 0"]
+        source += f"Ikick_{node} 0 {node} pwl({' '.join(points)})\n"
     text, count = re.subn(r"(?m)^\.tran .*$", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", text)
     text, supplies = re.subn(r"(?m)^(Xring .*) vdd vss ring$", r"\1 vdd_ring vss ring\nVring_supply vdd vdd_ring 0",
                              text)
@@ -272,10 +374,11 @@ def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
     return text.replace("\n.ic ", "\n" + source + ".ic ", 1)
 
 
-def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, gains=False):
+def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, f0, gains=False):
     """The ring at DC with every tap held at its level of one cycle point, vbn and vbp held at the bias cell's own
-    levels: .noise of the current into ph0's holder, and with gains those of the ring's supply current from vbn and
-    vbp. Every node inside starts from the kick transient's own state at that moment.
+    levels: .noise of the current into ph0's holder over the low sweep (raw) and at f0 to HARMONICS f0 (raw with
+    _harmonics before its suffix), and with gains those of the ring's supply current from vbn and vbp. Every node
+    inside starts from the kick transient's own state at that moment.
 
     The tap loads are left out: they reach a held tap only through their gates. By hand at tt wire 1, one held point
     with the ring bench's interpolators and mux inputs on the taps gave them 1.2e-5 of the noise into ph0's holder at
@@ -288,12 +391,18 @@ def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, ga
     # 1e9 ohm it converges directly in 0.3 s, and by hand at tt wire 1 the noise into ph0's holder moved less than
     # 2e-5 from that with 1e10 ohm
     lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii",
-              f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}"]
+              f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}",
+              f"noise v(node_current) vhold0 lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1", "setplot noise3",
+              f"write {harmonic_raw(raw)}"]
     if gains:
         lines += ["alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3",
                   "let from_vbn = real(v(ring_current))", "print from_vbn", "alter vbn acmag=0", "alter vbp acmag=1",
                   "ac lin 1 1e3 1e3", "let from_vbp = real(v(ring_current))", "print from_vbp"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def harmonic_raw(raw):
+    return re.sub(r"\.raw$", "", raw) + "_harmonics.raw"
 
 
 def held_variants(text):
@@ -451,17 +560,20 @@ def run():
     loop = linear.open_loop(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2)
     cpu = {"lock": common.cpu_seconds()}
 
-    # charge kicks on ph0 at the lock point, the ring's state saved at the held moments of a quiet cycle
+    # charge kicks at the lock point, the ring's state saved at the held moments of a quiet cycle
+    unweighted = [node for node in KICKED_NODES if node != TAP_NODE]
+    if unweighted or TAP_NODE not in KICKED_NODES:
+        raise common.BenchError(f"kicked nodes {KICKED_NODES}: only the tap {TAP_NODE} has its noise weighted")
     period = 1 / TARGET
     first = QUIET_START + QUIET_CYCLES * period
-    kicks = first + period * (KICK_SPACING * np.arange(KICKS) + np.arange(KICKS) / KICKS)
-    charges = KICK_CHARGE * (-1.0) ** np.arange(KICKS)
+    kicks, charges, kicked = kick_schedule(first, period, int(common.option("--kicks") or KICKS))
     stop = kicks[-1] + (KICK_SPACING + 0.5) * period
     points = int(common.option("--held-points") or HELD_POINTS)
     moments = first - 2 * period + period * np.arange(points) / points
     for old in [*run_folder.glob("state*.ic"), *run_folder.glob("held*.raw")]:
         old.unlink()
-    common.ngspice(kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments), run_folder, "isf")
+    common.ngspice(kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, kicked), run_folder,
+                   "isf")
     try:
         time, waves = measure.read_wrdata(run_folder / "isf.data", [f"ph{i}" for i in range(PHASES)] + ["ring"])
         edges = [measure.crossings(time, waves[f"ph{i}"], where.vdd / 2, "rise") for i in range(PHASES)]
@@ -480,36 +592,46 @@ def run():
     cpu["isf"] = common.cpu_seconds()
     start = quiet[0][-2]
     inside = (time >= start) & (time <= start + period)
-    swing = float(np.ptp(waves["ph0"][inside]))
+    swing = float(np.ptp(waves[TAP_NODE][inside]))
+    on_tap = np.array(kicked) == TAP_NODE
     try:
-        q_max = kick_capacitance(time, waves["ph0"], kicks[::2], KICK_CHARGE, period) * swing
+        q_max = kick_capacitance(time, waves[TAP_NODE], kicks[on_tap & (charges > 0)], KICK_CHARGE, period) * swing
         held_phases = moment_phases(edges[0], [moment for moment, _ in states], period)
-        gamma = isf_at(shifts, phases, period, charges, q_max, held_phases)
+        gamma = isf_at(shifts[on_tap], phases[on_tap], period, charges[on_tap], q_max, held_phases)
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
     # ring noise at the held moments, from the transient's own state there
     bias_nodes = characterise.bias_op(where, run_folder, vlock)
-    node_spectra = {}
+    node_spectra, node_harmonics = {}, {}
     for k, (_, values) in enumerate(states):
         try:
             level, starts = tap_levels(values), nodesets(values)
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
-        text = held_deck(where, run_folder, band, vlock, level, bias_nodes, starts, f"held{k}.raw", gains=k == 0)
+        text = held_deck(where, run_folder, band, vlock, level, bias_nodes, starts, f"held{k}.raw", measured,
+                         gains=k == 0)
         held_text, _ = characterise.converged(run_folder, f"held{k}", held_variants(text))
         if k == 0:
             weights = starve_weights(held_text)
         try:
             f_sweep, devices = device_spectra(read_raw(run_folder / f"held{k}.raw"))
+            harmonics = harmonic_spectra(read_raw(run_folder / harmonic_raw(f"held{k}.raw")), measured)
+            if set(harmonics) != set(devices):
+                raise measure.MeasureError("the harmonic noise plot names other devices than the low sweep")
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
         for name, spectrum in devices.items():
             if group(name) == "ring":
                 node_spectra.setdefault(name, []).append(spectrum)
+                node_harmonics.setdefault(name, []).append(harmonics[name])
     common.ngspice(bias_noise_deck(where, run_folder, vlock, weights), run_folder, "bias_noise")
     try:
-        white, flicker = ring_terms(gamma, [np.array(s) for s in node_spectra.values()])
+        names = sorted(node_spectra)
+        spectra = [np.array(node_spectra[name]) for name in names]
+        white_terms, flicker = ring_terms(gamma, f_sweep, spectra, [np.array(node_harmonics[name]) for name in names])
+        white = float(np.sum(white_terms))
+        white_1ghz = floor_white(gamma, f_sweep, spectra, 1e9)
         bias_raw = read_raw(run_folder / "bias.raw")
         f_bias, bias_devices = device_spectra(bias_raw)
         gain = (bias_raw["onoise_spectrum"] / bias_raw["inoise_spectrum"]) ** 2
@@ -559,7 +681,8 @@ def run():
     }
     total = sum(sources.values())
     gamma_rms, gamma_dc = noise.isf_moments(gamma)
-    result = {"jitter_ps": noise.jitter(f, total, TARGET) * 1e12}
+    result = {"jitter_ps": noise.jitter(f, total, TARGET) * 1e12,
+              "ring_fom_dbc": noise.figure_of_merit(float(np.interp(1e6, f, ring_free)), measured, ring_power)}
     for name, ssb in sources.items():
         result[f"jitter_{name}_ps"] = noise.jitter(f, ssb, TARGET) * 1e12
     bias_free = noise.vco_phase_noise(f, bias_psd, kvco)
@@ -567,7 +690,12 @@ def run():
         result[f"ring_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, ring_free)))
         result[f"bias_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, bias_free)))
     result["ring_power_mw"] = ring_power * 1e3
-    result["ring_fom_dbc"] = noise.figure_of_merit(float(np.interp(1e6, f, ring_free)), measured, ring_power)
+
+    # white term by harmonic of the cycle, as shares, and against the floor at the low sweep's top
+    for n in range(HARMONICS + 1):
+        result[f"white_h{n}"] = float(white_terms[n] / white)
+    result[f"white_above_h{HARMONICS}"] = float(np.sum(white_terms[HARMONICS + 1:]) / white)
+    result["white_ratio_1ghz"] = white / white_1ghz
     result["pump_driven_ratio"] = ratio
     result.update({
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,

@@ -81,21 +81,111 @@ def test_sinusoidal_isf_moments_and_phase_noise():
     assert flicker_only == pytest.approx(0.04 * 1e-22 / (8 * math.pi ** 2 * 1e-30 * 1e12))
 
 
-def test_ring_terms_of_steady_noise_match_the_moments():
-    gamma = 0.5 + np.sin(2 * math.pi * np.arange(8) / 8)
-    spectrum = np.tile([3e-24, 2e-24, 1e-24], (8, 1))
-    white, flicker = noise_bench.ring_terms(gamma, [spectrum])
-    rms, dc = noise.isf_moments(gamma)
-    assert white == pytest.approx(rms ** 2 * 1e-24)
-    assert flicker == pytest.approx(dc ** 2 * np.array([2e-24, 1e-24, 0.0]))
+SWEEP = np.logspace(3, 9, 13)
+F0 = 5e9
 
 
-def test_ring_terms_weight_the_noise_where_the_isf_is():
-    gamma = np.array([1.0, 1.0, 0.0, 0.0])
-    loud_early = np.array([[4.0], [4.0], [0.0], [0.0]]) * np.ones((1, 2))
-    loud_late = loud_early[::-1]
-    assert noise_bench.ring_terms(gamma, [loud_early])[0] == pytest.approx(2.0)
-    assert noise_bench.ring_terms(gamma, [loud_late])[0] == 0.0
+def harmonic_case(gamma, floor, harmonics, points=16):
+    """A device's low sweep (flat at floor up to 1 GHz) and harmonic spectra, the same at every held point."""
+    return np.tile(np.full(SWEEP.size, floor), (points, 1)), np.tile(harmonics, (points, 1))
+
+
+def test_white_at_harmonics_of_a_rising_spectrum():
+    # gamma = c0 + c1 cos + c2 cos 2: c0^2 S(0) + c1^2 / 2 S(f0) + c2^2 / 2 S(2 f0)
+    x = np.arange(16) / 16
+    gamma = 0.1 + 0.5 * np.cos(2 * math.pi * x + 0.3) + 0.2 * np.cos(4 * math.pi * x - 1.1)
+    rising = np.array([1.7, 2.0, 2.2, 2.4]) * 1e-24
+    spectrum, harmonics = harmonic_case(gamma, 1e-24, rising)
+    terms, flicker = noise_bench.ring_terms(gamma, SWEEP, [spectrum], [harmonics])
+    assert terms[:3] == pytest.approx([0.01e-24, 0.125 * 1.7e-24, 0.02 * 2.0e-24], rel=1e-9)
+    assert np.sum(terms) == pytest.approx(0.2625e-24, rel=1e-9)
+    assert flicker == pytest.approx(np.zeros(SWEEP.size), abs=1e-40)
+
+    # the floor at 1 GHz reads mean(gamma^2) S(1 GHz), 0.155e-24, and harmonics swapped read otherwise
+    assert noise_bench.floor_white(gamma, SWEEP, [spectrum], 1e9) == pytest.approx(0.155e-24, rel=1e-9)
+    swapped = rising[[1, 0, 2, 3]]
+    terms, _ = noise_bench.ring_terms(gamma, SWEEP, [spectrum], [np.tile(swapped, (16, 1))])
+    assert np.sum(terms) == pytest.approx((0.01 + 0.125 * 2.0 + 0.02 * 1.7) * 1e-24, rel=1e-9)
+
+
+def test_white_at_harmonics_of_a_modulated_source():
+    # gamma = cos, noise amplitude 1 + cos / 2 over the cycle: the product 1/4 + cos + cos 2 / 4 takes the
+    # spectrum at 0, f0 and 2 f0 with weights 1/16, 1/2 and 1/32
+    x = np.arange(16) / 16
+    gamma = np.cos(2 * math.pi * x)
+    power = (1 + 0.5 * np.cos(2 * math.pi * x)) ** 2
+    floor = power * 1e-24
+    harmonics = power[:, None] * np.array([2.0, 3.0, 4.0, 5.0]) * 1e-24
+    terms = noise_bench.harmonic_white(gamma, floor, harmonics)
+    assert terms[:3] == pytest.approx([1e-24 / 16, 1e-24, 3e-24 / 32], rel=1e-9)
+    assert np.sum(terms) == pytest.approx(1.15625e-24, rel=1e-9)
+    assert noise_bench.harmonic_white(-gamma, floor, harmonics) == pytest.approx(terms, rel=1e-12)
+
+
+def test_white_above_the_last_harmonic_takes_its_spectrum():
+    x = np.arange(16) / 16
+    gamma = np.cos(2 * math.pi * 6 * x) + 0.5 * np.cos(2 * math.pi * 8 * x)
+    terms = noise_bench.harmonic_white(gamma, np.full(16, 1e-24), np.tile([2e-24, 3e-24, 4e-24, 5e-24], (16, 1)))
+    assert terms[6] == pytest.approx(0.5 * 5e-24) and terms[8] == pytest.approx(0.25 * 5e-24)
+    assert np.sum(terms) == pytest.approx(0.75 * 5e-24)
+
+
+def test_flat_spectrum_gives_the_mean_of_gamma_squared():
+    # today's figure: sum over devices of mean(Gamma^2 S), each device's noise modulated over the cycle
+    x = np.arange(16) / 16
+    gamma = 0.3 + np.sin(2 * math.pi * x) - 0.4 * np.cos(6 * math.pi * x) + 0.2 * np.sin(14 * math.pi * x)
+    modulations = [1 + 0.8 * np.cos(2 * math.pi * x), 0.2 + x]
+    spectra, harmonics = [], []
+    for level, modulation in zip([2e-24, 5e-25], modulations):
+        spectra.append(np.outer(modulation * level, np.ones(SWEEP.size)))
+        harmonics.append(np.outer(modulation * level, np.ones(4)))
+    terms, flicker = noise_bench.ring_terms(gamma, SWEEP, spectra, harmonics)
+    expected = sum(np.mean(gamma ** 2 * s[:, 0]) for s in spectra)
+    assert np.sum(terms) == pytest.approx(expected, rel=1e-12)
+    assert noise_bench.floor_white(gamma, SWEEP, spectra, 1e9) == pytest.approx(expected, rel=1e-12)
+    assert np.all(flicker <= 1e-12 * expected)
+
+
+def test_flicker_fit_below_the_floor():
+    a, b = 1e-24, 3e-19
+    rising = np.where(SWEEP > 1e8, 1.7, 1.0)
+    floor, flicker = noise_bench.flicker_fit(SWEEP, (a + b / SWEEP) * rising)
+    assert floor == pytest.approx(a, rel=1e-9) and flicker == pytest.approx(b, rel=1e-9)
+    floor, flicker = noise_bench.flicker_fit(SWEEP, np.full(SWEEP.size, a))
+    assert floor == pytest.approx(a, rel=1e-12) and flicker == 0.0
+    floor, flicker = noise_bench.flicker_fit(SWEEP, b / SWEEP)
+    assert floor == 0.0 and flicker == pytest.approx(b, rel=1e-12)
+    both = np.array([(a + b / SWEEP), (2 * a + b / SWEEP / 4)])
+    floor, flicker = noise_bench.flicker_fit(SWEEP, both)
+    assert floor == pytest.approx([a, 2 * a], rel=1e-9) and flicker == pytest.approx([b, b / 4], rel=1e-9)
+
+
+def test_flicker_term_takes_the_isf_mean_of_the_fitted_part():
+    x = np.arange(8) / 8
+    gamma = 0.5 + np.sin(2 * math.pi * x)
+    modulation = 1 + 0.5 * np.cos(2 * math.pi * x)
+    spectrum = np.outer(modulation, 1e-24 + 3e-19 / SWEEP)
+    _, flicker = noise_bench.ring_terms(gamma, SWEEP, [spectrum], [np.outer(modulation, np.full(4, 1e-24))])
+    assert flicker == pytest.approx(np.mean(gamma * np.sqrt(modulation * 3e-19)) ** 2 / SWEEP, rel=1e-9)
+
+
+def test_garbled_spectra_for_the_fit_and_harmonics_fail():
+    gamma = np.ones(8)
+    with pytest.raises(MeasureError):
+        noise_bench.flicker_fit(SWEEP, np.full(SWEEP.size, np.nan))
+    with pytest.raises(MeasureError):
+        noise_bench.flicker_fit(SWEEP[-3:], np.ones(3))
+    with pytest.raises(MeasureError):
+        noise_bench.harmonic_white(gamma, np.ones(8), np.ones((8, 0)))
+    with pytest.raises(MeasureError):
+        noise_bench.harmonic_white(gamma, np.ones(8), np.ones((7, 4)))
+    with pytest.raises(MeasureError):
+        noise_bench.harmonic_white(gamma, np.ones(8), np.where(np.eye(8, 4) > 0, np.nan, 1.0))
+    spectrum = np.ones((8, SWEEP.size))
+    with pytest.raises(MeasureError):
+        noise_bench.ring_terms(gamma, SWEEP, [spectrum, spectrum], [np.ones((8, 4))])
+    with pytest.raises(MeasureError):
+        noise_bench.floor_white(gamma, SWEEP[:-1], [spectrum[:, :-1]], 1e9)
 
 
 # loop paths
@@ -261,6 +351,55 @@ def test_contributions_that_do_not_add_up_fail(tmp_path):
         noise_bench.device_spectra(noise_bench.read_raw(path))
 
 
+def noise_raw(frequencies, devices):
+    """An ascii noise plot of single-generator devices (output densities, V/rtHz) at the frequencies."""
+    names = ["frequency", "inoise_spectrum"]
+    for device in devices:
+        names += [f"onoise_{device}", f"onoise_{device}_id"]
+    names.append("onoise_spectrum")
+    lines = ["Title: noise", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, frequency in enumerate(frequencies):
+        values = [frequency, 1.0]
+        for density in devices.values():
+            values += [density[k], density[k]]
+        values.append(math.sqrt(sum(density[k] ** 2 for density in devices.values())))
+        lines.append(f" {k}\t" + "\n\t".join(f"{float(value):.17g}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+HARMONIC_DEVICES = {"n.xring.xstage0.nstarve_n": [2e-12, 3e-12, 4e-12, 5e-12],
+                    "n.xring.xstage1.pinv": [1e-12, 1e-12, 2e-12, 2e-12]}
+
+
+def test_harmonic_spectra_at_multiples_of_f0(tmp_path):
+    path = tmp_path / "held0_harmonics.raw"
+    path.write_text(noise_raw(F0 * np.arange(1, 5), HARMONIC_DEVICES))
+    devices = noise_bench.harmonic_spectra(noise_bench.read_raw(path), F0)
+    assert devices["xring.xstage0.nstarve_n"] == pytest.approx([4e-24, 9e-24, 16e-24, 25e-24])
+    assert devices["xring.xstage1.pinv"] == pytest.approx([1e-24, 1e-24, 4e-24, 4e-24])
+    assert noise_bench.harmonic_raw("held3.raw") == "held3_harmonics.raw"
+
+
+def test_missing_or_garbled_harmonic_point_fails(tmp_path):
+    path = tmp_path / "held0_harmonics.raw"
+    cases = [(F0 * np.arange(1, 4), {name: v[:3] for name, v in HARMONIC_DEVICES.items()}),
+             (F0 * np.array([1, 2, 3, 5]), HARMONIC_DEVICES),
+             (F0 * np.arange(1, 5), {**HARMONIC_DEVICES, "n.xring.xstage1.pinv": [1e-12, np.nan, 2e-12, 2e-12]})]
+    for frequencies, devices in cases:
+        path.write_text(noise_raw(frequencies, devices))
+        with pytest.raises(MeasureError):
+            noise_bench.harmonic_spectra(noise_bench.read_raw(path), F0)
+    path.write_text(noise_raw(F0 * np.arange(1, 5), HARMONIC_DEVICES))
+    with pytest.raises(MeasureError):
+        noise_bench.harmonic_spectra(noise_bench.read_raw(path), 1.01 * F0)
+    path.write_text(noise_raw(F0 * np.arange(1, 5), HARMONIC_DEVICES)[:-30])
+    with pytest.raises(MeasureError):
+        noise_bench.harmonic_spectra(noise_bench.read_raw(path), F0)
+
+
 # lock point
 
 def test_lock_point_on_a_line_and_out_of_range():
@@ -384,6 +523,28 @@ def test_kick_deck_without_a_run_line_fails(monkeypatch):
     monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (unfinished, []))
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.kick_deck(None, None, 2, 0.36, np.array([3e-9]), np.array([1e-16]), 5e-9, [2.4e-9])
+
+
+def test_kick_schedule_one_node_and_two():
+    times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0"])
+    assert times == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12))
+    assert charges == pytest.approx(1e-16 * (-1.0) ** np.arange(12)) and nodes == ["ph0"] * 12
+    times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0", "vps"])
+    assert nodes == ["ph0"] * 12 + ["vps"] * 12 and np.all(np.diff(times) > 2 * PERIOD)
+    assert (times[12:] - 4e-9) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
+    assert np.sum(charges[:12]) == 0 and np.sum(charges[12:]) == 0
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_schedule(4e-9, PERIOD, 12, [])
+
+
+def test_kick_deck_gives_each_kicked_node_its_source(monkeypatch):
+    monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
+    kicks, charges = np.array([3e-9, 3.6e-9, 4.2e-9]), np.array([1e-16, -1e-16, 1e-16])
+    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0", "ph0", "vps"])
+    assert "\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002" in text
+    assert "\nIkick_vps 0 vps pwl(0 0 4.2e-09 0 4.2005e-09 0.0002 4.201e-09 0)\n" in text
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0"])
 
 
 # detector
