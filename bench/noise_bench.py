@@ -20,15 +20,16 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
         "thermal noise, through the calibrated loop model; the flops' edge timing, the reference and the divider are "
         "left out; ngspice's transient is noiseless")
 
-# kicks: one every KICK_SPACING cycles on ph0, read SETTLE_CYCLES after it, their charge alternating in sign. The quiet
+# kicks: KICKS on each kicked node in turn, one every KICK_SPACING cycles, read SETTLE_CYCLES after it, their charge
+# alternating in sign. Only the taps' noise is weighted so far, so the list holds ph0 alone. The quiet
 # cycles before the kicks start at 4 ns: at ss 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9
 # and 3.1 ns after the supply ramp, which the fit's quadratic drift can't follow, so with a start at 2 ns the kicks'
 # shifts took the drift up and the ISF's rms read 0.73 instead of 0.18 (noise bench by hand). By
 # hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by
 # phase): a second-order delay of about +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after
 # each kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two.
-# With the start at 4 ns, 12 kicks gave the ring -86.43 dBc/Hz at 1 MHz and 20 kicks -86.37 dBc/Hz at tt wire 1 (by
-# hand; with the start at 2 ns the same two counts had differed by 5 dB); 20 is the plan's least count
+# With the white noise read at the ISF's harmonics, 12 kicks gave the ring -85.70 dBc/Hz at 1 MHz and 20 kicks
+# -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and 1.730 ps): twelve phases miss the ISF's steep edges, so 20 stay
 KICKS = 20
 KICKED_NODES = ["ph0"]
 TAP_NODE = "ph0"
@@ -44,9 +45,9 @@ STEP = 1e-12
 # 1 MHz and the odd 8 0.6 dB above, and a point's deck takes about 0.3 CPU s, so 16 are held
 HELD_POINTS = 16
 
-# the low sweep gives flicker and the white floor from a + b / f fitted up to FIT_TOP, the harmonic points the
-# white noise that the ISF's harmonics 1 to HARMONICS take. The noise into a held tap rises about 1.7 times from
-# 1 GHz to 5 GHz, so a floor read at the sweep's top misses most of what the fundamental converts
+# the low sweep gives flicker and the white floor (a + b / f fitted up to FIT_TOP), the points at f0 to HARMONICS f0
+# the white noise that the ISF's harmonics convert. The noise into a held tap rises about 1.7 times from 1 GHz to
+# 5 GHz, so one floor for every harmonic reads the fundamental's share low
 NOISE_SWEEP = "dec 2 1e3 1e9"
 FIT_TOP = 100e6
 HARMONICS = 4

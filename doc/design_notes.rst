@@ -233,6 +233,85 @@ Impulse sensitivity not repeatable between kick runs
    0.06 dB at tt wire 1 (-86.43 and -86.37 dBc/Hz at 1 MHz, by hand on the chain at the ring's current). The bench
    keeps 20 kicks, the plan's least count, and 16 held points.
 
+White noise at the ISF's harmonics
+   The noise bench read each ring device's white noise at 1 GHz, the top of the held decks' sweep, and weighted it by
+   Gamma squared at the held points. The noise into the held tap is not flat there. At tt 25 C wire 1 the ring
+   devices' sum is on average 1.70 times its 1 GHz value at f0 and 1.93, 2.04 and 2.11 times at 2 f0 to 4 f0, and 0.80
+   to 1.03 times below 100 MHz, while half of Gamma's power is in its fundamental. Some devices rise with f squared at
+   some held points (stage 0's starve nmos at four of them). Each held deck now also runs .noise at f0 to 4 f0, with
+   f0 the ring's frequency in the kick transient. For each device the product of Gamma and the square root of its
+   spectrum is expanded over the held points, so that the device's own modulation over the cycle stays in the
+   weighting. Harmonic n of the product (cosine amplitude c_n) adds c_n^2 / 2 times the spectrum at n f0, held at 4 f0
+   above the fourth, and the product's mean adds its square times the white floor a of a + b / f, fitted to the
+   spectrum up to 100 MHz in relative least squares. A spectrum flat in frequency gives the earlier figure exactly.
+   The flicker term is b / f through the product's mean. It was the spectrum less its 1 GHz value, which left white
+   noise in it (twice the fitted flicker at 1 MHz at tt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Noise bench by hand, point
+        - jitter_ps
+        - ring (ps)
+        - ring at 1 MHz (dBc/Hz)
+        - ring_fom_dbc
+        - white_h0 to white_h4, white_above_h4
+        - white_ratio_1ghz
+        - CPU (min)
+      * - c0c51c3, tt 25 C wire 1
+        - 2.710
+        - 1.560
+        - -86.27
+        - -161.8
+        - not printed
+        - 1
+        - 3.60
+      * - 82e7247, tt 25 C wire 1
+        - 2.811
+        - 1.730
+        - -85.38
+        - -160.9
+        - 0.245, 0.566, 0.076, 0.052, 0.028, 0.033
+        - 1.294
+        - 3.35
+      * - 82e7247 with 12 kicks, tt 25 C wire 1
+        - 2.773
+        - 1.667
+        - -85.70
+        - -161.2
+        - 0.250, 0.576, 0.082, 0.044, 0.025, 0.023
+        - 1.301
+        - 2.80
+      * - c0c51c3, ss -40 C wire 1
+        - 2.742
+        - 1.359
+        - -88.00
+        - -164.5
+        - not printed
+        - 1
+        - 3.80
+      * - 82e7247, ss -40 C wire 1
+        - 2.829
+        - 1.528
+        - -87.01
+        - -163.5
+        - 0.235, 0.598, 0.062, 0.047, 0.032, 0.026
+        - 1.360
+        - 3.77
+
+   The white term is 1.29 times the 1 GHz reading at tt and 1.36 times at ss -40 C. With its mean also read at
+   1 GHz it would be 1.36 times at tt, as the design review estimated, but the floor below 100 MHz is lower. The
+   figure of merit takes the free ring's L(1 MHz) and the ring's own power, measured from its supply current over
+   the quiet cycles of the kick transient (0.705 mW at tt, 0.557 mW at ss -40 C). The second .noise adds 4 to 7 CPU
+   s a point. The CPU times are this machine's, on which the bench before the change already took 3.60 and 3.80
+   minutes against the 3.5 budget, and equal kick transients differed by 15 s between runs.
+
+   Twelve kicks in place of twenty would save about 30 CPU s a point, but at tt 25 C wire 1 they gave the ring
+   -85.70 dBc/Hz at 1 MHz against -85.38 dBc/Hz (0.32 dB, 3.6 % of the ring's jitter), outside 0.06 dB and 1 %. The
+   ISF interpolated from twelve phases differs from that of twenty mostly at its steep edges, so the bench keeps 20
+   kicks. The kicked nodes are a list that holds ph0 alone, and the bench stops if another node is listed before its
+   noise is weighted.
+
 Interpolator and phases
 -----------------------
 
