@@ -97,15 +97,15 @@ def test_white_at_harmonics_of_a_rising_spectrum():
     rising = np.array([1.7, 2.0, 2.2, 2.4]) * 1e-24
     spectrum, harmonics = harmonic_case(gamma, 1e-24, rising)
     terms, flicker = noise_bench.ring_terms(gamma, SWEEP, [spectrum], [harmonics])
-    assert terms[:3] == pytest.approx([0.01e-24, 0.125 * 1.7e-24, 0.02 * 2.0e-24], rel=1e-9)
-    assert np.sum(terms) == pytest.approx(0.2625e-24, rel=1e-9)
+    assert terms[:3] == pytest.approx([0.01e-24, 0.125 * 1.7e-24, 0.02 * 2.0e-24], rel=1e-9, abs=0)
+    assert np.sum(terms) == pytest.approx(0.2625e-24, rel=1e-9, abs=0)
     assert flicker == pytest.approx(np.zeros(SWEEP.size), abs=1e-40)
 
     # the floor at 1 GHz reads mean(gamma^2) S(1 GHz), 0.155e-24, and harmonics swapped read otherwise
-    assert noise_bench.floor_white(gamma, SWEEP, [spectrum], 1e9) == pytest.approx(0.155e-24, rel=1e-9)
+    assert noise_bench.floor_white(gamma, SWEEP, [spectrum], 1e9) == pytest.approx(0.155e-24, rel=1e-9, abs=0)
     swapped = rising[[1, 0, 2, 3]]
     terms, _ = noise_bench.ring_terms(gamma, SWEEP, [spectrum], [np.tile(swapped, (16, 1))])
-    assert np.sum(terms) == pytest.approx((0.01 + 0.125 * 2.0 + 0.02 * 1.7) * 1e-24, rel=1e-9)
+    assert np.sum(terms) == pytest.approx((0.01 + 0.125 * 2.0 + 0.02 * 1.7) * 1e-24, rel=1e-9, abs=0)
 
 
 def test_white_at_harmonics_of_a_modulated_source():
@@ -117,17 +117,18 @@ def test_white_at_harmonics_of_a_modulated_source():
     floor = power * 1e-24
     harmonics = power[:, None] * np.array([2.0, 3.0, 4.0, 5.0]) * 1e-24
     terms = noise_bench.harmonic_white(gamma, floor, harmonics)
-    assert terms[:3] == pytest.approx([1e-24 / 16, 1e-24, 3e-24 / 32], rel=1e-9)
-    assert np.sum(terms) == pytest.approx(1.15625e-24, rel=1e-9)
-    assert noise_bench.harmonic_white(-gamma, floor, harmonics) == pytest.approx(terms, rel=1e-12)
+    assert terms[:3] == pytest.approx([1e-24 / 16, 1e-24, 3e-24 / 32], rel=1e-9, abs=0)
+    assert np.sum(terms) == pytest.approx(1.15625e-24, rel=1e-9, abs=0)
+    assert noise_bench.harmonic_white(-gamma, floor, harmonics) == pytest.approx(terms, rel=1e-12, abs=0)
 
 
 def test_white_above_the_last_harmonic_takes_its_spectrum():
     x = np.arange(16) / 16
     gamma = np.cos(2 * math.pi * 6 * x) + 0.5 * np.cos(2 * math.pi * 8 * x)
     terms = noise_bench.harmonic_white(gamma, np.full(16, 1e-24), np.tile([2e-24, 3e-24, 4e-24, 5e-24], (16, 1)))
-    assert terms[6] == pytest.approx(0.5 * 5e-24) and terms[8] == pytest.approx(0.25 * 5e-24)
-    assert np.sum(terms) == pytest.approx(0.75 * 5e-24)
+    assert terms[6] == pytest.approx(0.5 * 5e-24, rel=1e-9, abs=0)
+    assert terms[8] == pytest.approx(0.25 * 5e-24, rel=1e-9, abs=0)
+    assert np.sum(terms) == pytest.approx(0.75 * 5e-24, rel=1e-9, abs=0)
 
 
 def test_flat_spectrum_gives_the_mean_of_gamma_squared():
@@ -141,8 +142,8 @@ def test_flat_spectrum_gives_the_mean_of_gamma_squared():
         harmonics.append(np.outer(modulation * level, np.ones(4)))
     terms, flicker = noise_bench.ring_terms(gamma, SWEEP, spectra, harmonics)
     expected = sum(np.mean(gamma ** 2 * s[:, 0]) for s in spectra)
-    assert np.sum(terms) == pytest.approx(expected, rel=1e-12)
-    assert noise_bench.floor_white(gamma, SWEEP, spectra, 1e9) == pytest.approx(expected, rel=1e-12)
+    assert np.sum(terms) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert noise_bench.floor_white(gamma, SWEEP, spectra, 1e9) == pytest.approx(expected, rel=1e-12, abs=0)
     assert np.all(flicker <= 1e-12 * expected)
 
 
@@ -150,14 +151,15 @@ def test_flicker_fit_below_the_floor():
     a, b = 1e-24, 3e-19
     rising = np.where(SWEEP > 1e8, 1.7, 1.0)
     floor, flicker = noise_bench.flicker_fit(SWEEP, (a + b / SWEEP) * rising)
-    assert floor == pytest.approx(a, rel=1e-9) and flicker == pytest.approx(b, rel=1e-9)
+    assert floor == pytest.approx(a, rel=1e-9, abs=0) and flicker == pytest.approx(b, rel=1e-9, abs=0)
     floor, flicker = noise_bench.flicker_fit(SWEEP, np.full(SWEEP.size, a))
-    assert floor == pytest.approx(a, rel=1e-12) and flicker == 0.0
+    assert floor == pytest.approx(a, rel=1e-12, abs=0) and flicker == 0.0
     floor, flicker = noise_bench.flicker_fit(SWEEP, b / SWEEP)
-    assert floor == 0.0 and flicker == pytest.approx(b, rel=1e-12)
+    assert floor == 0.0 and flicker == pytest.approx(b, rel=1e-12, abs=0)
     both = np.array([(a + b / SWEEP), (2 * a + b / SWEEP / 4)])
     floor, flicker = noise_bench.flicker_fit(SWEEP, both)
-    assert floor == pytest.approx([a, 2 * a], rel=1e-9) and flicker == pytest.approx([b, b / 4], rel=1e-9)
+    assert floor == pytest.approx([a, 2 * a], rel=1e-9, abs=0)
+    assert flicker == pytest.approx([b, b / 4], rel=1e-9, abs=0)
 
 
 def test_flicker_term_takes_the_isf_mean_of_the_fitted_part():
@@ -166,7 +168,7 @@ def test_flicker_term_takes_the_isf_mean_of_the_fitted_part():
     modulation = 1 + 0.5 * np.cos(2 * math.pi * x)
     spectrum = np.outer(modulation, 1e-24 + 3e-19 / SWEEP)
     _, flicker = noise_bench.ring_terms(gamma, SWEEP, [spectrum], [np.outer(modulation, np.full(4, 1e-24))])
-    assert flicker == pytest.approx(np.mean(gamma * np.sqrt(modulation * 3e-19)) ** 2 / SWEEP, rel=1e-9)
+    assert flicker == pytest.approx(np.mean(gamma * np.sqrt(modulation * 3e-19)) ** 2 / SWEEP, rel=1e-9, abs=0)
 
 
 def test_garbled_spectra_for_the_fit_and_harmonics_fail():
@@ -193,10 +195,10 @@ def test_garbled_spectra_for_the_fit_and_harmonics_fail():
 def test_vctrl_noise_jitter_and_resistor_divider():
     r1, c1, c2 = 5e3, 90e-12, 1.5e-12
     assert noise.resistor_vctrl_psd(1e3, r1, c1, c2, 25.0) == pytest.approx(4 * KT * r1 * (c1 / (c1 + c2)) ** 2,
-                                                                             rel=1e-6)
+                                                                             rel=1e-6, abs=0)
     pole = (c1 + c2) / (2 * math.pi * r1 * c1 * c2)
     assert noise.resistor_vctrl_psd(pole, r1, c1, c2, 25.0) == pytest.approx(
-        noise.resistor_vctrl_psd(1.0, r1, c1, c2, 25.0) / 2, rel=1e-6)
+        noise.resistor_vctrl_psd(1.0, r1, c1, c2, 25.0) / 2, rel=1e-6, abs=0)
     f = noise.offsets(1e3, 1e9)
     one = noise.jitter_from_vctrl_noise(f, np.full(f.size, 1e-16), 25e-6, 3.5e9, 20, r1, c1, c2)
     four = noise.jitter_from_vctrl_noise(f, np.full(f.size, 4e-16), 25e-6, 3.5e9, 20, r1, c1, c2)
@@ -209,7 +211,7 @@ def test_loop_shapes_oscillator_and_input_noise_apart():
     low, high = np.array([1e4]), np.array([1e8])
     assert noise.high_pass(low, loop)[0] < 1e-3 and noise.high_pass(high, loop)[0] == pytest.approx(1, abs=0.02)
     assert noise.low_pass(low, loop)[0] == pytest.approx(1, abs=1e-3) and noise.low_pass(high, loop)[0] < 1e-2
-    assert noise.locked_from_input(low, [1e-14], 20, loop)[0] == pytest.approx(0.5 * 400 * 1e-14, rel=1e-3)
+    assert noise.locked_from_input(low, [1e-14], 20, loop)[0] == pytest.approx(0.5 * 400 * 1e-14, rel=1e-3, abs=0)
 
 
 def test_vctrl_jitter_with_garbled_input_fails():
@@ -326,7 +328,7 @@ def test_device_spectra_by_name_and_group(tmp_path):
     f, devices = noise_bench.device_spectra(noise_bench.read_raw(path))
     assert f == pytest.approx([1e3, 1e9])
     assert set(devices) == {"xbias.nmirror", "xring.xstage0.nstarve_n"}
-    assert devices["xring.xstage0.nstarve_n"] == pytest.approx([16e-24, 16e-26])
+    assert devices["xring.xstage0.nstarve_n"] == pytest.approx([16e-24, 16e-26], rel=1e-9, abs=0)
     assert [noise_bench.group(name) for name in sorted(devices)] == ["bias", "ring"]
 
 
@@ -378,8 +380,8 @@ def test_harmonic_spectra_at_multiples_of_f0(tmp_path):
     path = tmp_path / "held0_harmonics.raw"
     path.write_text(noise_raw(F0 * np.arange(1, 5), HARMONIC_DEVICES))
     devices = noise_bench.harmonic_spectra(noise_bench.read_raw(path), F0)
-    assert devices["xring.xstage0.nstarve_n"] == pytest.approx([4e-24, 9e-24, 16e-24, 25e-24])
-    assert devices["xring.xstage1.pinv"] == pytest.approx([1e-24, 1e-24, 4e-24, 4e-24])
+    assert devices["xring.xstage0.nstarve_n"] == pytest.approx([4e-24, 9e-24, 16e-24, 25e-24], rel=1e-9, abs=0)
+    assert devices["xring.xstage1.pinv"] == pytest.approx([1e-24, 1e-24, 4e-24, 4e-24], rel=1e-9, abs=0)
     assert noise_bench.harmonic_raw("held3.raw") == "held3_harmonics.raw"
 
 
@@ -421,7 +423,7 @@ def test_kick_capacitance_from_node_steps():
     kicks = np.array([1.0, 1.6, 2.2, 2.8]) * 1e-9 + np.array([0.0, 0.25, 0.5, 0.75]) * PERIOD
     stepped = wave + sum(0.01 * (time >= k + 0.5e-12) for k in kicks)
     found = noise_bench.kick_capacitance(time, stepped, kicks, 0.1e-15, PERIOD)
-    assert found == pytest.approx(0.1e-15 / 0.01, rel=0.05)
+    assert found == pytest.approx(0.1e-15 / 0.01, rel=0.05, abs=0)
     with pytest.raises(MeasureError):
         noise_bench.kick_capacitance(time, wave - sum(0.01 * (time >= k) for k in kicks), kicks, 0.1e-15, PERIOD)
 
@@ -527,8 +529,8 @@ def test_kick_deck_without_a_run_line_fails(monkeypatch):
 
 def test_kick_schedule_one_node_and_two():
     times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0"])
-    assert times == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12))
-    assert charges == pytest.approx(1e-16 * (-1.0) ** np.arange(12)) and nodes == ["ph0"] * 12
+    assert times == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12), rel=1e-9, abs=0)
+    assert charges == pytest.approx(1e-16 * (-1.0) ** np.arange(12), rel=1e-9, abs=0) and nodes == ["ph0"] * 12
     times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0", "vps"])
     assert nodes == ["ph0"] * 12 + ["vps"] * 12 and np.all(np.diff(times) > 2 * PERIOD)
     assert (times[12:] - 4e-9) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
