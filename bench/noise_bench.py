@@ -249,9 +249,10 @@ def flicker_fit(f, spectrum, top=FIT_TOP):
 
 def harmonic_white(gamma, floor, harmonics):
     """White term of one device by harmonic n of the cycle, n = 0 to half the held points: w_n |C_n|^2, where C_n is
-    the n-th Fourier coefficient of Gamma(x) sqrt(S(x, n f0)) over the held points x, w_n is 1 at n = 0 and at the
-    grid's Nyquist harmonic and 2 between (c_n^2 / 2 in cosine amplitudes), S at n = 0 is the fitted floor and S above
-    the last harmonic is held at the last. A spectrum flat in frequency gives mean(Gamma^2 S) exactly, by Parseval."""
+    the n-th Fourier coefficient of Gamma(x) sqrt(S(x, n f0)) over the held points x (evenly spaced over one cycle),
+    w_n is 1 at n = 0 and at the grid's Nyquist harmonic and 2 between (c_n^2 / 2 in cosine amplitudes), S at n = 0
+    is the fitted floor and S above the last harmonic is held at the last. A spectrum flat in frequency gives
+    mean(Gamma^2 S) exactly, by Parseval."""
     gamma, floor, harmonics = np.asarray(gamma, float), np.asarray(floor, float), np.asarray(harmonics, float)
     if gamma.ndim != 1 or floor.shape != gamma.shape or harmonics.ndim != 2 or harmonics.shape[0] != gamma.size:
         raise measure.MeasureError("one held point's floor and harmonic spectrum for each ISF sample")
