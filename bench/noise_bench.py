@@ -21,15 +21,15 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
         "left out; ngspice's transient is noiseless")
 
 # kicks: KICKS on each kicked node in turn, one every KICK_SPACING cycles, read SETTLE_CYCLES after it, their charge
-# alternating in sign. Only the taps' noise is weighted so far, so the list holds ph0 alone. The quiet
-# cycles before the kicks start at 4 ns: at ss 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9
-# and 3.1 ns after the supply ramp, which the fit's quadratic drift can't follow, so with a start at 2 ns the kicks'
-# shifts took the drift up and the ISF's rms read 0.73 instead of 0.18 (noise bench by hand). By
-# hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by
-# phase): a second-order delay of about +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after
-# each kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two.
-# With the white noise read at the ISF's harmonics, 12 kicks gave the ring -85.70 dBc/Hz at 1 MHz and 20 kicks
-# -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and 1.730 ps): twelve phases miss the ISF's steep edges, so 20 stay
+# alternating in sign. Only the taps' noise is weighted so far, so the list holds ph0 alone. The quiet cycles before
+# the kicks start at 4 ns: at ss 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9 and 3.1 ns
+# after the supply ramp, which the fit's quadratic drift can't follow, so with a start at 2 ns the kicks' shifts took
+# the drift up and the ISF's rms read 0.73 instead of 0.18 (noise bench by hand). By hand at tt wire 1 with kicks of
+# one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by phase): a second-order delay of about
+# +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after each kick instead of two moved the ISF's
+# rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two. With the white noise read at the ISF's
+# harmonics, 12 kicks gave the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and
+# 1.730 ps): twelve phases miss the ISF's steep edges, so 20 stay
 KICKS = 20
 KICKED_NODES = ["ph0"]
 TAP_NODE = "ph0"
