@@ -377,7 +377,7 @@ SPEED = {"ss": 0.8, "tt": 1.08, "ff": 1.2}
 def expected_frequency(band, vctrl, speed=1.0):
     """A low guess of the loaded ring (0.6 of tt at speed 1), used only to size each segment."""
     share = (vctrl - WINDOW_LOW) / 0.33
-    low, high = 3.3e9 / (1 + 0.14 * band), 4.3e9 / (1 + 0.14 * band)
+    low, high = 3.3e9 / 1.085 ** band, 4.4e9 / 1.085 ** band
     return speed * (low + (high - low) * share)
 
 

@@ -121,6 +121,20 @@ def step_span_ratio(lows, highs):
     return float(np.max(steps) / np.min(spans))
 
 
+def step_tap_ratio(cal_lows, cal_highs):
+    """Largest bank step over the tap span of the two bands it joins, as frequency ratios less one. A step is
+    f(band) / f(band + 1) - 1 at vref_lo and at vref_hi, and a band's tap span is f(vref_hi) / f(vref_lo) - 1;
+    calibration finds a band whose taps bracket the target with an eighth to spare on each side only while this
+    stays under 0.6."""
+    band_overlap(cal_lows, cal_highs)
+    lows, highs = np.asarray(cal_lows, float), np.asarray(cal_highs, float)
+    if not np.all(lows > 0):
+        raise measure.MeasureError("band limits must be positive")
+    steps = np.maximum(lows[:-1] / lows[1:], highs[:-1] / highs[1:]) - 1
+    spans = highs / lows - 1
+    return float(np.max(steps / np.minimum(spans[:-1], spans[1:])))
+
+
 def figures(where, settings, frequencies, spacing):
     vdd = where.vdd
     low, top = characterise.window(vdd)
@@ -155,6 +169,7 @@ def figures(where, settings, frequencies, spacing):
         "gain_max": float(np.max(in_band)),
         "count_diff_min": count_difference(cal_lows, cal_highs),
         "step_span_ratio": step_span_ratio(lows, highs),
+        "step_tap_ratio": step_tap_ratio(cal_lows, cal_highs),
     }
     for band in range(BANDS):
         result[f"f_b{band}_lo_ghz"] = lows[band] / 1e9

@@ -229,6 +229,40 @@ def test_step_span_ratio_rejects_garbled_bands(lows, highs):
         ring_bench.step_span_ratio(lows, highs)
 
 
+def test_step_tap_ratio_known_answer():
+    # steps 0.25 and 0.2 at vref_lo, 0.2 and 0.25 at vref_hi; tap spans 0.5, 0.5 and 0.5625
+    lows, highs = [5.0, 4.0, 3.2], [7.5, 6.0, 4.8]
+    assert ring_bench.step_tap_ratio(lows, highs) == pytest.approx(0.25 / 0.5, rel=1e-12)
+
+
+def test_step_tap_ratio_takes_the_spans_of_the_two_bands_it_joins():
+    # band 0's narrow span (0.2) sits beside a small step, and the large step (9.5 / 7 - 1) joins bands 1 and 2,
+    # whose narrower span is band 1's 11.9 / 9.5 - 1: the figure is that pair's, not the largest step over the
+    # narrowest span anywhere
+    lows, highs = [10.0, 9.5, 7.0], [12.0, 11.9, 9.8]
+    large = 9.5 / 7.0 - 1
+    assert ring_bench.step_tap_ratio(lows, highs) == pytest.approx(large / (11.9 / 9.5 - 1), rel=1e-12)
+    assert ring_bench.step_tap_ratio(lows, highs) < large / 0.2
+
+
+def test_step_tap_ratio_worst_in_either_order():
+    first = ring_bench.step_tap_ratio([6.0, 4.0, 3.5], [8.0, 6.0, 5.0])
+    last = ring_bench.step_tap_ratio([6.0, 5.25, 3.5], [8.0, 7.0, 5.0])
+    assert first == pytest.approx(0.5 / min(8.0 / 6.0 - 1, 0.5), rel=1e-12)
+    assert last == pytest.approx(0.5 / min(7.0 / 5.25 - 1, 5.0 / 3.5 - 1), rel=1e-12)
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([5.0, 4.0], [7.5]),
+    ([4.0, 5.0], [6.0, 7.5]),
+    ([5.0, 4.0], [7.5, np.nan]),
+    ([5.0, -4.0], [7.5, 6.0]),
+])
+def test_step_tap_ratio_rejects_garbled_bands(lows, highs):
+    with pytest.raises(MeasureError):
+        ring_bench.step_tap_ratio(lows, highs)
+
+
 # run plan and figures
 
 def test_plan_holds_every_band_at_both_taps_and_window_ends():
@@ -280,4 +314,4 @@ def test_segments_shrink_with_the_corners_speed():
     slow = characterise.segment_length(15, 0.18, speed=1.0) - characterise.SETTLE
     fast = characterise.segment_length(15, 0.18, speed=1.5) - characterise.SETTLE
     assert slow == pytest.approx(1.5 * fast)
-    assert characterise.expected_frequency(0, 0.51, 1.35) == pytest.approx(1.35 * 4.3e9)
+    assert characterise.expected_frequency(0, 0.51, 1.35) == pytest.approx(1.35 * 4.4e9)

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {one pair of rails for all five stages: the nmos source sets the ring's current from vbn, and the amplifier moves the pmos source until the rails' midpoint sits at vdd / 2, so an offset anywhere here moves the frequency and not one stage's delay} 0 -240 0 0 0.2 0.2 {}
-C {nfet_lvt_m.sym} 0 0 0 0 {name=Nsource_n l=40n nfin=4 m=128}
+C {nfet_lvt_m.sym} 0 0 0 0 {name=Nsource_n l=40n nfin=4 m=119}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vns}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {512 fins against the bias cell's 600-fin vbn diode: 0.85 of the diode's current, which puts band 0 at vref_hi above 5.05 GHz at ss 125 C and band 15 at vref_lo below 2.475 GHz at ff -40 C with about 7 % to spare at each end} -20 45 0 0 0.2 0.2 {}
-C {pfet_lvt_m.sym} 260 0 0 0 {name=Nsource_p l=40n nfin=4 m=128}
+T {476 fins against the bias cell's 600-fin vbn diode: 0.79 of its current, which centres the bank between band 0 at vref_hi (5.05 GHz or more at ss 125 C) and band 15 at vref_lo (2.475 GHz or less at ff -40 C)} -20 45 0 0 0.2 0.2 {}
+C {pfet_lvt_m.sym} 260 0 0 0 {name=Nsource_p l=40n nfin=4 m=119}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=vps}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pgate}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vdd}

@@ -7,12 +7,12 @@ Moving the divider's clock one phase earlier once in a reference cycle removes T
 lock f_out = (N - m/20) f_ref, where m is the mean number of steps a reference cycle. Every jump is made by transistors.
 
 ```
-            +-----+   up/dn   +----+  vctrl  +------+ vbn/vbp +------+ ph[9:0] +--------+ p[19:0] +-----+ clk_div +-----+
+            +-----+   up/dn   +----+  vctrl  +------+   vbn   +------+ ph[9:0] +--------+ p[19:0] +-----+ clk_div +-----+
   ref ----->| pfd |---------->| cp |----+--->| bias |-------->| ring |-------->| phases |-------->| mux |-------->| div |--+-- fb
      |      +-----+           +----+    |    +------+         +------+   taps  +--------+         +-----+         +-----+  |
      |         ^               ^  ^    [lf]     | iref, vref taps                                   ^ ptr[4:0]   ^ load |
      |         |               |  +-------------+                                                   |            |      |
-     |         |               | icp, force, pump_en     band[3:0]                                  |            |      |
+     |         |               | icp, force, pump_en     seg[14:0]                                  |            |      |
      |         |     +---------+----------------------------+---------------------------------------+---+        |      |
      +---------+---->| spreadclock_ctrl: regs, sequencer, band_search, gain_cal, lock_detect  (clk_ref)    |<-------+------+
                |     |                   profile, mash11, phase_ctl                          (clk_fb)     |
@@ -132,9 +132,10 @@ for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 | pfd | xschem | ref fb up upb dn dnb vdd vss |
 | cp | xschem | up upb dn dnb vctrl vzero iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
 | lf | xschem | vctrl vzero vss |
-| bias | xschem | vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi |
-| ring_stage | xschem | inp inn outp outn vbn vbp band3..band0 vdd vss |
-| ring | SPICE | vbn vbp band3..band0 ph0..ph9 vdd vss |
+| bias | xschem | vdd vss en fast vctrl iref vbn vref_lo vref_mid vref_hi |
+| ring_rails | xschem | vbn vps vns vdd vss |
+| ring_stage | xschem | inp inn outp outn seg14..seg0 vps vns vdd vss |
+| ring | SPICE: the rails and five stages | vbn seg14..seg0 ph0..ph9 vdd vss |
 | interp | xschem | a b out vdd vss |
 | phases | SPICE | ph0..ph9 p0..p19 vdd vss |
 | mux_slice | xschem | p high_b low_b preset clear strobe strobe_b gated_b vdd vss |
