@@ -7,7 +7,7 @@ BUILD ?= ../build/rtl
 export TMPDIR ?= /tmp
 
 CORE := reset_sync.sv bit_sync.sv bus_sync.sv gray_count.sv gray_sync.sv window_count.sv icp_calc.sv \
-  band_search.sv gain_cal.sv lock_detect.sv profile.sv spread_table.sv regs.sv sequencer.sv mash11.sv phase_ctl.sv \
+  band_search.sv band_decode.sv gain_cal.sv lock_detect.sv profile.sv spread_table.sv regs.sv sequencer.sv mash11.sv phase_ctl.sv \
   spreadclock_ctrl.sv
 BENCHES := mash11_tb phase_ctl_tb ctrl_tb reset_tb gain_cal_tb gain_cal_table_tb band_search_tb lock_detect_tb profile_tb \
   sequencer_tb spread_dump_tb

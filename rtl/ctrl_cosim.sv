@@ -1,18 +1,18 @@
 `timescale 1ps / 1ps
 
 module ctrl_cosim (
-    input  logic       clk_ref,
-    input  logic       clk_fb,
-    input  logic       rst_n,
-    input  logic       spread_en,
-    input  logic [4:0] cfg_n,
-    input  logic [3:0] cfg_band,
-    input  logic [5:0] cfg_icp,
-    input  logic [6:0] cfg_code,
-    output logic [4:0] ptr,
-    output logic [4:0] n,
-    output logic [3:0] band,
-    output logic [5:0] icp
+    input  logic        clk_ref,
+    input  logic        clk_fb,
+    input  logic        rst_n,
+    input  logic        spread_en,
+    input  logic  [4:0] cfg_n,
+    input  logic  [3:0] cfg_band,
+    input  logic  [5:0] cfg_icp,
+    input  logic  [6:0] cfg_code,
+    output logic  [4:0] ptr,
+    output logic  [4:0] n,
+    output logic [14:0] seg,
+    output logic  [5:0] icp
 );
 
   localparam logic [3:0] Control = 4'h0;
@@ -41,6 +41,7 @@ module ctrl_cosim (
   logic        div_rst;
   logic        lock;
   logic        cal_fail;
+  logic  [3:0] band;
 
   // d_cosim sets every input to 0 before the first process waits, so the core gets its own reset
   // pulse, and its own clock burst to take the presets before any bench clock runs. The presets hold
@@ -95,6 +96,7 @@ module ctrl_cosim (
       .ptr      (ptr),
       .n        (n),
       .band     (band),
+      .seg      (seg),
       .icp      (icp),
       .bias_en  (bias_en),
       .bias_fast(bias_fast),

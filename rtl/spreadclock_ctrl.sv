@@ -11,6 +11,7 @@ module spreadclock_ctrl (
     output logic  [4:0] ptr,
     output logic  [4:0] n,
     output logic  [3:0] band,
+    output logic [14:0] seg,
     output logic  [5:0] icp,
     output logic        bias_en,
     output logic        bias_fast,
@@ -188,6 +189,11 @@ module spreadclock_ctrl (
       .icp         (cal_icp),
       .count_lo    (count_lo),
       .count_hi    (count_hi)
+  );
+
+  band_decode bank (
+      .band(band),
+      .seg (seg)
   );
 
   lock_detect detector (

@@ -142,6 +142,7 @@ BUGS = {
     "release after one flop": ("reset_sync.sv", "sync_rst_n <= meta;", "sync_rst_n <= 1'b1;"),
     "calibration truncates": ("icp_calc.sv", "{1'b0, cal_gain} + 17'(diff >>> 1)", "{1'b0, cal_gain}"),
     "band search walks the wrong way": ("band_search.sv", "if (count < 12'(Coarse)) kept", "if (count > 12'(Coarse)) kept"),
+    "segment on at its own band": ("band_decode.sv", "assign seg[k] = band > 4'(k);", "assign seg[k] = band >= 4'(k);"),
     "clk_fb domain out of the reset order": ("spreadclock_ctrl.sv", "assign release_n = rst_n & fb_release;",
                                              "assign release_n = rst_n;"),
 }
@@ -200,6 +201,44 @@ def test_decode_most_significant_first():
     assert ctrl_check.decode(columns, "ptr", 0, 0.7) == 16
     columns["ptr4"], columns["ptr0"] = [0.0], [0.7]
     assert ctrl_check.decode(columns, "ptr", 0, 0.7) == 1
+
+
+@pytest.mark.parametrize("band, word", [(0, 0), (1, 0x0001), (9, 0x01ff), (14, 0x3fff), (15, 0x7fff)])
+def test_thermometer_known_answers(band, word):
+    assert ctrl_check.thermometer(band) == word
+
+
+@pytest.mark.parametrize("band", [-1, 16, True, 9.0, None])
+def test_thermometer_refuses_other_codes(band):
+    with pytest.raises(measure.MeasureError):
+        ctrl_check.thermometer(band)
+
+
+def levels(word, name, width, vdd=0.7):
+    return {f"{name}{k}": [vdd if word >> k & 1 else 0.0] for k in range(width)}
+
+
+def preset_columns(seg):
+    preset = ctrl_check.PRESET
+    return {**levels(preset["n"], "n", 5), **levels(seg, "seg", 15), **levels(preset["icp"], "icp", 6)}
+
+
+def test_presets_read_back_with_band_as_segments():
+    assert ctrl_check.preset_faults(preset_columns(0x01ff), 0, 0.7) == []
+
+
+# band 8 and 10, the segments in reverse order, and the binary code on the low lines
+@pytest.mark.parametrize("seg", [0x00ff, 0x03ff, 0x7fc0, 0x0009])
+def test_wrong_segments_fail(seg):
+    faults = ctrl_check.preset_faults(preset_columns(seg), 0, 0.7)
+    assert len(faults) == 1 and faults[0].startswith("seg is")
+
+
+def test_missing_segment_line_fails():
+    columns = preset_columns(0x01ff)
+    del columns["seg14"]
+    with pytest.raises(KeyError):
+        ctrl_check.preset_faults(columns, 0, 0.7)
 
 
 def ramp(time, start, rising):

@@ -12,6 +12,7 @@ module ctrl_tb;
   logic  [4:0] ptr;
   logic  [4:0] n;
   logic  [3:0] band;
+  logic [14:0] seg;
   logic  [5:0] icp;
   logic        bias_en;
   logic        bias_fast;
@@ -57,7 +58,7 @@ module ctrl_tb;
   endtask
 
   task automatic outputs_known(input string when);
-    check((^{reg_rdata, ptr, n, band, icp, bias_en, pump_en, force_lo, force_mid, force_hi, div_rst, lock, cal_fail}) !== 1'bx,
+    check((^{reg_rdata, ptr, n, band, seg, icp, bias_en, bias_fast, pump_en, force_lo, force_mid, force_hi, div_rst, lock, cal_fail}) !== 1'bx,
           $sformatf("unknown output %s", when));
     check((^{dut.fb_rst_n, dut.spread_fb, dut.modulator.acc1, dut.modulator.acc2, dut.modulator.carry2_last}) !== 1'bx,
           $sformatf("unknown state %s", when));
@@ -110,10 +111,19 @@ module ctrl_tb;
     write(4'h1, 16'd20);
 
     hold_at_peak();
-    check(band == 4'd9 && icp == 6'd40 && pump_en && !force_lo && !force_mid && !force_hi && !div_rst,
+    check(band == 4'd9 && seg == 15'h01ff && icp == 6'd40 && pump_en && !force_lo && !force_mid && !force_hi && !div_rst,
           $sformatf("held loop: band %0d icp %0d pump %b forces %b%b%b div_rst %b", band, icp, pump_en, force_lo, force_mid,
                     force_hi, div_rst));
     check(dut.fb_release && dut.fb_rst_n == 1'b0, "clk_fb domain left reset without a clk_fb edge");
+
+    // every band override to its segments
+    for (int code = 0; code < 16; code++) begin
+      write(4'h4, 16'h8000 | 16'(code));
+      @(posedge clk_ref);
+      #1 check(band == 4'(code) && seg == 15'((1 << code) - 1), $sformatf("band %0d: seg %b", code, seg));
+    end
+    write(4'h4, 16'h8009);
+    @(posedge clk_ref);
 
     // release through two clk_fb flops
     #1000 running = 1'b1;

@@ -14,6 +14,7 @@ module reset_tb;
   logic  [4:0] ptr;
   logic  [4:0] n;
   logic  [3:0] band;
+  logic [14:0] seg;
   logic  [5:0] icp;
   logic        bias_en;
   logic        bias_fast;
@@ -24,8 +25,8 @@ module reset_tb;
   logic        div_rst;
   logic        lock;
   logic        cal_fail;
-  logic [53:0] outputs;
-  logic [53:0] unknown;
+  logic [64:0] outputs;
+  logic [64:0] unknown;
   int          total = 0;
   int          errors = 0;
 
@@ -33,7 +34,7 @@ module reset_tb;
 
   always #2000 clk_ref = ~clk_ref;
 
-  assign outputs = {reg_rdata, ptr, n, band, icp, bias_en, pump_en, force_lo, force_mid, force_hi, div_rst, lock, cal_fail};
+  assign outputs = {reg_rdata, ptr, n, band, seg, icp, bias_en, bias_fast, pump_en, force_lo, force_mid, force_hi, div_rst, lock, cal_fail};
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin

@@ -11,6 +11,7 @@ module spread_dump_tb;
   logic  [4:0] ptr;
   logic  [4:0] n;
   logic  [3:0] band;
+  logic [14:0] seg;
   logic  [5:0] icp;
   logic        bias_en;
   logic        bias_fast;
