@@ -21,7 +21,7 @@ MAX_STEP = 20e-12
 SETTLE_LIMIT = 1e-9
 PHASES = 20
 PRESET = {"n": 20, "band": 9, "icp": 40, "mcode": 62}
-WIDTHS = {"ptr": 5, "n": 5, "band": 4, "icp": 6}
+WIDTHS = {"ptr": 5, "n": 5, "seg": 15, "icp": 6}
 DRIVER = "INVx2_ASAP7_75t_L"
 BUFFER = "BUFx2_ASAP7_75t_L"
 IMAGE = common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
@@ -51,6 +51,13 @@ def mash_steps(mcode, cycles):
         steps.append(whole + carry1 + carry2 - last_carry)
         last_carry = carry2
     return steps
+
+
+def thermometer(band):
+    """The bank's segment word for a band code: bit k set when band > k."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < 16:
+        raise CheckError(f"band {band!r} is not a code 0 to 15")
+    return (1 << band) - 1
 
 
 def decode(columns, name, index, vdd):
@@ -143,6 +150,17 @@ def run():
         raise common.BenchError("; ".join(failures))
 
 
+def preset_faults(columns, index, vdd):
+    """The outputs at index that differ from the presets, band as its segments."""
+    faults = []
+    expected = {"n": PRESET["n"], "seg": thermometer(PRESET["band"]), "icp": PRESET["icp"]}
+    for name, wanted in expected.items():
+        value = decode(columns, name, index, vdd)
+        if value != wanted:
+            faults.append(f"{name} is {value:#x}, preset {wanted:#x}")
+    return faults
+
+
 def evaluate(time, columns, vdd):
     """Figures and failures of one run from its waveforms."""
 
@@ -160,10 +178,7 @@ def evaluate(time, columns, vdd):
     released = decode(columns, "ptr", np.searchsorted(time, FIRST_EDGE - 1e-9), vdd)
     if in_reset or released:
         failures.append(f"ptr is {in_reset} in reset and {released} after release, not 0")
-    for name in ("n", "band", "icp"):
-        value = decode(columns, name, np.searchsorted(time, RELEASE - 1e-9), vdd)
-        if value != PRESET[name]:
-            failures.append(f"{name} is {value}, preset {PRESET[name]}")
+    failures += preset_faults(columns, np.searchsorted(time, RELEASE - 1e-9), vdd)
 
     # steps against the modulator
     spread_off = measure.crossings(time, columns["spread_en"], vdd / 2, "fall")

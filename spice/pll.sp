@@ -3,19 +3,21 @@
 
 * bias, detector, pump and filter; the pump has its own enable so that the start can hold it off, and fast bypasses
 * the fixed share's gate filter through the start wait
-xbias vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi bias
+xbias vdd vss en fast vctrl iref vbn vref_lo vref_mid vref_hi bias
 xpfd ref fb up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vzero iref icp5 icp4 icp3 icp2 icp1 icp0 pump_en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss cp
 xlf vctrl vzero vss lf
 
 * oscillator and feedback path
-xring vbn vbp band3 band2 band1 band0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 vdd vss ring
+xring vbn seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 ph0 ph1 ph2 ph3 ph4 ph5 ph6
++ ph7 ph8 ph9 vdd vss ring
 xphases ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 vdd vss phases
 xmux p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 ptr4 ptr3 ptr2 ptr1 ptr0 load rst clk_div vdd vss mux
 xdiv clk_div n4 n3 n2 n1 n0 rst fb load vdd vss div
 
 * clk_fb domain logic, on its own supply so that the analog power is read alone
-xctrl ref fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 band3 band2 band1 band0 icp5 icp4 icp3 icp2 icp1 icp0 spread_en connect vdd_logic vss ctrl n={n} band={band} icp={icp} mcode={mcode}
+xctrl ref fb rst_n ptr4 ptr3 ptr2 ptr1 ptr0 n4 n3 n2 n1 n0 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ icp5 icp4 icp3 icp2 icp1 icp0 spread_en connect vdd_logic vss ctrl n={n} band={band} icp={icp} mcode={mcode}
 
 * wire loads
 cw_up up vss {0.15f*wire}
@@ -24,7 +26,6 @@ cw_dn dn vss {0.15f*wire}
 cw_dnb dnb vss {0.15f*wire}
 cw_iref iref vss {0.15f*wire}
 cw_vbn vbn vss {0.15f*wire}
-cw_vbp vbp vss {0.15f*wire}
 cw_vref_lo vref_lo vss {0.15f*wire}
 cw_vref_mid vref_mid vss {0.15f*wire}
 cw_vref_hi vref_hi vss {0.15f*wire}
@@ -60,10 +61,21 @@ cw_n3 n3 vss {0.15f*wire}
 cw_n2 n2 vss {0.15f*wire}
 cw_n1 n1 vss {0.15f*wire}
 cw_n0 n0 vss {0.15f*wire}
-cw_band3 band3 vss {0.15f*wire}
-cw_band2 band2 vss {0.15f*wire}
-cw_band1 band1 vss {0.15f*wire}
-cw_band0 band0 vss {0.15f*wire}
+cw_seg14 seg14 vss {0.15f*wire}
+cw_seg13 seg13 vss {0.15f*wire}
+cw_seg12 seg12 vss {0.15f*wire}
+cw_seg11 seg11 vss {0.15f*wire}
+cw_seg10 seg10 vss {0.15f*wire}
+cw_seg9 seg9 vss {0.15f*wire}
+cw_seg8 seg8 vss {0.15f*wire}
+cw_seg7 seg7 vss {0.15f*wire}
+cw_seg6 seg6 vss {0.15f*wire}
+cw_seg5 seg5 vss {0.15f*wire}
+cw_seg4 seg4 vss {0.15f*wire}
+cw_seg3 seg3 vss {0.15f*wire}
+cw_seg2 seg2 vss {0.15f*wire}
+cw_seg1 seg1 vss {0.15f*wire}
+cw_seg0 seg0 vss {0.15f*wire}
 cw_icp5 icp5 vss {0.15f*wire}
 cw_icp4 icp4 vss {0.15f*wire}
 cw_icp3 icp3 vss {0.15f*wire}
