@@ -127,6 +127,13 @@ def jump(old, new):
     return JUMPS[step]
 
 
+def segment_band(seg):
+    """The band code of a segment word, whose bit k is set when band > k; a word of another form is refused."""
+    if isinstance(seg, bool) or not isinstance(seg, int) or not 0 <= seg < 1 << 15 or seg & (seg + 1):
+        raise CaseError(f"seg = {seg!r} is not a thermometer word of 15 segments")
+    return seg.bit_length()
+
+
 def rtl_sources():
     """The controller's sources, as rtl/Makefile lists them in CORE."""
     text = (RTL / "Makefile").read_text().replace("\\\n", " ")
@@ -179,11 +186,12 @@ class Harness:
 
     Simulation time is in ps (the RTL's timescale). Rising edges come from Loop.next_event(); ref falls half a
     reference period later, fb half its last period later or half a reference period, whichever is sooner. The
-    RTL's outputs are read after each edge and passed to the loop, the jump y from the change of ptr.
+    RTL's outputs are read after each edge and passed to the loop, the jump y from the change of ptr. The loop takes
+    the band code, so seg must encode band at every reference edge, or the edge is a protocol fault.
     """
 
-    REF_OUTPUTS = ("n", "band", "icp", "bias_en", "pump_en", "force_lo", "force_mid", "force_hi", "div_rst", "lock",
-                   "cal_fail")
+    REF_OUTPUTS = ("n", "band", "seg", "icp", "bias_en", "pump_en", "force_lo", "force_mid", "force_hi", "div_rst",
+                   "lock", "cal_fail")
 
     def __init__(self, dut, corner):
         self.dut = dut
@@ -236,6 +244,13 @@ class Harness:
         self.state = state
         if not changes:
             return
+
+        # segments against the band code
+        try:
+            if segment_band(state["seg"]) != state["band"]:
+                self._fault(f"seg = {state['seg']:015b} at band {state['band']} at {self.now} ps")
+        except CaseError as error:
+            self._fault(f"{error} at {self.now} ps")
 
         forces = [tap for tap in ("lo", "mid", "hi") if state[f"force_{tap}"]]
         if len(forces) > 1:

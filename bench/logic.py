@@ -13,7 +13,7 @@ import common  # noqa: E402
 from cosim import ROOT, RTL, CaseError, run_cases  # noqa: E402
 
 CASES = ("coldstart_n10", "coldstart_n15", "coldstart_n20", "calfail", "relock", "spread", "fast_fb", "midway",
-         "midway_plus", "midway_minus")
+         "midway_plus", "midway_minus", "band_decode")
 SEED = 1
 
 

@@ -10,7 +10,7 @@ import cocotb
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cosim import (CONTROL, COUNT_HI, COUNT_LO, LOCK_CYCLES, RATIO, ROOT, STATUS, STATUS_LOST,  # noqa: E402
+from cosim import (BAND, CONTROL, COUNT_HI, COUNT_LO, LOCK_CYCLES, RATIO, ROOT, STATUS, STATUS_LOST,  # noqa: E402
                        Harness, corner_from_json, power_to_lock, read_register)
 from loopmodel.calibration import CAL_CYCLES, COMPARE_CYCLES, band_search, calibrate, icp_code  # noqa: E402
 
@@ -417,3 +417,22 @@ async def midway_plus(dut):
 @cocotb.test()
 async def midway_minus(dut):
     await midway_case(dut, -1)
+
+
+@cocotb.test()
+async def band_decode(dut):
+    """Every band override through the register port, read on the segment lines."""
+    checks = Checks(dut, "band_decode")
+    harness = Harness(dut, corner_from_json(tt()))
+    await harness.power_up()
+    await harness.run(8)
+    harness.release_reset()
+    await harness.run(4)
+    for band in range(16):
+        harness.write(BAND, 1 << 15 | band)
+        await harness.run(4)
+        seg, seen = harness.state["seg"], harness.state["band"]
+        expected = sum(1 << k for k in range(15) if k < band)
+        checks.check(seen == band and seg == expected,
+                     f"band override {band}: band {seen}, seg {seg:015b}, expected {expected:015b}")
+    checks.finish(harness)

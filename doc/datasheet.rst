@@ -92,6 +92,10 @@ In the transistor benches the ``ctrl`` subcircuit writes its parameters n, band,
 block before the first reference edge (band and icp overrides, fixed modulator input, sequencer held in closed
 loop), so that a bench can start in lock.
 
+The ring's capacitor bank takes the band as 15 thermometer segments (seg14 to seg0), decoded in the controller:
+segment k is on when the band code is above k, so band 0 has every segment off and band 15 every segment on. The
+controller keeps the band code as an output beside the segments, for the loop model of the logic bench.
+
 Register map
 ------------
 

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 import logic  # noqa: E402
-from cosim import CaseError, corner_from_json, jump, read_corner  # noqa: E402
+from cosim import CaseError, corner_from_json, jump, read_corner, segment_band  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TT = CASES / "logic_tt.json"
@@ -137,6 +137,19 @@ def test_garbled_pointer_fails(value):
         jump(value, 0)
     with pytest.raises(CaseError):
         jump(0, value)
+
+
+# segment words
+@pytest.mark.parametrize("seg, band", [(0, 0), (0b1, 1), (0b11, 2), (0x01ff, 9), (0x3fff, 14), (0x7fff, 15)])
+def test_segment_words_give_their_band(seg, band):
+    assert segment_band(seg) == band
+
+
+# a gap, the lines in reverse order, a binary code, a sixteenth line, and no number
+@pytest.mark.parametrize("seg", [0b101, 0x7fc0, 0b1001, 0x8000, 0xffff, -1, True, 3.0, None])
+def test_other_segment_words_fail(seg):
+    with pytest.raises(CaseError):
+        segment_band(seg)
 
 
 # bench outputs

@@ -12,7 +12,7 @@ lock f_out = (N - m/20) f_ref, where m is the mean number of steps a reference c
      |      +-----+           +----+    |    +------+         +------+   taps  +--------+         +-----+         +-----+  |
      |         ^               ^  ^    [lf]     | iref, vref taps                                   ^ ptr[4:0]   ^ load |
      |         |               |  +-------------+                                                   |            |      |
-     |         |               | icp, force, pump_en     band[3:0]                                  |            |      |
+     |         |               | icp, force, pump_en     seg[14:0]                                  |            |      |
      |         |     +---------+----------------------------+---------------------------------------+---+        |      |
      +---------+---->| spreadclock_ctrl: regs, sequencer, band_search, gain_cal, lock_detect  (clk_ref)    |<-------+------+
                |     |                   profile, mash11, phase_ctl                          (clk_fb)     |
@@ -142,7 +142,7 @@ for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 | mux_tree | xschem | gated_b0..gated_b19 clk_div_b clk_div vdd vss |
 | mux | SPICE: twenty slices, the control cell and the tree | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
-| ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
+| ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 seg14..seg0 icp5..icp0 spread_en connect vdd vss |
 | pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
 
 Buses are written as flat SPICE names, most significant bit first. Resistors and capacitors are ideal, written
@@ -178,7 +178,7 @@ datasheet's plots at tt.
 | pump_force | the pump's taps with nothing forced, then each force gate from the far end of the window on the free filter, a bench of its own so that a failed forced-level run leaves the pump's other rows standing | force_settle_ns |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the model bench's block fits run again (pump, detector reset, ring survey, filter), the band and pump code from the controller's search and calibration on them, then the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): one probe at the model's lock voltage, a lock run whose hold opens after the divider's first whole period so that the loop runs free for ten reference cycles before its state is saved, and ten reference cycles run twice from that state, 20 ps before and after lock, each judged alone for count and sign; the model from its own lock voltage with the same two starts and jumps, compared on half the difference of the runs by the fitted per-cycle loop gain and by the error sequence | count_err sign_ok power_mw model_err_pct model_gain_err_pct static_offset_ps |
-| logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
+| logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (eleven self-checking cases, the last every band override read on the segment lines), then the Icarus reset test | failures unknown_outputs |
 | flow | the controller through the stock OpenROAD flow on asap7 low-threshold cells (`flow/`, `make flow`), then one timing session a corner, slow and fast, on the routed design with its parasitics and 5 % derates; `make flow-plot` draws `doc/plots/ctrl_layout.png`. The flow's `make lvs` fails as installed, so the logic has no LVS | route_violations setup_slack_ns hold_slack_ns |
 
 The design's history of failures and their fixes is in `doc/design_notes.rst`, and the review findings with the test
