@@ -12,7 +12,8 @@ import measure  # noqa: E402
 PERIOD = 4e-9
 EDGE = 20e-12
 RELEASE = 10e-9
-FIRST_EDGE = 20e-9
+# clk_fb's edges 1 ns off clk_ref's: with the two on the same instant the time step collapsed at 40 ns
+FIRST_EDGE = 21e-9
 REF_START = 2e-9
 ON_CYCLES = 24
 OFF_CYCLES = 20
@@ -130,7 +131,8 @@ def deck(where, run_folder, stop, saves):
     # switched at start.
     lines += [f"Xload_{bit} vss vdd {bit} load_{bit} {DRIVER}" for bit in outputs.split()]
 
-    lines += [".options method=trap", f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run",
+    # KLU as in the other decks; with Sparse the step collapsed at a segment's buffer as the presets came out
+    lines += [common.OPTIONS, f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run",
               f"wrdata waves.txt {' '.join(f'v({name})' for name in saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

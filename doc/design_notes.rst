@@ -520,6 +520,13 @@ Kit buffers behind the bridges stalled the transient
    1 fF network in front of each buffer, and a load on every output, fixed it at tt. At ss the step still collapses with
    20 ps steps, and 5 ps steps collapse at tt, so the logic's own check runs at tt only.
 
+Segment buffers stalled the controller check
+   With fifteen segment lines in place of four band lines, the controller check's step collapsed at 0.15 ns in the
+   buffer of the segment that rises with the second preset (Sparse solver), and with KLU at 40 ns, where a clk_fb rise
+   fell on a clk_ref fall. The check now runs with KLU and clk_fb's edges 1 ns off clk_ref's (tt wire 1, by hand). The
+   margin is small: with a 10 ps step limit the check collapses at 0.15 ns before the change (band0's buffer) and at
+   105 ns after it (a pointer buffer).
+
 Unknown vectors in an automatic task
    Icarus 13's ``$isunknown`` reported known vectors as unknown inside an automatic task. The benches reduce the vector
    with XOR and compare against x.
