@@ -30,7 +30,7 @@ set_input_delay {*}$ref_edge -min 100.0 $bus_inputs
 set_input_delay {*}$ref_edge -max 1200.0 [get_ports rst_n]
 set_input_delay {*}$ref_edge -min 100.0 [get_ports rst_n]
 
-set ref_outputs [get_ports {reg_rdata* n* band* icp* bias_en bias_fast pump_en force_lo force_mid force_hi div_rst lock cal_fail}]
+set ref_outputs [get_ports {reg_rdata* n* band* seg* icp* bias_en bias_fast pump_en force_lo force_mid force_hi div_rst lock cal_fail}]
 set_output_delay {*}$ref_edge -max 1200.0 $ref_outputs
 set_output_delay {*}$ref_edge -min 0.0 $ref_outputs
 
