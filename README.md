@@ -143,7 +143,7 @@ for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 | mux | SPICE: twenty slices, the control cell and the tree | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
 | ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 seg14..seg0 icp5..icp0 spread_en connect vdd vss |
-| pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
+| pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en connect vctrl ph0..ph9 clk_div vdd vdd_logic vss |
 
 Buses are written as flat SPICE names, most significant bit first. Resistors and capacitors are ideal, written
 `{value*rscale}` and `{value*cscale}`, and every local net carries `{0.15f*wire}`.
