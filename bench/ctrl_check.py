@@ -12,7 +12,8 @@ import measure  # noqa: E402
 PERIOD = 4e-9
 EDGE = 20e-12
 RELEASE = 10e-9
-FIRST_EDGE = 20e-9
+# clk_fb's edges 1 ns off clk_ref's: with the two on the same instant the time step collapsed at 40 ns
+FIRST_EDGE = 21e-9
 REF_START = 2e-9
 ON_CYCLES = 24
 OFF_CYCLES = 20
@@ -21,7 +22,7 @@ MAX_STEP = 20e-12
 SETTLE_LIMIT = 1e-9
 PHASES = 20
 PRESET = {"n": 20, "band": 9, "icp": 40, "mcode": 62}
-WIDTHS = {"ptr": 5, "n": 5, "band": 4, "icp": 6}
+WIDTHS = {"ptr": 5, "n": 5, "seg": 15, "icp": 6}
 DRIVER = "INVx2_ASAP7_75t_L"
 BUFFER = "BUFx2_ASAP7_75t_L"
 IMAGE = common.ROOT / "build" / "rtl" / "ctrl_cosim.vvp"
@@ -51,6 +52,13 @@ def mash_steps(mcode, cycles):
         steps.append(whole + carry1 + carry2 - last_carry)
         last_carry = carry2
     return steps
+
+
+def thermometer(band):
+    """The bank's segment word for a band code: bit k set when band > k."""
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < 16:
+        raise CheckError(f"band {band!r} is not a code 0 to 15")
+    return (1 << band) - 1
 
 
 def decode(columns, name, index, vdd):
@@ -123,7 +131,8 @@ def deck(where, run_folder, stop, saves):
     # switched at start.
     lines += [f"Xload_{bit} vss vdd {bit} load_{bit} {DRIVER}" for bit in outputs.split()]
 
-    lines += [".options method=trap", f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run",
+    # KLU as in the other decks; with Sparse the step collapsed at a segment's buffer as the presets came out
+    lines += [common.OPTIONS, f".tran 2p {stop:g} 0 {MAX_STEP:g}", ".control", "run",
               f"wrdata waves.txt {' '.join(f'v({name})' for name in saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -143,6 +152,17 @@ def run():
         raise common.BenchError("; ".join(failures))
 
 
+def preset_faults(columns, index, vdd):
+    """The outputs at index that differ from the presets, band as its segments."""
+    faults = []
+    expected = {"n": PRESET["n"], "seg": thermometer(PRESET["band"]), "icp": PRESET["icp"]}
+    for name, wanted in expected.items():
+        value = decode(columns, name, index, vdd)
+        if value != wanted:
+            faults.append(f"{name} is {value:#x}, preset {wanted:#x}")
+    return faults
+
+
 def evaluate(time, columns, vdd):
     """Figures and failures of one run from its waveforms."""
 
@@ -160,10 +180,7 @@ def evaluate(time, columns, vdd):
     released = decode(columns, "ptr", np.searchsorted(time, FIRST_EDGE - 1e-9), vdd)
     if in_reset or released:
         failures.append(f"ptr is {in_reset} in reset and {released} after release, not 0")
-    for name in ("n", "band", "icp"):
-        value = decode(columns, name, np.searchsorted(time, RELEASE - 1e-9), vdd)
-        if value != PRESET[name]:
-            failures.append(f"{name} is {value}, preset {PRESET[name]}")
+    failures += preset_faults(columns, np.searchsorted(time, RELEASE - 1e-9), vdd)
 
     # steps against the modulator
     spread_off = measure.crossings(time, columns["spread_en"], vdd / 2, "fall")
