@@ -381,10 +381,10 @@ def run():
 # one-device sensitivity
 
 def positions(paths):
-    """Transistor paths of one ring stage, one clock buffer, one even and one odd interpolator, one mux input and the
-    bias cell."""
-    groups = (r"xring\.xstage0\.", r"xring\.xbuffer0\.", r"xphases\.xp0\.", r"xphases\.xp1\.", r"xmux_input0\.",
-              r"xbias\.")
+    """Transistor paths of one ring stage, the ring's rails, one clock buffer, one even and one odd interpolator, one
+    mux input and the bias cell."""
+    groups = (r"xring\.xstage0\.", r"xring\.xrails\.", r"xring\.xbuffer0\.", r"xphases\.xp0\.", r"xphases\.xp1\.",
+              r"xmux_input0\.", r"xbias\.")
     chosen = [path for group in groups for path in paths if re.match(group, path)]
     if not chosen:
         raise common.BenchError("no transistor at any sensitivity position")

@@ -196,8 +196,9 @@ def test_deck_loads_every_output():
 
 def test_sensitivity_positions():
     paths = ["xring.xstage0.ninp_p", "xring.xstage1.ninp_p", "xphases.xp1.nap", "xphases.xp2.nap", "xbias.nsense",
-             "npump_diode", "xmux_input0.nn_inputs", "xmux_input3.nn_inputs", "xring.xbuffer0.nm0"]
-    assert steps_bench.positions(paths) == ["xring.xstage0.ninp_p", "xring.xbuffer0.nm0", "xphases.xp1.nap",
-                                            "xmux_input0.nn_inputs", "xbias.nsense"]
+             "npump_diode", "xmux_input0.nn_inputs", "xmux_input3.nn_inputs", "xring.xbuffer0.nm0",
+             "xring.xrails.namp_cm"]
+    assert steps_bench.positions(paths) == ["xring.xstage0.ninp_p", "xring.xrails.namp_cm", "xring.xbuffer0.nm0",
+                                            "xphases.xp1.nap", "xmux_input0.nn_inputs", "xbias.nsense"]
     with pytest.raises(common.BenchError):
         steps_bench.positions(["npump_diode"])

@@ -63,8 +63,8 @@ C {lab_pin.sym} 1060 200 0 1 {name=l38 lab=vss}
 T {nfin=20 off vbn: about 40 uA at tt, a thirtieth of the diode, so the amplifier follows the ring's current and is off while the bias cell is} 1020 245 0 0 0.2 0.2 {}
 C {capa.sym} 1300 200 0 0 {name=Ccomp value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l39 lab=pgate}
-C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vdd}
-T {to vdd, so a supply step moves pgate with the source; the midpoint settles within 2 ns from power-up at ss 125 C wire 2} 1280 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vss}
+T {to vss: to vdd, a deck started from a saved state with uic gave the capacitor the saved pgate against a vdd of 0 V and started pgate 0.34 V above the supply, which stopped the ring} 1280 245 0 0 0.2 0.2 {}
 C {capa.sym} 0 400 0 0 {name=Cwire_cm value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l41 lab=cm}
 C {lab_pin.sym} 0 430 0 0 {name=l42 lab=vss}
