@@ -146,7 +146,11 @@ def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None)
     lines += common.segment_sources(band, vdd)
     lines += [".ic v(ph0)=0 v(ph5)=0.3"] if starts is None else []
     lines += starts or []
-    lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g} uic", ".control", "run",
+    # a run from a saved state starts from an operating point with every saved node held: from uic the devices'
+    # own charges started against a supply of 0 V, which dropped the shared rails' common mode by 0.26 V and the
+    # first period by 22 ps (tt wire 1)
+    start = " uic" if starts is None else ""
+    lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g}{start}", ".control", "run",
               f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic",
               ".endc", ".end", ""]
     return "\n".join(lines)

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {every device of 30 fins or more is drawn as fingers of 4 fins (2 for the fixed-share sink), so that each finger draws its own offset} -20 -200 0 0 0.2 0.2 {}
 C {res.sym} 0 0 0 0 {name=Rtop value="\{1.75k*rscale\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vref_hi}
@@ -21,33 +22,33 @@ C {res.sym} 1040 0 0 0 {name=Rbias value="\{0.583k*rscale\}" m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 1040 30 0 0 {name=l10 lab=sense}
 T {the core carries 0.35 vdd / Rbias, about 420 uA or forty Iunit, so its resistor and sense device add a fortieth of the noise power to the fixed share; same kind as the loop filter resistor} 1020 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1300 0 0 0 {name=Nsense l=40n nfin=80}
+C {nfet_lvt_m.sym} 1300 0 0 0 {name=Nsense l=40n nfin=4 m=20}
 C {lab_pin.sym} 1320 -30 0 1 {name=l11 lab=sense}
 C {lab_pin.sym} 1280 0 0 0 {name=l12 lab=gate}
 C {lab_pin.sym} 1320 30 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l14 lab=vss}
-C {nfet_lvt.sym} 1560 0 0 0 {name=Namp_sense l=20n nfin=240}
+C {nfet_lvt_m.sym} 1560 0 0 0 {name=Namp_sense l=20n nfin=4 m=60}
 C {lab_pin.sym} 1580 -30 0 1 {name=l15 lab=amp_diode}
 C {lab_pin.sym} 1540 0 0 0 {name=l16 lab=sense}
 C {lab_pin.sym} 1580 30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 1580 0 0 1 {name=l18 lab=vss}
 T {nfin=240: ten times the first cut, so the amplifier's noise against vref_hi stays small in the fixed share; the wide pair leaves the tail headroom at 0.665 V and -40 C} 1540 45 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 1820 0 0 0 {name=Namp_ref l=20n nfin=240}
+C {nfet_lvt_m.sym} 1820 0 0 0 {name=Namp_ref l=20n nfin=4 m=60}
 C {lab_pin.sym} 1840 -30 0 1 {name=l19 lab=gate}
 C {lab_pin.sym} 1800 0 0 0 {name=l20 lab=vref_hi}
 C {lab_pin.sym} 1840 30 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 1840 0 0 1 {name=l22 lab=vss}
-C {pfet_lvt.sym} 0 200 0 0 {name=Namp_load l=40n nfin=40}
+C {pfet_lvt_m.sym} 0 200 0 0 {name=Namp_load l=40n nfin=4 m=10}
 C {lab_pin.sym} 20 170 0 1 {name=l23 lab=amp_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l24 lab=amp_diode}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l26 lab=vdd}
-C {pfet_lvt.sym} 260 200 0 0 {name=Namp_mirror l=40n nfin=40}
+C {pfet_lvt_m.sym} 260 200 0 0 {name=Namp_mirror l=40n nfin=4 m=10}
 C {lab_pin.sym} 280 170 0 1 {name=l27 lab=gate}
 C {lab_pin.sym} 240 200 0 0 {name=l28 lab=amp_diode}
 C {lab_pin.sym} 280 230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 280 200 0 1 {name=l30 lab=vdd}
-C {nfet_lvt.sym} 520 200 0 0 {name=Ntail l=40n nfin=80}
+C {nfet_lvt_m.sym} 520 200 0 0 {name=Ntail l=40n nfin=4 m=20}
 C {lab_pin.sym} 540 170 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l32 lab=gate}
 C {lab_pin.sym} 540 230 0 1 {name=l33 lab=vss}
@@ -115,13 +116,13 @@ C {lab_pin.sym} 1800 400 0 0 {name=l82 lab=en_b}
 C {lab_pin.sym} 1840 430 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1840 400 0 1 {name=l84 lab=vss}
 T {nfin=25: holds vbn low while disabled, against the n side of the V-to-I at its present size} 1800 445 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 0 600 0 0 {name=Nfixed l=80n nfin=400}
+C {pfet_lvt_m.sym} 0 600 0 0 {name=Nfixed l=80n nfin=4 m=100}
 C {lab_pin.sym} 20 570 0 1 {name=l85 lab=vbn}
 C {lab_pin.sym} -20 600 0 0 {name=l86 lab=fixed_gate}
 C {lab_pin.sym} 20 630 0 1 {name=l87 lab=fixed_source}
 C {lab_pin.sym} 20 600 0 1 {name=l88 lab=vdd}
 T {nfin=400 l=80n: copies the 400-fin diode 1 to 1 through the gate filter; the 76 Ohm source resistors drop about 0.09 V, which cuts the pair's own noise and leaves about 0.3 V across it at tt} -20 645 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=1200}
+C {pfet_lvt_m.sym} 260 600 0 0 {name=Nvtoi_p l=40n nfin=4 m=300}
 C {lab_pin.sym} 280 570 0 1 {name=l89 lab=vsub}
 C {lab_pin.sym} 240 600 0 0 {name=l90 lab=vctrl}
 C {lab_pin.sym} 280 630 0 1 {name=l91 lab=degen_p}
@@ -131,17 +132,17 @@ C {res.sym} 520 600 0 0 {name=Rdegen_p value="\{1.31k*rscale\}" m=1}
 C {lab_pin.sym} 520 570 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 520 630 0 0 {name=l94 lab=degen_p}
 T {1.31k: a twenty-fifth of the first cut with twenty-five times the device, so the gain at lock stays near the first cut's with the n side; the resistor's noise referred to vctrl is about 3 nV/rtHz} 500 645 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=400}
+C {nfet_lvt_m.sym} 780 600 0 0 {name=Nsub_diode l=80n nfin=4 m=100}
 C {lab_pin.sym} 800 570 0 1 {name=l95 lab=vsub}
 C {lab_pin.sym} 760 600 0 0 {name=l96 lab=vsub}
 C {lab_pin.sym} 800 630 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 800 600 0 1 {name=l98 lab=vss}
-C {nfet_lvt.sym} 1040 600 0 0 {name=Nsub l=80n nfin=400}
+C {nfet_lvt_m.sym} 1040 600 0 0 {name=Nsub l=80n nfin=4 m=100}
 C {lab_pin.sym} 1060 570 0 1 {name=l99 lab=vbn}
 C {lab_pin.sym} 1020 600 0 0 {name=l100 lab=vsub}
 C {lab_pin.sym} 1060 630 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1060 600 0 1 {name=l102 lab=vss}
-C {nfet_lvt.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=500}
+C {nfet_lvt_m.sym} 1300 600 0 0 {name=Nvtoi_n l=40n nfin=4 m=125}
 C {lab_pin.sym} 1320 570 0 1 {name=l103 lab=vadd}
 C {lab_pin.sym} 1280 600 0 0 {name=l104 lab=vctrl}
 C {lab_pin.sym} 1320 630 0 1 {name=l105 lab=degen_n}
@@ -150,17 +151,17 @@ T {nfin=500: adds current as vctrl rises and works in the upper half of the wind
 C {res.sym} 1560 600 0 0 {name=Rdegen_n value="\{1.48k*rscale\}" m=1}
 C {lab_pin.sym} 1560 570 0 0 {name=l107 lab=degen_n}
 C {lab_pin.sym} 1560 630 0 0 {name=l108 lab=vss}
-C {pfet_lvt.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=400}
+C {pfet_lvt_m.sym} 1820 600 0 0 {name=Nadd_diode l=80n nfin=4 m=100}
 C {lab_pin.sym} 1840 570 0 1 {name=l109 lab=vadd}
 C {lab_pin.sym} 1800 600 0 0 {name=l110 lab=vadd}
 C {lab_pin.sym} 1840 630 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 1840 600 0 1 {name=l112 lab=vdd}
-C {pfet_lvt.sym} 0 800 0 0 {name=Nadd l=80n nfin=400}
+C {pfet_lvt_m.sym} 0 800 0 0 {name=Nadd l=80n nfin=4 m=100}
 C {lab_pin.sym} 20 770 0 1 {name=l113 lab=vbn}
 C {lab_pin.sym} -20 800 0 0 {name=l114 lab=vadd}
 C {lab_pin.sym} 20 830 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l116 lab=vdd}
-C {nfet_lvt.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=600}
+C {nfet_lvt_m.sym} 260 800 0 0 {name=Nvbn_diode l=40n nfin=4 m=150}
 C {lab_pin.sym} 280 770 0 1 {name=l117 lab=vbn}
 C {lab_pin.sym} 240 800 0 0 {name=l118 lab=vbn}
 C {lab_pin.sym} 280 830 0 1 {name=l119 lab=vss}
@@ -199,13 +200,13 @@ C {lab_pin.sym} 1300 1030 0 0 {name=l148 lab=vss}
 C {capa.sym} 1560 1000 0 0 {name=Cwire_vadd value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 1560 970 0 0 {name=l149 lab=vadd}
 C {lab_pin.sym} 1560 1030 0 0 {name=l150 lab=vss}
-C {nfet_lvt.sym} 0 1200 0 0 {name=Nfixed_sink l=40n nfin=250}
+C {nfet_lvt_m.sym} 0 1200 0 0 {name=Nfixed_sink l=40n nfin=2 m=125}
 C {lab_pin.sym} 20 1170 0 1 {name=l_Nfixed_sink_d lab=pfixed}
 C {lab_pin.sym} -20 1200 0 0 {name=l_Nfixed_sink_g lab=gate}
 C {lab_pin.sym} 20 1230 0 1 {name=l_Nfixed_sink_s lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l_Nfixed_sink_b lab=vss}
 T {nfin=250: 3.1 times Nsense, the fixed share of the five-stage diode branch (about 1.15 mA at tt, the drain sitting at 0.2 V)} -20 1245 0 0 0.2 0.2 {}
-C {pfet_lvt.sym} 260 1200 0 0 {name=Nfixed_diode l=80n nfin=400}
+C {pfet_lvt_m.sym} 260 1200 0 0 {name=Nfixed_diode l=80n nfin=4 m=100}
 C {lab_pin.sym} 280 1170 0 1 {name=l_Nfixed_diode_d lab=pfixed}
 C {lab_pin.sym} 240 1200 0 0 {name=l_Nfixed_diode_g lab=pfixed}
 C {lab_pin.sym} 280 1230 0 1 {name=l_Nfixed_diode_s lab=fixed_diode_source}
