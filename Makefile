@@ -7,7 +7,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 VERILOGA := $(wildcard veriloga/*.va)
 OSDI := $(patsubst veriloga/%.va,build/osdi/%.osdi,$(VERILOGA))
 
-.PHONY: all deps netlists osdi rtl test lock plots signoff results flow flow-plot mux-full ring-convergence ring-crossings steps-sensitivity clean
+.PHONY: all deps netlists osdi rtl test lock plots signoff results flow flow-plot mux-full ring-convergence ring-crossings steps-sensitivity steps-edges clean
 
 all: deps netlists osdi rtl
 
@@ -89,3 +89,8 @@ ring-crossings: all
 # odd step errors, at the typical corner: about 80 runs from the seed-free state, outside CI
 steps-sensitivity: all
 	$(PYTHON) bench/blocks.py steps_sensitivity --corner tt
+
+# the seed-free steps with a load on every ring tap, retuned to 5.0 GHz each time, and the taps' 20 to 80 % rise time
+# beside each even and odd error, at tt wire 1: a few CPU minutes a load, outside CI
+steps-edges: all
+	$(PYTHON) bench/blocks.py steps_edges --corner tt --wire 1

@@ -13,5 +13,7 @@ if __name__ == "__main__":
     modes["pump_force"] = lambda: importlib.import_module("pump_bench").run_forced()
     modes["mux_full"] = lambda: importlib.import_module("mux_bench").run_full()
     modes["steps_sensitivity"] = lambda: importlib.import_module("steps_bench").run_sensitivity()
+    modes["steps_free"] = lambda: importlib.import_module("steps_bench").run_free()
+    modes["steps_edges"] = lambda: importlib.import_module("steps_bench").run_edges()
     modes["ring_convergence"] = lambda: importlib.import_module("ring_bench").run_convergence()
     common.main(modes)

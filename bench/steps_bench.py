@@ -31,6 +31,9 @@ SETTLED = 1e-3
 SENSITIVITY_RETUNES = 3
 SENSITIVITY_SETTLE = 2.5e-9
 SENSITIVITY_RETUNE_SETTLE = 1.5e-9
+# extra load on every tap for the edge-rate run, and its retunings from the seed-free lock point
+EDGE_LOADS = (0.0, 2e-15, 5e-15)
+EDGE_RETUNES = 4
 DRIVEN = {"vdd", "vss", "en", "vctrl", "band0", "band1", "band2", "band3"}
 FIXED_GATE = "xbias.fixed_gate"
 
@@ -136,9 +139,10 @@ def start_lines(state, bias):
     return [f".ic v({name})={value:.9g}" for name, value in values.items()]
 
 
-def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None):
+def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None, taps=False):
     """One transient of the flattened deck at (band, vctrl): from a supply ramp when starts is None, else from the
-    .ic lines starts. It records every output phase from record on and saves the state at stop."""
+    .ic lines starts. It records every output phase from record on, and the taps as well when taps is set, and saves
+    the state at stop."""
     vdd = where.vdd
     supply = f"Vdd vdd 0 pwl(0 0 200p {vdd})" if starts is None else "Vdd vdd 0 {vdd}"
     lines = [f"steps bench {name}", f".include {common.header(where, run_folder)}", f".include {cells}",
@@ -147,8 +151,9 @@ def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None)
     lines += [".ic v(ph0)=0 v(ph5)=0.3"] if starts is None else []
     lines += starts or []
     lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g} uic", ".control", "run",
-              f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic",
-              ".endc", ".end", ""]
+              f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic"]
+    lines += [f"wrdata {name}_taps.data " + " ".join(f"v(ph{i})" for i in range(TAPS))] if taps else []
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -186,6 +191,28 @@ def cycle_steps(edges, start, stop, cycles=CYCLES, settled=SETTLED):
     if spread > settled * mean:
         raise measure.MeasureError(f"periods vary by {spread * 1e12:.3f} ps within the window: not settled")
     return steps, mean
+
+
+def rise_time(time, wave, start, stop):
+    """Mean 20 to 80 % rise time (s) of wave's rising edges inside start to stop, the levels taken from the wave's
+    own swing there: the taps swing between the ring's starved rails, not the supplies."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= start) & (time <= stop)
+    if time.shape != wave.shape or inside.sum() < 2 or not np.all(np.isfinite(wave[inside])):
+        raise measure.MeasureError("rise time needs a finite wave with samples inside the window")
+    low, high = float(wave[inside].min()), float(wave[inside].max())
+    if not high - low > 0:
+        raise measure.MeasureError("rise time: the wave does not move inside the window")
+    lower = measure.crossings(time[inside], wave[inside], low + 0.2 * (high - low), "rise")
+    upper = measure.crossings(time[inside], wave[inside], low + 0.8 * (high - low), "rise")
+    rises = []
+    for k, begin in enumerate(lower):
+        end = upper[upper > begin]
+        if end.size and (k + 1 == lower.size or end[0] < lower[k + 1]):
+            rises.append(end[0] - begin)
+    if not rises:
+        raise measure.MeasureError("rise time: no whole rising edge inside the window")
+    return float(np.mean(rises))
 
 
 def window_frequency(edges, start, stop):
@@ -232,14 +259,23 @@ def random_sigma(seeded, nominal):
 def even_odd(steps, step=STEP):
     """Mean error (s) of the even steps (p[2i] to p[2i+1]) and of the odd ones."""
     steps = np.asarray(steps, float)
-    if steps.shape != (PHASES,):
-        raise measure.MeasureError(f"even and odd errors need {PHASES} steps")
+    if steps.shape != (PHASES,) or not np.all(np.isfinite(steps)):
+        raise measure.MeasureError(f"even and odd errors need {PHASES} finite steps")
     return float(np.mean(steps[0::2]) - step), float(np.mean(steps[1::2]) - step)
+
+
+def even_odd_error(steps, step=STEP):
+    """Systematic mismatch (s) of the even and odd outputs: the larger of |even error| and |odd error|. An odd output
+    that comes late lengthens every even step and shortens every odd one, so the two errors are equal and opposite
+    at exactly 5.0 GHz, and the larger one also holds what is left of the frequency error."""
+    even, odd = even_odd(steps, step)
+    return max(abs(even), abs(odd))
 
 
 class Result:
     def __init__(self, steps, frequency, vctrl, runs):
         self.steps, self.frequency, self.vctrl, self.runs = steps, frequency, vctrl, runs
+        self.name, self.span = None, None
 
     @property
     def error(self):
@@ -258,10 +294,11 @@ class Setting:
         self.flat = flattener(run_folder)
         self.window = (CYCLES + 1) / TARGET * WINDOW_MARGIN
         self.state, self.vctrl = None, self.vlock
+        self.loads, self.taps = [], False
 
     def draws(self, offsets):
         """Offsets by transistor path, drawn once in deck order."""
-        _, devices = self.flat.expand(top_lines(), offsets)
+        _, devices = self.flat.expand(top_lines() + self.loads, offsets)
         return {device.path: device.offset for device in devices}
 
     def nominal(self, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
@@ -278,7 +315,7 @@ class Setting:
         where, run_folder = self.where, self.run_folder
         table = self.draws(offsets)
         offsets = lambda path, count: table[path]  # noqa: E731
-        text, _ = self.flat.expand(top_lines(), offsets)
+        text, _ = self.flat.expand(top_lines() + self.loads, offsets)
         cells = write_cells(run_folder, f"{name}_cells", text)
         bias = bias_state(where, run_folder, self.flat, offsets, self.vctrl, f"{name}_bias")
         if self.state is None:
@@ -292,7 +329,8 @@ class Setting:
         vctrl, previous = self.vctrl, None
         for attempt in range(retunes + 1):
             run_name = f"{name}_{attempt}"
-            text = deck(where, run_folder, run_name, cells, self.band, vctrl, length, length - self.window, starts)
+            text = deck(where, run_folder, run_name, cells, self.band, vctrl, length, length - self.window, starts,
+                        self.taps)
             if starts is None:
                 # the fixed share's filtered gate starts at its own operating point, because its filter settles in
                 # tens of microseconds
@@ -317,7 +355,9 @@ class Setting:
             raise common.BenchError(f"{name}: {error}") from None
         if self.state is None:
             self.state = saved_state(run_folder / f"{run_name}.ic")
-        return Result(steps.mean(axis=0), frequency, vctrl, attempt + 1)
+        result = Result(steps.mean(axis=0), frequency, vctrl, attempt + 1)
+        result.name, result.span = run_name, (length - self.window, length)
+        return result
 
 
 def seed_figures(nominal, seeds, failures):
@@ -325,7 +365,8 @@ def seed_figures(nominal, seeds, failures):
     free_error, free_index = step_errors(nominal.steps)
     even, odd = even_odd(nominal.steps)
     figures = {"systematic_err_ps": float(free_error[0]) * 1e12, "systematic_step": int(free_index[0]),
-               "even_err_ps": even * 1e12, "odd_err_ps": odd * 1e12}
+               "even_err_ps": even * 1e12, "odd_err_ps": odd * 1e12,
+               "even_odd_err_ps": even_odd_error(nominal.steps) * 1e12}
     figures.update({f"nominal_step{j}_ps": float(step) * 1e12 for j, step in enumerate(nominal.steps)})
     figures["seeds_failed"] = len(failures)
     results = [nominal, *seeds.values()]
@@ -378,6 +419,83 @@ def run():
         raise common.BenchError(f"{len(failures)} of {len(mismatch.SEEDS)} seeds gave no steps")
 
 
+# seed-free run alone
+
+def free_figures(nominal):
+    """Figures of the seed-free run: its step errors and each step."""
+    free_error, free_index = step_errors(nominal.steps)
+    even, odd = even_odd(nominal.steps)
+    figures = {"even_odd_err_ps": even_odd_error(nominal.steps) * 1e12, "even_err_ps": even * 1e12,
+               "odd_err_ps": odd * 1e12, "systematic_err_ps": float(free_error[0]) * 1e12,
+               "systematic_step": int(free_index[0]), "freq_err_ppm": abs(nominal.error) * 1e6}
+    figures.update({f"nominal_step{j}_ps": float(step) * 1e12 for j, step in enumerate(nominal.steps)})
+    return figures
+
+
+def run_free():
+    """The steps bench's seed-free run alone, for sizing by hand."""
+    where = common.point()
+    setting = Setting(where, common.folder("steps_free", where))
+    try:
+        figures = free_figures(setting.nominal())
+    except measure.MeasureError as error:
+        raise common.BenchError(str(error)) from None
+    figures.update({"band": setting.band, "vctrl_v": setting.vctrl})
+    common.report("steps_free", figures)
+
+
+# tap edge rate
+
+def tap_loads(capacitance):
+    return [f"Cedge{i} ph{i} vss {capacitance:.6g}" for i in range(TAPS)] if capacitance else []
+
+
+def tap_rise(run_folder, result):
+    """Mean 20 to 80 % rise time (s) of the taps over the run's window."""
+    names = [f"ph{i}" for i in range(TAPS)]
+    try:
+        time, waves = measure.read_wrdata(run_folder / f"{result.name}_taps.data", names)
+        return float(np.mean([rise_time(time, waves[name], *result.span) for name in names]))
+    except measure.MeasureError as error:
+        raise common.BenchError(f"{result.name}: {error}") from None
+
+
+def run_edges():
+    """Seed-free runs with a load on every tap, retuned to 5.0 GHz each time, and the taps' rise time of each."""
+    where = common.point()
+    run_folder = common.folder("steps_edges", where)
+    setting = Setting(where, run_folder)
+    setting.taps = True
+    figures, rows = {}, []
+    for capacitance in EDGE_LOADS:
+        setting.loads, setting.state, setting.vctrl = tap_loads(capacitance), None, setting.vlock
+        label = f"{capacitance * 1e15:g}f".replace("-", "m").replace(".", "p")
+        try:
+            nominal = setting.nominal(EDGE_RETUNES, SENSITIVITY_SETTLE, SENSITIVITY_RETUNE_SETTLE)
+            rise = tap_rise(run_folder, nominal)
+            even, odd = even_odd(nominal.steps)
+            error = even_odd_error(nominal.steps)
+        except (common.BenchError, measure.MeasureError) as failure:
+            rows.append((capacitance, None, None, None, None, str(failure)))
+            continue
+        rows.append((capacitance, rise, even, odd, error, f"vctrl {setting.vctrl:.4f} V, {nominal.runs} runs"))
+        figures.update({f"rise_{label}_ps": rise * 1e12, f"even_odd_err_{label}_ps": error * 1e12})
+    plain = next((row[1] for row in rows if row[0] == 0 and row[1] is not None), None)
+    print(f"{'tap load (fF)':>14} {'rise (ps)':>10} {'ratio':>6} {'even (ps)':>10} {'odd (ps)':>9} "
+          f"{'even_odd (ps)':>14}  run")
+    for capacitance, rise, even, odd, error, note in rows:
+        if rise is None:
+            print(f"{capacitance * 1e15:14.3g} {'failed':>10}  {note}")
+            continue
+        ratio = f"{rise / plain:6.3f}" if plain else f"{'-':>6}"
+        print(f"{capacitance * 1e15:14.3g} {rise * 1e12:10.3f} {ratio} {even * 1e12:+10.3f} {odd * 1e12:+9.3f} "
+              f"{error * 1e12:14.3f}  {note}")
+    figures["loads_failed"] = sum(row[1] is None for row in rows)
+    common.report("steps_edges", figures)
+    if figures["loads_failed"]:
+        raise common.BenchError(f"{figures['loads_failed']} of {len(EDGE_LOADS)} tap loads gave no steps")
+
+
 # one-device sensitivity
 
 def positions(paths):
@@ -419,5 +537,6 @@ def run_sensitivity():
         print(f"{path:34} {shown}  {note}")
     even, odd = even_odd(nominal.steps)
     figures.update({"systematic_err_ps": float(step_errors(nominal.steps)[0][0]) * 1e12, "even_err_ps": even * 1e12,
-                    "odd_err_ps": odd * 1e12, "positions_failed": sum(change is None for _, change, _, _ in rows)})
+                    "odd_err_ps": odd * 1e12, "even_odd_err_ps": even_odd_error(nominal.steps) * 1e12,
+                    "positions_failed": sum(change is None for _, change, _, _ in rows)})
     common.report("steps_sensitivity", figures)

@@ -113,6 +113,87 @@ def test_even_odd_signs():
     assert even == pytest.approx(-0.9e-12)
 
 
+def test_even_odd_error_known_answer():
+    assert steps_bench.even_odd_error(alternating(10.97e-12, 9.03e-12)) == pytest.approx(0.97e-12)
+    assert steps_bench.even_odd_error(np.full(20, STEP)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_even_odd_error_takes_the_larger_in_either_order():
+    late_odd = alternating(11.0e-12, 9.2e-12)
+    early_odd = alternating(9.2e-12, 11.0e-12)
+    assert steps_bench.even_odd_error(late_odd) == pytest.approx(1.0e-12)
+    assert steps_bench.even_odd_error(early_odd) == pytest.approx(1.0e-12)
+    assert steps_bench.even_odd_error(alternating(10.8e-12, 9.0e-12)) == pytest.approx(1.0e-12)
+
+
+def test_even_odd_error_sees_one_pair_in_ten():
+    steps = np.full(20, STEP)
+    steps[6], steps[7] = STEP + 2e-12, STEP - 2e-12
+    assert steps_bench.even_odd_error(steps) == pytest.approx(0.2e-12)
+
+
+@pytest.mark.parametrize("steps", [np.full(19, STEP), np.full((2, 20), STEP), np.append(np.full(19, STEP), np.nan),
+                                   []])
+def test_even_odd_error_rejects_garbled_steps(steps):
+    with pytest.raises(measure.MeasureError):
+        steps_bench.even_odd_error(steps)
+
+
+def test_seed_free_figures_print_the_even_odd_error():
+    nominal = steps_bench.Result(alternating(10.6e-12, 9.4e-12), 5.0e9, 0.3, 1)
+    figures = steps_bench.free_figures(nominal)
+    assert figures["even_odd_err_ps"] == pytest.approx(0.6)
+    assert figures["even_err_ps"] == pytest.approx(0.6)
+    assert figures["odd_err_ps"] == pytest.approx(-0.6)
+    assert steps_bench.seed_figures(nominal, {}, {})["even_odd_err_ps"] == pytest.approx(0.6)
+
+
+def ramps(rise, fall=None, period=200e-12, low=0.1, high=0.6, stop=1e-9, sample=0.1e-12):
+    """A trapezoid between low and high: rising for rise from 0.8 * rise after each period's start (20 to 80 % in
+    0.6 * rise), then falling for fall from half a period on."""
+    fall = rise if fall is None else fall
+    time = np.arange(0.0, stop, sample)
+    phase = time % period
+    level = np.clip((phase - 0.8 * rise) / rise, 0, 1) - np.clip((phase - period / 2) / fall, 0, 1)
+    return time, low + (high - low) * level
+
+
+def test_rise_time_known_answer():
+    time, wave = ramps(20e-12)
+    assert steps_bench.rise_time(time, wave, 0, 1e-9) == pytest.approx(12e-12, rel=1e-3)
+    time, wave = ramps(40e-12, low=0.0, high=0.7)
+    assert steps_bench.rise_time(time, wave, 0, 1e-9) == pytest.approx(24e-12, rel=1e-3)
+
+
+def test_rise_time_takes_rising_edges_only():
+    time, wave = ramps(20e-12, fall=60e-12)
+    assert steps_bench.rise_time(time, wave, 0, 1e-9) == pytest.approx(12e-12, rel=1e-3)
+    time, wave = ramps(40e-12, fall=10e-12)
+    assert steps_bench.rise_time(time, wave, 0, 1e-9) == pytest.approx(24e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["flat", "nan", "outside", "no edge"])
+def test_rise_time_rejects_garbled_waves(case):
+    time, wave = ramps(20e-12)
+    window = (0, 1e-9)
+    if case == "flat":
+        wave = np.full_like(wave, 0.35)
+    elif case == "nan":
+        wave[500] = np.nan
+    elif case == "outside":
+        window = (2e-9, 3e-9)
+    else:
+        window = (0.1e-12, 15e-12)
+    with pytest.raises(measure.MeasureError):
+        steps_bench.rise_time(time, wave, *window)
+
+
+def test_tap_loads():
+    assert steps_bench.tap_loads(0.0) == []
+    lines = steps_bench.tap_loads(2e-15)
+    assert len(lines) == 10 and lines[3] == "Cedge3 ph3 vss 2e-15"
+
+
 def test_random_sigma_about_the_seed_free_steps():
     nominal = alternating(10.9e-12, 9.1e-12)
     spread = np.array([1, -1, 1, -1]) * 0.5e-12
@@ -201,3 +282,18 @@ def test_sensitivity_positions():
                                             "xmux_input0.nn_inputs", "xbias.nsense"]
     with pytest.raises(common.BenchError):
         steps_bench.positions(["npump_diode"])
+
+
+def test_tap_rise_reads_the_run_window(tmp_path):
+    time, wave = ramps(20e-12, stop=2e-9)
+    columns = [time, wave] * 10
+    np.savetxt(tmp_path / "edges_0_taps.data", np.column_stack(columns))
+    run = result(0.0)
+    run.name, run.span = "edges_0", (0.5e-9, 1.5e-9)
+    assert steps_bench.tap_rise(tmp_path, run) == pytest.approx(12e-12, rel=1e-3)
+    np.savetxt(tmp_path / "edges_0_taps.data", np.column_stack(columns[:18]))
+    with pytest.raises(common.BenchError):
+        steps_bench.tap_rise(tmp_path, run)
+    run.name = "absent_0"
+    with pytest.raises(common.BenchError):
+        steps_bench.tap_rise(tmp_path, run)
