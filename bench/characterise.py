@@ -394,12 +394,13 @@ def segment_length(band, vctrl, previous=None, speed=1.0):
 
 def real_loads():
     """The phase interpolators as tap load, once they netlist."""
-    needed = [common.ROOT / "spice" / "phases.sp", common.ROOT / "xschem" / "interp.sch"]
+    needed = [common.ROOT / "spice" / "phases.sp", common.ROOT / "xschem" / "interp.sch",
+              common.ROOT / "xschem" / "interp_even.sch"]
     if not all(path.exists() for path in needed):
         return False
     if os.environ.get("SIGNOFF_NETLIST"):
         return True
-    return (common.ROOT / "build" / "netlist" / "interp.spice").exists()
+    return all((common.ROOT / "build" / "netlist" / f"{cell}.spice").exists() for cell in ("interp", "interp_even"))
 
 
 def setting_pwl(name, node, levels, starts):
@@ -415,8 +416,9 @@ def setting_pwl(name, node, levels, starts):
 def ring_deck(where, run_folder, settings, name, max_step=MAX_STEP):
     """One transient that walks through (band, vctrl) settings, with the segments' start and stop times."""
     header = common.header(where, run_folder)
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"] if real_loads() else ["bias", "ring_stage"])
     loaded = real_loads()
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp", "interp_even"] if loaded else
+                             ["bias", "ring_stage"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]), run_folder, netlist)
 
     # segment edges on whole picoseconds, because at ff and -40 C the time step collapsed at a band edge off that grid

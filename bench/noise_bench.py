@@ -242,7 +242,7 @@ def nodesets(values):
 # decks
 
 def ring_cells(run_folder):
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp", "interp_even"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     return netlist, kit
 

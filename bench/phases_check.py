@@ -18,7 +18,8 @@ WARMUP = 3e-9
 
 def deck(where, run_folder, ring=None):
     """Taps from kit inverters at 5 GHz, or from the ring itself at (band, vctrl) when ring is given."""
-    cells = common.netlist(run_folder, ["interp"] if ring is None else ["bias", "ring_stage", "interp"])
+    interpolators = ["interp", "interp_even"]
+    cells = common.netlist(run_folder, interpolators if ring is None else ["bias", "ring_stage", *interpolators])
     taps = " ".join(f"ph{i}" for i in range(10))
     outputs = " ".join(f"p{j}" for j in range(20))
     lines = ["phase generator check", f".include {common.header(where, run_folder)}", f".include {cells}",

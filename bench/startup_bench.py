@@ -86,7 +86,8 @@ def run():
         if not path.exists():
             raise common.BenchError(f"{path} is missing: the start-up bench needs the ring, phases and mux levels")
     header = common.header(where, run_folder)
-    cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "mux_slice", "mux_tree", "mux_control", "div"])
+    cells = common.netlist(run_folder, ["bias", "ring_stage", "interp", "interp_even", "mux_slice", "mux_tree",
+                                        "mux_control", "div"])
     bench_cells = common.kit_cells([DRIVER], run_folder, cells)
     # the first fb edge comes about 0.6 ns after release (sign-off run of commit 050ce48, every point), so three
     # quarters of a period's margin still leaves the last whole period about 1 ns inside the run at ss wire 2

@@ -54,7 +54,7 @@ def bias_top():
 
 def flattener(run_folder):
     """The deck's cells read once: leaf netlists, the kit's clock buffer, ring, phases and the mux input load."""
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp"])
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "interp", "interp_even"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     paths = [netlist, common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"]
     if kit:
