@@ -90,7 +90,8 @@ ring-crossings: all
 steps-sensitivity: all
 	$(PYTHON) bench/blocks.py steps_sensitivity --corner tt
 
-# the seed-free steps with a load on every ring tap, retuned to 5.0 GHz each time, and the taps' 20 to 80 % rise time
-# beside each even and odd error, at tt wire 1: a few CPU minutes a load, outside CI
+# the seed-free steps with the interpolators driven from copies of the taps, as they are, sharpened to 0.7 of their
+# 20 to 80 % rise time and slowed to about 1.3 of it, beside each even and odd error, at tt wire 1: a few CPU minutes
+# a shape, outside CI
 steps-edges: all
 	$(PYTHON) bench/blocks.py steps_edges --corner tt --wire 1

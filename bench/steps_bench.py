@@ -31,9 +31,11 @@ SETTLED = 1e-3
 SENSITIVITY_RETUNES = 3
 SENSITIVITY_SETTLE = 2.5e-9
 SENSITIVITY_RETUNE_SETTLE = 1.5e-9
-# extra load on every tap for the edge-rate run, and its retunings from the seed-free lock point
-EDGE_LOADS = (0.0, 2e-15, 5e-15)
-EDGE_RETUNES = 4
+# the edge-rate run's copies of the taps: the sharpened copy's gain, for 0.7 of the taps' 20 to 80 % rise time, and
+# the slowed copy's source resistance into its own 2 fF and the interpolators, for about 1.3 of it
+EDGE_GAIN = 1.31
+EDGE_RESISTANCE = 1.2e3
+EDGE_CAPACITANCE = 2e-15
 DRIVEN = {"vdd", "vss", "en", "vctrl", "band0", "band1", "band2", "band3"}
 FIXED_GATE = "xbias.fixed_gate"
 
@@ -139,10 +141,10 @@ def start_lines(state, bias):
     return [f".ic v({name})={value:.9g}" for name, value in values.items()]
 
 
-def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None, taps=False):
+def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None, probe=None):
     """One transient of the flattened deck at (band, vctrl): from a supply ramp when starts is None, else from the
-    .ic lines starts. It records every output phase from record on, and the taps as well when taps is set, and saves
-    the state at stop."""
+    .ic lines starts. It records every output phase from record on, and nodes probe0 to probe9 as well when probe
+    names them, and saves the state at stop."""
     vdd = where.vdd
     supply = f"Vdd vdd 0 pwl(0 0 200p {vdd})" if starts is None else "Vdd vdd 0 {vdd}"
     lines = [f"steps bench {name}", f".include {common.header(where, run_folder)}", f".include {cells}",
@@ -152,7 +154,7 @@ def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None,
     lines += starts or []
     lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g} uic", ".control", "run",
               f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic"]
-    lines += [f"wrdata {name}_taps.data " + " ".join(f"v(ph{i})" for i in range(TAPS))] if taps else []
+    lines += [f"wrdata {name}_probe.data " + " ".join(f"v({probe}{i})" for i in range(TAPS))] if probe else []
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -294,11 +296,11 @@ class Setting:
         self.flat = flattener(run_folder)
         self.window = (CYCLES + 1) / TARGET * WINDOW_MARGIN
         self.state, self.vctrl = None, self.vlock
-        self.loads, self.taps = [], False
+        self.top, self.probe = top_lines(), None
 
     def draws(self, offsets):
         """Offsets by transistor path, drawn once in deck order."""
-        _, devices = self.flat.expand(top_lines() + self.loads, offsets)
+        _, devices = self.flat.expand(self.top, offsets)
         return {device.path: device.offset for device in devices}
 
     def nominal(self, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
@@ -315,7 +317,7 @@ class Setting:
         where, run_folder = self.where, self.run_folder
         table = self.draws(offsets)
         offsets = lambda path, count: table[path]  # noqa: E731
-        text, _ = self.flat.expand(top_lines() + self.loads, offsets)
+        text, _ = self.flat.expand(self.top, offsets)
         cells = write_cells(run_folder, f"{name}_cells", text)
         bias = bias_state(where, run_folder, self.flat, offsets, self.vctrl, f"{name}_bias")
         if self.state is None:
@@ -330,7 +332,7 @@ class Setting:
         for attempt in range(retunes + 1):
             run_name = f"{name}_{attempt}"
             text = deck(where, run_folder, run_name, cells, self.band, vctrl, length, length - self.window, starts,
-                        self.taps)
+                        self.probe)
             if starts is None:
                 # the fixed share's filtered gate starts at its own operating point, because its filter settles in
                 # tens of microseconds
@@ -446,54 +448,102 @@ def run_free():
 
 # tap edge rate
 
-def tap_loads(capacitance):
-    return [f"Cedge{i} ph{i} vss {capacitance:.6g}" for i in range(TAPS)] if capacitance else []
+def shaped_top(shaping):
+    """The deck's top with the interpolators that are measured driven from copies of the taps (nodes in0 to in9,
+    shaped by the lines that shaping gives for tap i), and a second set of interpolators with its own mux inputs left
+    on the taps, so that the ring keeps its load."""
+    taps = " ".join(f"ph{i}" for i in range(TAPS))
+    inputs = " ".join(f"in{i}" for i in range(TAPS))
+    spare = " ".join(f"spare{j}" for j in range(PHASES))
+    lines = [line.replace(f"Xphases {taps} ", f"Xphases {inputs} ") for line in top_lines()]
+    if lines == top_lines():
+        raise common.BenchError("the deck's top has no phases instance on the taps")
+    lines += [f"Xspare {taps} {spare} vdd vss phases"]
+    lines += [f"Xspare_input{j} spare{j} vdd vss mux_input_load" for j in range(PHASES)]
+    return lines + [line for i in range(TAPS) for line in shaping(i)]
 
 
-def tap_rise(run_folder, result):
-    """Mean 20 to 80 % rise time (s) of the taps over the run's window."""
-    names = [f"ph{i}" for i in range(TAPS)]
+def copied(i):
+    return [f"Ecopy{i} in{i} 0 ph{i} 0 1"]
+
+
+def sharpened(low, high, gain=EDGE_GAIN):
+    """Copies of the taps with gain about mid-swing, held within the taps' own swing low to high."""
+    middle = (low + high) / 2
+    return lambda i: [f"Bcopy{i} in{i} 0 v = max({low:.6g}, min({high:.6g}, "
+                      f"{middle:.6g} + {gain:.6g} * (v(ph{i}) - {middle:.6g})))"]
+
+
+def slowed(resistance=EDGE_RESISTANCE, capacitance=EDGE_CAPACITANCE):
+    """Copies of the taps behind a resistance into a capacitance and the interpolators' inputs."""
+    return lambda i: [f"Ecopy{i} source{i} 0 ph{i} 0 1", f"Rcopy{i} source{i} in{i} {resistance:.6g}",
+                      f"Ccopy{i} in{i} 0 {capacitance:.6g}"]
+
+
+def input_waves(run_folder, result):
+    """Time and the interpolator inputs' waves of a run's window."""
+    names = [f"in{i}" for i in range(TAPS)]
     try:
-        time, waves = measure.read_wrdata(run_folder / f"{result.name}_taps.data", names)
-        return float(np.mean([rise_time(time, waves[name], *result.span) for name in names]))
+        return measure.read_wrdata(run_folder / f"{result.name}_probe.data", names)
     except measure.MeasureError as error:
         raise common.BenchError(f"{result.name}: {error}") from None
 
 
+def input_rise(time, waves, span):
+    """Mean 20 to 80 % rise time (s) of the interpolator inputs over span."""
+    try:
+        return float(np.mean([rise_time(time, waves[f"in{i}"], *span) for i in range(TAPS)]))
+    except (KeyError, measure.MeasureError) as error:
+        raise common.BenchError(f"interpolator inputs: {error}") from None
+
+
 def run_edges():
-    """Seed-free runs with a load on every tap, retuned to 5.0 GHz each time, and the taps' rise time of each."""
+    """Seed-free runs with the interpolators driven from copies of the taps: plain, sharpened and slowed, each
+    retuned to 5.0 GHz from the seed-free lock point, with the copies' rise time beside the even and odd errors."""
     where = common.point()
     run_folder = common.folder("steps_edges", where)
     setting = Setting(where, run_folder)
-    setting.taps = True
-    figures, rows = {}, []
-    for capacitance in EDGE_LOADS:
-        setting.loads, setting.state, setting.vctrl = tap_loads(capacitance), None, setting.vlock
-        label = f"{capacitance * 1e15:g}f".replace("-", "m").replace(".", "p")
+    setting.probe = "in"
+    figures, rows, plain = {}, [], None
+    for label in ("plain", "fast", "slow"):
+        if label == "plain":
+            shaping = copied
+        elif plain is None:
+            rows.append((label, None, None, None, None, "no plain run to scale from"))
+            continue
+        else:
+            shaping = sharpened(*plain[1]) if label == "fast" else slowed()
+        setting.top, setting.state, setting.vctrl = shaped_top(shaping), None, setting.vlock
         try:
-            nominal = setting.nominal(EDGE_RETUNES, SENSITIVITY_SETTLE, SENSITIVITY_RETUNE_SETTLE)
-            rise = tap_rise(run_folder, nominal)
+            nominal = setting.nominal(SENSITIVITY_RETUNES, SENSITIVITY_SETTLE, SENSITIVITY_RETUNE_SETTLE)
+            time, waves = input_waves(run_folder, nominal)
+            rise = input_rise(time, waves, nominal.span)
             even, odd = even_odd(nominal.steps)
             error = even_odd_error(nominal.steps)
         except (common.BenchError, measure.MeasureError) as failure:
-            rows.append((capacitance, None, None, None, None, str(failure)))
+            rows.append((label, None, None, None, None, str(failure)))
             continue
-        rows.append((capacitance, rise, even, odd, error, f"vctrl {setting.vctrl:.4f} V, {nominal.runs} runs"))
-        figures.update({f"rise_{label}_ps": rise * 1e12, f"even_odd_err_{label}_ps": error * 1e12})
-    plain = next((row[1] for row in rows if row[0] == 0 and row[1] is not None), None)
-    print(f"{'tap load (fF)':>14} {'rise (ps)':>10} {'ratio':>6} {'even (ps)':>10} {'odd (ps)':>9} "
-          f"{'even_odd (ps)':>14}  run")
-    for capacitance, rise, even, odd, error, note in rows:
+        if label == "plain":
+            inside = (time >= nominal.span[0]) & (time <= nominal.span[1])
+            swing = [waves[f"in{i}"][inside] for i in range(TAPS)]
+            plain = (rise, (float(np.mean([wave.min() for wave in swing])),
+                            float(np.mean([wave.max() for wave in swing]))))
+        rows.append((label, rise, even, odd, error, f"vctrl {setting.vctrl:.4f} V, {nominal.runs} runs, "
+                     f"{nominal.error * 1e6:+.0f} ppm"))
+        figures.update({f"rise_{label}_ps": rise * 1e12, f"even_odd_err_{label}_ps": error * 1e12,
+                        f"even_err_{label}_ps": even * 1e12, f"odd_err_{label}_ps": odd * 1e12})
+        if plain and label != "plain":
+            figures[f"rise_ratio_{label}"] = rise / plain[0]
+    print(f"{'inputs':>8} {'rise (ps)':>10} {'even (ps)':>10} {'odd (ps)':>9} {'even_odd (ps)':>14}  run")
+    for label, rise, even, odd, error, note in rows:
         if rise is None:
-            print(f"{capacitance * 1e15:14.3g} {'failed':>10}  {note}")
+            print(f"{label:>8} {'failed':>10}  {note}")
             continue
-        ratio = f"{rise / plain:6.3f}" if plain else f"{'-':>6}"
-        print(f"{capacitance * 1e15:14.3g} {rise * 1e12:10.3f} {ratio} {even * 1e12:+10.3f} {odd * 1e12:+9.3f} "
-              f"{error * 1e12:14.3f}  {note}")
-    figures["loads_failed"] = sum(row[1] is None for row in rows)
+        print(f"{label:>8} {rise * 1e12:10.3f} {even * 1e12:+10.3f} {odd * 1e12:+9.3f} {error * 1e12:14.3f}  {note}")
+    figures["shapes_failed"] = sum(row[1] is None for row in rows)
     common.report("steps_edges", figures)
-    if figures["loads_failed"]:
-        raise common.BenchError(f"{figures['loads_failed']} of {len(EDGE_LOADS)} tap loads gave no steps")
+    if figures["shapes_failed"]:
+        raise common.BenchError(f"{figures['shapes_failed']} of {len(rows)} input shapes gave no steps")
 
 
 # one-device sensitivity

@@ -188,12 +188,6 @@ def test_rise_time_rejects_garbled_waves(case):
         steps_bench.rise_time(time, wave, *window)
 
 
-def test_tap_loads():
-    assert steps_bench.tap_loads(0.0) == []
-    lines = steps_bench.tap_loads(2e-15)
-    assert len(lines) == 10 and lines[3] == "Cedge3 ph3 vss 2e-15"
-
-
 def test_random_sigma_about_the_seed_free_steps():
     nominal = alternating(10.9e-12, 9.1e-12)
     spread = np.array([1, -1, 1, -1]) * 0.5e-12
@@ -284,16 +278,40 @@ def test_sensitivity_positions():
         steps_bench.positions(["npump_diode"])
 
 
-def test_tap_rise_reads_the_run_window(tmp_path):
+def test_shaped_top_keeps_the_ring_load():
+    lines = steps_bench.shaped_top(steps_bench.copied)
+    measured = [line for line in lines if line.startswith("Xphases")]
+    assert measured == ["Xphases in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 " + " ".join(f"p{j}" for j in range(20)) +
+                        " vdd vss phases"]
+    spare = [line for line in lines if line.startswith("Xspare ")]
+    assert spare and spare[0].split()[1:11] == [f"ph{i}" for i in range(10)]
+    assert sum(line.startswith("Xspare_input") for line in lines) == 20
+    assert sum(line.startswith("Xmux_input") for line in lines) == 20
+    assert "Ecopy4 in4 0 ph4 0 1" in lines
+
+
+def test_copies_of_the_taps():
+    assert steps_bench.slowed(2e3, 1e-15)(2) == ["Ecopy2 source2 0 ph2 0 1", "Rcopy2 source2 in2 2000",
+                                                 "Ccopy2 in2 0 1e-15"]
+    line = steps_bench.sharpened(0.1, 0.5, 2.0)(7)[0]
+    assert line == "Bcopy7 in7 0 v = max(0.1, min(0.5, 0.3 + 2 * (v(ph7) - 0.3)))"
+
+
+def test_input_rise_reads_the_run_window(tmp_path):
     time, wave = ramps(20e-12, stop=2e-9)
     columns = [time, wave] * 10
-    np.savetxt(tmp_path / "edges_0_taps.data", np.column_stack(columns))
+    np.savetxt(tmp_path / "edges_0_probe.data", np.column_stack(columns))
     run = result(0.0)
     run.name, run.span = "edges_0", (0.5e-9, 1.5e-9)
-    assert steps_bench.tap_rise(tmp_path, run) == pytest.approx(12e-12, rel=1e-3)
-    np.savetxt(tmp_path / "edges_0_taps.data", np.column_stack(columns[:18]))
+    time, waves = steps_bench.input_waves(tmp_path, run)
+    assert steps_bench.input_rise(time, waves, run.span) == pytest.approx(12e-12, rel=1e-3)
+    slow = dict(waves, in9=ramps(40e-12, stop=2e-9)[1])
+    assert steps_bench.input_rise(time, slow, run.span) == pytest.approx(13.2e-12, rel=1e-3)
     with pytest.raises(common.BenchError):
-        steps_bench.tap_rise(tmp_path, run)
+        steps_bench.input_rise(time, {name: wave for name, wave in waves.items() if name != "in3"}, run.span)
+    np.savetxt(tmp_path / "edges_0_probe.data", np.column_stack(columns[:18]))
+    with pytest.raises(common.BenchError):
+        steps_bench.input_waves(tmp_path, run)
     run.name = "absent_0"
     with pytest.raises(common.BenchError):
-        steps_bench.tap_rise(tmp_path, run)
+        steps_bench.input_waves(tmp_path, run)
