@@ -32,7 +32,8 @@ SENSITIVITY_RETUNES = 3
 SENSITIVITY_SETTLE = 2.5e-9
 SENSITIVITY_RETUNE_SETTLE = 1.5e-9
 # the edge-rate run's copies of the taps: the sharpened copy's gain, for 0.7 of the taps' 20 to 80 % rise time, and
-# the slowed copy's source resistance into its own 2 fF and the interpolators, for about 1.3 of it
+# the slowed copy's source resistance into its own 2 fF and the interpolators, for 1.3 of it; the taps' edges slow
+# down near the top, so a gain of 1/0.7 gave 0.64 and 2.4 kOhm gave 1.90 (tt wire 1)
 EDGE_GAIN = 1.31
 EDGE_RESISTANCE = 1.2e3
 EDGE_CAPACITANCE = 2e-15
