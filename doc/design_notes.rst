@@ -283,6 +283,80 @@ Odd steps short without mismatch
    tt wire 1, +1.05 and -1.07 ps at ss wire 2, +1.08 and -1.12 ps at ff wire 1 (steps bench, commits dacfbe2 and
    dda65f7), against 0.3 ps in the step budget. The cause is not found.
 
+Even and odd outputs
+   The odd interpolator's inputs are T/10 apart. For those 20 ps its mid node is pulled down by a's eight fingers
+   against b's eight pmos fingers, which are still on, whereas the even interpolator's tied inputs pull mid with all
+   sixteen at once. Mid's threshold crossing is not linear in the input timing, so the odd output came about 1 ps
+   after the midpoint of its even neighbours, and more where the interpolator is fast against the taps (ff). Every
+   even step (p[2i] to p[2i+1]) was therefore about 1 ps long and every odd step as much short.
+
+   The even phases now come from a cell of their own, interp_even, whose output comes later by about as much. One of
+   the sixteen input fingers a side is moved from the own tap a to the next tap b, and its pmos, still on while mid
+   falls, holds the edge back. One gate finger a side on mid adds the rest as load. Each tap still drives 32 input
+   fingers (fifteen and one of two even interpolators, eight of each of two odd ones), so the ring's load stays as it
+   was. The cuts below were made at tt wire 1 with the steps bench's seed-free run alone (``blocks.py steps_free``,
+   by hand); the delay is the drop of even_err_ps from before.
+
+   ======================================  ================  ==========================================
+   Even interpolator (fingers on a, b)     Delay at tt (ps)  Note
+   ======================================  ================  ==========================================
+   15, 1                                   0.73              0.68 at ff and 0.81 at ss, wire 1
+   15, 2                                   1.37
+   14, 1                                   0.88
+   13, 1                                   1.03              ff wire 1 not retuned, see below
+   15, 1 and one nmos held off on mid      0.76
+   15, 1 and one gate finger a side        1.00              kept: 0.94 at ff and 1.13 at ss, wire 1
+   ======================================  ================  ==========================================
+
+   Cuts with fewer than 32 fingers on a tap lighten the taps. With 13 and 1 the seed-free run at ff wire 1 came out
+   2,120 ppm fast, over the bench's 0.2 % retuning threshold, and its one retuning overshot to -6,308 ppm, so the bench
+   stopped there. Before the change that point ran 1,918 ppm fast, so a lighter tap load readily crosses the
+   threshold. The 0.3 ps limit leaves a delay of 0.68 to 1.27 ps at tt wire 1, 0.78 to 1.36 ps at ss wire 1 and
+   0.87 to 1.43 ps at ff wire 1, the tightest point, where the kept cell gives 0.94 ps.
+
+   Seed-free errors in ps (even_err_ps, odd_err_ps, even_odd_err_ps), before (commit eb8d8a5, interpolators as in
+   c0c51c3) and after (the circuit of commit 7a50cdd), steps bench's seed-free run by hand at each point:
+
+   =========  =======================  =======================
+   Point      Before                   After
+   =========  =======================  =======================
+   tt wire 1  +0.973, -0.979, 0.979    -0.025, +0.020, 0.025
+   tt wire 2  +0.961, -0.967, 0.967    -0.043, +0.037, 0.043
+   ss wire 1  +1.058, -1.077, 1.077    -0.071, +0.052, 0.071
+   ss wire 2  +1.095, -1.113, 1.113    -0.038, +0.018, 0.038
+   ff wire 1  +1.133, -1.171, 1.171    +0.195, -0.233, 0.233
+   ff wire 2  +1.083, -1.121, 1.121    +0.151, -0.190, 0.190
+   =========  =======================  =======================
+
+   even_odd_err_ps is the larger of the two magnitudes. At exactly 5.0 GHz the even and odd errors are equal and
+   opposite, and the 0.03 to 0.2 % frequency error that the bench leaves after retuning moves each by at most 0.02 ps.
+
+   Loads on the taps do not sweep the taps' edge rate at 5.0 GHz, because the bench retunes the ring and the extra
+   current restores the edges. A first edge-rate run with 2 and 5 fF on every tap was not retuned within four
+   retunings (+3.3 %) or did not oscillate steadily in its first window. ``make steps-edges`` therefore drives the
+   measured interpolators from copies of the taps, sharpened about mid-swing within the taps' own swing or slowed
+   through a resistance, while a second set of interpolators with its own mux inputs stays on the taps as their
+   load. With plain copies the run gives the seed-free figure of the direct deck (0.033 ps with the longer settling of
+   this run). The taps' 20 to 80 % rise time is 18.2 ps (tt wire 1, make steps-edges, commit e439350):
+
+   ==================  ================  ===============  =================
+   Interpolator input  Rise time (ps)    Of the taps'     even_odd_err_ps
+   ==================  ================  ===============  =================
+   sharpened           12.96             0.71             0.064
+   taps as they are    18.21             1.00             0.033
+   slowed              24.52             1.35             0.109
+   ==================  ================  ===============  =================
+
+   A first sizing of the copies, 0.64 and 1.90 of the taps' rise time, gave 0.187 and 0.179 ps. The even output
+   comes slightly late whichever way the edges move, and the error stays within 0.3 ps.
+
+   The finger moved to the next tap sees mid after it has switched, so it adds less Miller charge to its tap than
+   before. The ring bench at tt 25 C wire 1 gave band 0 at 6.3170 to 7.7454 GHz before (phases as in c0c51c3) and
+   6.3222 to 7.7520 GHz after (commit e439350), 0.08 % faster. f_low_ghz went from 1.3791 to 1.3796 GHz,
+   overlap_min from 0.3197 to 0.3184, phase_spacing_err_pct from 1.65 to 1.87 % and icp_min from 27 to 26. The
+   seed-free steps runs after the change came out 1,930 and 1,947 ppm fast at ff wire 1 and 2, within 70 ppm of the
+   bench's retuning threshold.
+
 One-device step sensitivity
    Each transistor position alone at delvtrand = +15 mV / sqrt(m), which lowers the threshold's magnitude, retuned to
    5.0 GHz and compared with the seed-free run from the same state (make steps-sensitivity, tt wire 1, commit

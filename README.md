@@ -136,6 +136,7 @@ for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 | ring_stage | xschem | inp inn outp outn vbn vbp band3..band0 vdd vss |
 | ring | SPICE | vbn vbp band3..band0 ph0..ph9 vdd vss |
 | interp | xschem | a b out vdd vss |
+| interp_even | xschem | a b out vdd vss |
 | phases | SPICE | ph0..ph9 p0..p19 vdd vss |
 | mux_slice | xschem | p high_b low_b preset clear strobe strobe_b gated_b vdd vss |
 | mux_control | xschem | ptr4..ptr0 load rst clk_div clk_div_b high_b0..high_b4 low_b0..low_b3 strobe strobe_b vdd vss |
@@ -156,8 +157,10 @@ Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, s
 one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
 `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of
 0.5 to 3 ps at tt and ff, `make ring-crossings` runs the ring bench with the bank capacitors scaled against the
-devices (ff with cscale 1.15, ss with cscale 0.85) at both temperature ends, and `make steps-sensitivity` gives the
-steps bench's one-device table and seed-free steps at tt, all outside CI. What several benches share lives in modules below
+devices (ff with cscale 1.15, ss with cscale 0.85) at both temperature ends, `make steps-sensitivity` gives the
+steps bench's one-device table and seed-free steps at tt, and `make steps-edges` the seed-free even/odd error with the
+interpolators' input edges 0.7 and 1.3 times the taps', all outside CI. `python3 bench/blocks.py steps_free` runs the
+steps bench's seed-free run alone. What several benches share lives in modules below
 them, and no bench imports another: the block measurements (pump current and taps, detector reset pulse, forced
 settling, filter values, the ring's tuning transient over bands and the lock point at a target frequency) in
 `bench/characterise.py`, the corner header, leaf netlists, kit-cell extraction and run folders in `bench/common.py`,
@@ -172,7 +175,7 @@ datasheet's plots at tt.
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, 20 charge kicks on ph0 in one transient for the impulse sensitivity, .noise of the ring held at 16 points of its cycle, of the bias cell referred to vctrl, and of the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, jitter by source, phase noise of ring and bias at 1 and 10 MHz, ring power and figure of merit |
-| steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
+| steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, even_odd_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
 | spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | pump | detector, pump, filter and bias, ref and fb through plain-device drivers: UP alone and DN alone held by single edges while vctrl and the zero node step over the window, one run at code 14 and one at 56, then fb swept from 20 ps early to 20 ps late at code 32 | dummy_track_mv mismatch_pct unit_ua switch_on_ps reset_ps reset_ps_max reset_cover_ps updn_skew_ps complement_skew_ps dead_zone_ok sign_ok |
 | pump_force | the pump's taps with nothing forced, then each force gate from the far end of the window on the free filter, a bench of its own so that a failed forced-level run leaves the pump's other rows standing | force_settle_ns |
