@@ -315,3 +315,24 @@ def test_input_rise_reads_the_run_window(tmp_path):
     run.name = "absent_0"
     with pytest.raises(common.BenchError):
         steps_bench.input_waves(tmp_path, run)
+
+
+def test_every_tap_drives_the_same_input_fingers():
+    cells = {}
+    for name in ("interp", "interp_even"):
+        path = ROOT / "build" / "netlist" / f"{name}.spice"
+        assert path.exists(), f"{path} is missing: run make netlists"
+        fingers = {"a": 0, "b": 0}
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].startswith("N") and words[2] in fingers:
+                fingers[words[2]] += int(line.split("m=")[1].split()[0])
+        cells[name] = fingers
+    load = {}
+    for line in (ROOT / "spice" / "phases.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("xp"):
+            for port, tap in zip("ab", words[1:3]):
+                load[tap] = load.get(tap, 0) + cells[words[-1]][port]
+    assert cells["interp"] == {"a": 16, "b": 16}
+    assert load == {f"ph{i}": 64 for i in range(10)}
