@@ -330,6 +330,9 @@ Even and odd outputs
 
    even_odd_err_ps is the larger of the two magnitudes. At exactly 5.0 GHz the even and odd errors are equal and
    opposite, and the 0.03 to 0.2 % frequency error that the bench leaves after retuning moves each by at most 0.02 ps.
+   The whole steps bench at tt wire 1 (commit d70d0f3) printed even_odd_err_ps 0.025 and systematic_err_ps 0.052 ps
+   against about 1.0 ps before, and all 20 seeds failed, as they did at commit dacfbe2 on the same ring stage (Ring
+   stage rails float under threshold mismatch).
 
    Loads on the taps do not sweep the taps' edge rate at 5.0 GHz, because the bench retunes the ring and the extra
    current restores the edges. A first edge-rate run with 2 and 5 fF on every tap was not retuned within four
@@ -355,7 +358,8 @@ Even and odd outputs
    6.3222 to 7.7520 GHz after (commit e439350), 0.08 % faster. f_low_ghz went from 1.3791 to 1.3796 GHz,
    overlap_min from 0.3197 to 0.3184, phase_spacing_err_pct from 1.65 to 1.87 % and icp_min from 27 to 26. The
    seed-free steps runs after the change came out 1,930 and 1,947 ppm fast at ff wire 1 and 2, within 70 ppm of the
-   bench's retuning threshold.
+   bench's retuning threshold. The startup bench at tt wire 1 gave fb_ok 1 with interp_even (commit
+   d70d0f3).
 
 One-device step sensitivity
    Each transistor position alone at delvtrand = +15 mV / sqrt(m), which lowers the threshold's magnitude, retuned to
