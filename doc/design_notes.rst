@@ -330,12 +330,12 @@ Even and odd outputs
 
    even_odd_err_ps is the larger of the two magnitudes. At exactly 5.0 GHz the even and odd errors are equal and
    opposite, and the 0.03 to 0.2 % frequency error that the bench leaves after retuning moves each by at most 0.02 ps.
-   The whole steps bench at tt wire 1 (commit d70d0f3) printed even_odd_err_ps 0.025 and systematic_err_ps 0.052 ps
+   The whole steps bench at tt wire 1 (commit 6ced7bb) printed even_odd_err_ps 0.025 and systematic_err_ps 0.052 ps
    against about 1.0 ps before, and all 20 seeds failed, as they did at commit dacfbe2 on the same ring stage (Ring
    stage rails float under threshold mismatch).
 
-   Loads on the taps do not sweep the taps' edge rate at 5.0 GHz, because the bench retunes the ring and the extra
-   current restores the edges. A first edge-rate run with 2 and 5 fF on every tap was not retuned within four
+   A load on the taps slows the ring as much as its edges, and the bench retunes the ring to 5.0 GHz, so loads are
+   no clean sweep of the edge rate. A first edge-rate run with 2 and 5 fF on every tap was not retuned within four
    retunings (+3.3 %) or did not oscillate steadily in its first window. ``make steps-edges`` therefore drives the
    measured interpolators from copies of the taps, sharpened about mid-swing within the taps' own swing or slowed
    through a resistance, while a second set of interpolators with its own mux inputs stays on the taps as their
@@ -353,8 +353,8 @@ Even and odd outputs
    A first sizing of the copies, 0.64 and 1.90 of the taps' rise time, gave 0.187 and 0.179 ps. The even output
    comes slightly late whichever way the edges move, and the error stays within 0.3 ps.
 
-   The finger moved to the next tap sees mid after it has switched, so it adds less Miller charge to its tap than
-   before. The ring bench at tt 25 C wire 1 gave band 0 at 6.3170 to 7.7454 GHz before (phases as in c0c51c3) and
+   Each tap drives the same fingers as before, but the finger on the next tap switches after its mid has, which
+   presumably changes the Miller charge that the tap sees. The ring bench at tt 25 C wire 1 gave band 0 at 6.3170 to 7.7454 GHz before (phases as in c0c51c3) and
    6.3222 to 7.7520 GHz after (commit e439350), 0.08 % faster. f_low_ghz went from 1.3791 to 1.3796 GHz,
    overlap_min from 0.3197 to 0.3184, phase_spacing_err_pct from 1.65 to 1.87 % and icp_min from 27 to 26. The
    seed-free steps runs after the change came out 1,930 and 1,947 ppm fast at ff wire 1 and 2, within 70 ppm of the
