@@ -34,23 +34,24 @@ C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=half}
 C {res.sym} 1560 0 0 0 {name=Rhalf_bottom value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l17 lab=half}
 C {lab_pin.sym} 1560 30 0 0 {name=l18 lab=vss}
-C {nfet_lvt_m.sym} 0 200 0 0 {name=Namp_cm l=40n nfin=4 m=16}
+C {nfet_lvt_m.sym} 0 200 0 0 {name=Namp_cm l=40n nfin=1 m=36}
 C {lab_pin.sym} 20 170 0 1 {name=l19 lab=amp_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=cm}
 C {lab_pin.sym} 20 230 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l22 lab=vss}
-T {the midpoint on the diode side, so a high midpoint raises pgate and takes current from vps; 64 fins as fingers of 4, because the amplifier's offset moves the taps' swing against the interpolators' threshold, and 8-fin inputs moved the even steps against the odd by up to 2.5 ps from seed to seed (steps bench, tt wire 1)} -20 245 0 0 0.2 0.2 {}
-C {nfet_lvt_m.sym} 260 200 0 0 {name=Namp_ref l=40n nfin=4 m=16}
+T {the midpoint on the diode side, so a high midpoint raises pgate and takes current from vps} -20 245 0 0 0.2 0.2 {}
+C {nfet_lvt_m.sym} 260 200 0 0 {name=Namp_ref l=40n nfin=1 m=36}
 C {lab_pin.sym} 280 170 0 1 {name=l23 lab=pgate}
 C {lab_pin.sym} 240 200 0 0 {name=l24 lab=half}
 C {lab_pin.sym} 280 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 280 200 0 1 {name=l26 lab=vss}
-C {pfet_lvt_m.sym} 520 200 0 0 {name=Namp_load l=40n nfin=4 m=8}
+C {pfet_lvt_m.sym} 520 200 0 0 {name=Namp_load l=40n nfin=1 m=36}
 C {lab_pin.sym} 540 170 0 1 {name=l27 lab=amp_diode}
 C {lab_pin.sym} 500 200 0 0 {name=l28 lab=amp_diode}
 C {lab_pin.sym} 540 230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 540 200 0 1 {name=l30 lab=vdd}
-C {pfet_lvt_m.sym} 780 200 0 0 {name=Namp_mirror l=40n nfin=4 m=8}
+T {pair and loads as 36 fingers of 1 fin each: every 10 mV of midpoint offset moves the taps' swing against the interpolators' threshold and the even steps against the odd by about 0.7 ps (tt wire 1), and 36 fingers a device hold the offset near 5 mV at the capacitance of a few fins; the loop needs no compensation capacitor, and 100f made it ring} 500 245 0 0 0.2 0.2 {}
+C {pfet_lvt_m.sym} 780 200 0 0 {name=Namp_mirror l=40n nfin=1 m=36}
 C {lab_pin.sym} 800 170 0 1 {name=l31 lab=pgate}
 C {lab_pin.sym} 760 200 0 0 {name=l32 lab=amp_diode}
 C {lab_pin.sym} 800 230 0 1 {name=l33 lab=vdd}
@@ -61,10 +62,6 @@ C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 1060 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l38 lab=vss}
 T {nfin=20 off vbn: about 40 uA at tt, a thirtieth of the diode, so the amplifier follows the ring's current and is off while the bias cell is} 1020 245 0 0 0.2 0.2 {}
-C {capa.sym} 1300 200 0 0 {name=Ccomp value="\{100f*cscale\}" m=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l39 lab=pgate}
-C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vss}
-T {to vss: to vdd, a deck started from a saved state with uic gave the capacitor the saved pgate against a vdd of 0 V and started pgate 0.34 V above the supply, which stopped the ring} 1280 245 0 0 0.2 0.2 {}
 C {capa.sym} 0 400 0 0 {name=Cwire_cm value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l41 lab=cm}
 C {lab_pin.sym} 0 430 0 0 {name=l42 lab=vss}
