@@ -1,6 +1,7 @@
 """Block measurements that the model bench fits the loop model to: bias taps, pump current, detector reset pulse,
 forced settling, filter values and the loaded ring's tuning over bands and control voltage."""
 
+import math
 import os
 import re
 import sys
@@ -382,13 +383,14 @@ def expected_frequency(band, vctrl, speed=1.0):
 
 
 def segment_length(band, vctrl, previous=None, speed=1.0):
-    """Settling, then the periods measured. Every segment settles 0.6 ns, 1.4 ns after a
-    switch of more than one bank segment, and 2 ns more after a large control step."""
+    """Settling, then the periods measured. Every segment settles 0.6 ns, 0.8 ns more for every four bank segments
+    switched beyond the first, and 2 ns more after a large control step. From band 0 to band 15 at once the period
+    still drifted 7 % over the 0.8 ns that a single step of more than one segment had (ff -40 C wire 1)."""
     settle = SETTLE
     if previous is not None:
         old_band, old_vctrl = previous
         settle += BIG_STEP_SETTLE if abs(vctrl - old_vctrl) > 0.05 else 0.0
-        settle += BANK_SETTLE if abs(band - old_band) > 1 else 0.0
+        settle += BANK_SETTLE * math.ceil((abs(band - old_band) - 1) / 4) if abs(band - old_band) > 1 else 0.0
     return settle + CYCLES / expected_frequency(band, vctrl, speed)
 
 

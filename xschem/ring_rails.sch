@@ -50,7 +50,7 @@ C {lab_pin.sym} 540 170 0 1 {name=l27 lab=amp_diode}
 C {lab_pin.sym} 500 200 0 0 {name=l28 lab=amp_diode}
 C {lab_pin.sym} 540 230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 540 200 0 1 {name=l30 lab=vdd}
-T {pair and loads as 36 fingers of 1 fin each: every 10 mV of midpoint offset moves the taps' swing against the interpolators' threshold and the even steps against the odd by about 0.7 ps (tt wire 1), and 36 fingers a device hold the offset near 5 mV at the capacitance of a few fins; the loop needs no compensation capacitor, and 100f made it ring} 500 245 0 0 0.2 0.2 {}
+T {pair and loads as 36 fingers of 1 fin each: every 10 mV of midpoint offset moves the taps' swing against the interpolators' threshold and the even steps against the odd by about 0.7 ps (tt wire 1), and 36 fingers a device hold the offset near 5 mV at the capacitance of a few fins; a capacitor from pgate to vss made the loop ring} 500 245 0 0 0.2 0.2 {}
 C {pfet_lvt_m.sym} 780 200 0 0 {name=Namp_mirror l=40n nfin=1 m=36}
 C {lab_pin.sym} 800 170 0 1 {name=l31 lab=pgate}
 C {lab_pin.sym} 760 200 0 0 {name=l32 lab=amp_diode}
@@ -62,6 +62,10 @@ C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 1060 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l38 lab=vss}
 T {nfin=20 off vbn: about 40 uA at tt, a thirtieth of the diode, so the amplifier follows the ring's current and is off while the bias cell is} 1020 245 0 0 0.2 0.2 {}
+C {capa.sym} 1300 200 0 0 {name=Cmiller value="\{100f*cscale\}" m=1}
+C {lab_pin.sym} 1300 170 0 0 {name=l39 lab=pgate}
+C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vps}
+T {Miller capacitor across the pmos source, which is the loop's second stage: it splits the poles at pgate and at the rails; without it the loop held a 500 MHz oscillation at band 15, ff -40 C} 1280 245 0 0 0.2 0.2 {}
 C {capa.sym} 0 400 0 0 {name=Cwire_cm value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l41 lab=cm}
 C {lab_pin.sym} 0 430 0 0 {name=l42 lab=vss}
