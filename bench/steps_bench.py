@@ -19,7 +19,9 @@ CYCLES = 2
 WINDOW_MARGIN = 1.05
 WARMUP = 4e-9
 SETTLE = 1e-9
-RETUNE_SETTLE = 0.6e-9
+# a seed's draws move the ring by up to 7 % (tt wire 1), and after that retune the periods still drifted by 0.25 to
+# 0.29 ps a window at 0.6 ns (four of twenty seeds)
+RETUNE_SETTLE = 1.0e-9
 RETUNE = 2e-3
 FREQUENCY_LIMIT = 5e-3
 # the restart from a saved state moves the period by about 0.15 ps, which decays over a nanosecond (seed-free run,

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {the even phase, built like the odd interpolator but weighted to its own tap a: its output comes about 1.0 ps later than with the inputs tied, as late as the odd output comes (steps bench, seed-free run, 0.94 to 1.13 ps over tt, ss and ff)} 0 -200 0 0 0.2 0.2 {}
+T {the even phase, built like the odd interpolator but weighted to its own tap a: its output comes as late as the odd output comes, on taps that swing between the shared rails} 0 -200 0 0 0.2 0.2 {}
 C {pfet_lvt_m.sym} 0 0 0 0 {name=Nap l=20n nfin=1 m=15}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=mid}
@@ -38,17 +38,17 @@ C {lab_pin.sym} 1280 120 0 0 {name=l69 lab=mid}
 C {lab_pin.sym} 1320 90 0 1 {name=l70 lab=out}
 C {lab_pin.sym} 1320 120 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1320 150 0 1 {name=l72 lab=vss}
-C {pfet_lvt_m.sym} 1800 0 0 0 {name=Nloadp l=20n nfin=1 m=1}
+C {pfet_lvt_m.sym} 1800 0 0 0 {name=Nloadp l=20n nfin=1 m=2}
 C {lab_pin.sym} 1780 0 0 0 {name=l95 lab=mid}
 C {lab_pin.sym} 1820 -30 0 1 {name=l96 lab=vdd}
 C {lab_pin.sym} 1820 0 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l98 lab=vdd}
-C {nfet_lvt_m.sym} 1800 120 0 0 {name=Nloadn l=20n nfin=1 m=1}
+C {nfet_lvt_m.sym} 1800 120 0 0 {name=Nloadn l=20n nfin=1 m=2}
 C {lab_pin.sym} 1780 120 0 0 {name=l91 lab=mid}
 C {lab_pin.sym} 1820 90 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1820 120 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1820 150 0 1 {name=l94 lab=vss}
-T {one gate finger a side as load on mid adds the last 0.27 ps at tt} 1860 110 0 0 0.2 0.2 {}
+T {two gate fingers a side as load on mid, about 0.25 ps each: the even error's spread over corners is 0.40 ps, and two pairs centre it (-0.21 to +0.19 ps over the six points of the seed-free steps run)} 1860 110 0 0 0.2 0.2 {}
 C {capa.sym} 2100 120 0 0 {name=C1 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 2100 90 0 0 {name=l89 lab=mid}
 C {lab_pin.sym} 2100 150 0 0 {name=l90 lab=vss}

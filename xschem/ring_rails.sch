@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {one pair of rails for all five stages: the nmos source sets the ring's current from vbn, and the amplifier moves the pmos source until the rails' midpoint sits at vdd / 2, so an offset anywhere here moves the frequency and not one stage's delay} 0 -240 0 0 0.2 0.2 {}
+T {one pair of rails for all five stages: the nmos source sets the ring's current from vbn, and the amplifier moves the pmos source until the rails' midpoint sits at the interpolators' switching threshold, about vdd / 2, so an offset anywhere here moves the frequency and not one stage's delay} 0 -240 0 0 0.2 0.2 {}
 C {nfet_lvt_m.sym} 0 0 0 0 {name=Nsource_n l=40n nfin=4 m=119}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vns}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
@@ -28,12 +28,17 @@ C {res.sym} 1040 0 0 0 {name=Rsense_n value="\{40k*rscale\}" m=1}
 C {lab_pin.sym} 1040 -30 0 0 {name=l13 lab=cm}
 C {lab_pin.sym} 1040 30 0 0 {name=l14 lab=vns}
 T {40k each: about 4 uA across the rails, under 0.5 % of the ring's current} 1020 45 0 0 0.2 0.2 {}
-C {res.sym} 1300 0 0 0 {name=Rhalf_top value="\{100k*rscale\}" m=1}
-C {lab_pin.sym} 1300 -30 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=half}
-C {res.sym} 1560 0 0 0 {name=Rhalf_bottom value="\{100k*rscale\}" m=1}
-C {lab_pin.sym} 1560 -30 0 0 {name=l17 lab=half}
-C {lab_pin.sym} 1560 30 0 0 {name=l18 lab=vss}
+C {pfet_lvt_m.sym} 1300 0 0 0 {name=Nref_p l=20n nfin=1 m=16}
+C {lab_pin.sym} 1320 -30 0 1 {name=l15 lab=half}
+C {lab_pin.sym} 1280 0 0 0 {name=l16 lab=half}
+C {lab_pin.sym} 1320 30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1320 0 0 1 {name=l18 lab=vdd}
+C {nfet_lvt_m.sym} 1560 0 0 0 {name=Nref_n l=20n nfin=1 m=16}
+C {lab_pin.sym} 1580 -30 0 1 {name=l55 lab=half}
+C {lab_pin.sym} 1540 0 0 0 {name=l56 lab=half}
+C {lab_pin.sym} 1580 30 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} 1580 0 0 1 {name=l58 lab=vss}
+T {a self-biased copy of the interpolators' 16 + 16 fins, 80 uA at tt: the rails' midpoint follows their threshold, which sits 6 to 18 mV under vdd / 2 and moves by 11 mV over corners, so the even and odd outputs keep one offset at every corner} 1280 45 0 0 0.2 0.2 {}
 C {nfet_lvt_m.sym} 0 200 0 0 {name=Namp_cm l=40n nfin=1 m=36}
 C {lab_pin.sym} 20 170 0 1 {name=l19 lab=amp_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=cm}
