@@ -23,6 +23,9 @@ SETTLE = 1e-9
 # 0.29 ps a window at 0.6 ns (four of twenty seeds)
 RETUNE_SETTLE = 1.0e-9
 RETUNE = 2e-3
+# at ff -40 C the lock setting's gain left two seeds 0.7 to 0.9 % off after one retune, so a second one takes the
+# secant of the first two runs
+RETUNES = 2
 FREQUENCY_LIMIT = 5e-3
 # the restart from a saved state moves the period by about 0.15 ps, which decays over a nanosecond (seed-free run,
 # ss 125 C wire 2: 199.86 and 199.78 ps after 1 ns against 199.71 ps before the restart); a drift of 0.2 ps a window
@@ -194,12 +197,20 @@ def cycle_steps(edges, start, stop, cycles=CYCLES, settled=SETTLED):
     if np.any(steps <= 0):
         k, j = np.argwhere(steps <= 0)[0]
         raise measure.MeasureError(f"step {j} of cycle {k} is {steps[k, j] * 1e12:.3f} ps: phases out of order")
-    periods = [np.diff(edge) for edge in inside if edge.size >= 2]
-    mean = float(np.mean(np.concatenate(periods)))
-    spread = max(float(np.ptp(period)) for period in periods)
+    spread, mean = period_spread(inside)
     if spread > settled * mean:
         raise measure.MeasureError(f"periods vary by {spread * 1e12:.3f} ps within the window: not settled")
     return steps, mean
+
+
+def period_spread(edges, start=-np.inf, stop=np.inf):
+    """Largest peak-to-peak spread (s) of any phase's periods inside start to stop, and the mean period (s)."""
+    inside = [np.asarray(edge, float) for edge in edges]
+    inside = [edge[(edge >= start) & (edge < stop)] for edge in inside]
+    periods = [np.diff(edge) for edge in inside if edge.size >= 2]
+    if not periods:
+        raise measure.MeasureError(f"no phase rises twice between {start:g} and {stop:g} s")
+    return max(float(np.ptp(period)) for period in periods), float(np.mean(np.concatenate(periods)))
 
 
 def rise_time(time, wave, start, stop):
@@ -310,17 +321,18 @@ class Setting:
         _, devices = self.flat.expand(self.top, offsets)
         return {device.path: device.offset for device in devices}
 
-    def nominal(self, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
+    def nominal(self, retunes=RETUNES, settle=SETTLE, retune_settle=RETUNE_SETTLE):
         """The seed-free state from a supply ramp, then the seed-free steps from that state with the same settling as
         every mismatch run, so that a draw's change is not mixed with the state's own settling."""
         cold = self.run("cold", mismatch.nominal, retunes)
         self.vctrl = cold.vctrl
         return self.run("nominal", mismatch.nominal, retunes, settle, retune_settle)
 
-    def run(self, name, offsets, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
+    def run(self, name, offsets, retunes=RETUNES, settle=SETTLE, retune_settle=RETUNE_SETTLE):
         """Steps at the control voltage of TARGET with the given draws: from a supply ramp while there is no
         seed-free state, else from it. A run more than RETUNE off is retuned and continued from its own end, up to
-        retunes times, with the lock setting's gain and then the secant of the last two runs."""
+        retunes times, with the lock setting's gain and then the secant of the last two runs, and a run whose periods
+        have not settled is continued from its own end."""
         where, run_folder = self.where, self.run_folder
         table = self.draws(offsets)
         offsets = lambda path, count: table[path]  # noqa: E731
@@ -346,14 +358,21 @@ class Setting:
                 text = text.replace("\n.options", f"\n.ic v({FIXED_GATE})={bias[FIXED_GATE]:.9g}\n.options", 1)
             common.ngspice(text, run_folder, run_name)
             frequency, edges = read_run(run_folder, run_name, where.vdd, length - self.window, length)
-            if abs(frequency / TARGET - 1) <= RETUNE or attempt == retunes:
+            off = abs(frequency / TARGET - 1) > RETUNE
+            try:
+                spread, period = period_spread(edges, length - self.window, length)
+            except measure.MeasureError as error:
+                raise common.BenchError(f"{run_name}: {error}") from None
+            if (not off and spread <= SETTLED * period) or attempt == retunes:
                 break
-            gain = self.kvco
-            if previous is not None and frequency != previous[1]:
-                gain = (frequency - previous[1]) / (vctrl - previous[0])
-                gain = gain if gain > 0 else self.kvco
-            previous = (vctrl, frequency)
-            vctrl = retuned(vctrl, frequency, gain)
+            # a run still settling goes on from its own end at the same control voltage
+            if off:
+                gain = self.kvco
+                if previous is not None and frequency != previous[1]:
+                    gain = (frequency - previous[1]) / (vctrl - previous[0])
+                    gain = gain if gain > 0 else self.kvco
+                previous = (vctrl, frequency)
+                vctrl = retuned(vctrl, frequency, gain)
             starts, length = start_lines(saved_state(run_folder / f"{run_name}.ic"), {}), retune_settle + self.window
         if abs(frequency / TARGET - 1) > FREQUENCY_LIMIT:
             raise common.BenchError(f"{name}: {frequency / 1e9:.5f} GHz after {attempt} retuning, "

@@ -72,6 +72,31 @@ def test_unsettled_periods_fail():
     steps_bench.cycle_steps(outputs(drift=0.02e-12), 0, 1e-9)
 
 
+def test_period_spread_known_answer():
+    # periods 200, 200.5 and 201 ps: a spread of 1 ps about a mean of 200.5 ps
+    spread, period = steps_bench.period_spread(outputs(drift=0.5e-12))
+    assert spread == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert period == pytest.approx(200.5e-12, rel=1e-6, abs=0)
+    spread, _ = steps_bench.period_spread(outputs(drift=-0.5e-12))
+    assert spread == pytest.approx(1e-12, rel=1e-6, abs=0)
+
+
+def test_period_spread_keeps_to_its_window():
+    # periods 200 to 202 ps in all, and only the last two of p19 (201.5 and 202 ps) from 0.85 ns on
+    edges = outputs(drift=0.5e-12, cycles=6)
+    whole, _ = steps_bench.period_spread(edges)
+    late, _ = steps_bench.period_spread(edges, 0.85e-9, 2e-9)
+    assert whole == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert late == pytest.approx(0.5e-12, rel=1e-6, abs=0)
+
+
+def test_period_spread_without_periods_fails():
+    with pytest.raises(measure.MeasureError, match="rises twice"):
+        steps_bench.period_spread([np.array([1e-10])] * 20)
+    with pytest.raises(measure.MeasureError):
+        steps_bench.period_spread(outputs(), 5e-9, 6e-9)
+
+
 def test_too_few_cycles_fail():
     with pytest.raises(measure.MeasureError, match="whole cycles"):
         steps_bench.cycle_steps(outputs(cycles=2), 0, 1e-9)
