@@ -147,6 +147,88 @@ Pump check without a start at tt -40 C
    their time step at node up. A fourth start, the supply ramp at a 20 ps maximum step, runs through there at about
    90 CPU seconds.
 
+Ring on one pair of shared rails
+   Each stage had its own pmos and nmos starve source, so its rails floated between two currents (see Ring stage
+   rails float under threshold mismatch). The ring now has one pair of rails for all five stages, in the leaf cell
+   ring_rails: an nmos source from vbn on vns, a pmos source on vps whose gate comes from a five-transistor amplifier
+   that holds (vps + vns) / 2 at the interpolators' switching threshold, about vdd / 2 (sensed through two 40 kOhm
+   resistors against a self-biased copy of the interpolators' inverter, see Rails' reference at the interpolators'
+   threshold), and one 1.5 pF capacitor across the pair, the five stages' former 300 fF each. The amplifier's tail mirrors vbn, so it
+   runs at about a thirtieth of the ring's current and is off while the bias cell is. An offset in a source, the
+   amplifier or the bias cell now moves the whole ring's current and so only its frequency, which the loop retunes.
+   The stage's inverters (160 fins) and keepers (60 fins) are drawn as fingers of 4 and 2 fins. The rails sit at 0.52
+   and 0.18 V at tt (band 0, vctrl at vdd / 2) and at 0.49 and 0.18 V at ss 125 C, so each source keeps about 0.17 V.
+   The amplifier's pair and loads are 36 fingers of one fin each (see Rails' amplifier offset against the
+   interpolators), and a 100 fF Miller capacitor from pgate to vps splits the poles at pgate and at the rails. The
+   ring was flattened into a by-hand deck of the committed cells (vctrl = vdd / 2) and 50 uA drawn from vps in a
+   step: the amplifier's output, read as its mean over each ring period, overshoots its final move by 0.5 to 5 % at
+   tt 25 C wire 1, ss 125 C wire 2 and ff -40 C wire 1, at band 0 and at band 15, which a second-order loop gives for
+   a phase margin of 65 degrees or more, and the period then holds within 0.04 ps.
+
+Rails' compensation against a supply of 0 V
+   The amplifier's compensation capacitor first went from pgate to vdd. A deck started with uic from a saved state
+   gives each capacitor the difference of its nodes' saved voltages, and vdd, a driven node, is not among them, so
+   the capacitor started with the saved pgate against 0 V and pgate started 0.34 V above the supply: the pmos source
+   turned off, the rails collapsed and the ring stopped (steps bench, tt wire 1). The devices' own charges do the
+   same from uic: the pmos source's gate and the ring's pmos devices, whose bulk is vdd, dropped the rails' common
+   mode by 0.26 V at the start and the first period by 22 ps, and the steps bench's restarted runs then missed their
+   0.1 % settling. As the loop bench already does, a run from a saved state now starts from an operating point with
+   every saved node held, and settles within 0.01 ps a period after 0.8 ns. A capacitor from pgate to vss made the
+   loop ring (30 % overshoot at tt with 100 fF), because pgate is the loop's second pole, and without any capacitor
+   the rails held a 500 MHz oscillation at band 15 at ff -40 C (the period swung between 381 and 400 ps, and the ring
+   bench's band gains scattered from 0.61 to 0.88); the Miller capacitor across the pmos source cured both.
+
+Rails' amplifier offset against the interpolators
+   The taps swing between the rails, 0.18 to 0.52 V at tt, and not between the supplies, so the interpolators' input
+   devices are never quite off and the odd interpolator's mixing depends on where the swing sits against their
+   threshold. Moving the amplifier's reference by 10 mV moved the seed-free even steps from +0.25 to +0.97 ps and to
+   -0.43 ps (tt wire 1, band 2 at 5.0 GHz, by hand). With an 8-fin pair and 4-fin loads, each drawing the full 15 mV,
+   every seed of the steps bench shifted all even steps against all odd ones by up to 2.5 ps, and the random sigma
+   was 1.47 ps (tt wire 1). The pair and loads are now 36 fingers of one fin each, which holds the amplifier's offset
+   near 5 mV at the capacitance of a few fins.
+
+Bank steps inside the calibration taps
+   The binary bank's largest step could be 1/1.3 of a band's span over the window, wider than the span between the
+   calibration taps, so some targets had no band whose taps bracket them (ss -40 C, N = 19 locked 38 mV above
+   vref_hi). The bank is now fifteen thermometer segments a stage output, which the controller's band_decode switches
+   in order (band b switches segments 0 to b - 1 in). Segment k is 3.1 fF x 1.08^k behind a switch of 1.2 fins a
+   femtofarad, rounded up. At 0.77 fins a femtofarad, the binary bank's ratio, segments 0 and 1 had 3-fin switches
+   and segment 2 a 4-fin one, and the step from band 2 to 3 was 0.101 in ln f against 0.083 from band 0 to 1 (ss 125
+   C wire 2, ring and tap loads by hand): the switches' resistance left the first capacitors partly out. With larger
+   switches the steps run smoothly, and the first segments are the smallest because band 0 has the least gain and so
+   the narrowest tap span (0.151 in ln f at ss 125 C against 0.19 for the middle bands). The ring bench prints
+   step_tap_ratio, the largest step over the narrower tap span of the two bands it joins, under project row bank_step
+   (at most 0.6).
+
+Range of a thermometer bank over corners
+   Fifteen steps of about 1.07 span about 2.8 in frequency, and on the first cut of the shared-rails ring (120-fin
+   inverters, 30-fin keepers and 6 fF a stage output that scales with cscale) band 0 ran 1.55 times faster at ff -40
+   C than at ss 125 C. With band 0 at vref_hi at 6.2 GHz at ss 125 C wire 2, band 15 at vref_lo stayed at 3.0 GHz at
+   ff -40 C wire 1, so no single speed met both cal_reach rows (by hand, ring and tap loads). The spread was cut
+   where the range needs it. The fixed 6 fF load, an ideal capacitor and so 35 % larger at ss than at ff, was
+   dropped, and the inverters went from 120 to 160 fins, which sped band 0 by 21 % at ss 125 C and by 9 % at ff -40
+   C: the ratio of band 0 at vref_lo at ff -40 C to band 0 at vref_hi at ss 125 C fell from 1.34 to 1.20. Keepers of
+   60 fins slow every corner alike, and the rails' nmos source at 0.79 of the vbn diode's fins sets the speed between
+   the two ends. The table gives band 0 at vref_hi and band 15 at vref_lo at each point (ring bench by hand, commit
+   9f15ac4), against the 5.05 GHz and 2.475 GHz of the cal_reach rows.
+
+   ======================  ============================  ============================  ================
+   Point                   Band 0 at vref_hi (GHz)       Band 15 at vref_lo (GHz)      step_tap_ratio
+   ======================  ============================  ============================  ================
+   tt -40 C wire 1         6.505                         1.709                         0.466
+   tt -40 C wire 2         6.483                         1.679                         0.480
+   tt 125 C wire 1         6.479                         1.664                         0.520
+   tt 125 C wire 2         6.464                         1.634                         0.535
+   ss -40 C wire 1         5.581                         1.335                         0.520
+   ss -40 C wire 2         5.561                         1.313                         0.532
+   ss 125 C wire 1         5.444                         1.194                         0.548
+   ss 125 C wire 2         5.429                         1.174                         0.559
+   ff -40 C wire 1         7.504                         2.225                         0.407
+   ff -40 C wire 2         7.480                         2.182                         0.421
+   ff 125 C wire 1         7.604                         2.314                         0.466
+   ff 125 C wire 2         7.588                         2.269                         0.483
+   ======================  ============================  ============================  ================
+
 Phase noise
 -----------
 
@@ -360,7 +442,7 @@ Ring stage rails float under threshold mismatch
 Odd steps short without mismatch
    Without mismatch the even steps (p[2i] to p[2i+1]) are long and the odd ones short: +0.92 and -0.93 ps at
    tt wire 1, +1.05 and -1.07 ps at ss wire 2, +1.08 and -1.12 ps at ff wire 1 (steps bench, commits dacfbe2 and
-   dda65f7), against 0.3 ps in the step budget. The cause is not found.
+   dda65f7), against 0.3 ps in the step budget. The cause and the fix are in the next note.
 
 Even and odd outputs
    The odd interpolator's inputs are T/10 apart. For those 20 ps its mid node is pulled down by a's eight fingers
@@ -439,6 +521,33 @@ Even and odd outputs
    seed-free steps runs after the change came out 1,930 and 1,947 ppm fast at ff wire 1 and 2, within 70 ppm of the
    bench's retuning threshold. The startup bench at tt wire 1 gave fb_ok 1 with interp_even (commit
    d70d0f3).
+
+Even and odd outputs on the shared rails
+   On the shared rails the taps swing between 0.18 and 0.52 V, and the interpolators' mixing depends on where that
+   swing sits against their switching threshold (see Rails' amplifier offset against the interpolators). With the
+   rails' midpoint held at vdd / 2 by a resistor divider and interp_even as above (commit 822266f), the seed-free
+   even error was -0.69 ps at tt wire 1, -0.13 ps at ss 125 C wire 1 and -0.63 ps at ff -40 C wire 1 (steps bench's
+   seed-free run by hand). The interpolator's threshold sits 12.6, 6.5 and 17.5 mV under vdd / 2 at those points
+   (an 8 + 8 fin inverter with its input tied to its output, by hand), so the midpoint sat 11 mV nearer the
+   threshold at ss than at ff, and at about 0.7 ps for 10 mV no single delay in the even path held all three within
+   0.3 ps.
+
+   The amplifier's reference is now a self-biased copy of the interpolators' inverter (16 one-fin fingers a side at
+   20 nm, 80 uA at tt), so the rails' midpoint follows the threshold over corners and temperature. That leaves the
+   midpoint 6 to 18 mV under the vdd / 2 of the plan, which moves the ring's speed and not its steps. The even
+   interpolator's gate load on mid then set the offset, seed-free even error in ps at tt wire 1, ss 125 C wire 1 and
+   ff -40 C wire 1 (by hand): no load +0.31, +0.52, +0.70; one pair a side +0.04, +0.20, +0.44; two pairs a side
+   -0.21, -0.10, +0.19. The spread over corners stays about 0.40 ps whatever the load, so two pairs, which centre
+   it, are kept. With two pairs wire 2 gave -0.20 ps at tt, -0.05 ps at ss and +0.20 ps at ff.
+
+Steps bench on the shared rails
+   A seed's draws now move the ring's frequency by -7 to +5 % at tt wire 1, where on the old ring ten seeds of twenty
+   stopped it or held a tap. Every seed is therefore retuned. After one retune with 0.6 ns of settling, four of twenty seeds at tt wire 1
+   still had periods that varied by 0.25 to 0.29 ps within the window, over the bench's 0.1 % (commit 822266f, with
+   the Miller capacitor). With 1.0 ns of settling after a retune tt passed, but two seeds at ss 125 C still varied by
+   0.21 to 0.25 ps and at ff -40 C the lock setting's gain left two seeds 0.57 to 0.86 % off after their one retune
+   (commit 9f15ac4). A run that has not settled now goes on from its own end, and a second retune takes the secant of
+   the first two runs.
 
 One-device step sensitivity
    Each transistor position alone at delvtrand = +15 mV / sqrt(m), which lowers the threshold's magnitude, retuned to
