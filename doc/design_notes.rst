@@ -577,6 +577,45 @@ One-device step sensitivity
    bias: start-up, enable, iref, bypass          under 0.001
    ============================================  ===================  =============================================
 
+One-device step sensitivity on the shared rails
+   The same table on the ring on shared rails, with every device of 30 fins or more as fingers, so that an instance
+   of m fingers takes 15 mV / sqrt(m) (make steps-sensitivity, tt wire 1, commit a36340a, 4,587 CPU s). Every
+   position gave twenty ordered steps within two runs, and the seed-free run gave even_odd_err_ps 0.210.
+
+   ============================================  ===================  =============================================
+   Transistor                                    Largest change (ps)  Note
+   ============================================  ===================  =============================================
+   ring stage inputs                             -0.216 to -0.280
+   ring stage keepers                            0.023 to 0.037
+   ring stage bank switches, segments 0 and 1    0.024 to 0.035       selected at band 2
+   ring stage bank switches, other segments      0.005 at most
+   rails: nmos and pmos sources                  +0.008, -0.014       the nmos source retuned by -33 mV
+   rails: amplifier pair, loads and mirror       0.114 to 0.162       reference side +0.162
+   rails: reference inverter                     -0.090 and -0.119    pmos and nmos
+   rails: amplifier tail                         -0.020
+   clock buffer (kit INVx2)                      0.017 at most
+   even interpolator (xp0), inputs               0.006 to 0.175       a nmos -0.175
+   even interpolator (xp0), output and load      0.003 to 0.079
+   odd interpolator (xp1), inputs                0.045 to 0.312       a nmos -0.312, b pmos +0.232
+   odd interpolator (xp1), output                -0.121 and -0.028    pmos and nmos
+   mux input load                                0.018 at most
+   bias: every device                            0.028 at most        vctrl moved by -20.5 to +25.5 mV
+   ============================================  ===================  =============================================
+
+   Every source and bias device now moves the frequency only, so the bias cell's entries fell from up to 2.69 ps to
+   0.03 ps at most. The amplifier's devices and the reference inverter are over the 0.1 ps of the plan by up to 0.06
+   ps: each is 36 or 16 fingers of one fin, so 15 mV / 6 or / 4 moves the rails' midpoint by 2.5 to 3.8 mV, and the
+   even steps move against the odd at about 0.65 ps for 10 mV. Holding each under 0.1 ps needs about 100
+   fingers a device in the pair and loads, a larger pgate node whose loop was not rerun, or an odd interpolator less
+   sensitive to where the taps' swing sits. The steps bench's seeds, which draw every device at once, stay within
+   2.25 ps at its six points.
+
+Tap edge rate on the shared rails
+   make steps-edges at tt wire 1 (commit a36340a, 490 CPU s): the taps' 20 to 80 % rise time is 16.0 ps and the
+   seed-free even_odd_err_ps 0.206. Inputs sharpened to 11.3 ps (0.71 of it) gave 0.394 ps and inputs slowed to 22.8
+   ps (1.42 of it) gave 0.003 ps. The error keeps its sign and grows as the edges sharpen, so the even path's fixed
+   delay holds only near the taps' own edge rate: a tap that is 30 % sharper takes the error past 0.3 ps.
+
 Divider
 -------
 

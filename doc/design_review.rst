@@ -3,7 +3,7 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second reading of the plan added cases S1 to S3. The first loop that landed was then read as at a design review
-(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), the ring, noise, steps and spur benches (D1 to D6, of which D3 and D5 are taken in so far), and the plan revised for shared rails (E1 to E5, of which E3 is taken in so far), and the steps, every-jump and flow work (G1 to G4). Each finding is kept below with the test
+(F1 to F9), the plan as revised for those findings once more (P1 to P5), the calibrated loop (C1 to C6), the ring, noise, steps and spur benches (D1 to D6, of which D2 is not yet taken in), and the plan revised for shared rails (E1 to E5, of which E2 is not yet taken in), and the steps, every-jump and flow work (G1 to G4). Each finding is kept below with the test
 or run that covers it.
 The status column says whether that test or run is built and run in the sign-off configuration
 (``signoff/spreadclock.toml``) or still listed in ``signoff/pending``.
@@ -197,21 +197,51 @@ The status column says whether that test or run is built and run in the sign-off
      - The loop bench's ten transistor cycles still run with the jumps off.
      - Run the jumps with the reference source without breakpoints and the start of C4.
      - Rows lock_count, lock_sign, model_agreement and model_agreement_gain from the two runs with the jumps on (F2, D3). Built.
+   * - D1
+     - high
+     - Each stage's rails sat between its own pmos and nmos starve sources, so their common mode was set only by the two sources' output conductance (8.4 V/V), +15 mV on one starve nmos moved a step by 7.3 ps, and most seeds of the steps bench gave no twenty ordered steps. The bias cell's vbp branch floated all five stages the same way.
+     - One pair of rails for the whole ring: an nmos source from vbn on vns, a pmos source on vps under a common-mode amplifier, one decoupling capacitor, no vbp branch, every device of 30 fins or more as fingers of 1 to 4 fins.
+     - Built: leaf cell ring_rails (design notes, Ring on one pair of shared rails). The amplifier holds the rails' midpoint at the interpolators' switching threshold, a self-biased copy of their inverter, 6 to 18 mV under vdd / 2 (design notes, Even and odd outputs on the shared rails). Steps bench at its six points with 20 seeds and no failed seed (by hand, tt on commit 9f15ac4, ss and ff on a36340a, whose change leaves a run that passed on 9f15ac4 as it was): step_err_ps 2.02 and 2.00 at tt wire 1 and 2, 2.10 and 2.16 at ss, 2.25 and 2.25 at ff, random sigma 0.65 to 0.67 ps; row phase_step. Start-up bench fb_ok 1 at tt wire 1, ss wire 1 and 2 and ff wire 1 (by hand on commit a36340a). The one-device table at tt is in the design notes (One-device step sensitivity on the shared rails).
    * - D3
      - high
      - The loop bench's agreement figures could not resolve 20 %: drawing the ring's devices as fingers moved its speed by 0.01 % and model_gain_err_pct from 32.3 to 94.9 %, because 1e-4 of speed is about the loop's answer to a 20 ps start over ten cycles.
      - Two runs from one state saved near lock, started 20 ps before and after it, transistors and model alike, with the agreement on half their difference.
      - Loop bench, rows model_agreement and model_agreement_gain. Built: the lock run saves its state with wrnodev, and both runs start from it with the controller brought up again in its test overrides (design notes, Agreement taken on two runs from one saved state). Test ``test_agreement_on_two_runs_with_a_shared_drift`` gives the drift-free figures from two synthetic runs with an added common drift. By hand (leaf-cell mux of commit 52e375d): model_err_pct 5.79, 4.63 and 4.21 % and model_gain_err_pct 8.93, 7.55 and 7.68 % at tt wire 1, ff wire 1 and ss wire 2. With the ring's devices as fingers at tt wire 1 the figures read 6.23 and 5.96 %: 0.44 and 2.97 points from the committed devices, so the gain figure misses the 2-point mark by a point (design notes, Model agreement with the ring drawn as fingers).
+   * - D4
+     - medium
+     - Without mismatch the even steps were 0.92 to 1.08 ps long and the odd ones as much short, because the odd interpolator's output first moves on one input alone while the even one's inputs are tied.
+     - Even and odd outputs the same way to within 0.3 ps.
+     - Built: interp_even, weighted to its own tap with two gate-load pairs on mid, sized from the seed-free run (E4), on the rails' reference at the interpolators' threshold. Steps bench figure ``even_odd_err_ps`` at its six points (same runs): 0.21 and 0.20 ps at tt wire 1 and 2, 0.09 and 0.04 ps at ss, 0.20 and 0.20 ps at ff. The edge-rate run (``make steps-edges``, tt wire 1) is in the design notes (Even and odd outputs on the shared rails).
    * - D5
      - medium
      - The jitter row ran at tt 25 C, ss 125 C and ff -40 C, but the least bandwidth is at ss and -40 C, where the in-band ring and bias noise is least suppressed, about 3.3 ps by hand. The rails' own sensitivity was never kicked.
      - Row jitter at both temperature ends at every corner and wire, the loop calibrated by the controller's rule at each point. Kicks on the shared rails come with the ring on shared rails.
-     - Noise bench and row jitter at twelve points. Built for the temperature ends: 2.44 to 2.83 ps, 2.74 and 2.78 ps at ss -40 C wire 1 and 2 (sign-off run of 736e200). The kicks on vps and vns are not built, because the ring has no shared rails yet.
+     - Noise bench and row jitter at twelve points. Built: the ring on shared rails takes kicks on ph0, vps and vns, each device weighted over the three nodes at once (design notes, Noise on the shared rails). @NOISE@
+   * - D6
+     - medium
+     - The noise bench took each device's white floor at 1 GHz, which read the ring's white term 1.36 times low at tt, and left 4.9 % of the white term inside the flicker term.
+     - White noise at the ISF's harmonics, from .noise at the held points up to 4 f0; flicker fitted below the white floor.
+     - Built: noise bench figures ``white_h*`` by harmonic and ``ring_fom_dbc`` (design notes, White noise at the ISF's harmonics). Tests ``test_white_at_harmonics_of_a_rising_spectrum`` and ``test_flicker_fit_below_the_floor`` take a source whose spectrum rises with frequency and an ISF of known harmonics.
+   * - E1
+     - high
+     - Band 0 ran 1.57 times faster at ff -40 C than at ss 125 C, so a binary bank held to D2's step rule would leave N = 18 to 20 without a band at ss 125 C.
+     - The 4-bit code decoded into 15 thermometer segments of about 1.07 each, the ring's speed spread cut where the range needs it, a table of band 0's top and band 15's bottom at every point.
+     - Built: band_decode in the controller, 15 segments of 3.1 fF x 1.08^k a stage output, project row bank_step (step_tap_ratio at most 0.6, 0.41 to 0.56 at the twelve points), rows range_low, range_high, band_overlap and cal_reach at twelve points. The table is in the design notes (Range of a thermometer bank over corners, ring bench by hand on commit 9f15ac4): band 0 at vref_hi 5.43 GHz at the least (ss 125 C wire 2), band 15 at vref_lo 2.31 GHz at the most (ff 125 C wire 1).
    * - E3
      - high
      - ngspice can neither fork a run nor restore the co-simulated controller, so the second run of D3 would repeat the settling prefix.
      - Both runs start from the analog state written in the lock run, with the controller brought up again in its test overrides.
      - Loop bench CPU a point. Built: the prefix (two probes and the lock run) is paid once, about 6 CPU minutes, but each run's ten cycles are 37 ns of the whole loop at 3 ps steps, about 12 CPU minutes, so the bench takes about 30 CPU minutes a point against its budget of 22. By hand, with six to nine runs at once: 25.8 (ss wire 2), 29.2 (tt wire 1) and 31.7 (ff wire 1) CPU minutes.
+   * - E4
+     - medium
+     - Slower tap edges change the sign of the even/odd error rather than remove it, and even outputs mixed from ph[i-1] and ph[i+1] would come 2 to 4 ps late.
+     - A fixed extra delay in the even path sized from the seed-free run.
+     - Built as D4: one input finger a side on the next tap and two gate-load pairs on mid, sized at tt, ss and ff (design notes, Even and odd outputs on the shared rails). ``make steps-edges`` sweeps the taps' edge rate 30 % either way at tt wire 1, outside CI.
+   * - E5
+     - medium
+     - The jitter budget's lines were already exceeded: the bias chain without its vbp branch 1.78 ps against 1.5, the ring at the ISF's harmonics 1.80 ps, pump and R1 1.46 ps at ss wire 2 against 1.2.
+     - Budget lines from the measured terms; the vbn diode enlarged to hold the bias chain to 1.5 ps.
+     - Noise bench by source at twelve points, row jitter. Not met for the bias line: at tt 25 C wire 1 the bias chain gives 1.77 ps and the chain and rails 2.34 to 2.40 ps, and the vbn diode alone at zero would leave the chain and rails at 2.03 ps, because the diode and the rails' nmos source form one mirror (design notes, Noise on the shared rails). The whole jitter row stays within its 4 ps.
    * - G1
      - high
      - With the transistor runs of tt wire 1 kept and the model's oscillator gain scaled by 0.8, 1.0 and 1.25, model_gain_err_pct read 10.8, 6.8 and 26.4 % and model_err_pct 5.4, 6.5 and 14.8 %, so a 20 % loop-gain error passed both rows. The compared model also took its tuning from the transistor deck's own probes.
