@@ -20,21 +20,26 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
         "thermal noise, through the calibrated loop model; the flops' edge timing, the reference and the divider are "
         "left out; ngspice's transient is noiseless")
 
-# kicks: KICKS on each kicked node in turn, one every KICK_SPACING cycles, read SETTLE_CYCLES after it, their charge
-# alternating in sign. Only the taps' noise is weighted so far, so the list holds ph0 alone. The quiet cycles before
-# the kicks start at 4 ns: at ss 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9 and 3.1 ns
-# after the supply ramp, which the fit's quadratic drift can't follow, so with a start at 2 ns the kicks' shifts took
-# the drift up and the ISF's rms read 0.73 instead of 0.18 (noise bench by hand). By hand at tt wire 1 with kicks of
-# one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by phase): a second-order delay of about
-# +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after each kick instead of two moved the ISF's
-# rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two. With the white noise read at the ISF's
-# harmonics, 12 kicks gave the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and
-# 1.730 ps): twelve phases miss the ISF's steep edges, so 20 stay
+# kicks: KICKS on the tap and RAIL_KICKS on each rail in turn, each read SETTLE_CYCLES of its node after it and the
+# next one a cycle later, their charge alternating in sign. The quiet cycles before the kicks start at 4 ns: at ss
+# 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9 and 3.1 ns after the supply ramp, which the
+# fit's quadratic drift can't follow, so with a start at 2 ns the kicks' shifts took the drift up and the ISF's rms
+# read 0.73 instead of 0.18 (noise bench by hand). By hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times
+# the rms shift of 0.1 fC (1.8 to 2.4 times by phase): a second-order delay of about +27 fs at 0.1 fC against shifts
+# of 40 to 390 fs. Reading one cycle after each tap kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 %
+# on the same run, so the tap's settling stays at two. With the white noise read at the ISF's harmonics, 12 kicks gave
+# the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and 1.730 ps): twelve phases
+# miss the ISF's steep edges, so 20 stay on the tap
 KICKS = 20
-KICKED_NODES = ["ph0"]
 TAP_NODE = "ph0"
-KICK_SPACING = 3
+RAIL_NODES = ["xring.vps", "xring.vns"]
+KICKED_NODES = [TAP_NODE] + RAIL_NODES
+RAIL_KICKS = 12
 SETTLE_CYCLES = 2
+
+# the rails move the frequency until the decoupling capacitor has settled against the sources and the ring's own
+# load, several cycles, so a rail kick is read six cycles after it
+RAIL_SETTLE_CYCLES = 6
 KICK_CHARGE = 0.1e-15
 KICK_WIDTH = 1e-12
 QUIET_START = 4e-9
@@ -51,6 +56,9 @@ HELD_POINTS = 16
 NOISE_SWEEP = "dec 2 1e3 1e9"
 FIT_TOP = 100e6
 HARMONICS = 4
+
+# the secant that checks the ring current's .ac gain from vbn
+VBN_STEP = 1e-3
 ISF_NODES = PHASES
 BENCH_DEVICES = {"npump_diode"}
 HELD_NODES = re.compile(r"(?i)^xring\.\S+$")
@@ -63,19 +71,24 @@ FLOP_SET = "setn"
 def kick_shifts(edges, kicks, period, settle=SETTLE_CYCLES):
     """Edge delay (s) caused by each kick and the kick's phase in the cycle of tap 0 (0 to 1).
 
-    edges holds the rising edges of each tap from a quiet stretch before the first kick on; period is a first guess.
-    Every edge but those within the settling after a kick is fitted at once as tap offset + n T + n^2 D + the shifts
-    of the kicks before it, so the undisturbed period T and its slow drift D come from the same run. The kicks'
-    charge must alternate in sign: a mean shift of one sign in every kick reads the same as a longer period."""
+    edges holds the rising edges of each tap from a quiet stretch before the first kick on; period is a first guess;
+    settle is the settling in cycles, one for every kick or one for each. Every edge but those within the settling
+    after a kick is fitted at once as tap offset + n T + n^2 D + the shifts of the kicks before it, so the undisturbed
+    period T and its slow drift D come from the same run. The kicks' charge must alternate in sign: a mean shift of
+    one sign in every kick reads the same as a longer period."""
     edges = [np.asarray(tap, float) for tap in edges]
     kicks = np.asarray(kicks, float)
-    if len(edges) < 1 or kicks.size < 2 or not period > 0:
+    settle = np.asarray(settle, float)
+    if len(edges) < 1 or kicks.ndim != 1 or kicks.size < 2 or not period > 0:
         raise measure.MeasureError("kick shifts need edge lists, two kicks or more and a period")
-    if np.any(np.diff(kicks) <= (settle + 1) * period):
+    if settle.shape not in ((), kicks.shape) or not np.all(settle > 0):
+        raise measure.MeasureError("every kick needs a positive settling, one for all or one for each")
+    settle = np.broadcast_to(settle, kicks.shape)
+    if np.any(np.diff(kicks) <= (settle[:-1] + 1) * period):
         raise measure.MeasureError("kicks are closer together than their settling and a cycle")
     rows, times = [], []
     for tap, tap_edges in enumerate(edges):
-        if tap_edges.size < 2 or tap_edges[0] >= kicks[0] or tap_edges[-1] <= kicks[-1] + settle * period:
+        if tap_edges.size < 2 or tap_edges[0] >= kicks[0] or tap_edges[-1] <= kicks[-1] + settle[-1] * period:
             raise measure.MeasureError(f"tap {tap} has no edges before the first kick or after the last")
         cycles = np.rint((tap_edges - tap_edges[0]) / period)
         for n, t in zip(cycles, tap_edges):
@@ -290,6 +303,25 @@ def ring_terms(gamma, f, spectra, harmonics):
     return white_terms, flicker_term
 
 
+def node_terms(gamma, f, spectra, harmonics):
+    """ring_terms of one held node, summed ("total") and by device ("devices"), from each device's spectra at the
+    held points by name."""
+    if set(spectra) != set(harmonics) or not spectra:
+        raise measure.MeasureError("each device needs its low-frequency and its harmonic spectrum")
+    devices = {name: ring_terms(gamma, f, [np.array(spectra[name])], [np.array(harmonics[name])])
+               for name in sorted(spectra)}
+    white = sum(terms for terms, _ in devices.values())
+    flicker = sum(term for _, term in devices.values())
+    return {"total": (white, flicker), "devices": devices}
+
+
+def rail_phase_noise(f, f_sweep, terms, q_max):
+    """Free-running L(f) of one rail's weighted noise (white terms by harmonic and flicker on f_sweep, from
+    ring_terms): one node, where the taps count ten."""
+    white, flicker = terms
+    return noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, float(np.sum(white)), noise.resample(f_sweep, flicker, f))
+
+
 def floor_white(gamma, f, spectra, at):
     """White term with each device's floor read from the low sweep at frequency at, the sum over devices of
     mean(Gamma^2 S(at)), for comparison with the harmonics."""
@@ -318,9 +350,17 @@ def tap_levels(values):
         raise measure.MeasureError(f"saved state has no tap voltage {missing}") from None
 
 
+def rail_levels(values):
+    try:
+        return [values[node] for node in RAIL_NODES]
+    except KeyError as missing:
+        raise measure.MeasureError(f"saved state has no rail voltage {missing}") from None
+
+
 def nodesets(values):
-    """.nodeset lines for the held deck's own nodes inside the ring."""
-    lines = [f".nodeset v({name})={value:.6g}" for name, value in values.items() if HELD_NODES.match(name)]
+    """.nodeset lines for the held deck's own nodes inside the ring that no source holds."""
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in values.items()
+             if HELD_NODES.match(name) and name not in RAIL_NODES]
     if not lines:
         raise measure.MeasureError("saved state holds no node of the ring")
     return lines
@@ -334,14 +374,30 @@ def ring_cells(run_folder):
     return netlist, kit
 
 
-def kick_schedule(first, period, count=KICKS, nodes=KICKED_NODES):
-    """Times, charges and nodes of the kicks: count on each node in turn, one every KICK_SPACING cycles, each 1 /
-    count of a cycle later in phase than the one before, their charge alternating in sign."""
-    if count < 2 or not nodes:
-        raise common.BenchError("the kicks need two or more a node and a node to kick")
-    index = np.arange(count * len(nodes))
-    times = first + period * (KICK_SPACING * index + (index % count) / count)
-    return times, KICK_CHARGE * (-1.0) ** index, [nodes[i // count] for i in index]
+def settling(node):
+    """Cycles a kick on the node is read after: a tap's or a rail's."""
+    if node in RAIL_NODES:
+        return RAIL_SETTLE_CYCLES
+    if re.fullmatch(r"ph\d", node):
+        return SETTLE_CYCLES
+    raise common.BenchError(f"{node} is neither a tap nor a rail: no settling for its kicks")
+
+
+def kick_schedule(first, period, counts):
+    """Times, charges, nodes and settling (cycles) of the kicks: counts[node] on each node in turn, one every
+    settling + 1 cycles of that node, each 1 / count of a cycle later in phase than the one before, their charge
+    alternating in sign, and a spare cycle between one node's last kick and the next node's first."""
+    if not counts or any(count < 2 for count in counts.values()):
+        raise common.BenchError("the kicks need a node to kick and two kicks or more on each")
+    times, nodes, settle, start = [], [], [], first
+    for node, count in counts.items():
+        spacing = settling(node) + 1
+        index = np.arange(count)
+        times.extend(start + period * (spacing * index + index / count))
+        nodes += [node] * count
+        settle += [settling(node)] * count
+        start += period * (spacing * count + 1)
+    return np.array(times), KICK_CHARGE * (-1.0) ** np.arange(len(times)), nodes, np.array(settle, float)
 
 
 def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nodes=None):
@@ -359,7 +415,8 @@ def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nod
             if kicked == node:
                 height = charge / (KICK_WIDTH / 2)
                 points += [f"{kick:.6g} 0", f"{kick + KICK_WIDTH / 2:.6g} {height:.6g}", f"{kick + KICK_WIDTH:.6g} 0"]
-        source += f"Ikick_{node} 0 {node} pwl({' '.join(points)})\n"
+        label = re.sub(r"\W", "_", node)
+        source += f"Ikick_{label} 0 {node} pwl({' '.join(points)})\n"
     text, count = re.subn(r"(?m)^\.tran .*$", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", text)
     text, supplies = re.subn(r"(?m)^(Xring .*) vdd vss ring$", r"\1 vdd_ring vss ring\nVring_supply vdd vdd_ring 0",
                              text)
@@ -376,35 +433,97 @@ def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nod
     return text.replace("\n.ic ", "\n" + source + ".ic ", 1)
 
 
-def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, f0, gains=False):
-    """The ring at DC with every tap held at its level of one cycle point, vbn and vbp held at the bias cell's own
-    levels: .noise of the current into ph0's holder over the low sweep (raw) and at f0 to HARMONICS f0 (raw with
-    _harmonics before its suffix), and with gains those of the ring's supply current from vbn and vbp. Every node
-    inside starts from the kick transient's own state at that moment.
+def held_deck(where, run_folder, band, vlock, level, rails, vbn, states, raw, f0):
+    """The ring at DC with every tap held at its level of one cycle point, the rails at theirs and vbn at the bias
+    cell's own level: .noise of the current into the holder of ph0, vps and vns in turn, over the low sweep and at f0
+    to HARMONICS f0 (noise_raw names the files). Every node inside starts from the kick transient's own state at that
+    moment.
+
+    The held decks carry the noise of the ring's own devices, the rails cell's included, as short-circuit currents
+    into the held nodes, and the ISF of each node weights its own. vbn is held by a noiseless source, so the bias
+    cell's noise is not in them: it reaches the ring only as the low-frequency modulation of the rails' current
+    through vbn (bias_noise_deck). The nmos source's and the amplifier's own noise, and every stage's current into
+    the rails, reach the ring only through the rails' kicks.
 
     The tap loads are left out: they reach a held tap only through their gates. By hand at tt wire 1, one held point
     with the ring bench's interpolators and mux inputs on the taps gave them 1.2e-5 of the noise into ph0's holder at
     1 GHz and less below, for ten times the CPU of the operating point."""
+    if len(rails) != len(RAIL_NODES):
+        raise common.BenchError(f"one level for each rail of {RAIL_NODES}")
     lines = ["held ring noise"] + ring_lines(where, run_folder, band, vlock, level) + states
-    lines += [f"Vbn vbn 0 dc {bias_nodes['vbn']:.6g} ac 0", f"Vbp vbp 0 dc {bias_nodes['vbp']:.6g} ac 0"]
+    lines += [f"Vbn vbn 0 dc {vbn:.6g} ac 0"]
+    for node, value in zip(RAIL_NODES, rails):
+        name = rail_name(node)
+        lines += [f"Vhold_{name} {node} 0 dc {value:.6g} ac 0", f"H{name} {name}_current 0 Vhold_{name} 1"]
     # .noise runs with ngspice's default solver, because KLU gives wrong noise. The bank's nodes float at DC
     # behind their off switches, so a shunt gives them an operating point. With 1e12 ohm the operating point came
     # only from ngspice's transient start (about 5 CPU s a point at tt) and failed at one point at ff and -40 C. With
     # 1e9 ohm it converges directly in 0.3 s, and by hand at tt wire 1 the noise into ph0's holder moved less than
     # 2e-5 from that with 1e10 ohm
-    lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii",
-              f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}",
-              f"noise v(node_current) vhold0 lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1", "setplot noise3",
-              f"write {harmonic_raw(raw)}"]
-    if gains:
-        lines += ["alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3",
-                  "let from_vbn = real(v(ring_current))", "print from_vbn", "alter vbn acmag=0", "alter vbp acmag=1",
-                  "ac lin 1 1e3 1e3", "let from_vbp = real(v(ring_current))", "print from_vbp"]
+    lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii"]
+    plot = 1
+    for node in KICKED_NODES:
+        output = "node_current" if node == TAP_NODE else f"{rail_name(node)}_current"
+        lines += [f"noise v({output}) vhold0 {NOISE_SWEEP} 1", f"setplot noise{plot}",
+                  f"write {noise_raw(raw, node)}",
+                  f"noise v({output}) vhold0 lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1",
+                  f"setplot noise{plot + 2}", f"write {noise_raw(raw, node, True)}"]
+        plot += 4
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def gain_deck(where, run_folder, band, vlock, level, vbn, states):
+    """The ring at DC with the taps held at one cycle point and the rails free: the ring current's gain from vbn by
+    .ac at 1 kHz (from_vbn) and the ring current at two operating points VBN_STEP either side (ring_low,
+    ring_high)."""
+    lines = ["ring gain from vbn"] + ring_lines(where, run_folder, band, vlock, level) + states
+    lines += [f"Vbn vbn 0 dc {vbn:.6g} ac 0", ".options method=trap rshunt=1e9 @OPTIONS@", ".control"]
+    for label, value in (("low", vbn - VBN_STEP), ("high", vbn + VBN_STEP)):
+        lines += [f"alter vbn dc={value:.6g}", "op", f"let ring_{label} = v(ring_current)", f"print ring_{label}"]
+    lines += [f"alter vbn dc={vbn:.6g}", "alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3",
+              "let from_vbn = real(v(ring_current))", "print from_vbn"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def vbn_gain(text, tolerance=0.02):
+    """The ring current's gain from vbn (A/V) that the gain deck printed. Its .ac reading must be positive and agree
+    with the secant of the two operating points within tolerance, or the gain was read from the wrong source or sign."""
+    found = {}
+    for name in ("ring_low", "ring_high", "from_vbn"):
+        match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if not match:
+            raise common.BenchError(f"the gain deck printed no {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise common.BenchError(f"the gain deck's {name} {match.group(1)!r} is not a number") from None
+    secant = (found["ring_high"] - found["ring_low"]) / (2 * VBN_STEP)
+    if not (found["from_vbn"] > 0 and secant > 0):
+        raise common.BenchError(f"the ring current falls as vbn rises (.ac {found['from_vbn']:.4g} A/V, secant "
+                                f"{secant:.4g} A/V)")
+    if abs(found["from_vbn"] / secant - 1) > tolerance:
+        raise common.BenchError(f"the ring current's gain from vbn reads {found['from_vbn']:.4g} A/V by .ac and "
+                                f"{secant:.4g} A/V between operating points")
+    return found["from_vbn"]
+
+
+def rail_name(node):
+    return node.split(".")[-1]
+
+
+def noise_raw(raw, node, harmonics=False):
+    """A held deck's raw file for one held node: raw itself for ph0's low sweep, with the rail's name and
+    _harmonics before the suffix for the others."""
+    stem = re.sub(r"\.raw$", "", raw)
+    if node != TAP_NODE:
+        if node not in RAIL_NODES:
+            raise common.BenchError(f"{node} is not a held node with its noise")
+        stem += "_" + rail_name(node)
+    return stem + ("_harmonics" if harmonics else "") + ".raw"
+
+
 def harmonic_raw(raw):
-    return re.sub(r"\.raw$", "", raw) + "_harmonics.raw"
+    return noise_raw(raw, TAP_NODE, True)
 
 
 def held_variants(text):
@@ -430,27 +549,23 @@ def ring_lines(where, run_folder, band, vlock, level):
     return lines
 
 
-def bias_noise_deck(where, run_folder, vlock, weights):
-    """The bias cell alone with the ring's supply current as weights[0] v(vbn) + weights[1] v(vbp): .noise of that
-    current referred to vctrl. The ring's starve gates load vbn and vbp only by their capacitance, over 100 kohm at
-    10 MHz against the diodes' few kohm, so they are left out."""
+def bias_noise_deck(where, run_folder, vlock, gain):
+    """The bias cell alone with the ring's current as gain v(vbn): .noise of that current referred to vctrl. vbn is
+    the bias cell's only output into the ring, through the rails' nmos source and the amplifier's tail, so every
+    device of the chain reaches the ring this way and no other. The rails cell's gates load vbn by their capacitance
+    only and are left out, which can only overstate the chain's noise above the pole they would make with the vbn
+    diode."""
+    if not gain > 0:
+        raise common.BenchError(f"the ring current's gain from vbn is {gain:g} A/V")
     netlist = common.netlist(run_folder, ["bias"])
     return "\n".join(["bias noise", f".include {common.header(where, run_folder)}", f".include {netlist}",
                       "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vlock:.6g} ac 1",
                       "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
                       "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-                      f"Ebn from_vbn 0 vbn 0 {weights[0]:.6g}", f"Ebp ring_current from_vbn vbp 0 {weights[1]:.6g}",
+                      f"Ebn ring_current 0 vbn 0 {gain:.6g}",
                       ".options method=trap", ".control", "set filetype=ascii",
                       f"noise v(ring_current) vctrl {NOISE_SWEEP} 1", "setplot noise1", "write bias.raw",
                       ".endc", ".end", ""])
-
-
-def starve_weights(text):
-    """The ring supply current's gains from vbn and vbp (A/V, signed) that the held deck printed."""
-    found = [re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text) for name in ("from_vbn", "from_vbp")]
-    if not all(found):
-        raise common.BenchError("the held deck printed no gain of the ring's current from vbn and vbp")
-    return [float(match.group(1)) for match in found]
 
 
 def pump_deck(where, run_folder, vlock, code):
@@ -563,13 +678,12 @@ def run():
     cpu = {"lock": common.cpu_seconds()}
 
     # charge kicks at the lock point, the ring's state saved at the held moments of a quiet cycle
-    unweighted = [node for node in KICKED_NODES if node != TAP_NODE]
-    if unweighted or TAP_NODE not in KICKED_NODES:
-        raise common.BenchError(f"kicked nodes {KICKED_NODES}: only the tap {TAP_NODE} has its noise weighted")
     period = 1 / TARGET
     first = QUIET_START + QUIET_CYCLES * period
-    kicks, charges, kicked = kick_schedule(first, period, int(common.option("--kicks") or KICKS))
-    stop = kicks[-1] + (KICK_SPACING + 0.5) * period
+    counts = {node: int(common.option("--kicks") or KICKS) if node == TAP_NODE else
+              int(common.option("--rail-kicks") or RAIL_KICKS) for node in KICKED_NODES}
+    kicks, charges, kicked, settle = kick_schedule(first, period, counts)
+    stop = kicks[-1] + (settle[-1] + 1.5) * period
     points = int(common.option("--held-points") or HELD_POINTS)
     moments = first - 2 * period + period * np.arange(points) / points
     for old in [*run_folder.glob("state*.ic"), *run_folder.glob("held*.raw")]:
@@ -581,7 +695,7 @@ def run():
         edges = [measure.crossings(time, waves[f"ph{i}"], where.vdd / 2, "rise") for i in range(PHASES)]
         quiet = [tap[(tap > QUIET_START) & (tap < first)] for tap in edges]
         measured = characterise.tap_frequency(quiet)
-        shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured)
+        shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured, settle)
         ring_power = measure.mean_power(time, waves["ring"], where.vdd, quiet[0][0], quiet[0][-1])
         states = [measure.saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]
     except OSError as error:
@@ -595,45 +709,53 @@ def run():
     start = quiet[0][-2]
     inside = (time >= start) & (time <= start + period)
     swing = float(np.ptp(waves[TAP_NODE][inside]))
-    on_tap = np.array(kicked) == TAP_NODE
+    on_node = {node: np.array(kicked) == node for node in KICKED_NODES}
+    on_tap = on_node[TAP_NODE]
+
+    # every node's ISF on the tap's q_max, which cancels in each node's phase noise
+    gammas = {}
     try:
         q_max = kick_capacitance(time, waves[TAP_NODE], kicks[on_tap & (charges > 0)], KICK_CHARGE, period) * swing
         held_phases = moment_phases(edges[0], [moment for moment, _ in states], period)
-        gamma = isf_at(shifts[on_tap], phases[on_tap], period, charges[on_tap], q_max, held_phases)
+        for node, on in on_node.items():
+            gammas[node] = isf_at(shifts[on], phases[on], period, charges[on], q_max, held_phases)
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
-    # ring noise at the held moments, from the transient's own state there
-    bias_nodes = characterise.bias_op(where, run_folder, vlock)
-    node_spectra, node_harmonics = {}, {}
+    # ring noise at the held moments, from the transient's own state there; the gain deck at the first
+    vbn = characterise.bias_op(where, run_folder, vlock)["vbn"]
+    spectra = {node: {} for node in KICKED_NODES}
+    harmonics = {node: {} for node in KICKED_NODES}
     for k, (_, values) in enumerate(states):
         try:
-            level, starts = tap_levels(values), nodesets(values)
+            level, rails, starts = tap_levels(values), rail_levels(values), nodesets(values)
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
-        text = held_deck(where, run_folder, band, vlock, level, bias_nodes, starts, f"held{k}.raw", measured,
-                         gains=k == 0)
-        held_text, _ = characterise.converged(run_folder, f"held{k}", held_variants(text))
         if k == 0:
-            weights = starve_weights(held_text)
+            free = starts + [f".nodeset v({node})={value:.6g}" for node, value in zip(RAIL_NODES, rails)]
+            gain_text, _ = characterise.converged(
+                run_folder, "vbn_gain", held_variants(gain_deck(where, run_folder, band, vlock, level, vbn, free)))
+            from_vbn = vbn_gain(gain_text)
+        text = held_deck(where, run_folder, band, vlock, level, rails, vbn, starts, f"held{k}.raw", measured)
+        characterise.converged(run_folder, f"held{k}", held_variants(text))
         try:
-            f_sweep, devices = device_spectra(read_raw(run_folder / f"held{k}.raw"))
-            harmonics = harmonic_spectra(read_raw(run_folder / harmonic_raw(f"held{k}.raw")), measured)
-            if set(harmonics) != set(devices):
-                raise measure.MeasureError("the harmonic noise plot names other devices than the low sweep")
+            for node in KICKED_NODES:
+                f_sweep, devices = device_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", node)))
+                upper = harmonic_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", node, True)), measured)
+                if set(upper) != set(devices):
+                    raise measure.MeasureError("the harmonic noise plot names other devices than the low sweep")
+                for name, spectrum in devices.items():
+                    if group(name) == "ring":
+                        spectra[node].setdefault(name, []).append(spectrum)
+                        harmonics[node].setdefault(name, []).append(upper[name])
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
-        for name, spectrum in devices.items():
-            if group(name) == "ring":
-                node_spectra.setdefault(name, []).append(spectrum)
-                node_harmonics.setdefault(name, []).append(harmonics[name])
-    common.ngspice(bias_noise_deck(where, run_folder, vlock, weights), run_folder, "bias_noise")
+    common.ngspice(bias_noise_deck(where, run_folder, vlock, from_vbn), run_folder, "bias_noise")
     try:
-        names = sorted(node_spectra)
-        spectra = [np.array(node_spectra[name]) for name in names]
-        white_terms, flicker = ring_terms(gamma, f_sweep, spectra, [np.array(node_harmonics[name]) for name in names])
+        terms = {node: node_terms(gammas[node], f_sweep, spectra[node], harmonics[node]) for node in KICKED_NODES}
+        white_terms, flicker = terms[TAP_NODE]["total"]
         white = float(np.sum(white_terms))
-        white_1ghz = floor_white(gamma, f_sweep, spectra, 1e9)
+        white_1ghz = floor_white(gammas[TAP_NODE], f_sweep, [np.array(s) for s in spectra[TAP_NODE].values()], 1e9)
         bias_raw = read_raw(run_folder / "bias.raw")
         f_bias, bias_devices = device_spectra(bias_raw)
         gain = (bias_raw["onoise_spectrum"] / bias_raw["inoise_spectrum"]) ** 2
@@ -668,12 +790,13 @@ def run():
 
     # phase noise by source and the integrated jitter
     f = noise.offsets()
-    ring_ssb = ISF_NODES * noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, white, noise.resample(f_sweep, flicker, f))
-    ring_free = ring_ssb.copy()
-    ring_ssb = ring_ssb * noise.high_pass(f, loop)
+    ring_free = ISF_NODES * noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, white,
+                                                         noise.resample(f_sweep, flicker, f))
+    rails_free = sum(rail_phase_noise(f, f_sweep, terms[node]["total"], q_max) for node in RAIL_NODES)
     bias_psd = noise.resample(f_bias, sum(bias_vctrl.values()), f)
     sources = {
-        "ring": ring_ssb,
+        "ring": ring_free * noise.high_pass(f, loop),
+        "rails": rails_free * noise.high_pass(f, loop),
         "bias": noise.locked_from_vctrl(f, bias_psd, kvco, loop),
         "pump": noise.locked_from_vctrl(f, noise.pump_vctrl_psd(f, noise.resample(f_pump, pump_current, f), r1, c1, c2),
                                         kvco, loop),
@@ -682,14 +805,17 @@ def run():
         "r1": noise.locked_from_vctrl(f, noise.resistor_vctrl_psd(f, r1, c1, c2, where.temp), kvco, loop),
     }
     total = sum(sources.values())
-    gamma_rms, gamma_dc = noise.isf_moments(gamma)
+    gamma_rms, gamma_dc = noise.isf_moments(gammas[TAP_NODE])
+    own = float(np.interp(1e6, f, ring_free + rails_free))
     result = {"jitter_ps": noise.jitter(f, total, TARGET) * 1e12,
-              "ring_fom_dbc": noise.figure_of_merit(float(np.interp(1e6, f, ring_free)), measured, ring_power)}
+              "ring_fom_dbc": noise.figure_of_merit(own, measured, ring_power)}
     for name, ssb in sources.items():
         result[f"jitter_{name}_ps"] = noise.jitter(f, ssb, TARGET) * 1e12
+    result["jitter_bias_rails_ps"] = noise.jitter(f, sources["bias"] + sources["rails"], TARGET) * 1e12
     bias_free = noise.vco_phase_noise(f, bias_psd, kvco)
     for label, offset in (("1mhz", 1e6), ("10mhz", 10e6)):
         result[f"ring_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, ring_free)))
+        result[f"rails_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, rails_free)))
         result[f"bias_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, bias_free)))
     result["ring_power_mw"] = ring_power * 1e3
 
@@ -701,6 +827,9 @@ def run():
     result["pump_driven_ratio"] = ratio
     result.update({
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,
+        **{f"isf_{rail_name(node)}_{label}": value for node in RAIL_NODES
+           for label, value in zip(("rms", "dc"), noise.isf_moments(gammas[node]))},
+        "vbn_v": vbn, "ring_gain_vbn_ma_v": from_vbn * 1e3,
         "band": band, "vlock_v": vlock, "kvco_ghz_v": kvco / 1e9, "icp": icp, "i_unit_ua": pump["i_unit"] * 1e6,
         "bandwidth_mhz": linear.bandwidth_hz(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2) / 1e6,
         "isf_freq_err_ppm": (measured / TARGET - 1) * 1e6, "reset_ps": reset * 1e12,
@@ -711,6 +840,14 @@ def run():
               for name, s in bias_vctrl.items()}
     for name, value in sorted(shares.items(), key=lambda item: -item[1])[:8]:
         result["jitter_bias_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = value * 1e12
+    rails_shares = {}
+    for node in RAIL_NODES:
+        for name, term in terms[node]["devices"].items():
+            ssb = rail_phase_noise(f, f_sweep, term, q_max) * noise.high_pass(f, loop)
+            rails_shares[name] = rails_shares.get(name, 0.0) + noise.integrate(f, ssb)
+    for name, value in sorted(rails_shares.items(), key=lambda item: -item[1])[:5]:
+        result["jitter_rails_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = (
+            math.sqrt(2 * value) / (2 * math.pi * TARGET) * 1e12)
     result.update({"cpu_lock_s": cpu["lock"], "cpu_isf_s": cpu["isf"] - cpu["lock"], "cpu_held_s": cpu["held"] - cpu["isf"],
                    "cpu_pump_s": common.cpu_seconds() - cpu["held"]})
     plot = common.option("--plot")

@@ -466,6 +466,8 @@ STATE = """* Intermediate Transient Solution
 .ic v(ph8) = 0.4
 .ic v(ph9) = 0.55
 .ic v(xring.xstage0.vps) = 0.64
+.ic v(xring.vps) = 0.58
+.ic v(xring.vns) = 0.12
 .ic v(xphases.xp0.mid) = 0.05
 .ic v(xmux_input3.loaded) = 0.7
 .ic v(p3) = 0.69
@@ -478,6 +480,7 @@ def test_saved_state_moment_levels_and_nodesets():
     moment, values = measure.saved_state(STATE)
     assert moment == pytest.approx(2.40051e-9)
     assert noise_bench.tap_levels(values) == pytest.approx([0.61, 0.52, 0.43, 0.3, 0.1, 0.02, 0.11, 0.25, 0.4, 0.55])
+    assert noise_bench.rail_levels(values) == pytest.approx([0.58, 0.12])
     lines = noise_bench.nodesets(values)
     assert lines == [".nodeset v(xring.xstage0.vps)=0.64"]
 
@@ -491,6 +494,8 @@ def test_garbled_saved_state_fails():
         noise_bench.tap_levels(measure.saved_state(STATE.replace("v(ph7)", "v(node7)"))[1])
     with pytest.raises(MeasureError):
         noise_bench.nodesets({"v(xbias.gate)": 0.33, "v(vctrl)": 0.36})
+    with pytest.raises(MeasureError):
+        noise_bench.rail_levels(measure.saved_state(STATE.replace("v(xring.vns)", "v(xring.vn)"))[1])
 
 
 # kick deck
@@ -527,24 +532,69 @@ def test_kick_deck_without_a_run_line_fails(monkeypatch):
         noise_bench.kick_deck(None, None, 2, 0.36, np.array([3e-9]), np.array([1e-16]), 5e-9, [2.4e-9])
 
 
-def test_kick_schedule_one_node_and_two():
-    times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0"])
+def test_kick_schedule_tap_and_rails():
+    times, charges, nodes, settle = noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 12})
     assert times == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12), rel=1e-9, abs=0)
     assert charges == pytest.approx(1e-16 * (-1.0) ** np.arange(12), rel=1e-9, abs=0) and nodes == ["ph0"] * 12
-    times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0", "vps"])
-    assert nodes == ["ph0"] * 12 + ["vps"] * 12 and np.all(np.diff(times) > 2 * PERIOD)
-    assert (times[12:] - 4e-9) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
-    assert np.sum(charges[:12]) == 0 and np.sum(charges[12:]) == 0
+    assert np.all(settle == 2)
+
+    # rails read six cycles after each kick, one every seven, a spare cycle after the tap's block
+    times, charges, nodes, settle = noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 20, "xring.vps": 12,
+                                                                             "xring.vns": 12})
+    assert nodes == ["ph0"] * 20 + ["xring.vps"] * 12 + ["xring.vns"] * 12
+    assert np.all(settle[:20] == 2) and np.all(settle[20:] == 6)
+    assert times[20] == pytest.approx(4e-9 + 61 * PERIOD, rel=1e-12, abs=0)
+    assert times[32] == pytest.approx(times[20] + 85 * PERIOD, rel=1e-12, abs=0)
+    assert np.diff(times[20:32]) / PERIOD == pytest.approx(np.full(11, 7 + 1 / 12), rel=1e-9, abs=0)
+    assert np.all(np.diff(times) > (settle[:-1] + 1) * PERIOD)
+    assert (times[32:] - times[32]) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
+    assert np.sum(charges[20:32]) == 0 and np.sum(charges[32:]) == 0
     with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_schedule(4e-9, PERIOD, 12, [])
+        noise_bench.kick_schedule(4e-9, PERIOD, {})
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 20, "xring.vps": 1})
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 20, "xring.vbn": 12})
+
+
+def slow_train(shifts, kicks, ramps, cycles=120, taps=10):
+    """Edges of ten taps with each kick's shift reached linearly over its ramp (cycles) after it, as a rail that
+    settles through its decoupling."""
+    base = [np.arange(cycles) * PERIOD + tap * PERIOD / taps for tap in range(taps)]
+    return [edges + sum(s * np.clip((edges - k) / (r * PERIOD), 0, 1) for s, k, r in zip(shifts, kicks, ramps))
+            for edges in base]
+
+
+def test_kick_shifts_read_each_kick_after_its_own_settling():
+    # eight tap kicks settled in half a cycle, then eight rail kicks whose shift builds over five cycles
+    kicks, _, _, settle = noise_bench.kick_schedule(5 * PERIOD, PERIOD, {"ph0": 8, "xring.vns": 8})
+    shifts = 1e-13 * np.concatenate((np.sin(2 * math.pi * np.arange(8) / 8 + 0.3), 0.5 + np.cos(np.arange(8))))
+    edges = slow_train(shifts, kicks, np.where(settle > 2, 5.0, 0.5))
+    found, _ = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
+    assert found == pytest.approx(shifts, rel=0, abs=1e-18)
+
+    # read two cycles after the rail kicks, the fit takes a part of their shifts
+    early, _ = noise_bench.kick_shifts(edges, kicks, PERIOD, np.full(kicks.size, 2.0))
+    assert np.max(np.abs(early[8:] - shifts[8:])) > 0.1 * np.max(np.abs(shifts[8:]))
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD, settle[:-1])
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD, np.full(kicks.size, 7.5))
+
+
+def test_settling_by_node():
+    assert noise_bench.settling("ph0") == 2 and noise_bench.settling("ph9") == 2
+    assert noise_bench.settling("xring.vps") == 6 and noise_bench.settling("xring.vns") == 6
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.settling("vbn")
 
 
 def test_kick_deck_gives_each_kicked_node_its_source(monkeypatch):
     monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
     kicks, charges = np.array([3e-9, 3.6e-9, 4.2e-9]), np.array([1e-16, -1e-16, 1e-16])
-    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0", "ph0", "vps"])
+    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0", "ph0", "xring.vps"])
     assert "\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002" in text
-    assert "\nIkick_vps 0 vps pwl(0 0 4.2e-09 0 4.2005e-09 0.0002 4.201e-09 0)\n" in text
+    assert "\nIkick_xring_vps 0 xring.vps pwl(0 0 4.2e-09 0 4.2005e-09 0.0002 4.201e-09 0)\n" in text
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0"])
 
@@ -600,3 +650,101 @@ def test_figure_of_merit_known_values():
         noise.figure_of_merit(0.0, 5e9, 1e-3)
     with pytest.raises(ValueError):
         noise.figure_of_merit(1e-10, 5e9, -1e-3)
+
+
+# rails
+
+def test_rail_terms_by_device_and_against_the_tap():
+    # a rail whose ISF is flat at 0.3: white S gives L = 0.09 S / (8 pi^2 q^2 f^2), one node where the taps count ten
+    x = np.arange(16) / 16
+    flat = np.full(16, 0.3)
+    spectra = {"xring.xrails.nsource_n": np.tile(1e-24 + 2e-19 / SWEEP, (16, 1)),
+               "xring.xrails.namp_cm": np.tile(np.full(SWEEP.size, 3e-24), (16, 1))}
+    harmonics = {"xring.xrails.nsource_n": np.full((16, 4), 1e-24), "xring.xrails.namp_cm": np.full((16, 4), 3e-24)}
+    terms = noise_bench.node_terms(flat, SWEEP, spectra, harmonics)
+    white, flicker = terms["total"]
+    assert np.sum(white) == pytest.approx(0.09 * 4e-24, rel=1e-9, abs=0)
+    assert flicker == pytest.approx(0.09 * 2e-19 / SWEEP, rel=1e-9, abs=0)
+    assert np.sum(terms["devices"]["xring.xrails.namp_cm"][0]) == pytest.approx(0.09 * 3e-24, rel=1e-9, abs=0)
+    assert np.all(terms["devices"]["xring.xrails.namp_cm"][1] <= 1e-12 * 0.09 * 3e-24)
+    f = np.array([1e6, 1e7])
+    expected = 0.09 * (4e-24 + 2e-19 / f) / (8 * math.pi ** 2 * 1e-30 * f ** 2)
+    assert noise_bench.rail_phase_noise(f, SWEEP, terms["total"], 1e-15) == pytest.approx(expected, rel=1e-6, abs=0)
+
+    # a rail's ISF of opposite sign and a swept one read the same as their square
+    negative = noise_bench.node_terms(-flat, SWEEP, spectra, harmonics)["total"]
+    assert np.sum(negative[0]) == pytest.approx(np.sum(white), rel=1e-12, abs=0)
+    swept = noise_bench.node_terms(0.3 * np.sqrt(2) * np.cos(2 * math.pi * x), SWEEP, spectra, harmonics)["total"]
+    assert np.sum(swept[0]) == pytest.approx(np.sum(white), rel=1e-9, abs=0)
+    assert np.all(swept[1] <= 1e-12 * np.sum(white))
+    with pytest.raises(MeasureError):
+        noise_bench.node_terms(flat, SWEEP, spectra, {"xring.xrails.nsource_n": harmonics["xring.xrails.nsource_n"]})
+    with pytest.raises(MeasureError):
+        noise_bench.node_terms(flat, SWEEP, {}, {})
+    with pytest.raises(MeasureError):
+        noise_bench.node_terms(flat[:8], SWEEP, spectra, harmonics)
+
+
+GAIN_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 25.000000
+ring_low = 1.044000e-03
+ring_high = 1.052000e-03
+from_vbn = 4.010000e-03
+"""
+
+
+def test_vbn_gain_by_ac_against_the_secant():
+    assert noise_bench.vbn_gain(GAIN_LOG) == pytest.approx(4.01e-3, rel=1e-12)
+    bad = {"twice": GAIN_LOG.replace("4.010000e-03", "8.020000e-03"),
+           "negative": GAIN_LOG.replace("4.010000e-03", "-4.010000e-03"),
+           "falling": GAIN_LOG.replace("1.052000e-03", "1.036000e-03").replace("4.010000e-03", "-4.000000e-03"),
+           "swapped": GAIN_LOG.replace("ring_low", "ring_x").replace("ring_high", "ring_low").replace("ring_x",
+                                                                                                   "ring_high"),
+           "missing": GAIN_LOG.replace("from_vbn", "from_vbp"),
+           "garbled": GAIN_LOG.replace("1.044000e-03", "1.044e-03x")}
+    for name, text in bad.items():
+        with pytest.raises(noise_bench.common.BenchError):
+            noise_bench.vbn_gain(text)
+
+
+def test_held_deck_holds_the_rails_and_reads_three_nodes(monkeypatch):
+    monkeypatch.setattr(noise_bench, "ring_lines", lambda *args: ["Xring vbn ring", "Vhold0 ph0 0 dc 0.61 ac 1"])
+    text = noise_bench.held_deck(None, None, 2, 0.36, [0.61] * 10, [0.58, 0.12], 0.31, [".nodeset v(xring.a)=0.2"],
+                                 "held3.raw", 5e9)
+    lines = text.splitlines()
+    assert "Vbn vbn 0 dc 0.31 ac 0" in lines and "Vbp" not in text
+    assert "Vhold_vps xring.vps 0 dc 0.58 ac 0" in lines and "Vhold_vns xring.vns 0 dc 0.12 ac 0" in lines
+    assert "Hvps vps_current 0 Vhold_vps 1" in lines and "Hvns vns_current 0 Vhold_vns 1" in lines
+    control = lines[lines.index(".control") + 2:lines.index(".endc")]
+    assert control[:6] == ["noise v(node_current) vhold0 dec 2 1e3 1e9 1", "setplot noise1", "write held3.raw",
+                           "noise v(node_current) vhold0 lin 4 5e+09 2e+10 1", "setplot noise3",
+                           "write held3_harmonics.raw"]
+    assert control[6:9] == ["noise v(vps_current) vhold0 dec 2 1e3 1e9 1", "setplot noise5", "write held3_vps.raw"]
+    assert control[16:] == ["setplot noise11", "write held3_vns_harmonics.raw"]
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.held_deck(None, None, 2, 0.36, [0.61] * 10, [0.58], 0.31, [], "held3.raw", 5e9)
+
+
+def test_noise_raw_names():
+    assert noise_bench.noise_raw("held3.raw", "ph0") == "held3.raw"
+    assert noise_bench.noise_raw("held3.raw", "ph0", True) == "held3_harmonics.raw"
+    assert noise_bench.noise_raw("held3.raw", "xring.vns", True) == "held3_vns_harmonics.raw"
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.noise_raw("held3.raw", "xring.vbn")
+
+
+def test_gain_deck_and_bias_deck_weight_vbn_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(noise_bench, "ring_lines", lambda *args: ["Xring vbn ring"])
+    text = noise_bench.gain_deck(None, None, 2, 0.36, [0.61] * 10, 0.31, [])
+    control = text.splitlines()[text.splitlines().index(".control") + 1:]
+    assert control[:4] == ["alter vbn dc=0.309", "op", "let ring_low = v(ring_current)", "print ring_low"]
+    assert control[4] == "alter vbn dc=0.311" and control[8] == "alter vbn dc=0.31"
+    assert "Vhold" not in text.split(".control")[0]
+
+    monkeypatch.setattr(noise_bench.common, "netlist", lambda *args: tmp_path / "cells.spice")
+    monkeypatch.setattr(noise_bench.common, "header", lambda *args: tmp_path / "header.spice")
+    text = noise_bench.bias_noise_deck(None, None, 0.36, 4.01e-3)
+    assert "Ebn ring_current 0 vbn 0 0.00401" in text.splitlines() and "vbp" not in text
+    assert "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias" in text
+    for gain in (0.0, -4e-3, float("nan")):
+        with pytest.raises(noise_bench.common.BenchError):
+            noise_bench.bias_noise_deck(None, None, 0.36, gain)
