@@ -16,9 +16,9 @@ RATIO = 20
 TARGET = RATIO * REF_HZ
 PHASES = 10
 NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle points, the bias chain, the pump and "
-        "the detector's output stages at their operating points, the impulse sensitivity from charge kicks and R1's "
-        "thermal noise, through the calibrated loop model; the flops' edge timing, the reference and the divider are "
-        "left out; ngspice's transient is noiseless")
+        "the detector's output stages at their operating points, the impulse sensitivity from charge kicks on a tap "
+        "and on the rails and R1's thermal noise, through the calibrated loop model; the flops' edge timing, the "
+        "reference and the divider are left out; ngspice's transient is noiseless")
 
 # kicks: KICKS on the tap and RAIL_KICKS on each rail in turn, each read SETTLE_CYCLES of its node after it and the
 # next one a cycle later, their charge alternating in sign. The quiet cycles before the kicks start at 4 ns: at ss
@@ -273,14 +273,76 @@ def harmonic_white(gamma, floor, harmonics):
         raise measure.MeasureError("a harmonic spectrum is missing or not finite")
     if np.any(harmonics < 0) or np.any(floor < 0):
         raise measure.MeasureError("a noise spectrum can't be negative")
-    points = gamma.size
+    return product_white(gamma[:, None] * np.sqrt(np.column_stack((floor, harmonics))))
+
+
+def product_white(products):
+    """harmonic_white from the signed products themselves (points x harmonics + 1): column 0 is Gamma sqrt(S) at
+    the floor, column n at n f0, the last column held above the last harmonic."""
+    products = np.asarray(products, float)
+    if products.ndim != 2 or products.shape[1] < 2 or not np.all(np.isfinite(products)):
+        raise measure.MeasureError("a product over the held points is missing or not finite")
+    points = products.shape[0]
     terms = np.zeros(points // 2 + 1)
     for n in range(terms.size):
-        spectrum = floor if n == 0 else harmonics[:, min(n, harmonics.shape[1]) - 1]
-        coefficient = np.fft.rfft(gamma * np.sqrt(spectrum))[n] / points
+        coefficient = np.fft.rfft(products[:, min(n, products.shape[1] - 1)])[n] / points
         weight = 1.0 if n == 0 or 2 * n == points else 2.0
         terms[n] = weight * abs(coefficient) ** 2
     return terms
+
+
+def weighted_noise(gammas, powers, differences):
+    """One device's noise into the held nodes, each node's share weighted by that node's ISF, at every held point
+    and frequency (arrays of points x frequencies). powers[node] is the device's noise into the node's holder alone
+    and differences[(a, b)] that into the difference of two holders' currents, so (S_a + S_b - D_ab) / 2 is the
+    pair's cross spectrum Re(h_a h_b*) S. The result is the signed amplitude along the node that takes most of the
+    device's noise (its sign held over the cycle, as for a single node) and the weighted power left over, which is
+    nil when the device's currents into the nodes are fully correlated, as for a channel between a tap and a rail."""
+    nodes = list(gammas)
+    if set(powers) != set(nodes) or len(nodes) < 1:
+        raise measure.MeasureError("the device needs its noise into every held node with an ISF")
+    shape = np.shape(powers[nodes[0]])
+    if len(shape) != 2 or any(np.shape(value) != shape for value in [*powers.values(), *differences.values()]):
+        raise measure.MeasureError("the device's noise into each node must come at the same points and frequencies")
+    cross = {}
+    for a in nodes:
+        cross[a, a] = np.asarray(powers[a], float)
+        for b in nodes[nodes.index(a) + 1:]:
+            key = (a, b) if (a, b) in differences else (b, a)
+            if key not in differences:
+                raise measure.MeasureError(f"no noise into the difference of {a} and {b}")
+            cross[a, b] = cross[b, a] = (cross[a, a] + np.asarray(powers[b], float)
+                                         - np.asarray(differences[key], float)) / 2
+    if any(np.shape(gammas[node]) != shape[:1] for node in nodes):
+        raise measure.MeasureError("one ISF sample for each held point")
+    reference = max(nodes, key=lambda node: float(np.sum(cross[node, node])))
+    weight = {node: np.asarray(gammas[node], float)[:, None] for node in nodes}
+    total = sum(weight[a] * weight[b] * cross[a, b] for a in nodes for b in nodes)
+    along = sum(weight[node] * cross[node, reference] for node in nodes)
+    scale = np.sqrt(cross[reference, reference])
+    amplitude = np.divide(along, scale, out=np.zeros(shape), where=scale > 0)
+    return amplitude, np.maximum(total - amplitude ** 2, 0.0)
+
+
+def coherent_terms(f, amplitude, remainder, upper, upper_remainder):
+    """White term by harmonic and flicker term at each f of one device from weighted_noise over the low sweep
+    (amplitude, remainder) and at f0 to HARMONICS f0 (upper, upper_remainder). The amplitude's square is fitted as
+    a + b / f, and its sign below FIT_TOP is carried into sqrt(a) and sqrt(b), so harmonic n takes the product's
+    n-th Fourier coefficient as in harmonic_white. The remainder, whose sign over the cycle is not known, adds its
+    mean floor to the white term and its flicker through the mean of sqrt(b), the most it can give."""
+    f = np.asarray(f, float)
+    amplitude, upper = np.asarray(amplitude, float), np.asarray(upper, float)
+    if amplitude.ndim != 2 or amplitude.shape[1] != f.size or upper.ndim != 2 or upper.shape[0] != amplitude.shape[0]:
+        raise measure.MeasureError("one low sweep and one harmonic amplitude for each held point")
+    if np.shape(remainder) != amplitude.shape or np.shape(upper_remainder) != upper.shape:
+        raise measure.MeasureError("the remainders must come with their amplitudes")
+    floor, flicker = flicker_fit(f, amplitude ** 2)
+    sign = np.where(np.sum(amplitude[:, f <= FIT_TOP], axis=1) < 0, -1.0, 1.0)
+    white = product_white(np.column_stack((sign * np.sqrt(floor), upper)))
+    flicker_term = np.mean(sign * np.sqrt(flicker)) ** 2 / f
+    left_floor, left_flicker = flicker_fit(f, remainder)
+    white[0] += max(float(np.mean(left_floor)), float(np.mean(np.asarray(upper_remainder, float)[:, 0])))
+    return white, flicker_term + np.mean(np.sqrt(left_flicker)) ** 2 / f
 
 
 def ring_terms(gamma, f, spectra, harmonics):
@@ -313,6 +375,50 @@ def node_terms(gamma, f, spectra, harmonics):
     white = sum(terms for terms, _ in devices.values())
     flicker = sum(term for _, term in devices.values())
     return {"total": (white, flicker), "devices": devices}
+
+
+def ring_shares(gammas, f, low, upper, share=1e-3):
+    """coherent_terms of every device of the ring by name, as "tap" (a device with its own noise into ph0, counted
+    for each of the ten taps) or "rails" (a device of the rails cell, xring.xrails, counted once). low[held][name]
+    and upper[held][name] hold a device's spectra at each held point into each held node and each pair's
+    difference. A tap device is one whose noise into ph0 is share or more of its noise into every held node; the
+    other stages' devices are the taps' own devices at other phases, so their noise into the rails is left to the
+    ten taps' count."""
+    devices = sorted(low[TAP_NODE])
+    if any(set(low[held]) != set(devices) or set(upper[held]) != set(devices) for held in low):
+        raise measure.MeasureError("every held node's noise plots must name the same devices")
+    if set(low) != set(KICKED_NODES + held_pairs()):
+        raise measure.MeasureError("a held node's or pair's noise plots are missing")
+    result = {"tap": {}, "rails": {}}
+    for name in devices:
+        alone = {node: np.sum(low[node][name]) for node in KICKED_NODES}
+        if name.startswith("xring.xrails."):
+            kind = "rails"
+        elif alone[TAP_NODE] >= share * sum(alone.values()) and alone[TAP_NODE] > 0:
+            kind = "tap"
+        else:
+            continue
+        parts = []
+        for spectra in (low, upper):
+            powers = {node: np.array(spectra[node][name]) for node in KICKED_NODES}
+            differences = {pair: np.array(spectra[pair][name]) for pair in held_pairs()}
+            parts += weighted_noise(gammas, powers, differences)
+        result[kind][name] = coherent_terms(f, *parts)
+    if not result["tap"] or not result["rails"]:
+        raise measure.MeasureError("no device of the taps or of the rails cell in the held decks' noise")
+    return result
+
+
+def rail_gain_ratio(gamma, q_max, kvco, current_gain):
+    """The ring's frequency per ampere into a rail from that rail's ISF, |mean(Gamma)| / (2 pi q_max), over that of
+    the ring current from vctrl, kvco / |dI / dvctrl|. The two see the same current by different paths, so a ratio
+    far from one shows a rail's ISF or the ring current's gain read wrong."""
+    gamma = np.asarray(gamma, float)
+    if gamma.ndim != 1 or gamma.size < 1 or not np.all(np.isfinite(gamma)):
+        raise measure.MeasureError("the rail's ISF is missing or not finite")
+    if not (q_max > 0 and kvco > 0 and abs(current_gain) > 0):
+        raise measure.MeasureError("the rail gain needs a positive q_max, kvco and current gain")
+    return float(abs(np.mean(gamma)) / (2 * math.pi * q_max) / (kvco / abs(current_gain)))
 
 
 def rail_phase_noise(f, f_sweep, terms, q_max):
@@ -462,12 +568,12 @@ def held_deck(where, run_folder, band, vlock, level, rails, vbn, states, raw, f0
     # 2e-5 from that with 1e10 ohm
     lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii"]
     plot = 1
-    for node in KICKED_NODES:
-        output = "node_current" if node == TAP_NODE else f"{rail_name(node)}_current"
+    for held in KICKED_NODES + held_pairs():
+        output = ", ".join(held_output(node) for node in (held if isinstance(held, tuple) else (held,)))
         lines += [f"noise v({output}) vhold0 {NOISE_SWEEP} 1", f"setplot noise{plot}",
-                  f"write {noise_raw(raw, node)}",
+                  f"write {noise_raw(raw, held)}",
                   f"noise v({output}) vhold0 lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1",
-                  f"setplot noise{plot + 2}", f"write {noise_raw(raw, node, True)}"]
+                  f"setplot noise{plot + 2}", f"write {noise_raw(raw, held, True)}"]
         plot += 4
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -511,14 +617,28 @@ def rail_name(node):
     return node.split(".")[-1]
 
 
-def noise_raw(raw, node, harmonics=False):
-    """A held deck's raw file for one held node: raw itself for ph0's low sweep, with the rail's name and
-    _harmonics before the suffix for the others."""
+def held_pairs():
+    """Pairs of held nodes whose holders' current difference a held deck's .noise reads, for the cross spectra."""
+    return [(a, b) for index, a in enumerate(KICKED_NODES) for b in KICKED_NODES[index + 1:]]
+
+
+def held_output(node):
+    if node == TAP_NODE:
+        return "node_current"
+    if node in RAIL_NODES:
+        return f"{rail_name(node)}_current"
+    raise common.BenchError(f"{node} is not a held node with its noise")
+
+
+def noise_raw(raw, held, harmonics=False):
+    """A held deck's raw file for one held node or the difference of a pair: raw itself for ph0's low sweep, with
+    the rails' and pairs' names and _harmonics before the suffix for the others."""
     stem = re.sub(r"\.raw$", "", raw)
-    if node != TAP_NODE:
-        if node not in RAIL_NODES:
-            raise common.BenchError(f"{node} is not a held node with its noise")
-        stem += "_" + rail_name(node)
+    nodes = held if isinstance(held, tuple) else (held,)
+    for node in nodes:
+        held_output(node)
+    if nodes != (TAP_NODE,):
+        stem += "".join("_" + rail_name(node) for node in nodes)
     return stem + ("_harmonics" if harmonics else "") + ".raw"
 
 
@@ -686,16 +806,29 @@ def run():
     stop = kicks[-1] + (settle[-1] + 1.5) * period
     points = int(common.option("--held-points") or HELD_POINTS)
     moments = first - 2 * period + period * np.arange(points) / points
-    for old in [*run_folder.glob("state*.ic"), *run_folder.glob("held*.raw")]:
+    for old in run_folder.glob("held*.raw"):
         old.unlink()
-    common.ngspice(kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, kicked), run_folder,
-                   "isf")
+
+    # by hand, --reuse-isf 1 keeps a finished kick transient of the very same deck, to reweight its noise
+    deck = kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, kicked)
+    reused = (common.option("--reuse-isf") == "1" and (run_folder / "isf.data").exists()
+              and (run_folder / "isf.sp").exists() and (run_folder / "isf.sp").read_text() == deck)
+    if not reused:
+        for old in run_folder.glob("state*.ic"):
+            old.unlink()
+        common.ngspice(deck, run_folder, "isf")
     try:
         time, waves = measure.read_wrdata(run_folder / "isf.data", [f"ph{i}" for i in range(PHASES)] + ["ring"])
         edges = [measure.crossings(time, waves[f"ph{i}"], where.vdd / 2, "rise") for i in range(PHASES)]
         quiet = [tap[(tap > QUIET_START) & (tap < first)] for tap in edges]
         measured = characterise.tap_frequency(quiet)
-        shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured, settle)
+        after = [tap[tap > QUIET_START] for tap in edges]
+        shifts, phases = kick_shifts(after, kicks, 1 / measured, settle)
+
+        # the rails' shifts read two cycles sooner, to show how far they still move at six
+        on_rails = settle > SETTLE_CYCLES
+        sooner, _ = kick_shifts(after, kicks, 1 / measured, np.where(on_rails, settle - 2, settle))
+        settling_change = float(np.sqrt(np.mean((sooner - shifts)[on_rails] ** 2) / np.mean(shifts[on_rails] ** 2)))
         ring_power = measure.mean_power(time, waves["ring"], where.vdd, quiet[0][0], quiet[0][-1])
         states = [measure.saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]
     except OSError as error:
@@ -724,8 +857,7 @@ def run():
 
     # ring noise at the held moments, from the transient's own state there; the gain deck at the first
     vbn = characterise.bias_op(where, run_folder, vlock)["vbn"]
-    spectra = {node: {} for node in KICKED_NODES}
-    harmonics = {node: {} for node in KICKED_NODES}
+    low, upper = {}, {}
     for k, (_, values) in enumerate(states):
         try:
             level, rails, starts = tap_levels(values), rail_levels(values), nodesets(values)
@@ -739,23 +871,27 @@ def run():
         text = held_deck(where, run_folder, band, vlock, level, rails, vbn, starts, f"held{k}.raw", measured)
         characterise.converged(run_folder, f"held{k}", held_variants(text))
         try:
-            for node in KICKED_NODES:
-                f_sweep, devices = device_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", node)))
-                upper = harmonic_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", node, True)), measured)
-                if set(upper) != set(devices):
+            for held in KICKED_NODES + held_pairs():
+                f_sweep, devices = device_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", held)))
+                above = harmonic_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", held, True)), measured)
+                if set(above) != set(devices):
                     raise measure.MeasureError("the harmonic noise plot names other devices than the low sweep")
                 for name, spectrum in devices.items():
                     if group(name) == "ring":
-                        spectra[node].setdefault(name, []).append(spectrum)
-                        harmonics[node].setdefault(name, []).append(upper[name])
+                        low.setdefault(held, {}).setdefault(name, []).append(spectrum)
+                        upper.setdefault(held, {}).setdefault(name, []).append(above[name])
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
     common.ngspice(bias_noise_deck(where, run_folder, vlock, from_vbn), run_folder, "bias_noise")
     try:
-        terms = {node: node_terms(gammas[node], f_sweep, spectra[node], harmonics[node]) for node in KICKED_NODES}
+        # each node alone, as if the nodes' noise were independent, for comparison
+        terms = {node: node_terms(gammas[node], f_sweep, low[node], upper[node]) for node in KICKED_NODES}
         white_terms, flicker = terms[TAP_NODE]["total"]
         white = float(np.sum(white_terms))
-        white_1ghz = floor_white(gammas[TAP_NODE], f_sweep, [np.array(s) for s in spectra[TAP_NODE].values()], 1e9)
+        white_1ghz = floor_white(gammas[TAP_NODE], f_sweep, [np.array(s) for s in low[TAP_NODE].values()], 1e9)
+
+        # each device over the tap and the rails at once
+        parts = ring_shares(gammas, f_sweep, low, upper)
         bias_raw = read_raw(run_folder / "bias.raw")
         f_bias, bias_devices = device_spectra(bias_raw)
         gain = (bias_raw["onoise_spectrum"] / bias_raw["inoise_spectrum"]) ** 2
@@ -790,9 +926,11 @@ def run():
 
     # phase noise by source and the integrated jitter
     f = noise.offsets()
-    ring_free = ISF_NODES * noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, white,
+    ring_free = sum(ISF_NODES * rail_phase_noise(f, f_sweep, term, q_max) for term in parts["tap"].values())
+    rails_free = sum(rail_phase_noise(f, f_sweep, term, q_max) for term in parts["rails"].values())
+    tap_alone = ISF_NODES * noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, white,
                                                          noise.resample(f_sweep, flicker, f))
-    rails_free = sum(rail_phase_noise(f, f_sweep, terms[node]["total"], q_max) for node in RAIL_NODES)
+    nodes_alone = tap_alone + sum(rail_phase_noise(f, f_sweep, terms[node]["total"], q_max) for node in RAIL_NODES)
     bias_psd = noise.resample(f_bias, sum(bias_vctrl.values()), f)
     sources = {
         "ring": ring_free * noise.high_pass(f, loop),
@@ -812,6 +950,17 @@ def run():
     for name, ssb in sources.items():
         result[f"jitter_{name}_ps"] = noise.jitter(f, ssb, TARGET) * 1e12
     result["jitter_bias_rails_ps"] = noise.jitter(f, sources["bias"] + sources["rails"], TARGET) * 1e12
+    high_pass = noise.high_pass(f, loop)
+    result["jitter_ring_tap_alone_ps"] = noise.jitter(f, tap_alone * high_pass, TARGET) * 1e12
+    result["jitter_ring_nodes_alone_ps"] = noise.jitter(f, nodes_alone * high_pass, TARGET) * 1e12
+    result["rails_settling_change"] = settling_change
+    try:
+        result["vns_gain_ratio"] = rail_gain_ratio(gammas["xring.vns"], q_max, kvco, math.sqrt(float(gain[0])))
+    except measure.MeasureError as error:
+        raise common.BenchError(f"noise: {error}") from None
+    result["isf_reused"] = int(reused)
+    result["ring_devices"] = len(parts["tap"])
+    result["rails_devices"] = len(parts["rails"])
     bias_free = noise.vco_phase_noise(f, bias_psd, kvco)
     for label, offset in (("1mhz", 1e6), ("10mhz", 10e6)):
         result[f"ring_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, ring_free)))
@@ -840,14 +989,10 @@ def run():
               for name, s in bias_vctrl.items()}
     for name, value in sorted(shares.items(), key=lambda item: -item[1])[:8]:
         result["jitter_bias_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = value * 1e12
-    rails_shares = {}
-    for node in RAIL_NODES:
-        for name, term in terms[node]["devices"].items():
-            ssb = rail_phase_noise(f, f_sweep, term, q_max) * noise.high_pass(f, loop)
-            rails_shares[name] = rails_shares.get(name, 0.0) + noise.integrate(f, ssb)
+    rails_shares = {name: noise.jitter(f, rail_phase_noise(f, f_sweep, term, q_max) * high_pass, TARGET)
+                    for name, term in parts["rails"].items()}
     for name, value in sorted(rails_shares.items(), key=lambda item: -item[1])[:5]:
-        result["jitter_rails_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = (
-            math.sqrt(2 * value) / (2 * math.pi * TARGET) * 1e12)
+        result["jitter_rails_" + re.sub(r"\W", "_", name.split(".", 2)[-1]) + "_ps"] = value * 1e12
     result.update({"cpu_lock_s": cpu["lock"], "cpu_isf_s": cpu["isf"] - cpu["lock"], "cpu_held_s": cpu["held"] - cpu["isf"],
                    "cpu_pump_s": common.cpu_seconds() - cpu["held"]})
     plot = common.option("--plot")

@@ -719,7 +719,11 @@ def test_held_deck_holds_the_rails_and_reads_three_nodes(monkeypatch):
                            "noise v(node_current) vhold0 lin 4 5e+09 2e+10 1", "setplot noise3",
                            "write held3_harmonics.raw"]
     assert control[6:9] == ["noise v(vps_current) vhold0 dec 2 1e3 1e9 1", "setplot noise5", "write held3_vps.raw"]
-    assert control[16:] == ["setplot noise11", "write held3_vns_harmonics.raw"]
+    assert control[16:18] == ["setplot noise11", "write held3_vns_harmonics.raw"]
+    assert control[18:21] == ["noise v(node_current, vps_current) vhold0 dec 2 1e3 1e9 1", "setplot noise13",
+                              "write held3_vps.raw".replace("_vps", "_ph0_vps")]
+    assert control[-3:] == ["noise v(vps_current, vns_current) vhold0 lin 4 5e+09 2e+10 1", "setplot noise23",
+                            "write held3_vps_vns_harmonics.raw"]
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.held_deck(None, None, 2, 0.36, [0.61] * 10, [0.58], 0.31, [], "held3.raw", 5e9)
 
@@ -728,6 +732,8 @@ def test_noise_raw_names():
     assert noise_bench.noise_raw("held3.raw", "ph0") == "held3.raw"
     assert noise_bench.noise_raw("held3.raw", "ph0", True) == "held3_harmonics.raw"
     assert noise_bench.noise_raw("held3.raw", "xring.vns", True) == "held3_vns_harmonics.raw"
+    assert noise_bench.noise_raw("held3.raw", ("ph0", "xring.vns")) == "held3_ph0_vns.raw"
+    assert noise_bench.held_pairs() == [("ph0", "xring.vps"), ("ph0", "xring.vns"), ("xring.vps", "xring.vns")]
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.noise_raw("held3.raw", "xring.vbn")
 
@@ -748,3 +754,113 @@ def test_gain_deck_and_bias_deck_weight_vbn_alone(monkeypatch, tmp_path):
     for gain in (0.0, -4e-3, float("nan")):
         with pytest.raises(noise_bench.common.BenchError):
             noise_bench.bias_noise_deck(None, None, 0.36, gain)
+
+
+# one device over the tap and the rails at once
+
+NODES = ["ph0", "xring.vps", "xring.vns"]
+
+
+def held_noise(transfers, power):
+    """A device's noise into each held node alone and into each pair's difference, for real transfers h (one per
+    node, each points x frequencies) and its own spectrum power."""
+    powers = {node: h ** 2 * power for node, h in transfers.items()}
+    differences = {(a, b): (transfers[a] - transfers[b]) ** 2 * power for a, b in noise_bench.held_pairs()}
+    return powers, differences
+
+
+def test_channel_between_tap_and_rail_weighs_their_difference():
+    # a channel from ph0 to vns: its charge leaves one node and reaches the other, so Gamma_ph0 - Gamma_vns
+    x = np.arange(16) / 16
+    gammas = {"ph0": -0.1 + 0.3 * np.cos(2 * math.pi * x), "xring.vps": np.full(16, 0.01),
+              "xring.vns": np.full(16, -0.25)}
+    h = np.outer(1 + 0.5 * np.sin(2 * math.pi * x), np.ones(SWEEP.size))
+    power = 1e-24 + 3e-19 / SWEEP
+    powers, differences = held_noise({"ph0": h, "xring.vps": 0 * h, "xring.vns": -h}, power)
+    amplitude, remainder = noise_bench.weighted_noise(gammas, powers, differences)
+    expected = (gammas["ph0"] - gammas["xring.vns"])[:, None] * h * np.sqrt(power)
+    assert amplitude == pytest.approx(expected, rel=1e-9, abs=0)
+    assert np.all(remainder <= 1e-9 * np.max(expected ** 2))
+
+    # the same channel read as independent nodes takes Gamma_ph0^2 + Gamma_vns^2 instead
+    alone = sum(gammas[node][:, None] ** 2 * powers[node] for node in NODES)
+    assert np.mean(alone[:, 0]) > 1.5 * np.mean(expected[:, 0] ** 2)
+
+    # flicker through the mean of the weighted amplitude, white through its harmonics
+    upper, upper_left = noise_bench.weighted_noise(gammas, *held_noise(
+        {"ph0": h[:, :4], "xring.vps": 0 * h[:, :4], "xring.vns": -h[:, :4]}, np.full(4, 2e-24)))
+    white, flicker = noise_bench.coherent_terms(SWEEP, amplitude, remainder, upper, upper_left)
+    product = (gammas["ph0"] - gammas["xring.vns"]) * h[:, 0]
+    assert flicker == pytest.approx(np.mean(product) ** 2 * 3e-19 / SWEEP, rel=1e-6, abs=0)
+    assert white[0] == pytest.approx(np.mean(product) ** 2 * 1e-24, rel=1e-6, abs=0)
+    assert white[1] == pytest.approx(2 * abs(np.fft.rfft(product)[1] / 16) ** 2 * 2e-24, rel=1e-6, abs=0)
+
+
+def test_independent_currents_leave_a_remainder_and_swapped_signs_differ():
+    x = np.arange(8) / 8
+    gammas = {"ph0": 0.2 + np.cos(2 * math.pi * x), "xring.vps": np.full(8, 0.1), "xring.vns": np.full(8, -0.3)}
+    one = np.ones((8, 3))
+    powers = {"ph0": 4 * one, "xring.vps": one, "xring.vns": 0 * one}
+    differences = {("ph0", "xring.vps"): 5 * one, ("ph0", "xring.vns"): 4 * one, ("xring.vps", "xring.vns"): one}
+    amplitude, remainder = noise_bench.weighted_noise(gammas, powers, differences)
+    assert amplitude == pytest.approx(2 * gammas["ph0"][:, None] * one, rel=1e-12, abs=0)
+    assert remainder == pytest.approx(0.01 * one, rel=1e-9, abs=0)
+
+    # the same device with its rail current in phase with the tap's, then against it
+    same, _ = noise_bench.weighted_noise(gammas, *held_noise({"ph0": 2 * one, "xring.vps": one,
+                                                              "xring.vns": 0 * one}, 1.0))
+    against, _ = noise_bench.weighted_noise(gammas, *held_noise({"ph0": 2 * one, "xring.vps": -one,
+                                                                 "xring.vns": 0 * one}, 1.0))
+    assert same == pytest.approx((2 * gammas["ph0"] + 0.1)[:, None] * one, rel=1e-12, abs=0)
+    assert against == pytest.approx((2 * gammas["ph0"] - 0.1)[:, None] * one, rel=1e-12, abs=0)
+
+    # a rails-only device takes its larger rail as the reference
+    rails_only, _ = noise_bench.weighted_noise(gammas, *held_noise({"ph0": 0 * one, "xring.vps": 0.1 * one,
+                                                                    "xring.vns": one}, 1.0))
+    assert rails_only == pytest.approx((-0.3 + 0.01) * one, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        noise_bench.weighted_noise(gammas, powers, {key: value for key, value in list(differences.items())[:2]})
+    with pytest.raises(MeasureError):
+        noise_bench.weighted_noise(gammas, {**powers, "xring.vns": np.ones((8, 2))}, differences)
+    with pytest.raises(MeasureError):
+        noise_bench.weighted_noise({**gammas, "ph0": gammas["ph0"][:4]}, powers, differences)
+
+
+def test_ring_shares_sort_tap_rails_and_other_stages():
+    x = np.arange(16) / 16
+    gammas = {"ph0": 0.3 * np.cos(2 * math.pi * x), "xring.vps": np.zeros(16), "xring.vns": np.full(16, -0.2)}
+    tap = np.ones((16, SWEEP.size))
+    devices = {"xring.xstage0.ninn_n": {"ph0": tap, "xring.vps": 0 * tap, "xring.vns": -tap},
+               "xring.xstage3.ninn_n": {"ph0": 1e-6 * tap, "xring.vps": 0 * tap, "xring.vns": -tap},
+               "xring.xrails.nsource_n": {"ph0": 0 * tap, "xring.vps": 0 * tap, "xring.vns": tap}}
+    low, upper = {}, {}
+    for name, transfers in devices.items():
+        for spectra, columns in ((low, SWEEP.size), (upper, 4)):
+            powers, differences = held_noise({node: h[:, :columns] for node, h in transfers.items()}, 1e-24)
+            for held, value in {**powers, **differences}.items():
+                spectra.setdefault(held, {})[name] = list(value)
+    shares = noise_bench.ring_shares(gammas, SWEEP, low, upper)
+    assert list(shares["tap"]) == ["xring.xstage0.ninn_n"] and list(shares["rails"]) == ["xring.xrails.nsource_n"]
+    white, flicker = shares["rails"]["xring.xrails.nsource_n"]
+    assert np.sum(white) == pytest.approx(0.04e-24, rel=1e-9, abs=0)
+    white, _ = shares["tap"]["xring.xstage0.ninn_n"]
+    assert np.sum(white) == pytest.approx(np.mean((gammas["ph0"] + 0.2) ** 2) * 1e-24, rel=1e-9, abs=0)
+    del low[("ph0", "xring.vns")]
+    with pytest.raises(MeasureError):
+        noise_bench.ring_shares(gammas, SWEEP, low, upper)
+
+
+def test_rail_gain_ratio_known_and_garbled():
+    # 1 uA into a rail of Gamma -0.25 on 9 fC moves the ring by 0.25e-6 / (2 pi 9e-15) = 4.42 MHz
+    gamma = np.full(16, -0.25)
+    static = 4e9 / 8e-4
+    assert noise_bench.rail_gain_ratio(gamma, 9e-15, 4e9, 8e-4) == pytest.approx(
+        0.25 / (2 * math.pi * 9e-15) / static, rel=1e-12)
+    assert noise_bench.rail_gain_ratio(-gamma, 9e-15, 4e9, -8e-4) == pytest.approx(
+        noise_bench.rail_gain_ratio(gamma, 9e-15, 4e9, 8e-4), rel=1e-12)
+    assert noise_bench.rail_gain_ratio(gamma, 9e-15, 2e9, 8e-4) == pytest.approx(
+        2 * noise_bench.rail_gain_ratio(gamma, 9e-15, 4e9, 8e-4), rel=1e-12)
+    for bad in ((gamma, 0.0, 4e9, 8e-4), (gamma, 9e-15, 4e9, 0.0), (np.full(16, np.nan), 9e-15, 4e9, 8e-4),
+                (np.array([]), 9e-15, 4e9, 8e-4)):
+        with pytest.raises(MeasureError):
+            noise_bench.rail_gain_ratio(*bad)
