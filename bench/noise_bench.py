@@ -38,9 +38,12 @@ RAIL_KICKS = 12
 SETTLE_CYCLES = 2
 
 # the rails move the frequency until the decoupling capacitor has settled against the sources and the ring's own
-# load, several cycles, so a rail kick is read six cycles after it
+# load, several cycles, so a rail kick is read six cycles after it. The fit reads each kick's shift to about 2 fs
+# (the shifts of vps's kicks at tt 25 C wire 1 with 0.1 fC, which the common-mode loop all but cancels), so the
+# rails take ten times the tap's charge: 1 fC moves a rail by under 1 mV
 RAIL_SETTLE_CYCLES = 6
 KICK_CHARGE = 0.1e-15
+RAIL_KICK_CHARGE = 1e-15
 KICK_WIDTH = 1e-12
 QUIET_START = 4e-9
 QUIET_CYCLES = 4
@@ -492,18 +495,20 @@ def settling(node):
 def kick_schedule(first, period, counts):
     """Times, charges, nodes and settling (cycles) of the kicks: counts[node] on each node in turn, one every
     settling + 1 cycles of that node, each 1 / count of a cycle later in phase than the one before, their charge
-    alternating in sign, and a spare cycle between one node's last kick and the next node's first."""
+    (a tap's or a rail's) alternating in sign, and a spare cycle between one node's last kick and the next node's
+    first."""
     if not counts or any(count < 2 for count in counts.values()):
         raise common.BenchError("the kicks need a node to kick and two kicks or more on each")
-    times, nodes, settle, start = [], [], [], first
+    times, nodes, settle, charges, start = [], [], [], [], first
     for node, count in counts.items():
         spacing = settling(node) + 1
         index = np.arange(count)
         times.extend(start + period * (spacing * index + index / count))
         nodes += [node] * count
         settle += [settling(node)] * count
+        charges += [RAIL_KICK_CHARGE if node in RAIL_NODES else KICK_CHARGE] * count
         start += period * (spacing * count + 1)
-    return np.array(times), KICK_CHARGE * (-1.0) ** np.arange(len(times)), nodes, np.array(settle, float)
+    return np.array(times), np.array(charges) * (-1.0) ** np.arange(len(times)), nodes, np.array(settle, float)
 
 
 def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nodes=None):

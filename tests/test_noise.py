@@ -549,6 +549,8 @@ def test_kick_schedule_tap_and_rails():
     assert np.all(np.diff(times) > (settle[:-1] + 1) * PERIOD)
     assert (times[32:] - times[32]) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
     assert np.sum(charges[20:32]) == 0 and np.sum(charges[32:]) == 0
+    assert np.abs(charges[:20]) == pytest.approx(np.full(20, 1e-16)) and np.abs(charges[20:]) == pytest.approx(
+        np.full(24, 1e-15))
     with pytest.raises(noise_bench.common.BenchError):
         noise_bench.kick_schedule(4e-9, PERIOD, {})
     with pytest.raises(noise_bench.common.BenchError):
