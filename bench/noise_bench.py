@@ -29,12 +29,13 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
 # of 40 to 390 fs. Reading one cycle after each tap kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 %
 # on the same run, so the tap's settling stays at two. With the white noise read at the ISF's harmonics, 12 kicks gave
 # the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and 1.730 ps): twelve phases
-# miss the ISF's steep edges, so 20 stay on the tap
+# miss the ISF's steep edges, so 20 stay on the tap. On the rails 12 and 20 kicks of 1 fC gave the rails cell's term
+# as 1.533 and 1.612 ps at tt 25 C wire 1 (vns's source alone 1.429 ps both times), so the rails take 20 too
 KICKS = 20
 TAP_NODE = "ph0"
 RAIL_NODES = ["xring.vps", "xring.vns"]
 KICKED_NODES = [TAP_NODE] + RAIL_NODES
-RAIL_KICKS = 12
+RAIL_KICKS = 20
 SETTLE_CYCLES = 2
 
 # the rails move the frequency until the decoupling capacitor has settled against the sources and the ring's own
