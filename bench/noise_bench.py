@@ -111,9 +111,12 @@ def kick_shifts(edges, kicks, period, settle=SETTLE_CYCLES):
     fitted = solution[len(edges)]
     if abs(fitted / period - 1) > 0.05:
         raise measure.MeasureError(f"the fitted period {fitted * 1e12:.2f} ps is far from {period * 1e12:.2f} ps")
+    # a ring still settling in the quiet stretch (ss -40 C wire 1, 0.39 ps) left edges far off a train whose kicks
+    # move it by tens of femtoseconds, well inside a hundredth of the period
     residual = np.max(np.abs(design @ solution - times))
-    if residual > 0.01 * period:
-        raise measure.MeasureError(f"edges stray {residual * 1e12:.2f} ps from the fitted train: not settled")
+    shifts = solution[len(edges) + 2:]
+    if residual > 0.01 * period or residual > max(0.25 * np.sqrt(np.mean(shifts ** 2)), 1e-15):
+        raise measure.MeasureError(f"edges stray {residual * 1e15:.1f} fs from the fitted train: not settled")
     tap0 = edges[0]
     phases = []
     for kick in kicks:

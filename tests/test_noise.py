@@ -575,9 +575,9 @@ def test_kick_shifts_read_each_kick_after_its_own_settling():
     found, _ = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
     assert found == pytest.approx(shifts, rel=0, abs=1e-18)
 
-    # read two cycles after the rail kicks, the fit takes a part of their shifts
-    early, _ = noise_bench.kick_shifts(edges, kicks, PERIOD, np.full(kicks.size, 2.0))
-    assert np.max(np.abs(early[8:] - shifts[8:])) > 0.1 * np.max(np.abs(shifts[8:]))
+    # read two cycles after the rail kicks, the edges still moving stray from the train
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD, np.full(kicks.size, 2.0))
     with pytest.raises(MeasureError):
         noise_bench.kick_shifts(edges, kicks, PERIOD, settle[:-1])
     with pytest.raises(MeasureError):
@@ -866,3 +866,15 @@ def test_rail_gain_ratio_known_and_garbled():
                 (np.array([]), 9e-15, 4e9, 8e-4)):
         with pytest.raises(MeasureError):
             noise_bench.rail_gain_ratio(*bad)
+
+
+def test_kick_shifts_fail_on_a_ring_still_settling():
+    # the quiet stretch 2 ps slow and relaxing over a nanosecond: no step and drift train fits it to its kicks' size
+    kicks = 5 * PERIOD + PERIOD * (3 * np.arange(20) + np.arange(20) / 20)
+    shifts = 1e-13 * (-1.0) ** np.arange(20) * (0.4 + np.cos(2 * math.pi * np.arange(20) / 20))
+    edges = train(shifts, kicks)
+    settled, _ = noise_bench.kick_shifts(edges, kicks, PERIOD)
+    assert settled == pytest.approx(shifts, abs=1e-17)
+    slow = [tap + 2e-12 * (1 - np.exp(-tap / 1e-9)) for tap in edges]
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(slow, kicks, PERIOD)
