@@ -21,10 +21,11 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
         "reference and the divider are left out; ngspice's transient is noiseless")
 
 # kicks: KICKS on the tap and RAIL_KICKS on each rail in turn, each read SETTLE_CYCLES of its node after it and the
-# next one a cycle later, their charge alternating in sign. The quiet cycles before the kicks start at 4 ns: at ss
+# next one a cycle later, their charge alternating in sign. The quiet cycles before the kicks start at 6 ns: at ss
 # 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9 and 3.1 ns after the supply ramp, which the
 # fit's quadratic drift can't follow, so with a start at 2 ns the kicks' shifts took the drift up and the ISF's rms
-# read 0.73 instead of 0.18 (noise bench by hand). By hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times
+# read 0.73 instead of 0.18 (noise bench by hand), and on the shared rails at ss -40 C wire 1 the period between 4
+# and 5 ns still wandered by 0.57 ps rms about a mean 0.4 ps long. By hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times
 # the rms shift of 0.1 fC (1.8 to 2.4 times by phase): a second-order delay of about +27 fs at 0.1 fC against shifts
 # of 40 to 390 fs. Reading one cycle after each tap kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 %
 # on the same run, so the tap's settling stays at two. With the white noise read at the ISF's harmonics, 12 kicks gave
@@ -46,7 +47,7 @@ RAIL_SETTLE_CYCLES = 6
 KICK_CHARGE = 0.1e-15
 RAIL_KICK_CHARGE = 1e-15
 KICK_WIDTH = 1e-12
-QUIET_START = 4e-9
+QUIET_START = 6e-9
 QUIET_CYCLES = 4
 STEP = 1e-12
 
