@@ -312,6 +312,117 @@ White noise at the ISF's harmonics
    kicks. The kicked nodes are a list that holds ph0 alone, and the bench stops if another node is listed before its
    noise is weighted.
 
+Stage devices counted on both the tap and the rail
+   The first noise bench on the shared rails weighted the noise into each held node by that node's ISF and added
+   the nodes as if independent. At tt 25 C wire 1 (commit 10218dc, 12 kicks of 0.1 fC on each rail) that gave 5.36
+   ps: 3.30 ps from ph0 and 3.66 ps from the rails, most of the latter from the stages' input devices. A channel
+   between a tap and a rail carries one current into both, so the charge that leaves ph0 reaches the rail, and the
+   two ISFs (means -0.113 on ph0 and -0.254 on vns) partly cancel instead of adding in power. Mended by the held
+   decks' cross spectra and each device weighted over the three nodes at once (next note): the stages then give
+   1.16 ps at tt, against 4.95 ps for the ring with the three nodes added as independent
+   (jitter_ring_nodes_alone_ps).
+
+Rail kicks under the fit's floor at 0.1 fC
+   With the tap's 0.1 fC the rails' kicks moved the ring by about 87 fs on vns and -1.5 to +2.8 fs on vps, whatever
+   the charge's sign, so vps's ISF was the fit's floor, and reading the rails at four cycles instead of six moved
+   their shifts by 2.3 %. The rails now take 1 fC (under 1 mV on a rail), which takes the settling figure to 0.2 %
+   and vns's scatter to about 1 %. vps stays at the floor (next note).
+
+Kick fit on a ring still settling at ss -40 C
+   At ss -40 C wire 1 (commit cbe3c5d) the bench gave 37.7 ps, 37.1 ps of it from the rails cell's amplifier and
+   vdd / 2 divider. The period between 4 and 5 ns, the quiet cycles that anchor the fit, wandered by 0.57 ps rms about
+   a mean 0.4 ps long, so the fitted train missed edges by 0.39 ps and vps's kicks read -526 to -216 fs on a trend.
+   The fit passed, because it allowed a hundredth of the period. It now also fails when an edge strays by more
+   than a quarter of the kicks' rms shift (under 1 % of it at tt 25 C wire 1), and the quiet cycles start at 6 ns.
+
+Noise on the shared rails
+   The ring's five stages draw their current from one pair of rails (ring_rails), so the noise bench kicks vps and
+   vns as well as ph0 and holds all three in the held decks. The rails' kicks (20 a rail, 1 fC, alternating in
+   sign, one every seven cycles) are read six cycles after each, where a tap kick is read after two. The held decks
+   read .noise into the holder of ph0, vps and vns and into the difference of each pair of holders, which gives each
+   device's cross spectra between the three nodes. Each device is then weighted over the three nodes at once:
+   Gamma_ph0 h_ph0 + Gamma_vps h_vps + Gamma_vns h_vns, with the signs that the cross spectra give, and then into
+   harmonics and 1/f as for the tap alone. A device with its own noise into ph0 counts for each of the ten taps, a
+   device of the rails cell counts once, and the other stages' devices are left to the ten taps' count.
+
+   The bias cell reaches the ring only through vbn (the rails' nmos source and the amplifier's tail). The held decks
+   hold vbn by a noiseless source, so the bias chain is counted once, as a vctrl-referred noise through the ring
+   current's gain from vbn, and the rails cell's own devices are counted once, through the rails' kicks. The gain
+   from vbn is read by .ac at one held point and must agree with the secant of two operating points 1 mV apart
+   within 2 % (14.68 mA/V at tt 25 C wire 1). The two paths see the same current: the ring's frequency for 1 uA
+   into vns from the vns ISF's mean, over that from kvco and the ring current's gain from vctrl, is 0.865 at tt
+   (vns_gain_ratio).
+
+   The vns ISF is flat over the cycle (mean -0.2535, rms 0.2535 on the tap's q_max at tt), because the rails'
+   decoupling and the sources hold the charge for several cycles. The vps ISF is below the kick fit's floor: its
+   kicks shift the ring by -4 to +14 fs whatever their charge's sign, against 865 to 886 fs on vns (0.1 % to 1.6 %),
+   which fits a common-mode loop that takes a charge on vps out through the pmos source within the cycle. Reading the rails two cycles sooner
+   moves their shifts by 0.2 % to 0.4 % (rails_settling_change), so six cycles are enough.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Noise bench by hand, commit and point
+        - jitter_ps
+        - ring_fom_dbc
+        - ring (ps)
+        - rails (ps)
+        - bias (ps)
+        - bias and rails (ps)
+        - pump (ps)
+        - R1 (ps)
+        - CPU (min)
+      * - 8aa430a, 12 rail kicks, tt 25 C wire 1
+        - 2.841
+        - -160.05
+        - 1.164
+        - 1.533
+        - 1.772
+        - 2.343
+        - 0.806
+        - 0.759
+        - 9.90
+      * - 8aa430a, 20 rail kicks, tt 25 C wire 1
+        - 2.890
+        - -159.66
+        - 1.177
+        - 1.612
+        - 1.772
+        - 2.395
+        - 0.806
+        - 0.759
+        - 14.10
+      * - f9fa7be, ss -40 C wire 1
+        - @SS1
+
+   Ring is every stage device over the tap and the rails, rails the rails cell's devices. The tt runs start their
+   quiet cycles at 4 ns, as the bench did before commit f9fa7be, and were not run again at 6 ns. The rails' term is
+   nearly all the nmos source (1.429 ps at tt with 12 and 20 kicks alike). The rest of it (0.55 ps with 12 kicks,
+   0.75 ps with 20, mostly the divider that sets vdd / 2, the sense resistor and the amplifier) is vps's ISF at the
+   fit's floor times those devices' noise into the held vps, which the open common-mode loop makes large, so it is
+   an upper bound. It is also what moves the rails' term from 12 to 20 kicks by 0.53 dB at 1 MHz (5 % of its
+   jitter), outside 0.06 dB and 1 %, so the bench keeps 20 kicks on each rail.
+
+   The five largest bias terms at tt 25 C wire 1 (same runs) are the vbn diode (Nvbn_diode, 1.164 ps), the fixed
+   share's filter resistor (Rfilter, 0.687 ps), the fixed share's source resistor (Rfixed_source, 0.532 ps), the
+   fixed-share device (Nfixed, 0.496 ps) and the V-to-I's subtracting diode (Nsub_diode, 0.434 ps). The bias chain
+   gives 1.77 ps and the chain and rails together 2.34 to 2.40 ps at tt, against 1.5 ps in the budget. The vbn diode
+   and the rails' nmos source form one mirror, whose two devices' flicker adds: the diode alone at zero would leave
+   the chain at 1.34 ps and the chain and rails at 2.03 to 2.09 ps, so the source (40 nm, 512 fins) needs its share
+   of the change.
+
+   At ss 125 C wire 2 (commit cbe3c5d, 20 rail kicks, quiet cycles from 4 ns) the bench gives jitter_ps 3.756
+   (ring 2.035, rails 2.061 of which the nmos source 1.590, bias 1.950, pump 1.023, R1 0.932 ps, figure of merit
+   -157.8 dBc/Hz, 10.5 CPU minutes). Its rails' kicks read a shift of +65 to +119 fs on vps and a common +115 fs on
+   vns's whatever the charge's sign, the period's ambiguity with a step that every kick shares, which puts vps's ISF
+   at 0.0155 rms and its devices' terms at 1.31 ps of the 2.06. ff -40 C wire 1 was not run on these commits.
+
+   The kick transient is 73.5 ns with 20 kicks a rail (56.5 ns of it the rails'), against about 17.5 ns with ph0 alone, and
+   takes 644 of the bench's 846 CPU s at tt (lock 96, held decks 88, pump and detector 18). The bench is 14.1 CPU
+   minutes a point against its 3.5. Twelve rail kicks would give 9.9 minutes. Because vps's ISF is under the fit's
+   floor at every kick, its 20 kicks could go once the common-mode loop's share is bounded another way, which saves
+   about a third of the transient.
+
 Interpolator and phases
 -----------------------
 
