@@ -1,6 +1,7 @@
 """Block measurements that the model bench fits the loop model to: bias taps, pump current, detector reset pulse,
 forced settling, filter values and the loaded ring's tuning over bands and control voltage."""
 
+import math
 import os
 import re
 import sys
@@ -377,29 +378,31 @@ SPEED = {"ss": 0.8, "tt": 1.08, "ff": 1.2}
 def expected_frequency(band, vctrl, speed=1.0):
     """A low guess of the loaded ring (0.6 of tt at speed 1), used only to size each segment."""
     share = (vctrl - WINDOW_LOW) / 0.33
-    low, high = 3.3e9 / (1 + 0.14 * band), 4.3e9 / (1 + 0.14 * band)
+    low, high = 3.3e9 / 1.085 ** band, 4.4e9 / 1.085 ** band
     return speed * (low + (high - low) * share)
 
 
 def segment_length(band, vctrl, previous=None, speed=1.0):
-    """Settling, then the periods measured. Every segment settles 0.6 ns, 1.4 ns after a
-    switch of more than one bank segment, and 2 ns more after a large control step."""
+    """Settling, then the periods measured. Every segment settles 0.6 ns, 0.8 ns more for every four bank segments
+    switched beyond the first, and 2 ns more after a large control step. From band 0 to band 15 at once the period
+    still drifted 7 % over the 0.8 ns that a single step of more than one segment had (ff -40 C wire 1)."""
     settle = SETTLE
     if previous is not None:
         old_band, old_vctrl = previous
         settle += BIG_STEP_SETTLE if abs(vctrl - old_vctrl) > 0.05 else 0.0
-        settle += BANK_SETTLE if abs(band - old_band) > 1 else 0.0
+        settle += BANK_SETTLE * math.ceil((abs(band - old_band) - 1) / 4) if abs(band - old_band) > 1 else 0.0
     return settle + CYCLES / expected_frequency(band, vctrl, speed)
 
 
 def real_loads():
     """The phase interpolators as tap load, once they netlist."""
-    needed = [common.ROOT / "spice" / "phases.sp", common.ROOT / "xschem" / "interp.sch"]
+    needed = [common.ROOT / "spice" / "phases.sp", common.ROOT / "xschem" / "interp.sch",
+              common.ROOT / "xschem" / "interp_even.sch"]
     if not all(path.exists() for path in needed):
         return False
     if os.environ.get("SIGNOFF_NETLIST"):
         return True
-    return (common.ROOT / "build" / "netlist" / "interp.spice").exists()
+    return all((common.ROOT / "build" / "netlist" / f"{cell}.spice").exists() for cell in ("interp", "interp_even"))
 
 
 def setting_pwl(name, node, levels, starts):
@@ -415,8 +418,9 @@ def setting_pwl(name, node, levels, starts):
 def ring_deck(where, run_folder, settings, name, max_step=MAX_STEP):
     """One transient that walks through (band, vctrl) settings, with the segments' start and stop times."""
     header = common.header(where, run_folder)
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp"] if real_loads() else ["bias", "ring_stage", "ring_rails"])
     loaded = real_loads()
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp", "interp_even"] if loaded else
+                             ["bias", "ring_stage", "ring_rails"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"] + ([] if loaded else ["INVx1_ASAP7_75t_L"]), run_folder, netlist)
 
     # segment edges on whole picoseconds, because at ff and -40 C the time step collapsed at a band edge off that grid

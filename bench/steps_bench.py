@@ -31,6 +31,12 @@ SETTLED = 1e-3
 SENSITIVITY_RETUNES = 3
 SENSITIVITY_SETTLE = 2.5e-9
 SENSITIVITY_RETUNE_SETTLE = 1.5e-9
+# the edge-rate run's copies of the taps: the sharpened copy's gain, for 0.7 of the taps' 20 to 80 % rise time, and
+# the slowed copy's source resistance into its own 2 fF and the interpolators, for 1.3 of it; the taps' edges slow
+# down near the top, so a gain of 1/0.7 gave 0.64 and 2.4 kOhm gave 1.90 (tt wire 1)
+EDGE_GAIN = 1.31
+EDGE_RESISTANCE = 1.2e3
+EDGE_CAPACITANCE = 2e-15
 DRIVEN = {"vdd", "vss", "en", "vctrl", *(f"seg{k}" for k in range(common.SEGMENTS))}
 FIXED_GATE = "xbias.fixed_gate"
 
@@ -51,7 +57,7 @@ def bias_top():
 
 def flattener(run_folder):
     """The deck's cells read once: leaf netlists, the kit's clock buffer, ring, phases and the mux input load."""
-    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp"])
+    netlist = common.netlist(run_folder, ["bias", "ring_stage", "ring_rails", "interp", "interp_even"])
     kit = common.kit_cells(["INVx2_ASAP7_75t_L"], run_folder, netlist)
     paths = [netlist, common.ROOT / "spice" / "ring.sp", common.ROOT / "spice" / "phases.sp"]
     if kit:
@@ -136,9 +142,10 @@ def start_lines(state, bias):
     return [f".ic v({name})={value:.9g}" for name, value in values.items()]
 
 
-def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None):
+def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None, probe=None):
     """One transient of the flattened deck at (band, vctrl): from a supply ramp when starts is None, else from the
-    .ic lines starts. It records every output phase from record on and saves the state at stop."""
+    .ic lines starts. It records every output phase from record on, and nodes probe0 to probe9 as well when probe
+    names them, and saves the state at stop."""
     vdd = where.vdd
     supply = f"Vdd vdd 0 pwl(0 0 200p {vdd})" if starts is None else "Vdd vdd 0 {vdd}"
     lines = [f"steps bench {name}", f".include {common.header(where, run_folder)}", f".include {cells}",
@@ -146,9 +153,14 @@ def deck(where, run_folder, name, cells, band, vctrl, stop, record, starts=None)
     lines += common.segment_sources(band, vdd)
     lines += [".ic v(ph0)=0 v(ph5)=0.3"] if starts is None else []
     lines += starts or []
-    lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g} uic", ".control", "run",
-              f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic",
-              ".endc", ".end", ""]
+    # a run from a saved state starts from an operating point with every saved node held: from uic the devices'
+    # own charges started against a supply of 0 V, which dropped the shared rails' common mode by 0.26 V and the
+    # first period by 22 ps (tt wire 1)
+    start = " uic" if starts is None else ""
+    lines += [common.OPTIONS, f".tran 1p {stop:.6g} {record:.6g} {MAX_STEP:g}{start}", ".control", "run",
+              f"wrdata {name}.data " + " ".join(f"v(p{j})" for j in range(PHASES)), f"wrnodev {name}.ic"]
+    lines += [f"wrdata {name}_probe.data " + " ".join(f"v({probe}{i})" for i in range(TAPS))] if probe else []
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -186,6 +198,28 @@ def cycle_steps(edges, start, stop, cycles=CYCLES, settled=SETTLED):
     if spread > settled * mean:
         raise measure.MeasureError(f"periods vary by {spread * 1e12:.3f} ps within the window: not settled")
     return steps, mean
+
+
+def rise_time(time, wave, start, stop):
+    """Mean 20 to 80 % rise time (s) of wave's rising edges inside start to stop, the levels taken from the wave's
+    own swing there: the taps swing between the ring's starved rails, not the supplies."""
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    inside = (time >= start) & (time <= stop)
+    if time.shape != wave.shape or inside.sum() < 2 or not np.all(np.isfinite(wave[inside])):
+        raise measure.MeasureError("rise time needs a finite wave with samples inside the window")
+    low, high = float(wave[inside].min()), float(wave[inside].max())
+    if not high - low > 0:
+        raise measure.MeasureError("rise time: the wave does not move inside the window")
+    lower = measure.crossings(time[inside], wave[inside], low + 0.2 * (high - low), "rise")
+    upper = measure.crossings(time[inside], wave[inside], low + 0.8 * (high - low), "rise")
+    rises = []
+    for k, begin in enumerate(lower):
+        end = upper[upper > begin]
+        if end.size and (k + 1 == lower.size or end[0] < lower[k + 1]):
+            rises.append(end[0] - begin)
+    if not rises:
+        raise measure.MeasureError("rise time: no whole rising edge inside the window")
+    return float(np.mean(rises))
 
 
 def window_frequency(edges, start, stop):
@@ -232,14 +266,23 @@ def random_sigma(seeded, nominal):
 def even_odd(steps, step=STEP):
     """Mean error (s) of the even steps (p[2i] to p[2i+1]) and of the odd ones."""
     steps = np.asarray(steps, float)
-    if steps.shape != (PHASES,):
-        raise measure.MeasureError(f"even and odd errors need {PHASES} steps")
+    if steps.shape != (PHASES,) or not np.all(np.isfinite(steps)):
+        raise measure.MeasureError(f"even and odd errors need {PHASES} finite steps")
     return float(np.mean(steps[0::2]) - step), float(np.mean(steps[1::2]) - step)
+
+
+def even_odd_error(steps, step=STEP):
+    """Systematic mismatch (s) of the even and odd outputs: the larger of |even error| and |odd error|. An odd output
+    that comes late lengthens every even step and shortens every odd one, so the two errors are equal and opposite
+    at exactly 5.0 GHz, and the larger one also holds what is left of the frequency error."""
+    even, odd = even_odd(steps, step)
+    return max(abs(even), abs(odd))
 
 
 class Result:
     def __init__(self, steps, frequency, vctrl, runs):
         self.steps, self.frequency, self.vctrl, self.runs = steps, frequency, vctrl, runs
+        self.name, self.span = None, None
 
     @property
     def error(self):
@@ -258,10 +301,11 @@ class Setting:
         self.flat = flattener(run_folder)
         self.window = (CYCLES + 1) / TARGET * WINDOW_MARGIN
         self.state, self.vctrl = None, self.vlock
+        self.top, self.probe = top_lines(), None
 
     def draws(self, offsets):
         """Offsets by transistor path, drawn once in deck order."""
-        _, devices = self.flat.expand(top_lines(), offsets)
+        _, devices = self.flat.expand(self.top, offsets)
         return {device.path: device.offset for device in devices}
 
     def nominal(self, retunes=1, settle=SETTLE, retune_settle=RETUNE_SETTLE):
@@ -278,7 +322,7 @@ class Setting:
         where, run_folder = self.where, self.run_folder
         table = self.draws(offsets)
         offsets = lambda path, count: table[path]  # noqa: E731
-        text, _ = self.flat.expand(top_lines(), offsets)
+        text, _ = self.flat.expand(self.top, offsets)
         cells = write_cells(run_folder, f"{name}_cells", text)
         bias = bias_state(where, run_folder, self.flat, offsets, self.vctrl, f"{name}_bias")
         if self.state is None:
@@ -292,7 +336,8 @@ class Setting:
         vctrl, previous = self.vctrl, None
         for attempt in range(retunes + 1):
             run_name = f"{name}_{attempt}"
-            text = deck(where, run_folder, run_name, cells, self.band, vctrl, length, length - self.window, starts)
+            text = deck(where, run_folder, run_name, cells, self.band, vctrl, length, length - self.window, starts,
+                        self.probe)
             if starts is None:
                 # the fixed share's filtered gate starts at its own operating point, because its filter settles in
                 # tens of microseconds
@@ -317,7 +362,9 @@ class Setting:
             raise common.BenchError(f"{name}: {error}") from None
         if self.state is None:
             self.state = saved_state(run_folder / f"{run_name}.ic")
-        return Result(steps.mean(axis=0), frequency, vctrl, attempt + 1)
+        result = Result(steps.mean(axis=0), frequency, vctrl, attempt + 1)
+        result.name, result.span = run_name, (length - self.window, length)
+        return result
 
 
 def seed_figures(nominal, seeds, failures):
@@ -325,7 +372,8 @@ def seed_figures(nominal, seeds, failures):
     free_error, free_index = step_errors(nominal.steps)
     even, odd = even_odd(nominal.steps)
     figures = {"systematic_err_ps": float(free_error[0]) * 1e12, "systematic_step": int(free_index[0]),
-               "even_err_ps": even * 1e12, "odd_err_ps": odd * 1e12}
+               "even_err_ps": even * 1e12, "odd_err_ps": odd * 1e12,
+               "even_odd_err_ps": even_odd_error(nominal.steps) * 1e12}
     figures.update({f"nominal_step{j}_ps": float(step) * 1e12 for j, step in enumerate(nominal.steps)})
     figures["seeds_failed"] = len(failures)
     results = [nominal, *seeds.values()]
@@ -378,13 +426,138 @@ def run():
         raise common.BenchError(f"{len(failures)} of {len(mismatch.SEEDS)} seeds gave no steps")
 
 
+# seed-free run alone
+
+def free_figures(nominal):
+    """Figures of the seed-free run: its step errors and each step."""
+    free_error, free_index = step_errors(nominal.steps)
+    even, odd = even_odd(nominal.steps)
+    figures = {"even_odd_err_ps": even_odd_error(nominal.steps) * 1e12, "even_err_ps": even * 1e12,
+               "odd_err_ps": odd * 1e12, "systematic_err_ps": float(free_error[0]) * 1e12,
+               "systematic_step": int(free_index[0]), "freq_err_ppm": abs(nominal.error) * 1e6}
+    figures.update({f"nominal_step{j}_ps": float(step) * 1e12 for j, step in enumerate(nominal.steps)})
+    return figures
+
+
+def run_free():
+    """The steps bench's seed-free run alone, for sizing by hand."""
+    where = common.point()
+    setting = Setting(where, common.folder("steps_free", where))
+    try:
+        figures = free_figures(setting.nominal())
+    except measure.MeasureError as error:
+        raise common.BenchError(str(error)) from None
+    figures.update({"band": setting.band, "vctrl_v": setting.vctrl})
+    common.report("steps_free", figures)
+
+
+# tap edge rate
+
+def shaped_top(shaping):
+    """The deck's top with the interpolators that are measured driven from copies of the taps (nodes in0 to in9,
+    shaped by the lines that shaping gives for tap i), and a second set of interpolators with its own mux inputs left
+    on the taps, so that the ring keeps its load."""
+    taps = " ".join(f"ph{i}" for i in range(TAPS))
+    inputs = " ".join(f"in{i}" for i in range(TAPS))
+    spare = " ".join(f"spare{j}" for j in range(PHASES))
+    lines = [line.replace(f"Xphases {taps} ", f"Xphases {inputs} ") for line in top_lines()]
+    if lines == top_lines():
+        raise common.BenchError("the deck's top has no phases instance on the taps")
+    lines += [f"Xspare {taps} {spare} vdd vss phases"]
+    lines += [f"Xspare_input{j} spare{j} vdd vss mux_input_load" for j in range(PHASES)]
+    return lines + [line for i in range(TAPS) for line in shaping(i)]
+
+
+def copied(i):
+    return [f"Ecopy{i} in{i} 0 ph{i} 0 1"]
+
+
+def sharpened(low, high, gain=EDGE_GAIN):
+    """Copies of the taps with gain about mid-swing, held within the taps' own swing low to high."""
+    middle = (low + high) / 2
+    return lambda i: [f"Bcopy{i} in{i} 0 v = max({low:.6g}, min({high:.6g}, "
+                      f"{middle:.6g} + {gain:.6g} * (v(ph{i}) - {middle:.6g})))"]
+
+
+def slowed(resistance=EDGE_RESISTANCE, capacitance=EDGE_CAPACITANCE):
+    """Copies of the taps behind a resistance into a capacitance and the interpolators' inputs."""
+    return lambda i: [f"Ecopy{i} source{i} 0 ph{i} 0 1", f"Rcopy{i} source{i} in{i} {resistance:.6g}",
+                      f"Ccopy{i} in{i} 0 {capacitance:.6g}"]
+
+
+def input_waves(run_folder, result):
+    """Time and the interpolator inputs' waves of a run's window."""
+    names = [f"in{i}" for i in range(TAPS)]
+    try:
+        return measure.read_wrdata(run_folder / f"{result.name}_probe.data", names)
+    except measure.MeasureError as error:
+        raise common.BenchError(f"{result.name}: {error}") from None
+
+
+def input_rise(time, waves, span):
+    """Mean 20 to 80 % rise time (s) of the interpolator inputs over span."""
+    try:
+        return float(np.mean([rise_time(time, waves[f"in{i}"], *span) for i in range(TAPS)]))
+    except (KeyError, measure.MeasureError) as error:
+        raise common.BenchError(f"interpolator inputs: {error}") from None
+
+
+def run_edges():
+    """Seed-free runs with the interpolators driven from copies of the taps: plain, sharpened and slowed, each
+    retuned to 5.0 GHz from the seed-free lock point, with the copies' rise time beside the even and odd errors."""
+    where = common.point()
+    run_folder = common.folder("steps_edges", where)
+    setting = Setting(where, run_folder)
+    setting.probe = "in"
+    figures, rows, plain = {}, [], None
+    for label in ("plain", "fast", "slow"):
+        if label == "plain":
+            shaping = copied
+        elif plain is None:
+            rows.append((label, None, None, None, None, "no plain run to scale from"))
+            continue
+        else:
+            shaping = sharpened(*plain[1]) if label == "fast" else slowed()
+        setting.top, setting.state, setting.vctrl = shaped_top(shaping), None, setting.vlock
+        try:
+            nominal = setting.nominal(SENSITIVITY_RETUNES, SENSITIVITY_SETTLE, SENSITIVITY_RETUNE_SETTLE)
+            time, waves = input_waves(run_folder, nominal)
+            rise = input_rise(time, waves, nominal.span)
+            even, odd = even_odd(nominal.steps)
+            error = even_odd_error(nominal.steps)
+        except (common.BenchError, measure.MeasureError) as failure:
+            rows.append((label, None, None, None, None, str(failure)))
+            continue
+        if label == "plain":
+            inside = (time >= nominal.span[0]) & (time <= nominal.span[1])
+            swing = [waves[f"in{i}"][inside] for i in range(TAPS)]
+            plain = (rise, (float(np.mean([wave.min() for wave in swing])),
+                            float(np.mean([wave.max() for wave in swing]))))
+        rows.append((label, rise, even, odd, error, f"vctrl {setting.vctrl:.4f} V, {nominal.runs} runs, "
+                     f"{nominal.error * 1e6:+.0f} ppm"))
+        figures.update({f"rise_{label}_ps": rise * 1e12, f"even_odd_err_{label}_ps": error * 1e12,
+                        f"even_err_{label}_ps": even * 1e12, f"odd_err_{label}_ps": odd * 1e12})
+        if plain and label != "plain":
+            figures[f"rise_ratio_{label}"] = rise / plain[0]
+    print(f"{'inputs':>8} {'rise (ps)':>10} {'even (ps)':>10} {'odd (ps)':>9} {'even_odd (ps)':>14}  run")
+    for label, rise, even, odd, error, note in rows:
+        if rise is None:
+            print(f"{label:>8} {'failed':>10}  {note}")
+            continue
+        print(f"{label:>8} {rise * 1e12:10.3f} {even * 1e12:+10.3f} {odd * 1e12:+9.3f} {error * 1e12:14.3f}  {note}")
+    figures["shapes_failed"] = sum(row[1] is None for row in rows)
+    common.report("steps_edges", figures)
+    if figures["shapes_failed"]:
+        raise common.BenchError(f"{figures['shapes_failed']} of {len(rows)} input shapes gave no steps")
+
+
 # one-device sensitivity
 
 def positions(paths):
-    """Transistor paths of one ring stage, one clock buffer, one even and one odd interpolator, one mux input and the
-    bias cell."""
-    groups = (r"xring\.xstage0\.", r"xring\.xbuffer0\.", r"xphases\.xp0\.", r"xphases\.xp1\.", r"xmux_input0\.",
-              r"xbias\.")
+    """Transistor paths of one ring stage, the ring's rails, one clock buffer, one even and one odd interpolator, one
+    mux input and the bias cell."""
+    groups = (r"xring\.xstage0\.", r"xring\.xrails\.", r"xring\.xbuffer0\.", r"xphases\.xp0\.", r"xphases\.xp1\.",
+              r"xmux_input0\.", r"xbias\.")
     chosen = [path for group in groups for path in paths if re.match(group, path)]
     if not chosen:
         raise common.BenchError("no transistor at any sensitivity position")
@@ -419,5 +592,6 @@ def run_sensitivity():
         print(f"{path:34} {shown}  {note}")
     even, odd = even_odd(nominal.steps)
     figures.update({"systematic_err_ps": float(step_errors(nominal.steps)[0][0]) * 1e12, "even_err_ps": even * 1e12,
-                    "odd_err_ps": odd * 1e12, "positions_failed": sum(change is None for _, change, _, _ in rows)})
+                    "odd_err_ps": odd * 1e12, "even_odd_err_ps": even_odd_error(nominal.steps) * 1e12,
+                    "positions_failed": sum(change is None for _, change, _, _ in rows)})
     common.report("steps_sensitivity", figures)

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {one pair of rails for all five stages: the nmos source sets the ring's current from vbn, and the amplifier moves the pmos source until the rails' midpoint sits at vdd / 2, so an offset anywhere here moves the frequency and not one stage's delay} 0 -240 0 0 0.2 0.2 {}
-C {nfet_lvt_m.sym} 0 0 0 0 {name=Nsource_n l=40n nfin=4 m=128}
+C {nfet_lvt_m.sym} 0 0 0 0 {name=Nsource_n l=40n nfin=4 m=119}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vns}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {512 fins against the bias cell's 600-fin vbn diode: 0.85 of the diode's current, which puts band 0 at vref_hi above 5.05 GHz at ss 125 C and band 15 at vref_lo below 2.475 GHz at ff -40 C with about 7 % to spare at each end} -20 45 0 0 0.2 0.2 {}
-C {pfet_lvt_m.sym} 260 0 0 0 {name=Nsource_p l=40n nfin=4 m=128}
+T {476 fins against the bias cell's 600-fin vbn diode: 0.79 of its current, which centres the bank between band 0 at vref_hi (5.05 GHz or more at ss 125 C) and band 15 at vref_lo (2.475 GHz or less at ff -40 C)} -20 45 0 0 0.2 0.2 {}
+C {pfet_lvt_m.sym} 260 0 0 0 {name=Nsource_p l=40n nfin=4 m=119}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 lab=vps}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=pgate}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=vdd}
@@ -34,23 +34,24 @@ C {lab_pin.sym} 1300 30 0 0 {name=l16 lab=half}
 C {res.sym} 1560 0 0 0 {name=Rhalf_bottom value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 1560 -30 0 0 {name=l17 lab=half}
 C {lab_pin.sym} 1560 30 0 0 {name=l18 lab=vss}
-C {nfet_lvt.sym} 0 200 0 0 {name=Namp_cm l=40n nfin=8}
+C {nfet_lvt_m.sym} 0 200 0 0 {name=Namp_cm l=40n nfin=1 m=36}
 C {lab_pin.sym} 20 170 0 1 {name=l19 lab=amp_diode}
 C {lab_pin.sym} -20 200 0 0 {name=l20 lab=cm}
 C {lab_pin.sym} 20 230 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l22 lab=vss}
 T {the midpoint on the diode side, so a high midpoint raises pgate and takes current from vps} -20 245 0 0 0.2 0.2 {}
-C {nfet_lvt.sym} 260 200 0 0 {name=Namp_ref l=40n nfin=8}
+C {nfet_lvt_m.sym} 260 200 0 0 {name=Namp_ref l=40n nfin=1 m=36}
 C {lab_pin.sym} 280 170 0 1 {name=l23 lab=pgate}
 C {lab_pin.sym} 240 200 0 0 {name=l24 lab=half}
 C {lab_pin.sym} 280 230 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 280 200 0 1 {name=l26 lab=vss}
-C {pfet_lvt.sym} 520 200 0 0 {name=Namp_load l=40n nfin=4}
+C {pfet_lvt_m.sym} 520 200 0 0 {name=Namp_load l=40n nfin=1 m=36}
 C {lab_pin.sym} 540 170 0 1 {name=l27 lab=amp_diode}
 C {lab_pin.sym} 500 200 0 0 {name=l28 lab=amp_diode}
 C {lab_pin.sym} 540 230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 540 200 0 1 {name=l30 lab=vdd}
-C {pfet_lvt.sym} 780 200 0 0 {name=Namp_mirror l=40n nfin=4}
+T {pair and loads as 36 fingers of 1 fin each: every 10 mV of midpoint offset moves the taps' swing against the interpolators' threshold and the even steps against the odd by about 0.7 ps (tt wire 1), and 36 fingers a device hold the offset near 5 mV at the capacitance of a few fins; a capacitor from pgate to vss made the loop ring} 500 245 0 0 0.2 0.2 {}
+C {pfet_lvt_m.sym} 780 200 0 0 {name=Namp_mirror l=40n nfin=1 m=36}
 C {lab_pin.sym} 800 170 0 1 {name=l31 lab=pgate}
 C {lab_pin.sym} 760 200 0 0 {name=l32 lab=amp_diode}
 C {lab_pin.sym} 800 230 0 1 {name=l33 lab=vdd}
@@ -61,10 +62,10 @@ C {lab_pin.sym} 1020 200 0 0 {name=l36 lab=vbn}
 C {lab_pin.sym} 1060 230 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l38 lab=vss}
 T {nfin=20 off vbn: about 40 uA at tt, a thirtieth of the diode, so the amplifier follows the ring's current and is off while the bias cell is} 1020 245 0 0 0.2 0.2 {}
-C {capa.sym} 1300 200 0 0 {name=Ccomp value="\{50f*cscale\}" m=1}
+C {capa.sym} 1300 200 0 0 {name=Cmiller value="\{100f*cscale\}" m=1}
 C {lab_pin.sym} 1300 170 0 0 {name=l39 lab=pgate}
-C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vdd}
-T {to vdd, so a supply step moves pgate with the source; the midpoint settles within 2 ns from power-up at ss 125 C wire 2} 1280 245 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 230 0 0 {name=l40 lab=vps}
+T {Miller capacitor across the pmos source, which is the loop's second stage: it splits the poles at pgate and at the rails; without it the loop held a 500 MHz oscillation at band 15, ff -40 C} 1280 245 0 0 0.2 0.2 {}
 C {capa.sym} 0 400 0 0 {name=Cwire_cm value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l41 lab=cm}
 C {lab_pin.sym} 0 430 0 0 {name=l42 lab=vss}

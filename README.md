@@ -7,12 +7,12 @@ Moving the divider's clock one phase earlier once in a reference cycle removes T
 lock f_out = (N - m/20) f_ref, where m is the mean number of steps a reference cycle. Every jump is made by transistors.
 
 ```
-            +-----+   up/dn   +----+  vctrl  +------+ vbn/vbp +------+ ph[9:0] +--------+ p[19:0] +-----+ clk_div +-----+
+            +-----+   up/dn   +----+  vctrl  +------+   vbn   +------+ ph[9:0] +--------+ p[19:0] +-----+ clk_div +-----+
   ref ----->| pfd |---------->| cp |----+--->| bias |-------->| ring |-------->| phases |-------->| mux |-------->| div |--+-- fb
      |      +-----+           +----+    |    +------+         +------+   taps  +--------+         +-----+         +-----+  |
      |         ^               ^  ^    [lf]     | iref, vref taps                                   ^ ptr[4:0]   ^ load |
      |         |               |  +-------------+                                                   |            |      |
-     |         |               | icp, force, pump_en     band[3:0]                                  |            |      |
+     |         |               | icp, force, pump_en     seg[14:0]                                  |            |      |
      |         |     +---------+----------------------------+---------------------------------------+---+        |      |
      +---------+---->| spreadclock_ctrl: regs, sequencer, band_search, gain_cal, lock_detect  (clk_ref)    |<-------+------+
                |     |                   profile, mash11, phase_ctl                          (clk_fb)     |
@@ -132,18 +132,20 @@ for the settling run is Verilog-A in `veriloga/`, compiled with OpenVAF.
 | pfd | xschem | ref fb up upb dn dnb vdd vss |
 | cp | xschem | up upb dn dnb vctrl vzero iref icp5..icp0 en force_lo force_mid force_hi vref_lo vref_mid vref_hi vdd vss |
 | lf | xschem | vctrl vzero vss |
-| bias | xschem | vdd vss en fast vctrl iref vbn vbp vref_lo vref_mid vref_hi |
-| ring_stage | xschem | inp inn outp outn vbn vbp band3..band0 vdd vss |
-| ring | SPICE | vbn vbp band3..band0 ph0..ph9 vdd vss |
+| bias | xschem | vdd vss en fast vctrl iref vbn vref_lo vref_mid vref_hi |
+| ring_rails | xschem | vbn vps vns vdd vss |
+| ring_stage | xschem | inp inn outp outn seg14..seg0 vps vns vdd vss |
+| ring | SPICE: the rails and five stages | vbn seg14..seg0 ph0..ph9 vdd vss |
 | interp | xschem | a b out vdd vss |
+| interp_even | xschem | a b out vdd vss |
 | phases | SPICE | ph0..ph9 p0..p19 vdd vss |
 | mux_slice | xschem | p high_b low_b preset clear strobe strobe_b gated_b vdd vss |
 | mux_control | xschem | ptr4..ptr0 load rst clk_div clk_div_b high_b0..high_b4 low_b0..low_b3 strobe strobe_b vdd vss |
 | mux_tree | xschem | gated_b0..gated_b19 clk_div_b clk_div vdd vss |
 | mux | SPICE: twenty slices, the control cell and the tree | p0..p19 ptr4..ptr0 load rst clk_div vdd vss |
 | div | xschem | clk n4..n0 rst fb load vdd vss |
-| ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 band3..band0 icp5..icp0 spread_en vdd vss |
-| pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en vctrl ph0..ph9 clk_div vdd vdd_logic vss |
+| ctrl | SPICE around d_cosim: ctrl_logic is the logic with its bridges, ctrl drives its outputs through kit buffers | clk_ref clk_fb rst_n ptr4..ptr0 n4..n0 seg14..seg0 icp5..icp0 spread_en connect vdd vss |
+| pll | SPICE | ref fb rst_n rst en fast pump_en force_lo force_mid force_hi spread_en connect vctrl ph0..ph9 clk_div vdd vdd_logic vss |
 
 Buses are written as flat SPICE names, most significant bit first. Resistors and capacitors are ideal, written
 `{value*rscale}` and `{value*cscale}`, and every local net carries `{0.15f*wire}`.
@@ -156,8 +158,10 @@ Benches are modes of `bench/blocks.py` (ring, mux, div, startup, noise, steps, s
 one point with `python3 bench/blocks.py ring --corner tt --temp 25 --wire 1` and works in `build/bench/`.
 `make ring-convergence` runs the ring bench's deck at band 0 and 15 and the window's ends with maximum time steps of
 0.5 to 3 ps at tt and ff, `make ring-crossings` runs the ring bench with the bank capacitors scaled against the
-devices (ff with cscale 1.15, ss with cscale 0.85) at both temperature ends, and `make steps-sensitivity` gives the
-steps bench's one-device table and seed-free steps at tt, all outside CI. What several benches share lives in modules below
+devices (ff with cscale 1.15, ss with cscale 0.85) at both temperature ends, `make steps-sensitivity` gives the
+steps bench's one-device table and seed-free steps at tt, and `make steps-edges` the seed-free even/odd error with the
+interpolators' input edges 0.7 and 1.3 times the taps', all outside CI. `python3 bench/blocks.py steps_free` runs the
+steps bench's seed-free run alone. What several benches share lives in modules below
 them, and no bench imports another: the block measurements (pump current and taps, detector reset pulse, forced
 settling, filter values, the ring's tuning transient over bands and the lock point at a target frequency) in
 `bench/characterise.py`, the corner header, leaf netlists, kit-cell extraction and run folders in `bench/common.py`,
@@ -172,13 +176,13 @@ datasheet's plots at tt.
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
 | noise | the loaded ring at the band and control voltage of 5.0 GHz, charge kicks in one transient for the impulse sensitivity (20 of 0.1 fC on ph0, each read two cycles after it, then 20 of 1 fC on each rail, vps and vns, each read six cycles after it), .noise of the ring held at 16 points of its cycle with ph0 and both rails held (into each holder and into each pair's difference, 1 kHz to 1 GHz for flicker and the white floor and the ring's frequency f0 to 4 f0 for the white noise at the ISF's harmonics), each device weighted over the three nodes at once, the bias cell referred to vctrl through vbn alone, and the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, ring figure of merit, jitter by source (ring stages, rails cell, bias chain, pump, detector, R1), the five largest rails terms and eight largest bias terms, phase noise of ring, rails and bias at 1 and 10 MHz, ring power, the rails' ISF, the ring current's gain from vbn, white term by harmonic (white_h0 to white_h4, white_above_h4) and against the 1 GHz floor |
-| steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
+| steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, even_odd_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
 | spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | pump | detector, pump, filter and bias, ref and fb through plain-device drivers: UP alone and DN alone held by single edges while vctrl and the zero node step over the window, one run at code 14 and one at 56, then fb swept from 20 ps early to 20 ps late at code 32 | dummy_track_mv mismatch_pct unit_ua switch_on_ps reset_ps reset_ps_max reset_cover_ps updn_skew_ps complement_skew_ps dead_zone_ok sign_ok |
 | pump_force | the pump's taps with nothing forced, then each force gate from the far end of the window on the free filter, a bench of its own so that a failed forced-level run leaves the pump's other rows standing | force_settle_ns |
 | model | block measurements at the point, the loop model after the RTL's band search and calibration over every band and N, the RTL's profile and modulator through the model, cold start of the RTL under cocotb at N = 10 and 20, and the settling run on the calibrated codes: the Verilog-A ring fitted at the point, an XSPICE divider and the controller through d_cosim in its closed-loop test mode, around the transistor pfd, cp, lf and bias, 160 ns from 25 ps behind lock | locked lock_us bw_min_mhz bw_max_mhz peaking_db icp_min icp_max spread_* mod_* triangle_err_pct window_margin_mv emi_db c2c_ps |
 | loop | the model bench's block fits run again (pump, detector reset, ring survey, filter), the band and pump code from the controller's search and calibration on them, then the whole transistor loop with the controller through d_cosim and the modulator fixed at the peak of N = 20 (0 to +3 jumps): one probe at the model's lock voltage, a lock run whose hold opens after the divider's first whole period so that the loop runs free for ten reference cycles before its state is saved, and ten reference cycles run twice from that state, 20 ps before and after lock, each judged alone for count and sign; the model from its own lock voltage with the same two starts and jumps, compared on half the difference of the runs by the fitted per-cycle loop gain and by the error sequence | count_err sign_ok power_mw model_err_pct model_gain_err_pct static_offset_ps |
-| logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (ten self-checking cases), then the Icarus reset test | failures unknown_outputs |
+| logic | the controller's RTL in Icarus under cocotb around the time-domain loop model (eleven self-checking cases, the last every band override read on the segment lines), then the Icarus reset test | failures unknown_outputs |
 | flow | the controller through the stock OpenROAD flow on asap7 low-threshold cells (`flow/`, `make flow`), then one timing session a corner, slow and fast, on the routed design with its parasitics and 5 % derates; `make flow-plot` draws `doc/plots/ctrl_layout.png`. The flow's `make lvs` fails as installed, so the logic has no LVS | route_violations setup_slack_ns hold_slack_ns |
 
 The design's history of failures and their fixes is in `doc/design_notes.rst`, and the review findings with the test
