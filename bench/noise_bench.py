@@ -36,8 +36,14 @@ KICKS = 20
 TAP_NODE = "ph0"
 RAIL_NODES = ["xring.vps", "xring.vns"]
 KICKED_NODES = [TAP_NODE] + RAIL_NODES
-RAIL_KICKS = 20
 SETTLE_CYCLES = 2
+
+# the rails share their slots: each rail slot kicks vps and vns at once with the orthogonal signs of rail_codes, and
+# separate_rails parts their shifts, which takes the rails' transient to half that of a rail at a time. Both rails'
+# ISFs are nearly flat over the cycle (the decoupling holds the charge for several cycles), so each is fitted as its
+# mean and first harmonic, which the codes separate exactly for slots of a multiple of four over eight
+RAIL_KICKS = 20
+RAIL_HARMONICS = 1
 
 # the rails move the frequency until the decoupling capacitor has settled against the sources and the ring's own
 # load, several cycles, so a rail kick is read six cycles after it. The fit reads each kick's shift to about 2 fs
@@ -417,6 +423,16 @@ def ring_shares(gammas, f, low, upper, share=1e-3):
     return result
 
 
+def larger_terms(candidates, size):
+    """Each device's terms from whichever of the candidate ring_shares gives it the larger size(kind, terms), such
+    as its jitter: the bound over a rail ISF whose sign is not known."""
+    if not candidates or any(set(c) != set(candidates[0]) or any(set(c[kind]) != set(candidates[0][kind])
+                                                                 for kind in c) for c in candidates):
+        raise measure.MeasureError("the candidates must hold the same kinds and devices")
+    return {kind: {name: max((c[kind][name] for c in candidates), key=lambda terms: size(kind, terms))
+                   for name in candidates[0][kind]} for kind in candidates[0]}
+
+
 def rail_gain_ratio(gamma, q_max, kvco, current_gain):
     """The ring's frequency per ampere into a rail from that rail's ISF, |mean(Gamma)| / (2 pi q_max), over that of
     the ring current from vctrl, kvco / |dI / dvctrl|. The two see the same current by different paths, so a ratio
@@ -497,40 +513,144 @@ def settling(node):
     raise common.BenchError(f"{node} is neither a tap nor a rail: no settling for its kicks")
 
 
-def kick_schedule(first, period, counts):
-    """Times, charges, nodes and settling (cycles) of the kicks: counts[node] on each node in turn, one every
-    settling + 1 cycles of that node, each 1 / count of a cycle later in phase than the one before, their charge
-    (a tap's or a rail's) alternating in sign, and a spare cycle between one node's last kick and the next node's
-    first."""
-    if not counts or any(count < 2 for count in counts.values()):
-        raise common.BenchError("the kicks need a node to kick and two kicks or more on each")
-    times, nodes, settle, charges, start = [], [], [], [], first
-    for node, count in counts.items():
-        spacing = settling(node) + 1
+def rail_codes(count):
+    """Sign of each rail's charge in each of count rail slots: vns alternates (+ - + -) and vps goes in pairs
+    (+ + - -), two Walsh codes, orthogonal over every four slots and each of zero sum, so a shift of the same sign
+    in every slot (the fit's ambiguity with the period) reaches neither rail."""
+    if count < 8 or count % 4:
+        raise common.BenchError(f"{count} rail slots: the rails' codes need a multiple of four, eight or more")
+    index = np.arange(count)
+    return {"xring.vns": (-1.0) ** index, "xring.vps": (-1.0) ** (index // 2)}
+
+
+def kick_schedule(first, period, tap_count, rail_count):
+    """Times, charges and settling (cycles) of the kick slots: tap_count kicks on the tap, one every SETTLE_CYCLES
+    + 1 cycles, their charge alternating in sign, then after a spare cycle rail_count slots, one every
+    RAIL_SETTLE_CYCLES + 1 cycles, each kicking both rails at once with the signs of rail_codes. Each slot is 1 /
+    count of a cycle later in phase than the one before. charges holds each kicked node's charge in every slot, nil
+    where the slot does not kick it."""
+    if tap_count < 2:
+        raise common.BenchError("the kicks need two kicks or more on the tap")
+    codes = rail_codes(rail_count)
+    times, settle = [], []
+    for count, cycles, start in ((tap_count, SETTLE_CYCLES, first),
+                                 (rail_count, RAIL_SETTLE_CYCLES, first + period * ((SETTLE_CYCLES + 1) * tap_count
+                                                                                     + 1))):
         index = np.arange(count)
-        times.extend(start + period * (spacing * index + index / count))
-        nodes += [node] * count
-        settle += [settling(node)] * count
-        charges += [RAIL_KICK_CHARGE if node in RAIL_NODES else KICK_CHARGE] * count
-        start += period * (spacing * count + 1)
-    return np.array(times), np.array(charges) * (-1.0) ** np.arange(len(times)), nodes, np.array(settle, float)
+        times.extend(start + period * ((cycles + 1) * index + index / count))
+        settle += [cycles] * count
+    charges = {TAP_NODE: np.concatenate((KICK_CHARGE * (-1.0) ** np.arange(tap_count), np.zeros(rail_count)))}
+    for node in RAIL_NODES:
+        charges[node] = np.concatenate((np.zeros(tap_count), RAIL_KICK_CHARGE * codes[node]))
+    return np.array(times), charges, np.array(settle, float)
 
 
-def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nodes=None):
-    """The ring bench's deck at one setting, with charge kicks on their nodes (every one on the first kicked node
-    unless nodes are given), the jitter time step, the ring on its own supply, and its state saved at each held
-    moment."""
+def rail_basis(phases, harmonics):
+    """1, cos and sin of 2 pi h x for h = 1 to harmonics, at each phase x (0 to 1), as columns."""
+    x = 2 * math.pi * np.asarray(phases, float)[:, None]
+    h = np.arange(1, harmonics + 1)[None, :]
+    return np.column_stack((np.ones(x.shape[0]), np.cos(h * x), np.sin(h * x)))
+
+
+def separate_rails(shifts, phases, charges, period, q_max, harmonics=RAIL_HARMONICS):
+    """Each rail's ISF from slots that kick all the rails at once with orthogonal codes: every slot's shift is fitted
+    as the sum over the rails of charge x k(x), with k a Fourier series to harmonic harmonics of the slot's phase x,
+    plus a charge-free part of the same order (the fit's ambiguity with the period, a second-order delay). Below a
+    quarter of the slots' count the codes' columns are orthogonal, so this is each rail's correlation with its code.
+    Gamma = -2 pi k q_max / T. Returns the ISF's Fourier coefficients by rail (mean, cosines, sines), their standard
+    errors from the residual, the residual's rms (s) and the charge-free part's rms (s)."""
+    shifts, phases = np.asarray(shifts, float), np.asarray(phases, float)
+    nodes = list(charges)
+    slots = shifts.size
+    columns = 2 * harmonics + 1
+    if (shifts.ndim != 1 or phases.shape != shifts.shape or not nodes or slots < 8 or harmonics < 0
+            or not (period > 0 and q_max > 0)):
+        raise measure.MeasureError("the rails' separation needs eight slots or more, a phase for each and a period")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(phases))):
+        raise measure.MeasureError("a rail slot's shift or phase is not finite")
+    if any(np.shape(charges[node]) != shifts.shape or np.any(np.asarray(charges[node]) == 0) for node in nodes):
+        raise measure.MeasureError("every rail needs a charge in every slot")
+    x = np.sort(phases % 1.0)
+    if np.max(np.diff(np.concatenate((x, [x[0] + 1])))) > 0.2:
+        raise measure.MeasureError("the rail slots leave a gap of over a fifth of the cycle")
+    if 4 * harmonics >= slots or (len(nodes) + 1) * columns >= slots:
+        raise measure.MeasureError(f"{slots} rail slots can't separate {len(nodes)} rails to harmonic {harmonics}")
+    basis = rail_basis(phases, harmonics)
+    blocks = [np.asarray(charges[node], float)[:, None] * basis for node in nodes] + [basis]
+    design = np.column_stack(blocks)
+
+    # a rail's columns against every other's: codes that don't separate leave one rail's ISF in another's
+    norms = np.linalg.norm(design, axis=0)
+    unit = design / norms
+    overlap = np.abs(unit.T @ unit)
+    for a in range(len(nodes) + 1):
+        for b in range(a + 1, len(nodes) + 1):
+            if np.max(overlap[a * columns:(a + 1) * columns, b * columns:(b + 1) * columns]) > 0.2:
+                raise measure.MeasureError("the rails' codes don't separate: their columns overlap")
+    # on columns of unit length, since the charges' columns are some 1e-15 of the charge-free part's
+    solution, *_ = np.linalg.lstsq(unit, shifts, rcond=None)
+    solution = solution / norms
+    residual = shifts - design @ solution
+    freedom = slots - design.shape[1]
+    sigma = float(np.sqrt(np.sum(residual ** 2) / freedom))
+    covariance = sigma ** 2 * np.linalg.inv(unit.T @ unit) / np.outer(norms, norms)
+    scale = -2 * math.pi * q_max / period
+    result = {"isf": {}, "errors": {}, "residual": float(np.sqrt(np.mean(residual ** 2))),
+              "even": float(np.sqrt(np.mean((basis @ solution[-columns:]) ** 2)))}
+    for k, node in enumerate(nodes):
+        part = slice(k * columns, (k + 1) * columns)
+        result["isf"][node] = scale * solution[part]
+        result["errors"][node] = abs(scale) * np.sqrt(np.diag(covariance)[part])
+    # the fitted shifts of the largest rail against the residual: a rail ISF with more harmonics than the fit holds,
+    # or kicks read before they settled, leave slots off the model
+    largest = max(float(np.sqrt(np.mean((np.asarray(charges[node], float) * (basis @ solution[k * columns:
+                  (k + 1) * columns])) ** 2))) for k, node in enumerate(nodes))
+    if not largest > 0 or result["residual"] > 0.1 * largest:
+        raise measure.MeasureError(f"the rails' slots stray {result['residual'] * 1e15:.2f} fs from their model "
+                                   f"against {largest * 1e15:.2f} fs for the largest rail")
+    return result
+
+
+def rail_isf_at(coefficients, at):
+    """Gamma at the phases at from a rail's Fourier coefficients (mean, cosines, sines) from separate_rails."""
+    coefficients = np.asarray(coefficients, float)
+    if coefficients.ndim != 1 or coefficients.size % 2 != 1:
+        raise measure.MeasureError("a rail's ISF needs a mean and a cosine and sine for each harmonic")
+    return rail_basis(np.atleast_1d(np.asarray(at, float)) % 1.0, coefficients.size // 2) @ coefficients
+
+
+def rail_isf_bound(coefficients, errors, spread=2.0):
+    """A flat ISF as large as a rail's could be: the fitted ISF's rms over the cycle plus spread times its standard
+    error, for a rail whose kicks sit near the fit's floor."""
+    coefficients, errors = np.asarray(coefficients, float), np.asarray(errors, float)
+    if coefficients.shape != errors.shape or coefficients.ndim != 1 or coefficients.size % 2 != 1:
+        raise measure.MeasureError("a rail's ISF bound needs each coefficient's standard error")
+    if not (np.all(np.isfinite(coefficients)) and np.all(np.isfinite(errors)) and np.all(errors >= 0)):
+        raise measure.MeasureError("a rail's ISF coefficient or its error is not finite")
+
+    def rms(values):
+        return math.sqrt(values[0] ** 2 + float(np.sum(values[1:] ** 2)) / 2)
+    return rms(coefficients) + spread * rms(errors)
+
+
+def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
+    """The ring bench's deck at one setting, with charge kicks at the times kicks on their nodes (charges holds each
+    node's charge at every kick, nil where it is not kicked; an array alone is the first kicked node's), the jitter
+    time step, the ring on its own supply, and its state saved at each held moment."""
     text, _ = characterise.ring_deck(where, run_folder, [(band, vlock)], "isf")
-    nodes = list(nodes) if nodes is not None else [KICKED_NODES[0]] * len(kicks)
-    if len(nodes) != len(kicks):
-        raise common.BenchError("one node for each kick")
+    if not isinstance(charges, dict):
+        charges = {KICKED_NODES[0]: charges}
+    if not charges or any(np.shape(value) != np.shape(kicks) for value in charges.values()):
+        raise common.BenchError("one charge for each kick on each kicked node")
     source = ""
-    for node in dict.fromkeys(nodes):
+    for node, node_charges in charges.items():
         points = ["0 0"]
-        for kick, charge, kicked in zip(kicks, charges, nodes):
-            if kicked == node:
+        for kick, charge in zip(kicks, node_charges):
+            if charge != 0:
                 height = charge / (KICK_WIDTH / 2)
                 points += [f"{kick:.6g} 0", f"{kick + KICK_WIDTH / 2:.6g} {height:.6g}", f"{kick + KICK_WIDTH:.6g} 0"]
+        if len(points) == 1:
+            raise common.BenchError(f"no kick on {node}")
         label = re.sub(r"\W", "_", node)
         source += f"Ikick_{label} 0 {node} pwl({' '.join(points)})\n"
     text, count = re.subn(r"(?m)^\.tran .*$", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", text)
@@ -810,9 +930,9 @@ def run():
     # charge kicks at the lock point, the ring's state saved at the held moments of a quiet cycle
     period = 1 / TARGET
     first = QUIET_START + QUIET_CYCLES * period
-    counts = {node: int(common.option("--kicks") or KICKS) if node == TAP_NODE else
-              int(common.option("--rail-kicks") or RAIL_KICKS) for node in KICKED_NODES}
-    kicks, charges, kicked, settle = kick_schedule(first, period, counts)
+    tap_count = int(common.option("--kicks") or KICKS)
+    rail_count = int(common.option("--rail-kicks") or RAIL_KICKS)
+    kicks, charges, settle = kick_schedule(first, period, tap_count, rail_count)
     stop = kicks[-1] + (settle[-1] + 1.5) * period
     points = int(common.option("--held-points") or HELD_POINTS)
     moments = first - 2 * period + period * np.arange(points) / points
@@ -820,7 +940,7 @@ def run():
         old.unlink()
 
     # by hand, --reuse-isf 1 keeps a finished kick transient of the very same deck, to reweight its noise
-    deck = kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, kicked)
+    deck = kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments)
     reused = (common.option("--reuse-isf") == "1" and (run_folder / "isf.data").exists()
               and (run_folder / "isf.sp").exists() and (run_folder / "isf.sp").read_text() == deck)
     if not reused:
@@ -852,16 +972,21 @@ def run():
     start = quiet[0][-2]
     inside = (time >= start) & (time <= start + period)
     swing = float(np.ptp(waves[TAP_NODE][inside]))
-    on_node = {node: np.array(kicked) == node for node in KICKED_NODES}
-    on_tap = on_node[TAP_NODE]
+    on_tap = charges[TAP_NODE] != 0
 
-    # every node's ISF on the tap's q_max, which cancels in each node's phase noise
+    # every node's ISF on the tap's q_max, which cancels in each node's phase noise; the rails' from their shared
+    # slots, and vps's bound for a rail near the fit's floor
     gammas = {}
     try:
-        q_max = kick_capacitance(time, waves[TAP_NODE], kicks[on_tap & (charges > 0)], KICK_CHARGE, period) * swing
+        q_max = kick_capacitance(time, waves[TAP_NODE], kicks[charges[TAP_NODE] > 0], KICK_CHARGE, period) * swing
         held_phases = moment_phases(edges[0], [moment for moment, _ in states], period)
-        for node, on in on_node.items():
-            gammas[node] = isf_at(shifts[on], phases[on], period, charges[on], q_max, held_phases)
+        gammas[TAP_NODE] = isf_at(shifts[on_tap], phases[on_tap], period, charges[TAP_NODE][on_tap], q_max,
+                                  held_phases)
+        rails = separate_rails(shifts[on_rails], phases[on_rails], {node: charges[node][on_rails] for node in RAIL_NODES},
+                               period, q_max)
+        for node in RAIL_NODES:
+            gammas[node] = rail_isf_at(rails["isf"][node], held_phases)
+        vps_bound = rail_isf_bound(rails["isf"]["xring.vps"], rails["errors"]["xring.vps"])
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
@@ -953,6 +1078,23 @@ def run():
         "r1": noise.locked_from_vctrl(f, noise.resistor_vctrl_psd(f, r1, c1, c2, where.temp), kvco, loop),
     }
     total = sum(sources.values())
+    high_pass = noise.high_pass(f, loop)
+
+    # vps's ISF near the fit's floor: its share bounded by a flat ISF of rail_isf_bound with the sign that gives each
+    # device the more, and nil for comparison
+    def free(kind, terms):
+        return (ISF_NODES if kind == "tap" else 1) * rail_phase_noise(f, f_sweep, terms, q_max)
+
+    try:
+        flat = {sign: ring_shares(dict(gammas, **{"xring.vps": np.full(len(states), sign * vps_bound)}), f_sweep, low,
+                                  upper) for sign in (1.0, -1.0, 0.0)}
+        bounded = larger_terms([flat[1.0], flat[-1.0]],
+                               lambda kind, terms: noise.jitter(f, free(kind, terms) * high_pass, TARGET))
+    except measure.MeasureError as error:
+        raise common.BenchError(f"noise: {error}") from None
+    bound_sources = dict(sources)
+    for kind, name in (("tap", "ring"), ("rails", "rails")):
+        bound_sources[name] = sum(free(kind, terms) for terms in bounded[kind].values()) * high_pass
     gamma_rms, gamma_dc = noise.isf_moments(gammas[TAP_NODE])
     own = float(np.interp(1e6, f, ring_free + rails_free))
     result = {"jitter_ps": noise.jitter(f, total, TARGET) * 1e12,
@@ -960,7 +1102,10 @@ def run():
     for name, ssb in sources.items():
         result[f"jitter_{name}_ps"] = noise.jitter(f, ssb, TARGET) * 1e12
     result["jitter_bias_rails_ps"] = noise.jitter(f, sources["bias"] + sources["rails"], TARGET) * 1e12
-    high_pass = noise.high_pass(f, loop)
+    result["jitter_vps_bound_ps"] = noise.jitter(f, sum(bound_sources.values()), TARGET) * 1e12
+    result["jitter_rails_vps_bound_ps"] = noise.jitter(f, bound_sources["rails"], TARGET) * 1e12
+    result["jitter_rails_vps_nil_ps"] = noise.jitter(
+        f, sum(free("rails", terms) for terms in flat[0.0]["rails"].values()) * high_pass, TARGET) * 1e12
     result["jitter_ring_tap_alone_ps"] = noise.jitter(f, tap_alone * high_pass, TARGET) * 1e12
     result["jitter_ring_nodes_alone_ps"] = noise.jitter(f, nodes_alone * high_pass, TARGET) * 1e12
     result["rails_settling_change"] = settling_change
@@ -988,6 +1133,9 @@ def run():
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,
         **{f"isf_{rail_name(node)}_{label}": value for node in RAIL_NODES
            for label, value in zip(("rms", "dc"), noise.isf_moments(gammas[node]))},
+        **{f"isf_{rail_name(node)}_err": float(rails["errors"][node][0]) for node in RAIL_NODES},
+        "isf_vps_bound": vps_bound, "rails_residual_fs": rails["residual"] * 1e15,
+        "rails_charge_free_fs": rails["even"] * 1e15,
         "vbn_v": vbn, "ring_gain_vbn_ma_v": from_vbn * 1e3,
         "band": band, "vlock_v": vlock, "kvco_ghz_v": kvco / 1e9, "icp": icp, "i_unit_ua": pump["i_unit"] * 1e6,
         "bandwidth_mhz": linear.bandwidth_hz(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2) / 1e6,

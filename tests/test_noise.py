@@ -533,30 +533,39 @@ def test_kick_deck_without_a_run_line_fails(monkeypatch):
 
 
 def test_kick_schedule_tap_and_rails():
-    times, charges, nodes, settle = noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 12})
-    assert times == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12), rel=1e-9, abs=0)
-    assert charges == pytest.approx(1e-16 * (-1.0) ** np.arange(12), rel=1e-9, abs=0) and nodes == ["ph0"] * 12
-    assert np.all(settle == 2)
+    times, charges, settle = noise_bench.kick_schedule(4e-9, PERIOD, 12, 8)
+    assert times[:12] == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12), rel=1e-9, abs=0)
+    assert charges["ph0"][:12] == pytest.approx(1e-16 * (-1.0) ** np.arange(12), rel=1e-9, abs=0)
+    assert np.all(charges["ph0"][12:] == 0) and np.all(settle[:12] == 2)
 
-    # rails read six cycles after each kick, one every seven, a spare cycle after the tap's block
-    times, charges, nodes, settle = noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 20, "xring.vps": 12,
-                                                                             "xring.vns": 12})
-    assert nodes == ["ph0"] * 20 + ["xring.vps"] * 12 + ["xring.vns"] * 12
+    # rail slots read six cycles after each, one every seven, a spare cycle after the tap's block; each slot kicks
+    # both rails, vns alternating and vps in pairs, 1 fC
+    times, charges, settle = noise_bench.kick_schedule(4e-9, PERIOD, 20, 12)
+    assert set(charges) == {"ph0", "xring.vps", "xring.vns"} and times.size == 32
     assert np.all(settle[:20] == 2) and np.all(settle[20:] == 6)
     assert times[20] == pytest.approx(4e-9 + 61 * PERIOD, rel=1e-12, abs=0)
-    assert times[32] == pytest.approx(times[20] + 85 * PERIOD, rel=1e-12, abs=0)
-    assert np.diff(times[20:32]) / PERIOD == pytest.approx(np.full(11, 7 + 1 / 12), rel=1e-9, abs=0)
+    assert np.diff(times[20:]) / PERIOD == pytest.approx(np.full(11, 7 + 1 / 12), rel=1e-9, abs=0)
     assert np.all(np.diff(times) > (settle[:-1] + 1) * PERIOD)
-    assert (times[32:] - times[32]) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
-    assert np.sum(charges[20:32]) == 0 and np.sum(charges[32:]) == 0
-    assert np.abs(charges[:20]) == pytest.approx(np.full(20, 1e-16)) and np.abs(charges[20:]) == pytest.approx(
-        np.full(24, 1e-15))
+    assert (times[20:] - times[20]) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
+    assert np.all(charges["xring.vps"][:20] == 0) and np.all(charges["xring.vns"][:20] == 0)
+    assert charges["xring.vns"][20:24] == pytest.approx(1e-15 * np.array([1, -1, 1, -1]), rel=1e-12)
+    assert charges["xring.vps"][20:24] == pytest.approx(1e-15 * np.array([1, 1, -1, -1]), rel=1e-12)
+    assert np.sum(charges["xring.vps"]) == 0 and np.sum(charges["xring.vns"]) == 0
+    assert np.dot(charges["xring.vps"], charges["xring.vns"]) == 0
     with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_schedule(4e-9, PERIOD, {})
-    with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 20, "xring.vps": 1})
-    with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_schedule(4e-9, PERIOD, {"ph0": 20, "xring.vbn": 12})
+        noise_bench.kick_schedule(4e-9, PERIOD, 1, 12)
+    for bad in (10, 4, 0):
+        with pytest.raises(noise_bench.common.BenchError):
+            noise_bench.kick_schedule(4e-9, PERIOD, 20, bad)
+
+
+def test_rail_codes_orthogonal_and_of_zero_sum():
+    for count in (8, 12, 20):
+        codes = noise_bench.rail_codes(count)
+        assert set(codes) == set(noise_bench.RAIL_NODES)
+        vps, vns = codes["xring.vps"], codes["xring.vns"]
+        assert np.all(np.abs(vps) == 1) and np.all(np.abs(vns) == 1)
+        assert np.sum(vps) == 0 and np.sum(vns) == 0 and np.dot(vps, vns) == 0
 
 
 def slow_train(shifts, kicks, ramps, cycles=120, taps=10):
@@ -568,8 +577,8 @@ def slow_train(shifts, kicks, ramps, cycles=120, taps=10):
 
 
 def test_kick_shifts_read_each_kick_after_its_own_settling():
-    # eight tap kicks settled in half a cycle, then eight rail kicks whose shift builds over five cycles
-    kicks, _, _, settle = noise_bench.kick_schedule(5 * PERIOD, PERIOD, {"ph0": 8, "xring.vns": 8})
+    # eight tap kicks settled in half a cycle, then eight rail slots whose shift builds over five cycles
+    kicks, _, settle = noise_bench.kick_schedule(5 * PERIOD, PERIOD, 8, 8)
     shifts = 1e-13 * np.concatenate((np.sin(2 * math.pi * np.arange(8) / 8 + 0.3), 0.5 + np.cos(np.arange(8))))
     edges = slow_train(shifts, kicks, np.where(settle > 2, 5.0, 0.5))
     found, _ = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
@@ -593,12 +602,159 @@ def test_settling_by_node():
 
 def test_kick_deck_gives_each_kicked_node_its_source(monkeypatch):
     monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
-    kicks, charges = np.array([3e-9, 3.6e-9, 4.2e-9]), np.array([1e-16, -1e-16, 1e-16])
-    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0", "ph0", "xring.vps"])
-    assert "\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002" in text
-    assert "\nIkick_xring_vps 0 xring.vps pwl(0 0 4.2e-09 0 4.2005e-09 0.0002 4.201e-09 0)\n" in text
+    kicks = np.array([3e-9, 3.6e-9, 4.2e-9, 5.6e-9])
+    charges = {"ph0": np.array([1e-16, -1e-16, 0, 0]), "xring.vps": np.array([0, 0, 1e-15, 1e-15]),
+               "xring.vns": np.array([0, 0, 1e-15, -1e-15])}
+    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9])
+    assert "\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002 3.601e-09 0)\n" \
+        in text
+    # the rails kicked in the same slots, each with its own sign
+    assert ("\nIkick_xring_vps 0 xring.vps pwl(0 0 4.2e-09 0 4.2005e-09 0.002 4.201e-09 0 5.6e-09 0 5.6005e-09 0.002 "
+            "5.601e-09 0)\n") in text
+    assert ("\nIkick_xring_vns 0 xring.vns pwl(0 0 4.2e-09 0 4.2005e-09 0.002 4.201e-09 0 5.6e-09 0 5.6005e-09 -0.002 "
+            "5.601e-09 0)\n") in text
     with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0"])
+        noise_bench.kick_deck(None, None, 2, 0.36, kicks, {"ph0": np.array([1e-16, -1e-16])}, 5e-9, [2.4e-9])
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_deck(None, None, 2, 0.36, kicks, {"ph0": np.zeros(4)}, 5e-9, [2.4e-9])
+
+
+# rails kicked in shared slots
+
+Q_MAX = 2e-15
+
+
+def rail_shifts(gammas, phases, charges, common=0.0):
+    """Each slot's shift from every rail's ISF (a function of phase) and its charge, plus a charge-free part."""
+    total = np.zeros(phases.size) + common
+    for node, gamma in gammas.items():
+        total = total - gamma(phases) * charges[node] * PERIOD / (2 * math.pi * Q_MAX)
+    return total
+
+
+def vns_isf(x):
+    return -0.25 + 0.03 * np.cos(2 * math.pi * x) - 0.02 * np.sin(2 * math.pi * x)
+
+
+def vps_isf(x):
+    return 0.004 + 0.002 * np.sin(2 * math.pi * x)
+
+
+def test_two_rails_separated_from_one_kick_train():
+    for slots in (12, 20):
+        codes = noise_bench.rail_codes(slots)
+        charges = {node: 1e-15 * codes[node] for node in noise_bench.RAIL_NODES}
+        phases = (0.13 + np.arange(slots) / slots) % 1.0
+        # a charge-free shift of 115 fs in every slot, the period's ambiguity, reaches neither rail
+        shifts = rail_shifts({"xring.vns": vns_isf, "xring.vps": vps_isf}, phases, charges,
+                             1.15e-13 * (1 + 0.3 * np.cos(2 * math.pi * phases)))
+        found = noise_bench.separate_rails(shifts, phases, charges, PERIOD, Q_MAX)
+        assert found["isf"]["xring.vns"] == pytest.approx([-0.25, 0.03, -0.02], rel=1e-9, abs=1e-12)
+        assert found["isf"]["xring.vps"] == pytest.approx([0.004, 0.0, 0.002], rel=1e-9, abs=1e-12)
+        assert found["even"] == pytest.approx(1.15e-13 * math.sqrt(1 + 0.3 ** 2 / 2), rel=1e-9)
+        assert found["residual"] < 1e-20
+        at = np.arange(16) / 16
+        assert noise_bench.rail_isf_at(found["isf"]["xring.vns"], at) == pytest.approx(vns_isf(at), rel=1e-9)
+        assert noise_bench.rail_isf_at(found["isf"]["xring.vps"], at) == pytest.approx(vps_isf(at), rel=1e-9, abs=1e-12)
+
+        # the same sign convention as a rail kicked alone: a delay after a positive charge is a negative Gamma
+        alone = noise_bench.isf_at(rail_shifts({"xring.vns": vns_isf}, phases, charges), phases, PERIOD,
+                                   charges["xring.vns"], Q_MAX, at)
+        assert alone == pytest.approx(vns_isf(at), rel=0.01)
+
+        # codes swapped, or a charge read at half its size, give another answer
+        swapped = noise_bench.separate_rails(shifts, phases, {"xring.vns": charges["xring.vps"],
+                                                              "xring.vps": charges["xring.vns"]}, PERIOD, Q_MAX)
+        assert swapped["isf"]["xring.vns"][0] == pytest.approx(0.004, rel=1e-9)
+        assert swapped["isf"]["xring.vps"][0] == pytest.approx(-0.25, rel=1e-9)
+        doubled = noise_bench.separate_rails(shifts, phases, {node: 2 * c for node, c in charges.items()}, PERIOD,
+                                             Q_MAX)
+        assert doubled["isf"]["xring.vns"] == pytest.approx(found["isf"]["xring.vns"] / 2, rel=1e-9)
+        flipped = noise_bench.separate_rails(shifts, phases, {"xring.vns": -charges["xring.vns"],
+                                                              "xring.vps": charges["xring.vps"]}, PERIOD, Q_MAX)
+        assert flipped["isf"]["xring.vns"][0] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_two_rails_through_the_schedule_and_the_edge_fit():
+    # the bench's own schedule, edges shifted by a tap ISF and both rails' at once, read back by kick_shifts
+    kicks, charges, settle = noise_bench.kick_schedule(5 * PERIOD, PERIOD, 20, 12)
+    cycles = int((kicks[-1] + 8 * PERIOD) / PERIOD) + 2
+    on_rails = settle > 2
+    # each kick's phase against tap 0's edges as the kicks before it left them
+    total, x, wanted = 0.0, np.zeros(kicks.size), np.zeros(kicks.size)
+    for k, kick in enumerate(kicks):
+        x[k] = ((kick - total) / PERIOD) % 1.0
+        if on_rails[k]:
+            one = {node: charges[node][k:k + 1] for node in noise_bench.RAIL_NODES}
+            wanted[k] = rail_shifts({"xring.vns": vns_isf, "xring.vps": vps_isf}, x[k:k + 1], one)[0]
+        else:
+            wanted[k] = charges["ph0"][k] / 1e-16 * 1e-13 * np.sin(2 * math.pi * x[k])
+        total += wanted[k]
+    edges = train(wanted, kicks, cycles=cycles)
+    shifts, phases = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
+    found = noise_bench.separate_rails(shifts[on_rails], phases[on_rails],
+                                       {node: charges[node][on_rails] for node in noise_bench.RAIL_NODES}, PERIOD, Q_MAX)
+    at = np.arange(16) / 16
+    assert noise_bench.rail_isf_at(found["isf"]["xring.vns"], at) == pytest.approx(vns_isf(at), rel=1e-4)
+    assert noise_bench.rail_isf_at(found["isf"]["xring.vps"], at) == pytest.approx(vps_isf(at), rel=1e-3, abs=1e-6)
+
+
+def test_rail_separation_with_the_fits_floor_and_the_vps_bound():
+    rng = np.random.default_rng(3)
+    codes = noise_bench.rail_codes(20)
+    charges = {node: 1e-15 * codes[node] for node in noise_bench.RAIL_NODES}
+    phases = np.arange(20) / 20
+    clean = rail_shifts({"xring.vns": vns_isf, "xring.vps": lambda x: 0.0 * x}, phases, charges)
+    found = noise_bench.separate_rails(clean + 2e-15 * rng.standard_normal(20), phases, charges, PERIOD, Q_MAX)
+    # the floor of 2 fs a slot is 2 fs / 1 fC x 2 pi q_max / T = 1.26e-4 of Gamma a slot, and a mean over 20 slots
+    floor = 2e-15 / 1e-15 * 2 * math.pi * Q_MAX / PERIOD
+    assert found["residual"] == pytest.approx(2e-15, rel=0.5)
+    assert found["errors"]["xring.vps"][0] == pytest.approx(floor / math.sqrt(20), rel=0.5)
+    bound = noise_bench.rail_isf_bound(found["isf"]["xring.vps"], found["errors"]["xring.vps"])
+    assert abs(found["isf"]["xring.vps"][0]) < bound < 4 * floor / math.sqrt(20) * 2
+    assert noise_bench.rail_isf_bound([0.003, 0.0, 0.004], [0.001, 0.0, 0.0]) == pytest.approx(
+        math.sqrt(0.003 ** 2 + 0.004 ** 2 / 2) + 2 * 0.001, rel=1e-12)
+    for bad in (([0.003, 0.0], [0.001, 0.0]), ([0.003], [-0.001]), ([np.nan], [0.001]), ([0.003, 0, 0], [0.001])):
+        with pytest.raises(MeasureError):
+            noise_bench.rail_isf_bound(*bad)
+
+
+def test_garbled_rail_slots_fail():
+    codes = noise_bench.rail_codes(12)
+    charges = {node: 1e-15 * codes[node] for node in noise_bench.RAIL_NODES}
+    phases = np.arange(12) / 12
+    shifts = rail_shifts({"xring.vns": vns_isf, "xring.vps": vps_isf}, phases, charges)
+    noise_bench.separate_rails(shifts, phases, charges, PERIOD, Q_MAX)
+    same = {node: charges["xring.vns"] for node in noise_bench.RAIL_NODES}
+    holes = dict(charges, **{"xring.vps": np.where(np.arange(12) == 3, 0.0, charges["xring.vps"])})
+    # a rail ISF with a third harmonic, which the model can't hold, leaves the slots off it
+    rough = rail_shifts({"xring.vns": lambda x: -0.25 + 0.1 * np.cos(6 * math.pi * x), "xring.vps": vps_isf}, phases,
+                        charges)
+    for args in ((np.where(np.arange(12) == 5, np.nan, shifts), phases, charges),
+                 (shifts[:-1], phases, charges),
+                 (shifts, phases, same),
+                 (shifts, phases, holes),
+                 (shifts, phases * 0.5, charges),
+                 (rough, phases, charges)):
+        with pytest.raises(MeasureError):
+            noise_bench.separate_rails(*args, PERIOD, Q_MAX)
+    with pytest.raises(MeasureError):
+        noise_bench.separate_rails(shifts, phases, charges, PERIOD, Q_MAX, harmonics=3)
+    with pytest.raises(MeasureError):
+        noise_bench.separate_rails(shifts, phases, charges, 0.0, Q_MAX)
+    with pytest.raises(MeasureError):
+        noise_bench.rail_isf_at([0.1, 0.2], [0.0])
+
+
+def test_larger_terms_picks_each_device_apart():
+    plus = {"tap": {"a": 1.0, "b": 5.0}, "rails": {"c": 2.0}}
+    minus = {"tap": {"a": 3.0, "b": 4.0}, "rails": {"c": 1.0}}
+    assert noise_bench.larger_terms([plus, minus], lambda kind, terms: terms) == {"tap": {"a": 3.0, "b": 5.0},
+                                                                                  "rails": {"c": 2.0}}
+    with pytest.raises(MeasureError):
+        noise_bench.larger_terms([plus, {"tap": {"a": 1.0}, "rails": {"c": 1.0}}], lambda kind, terms: terms)
+    with pytest.raises(MeasureError):
+        noise_bench.larger_terms([], lambda kind, terms: terms)
 
 
 # detector
