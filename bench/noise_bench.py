@@ -982,11 +982,11 @@ def run():
         held_phases = moment_phases(edges[0], [moment for moment, _ in states], period)
         gammas[TAP_NODE] = isf_at(shifts[on_tap], phases[on_tap], period, charges[TAP_NODE][on_tap], q_max,
                                   held_phases)
-        rails = separate_rails(shifts[on_rails], phases[on_rails], {node: charges[node][on_rails] for node in RAIL_NODES},
-                               period, q_max)
+        rail_fit = separate_rails(shifts[on_rails], phases[on_rails],
+                                  {node: charges[node][on_rails] for node in RAIL_NODES}, period, q_max)
         for node in RAIL_NODES:
-            gammas[node] = rail_isf_at(rails["isf"][node], held_phases)
-        vps_bound = rail_isf_bound(rails["isf"]["xring.vps"], rails["errors"]["xring.vps"])
+            gammas[node] = rail_isf_at(rail_fit["isf"][node], held_phases)
+        vps_bound = rail_isf_bound(rail_fit["isf"]["xring.vps"], rail_fit["errors"]["xring.vps"])
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
@@ -1133,9 +1133,9 @@ def run():
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,
         **{f"isf_{rail_name(node)}_{label}": value for node in RAIL_NODES
            for label, value in zip(("rms", "dc"), noise.isf_moments(gammas[node]))},
-        **{f"isf_{rail_name(node)}_err": float(rails["errors"][node][0]) for node in RAIL_NODES},
-        "isf_vps_bound": vps_bound, "rails_residual_fs": rails["residual"] * 1e15,
-        "rails_charge_free_fs": rails["even"] * 1e15,
+        **{f"isf_{rail_name(node)}_err": float(rail_fit["errors"][node][0]) for node in RAIL_NODES},
+        "isf_vps_bound": vps_bound, "rails_residual_fs": rail_fit["residual"] * 1e15,
+        "rails_charge_free_fs": rail_fit["even"] * 1e15,
         "vbn_v": vbn, "ring_gain_vbn_ma_v": from_vbn * 1e3,
         "band": band, "vlock_v": vlock, "kvco_ghz_v": kvco / 1e9, "icp": icp, "i_unit_ua": pump["i_unit"] * 1e6,
         "bandwidth_mhz": linear.bandwidth_hz(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2) / 1e6,
