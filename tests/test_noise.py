@@ -606,8 +606,8 @@ def test_kick_deck_gives_each_kicked_node_its_source(monkeypatch):
     charges = {"ph0": np.array([1e-16, -1e-16, 0, 0]), "xring.vps": np.array([0, 0, 1e-15, 1e-15]),
                "xring.vns": np.array([0, 0, 1e-15, -1e-15])}
     text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9])
-    assert "\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002 3.601e-09 0)\n" \
-        in text
+    assert ("\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002 "
+            "3.601e-09 0)\n") in text
     # the rails kicked in the same slots, each with its own sign
     assert ("\nIkick_xring_vps 0 xring.vps pwl(0 0 4.2e-09 0 4.2005e-09 0.002 4.201e-09 0 5.6e-09 0 5.6005e-09 0.002 "
             "5.601e-09 0)\n") in text
@@ -692,8 +692,8 @@ def test_two_rails_through_the_schedule_and_the_edge_fit():
         total += wanted[k]
     edges = train(wanted, kicks, cycles=cycles)
     shifts, phases = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
-    found = noise_bench.separate_rails(shifts[on_rails], phases[on_rails],
-                                       {node: charges[node][on_rails] for node in noise_bench.RAIL_NODES}, PERIOD, Q_MAX)
+    on = {node: charges[node][on_rails] for node in noise_bench.RAIL_NODES}
+    found = noise_bench.separate_rails(shifts[on_rails], phases[on_rails], on, PERIOD, Q_MAX)
     at = np.arange(16) / 16
     assert noise_bench.rail_isf_at(found["isf"]["xring.vns"], at) == pytest.approx(vns_isf(at), rel=1e-4)
     assert noise_bench.rail_isf_at(found["isf"]["xring.vps"], at) == pytest.approx(vps_isf(at), rel=1e-3, abs=1e-6)
