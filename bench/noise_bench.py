@@ -30,8 +30,9 @@ NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle
 # of 40 to 390 fs. Reading one cycle after each tap kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 %
 # on the same run, so the tap's settling stays at two. With the white noise read at the ISF's harmonics, 12 kicks gave
 # the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and 1.730 ps): twelve phases
-# miss the ISF's steep edges, so 20 stay on the tap. On the rails 12 and 20 kicks of 1 fC gave the rails cell's term
-# as 1.533 and 1.612 ps at tt 25 C wire 1 (vns's source alone 1.429 ps both times), so the rails take 20 too
+# miss the ISF's steep edges, so 20 stay on the tap. On the rails 12 and 20 kicks of 1 fC a rail gave the rails cell's
+# term as 1.533 and 1.612 ps at tt 25 C wire 1 (vns's source alone 1.429 ps both times), all of the difference from
+# vps's ISF at the fit's floor times the large noise into the held vps
 KICKS = 20
 TAP_NODE = "ph0"
 RAIL_NODES = ["xring.vps", "xring.vns"]
@@ -41,8 +42,11 @@ SETTLE_CYCLES = 2
 # the rails share their slots: each rail slot kicks vps and vns at once with the orthogonal signs of rail_codes, and
 # separate_rails parts their shifts, which takes the rails' transient to half that of a rail at a time. Both rails'
 # ISFs are nearly flat over the cycle (the decoupling holds the charge for several cycles), so each is fitted as its
-# mean and first harmonic, which the codes separate exactly for slots of a multiple of four over eight
-RAIL_KICKS = 20
+# mean and first harmonic, which the codes separate exactly for slots of a multiple of four over eight. vps's ISF is
+# weighted as nil and its share bounded apart (rail_isf_bound). So weighted, 12 and 20 slots gave the rails cell's
+# term as 1.4335 and 1.4333 ps at tt 25 C wire 1 (commit 793b03e and cb3ea9c), where vps's fitted ISF moved it from
+# 1.553 to 1.459 ps (0.54 dB), so the rails take 12 slots
+RAIL_KICKS = 12
 RAIL_HARMONICS = 1
 
 # the rails move the frequency until the decoupling capacitor has settled against the sources and the ring's own
@@ -984,9 +988,10 @@ def run():
                                   held_phases)
         rail_fit = separate_rails(shifts[on_rails], phases[on_rails],
                                   {node: charges[node][on_rails] for node in RAIL_NODES}, period, q_max)
-        for node in RAIL_NODES:
-            gammas[node] = rail_isf_at(rail_fit["isf"][node], held_phases)
+        fitted = {node: rail_isf_at(rail_fit["isf"][node], held_phases) for node in RAIL_NODES}
         vps_bound = rail_isf_bound(rail_fit["isf"]["xring.vps"], rail_fit["errors"]["xring.vps"])
+        gammas["xring.vns"] = fitted["xring.vns"]
+        gammas["xring.vps"] = np.zeros(len(states))
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
@@ -1080,14 +1085,15 @@ def run():
     total = sum(sources.values())
     high_pass = noise.high_pass(f, loop)
 
-    # vps's ISF near the fit's floor: its share bounded by a flat ISF of rail_isf_bound with the sign that gives each
-    # device the more, and nil for comparison
+    # vps's ISF sits at the fit's floor, so the figures above weight vps by nil, and its share is bounded apart: a
+    # flat ISF of rail_isf_bound with the sign that gives each device the more. The fitted ISF, for comparison
     def free(kind, terms):
         return (ISF_NODES if kind == "tap" else 1) * rail_phase_noise(f, f_sweep, terms, q_max)
 
     try:
         flat = {sign: ring_shares(dict(gammas, **{"xring.vps": np.full(len(states), sign * vps_bound)}), f_sweep, low,
-                                  upper) for sign in (1.0, -1.0, 0.0)}
+                                  upper) for sign in (1.0, -1.0)}
+        flat["fitted"] = ring_shares(dict(gammas, **{"xring.vps": fitted["xring.vps"]}), f_sweep, low, upper)
         bounded = larger_terms([flat[1.0], flat[-1.0]],
                                lambda kind, terms: noise.jitter(f, free(kind, terms) * high_pass, TARGET))
     except measure.MeasureError as error:
@@ -1104,13 +1110,14 @@ def run():
     result["jitter_bias_rails_ps"] = noise.jitter(f, sources["bias"] + sources["rails"], TARGET) * 1e12
     result["jitter_vps_bound_ps"] = noise.jitter(f, sum(bound_sources.values()), TARGET) * 1e12
     result["jitter_rails_vps_bound_ps"] = noise.jitter(f, bound_sources["rails"], TARGET) * 1e12
-    result["jitter_rails_vps_nil_ps"] = noise.jitter(
-        f, sum(free("rails", terms) for terms in flat[0.0]["rails"].values()) * high_pass, TARGET) * 1e12
+    result["jitter_ring_vps_bound_ps"] = noise.jitter(f, bound_sources["ring"], TARGET) * 1e12
+    result["jitter_rails_vps_fitted_ps"] = noise.jitter(
+        f, sum(free("rails", terms) for terms in flat["fitted"]["rails"].values()) * high_pass, TARGET) * 1e12
     result["jitter_ring_tap_alone_ps"] = noise.jitter(f, tap_alone * high_pass, TARGET) * 1e12
     result["jitter_ring_nodes_alone_ps"] = noise.jitter(f, nodes_alone * high_pass, TARGET) * 1e12
     result["rails_settling_change"] = settling_change
     try:
-        result["vns_gain_ratio"] = rail_gain_ratio(gammas["xring.vns"], q_max, kvco, math.sqrt(float(gain[0])))
+        result["vns_gain_ratio"] = rail_gain_ratio(fitted["xring.vns"], q_max, kvco, math.sqrt(float(gain[0])))
     except measure.MeasureError as error:
         raise common.BenchError(f"noise: {error}") from None
     result["isf_reused"] = int(reused)
@@ -1132,7 +1139,7 @@ def run():
     result.update({
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,
         **{f"isf_{rail_name(node)}_{label}": value for node in RAIL_NODES
-           for label, value in zip(("rms", "dc"), noise.isf_moments(gammas[node]))},
+           for label, value in zip(("rms", "dc"), noise.isf_moments(fitted.get(node, gammas[node])))},
         **{f"isf_{rail_name(node)}_err": float(rail_fit["errors"][node][0]) for node in RAIL_NODES},
         "isf_vps_bound": vps_bound, "rails_residual_fs": rail_fit["residual"] * 1e15,
         "rails_charge_free_fs": rail_fit["even"] * 1e15,

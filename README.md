@@ -175,7 +175,7 @@ datasheet's plots at tt.
 | mux | mux and divider driven by twenty phases through plain-device inverters from a supply ramped up under reset: the netlist check that a rotation by one phase maps the mux onto itself, then each jump size -1 to +3 once in one chain at 5.0 and 2.5 GHz and the decoder case at N = 12, the pointer 1.0 ns after fb, every source smooth and the step limit a whole fraction of T/20 (3.33 ps at 5.0 GHz, 5 ps at 2.5 GHz) (`make mux-full`: every jump from every phase with the arrival swept, in 21 decks four at a time) | bad_jumps, register_ps, enable_ps, enable_slack_ps, rotation_ok, step_ps_* |
 | div | divider alone at rising clock rates against the loaded ring's top frequency | margin |
 | startup | bias, ring, phases, mux and divider from power-up with no initial condition on any flop | fb_ok |
-| noise | the loaded ring at the band and control voltage of 5.0 GHz, charge kicks in one transient for the impulse sensitivity (20 of 0.1 fC on ph0, each read two cycles after it, then 20 slots of 1 fC that kick both rails, vps and vns, at once with orthogonal sign codes, each read six cycles after it, each rail's ISF fitted to its mean and first harmonic through its code), .noise of the ring held at 16 points of its cycle with ph0 and both rails held (into each holder and into each pair's difference, 1 kHz to 1 GHz for flicker and the white floor and the ring's frequency f0 to 4 f0 for the white noise at the ISF's harmonics), each device weighted over the three nodes at once, the bias cell referred to vctrl through vbn alone, and the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, ring figure of merit, jitter by source (ring stages, rails cell, bias chain, pump, detector, R1), the five largest rails terms and eight largest bias terms, phase noise of ring, rails and bias at 1 and 10 MHz, ring power, the rails' ISF with vps's bound and the jitter with vps at that bound, the ring current's gain from vbn, white term by harmonic (white_h0 to white_h4, white_above_h4) and against the 1 GHz floor |
+| noise | the loaded ring at the band and control voltage of 5.0 GHz, charge kicks in one transient for the impulse sensitivity (20 of 0.1 fC on ph0, each read two cycles after it, then 12 slots of 1 fC that kick both rails, vps and vns, at once with orthogonal sign codes, each read six cycles after it, each rail's ISF fitted to its mean and first harmonic through its code, vps's weighted as nil at the fit's floor and its share bounded apart), .noise of the ring held at 16 points of its cycle with ph0 and both rails held (into each holder and into each pair's difference, 1 kHz to 1 GHz for flicker and the white floor and the ring's frequency f0 to 4 f0 for the white noise at the ISF's harmonics), each device weighted over the three nodes at once, the bias cell referred to vctrl through vbn alone, and the pump and the detector's output stages in the reset pulse, integrated over 10 kHz to 100 MHz through the calibrated loop model (`loopmodel/noise.py`); an estimate, since ngspice has no periodic noise analysis. The flops' edge timing noise, the reset path, the reference and the divider are left out | jitter_ps, ring figure of merit, jitter by source (ring stages, rails cell, bias chain, pump, detector, R1), the five largest rails terms and eight largest bias terms, phase noise of ring, rails and bias at 1 and 10 MHz, ring power, the rails' ISF with vps's bound and the jitter with vps at that bound, the ring current's gain from vbn, white term by harmonic (white_h0 to white_h4, white_above_h4) and against the 1 GHz floor |
 | steps | bias, ring, the twenty interpolators and the mux's input load at the band and control voltage of 5.0 GHz, 1 ps steps: the seed-free run, then 20 seeds of delvtrand at 15 mV a finger (15 mV / sqrt(m) on an instance of m fingers) on every transistor, each retuned to 5.0 GHz from the seed-free state; the twenty rising steps in index order, signed. step_err_ps prints only when every seed gives its twenty steps | step_err_ps, systematic_err_ps, even_odd_err_ps, passing_err_ps, random_sigma_ps, seeds_failed |
 | spur | detector, pump, filter and bias at the lock point of 5.0 GHz with the calibrated code, ref and fb through plain-device drivers at the offset where the pump's net charge a cycle is zero (leakage included, with one more step on the free filter's own charge where it is over 0.1 ps of pump current), vctrl's 250 MHz component on the free filter with the ring's gain measured at the point, at -40 and 125 C | ref_spur_dbc, ripple, static offset, kvco |
 | pump | detector, pump, filter and bias, ref and fb through plain-device drivers: UP alone and DN alone held by single edges while vctrl and the zero node step over the window, one run at code 14 and one at 56, then fb swept from 20 ps early to 20 ps late at code 32 | dummy_track_mv mismatch_pct unit_ua switch_on_ps reset_ps reset_ps_max reset_cover_ps updn_skew_ps complement_skew_ps dead_zone_ok sign_ok |
