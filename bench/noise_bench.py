@@ -16,28 +16,48 @@ RATIO = 20
 TARGET = RATIO * REF_HZ
 PHASES = 10
 NOTE = ("note: random jitter is an estimate from .noise at the ring's held cycle points, the bias chain, the pump and "
-        "the detector's output stages at their operating points, the impulse sensitivity from charge kicks and R1's "
-        "thermal noise, through the calibrated loop model; the flops' edge timing, the reference and the divider are "
-        "left out; ngspice's transient is noiseless")
+        "the detector's output stages at their operating points, the impulse sensitivity from charge kicks on a tap "
+        "and on the rails and R1's thermal noise, through the calibrated loop model; the flops' edge timing, the "
+        "reference and the divider are left out; ngspice's transient is noiseless")
 
-# kicks: KICKS on each kicked node in turn, one every KICK_SPACING cycles, read SETTLE_CYCLES after it, their charge
-# alternating in sign. Only the taps' noise is weighted so far, so the list holds ph0 alone. The quiet cycles before
-# the kicks start at 4 ns: at ss 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9 and 3.1 ns
-# after the supply ramp, which the fit's quadratic drift can't follow, so with a start at 2 ns the kicks' shifts took
-# the drift up and the ISF's rms read 0.73 instead of 0.18 (noise bench by hand). By hand at tt wire 1 with kicks of
-# one sign, 0.2 fC gave 1.97 times the rms shift of 0.1 fC (1.8 to 2.4 times by phase): a second-order delay of about
-# +27 fs at 0.1 fC against shifts of 40 to 390 fs. Reading one cycle after each kick instead of two moved the ISF's
-# rms 1.7 % and its mean 4.4 % on the same run, so the settling stays at two. With the white noise read at the ISF's
-# harmonics, 12 kicks gave the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and
-# 1.730 ps): twelve phases miss the ISF's steep edges, so 20 stay
+# kicks: KICKS on the tap and RAIL_KICKS on each rail in turn, each read SETTLE_CYCLES of its node after it and the
+# next one a cycle later, their charge alternating in sign. The quiet cycles before the kicks start at 6 ns: at ss
+# 125 C wire 1 the period still fell from 203.8 to 199.6 ps between 1.9 and 3.1 ns after the supply ramp, which the
+# fit's quadratic drift can't follow, so with a start at 2 ns the kicks' shifts took the drift up and the ISF's rms
+# read 0.73 instead of 0.18 (noise bench by hand), and on the shared rails at ss -40 C wire 1 the period between 4
+# and 5 ns still wandered by 0.57 ps rms about a mean 0.4 ps long. By hand at tt wire 1 with kicks of one sign, 0.2 fC gave 1.97 times
+# the rms shift of 0.1 fC (1.8 to 2.4 times by phase): a second-order delay of about +27 fs at 0.1 fC against shifts
+# of 40 to 390 fs. Reading one cycle after each tap kick instead of two moved the ISF's rms 1.7 % and its mean 4.4 %
+# on the same run, so the tap's settling stays at two. With the white noise read at the ISF's harmonics, 12 kicks gave
+# the ring -85.70 dBc/Hz at 1 MHz and 20 kicks -85.38 dBc/Hz at tt 25 C wire 1 (1.667 and 1.730 ps): twelve phases
+# miss the ISF's steep edges, so 20 stay on the tap. On the rails 12 and 20 kicks of 1 fC a rail gave the rails cell's
+# term as 1.533 and 1.612 ps at tt 25 C wire 1 (vns's source alone 1.429 ps both times), all of the difference from
+# vps's ISF at the fit's floor times the large noise into the held vps
 KICKS = 20
-KICKED_NODES = ["ph0"]
 TAP_NODE = "ph0"
-KICK_SPACING = 3
+RAIL_NODES = ["xring.vps", "xring.vns"]
+KICKED_NODES = [TAP_NODE] + RAIL_NODES
 SETTLE_CYCLES = 2
+
+# the rails share their slots: each rail slot kicks vps and vns at once with the orthogonal signs of rail_codes, and
+# separate_rails parts their shifts, which takes the rails' transient to half that of a rail at a time. Both rails'
+# ISFs are nearly flat over the cycle (the decoupling holds the charge for several cycles), so each is fitted as its
+# mean and first harmonic, which the codes separate exactly for slots of a multiple of four over eight. vps's ISF is
+# weighted as nil and its share bounded apart (rail_isf_bound). So weighted, 12 and 20 slots gave the rails cell's
+# term as 1.4335 and 1.4333 ps at tt 25 C wire 1 (commit 793b03e and cb3ea9c), where vps's fitted ISF moved it from
+# 1.553 to 1.459 ps (0.54 dB), so the rails take 12 slots
+RAIL_KICKS = 12
+RAIL_HARMONICS = 1
+
+# the rails move the frequency until the decoupling capacitor has settled against the sources and the ring's own
+# load, several cycles, so a rail kick is read six cycles after it. The fit reads each kick's shift to about 2 fs
+# (the shifts of vps's kicks at tt 25 C wire 1 with 0.1 fC, which the common-mode loop all but cancels), so the
+# rails take ten times the tap's charge: 1 fC moves a rail by under 1 mV
+RAIL_SETTLE_CYCLES = 6
 KICK_CHARGE = 0.1e-15
+RAIL_KICK_CHARGE = 1e-15
 KICK_WIDTH = 1e-12
-QUIET_START = 4e-9
+QUIET_START = 6e-9
 QUIET_CYCLES = 4
 STEP = 1e-12
 
@@ -51,6 +71,9 @@ HELD_POINTS = 16
 NOISE_SWEEP = "dec 2 1e3 1e9"
 FIT_TOP = 100e6
 HARMONICS = 4
+
+# the secant that checks the ring current's .ac gain from vbn
+VBN_STEP = 1e-3
 ISF_NODES = PHASES
 BENCH_DEVICES = {"npump_diode"}
 HELD_NODES = re.compile(r"(?i)^xring\.\S+$")
@@ -63,19 +86,24 @@ FLOP_SET = "setn"
 def kick_shifts(edges, kicks, period, settle=SETTLE_CYCLES):
     """Edge delay (s) caused by each kick and the kick's phase in the cycle of tap 0 (0 to 1).
 
-    edges holds the rising edges of each tap from a quiet stretch before the first kick on; period is a first guess.
-    Every edge but those within the settling after a kick is fitted at once as tap offset + n T + n^2 D + the shifts
-    of the kicks before it, so the undisturbed period T and its slow drift D come from the same run. The kicks'
-    charge must alternate in sign: a mean shift of one sign in every kick reads the same as a longer period."""
+    edges holds the rising edges of each tap from a quiet stretch before the first kick on; period is a first guess;
+    settle is the settling in cycles, one for every kick or one for each. Every edge but those within the settling
+    after a kick is fitted at once as tap offset + n T + n^2 D + the shifts of the kicks before it, so the undisturbed
+    period T and its slow drift D come from the same run. The kicks' charge must alternate in sign: a mean shift of
+    one sign in every kick reads the same as a longer period."""
     edges = [np.asarray(tap, float) for tap in edges]
     kicks = np.asarray(kicks, float)
-    if len(edges) < 1 or kicks.size < 2 or not period > 0:
+    settle = np.asarray(settle, float)
+    if len(edges) < 1 or kicks.ndim != 1 or kicks.size < 2 or not period > 0:
         raise measure.MeasureError("kick shifts need edge lists, two kicks or more and a period")
-    if np.any(np.diff(kicks) <= (settle + 1) * period):
+    if settle.shape not in ((), kicks.shape) or not np.all(settle > 0):
+        raise measure.MeasureError("every kick needs a positive settling, one for all or one for each")
+    settle = np.broadcast_to(settle, kicks.shape)
+    if np.any(np.diff(kicks) <= (settle[:-1] + 1) * period):
         raise measure.MeasureError("kicks are closer together than their settling and a cycle")
     rows, times = [], []
     for tap, tap_edges in enumerate(edges):
-        if tap_edges.size < 2 or tap_edges[0] >= kicks[0] or tap_edges[-1] <= kicks[-1] + settle * period:
+        if tap_edges.size < 2 or tap_edges[0] >= kicks[0] or tap_edges[-1] <= kicks[-1] + settle[-1] * period:
             raise measure.MeasureError(f"tap {tap} has no edges before the first kick or after the last")
         cycles = np.rint((tap_edges - tap_edges[0]) / period)
         for n, t in zip(cycles, tap_edges):
@@ -94,9 +122,12 @@ def kick_shifts(edges, kicks, period, settle=SETTLE_CYCLES):
     fitted = solution[len(edges)]
     if abs(fitted / period - 1) > 0.05:
         raise measure.MeasureError(f"the fitted period {fitted * 1e12:.2f} ps is far from {period * 1e12:.2f} ps")
+    # a ring still settling in the quiet stretch (ss -40 C wire 1, 0.39 ps) left edges far off a train whose kicks
+    # move it by tens of femtoseconds, well inside a hundredth of the period
     residual = np.max(np.abs(design @ solution - times))
-    if residual > 0.01 * period:
-        raise measure.MeasureError(f"edges stray {residual * 1e12:.2f} ps from the fitted train: not settled")
+    shifts = solution[len(edges) + 2:]
+    if residual > 0.01 * period or residual > max(0.25 * np.sqrt(np.mean(shifts ** 2)), 1e-15):
+        raise measure.MeasureError(f"edges stray {residual * 1e15:.1f} fs from the fitted train: not settled")
     tap0 = edges[0]
     phases = []
     for kick in kicks:
@@ -260,14 +291,76 @@ def harmonic_white(gamma, floor, harmonics):
         raise measure.MeasureError("a harmonic spectrum is missing or not finite")
     if np.any(harmonics < 0) or np.any(floor < 0):
         raise measure.MeasureError("a noise spectrum can't be negative")
-    points = gamma.size
+    return product_white(gamma[:, None] * np.sqrt(np.column_stack((floor, harmonics))))
+
+
+def product_white(products):
+    """harmonic_white from the signed products themselves (points x harmonics + 1): column 0 is Gamma sqrt(S) at
+    the floor, column n at n f0, the last column held above the last harmonic."""
+    products = np.asarray(products, float)
+    if products.ndim != 2 or products.shape[1] < 2 or not np.all(np.isfinite(products)):
+        raise measure.MeasureError("a product over the held points is missing or not finite")
+    points = products.shape[0]
     terms = np.zeros(points // 2 + 1)
     for n in range(terms.size):
-        spectrum = floor if n == 0 else harmonics[:, min(n, harmonics.shape[1]) - 1]
-        coefficient = np.fft.rfft(gamma * np.sqrt(spectrum))[n] / points
+        coefficient = np.fft.rfft(products[:, min(n, products.shape[1] - 1)])[n] / points
         weight = 1.0 if n == 0 or 2 * n == points else 2.0
         terms[n] = weight * abs(coefficient) ** 2
     return terms
+
+
+def weighted_noise(gammas, powers, differences):
+    """One device's noise into the held nodes, each node's share weighted by that node's ISF, at every held point
+    and frequency (arrays of points x frequencies). powers[node] is the device's noise into the node's holder alone
+    and differences[(a, b)] that into the difference of two holders' currents, so (S_a + S_b - D_ab) / 2 is the
+    pair's cross spectrum Re(h_a h_b*) S. The result is the signed amplitude along the node that takes most of the
+    device's noise (its sign held over the cycle, as for a single node) and the weighted power left over, which is
+    nil when the device's currents into the nodes are fully correlated, as for a channel between a tap and a rail."""
+    nodes = list(gammas)
+    if set(powers) != set(nodes) or len(nodes) < 1:
+        raise measure.MeasureError("the device needs its noise into every held node with an ISF")
+    shape = np.shape(powers[nodes[0]])
+    if len(shape) != 2 or any(np.shape(value) != shape for value in [*powers.values(), *differences.values()]):
+        raise measure.MeasureError("the device's noise into each node must come at the same points and frequencies")
+    cross = {}
+    for a in nodes:
+        cross[a, a] = np.asarray(powers[a], float)
+        for b in nodes[nodes.index(a) + 1:]:
+            key = (a, b) if (a, b) in differences else (b, a)
+            if key not in differences:
+                raise measure.MeasureError(f"no noise into the difference of {a} and {b}")
+            cross[a, b] = cross[b, a] = (cross[a, a] + np.asarray(powers[b], float)
+                                         - np.asarray(differences[key], float)) / 2
+    if any(np.shape(gammas[node]) != shape[:1] for node in nodes):
+        raise measure.MeasureError("one ISF sample for each held point")
+    reference = max(nodes, key=lambda node: float(np.sum(cross[node, node])))
+    weight = {node: np.asarray(gammas[node], float)[:, None] for node in nodes}
+    total = sum(weight[a] * weight[b] * cross[a, b] for a in nodes for b in nodes)
+    along = sum(weight[node] * cross[node, reference] for node in nodes)
+    scale = np.sqrt(cross[reference, reference])
+    amplitude = np.divide(along, scale, out=np.zeros(shape), where=scale > 0)
+    return amplitude, np.maximum(total - amplitude ** 2, 0.0)
+
+
+def coherent_terms(f, amplitude, remainder, upper, upper_remainder):
+    """White term by harmonic and flicker term at each f of one device from weighted_noise over the low sweep
+    (amplitude, remainder) and at f0 to HARMONICS f0 (upper, upper_remainder). The amplitude's square is fitted as
+    a + b / f, and its sign below FIT_TOP is carried into sqrt(a) and sqrt(b), so harmonic n takes the product's
+    n-th Fourier coefficient as in harmonic_white. The remainder, whose sign over the cycle is not known, adds its
+    mean floor to the white term and its flicker through the mean of sqrt(b), the most it can give."""
+    f = np.asarray(f, float)
+    amplitude, upper = np.asarray(amplitude, float), np.asarray(upper, float)
+    if amplitude.ndim != 2 or amplitude.shape[1] != f.size or upper.ndim != 2 or upper.shape[0] != amplitude.shape[0]:
+        raise measure.MeasureError("one low sweep and one harmonic amplitude for each held point")
+    if np.shape(remainder) != amplitude.shape or np.shape(upper_remainder) != upper.shape:
+        raise measure.MeasureError("the remainders must come with their amplitudes")
+    floor, flicker = flicker_fit(f, amplitude ** 2)
+    sign = np.where(np.sum(amplitude[:, f <= FIT_TOP], axis=1) < 0, -1.0, 1.0)
+    white = product_white(np.column_stack((sign * np.sqrt(floor), upper)))
+    flicker_term = np.mean(sign * np.sqrt(flicker)) ** 2 / f
+    left_floor, left_flicker = flicker_fit(f, remainder)
+    white[0] += max(float(np.mean(left_floor)), float(np.mean(np.asarray(upper_remainder, float)[:, 0])))
+    return white, flicker_term + np.mean(np.sqrt(left_flicker)) ** 2 / f
 
 
 def ring_terms(gamma, f, spectra, harmonics):
@@ -288,6 +381,79 @@ def ring_terms(gamma, f, spectra, harmonics):
         white_terms = white_terms + harmonic_white(gamma, floor, harmonic)
         flicker_term = flicker_term + np.mean(gamma * np.sqrt(flicker)) ** 2 / f
     return white_terms, flicker_term
+
+
+def node_terms(gamma, f, spectra, harmonics):
+    """ring_terms of one held node, summed ("total") and by device ("devices"), from each device's spectra at the
+    held points by name."""
+    if set(spectra) != set(harmonics) or not spectra:
+        raise measure.MeasureError("each device needs its low-frequency and its harmonic spectrum")
+    devices = {name: ring_terms(gamma, f, [np.array(spectra[name])], [np.array(harmonics[name])])
+               for name in sorted(spectra)}
+    white = sum(terms for terms, _ in devices.values())
+    flicker = sum(term for _, term in devices.values())
+    return {"total": (white, flicker), "devices": devices}
+
+
+def ring_shares(gammas, f, low, upper, share=1e-3):
+    """coherent_terms of every device of the ring by name, as "tap" (a device with its own noise into ph0, counted
+    for each of the ten taps) or "rails" (a device of the rails cell, xring.xrails, counted once). low[held][name]
+    and upper[held][name] hold a device's spectra at each held point into each held node and each pair's
+    difference. A tap device is one whose noise into ph0 is share or more of its noise into every held node; the
+    other stages' devices are the taps' own devices at other phases, so their noise into the rails is left to the
+    ten taps' count."""
+    devices = sorted(low[TAP_NODE])
+    if any(set(low[held]) != set(devices) or set(upper[held]) != set(devices) for held in low):
+        raise measure.MeasureError("every held node's noise plots must name the same devices")
+    if set(low) != set(KICKED_NODES + held_pairs()):
+        raise measure.MeasureError("a held node's or pair's noise plots are missing")
+    result = {"tap": {}, "rails": {}}
+    for name in devices:
+        alone = {node: np.sum(low[node][name]) for node in KICKED_NODES}
+        if name.startswith("xring.xrails."):
+            kind = "rails"
+        elif alone[TAP_NODE] >= share * sum(alone.values()) and alone[TAP_NODE] > 0:
+            kind = "tap"
+        else:
+            continue
+        parts = []
+        for spectra in (low, upper):
+            powers = {node: np.array(spectra[node][name]) for node in KICKED_NODES}
+            differences = {pair: np.array(spectra[pair][name]) for pair in held_pairs()}
+            parts += weighted_noise(gammas, powers, differences)
+        result[kind][name] = coherent_terms(f, *parts)
+    if not result["tap"] or not result["rails"]:
+        raise measure.MeasureError("no device of the taps or of the rails cell in the held decks' noise")
+    return result
+
+
+def larger_terms(candidates, size):
+    """Each device's terms from whichever of the candidate ring_shares gives it the larger size(kind, terms), such
+    as its jitter: the bound over a rail ISF whose sign is not known."""
+    if not candidates or any(set(c) != set(candidates[0]) or any(set(c[kind]) != set(candidates[0][kind])
+                                                                 for kind in c) for c in candidates):
+        raise measure.MeasureError("the candidates must hold the same kinds and devices")
+    return {kind: {name: max((c[kind][name] for c in candidates), key=lambda terms: size(kind, terms))
+                   for name in candidates[0][kind]} for kind in candidates[0]}
+
+
+def rail_gain_ratio(gamma, q_max, kvco, current_gain):
+    """The ring's frequency per ampere into a rail from that rail's ISF, |mean(Gamma)| / (2 pi q_max), over that of
+    the ring current from vctrl, kvco / |dI / dvctrl|. The two see the same current by different paths, so a ratio
+    far from one shows a rail's ISF or the ring current's gain read wrong."""
+    gamma = np.asarray(gamma, float)
+    if gamma.ndim != 1 or gamma.size < 1 or not np.all(np.isfinite(gamma)):
+        raise measure.MeasureError("the rail's ISF is missing or not finite")
+    if not (q_max > 0 and kvco > 0 and abs(current_gain) > 0):
+        raise measure.MeasureError("the rail gain needs a positive q_max, kvco and current gain")
+    return float(abs(np.mean(gamma)) / (2 * math.pi * q_max) / (kvco / abs(current_gain)))
+
+
+def rail_phase_noise(f, f_sweep, terms, q_max):
+    """Free-running L(f) of one rail's weighted noise (white terms by harmonic and flicker on f_sweep, from
+    ring_terms): one node, where the taps count ten."""
+    white, flicker = terms
+    return noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, float(np.sum(white)), noise.resample(f_sweep, flicker, f))
 
 
 def floor_white(gamma, f, spectra, at):
@@ -318,9 +484,17 @@ def tap_levels(values):
         raise measure.MeasureError(f"saved state has no tap voltage {missing}") from None
 
 
+def rail_levels(values):
+    try:
+        return [values[node] for node in RAIL_NODES]
+    except KeyError as missing:
+        raise measure.MeasureError(f"saved state has no rail voltage {missing}") from None
+
+
 def nodesets(values):
-    """.nodeset lines for the held deck's own nodes inside the ring."""
-    lines = [f".nodeset v({name})={value:.6g}" for name, value in values.items() if HELD_NODES.match(name)]
+    """.nodeset lines for the held deck's own nodes inside the ring that no source holds."""
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in values.items()
+             if HELD_NODES.match(name) and name not in RAIL_NODES]
     if not lines:
         raise measure.MeasureError("saved state holds no node of the ring")
     return lines
@@ -334,32 +508,155 @@ def ring_cells(run_folder):
     return netlist, kit
 
 
-def kick_schedule(first, period, count=KICKS, nodes=KICKED_NODES):
-    """Times, charges and nodes of the kicks: count on each node in turn, one every KICK_SPACING cycles, each 1 /
-    count of a cycle later in phase than the one before, their charge alternating in sign."""
-    if count < 2 or not nodes:
-        raise common.BenchError("the kicks need two or more a node and a node to kick")
-    index = np.arange(count * len(nodes))
-    times = first + period * (KICK_SPACING * index + (index % count) / count)
-    return times, KICK_CHARGE * (-1.0) ** index, [nodes[i // count] for i in index]
+def settling(node):
+    """Cycles a kick on the node is read after: a tap's or a rail's."""
+    if node in RAIL_NODES:
+        return RAIL_SETTLE_CYCLES
+    if re.fullmatch(r"ph\d", node):
+        return SETTLE_CYCLES
+    raise common.BenchError(f"{node} is neither a tap nor a rail: no settling for its kicks")
 
 
-def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nodes=None):
-    """The ring bench's deck at one setting, with charge kicks on their nodes (every one on the first kicked node
-    unless nodes are given), the jitter time step, the ring on its own supply, and its state saved at each held
-    moment."""
+def rail_codes(count):
+    """Sign of each rail's charge in each of count rail slots: vns alternates (+ - + -) and vps goes in pairs
+    (+ + - -), two Walsh codes, orthogonal over every four slots and each of zero sum, so a shift of the same sign
+    in every slot (the fit's ambiguity with the period) reaches neither rail."""
+    if count < 8 or count % 4:
+        raise common.BenchError(f"{count} rail slots: the rails' codes need a multiple of four, eight or more")
+    index = np.arange(count)
+    return {"xring.vns": (-1.0) ** index, "xring.vps": (-1.0) ** (index // 2)}
+
+
+def kick_schedule(first, period, tap_count, rail_count):
+    """Times, charges and settling (cycles) of the kick slots: tap_count kicks on the tap, one every SETTLE_CYCLES
+    + 1 cycles, their charge alternating in sign, then after a spare cycle rail_count slots, one every
+    RAIL_SETTLE_CYCLES + 1 cycles, each kicking both rails at once with the signs of rail_codes. Each slot is 1 /
+    count of a cycle later in phase than the one before. charges holds each kicked node's charge in every slot, nil
+    where the slot does not kick it."""
+    if tap_count < 2:
+        raise common.BenchError("the kicks need two kicks or more on the tap")
+    codes = rail_codes(rail_count)
+    times, settle = [], []
+    for count, cycles, start in ((tap_count, SETTLE_CYCLES, first),
+                                 (rail_count, RAIL_SETTLE_CYCLES, first + period * ((SETTLE_CYCLES + 1) * tap_count
+                                                                                     + 1))):
+        index = np.arange(count)
+        times.extend(start + period * ((cycles + 1) * index + index / count))
+        settle += [cycles] * count
+    charges = {TAP_NODE: np.concatenate((KICK_CHARGE * (-1.0) ** np.arange(tap_count), np.zeros(rail_count)))}
+    for node in RAIL_NODES:
+        charges[node] = np.concatenate((np.zeros(tap_count), RAIL_KICK_CHARGE * codes[node]))
+    return np.array(times), charges, np.array(settle, float)
+
+
+def rail_basis(phases, harmonics):
+    """1, cos and sin of 2 pi h x for h = 1 to harmonics, at each phase x (0 to 1), as columns."""
+    x = 2 * math.pi * np.asarray(phases, float)[:, None]
+    h = np.arange(1, harmonics + 1)[None, :]
+    return np.column_stack((np.ones(x.shape[0]), np.cos(h * x), np.sin(h * x)))
+
+
+def separate_rails(shifts, phases, charges, period, q_max, harmonics=RAIL_HARMONICS):
+    """Each rail's ISF from slots that kick all the rails at once with orthogonal codes: every slot's shift is fitted
+    as the sum over the rails of charge x k(x), with k a Fourier series to harmonic harmonics of the slot's phase x,
+    plus a charge-free part of the same order (the fit's ambiguity with the period, a second-order delay). Below a
+    quarter of the slots' count the codes' columns are orthogonal, so this is each rail's correlation with its code.
+    Gamma = -2 pi k q_max / T. Returns the ISF's Fourier coefficients by rail (mean, cosines, sines), their standard
+    errors from the residual, the residual's rms (s) and the charge-free part's rms (s)."""
+    shifts, phases = np.asarray(shifts, float), np.asarray(phases, float)
+    nodes = list(charges)
+    slots = shifts.size
+    columns = 2 * harmonics + 1
+    if (shifts.ndim != 1 or phases.shape != shifts.shape or not nodes or slots < 8 or harmonics < 0
+            or not (period > 0 and q_max > 0)):
+        raise measure.MeasureError("the rails' separation needs eight slots or more, a phase for each and a period")
+    if not (np.all(np.isfinite(shifts)) and np.all(np.isfinite(phases))):
+        raise measure.MeasureError("a rail slot's shift or phase is not finite")
+    if any(np.shape(charges[node]) != shifts.shape or np.any(np.asarray(charges[node]) == 0) for node in nodes):
+        raise measure.MeasureError("every rail needs a charge in every slot")
+    x = np.sort(phases % 1.0)
+    if np.max(np.diff(np.concatenate((x, [x[0] + 1])))) > 0.2:
+        raise measure.MeasureError("the rail slots leave a gap of over a fifth of the cycle")
+    if 4 * harmonics >= slots or (len(nodes) + 1) * columns >= slots:
+        raise measure.MeasureError(f"{slots} rail slots can't separate {len(nodes)} rails to harmonic {harmonics}")
+    basis = rail_basis(phases, harmonics)
+    blocks = [np.asarray(charges[node], float)[:, None] * basis for node in nodes] + [basis]
+    design = np.column_stack(blocks)
+
+    # a rail's columns against every other's: codes that don't separate leave one rail's ISF in another's
+    norms = np.linalg.norm(design, axis=0)
+    unit = design / norms
+    overlap = np.abs(unit.T @ unit)
+    for a in range(len(nodes) + 1):
+        for b in range(a + 1, len(nodes) + 1):
+            if np.max(overlap[a * columns:(a + 1) * columns, b * columns:(b + 1) * columns]) > 0.2:
+                raise measure.MeasureError("the rails' codes don't separate: their columns overlap")
+    # on columns of unit length, since the charges' columns are some 1e-15 of the charge-free part's
+    solution, *_ = np.linalg.lstsq(unit, shifts, rcond=None)
+    solution = solution / norms
+    residual = shifts - design @ solution
+    freedom = slots - design.shape[1]
+    sigma = float(np.sqrt(np.sum(residual ** 2) / freedom))
+    covariance = sigma ** 2 * np.linalg.inv(unit.T @ unit) / np.outer(norms, norms)
+    scale = -2 * math.pi * q_max / period
+    result = {"isf": {}, "errors": {}, "residual": float(np.sqrt(np.mean(residual ** 2))),
+              "even": float(np.sqrt(np.mean((basis @ solution[-columns:]) ** 2)))}
+    for k, node in enumerate(nodes):
+        part = slice(k * columns, (k + 1) * columns)
+        result["isf"][node] = scale * solution[part]
+        result["errors"][node] = abs(scale) * np.sqrt(np.diag(covariance)[part])
+    # the fitted shifts of the largest rail against the residual: a rail ISF with more harmonics than the fit holds,
+    # or kicks read before they settled, leave slots off the model
+    largest = max(float(np.sqrt(np.mean((np.asarray(charges[node], float) * (basis @ solution[k * columns:
+                  (k + 1) * columns])) ** 2))) for k, node in enumerate(nodes))
+    if not largest > 0 or result["residual"] > 0.1 * largest:
+        raise measure.MeasureError(f"the rails' slots stray {result['residual'] * 1e15:.2f} fs from their model "
+                                   f"against {largest * 1e15:.2f} fs for the largest rail")
+    return result
+
+
+def rail_isf_at(coefficients, at):
+    """Gamma at the phases at from a rail's Fourier coefficients (mean, cosines, sines) from separate_rails."""
+    coefficients = np.asarray(coefficients, float)
+    if coefficients.ndim != 1 or coefficients.size % 2 != 1:
+        raise measure.MeasureError("a rail's ISF needs a mean and a cosine and sine for each harmonic")
+    return rail_basis(np.atleast_1d(np.asarray(at, float)) % 1.0, coefficients.size // 2) @ coefficients
+
+
+def rail_isf_bound(coefficients, errors, spread=2.0):
+    """A flat ISF as large as a rail's could be: the fitted ISF's rms over the cycle plus spread times its standard
+    error, for a rail whose kicks sit near the fit's floor."""
+    coefficients, errors = np.asarray(coefficients, float), np.asarray(errors, float)
+    if coefficients.shape != errors.shape or coefficients.ndim != 1 or coefficients.size % 2 != 1:
+        raise measure.MeasureError("a rail's ISF bound needs each coefficient's standard error")
+    if not (np.all(np.isfinite(coefficients)) and np.all(np.isfinite(errors)) and np.all(errors >= 0)):
+        raise measure.MeasureError("a rail's ISF coefficient or its error is not finite")
+
+    def rms(values):
+        return math.sqrt(values[0] ** 2 + float(np.sum(values[1:] ** 2)) / 2)
+    return rms(coefficients) + spread * rms(errors)
+
+
+def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments):
+    """The ring bench's deck at one setting, with charge kicks at the times kicks on their nodes (charges holds each
+    node's charge at every kick, nil where it is not kicked; an array alone is the first kicked node's), the jitter
+    time step, the ring on its own supply, and its state saved at each held moment."""
     text, _ = characterise.ring_deck(where, run_folder, [(band, vlock)], "isf")
-    nodes = list(nodes) if nodes is not None else [KICKED_NODES[0]] * len(kicks)
-    if len(nodes) != len(kicks):
-        raise common.BenchError("one node for each kick")
+    if not isinstance(charges, dict):
+        charges = {KICKED_NODES[0]: charges}
+    if not charges or any(np.shape(value) != np.shape(kicks) for value in charges.values()):
+        raise common.BenchError("one charge for each kick on each kicked node")
     source = ""
-    for node in dict.fromkeys(nodes):
+    for node, node_charges in charges.items():
         points = ["0 0"]
-        for kick, charge, kicked in zip(kicks, charges, nodes):
-            if kicked == node:
+        for kick, charge in zip(kicks, node_charges):
+            if charge != 0:
                 height = charge / (KICK_WIDTH / 2)
                 points += [f"{kick:.6g} 0", f"{kick + KICK_WIDTH / 2:.6g} {height:.6g}", f"{kick + KICK_WIDTH:.6g} 0"]
-        source += f"Ikick_{node} 0 {node} pwl({' '.join(points)})\n"
+        if len(points) == 1:
+            raise common.BenchError(f"no kick on {node}")
+        label = re.sub(r"\W", "_", node)
+        source += f"Ikick_{label} 0 {node} pwl({' '.join(points)})\n"
     text, count = re.subn(r"(?m)^\.tran .*$", f".tran {STEP:g} {stop:.6g} 0 {STEP:g} uic", text)
     text, supplies = re.subn(r"(?m)^(Xring .*) vdd vss ring$", r"\1 vdd_ring vss ring\nVring_supply vdd vdd_ring 0",
                              text)
@@ -376,35 +673,111 @@ def kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, nod
     return text.replace("\n.ic ", "\n" + source + ".ic ", 1)
 
 
-def held_deck(where, run_folder, band, vlock, level, bias_nodes, states, raw, f0, gains=False):
-    """The ring at DC with every tap held at its level of one cycle point, vbn and vbp held at the bias cell's own
-    levels: .noise of the current into ph0's holder over the low sweep (raw) and at f0 to HARMONICS f0 (raw with
-    _harmonics before its suffix), and with gains those of the ring's supply current from vbn and vbp. Every node
-    inside starts from the kick transient's own state at that moment.
+def held_deck(where, run_folder, band, vlock, level, rails, vbn, states, raw, f0):
+    """The ring at DC with every tap held at its level of one cycle point, the rails at theirs and vbn at the bias
+    cell's own level: .noise of the current into the holder of ph0, vps and vns in turn, over the low sweep and at f0
+    to HARMONICS f0 (noise_raw names the files). Every node inside starts from the kick transient's own state at that
+    moment.
+
+    The held decks carry the noise of the ring's own devices, the rails cell's included, as short-circuit currents
+    into the held nodes, and the ISF of each node weights its own. vbn is held by a noiseless source, so the bias
+    cell's noise is not in them: it reaches the ring only as the low-frequency modulation of the rails' current
+    through vbn (bias_noise_deck). The nmos source's and the amplifier's own noise, and every stage's current into
+    the rails, reach the ring only through the rails' kicks.
 
     The tap loads are left out: they reach a held tap only through their gates. By hand at tt wire 1, one held point
     with the ring bench's interpolators and mux inputs on the taps gave them 1.2e-5 of the noise into ph0's holder at
     1 GHz and less below, for ten times the CPU of the operating point."""
+    if len(rails) != len(RAIL_NODES):
+        raise common.BenchError(f"one level for each rail of {RAIL_NODES}")
     lines = ["held ring noise"] + ring_lines(where, run_folder, band, vlock, level) + states
-    lines += [f"Vbn vbn 0 dc {bias_nodes['vbn']:.6g} ac 0", f"Vbp vbp 0 dc {bias_nodes['vbp']:.6g} ac 0"]
+    lines += [f"Vbn vbn 0 dc {vbn:.6g} ac 0"]
+    for node, value in zip(RAIL_NODES, rails):
+        name = rail_name(node)
+        lines += [f"Vhold_{name} {node} 0 dc {value:.6g} ac 0", f"H{name} {name}_current 0 Vhold_{name} 1"]
     # .noise runs with ngspice's default solver, because KLU gives wrong noise. The bank's nodes float at DC
     # behind their off switches, so a shunt gives them an operating point. With 1e12 ohm the operating point came
     # only from ngspice's transient start (about 5 CPU s a point at tt) and failed at one point at ff and -40 C. With
     # 1e9 ohm it converges directly in 0.3 s, and by hand at tt wire 1 the noise into ph0's holder moved less than
     # 2e-5 from that with 1e10 ohm
-    lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii",
-              f"noise v(node_current) vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}",
-              f"noise v(node_current) vhold0 lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1", "setplot noise3",
-              f"write {harmonic_raw(raw)}"]
-    if gains:
-        lines += ["alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3",
-                  "let from_vbn = real(v(ring_current))", "print from_vbn", "alter vbn acmag=0", "alter vbp acmag=1",
-                  "ac lin 1 1e3 1e3", "let from_vbp = real(v(ring_current))", "print from_vbp"]
+    lines += [".options method=trap rshunt=1e9 @OPTIONS@", ".control", "set filetype=ascii"]
+    plot = 1
+    for held in KICKED_NODES + held_pairs():
+        output = ", ".join(held_output(node) for node in (held if isinstance(held, tuple) else (held,)))
+        lines += [f"noise v({output}) vhold0 {NOISE_SWEEP} 1", f"setplot noise{plot}",
+                  f"write {noise_raw(raw, held)}",
+                  f"noise v({output}) vhold0 lin {HARMONICS} {f0:.9g} {HARMONICS * f0:.9g} 1",
+                  f"setplot noise{plot + 2}", f"write {noise_raw(raw, held, True)}"]
+        plot += 4
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def gain_deck(where, run_folder, band, vlock, level, vbn, states):
+    """The ring at DC with the taps held at one cycle point and the rails free: the ring current's gain from vbn by
+    .ac at 1 kHz (from_vbn) and the ring current at two operating points VBN_STEP either side (ring_low,
+    ring_high)."""
+    lines = ["ring gain from vbn"] + ring_lines(where, run_folder, band, vlock, level) + states
+    lines += [f"Vbn vbn 0 dc {vbn:.6g} ac 0", ".options method=trap rshunt=1e9 @OPTIONS@", ".control"]
+    for label, value in (("low", vbn - VBN_STEP), ("high", vbn + VBN_STEP)):
+        lines += [f"alter vbn dc={value:.6g}", "op", f"let ring_{label} = v(ring_current)", f"print ring_{label}"]
+    lines += [f"alter vbn dc={vbn:.6g}", "alter vhold0 acmag=0", "alter vbn acmag=1", "ac lin 1 1e3 1e3",
+              "let from_vbn = real(v(ring_current))", "print from_vbn"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def vbn_gain(text, tolerance=0.02):
+    """The ring current's gain from vbn (A/V) that the gain deck printed. Its .ac reading must be positive and agree
+    with the secant of the two operating points within tolerance, or the gain was read from the wrong source or sign."""
+    found = {}
+    for name in ("ring_low", "ring_high", "from_vbn"):
+        match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+        if not match:
+            raise common.BenchError(f"the gain deck printed no {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise common.BenchError(f"the gain deck's {name} {match.group(1)!r} is not a number") from None
+    secant = (found["ring_high"] - found["ring_low"]) / (2 * VBN_STEP)
+    if not (found["from_vbn"] > 0 and secant > 0):
+        raise common.BenchError(f"the ring current falls as vbn rises (.ac {found['from_vbn']:.4g} A/V, secant "
+                                f"{secant:.4g} A/V)")
+    if abs(found["from_vbn"] / secant - 1) > tolerance:
+        raise common.BenchError(f"the ring current's gain from vbn reads {found['from_vbn']:.4g} A/V by .ac and "
+                                f"{secant:.4g} A/V between operating points")
+    return found["from_vbn"]
+
+
+def rail_name(node):
+    return node.split(".")[-1]
+
+
+def held_pairs():
+    """Pairs of held nodes whose holders' current difference a held deck's .noise reads, for the cross spectra."""
+    return [(a, b) for index, a in enumerate(KICKED_NODES) for b in KICKED_NODES[index + 1:]]
+
+
+def held_output(node):
+    if node == TAP_NODE:
+        return "node_current"
+    if node in RAIL_NODES:
+        return f"{rail_name(node)}_current"
+    raise common.BenchError(f"{node} is not a held node with its noise")
+
+
+def noise_raw(raw, held, harmonics=False):
+    """A held deck's raw file for one held node or the difference of a pair: raw itself for ph0's low sweep, with
+    the rails' and pairs' names and _harmonics before the suffix for the others."""
+    stem = re.sub(r"\.raw$", "", raw)
+    nodes = held if isinstance(held, tuple) else (held,)
+    for node in nodes:
+        held_output(node)
+    if nodes != (TAP_NODE,):
+        stem += "".join("_" + rail_name(node) for node in nodes)
+    return stem + ("_harmonics" if harmonics else "") + ".raw"
+
+
 def harmonic_raw(raw):
-    return re.sub(r"\.raw$", "", raw) + "_harmonics.raw"
+    return noise_raw(raw, TAP_NODE, True)
 
 
 def held_variants(text):
@@ -430,27 +803,23 @@ def ring_lines(where, run_folder, band, vlock, level):
     return lines
 
 
-def bias_noise_deck(where, run_folder, vlock, weights):
-    """The bias cell alone with the ring's supply current as weights[0] v(vbn) + weights[1] v(vbp): .noise of that
-    current referred to vctrl. The ring's starve gates load vbn and vbp only by their capacitance, over 100 kohm at
-    10 MHz against the diodes' few kohm, so they are left out."""
+def bias_noise_deck(where, run_folder, vlock, gain):
+    """The bias cell alone with the ring's current as gain v(vbn): .noise of that current referred to vctrl. vbn is
+    the bias cell's only output into the ring, through the rails' nmos source and the amplifier's tail, so every
+    device of the chain reaches the ring this way and no other. The rails cell's gates load vbn by their capacitance
+    only and are left out, which can only overstate the chain's noise above the pole they would make with the vbn
+    diode."""
+    if not gain > 0:
+        raise common.BenchError(f"the ring current's gain from vbn is {gain:g} A/V")
     netlist = common.netlist(run_folder, ["bias"])
     return "\n".join(["bias noise", f".include {common.header(where, run_folder)}", f".include {netlist}",
                       "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Ven en 0 {vdd}", f"Vctrl vctrl 0 dc {vlock:.6g} ac 1",
                       "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias",
                       "Npump_diode iref iref vss vss nmos_lvt l=40n nfin=4",
-                      f"Ebn from_vbn 0 vbn 0 {weights[0]:.6g}", f"Ebp ring_current from_vbn vbp 0 {weights[1]:.6g}",
+                      f"Ebn ring_current 0 vbn 0 {gain:.6g}",
                       ".options method=trap", ".control", "set filetype=ascii",
                       f"noise v(ring_current) vctrl {NOISE_SWEEP} 1", "setplot noise1", "write bias.raw",
                       ".endc", ".end", ""])
-
-
-def starve_weights(text):
-    """The ring supply current's gains from vbn and vbp (A/V, signed) that the held deck printed."""
-    found = [re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", text) for name in ("from_vbn", "from_vbp")]
-    if not all(found):
-        raise common.BenchError("the held deck printed no gain of the ring's current from vbn and vbp")
-    return [float(match.group(1)) for match in found]
 
 
 def pump_deck(where, run_folder, vlock, code):
@@ -563,25 +932,37 @@ def run():
     cpu = {"lock": common.cpu_seconds()}
 
     # charge kicks at the lock point, the ring's state saved at the held moments of a quiet cycle
-    unweighted = [node for node in KICKED_NODES if node != TAP_NODE]
-    if unweighted or TAP_NODE not in KICKED_NODES:
-        raise common.BenchError(f"kicked nodes {KICKED_NODES}: only the tap {TAP_NODE} has its noise weighted")
     period = 1 / TARGET
     first = QUIET_START + QUIET_CYCLES * period
-    kicks, charges, kicked = kick_schedule(first, period, int(common.option("--kicks") or KICKS))
-    stop = kicks[-1] + (KICK_SPACING + 0.5) * period
+    tap_count = int(common.option("--kicks") or KICKS)
+    rail_count = int(common.option("--rail-kicks") or RAIL_KICKS)
+    kicks, charges, settle = kick_schedule(first, period, tap_count, rail_count)
+    stop = kicks[-1] + (settle[-1] + 1.5) * period
     points = int(common.option("--held-points") or HELD_POINTS)
     moments = first - 2 * period + period * np.arange(points) / points
-    for old in [*run_folder.glob("state*.ic"), *run_folder.glob("held*.raw")]:
+    for old in run_folder.glob("held*.raw"):
         old.unlink()
-    common.ngspice(kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments, kicked), run_folder,
-                   "isf")
+
+    # by hand, --reuse-isf 1 keeps a finished kick transient of the very same deck, to reweight its noise
+    deck = kick_deck(where, run_folder, band, vlock, kicks, charges, stop, moments)
+    reused = (common.option("--reuse-isf") == "1" and (run_folder / "isf.data").exists()
+              and (run_folder / "isf.sp").exists() and (run_folder / "isf.sp").read_text() == deck)
+    if not reused:
+        for old in run_folder.glob("state*.ic"):
+            old.unlink()
+        common.ngspice(deck, run_folder, "isf")
     try:
         time, waves = measure.read_wrdata(run_folder / "isf.data", [f"ph{i}" for i in range(PHASES)] + ["ring"])
         edges = [measure.crossings(time, waves[f"ph{i}"], where.vdd / 2, "rise") for i in range(PHASES)]
         quiet = [tap[(tap > QUIET_START) & (tap < first)] for tap in edges]
         measured = characterise.tap_frequency(quiet)
-        shifts, phases = kick_shifts([tap[tap > QUIET_START] for tap in edges], kicks, 1 / measured)
+        after = [tap[tap > QUIET_START] for tap in edges]
+        shifts, phases = kick_shifts(after, kicks, 1 / measured, settle)
+
+        # the rails' shifts read two cycles sooner, to show how far they still move at six
+        on_rails = settle > SETTLE_CYCLES
+        sooner, _ = kick_shifts(after, kicks, 1 / measured, np.where(on_rails, settle - 2, settle))
+        settling_change = float(np.sqrt(np.mean((sooner - shifts)[on_rails] ** 2) / np.mean(shifts[on_rails] ** 2)))
         ring_power = measure.mean_power(time, waves["ring"], where.vdd, quiet[0][0], quiet[0][-1])
         states = [measure.saved_state((run_folder / f"state{k}.ic").read_text(errors="replace")) for k in range(points)]
     except OSError as error:
@@ -595,45 +976,62 @@ def run():
     start = quiet[0][-2]
     inside = (time >= start) & (time <= start + period)
     swing = float(np.ptp(waves[TAP_NODE][inside]))
-    on_tap = np.array(kicked) == TAP_NODE
+    on_tap = charges[TAP_NODE] != 0
+
+    # every node's ISF on the tap's q_max, which cancels in each node's phase noise; the rails' from their shared
+    # slots, and vps's bound for a rail near the fit's floor
+    gammas = {}
     try:
-        q_max = kick_capacitance(time, waves[TAP_NODE], kicks[on_tap & (charges > 0)], KICK_CHARGE, period) * swing
+        q_max = kick_capacitance(time, waves[TAP_NODE], kicks[charges[TAP_NODE] > 0], KICK_CHARGE, period) * swing
         held_phases = moment_phases(edges[0], [moment for moment, _ in states], period)
-        gamma = isf_at(shifts[on_tap], phases[on_tap], period, charges[on_tap], q_max, held_phases)
+        gammas[TAP_NODE] = isf_at(shifts[on_tap], phases[on_tap], period, charges[TAP_NODE][on_tap], q_max,
+                                  held_phases)
+        rail_fit = separate_rails(shifts[on_rails], phases[on_rails],
+                                  {node: charges[node][on_rails] for node in RAIL_NODES}, period, q_max)
+        fitted = {node: rail_isf_at(rail_fit["isf"][node], held_phases) for node in RAIL_NODES}
+        vps_bound = rail_isf_bound(rail_fit["isf"]["xring.vps"], rail_fit["errors"]["xring.vps"])
+        gammas["xring.vns"] = fitted["xring.vns"]
+        gammas["xring.vps"] = np.zeros(len(states))
     except measure.MeasureError as error:
         raise common.BenchError(f"isf: {error}") from None
 
-    # ring noise at the held moments, from the transient's own state there
-    bias_nodes = characterise.bias_op(where, run_folder, vlock)
-    node_spectra, node_harmonics = {}, {}
+    # ring noise at the held moments, from the transient's own state there; the gain deck at the first
+    vbn = characterise.bias_op(where, run_folder, vlock)["vbn"]
+    low, upper = {}, {}
     for k, (_, values) in enumerate(states):
         try:
-            level, starts = tap_levels(values), nodesets(values)
+            level, rails, starts = tap_levels(values), rail_levels(values), nodesets(values)
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
-        text = held_deck(where, run_folder, band, vlock, level, bias_nodes, starts, f"held{k}.raw", measured,
-                         gains=k == 0)
-        held_text, _ = characterise.converged(run_folder, f"held{k}", held_variants(text))
         if k == 0:
-            weights = starve_weights(held_text)
+            free = starts + [f".nodeset v({node})={value:.6g}" for node, value in zip(RAIL_NODES, rails)]
+            gain_text, _ = characterise.converged(
+                run_folder, "vbn_gain", held_variants(gain_deck(where, run_folder, band, vlock, level, vbn, free)))
+            from_vbn = vbn_gain(gain_text)
+        text = held_deck(where, run_folder, band, vlock, level, rails, vbn, starts, f"held{k}.raw", measured)
+        characterise.converged(run_folder, f"held{k}", held_variants(text))
         try:
-            f_sweep, devices = device_spectra(read_raw(run_folder / f"held{k}.raw"))
-            harmonics = harmonic_spectra(read_raw(run_folder / harmonic_raw(f"held{k}.raw")), measured)
-            if set(harmonics) != set(devices):
-                raise measure.MeasureError("the harmonic noise plot names other devices than the low sweep")
+            for held in KICKED_NODES + held_pairs():
+                f_sweep, devices = device_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", held)))
+                above = harmonic_spectra(read_raw(run_folder / noise_raw(f"held{k}.raw", held, True)), measured)
+                if set(above) != set(devices):
+                    raise measure.MeasureError("the harmonic noise plot names other devices than the low sweep")
+                for name, spectrum in devices.items():
+                    if group(name) == "ring":
+                        low.setdefault(held, {}).setdefault(name, []).append(spectrum)
+                        upper.setdefault(held, {}).setdefault(name, []).append(above[name])
         except measure.MeasureError as error:
             raise common.BenchError(f"held point {k}: {error}") from None
-        for name, spectrum in devices.items():
-            if group(name) == "ring":
-                node_spectra.setdefault(name, []).append(spectrum)
-                node_harmonics.setdefault(name, []).append(harmonics[name])
-    common.ngspice(bias_noise_deck(where, run_folder, vlock, weights), run_folder, "bias_noise")
+    common.ngspice(bias_noise_deck(where, run_folder, vlock, from_vbn), run_folder, "bias_noise")
     try:
-        names = sorted(node_spectra)
-        spectra = [np.array(node_spectra[name]) for name in names]
-        white_terms, flicker = ring_terms(gamma, f_sweep, spectra, [np.array(node_harmonics[name]) for name in names])
+        # each node alone, as if the nodes' noise were independent, for comparison
+        terms = {node: node_terms(gammas[node], f_sweep, low[node], upper[node]) for node in KICKED_NODES}
+        white_terms, flicker = terms[TAP_NODE]["total"]
         white = float(np.sum(white_terms))
-        white_1ghz = floor_white(gamma, f_sweep, spectra, 1e9)
+        white_1ghz = floor_white(gammas[TAP_NODE], f_sweep, [np.array(s) for s in low[TAP_NODE].values()], 1e9)
+
+        # each device over the tap and the rails at once
+        parts = ring_shares(gammas, f_sweep, low, upper)
         bias_raw = read_raw(run_folder / "bias.raw")
         f_bias, bias_devices = device_spectra(bias_raw)
         gain = (bias_raw["onoise_spectrum"] / bias_raw["inoise_spectrum"]) ** 2
@@ -668,12 +1066,15 @@ def run():
 
     # phase noise by source and the integrated jitter
     f = noise.offsets()
-    ring_ssb = ISF_NODES * noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, white, noise.resample(f_sweep, flicker, f))
-    ring_free = ring_ssb.copy()
-    ring_ssb = ring_ssb * noise.high_pass(f, loop)
+    ring_free = sum(ISF_NODES * rail_phase_noise(f, f_sweep, term, q_max) for term in parts["tap"].values())
+    rails_free = sum(rail_phase_noise(f, f_sweep, term, q_max) for term in parts["rails"].values())
+    tap_alone = ISF_NODES * noise.oscillator_phase_noise(f, 1.0, 1.0, q_max, white,
+                                                         noise.resample(f_sweep, flicker, f))
+    nodes_alone = tap_alone + sum(rail_phase_noise(f, f_sweep, terms[node]["total"], q_max) for node in RAIL_NODES)
     bias_psd = noise.resample(f_bias, sum(bias_vctrl.values()), f)
     sources = {
-        "ring": ring_ssb,
+        "ring": ring_free * noise.high_pass(f, loop),
+        "rails": rails_free * noise.high_pass(f, loop),
         "bias": noise.locked_from_vctrl(f, bias_psd, kvco, loop),
         "pump": noise.locked_from_vctrl(f, noise.pump_vctrl_psd(f, noise.resample(f_pump, pump_current, f), r1, c1, c2),
                                         kvco, loop),
@@ -682,14 +1083,50 @@ def run():
         "r1": noise.locked_from_vctrl(f, noise.resistor_vctrl_psd(f, r1, c1, c2, where.temp), kvco, loop),
     }
     total = sum(sources.values())
-    gamma_rms, gamma_dc = noise.isf_moments(gamma)
+    high_pass = noise.high_pass(f, loop)
+
+    # vps's ISF sits at the fit's floor, so the figures above weight vps by nil, and its share is bounded apart: a
+    # flat ISF of rail_isf_bound with the sign that gives each device the more. The fitted ISF, for comparison
+    def free(kind, terms):
+        return (ISF_NODES if kind == "tap" else 1) * rail_phase_noise(f, f_sweep, terms, q_max)
+
+    try:
+        flat = {sign: ring_shares(dict(gammas, **{"xring.vps": np.full(len(states), sign * vps_bound)}), f_sweep, low,
+                                  upper) for sign in (1.0, -1.0)}
+        flat["fitted"] = ring_shares(dict(gammas, **{"xring.vps": fitted["xring.vps"]}), f_sweep, low, upper)
+        bounded = larger_terms([flat[1.0], flat[-1.0]],
+                               lambda kind, terms: noise.jitter(f, free(kind, terms) * high_pass, TARGET))
+    except measure.MeasureError as error:
+        raise common.BenchError(f"noise: {error}") from None
+    bound_sources = dict(sources)
+    for kind, name in (("tap", "ring"), ("rails", "rails")):
+        bound_sources[name] = sum(free(kind, terms) for terms in bounded[kind].values()) * high_pass
+    gamma_rms, gamma_dc = noise.isf_moments(gammas[TAP_NODE])
+    own = float(np.interp(1e6, f, ring_free + rails_free))
     result = {"jitter_ps": noise.jitter(f, total, TARGET) * 1e12,
-              "ring_fom_dbc": noise.figure_of_merit(float(np.interp(1e6, f, ring_free)), measured, ring_power)}
+              "ring_fom_dbc": noise.figure_of_merit(own, measured, ring_power)}
     for name, ssb in sources.items():
         result[f"jitter_{name}_ps"] = noise.jitter(f, ssb, TARGET) * 1e12
+    result["jitter_bias_rails_ps"] = noise.jitter(f, sources["bias"] + sources["rails"], TARGET) * 1e12
+    result["jitter_vps_bound_ps"] = noise.jitter(f, sum(bound_sources.values()), TARGET) * 1e12
+    result["jitter_rails_vps_bound_ps"] = noise.jitter(f, bound_sources["rails"], TARGET) * 1e12
+    result["jitter_ring_vps_bound_ps"] = noise.jitter(f, bound_sources["ring"], TARGET) * 1e12
+    result["jitter_rails_vps_fitted_ps"] = noise.jitter(
+        f, sum(free("rails", terms) for terms in flat["fitted"]["rails"].values()) * high_pass, TARGET) * 1e12
+    result["jitter_ring_tap_alone_ps"] = noise.jitter(f, tap_alone * high_pass, TARGET) * 1e12
+    result["jitter_ring_nodes_alone_ps"] = noise.jitter(f, nodes_alone * high_pass, TARGET) * 1e12
+    result["rails_settling_change"] = settling_change
+    try:
+        result["vns_gain_ratio"] = rail_gain_ratio(fitted["xring.vns"], q_max, kvco, math.sqrt(float(gain[0])))
+    except measure.MeasureError as error:
+        raise common.BenchError(f"noise: {error}") from None
+    result["isf_reused"] = int(reused)
+    result["ring_devices"] = len(parts["tap"])
+    result["rails_devices"] = len(parts["rails"])
     bias_free = noise.vco_phase_noise(f, bias_psd, kvco)
     for label, offset in (("1mhz", 1e6), ("10mhz", 10e6)):
         result[f"ring_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, ring_free)))
+        result[f"rails_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, rails_free)))
         result[f"bias_pn_{label}_dbc"] = float(noise.dbc(np.interp(offset, f, bias_free)))
     result["ring_power_mw"] = ring_power * 1e3
 
@@ -701,6 +1138,12 @@ def run():
     result["pump_driven_ratio"] = ratio
     result.update({
         "isf_rms": gamma_rms, "isf_dc": gamma_dc, "q_max_fc": q_max * 1e15, "swing_v": swing,
+        **{f"isf_{rail_name(node)}_{label}": value for node in RAIL_NODES
+           for label, value in zip(("rms", "dc"), noise.isf_moments(fitted.get(node, gammas[node])))},
+        **{f"isf_{rail_name(node)}_err": float(rail_fit["errors"][node][0]) for node in RAIL_NODES},
+        "isf_vps_bound": vps_bound, "rails_residual_fs": rail_fit["residual"] * 1e15,
+        "rails_charge_free_fs": rail_fit["even"] * 1e15,
+        "vbn_v": vbn, "ring_gain_vbn_ma_v": from_vbn * 1e3,
         "band": band, "vlock_v": vlock, "kvco_ghz_v": kvco / 1e9, "icp": icp, "i_unit_ua": pump["i_unit"] * 1e6,
         "bandwidth_mhz": linear.bandwidth_hz(icp * pump["i_unit"], kvco, RATIO, r1, c1, c2) / 1e6,
         "isf_freq_err_ppm": (measured / TARGET - 1) * 1e6, "reset_ps": reset * 1e12,
@@ -711,6 +1154,10 @@ def run():
               for name, s in bias_vctrl.items()}
     for name, value in sorted(shares.items(), key=lambda item: -item[1])[:8]:
         result["jitter_bias_" + re.sub(r"\W", "_", name.split(".", 1)[-1]) + "_ps"] = value * 1e12
+    rails_shares = {name: noise.jitter(f, rail_phase_noise(f, f_sweep, term, q_max) * high_pass, TARGET)
+                    for name, term in parts["rails"].items()}
+    for name, value in sorted(rails_shares.items(), key=lambda item: -item[1])[:5]:
+        result["jitter_rails_" + re.sub(r"\W", "_", name.split(".", 2)[-1]) + "_ps"] = value * 1e12
     result.update({"cpu_lock_s": cpu["lock"], "cpu_isf_s": cpu["isf"] - cpu["lock"], "cpu_held_s": cpu["held"] - cpu["isf"],
                    "cpu_pump_s": common.cpu_seconds() - cpu["held"]})
     plot = common.option("--plot")

@@ -466,6 +466,8 @@ STATE = """* Intermediate Transient Solution
 .ic v(ph8) = 0.4
 .ic v(ph9) = 0.55
 .ic v(xring.xstage0.vps) = 0.64
+.ic v(xring.vps) = 0.58
+.ic v(xring.vns) = 0.12
 .ic v(xphases.xp0.mid) = 0.05
 .ic v(xmux_input3.loaded) = 0.7
 .ic v(p3) = 0.69
@@ -478,6 +480,7 @@ def test_saved_state_moment_levels_and_nodesets():
     moment, values = measure.saved_state(STATE)
     assert moment == pytest.approx(2.40051e-9)
     assert noise_bench.tap_levels(values) == pytest.approx([0.61, 0.52, 0.43, 0.3, 0.1, 0.02, 0.11, 0.25, 0.4, 0.55])
+    assert noise_bench.rail_levels(values) == pytest.approx([0.58, 0.12])
     lines = noise_bench.nodesets(values)
     assert lines == [".nodeset v(xring.xstage0.vps)=0.64"]
 
@@ -491,6 +494,8 @@ def test_garbled_saved_state_fails():
         noise_bench.tap_levels(measure.saved_state(STATE.replace("v(ph7)", "v(node7)"))[1])
     with pytest.raises(MeasureError):
         noise_bench.nodesets({"v(xbias.gate)": 0.33, "v(vctrl)": 0.36})
+    with pytest.raises(MeasureError):
+        noise_bench.rail_levels(measure.saved_state(STATE.replace("v(xring.vns)", "v(xring.vn)"))[1])
 
 
 # kick deck
@@ -527,26 +532,229 @@ def test_kick_deck_without_a_run_line_fails(monkeypatch):
         noise_bench.kick_deck(None, None, 2, 0.36, np.array([3e-9]), np.array([1e-16]), 5e-9, [2.4e-9])
 
 
-def test_kick_schedule_one_node_and_two():
-    times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0"])
-    assert times == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12), rel=1e-9, abs=0)
-    assert charges == pytest.approx(1e-16 * (-1.0) ** np.arange(12), rel=1e-9, abs=0) and nodes == ["ph0"] * 12
-    times, charges, nodes = noise_bench.kick_schedule(4e-9, PERIOD, 12, ["ph0", "vps"])
-    assert nodes == ["ph0"] * 12 + ["vps"] * 12 and np.all(np.diff(times) > 2 * PERIOD)
-    assert (times[12:] - 4e-9) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
-    assert np.sum(charges[:12]) == 0 and np.sum(charges[12:]) == 0
+def test_kick_schedule_tap_and_rails():
+    times, charges, settle = noise_bench.kick_schedule(4e-9, PERIOD, 12, 8)
+    assert times[:12] == pytest.approx(4e-9 + PERIOD * (3 * np.arange(12) + np.arange(12) / 12), rel=1e-9, abs=0)
+    assert charges["ph0"][:12] == pytest.approx(1e-16 * (-1.0) ** np.arange(12), rel=1e-9, abs=0)
+    assert np.all(charges["ph0"][12:] == 0) and np.all(settle[:12] == 2)
+
+    # rail slots read six cycles after each, one every seven, a spare cycle after the tap's block; each slot kicks
+    # both rails, vns alternating and vps in pairs, 1 fC
+    times, charges, settle = noise_bench.kick_schedule(4e-9, PERIOD, 20, 12)
+    assert set(charges) == {"ph0", "xring.vps", "xring.vns"} and times.size == 32
+    assert np.all(settle[:20] == 2) and np.all(settle[20:] == 6)
+    assert times[20] == pytest.approx(4e-9 + 61 * PERIOD, rel=1e-12, abs=0)
+    assert np.diff(times[20:]) / PERIOD == pytest.approx(np.full(11, 7 + 1 / 12), rel=1e-9, abs=0)
+    assert np.all(np.diff(times) > (settle[:-1] + 1) * PERIOD)
+    assert (times[20:] - times[20]) / PERIOD % 1 == pytest.approx(np.arange(12) / 12)
+    assert np.all(charges["xring.vps"][:20] == 0) and np.all(charges["xring.vns"][:20] == 0)
+    assert charges["xring.vns"][20:24] == pytest.approx(1e-15 * np.array([1, -1, 1, -1]), rel=1e-12)
+    assert charges["xring.vps"][20:24] == pytest.approx(1e-15 * np.array([1, 1, -1, -1]), rel=1e-12)
+    assert np.sum(charges["xring.vps"]) == 0 and np.sum(charges["xring.vns"]) == 0
+    assert np.dot(charges["xring.vps"], charges["xring.vns"]) == 0
     with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_schedule(4e-9, PERIOD, 12, [])
+        noise_bench.kick_schedule(4e-9, PERIOD, 1, 12)
+    for bad in (10, 4, 0):
+        with pytest.raises(noise_bench.common.BenchError):
+            noise_bench.kick_schedule(4e-9, PERIOD, 20, bad)
+
+
+def test_rail_codes_orthogonal_and_of_zero_sum():
+    for count in (8, 12, 20):
+        codes = noise_bench.rail_codes(count)
+        assert set(codes) == set(noise_bench.RAIL_NODES)
+        vps, vns = codes["xring.vps"], codes["xring.vns"]
+        assert np.all(np.abs(vps) == 1) and np.all(np.abs(vns) == 1)
+        assert np.sum(vps) == 0 and np.sum(vns) == 0 and np.dot(vps, vns) == 0
+
+
+def slow_train(shifts, kicks, ramps, cycles=120, taps=10):
+    """Edges of ten taps with each kick's shift reached linearly over its ramp (cycles) after it, as a rail that
+    settles through its decoupling."""
+    base = [np.arange(cycles) * PERIOD + tap * PERIOD / taps for tap in range(taps)]
+    return [edges + sum(s * np.clip((edges - k) / (r * PERIOD), 0, 1) for s, k, r in zip(shifts, kicks, ramps))
+            for edges in base]
+
+
+def test_kick_shifts_read_each_kick_after_its_own_settling():
+    # eight tap kicks settled in half a cycle, then eight rail slots whose shift builds over five cycles
+    kicks, _, settle = noise_bench.kick_schedule(5 * PERIOD, PERIOD, 8, 8)
+    shifts = 1e-13 * np.concatenate((np.sin(2 * math.pi * np.arange(8) / 8 + 0.3), 0.5 + np.cos(np.arange(8))))
+    edges = slow_train(shifts, kicks, np.where(settle > 2, 5.0, 0.5))
+    found, _ = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
+    assert found == pytest.approx(shifts, rel=0, abs=1e-18)
+
+    # read two cycles after the rail kicks, the edges still moving stray from the train
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD, np.full(kicks.size, 2.0))
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD, settle[:-1])
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(edges, kicks, PERIOD, np.full(kicks.size, 7.5))
+
+
+def test_settling_by_node():
+    assert noise_bench.settling("ph0") == 2 and noise_bench.settling("ph9") == 2
+    assert noise_bench.settling("xring.vps") == 6 and noise_bench.settling("xring.vns") == 6
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.settling("vbn")
 
 
 def test_kick_deck_gives_each_kicked_node_its_source(monkeypatch):
     monkeypatch.setattr(noise_bench.characterise, "ring_deck", lambda *args, **kwargs: (RING_DECK, [3.5e-9, 5e-9]))
-    kicks, charges = np.array([3e-9, 3.6e-9, 4.2e-9]), np.array([1e-16, -1e-16, 1e-16])
-    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0", "ph0", "vps"])
-    assert "\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002" in text
-    assert "\nIkick_vps 0 vps pwl(0 0 4.2e-09 0 4.2005e-09 0.0002 4.201e-09 0)\n" in text
+    kicks = np.array([3e-9, 3.6e-9, 4.2e-9, 5.6e-9])
+    charges = {"ph0": np.array([1e-16, -1e-16, 0, 0]), "xring.vps": np.array([0, 0, 1e-15, 1e-15]),
+               "xring.vns": np.array([0, 0, 1e-15, -1e-15])}
+    text = noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9])
+    assert ("\nIkick_ph0 0 ph0 pwl(0 0 3e-09 0 3.0005e-09 0.0002 3.001e-09 0 3.6e-09 0 3.6005e-09 -0.0002 "
+            "3.601e-09 0)\n") in text
+    # the rails kicked in the same slots, each with its own sign
+    assert ("\nIkick_xring_vps 0 xring.vps pwl(0 0 4.2e-09 0 4.2005e-09 0.002 4.201e-09 0 5.6e-09 0 5.6005e-09 0.002 "
+            "5.601e-09 0)\n") in text
+    assert ("\nIkick_xring_vns 0 xring.vns pwl(0 0 4.2e-09 0 4.2005e-09 0.002 4.201e-09 0 5.6e-09 0 5.6005e-09 -0.002 "
+            "5.601e-09 0)\n") in text
     with pytest.raises(noise_bench.common.BenchError):
-        noise_bench.kick_deck(None, None, 2, 0.36, kicks, charges, 5e-9, [2.4e-9], ["ph0"])
+        noise_bench.kick_deck(None, None, 2, 0.36, kicks, {"ph0": np.array([1e-16, -1e-16])}, 5e-9, [2.4e-9])
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.kick_deck(None, None, 2, 0.36, kicks, {"ph0": np.zeros(4)}, 5e-9, [2.4e-9])
+
+
+# rails kicked in shared slots
+
+Q_MAX = 2e-15
+
+
+def rail_shifts(gammas, phases, charges, common=0.0):
+    """Each slot's shift from every rail's ISF (a function of phase) and its charge, plus a charge-free part."""
+    total = np.zeros(phases.size) + common
+    for node, gamma in gammas.items():
+        total = total - gamma(phases) * charges[node] * PERIOD / (2 * math.pi * Q_MAX)
+    return total
+
+
+def vns_isf(x):
+    return -0.25 + 0.03 * np.cos(2 * math.pi * x) - 0.02 * np.sin(2 * math.pi * x)
+
+
+def vps_isf(x):
+    return 0.004 + 0.002 * np.sin(2 * math.pi * x)
+
+
+def test_two_rails_separated_from_one_kick_train():
+    for slots in (12, 20):
+        codes = noise_bench.rail_codes(slots)
+        charges = {node: 1e-15 * codes[node] for node in noise_bench.RAIL_NODES}
+        phases = (0.13 + np.arange(slots) / slots) % 1.0
+        # a charge-free shift of 115 fs in every slot, the period's ambiguity, reaches neither rail
+        shifts = rail_shifts({"xring.vns": vns_isf, "xring.vps": vps_isf}, phases, charges,
+                             1.15e-13 * (1 + 0.3 * np.cos(2 * math.pi * phases)))
+        found = noise_bench.separate_rails(shifts, phases, charges, PERIOD, Q_MAX)
+        assert found["isf"]["xring.vns"] == pytest.approx([-0.25, 0.03, -0.02], rel=1e-9, abs=1e-12)
+        assert found["isf"]["xring.vps"] == pytest.approx([0.004, 0.0, 0.002], rel=1e-9, abs=1e-12)
+        assert found["even"] == pytest.approx(1.15e-13 * math.sqrt(1 + 0.3 ** 2 / 2), rel=1e-9)
+        assert found["residual"] < 1e-20
+        at = np.arange(16) / 16
+        assert noise_bench.rail_isf_at(found["isf"]["xring.vns"], at) == pytest.approx(vns_isf(at), rel=1e-9)
+        assert noise_bench.rail_isf_at(found["isf"]["xring.vps"], at) == pytest.approx(vps_isf(at), rel=1e-9, abs=1e-12)
+
+        # the same sign convention as a rail kicked alone: a delay after a positive charge is a negative Gamma
+        alone = noise_bench.isf_at(rail_shifts({"xring.vns": vns_isf}, phases, charges), phases, PERIOD,
+                                   charges["xring.vns"], Q_MAX, at)
+        assert alone == pytest.approx(vns_isf(at), rel=0.01)
+
+        # codes swapped, or a charge read at half its size, give another answer
+        swapped = noise_bench.separate_rails(shifts, phases, {"xring.vns": charges["xring.vps"],
+                                                              "xring.vps": charges["xring.vns"]}, PERIOD, Q_MAX)
+        assert swapped["isf"]["xring.vns"][0] == pytest.approx(0.004, rel=1e-9)
+        assert swapped["isf"]["xring.vps"][0] == pytest.approx(-0.25, rel=1e-9)
+        doubled = noise_bench.separate_rails(shifts, phases, {node: 2 * c for node, c in charges.items()}, PERIOD,
+                                             Q_MAX)
+        assert doubled["isf"]["xring.vns"] == pytest.approx(found["isf"]["xring.vns"] / 2, rel=1e-9)
+        flipped = noise_bench.separate_rails(shifts, phases, {"xring.vns": -charges["xring.vns"],
+                                                              "xring.vps": charges["xring.vps"]}, PERIOD, Q_MAX)
+        assert flipped["isf"]["xring.vns"][0] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_two_rails_through_the_schedule_and_the_edge_fit():
+    # the bench's own schedule, edges shifted by a tap ISF and both rails' at once, read back by kick_shifts
+    kicks, charges, settle = noise_bench.kick_schedule(5 * PERIOD, PERIOD, 20, 12)
+    cycles = int((kicks[-1] + 8 * PERIOD) / PERIOD) + 2
+    on_rails = settle > 2
+    # each kick's phase against tap 0's edges as the kicks before it left them
+    total, x, wanted = 0.0, np.zeros(kicks.size), np.zeros(kicks.size)
+    for k, kick in enumerate(kicks):
+        x[k] = ((kick - total) / PERIOD) % 1.0
+        if on_rails[k]:
+            one = {node: charges[node][k:k + 1] for node in noise_bench.RAIL_NODES}
+            wanted[k] = rail_shifts({"xring.vns": vns_isf, "xring.vps": vps_isf}, x[k:k + 1], one)[0]
+        else:
+            wanted[k] = charges["ph0"][k] / 1e-16 * 1e-13 * np.sin(2 * math.pi * x[k])
+        total += wanted[k]
+    edges = train(wanted, kicks, cycles=cycles)
+    shifts, phases = noise_bench.kick_shifts(edges, kicks, PERIOD, settle)
+    on = {node: charges[node][on_rails] for node in noise_bench.RAIL_NODES}
+    found = noise_bench.separate_rails(shifts[on_rails], phases[on_rails], on, PERIOD, Q_MAX)
+    at = np.arange(16) / 16
+    assert noise_bench.rail_isf_at(found["isf"]["xring.vns"], at) == pytest.approx(vns_isf(at), rel=1e-4)
+    assert noise_bench.rail_isf_at(found["isf"]["xring.vps"], at) == pytest.approx(vps_isf(at), rel=1e-3, abs=1e-6)
+
+
+def test_rail_separation_with_the_fits_floor_and_the_vps_bound():
+    rng = np.random.default_rng(3)
+    codes = noise_bench.rail_codes(20)
+    charges = {node: 1e-15 * codes[node] for node in noise_bench.RAIL_NODES}
+    phases = np.arange(20) / 20
+    clean = rail_shifts({"xring.vns": vns_isf, "xring.vps": lambda x: 0.0 * x}, phases, charges)
+    found = noise_bench.separate_rails(clean + 2e-15 * rng.standard_normal(20), phases, charges, PERIOD, Q_MAX)
+    # the floor of 2 fs a slot is 2 fs / 1 fC x 2 pi q_max / T = 1.26e-4 of Gamma a slot, and a mean over 20 slots
+    floor = 2e-15 / 1e-15 * 2 * math.pi * Q_MAX / PERIOD
+    assert found["residual"] == pytest.approx(2e-15, rel=0.5)
+    assert found["errors"]["xring.vps"][0] == pytest.approx(floor / math.sqrt(20), rel=0.5)
+    bound = noise_bench.rail_isf_bound(found["isf"]["xring.vps"], found["errors"]["xring.vps"])
+    assert abs(found["isf"]["xring.vps"][0]) < bound < 4 * floor / math.sqrt(20) * 2
+    assert noise_bench.rail_isf_bound([0.003, 0.0, 0.004], [0.001, 0.0, 0.0]) == pytest.approx(
+        math.sqrt(0.003 ** 2 + 0.004 ** 2 / 2) + 2 * 0.001, rel=1e-12)
+    for bad in (([0.003, 0.0], [0.001, 0.0]), ([0.003], [-0.001]), ([np.nan], [0.001]), ([0.003, 0, 0], [0.001])):
+        with pytest.raises(MeasureError):
+            noise_bench.rail_isf_bound(*bad)
+
+
+def test_garbled_rail_slots_fail():
+    codes = noise_bench.rail_codes(12)
+    charges = {node: 1e-15 * codes[node] for node in noise_bench.RAIL_NODES}
+    phases = np.arange(12) / 12
+    shifts = rail_shifts({"xring.vns": vns_isf, "xring.vps": vps_isf}, phases, charges)
+    noise_bench.separate_rails(shifts, phases, charges, PERIOD, Q_MAX)
+    same = {node: charges["xring.vns"] for node in noise_bench.RAIL_NODES}
+    holes = dict(charges, **{"xring.vps": np.where(np.arange(12) == 3, 0.0, charges["xring.vps"])})
+    # a rail ISF with a third harmonic, which the model can't hold, leaves the slots off it
+    rough = rail_shifts({"xring.vns": lambda x: -0.25 + 0.1 * np.cos(6 * math.pi * x), "xring.vps": vps_isf}, phases,
+                        charges)
+    for args in ((np.where(np.arange(12) == 5, np.nan, shifts), phases, charges),
+                 (shifts[:-1], phases, charges),
+                 (shifts, phases, same),
+                 (shifts, phases, holes),
+                 (shifts, phases * 0.5, charges),
+                 (rough, phases, charges)):
+        with pytest.raises(MeasureError):
+            noise_bench.separate_rails(*args, PERIOD, Q_MAX)
+    with pytest.raises(MeasureError):
+        noise_bench.separate_rails(shifts, phases, charges, PERIOD, Q_MAX, harmonics=3)
+    with pytest.raises(MeasureError):
+        noise_bench.separate_rails(shifts, phases, charges, 0.0, Q_MAX)
+    with pytest.raises(MeasureError):
+        noise_bench.rail_isf_at([0.1, 0.2], [0.0])
+
+
+def test_larger_terms_picks_each_device_apart():
+    plus = {"tap": {"a": 1.0, "b": 5.0}, "rails": {"c": 2.0}}
+    minus = {"tap": {"a": 3.0, "b": 4.0}, "rails": {"c": 1.0}}
+    assert noise_bench.larger_terms([plus, minus], lambda kind, terms: terms) == {"tap": {"a": 3.0, "b": 5.0},
+                                                                                  "rails": {"c": 2.0}}
+    with pytest.raises(MeasureError):
+        noise_bench.larger_terms([plus, {"tap": {"a": 1.0}, "rails": {"c": 1.0}}], lambda kind, terms: terms)
+    with pytest.raises(MeasureError):
+        noise_bench.larger_terms([], lambda kind, terms: terms)
 
 
 # detector
@@ -600,3 +808,229 @@ def test_figure_of_merit_known_values():
         noise.figure_of_merit(0.0, 5e9, 1e-3)
     with pytest.raises(ValueError):
         noise.figure_of_merit(1e-10, 5e9, -1e-3)
+
+
+# rails
+
+def test_rail_terms_by_device_and_against_the_tap():
+    # a rail whose ISF is flat at 0.3: white S gives L = 0.09 S / (8 pi^2 q^2 f^2), one node where the taps count ten
+    x = np.arange(16) / 16
+    flat = np.full(16, 0.3)
+    spectra = {"xring.xrails.nsource_n": np.tile(1e-24 + 2e-19 / SWEEP, (16, 1)),
+               "xring.xrails.namp_cm": np.tile(np.full(SWEEP.size, 3e-24), (16, 1))}
+    harmonics = {"xring.xrails.nsource_n": np.full((16, 4), 1e-24), "xring.xrails.namp_cm": np.full((16, 4), 3e-24)}
+    terms = noise_bench.node_terms(flat, SWEEP, spectra, harmonics)
+    white, flicker = terms["total"]
+    assert np.sum(white) == pytest.approx(0.09 * 4e-24, rel=1e-9, abs=0)
+    assert flicker == pytest.approx(0.09 * 2e-19 / SWEEP, rel=1e-9, abs=0)
+    assert np.sum(terms["devices"]["xring.xrails.namp_cm"][0]) == pytest.approx(0.09 * 3e-24, rel=1e-9, abs=0)
+    assert np.all(terms["devices"]["xring.xrails.namp_cm"][1] <= 1e-12 * 0.09 * 3e-24)
+    f = np.array([1e6, 1e7])
+    expected = 0.09 * (4e-24 + 2e-19 / f) / (8 * math.pi ** 2 * 1e-30 * f ** 2)
+    assert noise_bench.rail_phase_noise(f, SWEEP, terms["total"], 1e-15) == pytest.approx(expected, rel=1e-6, abs=0)
+
+    # a rail's ISF of opposite sign and a swept one read the same as their square
+    negative = noise_bench.node_terms(-flat, SWEEP, spectra, harmonics)["total"]
+    assert np.sum(negative[0]) == pytest.approx(np.sum(white), rel=1e-12, abs=0)
+    swept = noise_bench.node_terms(0.3 * np.sqrt(2) * np.cos(2 * math.pi * x), SWEEP, spectra, harmonics)["total"]
+    assert np.sum(swept[0]) == pytest.approx(np.sum(white), rel=1e-9, abs=0)
+    assert np.all(swept[1] <= 1e-12 * np.sum(white))
+    with pytest.raises(MeasureError):
+        noise_bench.node_terms(flat, SWEEP, spectra, {"xring.xrails.nsource_n": harmonics["xring.xrails.nsource_n"]})
+    with pytest.raises(MeasureError):
+        noise_bench.node_terms(flat, SWEEP, {}, {})
+    with pytest.raises(MeasureError):
+        noise_bench.node_terms(flat[:8], SWEEP, spectra, harmonics)
+
+
+GAIN_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 25.000000
+ring_low = 1.044000e-03
+ring_high = 1.052000e-03
+from_vbn = 4.010000e-03
+"""
+
+
+def test_vbn_gain_by_ac_against_the_secant():
+    assert noise_bench.vbn_gain(GAIN_LOG) == pytest.approx(4.01e-3, rel=1e-12)
+    bad = {"twice": GAIN_LOG.replace("4.010000e-03", "8.020000e-03"),
+           "negative": GAIN_LOG.replace("4.010000e-03", "-4.010000e-03"),
+           "falling": GAIN_LOG.replace("1.052000e-03", "1.036000e-03").replace("4.010000e-03", "-4.000000e-03"),
+           "swapped": GAIN_LOG.replace("ring_low", "ring_x").replace("ring_high", "ring_low").replace("ring_x",
+                                                                                                   "ring_high"),
+           "missing": GAIN_LOG.replace("from_vbn", "from_vbp"),
+           "garbled": GAIN_LOG.replace("1.044000e-03", "1.044e-03x")}
+    for name, text in bad.items():
+        with pytest.raises(noise_bench.common.BenchError):
+            noise_bench.vbn_gain(text)
+
+
+def test_held_deck_holds_the_rails_and_reads_three_nodes(monkeypatch):
+    monkeypatch.setattr(noise_bench, "ring_lines", lambda *args: ["Xring vbn ring", "Vhold0 ph0 0 dc 0.61 ac 1"])
+    text = noise_bench.held_deck(None, None, 2, 0.36, [0.61] * 10, [0.58, 0.12], 0.31, [".nodeset v(xring.a)=0.2"],
+                                 "held3.raw", 5e9)
+    lines = text.splitlines()
+    assert "Vbn vbn 0 dc 0.31 ac 0" in lines and "Vbp" not in text
+    assert "Vhold_vps xring.vps 0 dc 0.58 ac 0" in lines and "Vhold_vns xring.vns 0 dc 0.12 ac 0" in lines
+    assert "Hvps vps_current 0 Vhold_vps 1" in lines and "Hvns vns_current 0 Vhold_vns 1" in lines
+    control = lines[lines.index(".control") + 2:lines.index(".endc")]
+    assert control[:6] == ["noise v(node_current) vhold0 dec 2 1e3 1e9 1", "setplot noise1", "write held3.raw",
+                           "noise v(node_current) vhold0 lin 4 5e+09 2e+10 1", "setplot noise3",
+                           "write held3_harmonics.raw"]
+    assert control[6:9] == ["noise v(vps_current) vhold0 dec 2 1e3 1e9 1", "setplot noise5", "write held3_vps.raw"]
+    assert control[16:18] == ["setplot noise11", "write held3_vns_harmonics.raw"]
+    assert control[18:21] == ["noise v(node_current, vps_current) vhold0 dec 2 1e3 1e9 1", "setplot noise13",
+                              "write held3_vps.raw".replace("_vps", "_ph0_vps")]
+    assert control[-3:] == ["noise v(vps_current, vns_current) vhold0 lin 4 5e+09 2e+10 1", "setplot noise23",
+                            "write held3_vps_vns_harmonics.raw"]
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.held_deck(None, None, 2, 0.36, [0.61] * 10, [0.58], 0.31, [], "held3.raw", 5e9)
+
+
+def test_noise_raw_names():
+    assert noise_bench.noise_raw("held3.raw", "ph0") == "held3.raw"
+    assert noise_bench.noise_raw("held3.raw", "ph0", True) == "held3_harmonics.raw"
+    assert noise_bench.noise_raw("held3.raw", "xring.vns", True) == "held3_vns_harmonics.raw"
+    assert noise_bench.noise_raw("held3.raw", ("ph0", "xring.vns")) == "held3_ph0_vns.raw"
+    assert noise_bench.held_pairs() == [("ph0", "xring.vps"), ("ph0", "xring.vns"), ("xring.vps", "xring.vns")]
+    with pytest.raises(noise_bench.common.BenchError):
+        noise_bench.noise_raw("held3.raw", "xring.vbn")
+
+
+def test_gain_deck_and_bias_deck_weight_vbn_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(noise_bench, "ring_lines", lambda *args: ["Xring vbn ring"])
+    text = noise_bench.gain_deck(None, None, 2, 0.36, [0.61] * 10, 0.31, [])
+    control = text.splitlines()[text.splitlines().index(".control") + 1:]
+    assert control[:4] == ["alter vbn dc=0.309", "op", "let ring_low = v(ring_current)", "print ring_low"]
+    assert control[4] == "alter vbn dc=0.311" and control[8] == "alter vbn dc=0.31"
+    assert "Vhold" not in text.split(".control")[0]
+
+    monkeypatch.setattr(noise_bench.common, "netlist", lambda *args: tmp_path / "cells.spice")
+    monkeypatch.setattr(noise_bench.common, "header", lambda *args: tmp_path / "header.spice")
+    text = noise_bench.bias_noise_deck(None, None, 0.36, 4.01e-3)
+    assert "Ebn ring_current 0 vbn 0 0.00401" in text.splitlines() and "vbp" not in text
+    assert "Xbias vdd vss en vss vctrl iref vbn vref_lo vref_mid vref_hi bias" in text
+    for gain in (0.0, -4e-3, float("nan")):
+        with pytest.raises(noise_bench.common.BenchError):
+            noise_bench.bias_noise_deck(None, None, 0.36, gain)
+
+
+# one device over the tap and the rails at once
+
+NODES = ["ph0", "xring.vps", "xring.vns"]
+
+
+def held_noise(transfers, power):
+    """A device's noise into each held node alone and into each pair's difference, for real transfers h (one per
+    node, each points x frequencies) and its own spectrum power."""
+    powers = {node: h ** 2 * power for node, h in transfers.items()}
+    differences = {(a, b): (transfers[a] - transfers[b]) ** 2 * power for a, b in noise_bench.held_pairs()}
+    return powers, differences
+
+
+def test_channel_between_tap_and_rail_weighs_their_difference():
+    # a channel from ph0 to vns: its charge leaves one node and reaches the other, so Gamma_ph0 - Gamma_vns
+    x = np.arange(16) / 16
+    gammas = {"ph0": -0.1 + 0.3 * np.cos(2 * math.pi * x), "xring.vps": np.full(16, 0.01),
+              "xring.vns": np.full(16, -0.25)}
+    h = np.outer(1 + 0.5 * np.sin(2 * math.pi * x), np.ones(SWEEP.size))
+    power = 1e-24 + 3e-19 / SWEEP
+    powers, differences = held_noise({"ph0": h, "xring.vps": 0 * h, "xring.vns": -h}, power)
+    amplitude, remainder = noise_bench.weighted_noise(gammas, powers, differences)
+    expected = (gammas["ph0"] - gammas["xring.vns"])[:, None] * h * np.sqrt(power)
+    assert amplitude == pytest.approx(expected, rel=1e-9, abs=0)
+    assert np.all(remainder <= 1e-9 * np.max(expected ** 2))
+
+    # the same channel read as independent nodes takes Gamma_ph0^2 + Gamma_vns^2 instead
+    alone = sum(gammas[node][:, None] ** 2 * powers[node] for node in NODES)
+    assert np.mean(alone[:, 0]) > 1.5 * np.mean(expected[:, 0] ** 2)
+
+    # flicker through the mean of the weighted amplitude, white through its harmonics
+    upper, upper_left = noise_bench.weighted_noise(gammas, *held_noise(
+        {"ph0": h[:, :4], "xring.vps": 0 * h[:, :4], "xring.vns": -h[:, :4]}, np.full(4, 2e-24)))
+    white, flicker = noise_bench.coherent_terms(SWEEP, amplitude, remainder, upper, upper_left)
+    product = (gammas["ph0"] - gammas["xring.vns"]) * h[:, 0]
+    assert flicker == pytest.approx(np.mean(product) ** 2 * 3e-19 / SWEEP, rel=1e-6, abs=0)
+    assert white[0] == pytest.approx(np.mean(product) ** 2 * 1e-24, rel=1e-6, abs=0)
+    assert white[1] == pytest.approx(2 * abs(np.fft.rfft(product)[1] / 16) ** 2 * 2e-24, rel=1e-6, abs=0)
+
+
+def test_independent_currents_leave_a_remainder_and_swapped_signs_differ():
+    x = np.arange(8) / 8
+    gammas = {"ph0": 0.2 + np.cos(2 * math.pi * x), "xring.vps": np.full(8, 0.1), "xring.vns": np.full(8, -0.3)}
+    one = np.ones((8, 3))
+    powers = {"ph0": 4 * one, "xring.vps": one, "xring.vns": 0 * one}
+    differences = {("ph0", "xring.vps"): 5 * one, ("ph0", "xring.vns"): 4 * one, ("xring.vps", "xring.vns"): one}
+    amplitude, remainder = noise_bench.weighted_noise(gammas, powers, differences)
+    assert amplitude == pytest.approx(2 * gammas["ph0"][:, None] * one, rel=1e-12, abs=0)
+    assert remainder == pytest.approx(0.01 * one, rel=1e-9, abs=0)
+
+    # the same device with its rail current in phase with the tap's, then against it
+    same, _ = noise_bench.weighted_noise(gammas, *held_noise({"ph0": 2 * one, "xring.vps": one,
+                                                              "xring.vns": 0 * one}, 1.0))
+    against, _ = noise_bench.weighted_noise(gammas, *held_noise({"ph0": 2 * one, "xring.vps": -one,
+                                                                 "xring.vns": 0 * one}, 1.0))
+    assert same == pytest.approx((2 * gammas["ph0"] + 0.1)[:, None] * one, rel=1e-12, abs=0)
+    assert against == pytest.approx((2 * gammas["ph0"] - 0.1)[:, None] * one, rel=1e-12, abs=0)
+
+    # a rails-only device takes its larger rail as the reference
+    rails_only, _ = noise_bench.weighted_noise(gammas, *held_noise({"ph0": 0 * one, "xring.vps": 0.1 * one,
+                                                                    "xring.vns": one}, 1.0))
+    assert rails_only == pytest.approx((-0.3 + 0.01) * one, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        noise_bench.weighted_noise(gammas, powers, {key: value for key, value in list(differences.items())[:2]})
+    with pytest.raises(MeasureError):
+        noise_bench.weighted_noise(gammas, {**powers, "xring.vns": np.ones((8, 2))}, differences)
+    with pytest.raises(MeasureError):
+        noise_bench.weighted_noise({**gammas, "ph0": gammas["ph0"][:4]}, powers, differences)
+
+
+def test_ring_shares_sort_tap_rails_and_other_stages():
+    x = np.arange(16) / 16
+    gammas = {"ph0": 0.3 * np.cos(2 * math.pi * x), "xring.vps": np.zeros(16), "xring.vns": np.full(16, -0.2)}
+    tap = np.ones((16, SWEEP.size))
+    devices = {"xring.xstage0.ninn_n": {"ph0": tap, "xring.vps": 0 * tap, "xring.vns": -tap},
+               "xring.xstage3.ninn_n": {"ph0": 1e-6 * tap, "xring.vps": 0 * tap, "xring.vns": -tap},
+               "xring.xrails.nsource_n": {"ph0": 0 * tap, "xring.vps": 0 * tap, "xring.vns": tap}}
+    low, upper = {}, {}
+    for name, transfers in devices.items():
+        for spectra, columns in ((low, SWEEP.size), (upper, 4)):
+            powers, differences = held_noise({node: h[:, :columns] for node, h in transfers.items()}, 1e-24)
+            for held, value in {**powers, **differences}.items():
+                spectra.setdefault(held, {})[name] = list(value)
+    shares = noise_bench.ring_shares(gammas, SWEEP, low, upper)
+    assert list(shares["tap"]) == ["xring.xstage0.ninn_n"] and list(shares["rails"]) == ["xring.xrails.nsource_n"]
+    white, flicker = shares["rails"]["xring.xrails.nsource_n"]
+    assert np.sum(white) == pytest.approx(0.04e-24, rel=1e-9, abs=0)
+    white, _ = shares["tap"]["xring.xstage0.ninn_n"]
+    assert np.sum(white) == pytest.approx(np.mean((gammas["ph0"] + 0.2) ** 2) * 1e-24, rel=1e-9, abs=0)
+    del low[("ph0", "xring.vns")]
+    with pytest.raises(MeasureError):
+        noise_bench.ring_shares(gammas, SWEEP, low, upper)
+
+
+def test_rail_gain_ratio_known_and_garbled():
+    # 1 uA into a rail of Gamma -0.25 on 9 fC moves the ring by 0.25e-6 / (2 pi 9e-15) = 4.42 MHz
+    gamma = np.full(16, -0.25)
+    static = 4e9 / 8e-4
+    assert noise_bench.rail_gain_ratio(gamma, 9e-15, 4e9, 8e-4) == pytest.approx(
+        0.25 / (2 * math.pi * 9e-15) / static, rel=1e-12)
+    assert noise_bench.rail_gain_ratio(-gamma, 9e-15, 4e9, -8e-4) == pytest.approx(
+        noise_bench.rail_gain_ratio(gamma, 9e-15, 4e9, 8e-4), rel=1e-12)
+    assert noise_bench.rail_gain_ratio(gamma, 9e-15, 2e9, 8e-4) == pytest.approx(
+        2 * noise_bench.rail_gain_ratio(gamma, 9e-15, 4e9, 8e-4), rel=1e-12)
+    for bad in ((gamma, 0.0, 4e9, 8e-4), (gamma, 9e-15, 4e9, 0.0), (np.full(16, np.nan), 9e-15, 4e9, 8e-4),
+                (np.array([]), 9e-15, 4e9, 8e-4)):
+        with pytest.raises(MeasureError):
+            noise_bench.rail_gain_ratio(*bad)
+
+
+def test_kick_shifts_fail_on_a_ring_still_settling():
+    # the quiet stretch 2 ps slow and relaxing over a nanosecond: no step and drift train fits it to its kicks' size
+    kicks = 5 * PERIOD + PERIOD * (3 * np.arange(20) + np.arange(20) / 20)
+    shifts = 1e-13 * (-1.0) ** np.arange(20) * (0.4 + np.cos(2 * math.pi * np.arange(20) / 20))
+    edges = train(shifts, kicks)
+    settled, _ = noise_bench.kick_shifts(edges, kicks, PERIOD)
+    assert settled == pytest.approx(shifts, abs=1e-17)
+    slow = [tap + 2e-12 * (1 - np.exp(-tap / 1e-9)) for tap in edges]
+    with pytest.raises(MeasureError):
+        noise_bench.kick_shifts(slow, kicks, PERIOD)
