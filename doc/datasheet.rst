@@ -515,13 +515,26 @@ transistor) starts from it, retuned to 5.0 GHz. The twenty rising steps are meas
 step_err_ps is the largest absolute difference of a step from 10 ps over steps and seeds. It is printed only when every seed gives all twenty
 steps.
 
-With the committed devices no point has a figure: 20 of 20 seeds fail at tt wire 1 and 2 and 19 of 20 at ss and ff, the one left at ss and ff being 6.29 to 12.77 ps off (sign-off run of 5e225b9). Without
-mismatch the even steps are about 1 ps long and the odd ones about 1 ps short (0.95 to 1.16 ps, against 0.3 ps in the
-step budget). Each ring stage's local rails sit between two starve current sources, so a few millivolts of offset
-move their common mode and the stage's delay. One +15 mV offset on a single starve pmos moves a step by 7.3 ps, where
-the worst interpolator device moves it by 0.27 ps (``make steps-sensitivity``, tt wire 1, design notes). With the
-ring's and bias cell's large devices drawn as fingers, 14 to 19 of 20 seeds still failed and the rest gave 3.69 to
-9.82 ps (sign-off run of 97d4e5d). Row phase_step is open.
+The ring's five stages share one pair of rails (ring_rails), so a device's offset in a rail source, the rails'
+amplifier or the bias cell moves the ring's frequency, which the bench retunes, and not one stage's delay. Steps
+bench by hand at its six points (tt on commit 9f15ac4, ss and ff on a36340a), every seed giving its twenty steps:
+
+=========  ===========  ================  ===============  ===========
+Point      step_err_ps  systematic (ps)   even_odd (ps)    CPU (min)
+=========  ===========  ================  ===============  ===========
+tt wire 1  2.015        0.210             0.210            13.9
+tt wire 2  1.999        0.202             0.202            14.5
+ss wire 1  2.105        0.099             0.093            15.2
+ss wire 2  2.163        0.043             0.042            17.4
+ff wire 1  2.252        0.206             0.202            13.5
+ff wire 2  2.251        0.196             0.196            12.9
+=========  ===========  ================  ===============  ===========
+
+The random spread of a step over the seeds is 0.65 to 0.67 ps. The even outputs come from interp_even, weighted to
+its own tap, whose delay matches the odd interpolator's at the taps' own edge rate: taps 30 % sharper give 0.39 ps
+and 40 % slower 0.003 ps at tt (``make steps-edges``). The one-device table at tt (``make steps-sensitivity``)
+gives at most 0.03 ps for a bias device and 0.11 to 0.16 ps for the rails amplifier's devices and its reference
+(design notes).
 
 Phase multiplexer
 -----------------
@@ -828,16 +841,13 @@ Known limits of this release
 
 Figures below are from the sign-off run of commit 477a67e unless another run is named.
 
-- The ring's gain at lock is 0.537 to 0.822 of f per volt (ring bench, ff 125 C wire 1 and ss 125 C wire 1 at the
-  ends, sign-off run of d8798af), outside the planned 0.55 to 0.8 after three recorded attempts: band 0 has 0.82 to 0.88 of the middle bands'
-  gain, and the middle bands spread 1.31 over corners and temperature (design notes). The calibration's count
-  difference is 63.6 and 63.9 at ff 125 C wire 1 and 2, against the 67 the gain budget assumes. The bank's largest step is 0.745 to
-  0.751 of the narrowest span at tt (at most 1/1.3 planned), up to 0.866 at ss -40 C.
-- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.83 MHz at ss -40 C wire 1 (ring
-  bench, sign-off run of b49bdfa), under 3 MHz after three recorded attempts, and 3.11 to 4.21 MHz at the other
-  eleven points. In the sign-off run of d8798af it was 2.84 MHz there (N = 19, band 2 locked at 0.470 V near the
-  window's top, where the gain is 0.50 of f per volt against 0.77 between the taps), and the peaking was at most
-  1.13 dB.
+- The ring's gain at lock is 0.576 to 0.887 of f per volt on the shared rails (ring bench by hand on commit 9f15ac4,
+  ff 125 C wire 1 and ss -40 C wire 2), over the planned 0.8 at ss at both temperature ends: the slow bands have up
+  to 1.2 times band 0's gain there. The calibration's count difference is at least 68.2 (ff 125 C wire 1), and the
+  bank's largest step is 0.41 to 0.56 of the narrower tap span of the two bands it joins.
+- The least bandwidth after the RTL's calibration on the ring bench's bands is 2.90 MHz at tt -40 C wire 1 and 2.99
+  MHz at ss -40 C wire 2 (ring bench by hand on commit 9f15ac4), under 3 MHz after three recorded attempts, and 3.04
+  to 4.22 MHz at the other ten points.
 - The loop bench's lock run opens its hold at a frequency 33 to 452 ppm off (by hand on commit 99b3475), so its
   static_offset_ps is the error after ten free cycles, not the settled offset: 18.95 ps at tt wire 1, still rising
   0.8 ps a cycle, and -5.49 to 8.04 ps at the other points (Lock on transistors above).
@@ -874,8 +884,10 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   band search on a ring still slowing.
 - The interpolators have eight input and three output fingers, short of the step budget's four times the first cut
   (design notes).
-- Row phase_step has no figure: mismatch seeds stop the ring or move it off 5.0 GHz, because each ring stage's rails
-  float between its two starve current sources (Phase steps above).
+- The steps bench takes 12.9 to 17.4 CPU minutes a point (by hand, eight to eleven runs at once), against its 6:
+  every seed moves the ring by up to 7 % and is retuned once or twice.
+- A single device of the rails' amplifier or its reference moves a step by up to 0.16 ps at tt, over the 0.1 ps of
+  the plan (Phase steps above).
 - The band crossings (``make ring-crossings``, ff devices with cscale 1.15 and ss devices with cscale 0.85, wire 1,
   -40 and 125 C) give a least band overlap of 0.304 (ff, 125 C), inside the plain corners' 0.200 to 0.404.
 - The logic's OpenROAD flow is not built.

@@ -474,8 +474,36 @@ Noise on the shared rails
         - 0.806
         - 0.759
         - 14.10
-      * - f9fa7be, ss -40 C wire 1
-        - @SS1
+      * - f410f74, 12 rail slots, tt 25 C wire 1
+        - 2.770
+        - -160.41
+        - 1.190
+        - 1.445
+        - 1.731
+        - 2.255
+        - 0.796
+        - 0.736
+        - 7.58
+      * - f410f74, 12 rail slots, ss -40 C wire 1
+        - 3.052
+        - -161.13
+        - 1.352
+        - 1.638
+        - 1.820
+        - 2.449
+        - 0.976
+        - 0.732
+        - 7.75
+      * - f410f74, 12 rail slots, ss 125 C wire 2
+        - 3.547
+        - -159.11
+        - 2.039
+        - 1.569
+        - 1.889
+        - 2.456
+        - 1.257
+        - 0.901
+        - 7.17
 
    Ring is every stage device over the tap and the rails, rails the rails cell's devices. The tt runs start their
    quiet cycles at 4 ns, as the bench did before commit f9fa7be, and were not run again at 6 ns. The rails' term is
@@ -504,6 +532,20 @@ Noise on the shared rails
    minutes a point against its 3.5. Twelve rail kicks would give 9.9 minutes. Because vps's ISF is under the fit's
    floor at every kick, its 20 kicks could go once the common-mode loop's share is bounded another way, which saves
    about a third of the transient.
+
+Rails kicked in shared slots
+   The kick transient was the bench's cost, so vps and vns are now kicked in the same slots with orthogonal signs
+   (vns + - + -, vps + + - -), and each rail's ISF, nearly flat over the cycle, is fitted as its mean and first
+   harmonic through its code. Twelve shared slots take the rails' transient to under a third of twenty kicks a rail. vps's ISF
+   stays at the fit's floor, so it is weighted as nil in jitter_ps, and its share is bounded apart: a flat ISF of its
+   fitted rms plus two standard errors gives jitter_vps_bound_ps. Weighted so, 12 and 20 slots gave the rails
+   cell's term as 1.4335 and 1.4333 ps at tt 25 C wire 1. On the rails' reference at the interpolators' threshold
+   (commit f410f74, rows above) the bench takes 7.2 to 7.8 CPU minutes a point, against its 3.5: lock 1.3 to 1.5,
+   the kick transient 4.4 to 4.8 and the held decks 1.2 to 1.4 minutes. The bound reads 3.20 ps at tt 25 C wire 1
+   and 4.10 and 4.11 ps at ss -40 C wire 1 and ss 125 C wire 2, over the row's 4 ps: the amplifier's and the
+   reference's noise into the held vps is large, and whether the common-mode loop passes it to the ring is below
+   what the kicks resolve. The largest bias term is still the vbn diode (1.13 ps at tt, 1.25 ps at ss -40 C), and
+   the vbn diode was not resized.
 
 Interpolator and phases
 -----------------------

@@ -216,7 +216,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The jitter row ran at tt 25 C, ss 125 C and ff -40 C, but the least bandwidth is at ss and -40 C, where the in-band ring and bias noise is least suppressed, about 3.3 ps by hand. The rails' own sensitivity was never kicked.
      - Row jitter at both temperature ends at every corner and wire, the loop calibrated by the controller's rule at each point. Kicks on the shared rails come with the ring on shared rails.
-     - Noise bench and row jitter at twelve points. Built: the ring on shared rails takes kicks on ph0, vps and vns, each device weighted over the three nodes at once (design notes, Noise on the shared rails). @NOISE@
+     - Noise bench and row jitter at twelve points. Built: the ring on shared rails takes kicks on ph0, vps and vns, each device weighted over the three nodes at once (design notes, Noise on the shared rails). By hand on commit f410f74: jitter_ps 2.77 at tt 25 C wire 1, 3.05 at ss -40 C wire 1 and 3.55 at ss 125 C wire 2; with vps's ISF at its fitted bound 3.20, 4.10 and 4.11 ps (design notes, Rails kicked in shared slots).
    * - D6
      - medium
      - The noise bench took each device's white floor at 1 GHz, which read the ring's white term 1.36 times low at tt, and left 4.9 % of the white term inside the flicker term.
