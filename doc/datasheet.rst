@@ -367,11 +367,14 @@ Jitter estimate
 ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated jitter is an
 estimate from simulated sensitivities and device noise (noise bench, ``python3 bench/blocks.py noise``). The bench
 finds the band and control voltage of 5.0 GHz on the loaded ring, and the pump code that the controller's
-calibration gives on that band. Twenty charge kicks of 0.1 fC, alternating in sign and three cycles apart, on ph0 in
-one transient at 1 ps steps give the impulse sensitivity function. The ring is then held at sixteen points of its
-cycle, each from the transient's own node voltages, for .noise of the current into ph0. The bias cell's noise is
-referred to vctrl through the ring's supply current, and the pump's current noise with up and down both on, driven by
-the detector's own output stages, is scaled by the reset pulse's share of the reference period.
+calibration gives on that band. Twenty charge kicks of 0.1 fC, alternating in sign and three cycles apart, on ph0,
+and twelve slots of 1 fC on the shared rails, vps and vns at once with orthogonal signs and read six cycles later,
+in one transient at 1 ps steps give the impulse sensitivity functions. The ring is then held at sixteen points of
+its cycle, each from the transient's own node voltages, for .noise into ph0, vps and vns, and each device is
+weighted over the three nodes at once. White noise is taken at the ISF's harmonics up to 4 f0 and flicker fitted
+below the white floor. The bias cell reaches the ring through vbn alone, and its noise is referred to vctrl through
+the ring current's gain from vbn. The pump's current noise with up and down both on, driven by the detector's own
+output stages, is scaled by the reset pulse's share of the reference period.
 ``loopmodel/noise.py`` integrates each source through the loop model over 10 kHz to 100 MHz. The ring's ten taps are
 taken as uncorrelated sources with the same ISF. The flops' edge timing noise, the reference and the divider are not
 in the estimate.
@@ -876,9 +879,11 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   to 12.4 before its steps were lengthened (sign-off run of e6e475b). The most is at ff wire 1, where the 2.5 GHz
   case runs at 3.33 ps (design notes).
 - ``make mux-full`` has run at tt wire 1 (commit 7a4f363) and ss wire 2 (commit 2c2ccde) only.
-- Integrated jitter is an estimate from .noise and the impulse sensitivity function (2.44 to 2.83 ps at both
-  temperature ends, noise bench, sign-off run of 736e200). The bias chain's phase noise at 1 MHz is 0.2 to 2.9 dB
-  above the ring's own, where the plan aimed for under a third of it.
+- Integrated jitter is an estimate from .noise and the impulse sensitivity function. vps's ISF is below what the
+  kicks resolve and is weighted as nil; with it at its fitted bound the estimate reaches 4.10 and 4.11 ps at ss -40 C
+  wire 1 and ss 125 C wire 2 (noise bench by hand on commit f410f74, jitter_vps_bound_ps), over the row's 4 ps. The
+  bias chain and rails give 2.26 to 2.46 ps at those points and tt 25 C wire 1, against 1.5 ps in the budget.
+- The noise bench takes 7.2 to 7.8 CPU minutes a point (by hand on commit f410f74), against its 3.5.
 - From power-up the fixed share's filtered gate charges through the start bypass with a time constant of about
   15 ns (start-up bench, ff -40 C wire 1), inside the controller's 512 ns start wait; a shorter wait would start the
   band search on a ring still slowing.
