@@ -547,6 +547,18 @@ Rails kicked in shared slots
    what the kicks resolve. The largest bias term is still the vbn diode (1.13 ps at tt, 1.25 ps at ss -40 C), and
    the vbn diode was not resized.
 
+Bias mirror's area against its noise
+   The bias chain and the rails together give 2.27 ps at tt 25 C wire 1 against the 1.5 ps of the plan (noise bench
+   by hand, commit 3fb0d56). At that point only, with 3.32 times the fins at four times the length (the 40 nm
+   device's current at vbn 0.30 V, from one-fin devices at each corner), the vbn diode at l=160n and 1992 fins gave
+   the diode's term as 1.071 ps against 1.147, the chain and rails 2.211 ps and jitter_ps 2.771 ps. The diode and
+   the rails' nmos source both at l=160n (the source 1580 fins) gave the diode 1.142 ps, the source 1.431 against
+   1.433 ps, the chain and rails 2.292 ps and jitter_ps 2.835 ps. Thirteen times the area moves the mirror's terms by
+   0.6 dB or less, so they are mostly the devices' white noise at the current they carry, not flicker, and area will
+   not bring the chain and rails to 1.5 ps. Both devices stay at 40 nm: at 160 nm the fins' ratio against 40 nm runs
+   from 3.18 to 3.40 over the corners, so a 160 nm diode against the 40 nm source would move the mirror's ratio by
+   up to 3.3 %, and the ring bench's band ends were not run on either change.
+
 Interpolator and phases
 -----------------------
 

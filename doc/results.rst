@@ -144,7 +144,7 @@ The figures are from the sign-off run of commit b49bdfa on a clean clone (SIGNOF
      - at most 3 ps
      - no figure
      - steps bench, 20 mismatch seeds
-     - not measured, open (three attempts, no figure)
+     - not measured
    * - range_low
      - at most 2.4875 GHz
      - 1.935 GHz (0.94715 to 1.935)
@@ -214,7 +214,7 @@ The figures are from the sign-off run of commit b49bdfa on a clean clone (SIGNOF
      - at least 0.55 1/V
      - 0.53667 1/V (0.53667 to 0.68367)
      - ring bench, ff 125 C wire 1
-     - missed on the schematic, 12 points, open (project row, three attempts)
+     - missed on the schematic, 12 points
    * - ring_gain_high (project)
      - at most 0.8 1/V
      - 0.82242 1/V (0.64576 to 0.82242)
