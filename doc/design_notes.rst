@@ -160,7 +160,7 @@ Ring on one pair of shared rails
    and 0.18 V at tt (band 0, vctrl at vdd / 2) and at 0.49 and 0.18 V at ss 125 C, so each source keeps about 0.17 V.
    The amplifier's pair and loads are 36 fingers of one fin each (see Rails' amplifier offset against the
    interpolators), and a 100 fF Miller capacitor from pgate to vps splits the poles at pgate and at the rails. The
-   ring was flattened into a by-hand deck of the committed cells (vctrl = vdd / 2) and 50 uA drawn from vps in a
+   ring was flattened into a by-hand deck of the cells of commit 822266f (vctrl = vdd / 2) and 50 uA drawn from vps in a
    step: the amplifier's output, read as its mean over each ring period, overshoots its final move by 0.5 to 5 % at
    tt 25 C wire 1, ss 125 C wire 2 and ff -40 C wire 1, at band 0 and at band 15, which a second-order loop gives for
    a phase margin of 65 degrees or more, and the period then holds within 0.04 ps.
