@@ -382,129 +382,131 @@ in the estimate.
 .. list-table::
    :header-rows: 1
 
-   * - Point (noise bench, sign-off run of 736e200)
+   * - Point (noise bench, sign-off run of a107e2b)
      - jitter_ps (limit 4.0)
      - ring devices (ps)
+     - rails (ps)
      - bias chain (ps)
      - pump (ps)
      - R1 (ps)
-     - ring at 1 MHz (dBc/Hz)
-     - bias chain at 1 MHz (dBc/Hz)
+     - vps at its bound (ps)
    * - tt -40 C wire 1
-     - 2.67
-     - 1.63
-     - 1.77
-     - 0.99
-     - 0.60
-     - -86.2
-     - -85.2
+     - 2.76
+     - 1.23
+     - 1.45
+     - 1.71
+     - 0.78
+     - 0.68
+     - 4.18
    * - tt -40 C wire 2
-     - 2.68
-     - 1.61
-     - 1.80
-     - 1.01
-     - 0.60
-     - -86.3
-     - -85.1
-   * - tt 125 C wire 1
-     - 2.79
-     - 1.59
-     - 1.91
-     - 1.00
+     - 2.72
+     - 1.13
+     - 1.46
+     - 1.69
      - 0.80
-     - -85.9
-     - -84.1
+     - 0.67
+     - 3.84
+   * - tt 125 C wire 1
+     - 3.33
+     - 2.11
+     - 1.40
+     - 1.74
+     - 1.00
+     - 0.79
+     - 5.46
    * - tt 125 C wire 2
-     - 2.79
-     - 1.59
-     - 1.89
+     - 3.27
+     - 2.02
+     - 1.41
+     - 1.72
      - 1.02
      - 0.79
-     - -86.0
-     - -84.2
+     - 5.79
    * - ss -40 C wire 1
-     - 2.74
-     - 1.36
-     - 1.88
-     - 1.28
-     - 0.70
-     - -88.0
-     - -85.1
+     - 3.05
+     - 1.35
+     - 1.64
+     - 1.82
+     - 0.98
+     - 0.73
+     - 4.10
    * - ss -40 C wire 2
-     - 2.78
-     - 1.41
-     - 1.88
-     - 1.32
-     - 0.70
-     - -87.7
-     - -85.1
-   * - ss 125 C wire 1
-     - 2.82
-     - 1.53
-     - 1.88
-     - 1.18
-     - 0.82
-     - -87.0
-     - -85.1
-   * - ss 125 C wire 2
-     - 2.83
-     - 1.53
-     - 1.88
-     - 1.21
-     - 0.82
-     - -87.0
-     - -85.1
-   * - ff -40 C wire 1
-     - 2.44
-     - 1.63
-     - 1.55
-     - 0.79
-     - 0.52
-     - -85.9
-     - -85.7
-   * - ff -40 C wire 2
-     - 2.44
-     - 1.60
-     - 1.57
-     - 0.81
-     - 0.52
-     - -86.0
-     - -85.7
-   * - ff 125 C wire 1
-     - 2.50
-     - 1.55
-     - 1.66
-     - 0.81
-     - 0.67
-     - -85.9
-     - -84.7
-   * - ff 125 C wire 2
-     - 2.50
-     - 1.55
+     - 3.06
+     - 1.36
      - 1.65
-     - 0.83
-     - 0.67
-     - -85.9
-     - -84.7
+     - 1.81
+     - 1.00
+     - 0.73
+     - 3.60
+   * - ss 125 C wire 1
+     - 3.59
+     - 2.13
+     - 1.57
+     - 1.89
+     - 1.22
+     - 0.90
+     - 4.35
+   * - ss 125 C wire 2
+     - 3.55
+     - 2.04
+     - 1.57
+     - 1.89
+     - 1.26
+     - 0.90
+     - 4.11
+   * - ff -40 C wire 1
+     - 2.46
+     - 0.93
+     - 1.27
+     - 1.67
+     - 0.65
+     - 0.61
+     - 3.93
+   * - ff -40 C wire 2
+     - 2.43
+     - 0.93
+     - 1.27
+     - 1.63
+     - 0.66
+     - 0.61
+     - 3.88
+   * - ff 125 C wire 1
+     - 2.86
+     - 1.84
+     - 1.19
+     - 1.51
+     - 0.80
+     - 0.66
+     - 8.44
+   * - ff 125 C wire 2
+     - 2.81
+     - 1.80
+     - 1.17
+     - 1.47
+     - 0.82
+     - 0.64
+     - 8.46
 
 The row runs at both temperature ends at every corner and wire, with the loop calibrated by the controller's rule at
-each point, so that ss at -40 C, the point of least bandwidth, is covered. There the estimate is 2.74 and 2.78 ps,
-below the worst point, ss 125 C wire 2 (2.83 ps, 1.17 ps inside the row). The detector's output stages give under
-0.001 ps at every point. The largest bias term is the vbn diode, 0.93 to 1.18 ps (noise bench, sign-off run of
-736e200). At tt 25 C wire 1 the next bias terms were the fixed share's filter resistor (0.69 ps), the vbp sink
-(0.56 ps), the fixed share's source resistor (0.54 ps), the vbp diode (0.51 ps) and the fixed share's device
-(0.50 ps), and the ring drew 0.70 mW with an implied figure of merit of -161.8 dBc/Hz (sign-off run of 477a67e). The
-figure of merit (ring_fom_dbc) is -159.4 to -164.5 dBc/Hz at the twelve points above. The bias chain's phase noise at 1 MHz is 0.2
-to 2.9 dB above the ring's own, so the plan's aim of a chain under a third of the ring's is not met. Before the ring
-and bias were scaled for noise the same bench gave 19.8 ps at tt 25 C wire 1, 19.6 ps of it from the bias chain (by
-hand), and before the fixed share was low-passed 5.20 ps at tt 25 C wire 1 and 10.21 ps at ss 125 C wire 1
-(sign-off run of c94d4b3).
+each point, so that ss at -40 C, the point of least bandwidth, is covered. There the estimate is 3.05 and 3.06 ps,
+below the worst point, ss 125 C wire 1 (3.59 ps, 0.41 ps inside the row). The source columns are each source alone and
+add in power; the last is jitter_ps with vps's ISF at its fitted bound instead of nil (Known limits). The detector's
+output stages give under 0.001 ps at every point. The rails' term is almost all their nmos source (1.17 to 1.65 ps),
+and the largest bias term is the vbn diode, 0.92 to 1.25 ps. At tt 25 C wire 1 (noise bench by hand on commit a107e2b)
+the next bias terms are the fixed share's filter resistor (0.67 ps), its source resistor (0.52 ps) and device (0.49
+ps) and the vsub mirror's diode and output device (0.45 ps each), and the ring draws 0.67 mW with an implied figure of
+merit of -160.4 dBc/Hz. The figure of merit (ring_fom_dbc) is -156.7 to -161.1 dBc/Hz at the twelve points above. The
+bias chain's phase noise at 1 MHz runs from 1.4 dB under the ring's own to 6.0 dB over it, so the plan's aim of a
+chain under a third of the ring's is not met. Before the ring and bias were scaled for noise the same bench gave 19.8
+ps at tt 25 C wire 1, 19.6 ps of it from the bias chain (by hand), and before the fixed share was low-passed 5.20 ps
+at tt 25 C wire 1 and 10.21 ps at ss 125 C wire 1 (sign-off run of c94d4b3).
 
 The ring's share rests on the kick run, whose later kicks do not repeat well between runs (design notes, Phase
 noise), so it is uncertain by about 5 dB. The bench prints the figure of merit that its estimate implies
 (``ring_fom_dbc``).
 
-Phase noise by source at tt 25 C wire 1 (noise bench by hand on commit 477a67e, ``make plots``), an estimate:
+Phase noise by source at tt 25 C wire 1 (noise bench by hand on commit a107e2b, as ``make plots`` runs it), an
+estimate:
 
 .. image:: plots/phase_noise_tt.png
 
@@ -775,7 +777,7 @@ point. Spread is off.
 .. list-table::
    :header-rows: 1
 
-   * - Spur bench, sign-off run of 736e200 (dBc)
+   * - Spur bench, sign-off run of a107e2b (dBc)
      - tt w1
      - tt w2
      - ss w1
@@ -783,31 +785,30 @@ point. Spread is off.
      - ff w1
      - ff w2
    * - -40 C
-     - -92.6
-     - -90.6
-     - -109.5
-     - -114.9
-     - -92.4
-     - -90.5
+     - -93.5
+     - -95.6
+     - -95.6
+     - -97.8
+     - -88.1
+     - -89.5
    * - 125 C
-     - -90.3
-     - -91.1
-     - -90.6
-     - -88.4
-     - -89.4
-     - -90.0
+     - -92.7
+     - -94.9
+     - -113.8
+     - -109.5
+     - -94.2
+     - -101.5
 
-The static offset is -1.72 to +1.62 ps. The bench checks that the free filter takes under 0.1 ps of pump current a
-cycle at the offset it reads the ripple at. At ff 125 C wire 2 the offset refined on the held cycles left 0.115 ps,
-so the bench took one more step on the free run's own residual, which left 0.005 ps. The eleven other points pass
-the check at the first free run.
+The static offset is -1.07 to +1.46 ps. The bench checks that the free filter takes under 0.1 ps of pump current a
+cycle at the offset it reads the ripple at; in the sign-off run of a107e2b all twelve points pass at the first free
+run (0.055 ps at most).
 
 The ripple comes from the charge that moves through the switches and the reset pulse around each reference edge,
 about 0.4 fC in and back out within 80 ps, not from the static offset (under 2 ps) or the leakage (about -120 dBc by
-itself). A by-hand estimate had put the spur at about -85 dBc from a 4 to 8 ps static offset. At ss -40 C the ripple
-is ten to thirty times smaller than at the other points, because the pump's up and down currents nearly cancel
-through the reset pulse there, while the imbalance has one sign at tt -40 C wire 1 and the other at ff 125 C wire 2
-(spur bench by hand, design notes).
+itself). A by-hand estimate had put the spur at about -85 dBc from a 4 to 8 ps static offset. In the sign-off run of
+a107e2b the ripple is smallest at ss 125 C (250 MHz amplitude 0.28 and 0.46 uV against 1.3 to 4.9 uV elsewhere). On the
+ring before its shared rails it was smallest at ss -40 C, where the pump's up and down currents nearly cancelled
+through the reset pulse (spur bench by hand, design notes); why the quiet point moved to ss 125 C was not run.
 
 Controller layout
 -----------------
@@ -858,7 +859,7 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   bench by hand), inside the 20 % row, and the gap is largest at ss. The pump's current in the loop runs 4 to 14 %
   above the block fit's held current, which accounts for the gap at tt and about half of it at ss and ff (design
   notes, Model's loop gain under the transistors').
-- The loop bench takes 40.9 to 52.1 CPU minutes a point (sign-off run of b49bdfa), against its budget of 20. Its three runs of the whole transistor loop (the lock run with its ten free cycles and the two
+- The loop bench takes 51.8 to 64.0 CPU minutes a point (sign-off run of a107e2b), against its budget of 20. Its three runs of the whole transistor loop (the lock run with its ten free cycles and the two
   runs of ten cycles) are about 125 ns at 3 ps steps, and looser solver tolerances did not cut the Newton
   iterations (design notes, Loop bench CPU with the free cycles).
 - The detector's reset pulse is 92 and 97 ps at tt wire 1 and 2, 127 and 134 ps at ss and 69 and 72 ps at ff (noise bench), above the
@@ -868,28 +869,28 @@ Figures below are from the sign-off run of commit 477a67e unless another run is 
   (design notes).
 - The pump bench (by hand, wire 1 and 2 at each corner's own temperature) misses its own rows on the detector's
   edges: up/down skew 2.08 ps at ss wire 1 and complement skew 2.27 and 2.62 ps at tt and 3.43 and 4.02 ps at ss (wire 1 and 2) against 2 ps, and a longest reset pulse of 126.9 and 134.0 ps at ss against 100 ps. The
-  bench takes 1.4 to 1.9 CPU minutes a point and the forced levels (pump_force) 0.8 to 1.4 (sign-off run of
-  b49bdfa), against the 1 CPU minute of the pump's budget.
+  bench takes 1.8 to 2.2 CPU minutes a point and the forced levels (pump_force) 1.0 to 1.4 (sign-off run of
+  a107e2b), against the 1 CPU minute of the pump's budget.
 - The settling run ends 5.9, 6.0 and 5.7 ps early at tt, ss and ff wire 1 and 7.7 ps early at ss wire 2 (model
   bench), against the settling run's own 10 ps lock limit: the pump's switches leave about 0.3 fC a cycle at zero
   phase error, and at ss the detector's long reset adds the pump's up/down mismatch.
 - The ring bench's 3 ps step reads band 0 at the window's top up to 0.66 % low against a 0.5 ps step (ff -40 C,
   ``make ring-convergence``), and band 15 within 0.41 %.
-- The mux bench takes 6.0 to 7.4 CPU minutes a point (sign-off run of b49bdfa), against its 6, where it took 9.4
+- The mux bench takes 5.9 to 8.3 CPU minutes a point (sign-off run of a107e2b), against its 6, where it took 9.4
   to 12.4 before its steps were lengthened (sign-off run of e6e475b). The most is at ff wire 1, where the 2.5 GHz
   case runs at 3.33 ps (design notes).
 - ``make mux-full`` has run at tt wire 1 (commit 7a4f363) and ss wire 2 (commit 2c2ccde) only.
 - Integrated jitter is an estimate from .noise and the impulse sensitivity function. vps's ISF is below what the
-  kicks resolve and is weighted as nil; with it at its fitted bound the estimate reaches 4.10 and 4.11 ps at ss -40 C
-  wire 1 and ss 125 C wire 2 (noise bench by hand on commit f410f74, jitter_vps_bound_ps), over the row's 4 ps. The
-  bias chain and rails give 2.26 to 2.46 ps at those points and tt 25 C wire 1, against 1.5 ps in the budget.
-- The noise bench takes 7.2 to 7.8 CPU minutes a point (by hand on commit f410f74), against its 3.5.
+  kicks resolve and is weighted as nil; with it at its fitted bound the estimate is 3.60 to 8.46 ps, over the row's
+  4 ps at eight of the twelve points and most at ff 125 C (noise bench, sign-off run of a107e2b,
+  jitter_vps_bound_ps). The bias chain and rails give 1.88 to 2.46 ps, against 1.5 ps in the budget.
+- The noise bench takes 7.4 to 8.4 CPU minutes a point (sign-off run of a107e2b), against its 3.5.
 - From power-up the fixed share's filtered gate charges through the start bypass with a time constant of about
   15 ns (start-up bench, ff -40 C wire 1), inside the controller's 512 ns start wait; a shorter wait would start the
   band search on a ring still slowing.
 - The interpolators have eight input and three output fingers, short of the step budget's four times the first cut
   (design notes).
-- The steps bench takes 12.9 to 17.4 CPU minutes a point (by hand, eight to eleven runs at once), against its 6:
+- The steps bench takes 17.1 to 23.6 CPU minutes a point (sign-off run of a107e2b), against its 6:
   every seed moves the ring by up to 7 % and is retuned once or twice.
 - A single device of the rails' amplifier or its reference moves a step by up to 0.16 ps at tt, over the 0.1 ps of
   the plan (Phase steps above).

@@ -141,7 +141,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - Unselected pump legs still switched with up and dn, so their leakage reached vctrl, and the idle dummy sat up to 53 mV from vctrl.
      - Each bit's switch drive is gated by its select, so an unselected leg stays on the dummy side, and a unity-gain buffer of two five-transistor amplifiers (16 uA tails) holds the dummy.
-     - Pump check at -40 and 125 C at every corner: leakage into vctrl 0.2 to 1.0 nA. Row ref_spur at -40 and 125 C at every corner and wire (spur bench). Built and met at twelve points: -88.4 dBc at worst (ss 125 C wire 2), -114.9 dBc at best (ss -40 C wire 2), in the sign-off run of 736e200. The spur is set by the switching charge around each edge rather than the static offset or the leakage (design notes).
+     - Pump check at -40 and 125 C at every corner: leakage into vctrl 0.2 to 1.0 nA. Row ref_spur at -40 and 125 C at every corner and wire (spur bench). Built and met at twelve points: -88.1 dBc at worst (ff -40 C wire 1), -113.8 dBc at best (ss 125 C wire 1), in the sign-off run of a107e2b. The spur is set by the switching charge around each edge rather than the static offset or the leakage (design notes).
    * - P1
      - high
      - At a gain of 0.3 to 0.6 of f per volt a binary bank leaves gaps between the top bands at ss.
@@ -171,7 +171,7 @@ The status column says whether that test or run is built and run in the sign-off
      - high
      - The starve current's noise, 95 % of it common to all stages from the bias chain, is 220 nV/rtHz at vctrl against R1's 9 nV/rtHz, 16 to 26 ps over 10 kHz to 100 MHz, and a 0.17 mW ring gives about 5 ps by itself.
      - The ring at five times the first cut (about 0.67 mW at the 5.0 GHz lock point), a reference core at forty Iunit, a degenerated 1:1 fixed-share copy whose gate is low-passed by 2 MOhm and 8 pF (pole near 10 kHz) behind a bypass that the sequencer holds through its start wait, and the whole chain after the core (V-to-I, its mirrors at 80 nm, the vbn and vbp diodes) at the five stages' current, mirrored 1 to 1 into the starve devices (design notes, Phase noise).
-     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: 2.44 to 2.83 ps at the six points in the sign-off run of commit 477a67e (2.71 ps at tt wire 1: ring 1.56, bias chain 1.93, pump 0.80, R1 0.74; worst 2.83 ps at ss wire 2), against 19.8 ps at tt wire 1 before C1's changes (by hand). The bias chain's phase noise at 1 MHz is still 0.1 to 2.1 dB above the ring's own, where the plan aimed for under a third of it.
+     - Noise bench (``noise.jitter_ps`` and each source's share) and row jitter at every corner and wire. Built and met: 2.43 to 3.59 ps at the twelve points in the sign-off run of commit a107e2b (worst 3.59 ps at ss 125 C wire 1: ring 2.13, rails 1.57, bias chain 1.89, pump 1.22, R1 0.90), against 19.8 ps at tt wire 1 before C1's changes (by hand). The bias chain's phase noise at 1 MHz runs from 1.4 dB under the ring's own to 6.0 dB over it, where the plan aimed for under a third of it.
    * - C2
      - high
      - An interpolator of four input and three output fingers gives 0.59 ps for two, so the worst of 400 steps is about 3.4 ps against 3.0 ps.
@@ -216,7 +216,7 @@ The status column says whether that test or run is built and run in the sign-off
      - medium
      - The jitter row ran at tt 25 C, ss 125 C and ff -40 C, but the least bandwidth is at ss and -40 C, where the in-band ring and bias noise is least suppressed, about 3.3 ps by hand. The rails' own sensitivity was never kicked.
      - Row jitter at both temperature ends at every corner and wire, the loop calibrated by the controller's rule at each point. Kicks on the shared rails come with the ring on shared rails.
-     - Noise bench and row jitter at twelve points. Built: the ring on shared rails takes kicks on ph0, vps and vns, each device weighted over the three nodes at once (design notes, Noise on the shared rails). By hand on commit f410f74: jitter_ps 2.77 at tt 25 C wire 1, 3.05 at ss -40 C wire 1 and 3.55 at ss 125 C wire 2; with vps's ISF at its fitted bound 3.20, 4.10 and 4.11 ps (design notes, Rails kicked in shared slots).
+     - Noise bench and row jitter at twelve points. Built: the ring on shared rails takes kicks on ph0, vps and vns, each device weighted over the three nodes at once (design notes, Noise on the shared rails). By hand on commit f410f74: jitter_ps 2.77 at tt 25 C wire 1, 3.05 at ss -40 C wire 1 and 3.55 at ss 125 C wire 2; with vps's ISF at its fitted bound 3.20, 4.10 and 4.11 ps (design notes, Rails kicked in shared slots). Sign-off run of a107e2b: 2.43 to 3.59 ps at the twelve points, worst ss 125 C wire 1; with vps's ISF at its bound 3.60 to 8.46 ps, over 4 ps at eight points and most at ff 125 C.
    * - D6
      - medium
      - The noise bench took each device's white floor at 1 GHz, which read the ring's white term 1.36 times low at tt, and left 4.9 % of the white term inside the flicker term.

@@ -24,7 +24,7 @@ lock f_out = (N - m/20) f_ref, where m is the mean number of steps a reference c
 
 <!-- results table: written by doc/results.py from doc/results/; edit the generator or its source -->
 
-Sign-off run of commit b49bdfa on a clean clone (SIGNOFF OPEN); the worst figure over each row's points, with the least and greatest in brackets.
+Sign-off run of commit a107e2b on a clean clone (SIGNOFF OPEN); the worst figure over each row's points, with the least and greatest in brackets.
 
 | Row | Limit | Worst figure | Run, point | Status |
 |---|---|---|---|---|
@@ -32,54 +32,55 @@ Sign-off run of commit b49bdfa on a clean clone (SIGNOFF OPEN); the worst figure
 | lock_count | at most 0 cycles | 0 cycles | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 6 points |
 | lock_sign_tt | at least 1 | 1 | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 2 points |
 | lock_sign | at least 1 | 1 | loop bench, whole transistor loop, tt wire 1 | met on the schematic, 6 points |
-| model_agreement | at most 20 % | 6.3547 % (4.2057 to 6.3547) | loop bench, whole transistor loop, ss wire 2 | met on the schematic, 6 points |
-| model_agreement_gain | at most 20 % | 16.724 % (8.223 to 16.724) | loop bench, whole transistor loop, ss wire 2 | met on the schematic, 6 points |
-| power | at most 20 mW | 4.3523 mW (4.2837 to 4.3523) | loop bench, whole transistor loop, tt wire 2 | met on the schematic, 2 points |
+| model_agreement | at most 20 % | 4.7303 % (2.9378 to 4.7303) | loop bench, whole transistor loop, ss wire 1 | met on the schematic, 6 points |
+| model_agreement_gain | at most 20 % | 13.55 % (6.3652 to 13.55) | loop bench, whole transistor loop, ss wire 1 | met on the schematic, 6 points |
+| power | at most 20 mW | 3.7394 mW (3.6704 to 3.7394) | loop bench, whole transistor loop, tt wire 2 | met on the schematic, 2 points |
 | flow_route | at most 0 markers | 0 markers | flow bench, routed controller, tt | met, 1 point |
-| flow_setup | at least 0 ns | 0.1014 ns | flow bench, routed controller, tt | met, 1 point |
-| flow_hold | at least 0 ns | 0.0216 ns | flow bench, routed controller, tt | met, 1 point |
+| flow_setup | at least 0 ns | 0.0836 ns | flow bench, routed controller, tt | met, 1 point |
+| flow_hold | at least 0 ns | 0.0208 ns | flow bench, routed controller, tt | met, 1 point |
 | logic_bench | at most 0 checks | 0 checks | logic bench, RTL in Icarus, tt | met, 1 point |
 | logic_reset | at most 0 outputs | 0 outputs | logic bench, RTL in Icarus, tt | met, 1 point |
 | lock_tt | at least 1 | 1 | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 2 points |
 | lock | at least 1 | 1 | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
-| bandwidth_min | at least 3 MHz | 3.1365 MHz (3.1365 to 3.8108) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
-| bandwidth_max | at most 6 MHz | 4.6374 MHz (4.5574 to 4.6374) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
-| peaking | at most 1.5 dB | 1.1234 dB (0.60592 to 1.1234) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
-| spread_n10 | at least -5000, at most -4700 ppm | -4852.3 ppm (-4852.3 to -4851.4) | model bench, loop model fitted at the point, ss wire 2 | met on the schematic, 6 points |
-| spread_n20 | at least -5000, at most -4700 ppm | -4817.4 ppm (-4819.4 to -4817.4) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| bandwidth_min | at least 3 MHz | 3.2118 MHz (3.2118 to 3.7408) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| bandwidth_max | at most 6 MHz | 4.7179 MHz (4.5483 to 4.7179) | model bench, loop model fitted at the point, ff wire 1 | met on the schematic, 6 points |
+| peaking | at most 1.5 dB | 1.1017 dB (0.61414 to 1.1017) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
+| spread_n10 | at least -5000, at most -4700 ppm | -4852.2 ppm (-4852.2 to -4851.4) | model bench, loop model fitted at the point, ss wire 1 | met on the schematic, 6 points |
+| spread_n20 | at least -5000, at most -4700 ppm | -4817.3 ppm (-4818.7 to -4817.3) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
 | modulation_n10 | at least 30, at most 33 kHz | 31.502 kHz | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
 | modulation_n20 | at least 30, at most 33 kHz | 31.502 kHz | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
-| profile_shape | at most 10 % of depth | 0.73247 % of depth (0.70648 to 0.73247) | model bench, loop model fitted at the point, ff wire 1 | met on the schematic, 6 points |
-| lock_window | at least 0 mV | 57.885 mV (57.885 to 102.34) | model bench, loop model fitted at the point, ss wire 1 | met on the schematic, 6 points |
+| profile_shape | at most 10 % of depth | 0.7325 % of depth (0.70743 to 0.7325) | model bench, loop model fitted at the point, ff wire 1 | met on the schematic, 6 points |
+| lock_window | at least 0 mV | 82.768 mV (82.768 to 130.02) | model bench, loop model fitted at the point, ss wire 1 | met on the schematic, 6 points |
 | lock_time | at most 20 us | 12.278 us | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
 | mux_jumps | at most 0 jumps | 0 jumps | mux bench, tt wire 1 | met on the schematic, 6 points |
-| jitter | at most 4 ps rms | 2.8288 ps rms (2.4392 to 2.8288) | noise bench, an estimate, ss 125 C wire 2 | met on the schematic, 12 points |
-| phase_step | at most 3 ps | no figure | steps bench, 20 mismatch seeds | not measured |
-| range_low | at most 2.4875 GHz | 1.935 GHz (0.94715 to 1.935) | ring bench, ff -40 C wire 1 | met on the schematic, 12 points |
-| range_high | at least 5 GHz | 6.1063 GHz (6.1063 to 9.4816) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
-| band_overlap | at least 0.1 of span | 0.20051 of span (0.20051 to 0.40482) | ring bench, ss -40 C wire 2 | met on the schematic, 12 points |
+| jitter | at most 4 ps rms | 3.5881 ps rms (2.4342 to 3.5881) | noise bench, an estimate, ss 125 C wire 1 | met on the schematic, 12 points |
+| phase_step | at most 3 ps | 2.2515 ps (1.9985 to 2.2515) | steps bench, 20 mismatch seeds, ff wire 1 | met on the schematic, 6 points |
+| range_low | at most 2.4875 GHz | 2.2043 GHz (1.1366 to 2.2043) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
+| range_high | at least 5 GHz | 5.5656 GHz (5.5656 to 7.8496) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| band_overlap | at least 0.1 of span | 0.60627 of span (0.60627 to 0.74051) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
 | startup | at least 1 | 1 | startup bench, tt wire 1 | met on the schematic, 6 points |
 | startup_tt | at least 1 | 1 | startup bench, tt wire 1 | met on the schematic, 2 points |
-| divider_margin | at least 1 ratio | 1.2649 ratio (1.2649 to 1.4226) | div bench, ss wire 2 | met on the schematic, 6 points |
-| ref_spur | at most -35 dBc | -88.473 dBc (-116.45 to -88.473) | spur bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| divider_margin | at least 1 ratio | 1.4226 ratio | div bench, tt wire 1 | met on the schematic, 6 points |
+| ref_spur | at most -35 dBc | -88.122 dBc (-113.85 to -88.122) | spur bench, ff -40 C wire 1 | met on the schematic, 12 points |
 | emi_reduction | at least 12 dB | 13.568 dB | model bench, loop model fitted at the point, tt wire 1 | met on the schematic (stretch), 6 points |
-| c2c_jitter | at most 5 ps | 0.021536 ps (0.010173 to 0.021536) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic (stretch), 6 points |
-| cal_reach_low (project) | at most 2.475 GHz | 2.0286 GHz (0.98291 to 2.0286) | ring bench, ff -40 C wire 1 | met on the schematic, 12 points |
-| cal_reach_high (project) | at least 5.05 GHz | 5.9783 GHz (5.9783 to 9.2034) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
-| cal_code_min (project) | at least 14 code | 25 code (25 to 27) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic, 6 points |
-| cal_code_max (project) | at most 56 code | 36 code (34 to 36) | model bench, loop model fitted at the point, ss wire 1 | met on the schematic, 6 points |
-| ring_gain_low (project) | at least 0.55 1/V | 0.53667 1/V (0.53667 to 0.68367) | ring bench, ff 125 C wire 1 | missed on the schematic, 12 points |
-| ring_gain_high (project) | at most 0.8 1/V | 0.82242 1/V (0.64576 to 0.82242) | ring bench, ss 125 C wire 1 | missed on the schematic, 12 points, open (project row, three attempts) |
-| bandwidth_min_temp (project) | at least 3 MHz | 2.8349 MHz (2.8349 to 4.2084) | ring bench, ss -40 C wire 1 | missed on the schematic, 12 points, open (project row, three attempts) |
-| bandwidth_max_temp (project) | at most 6 MHz | 5.0061 MHz (4.556 to 5.0061) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
-| peaking_temp (project) | at most 1.5 dB | 1.1313 dB (0.58544 to 1.1313) | ring bench, ff -40 C wire 2 | met on the schematic, 12 points |
-| cal_code_min_temp (project) | at least 14 code | 26 code (26 to 30) | ring bench, tt -40 C wire 1 | met on the schematic, 12 points |
-| cal_code_max_temp (project) | at most 56 code | 38 code (33 to 38) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
+| c2c_jitter | at most 5 ps | 0.021886 ps (0.010884 to 0.021886) | model bench, loop model fitted at the point, ff wire 2 | met on the schematic (stretch), 6 points |
+| cal_reach_low (project) | at most 2.475 GHz | 2.3139 GHz (1.1744 to 2.3139) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
+| cal_reach_high (project) | at least 5.05 GHz | 5.429 GHz (5.429 to 7.6038) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| cal_code_min (project) | at least 14 code | 24 code (24 to 26) | model bench, loop model fitted at the point, ff wire 1 | met on the schematic, 6 points |
+| cal_code_max (project) | at most 56 code | 34 code (32 to 34) | model bench, loop model fitted at the point, tt wire 1 | met on the schematic, 6 points |
+| bank_step (project) | at most 0.6 of tap span | 0.55865 of tap span (0.40671 to 0.55865) | ring bench, ss 125 C wire 2 | met on the schematic, 12 points |
+| ring_gain_low (project) | at least 0.55 1/V | 0.57562 1/V (0.57562 to 0.73402) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
+| ring_gain_high (project) | at most 0.8 1/V | 0.88706 1/V (0.66417 to 0.88706) | ring bench, ss -40 C wire 2 | missed on the schematic, 12 points, open (project row, three attempts) |
+| bandwidth_min_temp (project) | at least 3 MHz | 2.9017 MHz (2.9017 to 4.2225) | ring bench, tt -40 C wire 1 | missed on the schematic, 12 points, open (project row, three attempts) |
+| bandwidth_max_temp (project) | at most 6 MHz | 5.0121 MHz (4.5205 to 5.0121) | ring bench, ff 125 C wire 2 | met on the schematic, 12 points |
+| peaking_temp (project) | at most 1.5 dB | 1.0928 dB (0.64343 to 1.0928) | ring bench, ff -40 C wire 2 | met on the schematic, 12 points |
+| cal_code_min_temp (project) | at least 14 code | 24 code (24 to 29) | ring bench, tt -40 C wire 1 | met on the schematic, 12 points |
+| cal_code_max_temp (project) | at most 56 code | 37 code (32 to 37) | ring bench, ff 125 C wire 1 | met on the schematic, 12 points |
 | pump_dummy_track (project) | at most 10 mV | 5.3847 mV (2.1201 to 5.3847) | pump bench, ss wire 1 | met on the schematic, 6 points |
-| pump_mismatch (project) | at most 3 % | 1.5082 % (0.61645 to 1.5082) | pump bench, ss wire 1 | met on the schematic, 6 points |
+| pump_mismatch (project) | at most 3 % | 1.5082 % (0.61627 to 1.5082) | pump bench, ss wire 1 | met on the schematic, 6 points |
 | pump_reset_min (project) | at least 60 ps | 65.293 ps (65.293 to 127.38) | pump bench, ff wire 1 | met on the schematic, 6 points |
 | pump_reset_max (project) | at most 100 ps | 134.01 ps (68.442 to 134.01) | pump bench, ss wire 2 | missed on the schematic, 6 points, open (reset_ps_max 134.0 ps at ss wire 2 against 100 ps (pump bench by hand, and the same in the sign-off run of b49bdfa)) |
-| pump_reset_cover (project) | at least 0 ps | 23.75 ps (23.75 to 60.906) | pump bench, ff wire 2 | met on the schematic, 6 points |
+| pump_reset_cover (project) | at least 0 ps | 23.749 ps (23.749 to 60.906) | pump bench, ff wire 2 | met on the schematic, 6 points |
 | pump_updn_skew (project) | at most 2 ps | 2.0835 ps (1.3195 to 2.0835) | pump bench, ss wire 1 | missed on the schematic, 6 points, open (updn_skew_ps 2.08 ps at ss wire 1 and 1.32 to 2.08 ps over the six points against 2 ps (pump bench by hand, and the same in the sign-off run of b49bdfa)) |
 | pump_complement_skew (project) | at most 2 ps | 4.0217 ps (1.5814 to 4.0217) | pump bench, ss wire 2 | missed on the schematic, 6 points, open (complement_skew_ps 4.02 ps at ss wire 2 and 1.58 to 4.02 ps over the six points against 2 ps (pump bench by hand, and the same in the sign-off run of b49bdfa)) |
 | pump_dead_zone (project) | at least 1 | 1 | pump bench, tt wire 1 | met on the schematic, 6 points |
@@ -190,13 +191,12 @@ that covers each are in `doc/design_review.rst`. The datasheet is `doc/datasheet
 
 ## CPU time
 
-Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit b49bdfa on a clean clone, with up to eight
+Each bench prints its own CPU time (`cpu_s`). In the sign-off run of commit a107e2b on a clean clone, with up to eight
 runs at once on the machine's eight cores, a point took (CPU minutes, budget of the architecture's Verification table
-in brackets): loop 40.9 to 52.1 (20), mux 6.0 to 7.4 (6), model 3.8 to 5.1 (5), steps 5.2 to 6.1 (6), ring 3.9 to
-4.8 (5), noise 2.3 to 3.1 at twelve points (3.5), startup 2.5 to 3.2 (3), spur 2.0 to 3.2 at twelve points (2.5),
-pump 1.4 to 1.9 (1), pump_force 0.8 to 1.4, div 1.2 to 1.7 (1.5), logic 0.6 (1) and flow 13.0 at its
-one point (15). The rows took 4,107 s, the four faults 371 s, and the whole `.ci/run` 4,482 s (75 minutes). The
-loop bench is the longest: its lock run with ten free cycles and its two runs of ten cycles are about 125 ns of the
-whole transistor loop at 3 ps steps, and the six loop points alone take the first 58 minutes of the rows (design
-notes, Loop bench CPU with the free cycles). The same benches have run 2.6 times slower on one machine than on
+in brackets): loop 51.8 to 64.0 (20), steps 17.1 to 23.6 (6), mux 5.9 to 8.3 (6), noise 7.4 to 8.4 at twelve points
+(3.5), model 5.6 to 7.3 (5), ring 6.0 to 6.6 at twelve points (5), startup 3.0 to 3.6 (3), spur 2.4 to 4.3 at twelve
+points (2.5), pump 1.8 to 2.2 (1), pump_force 1.0 to 1.4, div 1.4 to 1.9 (1.5), logic 0.7 (1) and flow 14.9 at its
+one point (15). The rows took 6,225 s and the four faults 427 s. The loop bench is the longest: its lock run with ten
+free cycles and its two runs of ten cycles are about 125 ns of the whole transistor loop at 3 ps steps (design notes,
+Loop bench CPU with the free cycles). The same benches have run 2.6 times slower on one machine than on
 another, so CPU times from different runs compare only roughly.
