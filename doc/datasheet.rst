@@ -806,9 +806,8 @@ run (0.055 ps at most).
 The ripple comes from the charge that moves through the switches and the reset pulse around each reference edge,
 about 0.4 fC in and back out within 80 ps, not from the static offset (under 2 ps) or the leakage (about -120 dBc by
 itself). A by-hand estimate had put the spur at about -85 dBc from a 4 to 8 ps static offset. In the sign-off run of
-a107e2b the ripple is smallest at ss 125 C (250 MHz amplitude 0.28 and 0.46 uV against 1.3 to 4.9 uV elsewhere). On the
-ring before its shared rails it was smallest at ss -40 C, where the pump's up and down currents nearly cancelled
-through the reset pulse (spur bench by hand, design notes); why the quiet point moved to ss 125 C was not run.
+a107e2b the ripple is smallest at ss 125 C, a 250 MHz amplitude of 0.28 and 0.46 uV against 1.3 to 4.9 uV at the other
+points; no run has yet traced what makes that point quiet.
 
 Controller layout
 -----------------
